@@ -1,0 +1,75 @@
+# Ulvex: one Makefile for the whole library.
+#   make                 rebuild, check, extract and characterise every cell, write reports
+#   make test            the proof (what CI runs)
+#   make CELL=<c> gds|drc|lvs|pex|sim|all
+SHELL       := /bin/bash
+ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+ULX_KIT     ?= $(HOME)/.cache/ulvex/sg13g2-magic
+export ULX_KIT
+PYTHON_EXE  ?= /opt/eda/bin/python
+export PYTHON_EXE
+JOBS        ?= $(shell nproc)
+# A twin (damaged copy) is built by pointing CELLS_DIR and BUILD elsewhere.
+CELLS_DIR   ?= $(ROOT)/cells
+BUILD       ?= $(ROOT)/build
+export CELLS_DIR
+CELLS       := $(sort $(notdir $(wildcard $(CELLS_DIR)/ulx_*)))
+B            = $(BUILD)/$(CELL)
+MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
+KIT_STAMP   := $(ULX_KIT)/.ulvex_overlay_stamp
+
+.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all
+.DELETE_ON_ERROR:
+
+ifeq ($(CELL),)
+default: cells-all
+cells-all: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c all || exit 1; done
+	tclsh $(ROOT)/flow/report_index.tcl $(CELLS)
+else
+default: all
+all: sim
+endif
+
+# The patched Magic tech lives outside the repository; rebuilt when the overlay changes.
+kit: $(KIT_STAMP)
+$(KIT_STAMP): $(ROOT)/flow/kit_overlay.tcl $(wildcard $(ROOT)/flow/kit/*)
+	tclsh $(ROOT)/flow/kit_overlay.tcl
+
+check-cell:
+	@tclsh $(ROOT)/flow/check_cell.tcl "$(CELL)" "$(CELLS_DIR)"
+
+SRC_MAG = $(wildcard $(CELLS_DIR)/$(CELL)/*.mag)
+
+gds: check-cell $(B)/$(CELL).gds
+$(B)/$(CELL).gds: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/gds.tcl
+	@mkdir -p $(B)
+	cd $(B) && CELL=$(CELL) ULX_ROOT=$(ROOT) $(MAGIC) $(ROOT)/flow/gds.tcl > $(B)/gds.log 2>&1 || { tail -20 $(B)/gds.log; exit 1; }
+	@test -s $@ || { echo "gds: $@ not written, see $(B)/gds.log"; exit 1; }
+
+drc: check-cell $(B)/drc.json
+$(B)/drc.json: $(B)/$(CELL).gds $(ROOT)/flow/drc.tcl
+	tclsh $(ROOT)/flow/drc.tcl -gds $< -top $(CELL) -out $@
+
+lvs: check-cell $(B)/lvs.json
+$(B)/lvs.json: $(B)/$(CELL).gds $(CELLS_DIR)/$(CELL)/$(CELL).cdl $(ROOT)/flow/lvs.tcl
+	tclsh $(ROOT)/flow/lvs.tcl -gds $< -top $(CELL) -cdl $(CELLS_DIR)/$(CELL)/$(CELL).cdl -out $@
+
+pex: check-cell $(B)/$(CELL).pex.spice
+$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl
+	@mkdir -p $(B)/pex
+	cd $(B)/pex && CELL=$(CELL) ULX_ROOT=$(ROOT) $(MAGIC) $(ROOT)/flow/pex.tcl > $(B)/pex.log 2>&1 || { tail -20 $(B)/pex.log; exit 1; }
+	@test -s $@ || { echo "pex: $@ not written, see $(B)/pex.log"; exit 1; }
+
+sim: check-cell drc lvs $(B)/results.json
+$(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
+	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -area-from $(B)/$(CELL).gds
+	tclsh $(ROOT)/flow/report_cell.tcl $(CELL)
+
+test: kit
+	bash $(ROOT)/tests/run_tests.sh
+
+clean:
+	rm -rf $(BUILD)

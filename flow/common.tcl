@@ -1,0 +1,58 @@
+# Shared helpers for the batch Tcl flow (tclsh side).
+namespace eval ulx {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python"}]
+    if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+}
+
+proc ulx::die {msg} { puts stderr "error: $msg"; exit 2 }
+
+proc ulx::cores {} {
+    if {[catch {exec nproc} n]} { return 1 }
+    return $n
+}
+
+# Count DRC items per category in KLayout report databases.
+proc ulx::lyrdb_counts {files} {
+    set counts [dict create]
+    foreach f $files {
+        set fh [open $f]; set xml [read $fh]; close $fh
+        # Items are <item> ... <category>'name'</category> ...
+        foreach {- cat} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']*)'?</category>} $xml] {
+            dict incr counts $cat
+        }
+        set nitems [regexp -all {<item>} $xml]
+        set found 0
+        dict for {k v} $counts { incr found $v }
+        if {$nitems > $found} { dict incr counts unparsed [expr {$nitems-$found}] }
+    }
+    return $counts
+}
+
+package require json
+package require json::write
+
+# A dict of scalars (numbers stay numbers) -> JSON object text.
+proc ulx::json_object {d} {
+    set args {}
+    dict for {k v} $d {
+        if {[string is double -strict $v] || $v in {true false null}} {
+            lappend args $k $v
+        } elseif {[string index $v 0] in {\{ \[}} {
+            lappend args $k $v
+        } else {
+            lappend args $k [json::write string $v]
+        }
+    }
+    return [json::write object {*}$args]
+}
+
+proc ulx::write_json {file d} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]; puts $fh [ulx::json_object $d]; close $fh
+}
+
+proc ulx::read_json {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    return [json::json2dict $t]
+}

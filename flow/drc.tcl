@@ -1,0 +1,29 @@
+# Runs the kit's KLayout DRC (run_drc.py --no_density) on one GDS and writes a JSON verdict.
+# Usage: tclsh flow/drc.tcl -gds F -top CELL -out build/<cell>/drc.json
+# Exit 0 only when the kit deck reports zero errors.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+array set opt {-gds "" -top "" -out ""}
+array set opt $argv
+foreach k {-gds -top -out} { if {$opt($k) eq ""} { ulx::die "drc: missing $k" } }
+if {![file exists $opt(-gds)]} { ulx::die "drc: no GDS at $opt(-gds)" }
+
+set rundir [file join [file dirname $opt(-out)] drc_run]
+file delete -force $rundir
+file mkdir $rundir
+set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+set t0 [clock milliseconds]
+set rc [catch {exec $ulx::python $deck --path=[file normalize $opt(-gds)] --topcell=$opt(-top) \
+        --run_dir=$rundir --no_density --mp=[ulx::cores] >& [file join $rundir run.log]} err]
+set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+set dbs [glob -nocomplain -directory $rundir *.lyrdb]
+if {$dbs eq ""} { ulx::die "drc: run_drc.py wrote no report (see $rundir/run.log)" }
+set counts [ulx::lyrdb_counts $dbs]
+set total 0
+dict for {r n} $counts { incr total $n }
+ulx::write_json $opt(-out) [dict create cell $opt(-top) errors $total rules [ulx::json_object $counts] seconds $secs]
+if {$total > 0} {
+    puts stderr "DRC FAIL $opt(-top): $total errors: $counts"
+    exit 1
+}
+puts "DRC PASS $opt(-top): 0 errors ($secs s)"

@@ -1,0 +1,3 @@
+# The flow refuses bad input clearly and loses nothing.
+check "flow: unknown cell gets a clear error" fail {make CELL=nosuch drc} "unknown cell 'nosuch'"
+check "flow: no cell given to a per-cell tool" fail {tclsh flow/check_cell.tcl ""} "no CELL given"

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# Installs what the project needs beyond the machine image (Debian packages only).
+set -euo pipefail
+need=()
+echo 'package require json' | tclsh >/dev/null 2>&1 || need+=(tcllib)
+if [ ${#need[@]} -gt 0 ]; then
+  if [ "$(id -u)" = 0 ]; then
+    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need[@]}"
+  else
+    echo "install: need Debian packages: ${need[*]} (run as root: apt-get install ${need[*]})" >&2; exit 1
+  fi
+fi
+for t in magic ngspice klayout tclsh; do command -v $t >/dev/null || { echo "install: $t not on PATH" >&2; exit 1; }; done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "install: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+[ -x "${PYTHON_EXE:-/opt/eda/bin/python}" ] || { echo "install: no KLayout python at PYTHON_EXE" >&2; exit 1; }
+echo "install: ok"
