@@ -18,7 +18,7 @@ export CELLS_DIR
 CELLS       := $(sort $(notdir $(wildcard $(CELLS_DIR)/ulx_*)))
 B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
-KIT_STAMP   := $(ULX_KIT)/.ulvex_overlay_stamp
+KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
 .PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all
 .DELETE_ON_ERROR:
