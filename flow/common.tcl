@@ -18,7 +18,8 @@ proc ulx::lyrdb_counts {files} {
     foreach f $files {
         set fh [open $f]; set xml [read $fh]; close $fh
         # Items are <item> ... <category>'name'</category> ...
-        foreach {- cat} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']*)'?</category>} $xml] {
+        set items [string range $xml [string first "<items>" $xml] end]
+        foreach {- cat} [regexp -all -inline {<category>'?([^<']*)'?</category>} $items] {
             dict incr counts $cat
         }
         set nitems [regexp -all {<item>} $xml]

@@ -8,7 +8,6 @@ load $cell -dereference
 if {[cellname list self] ne $cell} { puts stderr "error: could not load $cell"; quit -noprompt }
 select top cell
 # Fixed labels and unique names make the GDS reproducible across runs.
-gds library $cell
 gds write [file join [pwd] $cell.gds]
 puts "wrote [file join [pwd] $cell.gds]"
 quit -noprompt

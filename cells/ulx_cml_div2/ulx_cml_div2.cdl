@@ -10,30 +10,30 @@
 *   RML1 RML2 / RSL1 RSL2 : rppd collector loads (~150 ohm)
 *   REM / RES             : rppd tail emitter degeneration (~300 ohm)
 * Internal nets: MQ MQN (master outputs), MSD MSH MT MTE, SSD SSH ST STE
-* All npn13G2 substrate (4th terminal) to VEE.
+* Substrate: every npn13G2 4th terminal and rppd body is the substrate net sub!, tied to VEE
+* by the ptap1 guard ring of the cell (split once at the top, see docs/conventions.md).
 .SUBCKT ulx_cml_div2 VCC VEE VBIAS CK CKN Q QN
 * ---- master latch: D=QN DN=Q, clock CK
-QMD1 MQN QN MSD VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QMD2 MQ  Q  MSD VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QMH1 MQN MQ  MSH VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QMH2 MQ  MQN MSH VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QMC1 MSD CK  MT VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QMC2 MSH CKN MT VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QMT  MT VBIAS MTE VEE npn13G2 Nx=1 le=0.9u we=0.07u
-RML1 VCC MQ  rppd w=2u l=0.89u
-RML2 VCC MQN rppd w=2u l=0.89u
-REM  MTE VEE rppd w=2u l=2.05u
+QMD1 MQN QN MSD sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QMD2 MQ  Q  MSD sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QMH1 MQN MQ  MSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QMH2 MQ  MQN MSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QMC1 MSD CK  MT sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QMC2 MSH CKN MT sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QMT  MT VBIAS MTE sub! npn13G2 Nx=1 le=0.9u we=0.07u
+RML1 VCC MQ sub! rppd w=2u l=0.89u
+RML2 VCC MQN sub! rppd w=2u l=0.89u
+REM  MTE VEE sub! rppd w=2u l=2.05u
 * ---- slave latch: D=MQ DN=MQN, clock CKN (transparent on CK low)
-QSD1 QN MQ  SSD VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QSD2 Q  MQN SSD VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QSH1 QN Q  SSH VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QSH2 Q  QN SSH VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QSC1 SSD CKN ST VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QSC2 SSH CK  ST VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QST  ST VBIAS STE VEE npn13G2 Nx=1 le=0.9u we=0.07u
-RSL1 VCC Q  rppd w=2u l=0.89u
-RSL2 VCC QN rppd w=2u l=0.89u
-RES  STE VEE rppd w=2u l=2.05u
-* PLACEHOLDER ptap1 guard ring (substrate tie to VEE) -- form to be confirmed, e.g.:
-* DPTAP VEE VCC ptap1 A=..p P=..u
+QSD1 QN MQ  SSD sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QSD2 Q  MQN SSD sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QSH1 QN Q  SSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QSH2 Q  QN SSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QSC1 SSD CKN ST sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QSC2 SSH CK  ST sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QST  ST VBIAS STE sub! npn13G2 Nx=1 le=0.9u we=0.07u
+RSL1 VCC Q sub! rppd w=2u l=0.89u
+RSL2 VCC QN sub! rppd w=2u l=0.89u
+RES  STE VEE sub! rppd w=2u l=2.05u
+RPTAP VEE sub! ptap1 A=71.8416p P=399.84u
 .ENDS ulx_cml_div2

@@ -10,18 +10,18 @@
 *   RL1 RL2 : rppd collector loads (~150 ohm)
 *   RE      : rppd tail emitter degeneration (~300 ohm, same as master)
 * Internal nets: SD (data-pair emitters), SH (hold-pair emitters), T (tail collector), TE (tail emitter)
-* All npn13G2 substrate (4th terminal) to VEE.
+* Substrate: every npn13G2 4th terminal and rppd body is the substrate net sub!, tied to VEE
+* by the ptap1 guard ring of the cell (split once at the top, see docs/conventions.md).
 .SUBCKT ulx_cml_latch VCC VEE VBIAS D DN CK CKN Q QN
-QD1 QN D  SD VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QD2 Q  DN SD VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QH1 QN Q  SH VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QH2 Q  QN SH VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QC1 SD CK  T VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QC2 SH CKN T VEE npn13G2 Nx=1 le=0.9u we=0.07u
-QT  T VBIAS TE VEE npn13G2 Nx=1 le=0.9u we=0.07u
-RL1 VCC Q  rppd w=2u l=0.89u
-RL2 VCC QN rppd w=2u l=0.89u
-RE  TE VEE rppd w=2u l=2.05u
-* PLACEHOLDER ptap1 guard ring (substrate tie to VEE) -- form to be confirmed, e.g.:
-* DPTAP VEE VCC ptap1 A=..p P=..u
+QD1 QN D  SD sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QD2 Q  DN SD sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QH1 QN Q  SH sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QH2 Q  QN SH sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QC1 SD CK  T sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QC2 SH CKN T sub! npn13G2 Nx=1 le=0.9u we=0.07u
+QT  T VBIAS TE sub! npn13G2 Nx=1 le=0.9u we=0.07u
+RL1 VCC Q sub! rppd w=2u l=0.89u
+RL2 VCC QN sub! rppd w=2u l=0.89u
+RE  TE VEE sub! rppd w=2u l=2.05u
+RPTAP VEE sub! ptap1 A=47.0736p P=262.24u
 .ENDS ulx_cml_latch
