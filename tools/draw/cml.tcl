@@ -3,17 +3,18 @@
 source [file join [file dirname [file normalize [info script]]] magwrite.tcl]
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-# Slice template (docs/conventions.md)
-set H 31.2           ;# slice pitch
-set RING_IN 0.2      ;# ptap1 ring inset from the cell edge
-set RING_W 0.36
-set RING_GAP 0.6
+# Slice template (docs/conventions.md, flow/slice.tcl)
+source [file join $root flow slice.tcl]
+set H $slice::pitch
+set RING_IN $slice::ring_in
+set RING_W $slice::ring_w
+set RING_GAP $slice::ring_gap
 set WW 0.3           ;# signal wire width (m2, m3)
 # npn13G2 Nx=1 pin offsets from its origin (fixed kit generator): C strap south, B north, E on m2
 set NPN_CY -1.135; set NPN_BY 1.135; set NPN_EH 0.775
 # Rows of a latch body (y of npn origins) and its m3 tracks
 set y1 5.3; set y2 13.7; set y3 22.1; set y4 27.8
-set yVB [expr {$y1-2.2}]
+set yVB $slice::vbias_y
 set yCK [expr {$y2-2.2}]; set yCKN [expr {$y2-3.0}]
 set yA [expr {$y3-2.4}];  set yB [expr {$y3-3.2}]
 set yQ [expr {$y3+2.4}];  set yQN [expr {$y3+3.2}]

@@ -1,0 +1,58 @@
+# Makes a damaged copy (a "twin") of a cell from its sources, for the tests that must see it fail.
+# Usage: tclsh tests/make_twin.tcl <kind> <cell> <outdir>     -> <outdir>/<cell>/ (a CELLS_DIR)
+#   spacing  : a metal2 bar 0.10 um below the VCC rail (rule M2.b is 0.21 um)        -> DRC
+#   contact  : the via1 on the tail transistor's base strap removed (VBIAS's only contact) -> LVS
+#   ring     : the left side of the ptap1 guard ring removed                          -> slice check
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow slice.tcl]
+lassign $argv kind cell out
+if {$kind ni {spacing contact ring}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring)"; exit 2 }
+set src [file join $root cells $cell]
+if {![file isdirectory $src]} { puts stderr "error: unknown cell '$cell'"; exit 2 }
+set dst [file join $out $cell]
+file delete -force $dst
+file mkdir $out
+file copy $src $dst
+set mag [file join $dst $cell.mag]
+set fh [open $mag]; set lines [split [read $fh] \n]; close $fh
+proc u {v} { return [expr {int(round($v*200))}] }
+# Index of the first "rect" under << layer >> for which the test script returns true.
+proc find_rect {layer test} {
+    set cur ""
+    set i -1
+    foreach l $::lines {
+        incr i
+        if {[regexp {^<< (\S+) >>} $l -> cur]} continue
+        if {$cur eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> x1 y1 x2 y2]} {
+            if {[apply [list {x1 y1 x2 y2} $test] $x1 $y1 $x2 $y2]} { return $i }
+        }
+    }
+    return -1
+}
+proc width_of {} {
+    foreach l $::lines { if {[regexp {^string FIXED_BBOX 0 0 (\d+) (\d+)} $l -> w h]} { return $w } }
+    error "no FIXED_BBOX"
+}
+switch $kind {
+    spacing {
+        set y2 [u [expr {[lindex $slice::vcc_band 0]-0.10}]]
+        set y1 [expr {$y2-[u 0.3]}]
+        set i [lsearch -exact $lines "<< metal2 >>"]
+        set lines [linsert $lines [expr {$i+1}] "rect [u 9.0] $y1 [u 11.0] $y2"]
+    }
+    contact {
+        # the tail npn (QT) base strap via: at y = 5.3 - 1.135 in every latch body
+        set y [u [expr {5.3-1.135}]]
+        set i [find_rect via1 "expr {\$y1 < $y && \$y2 > $y}"]
+        if {$i < 0} { puts stderr "error: no via1 on the tail base strap in $cell"; exit 2 }
+        set lines [lreplace $lines $i $i]
+    }
+    ring {
+        set a [u $slice::ring_in]; set b [u [expr {$slice::ring_in+$slice::ring_w}]]
+        foreach layer {ptapdiff ptapdiffcont} {
+            while {[set i [find_rect $layer "expr {\$x1 >= $a && \$x2 <= $b}"]] >= 0} { set lines [lreplace $lines $i $i] }
+        }
+    }
+}
+set fh [open $mag w]; puts -nonewline $fh [join $lines \n]; close $fh
+puts "twin $kind of $cell in $dst"

@@ -1,0 +1,41 @@
+# The Ulvex slice template
+
+Every cell of the library is a **slice**: a rectangle of fixed height that abuts its neighbours
+left and right. The numbers live in `flow/slice.tcl`; `flow/check_slice.tcl` checks every cell's
+`.mag` against them in `make test`.
+
+| item | value | why |
+| --- | --- | --- |
+| pitch (cell height) | **31.2 um** | three npn13G2 rows (8.4 um apart, the guard ring of a device is 6.9 um tall) plus a row of rppd loads and the two rails |
+| width | a multiple of 0.2 um | abutment on a coarse grid; latch 36.0 um, divide-by-2 70.4 um |
+| origin | lower left corner, `FIXED_BBOX 0 0 W 31.2` | the abutment box |
+| VEE rail | metal1, y 0.2 to 1.4, edge to edge | lies over the lower side of the ptap1 ring, which it ties |
+| VCC rail | metal2, y 29.8 to 31.0, edge to edge | a different metal from VEE, so it may cross the ring's upper side |
+| VBIAS | metal3 track at y = 3.1 um, edge to edge, pins at both edges by abutment | its own track; never on a rail (the tail mirror's base must not see rail IR drop or noise) |
+| D/DN, CK/CKN | metal3, at the left edge | inputs come from the stage before |
+| Q/QN (Q0/Q0N, Q1/Q1N) | metal3, at the right edge | outputs go to the stage after |
+| guard ring | ptap1: ptap 0.36 um wide, 0.2 um inside the cell edge, contacted and covered by metal1, tied to VEE; one 0.6 um gap in the middle of the top side | seen by the kit's KLayout LVS as a `ptap1` device between VEE and the substrate `sub!`, so the hand schematic carries it |
+
+## The ring and its gap
+The kit's KLayout LVS finds npn13G2 devices only inside "ptap holes" (`ptap_holes =
+ptap_all.holes` in `general_derivations.lvs`). A fully closed ring around the cell makes its
+whole inside one hole, and then the collector terminal of every npn13G2 is lost ("Terminal 'C' of a
+device of class 'npn13G2' isn't connected"). A ring with one gap has no hole of its own; each
+device's own guard ring still has its hole. The gap is 0.6 um of the top side, under the VCC rail.
+
+Abutted cells keep their rings 0.4 um apart (0.2 um inset on each side): two separate ptap1
+devices, both on VEE.
+
+## Substrate
+Every npn13G2 has its own substrate guard ring from the kit generator (an ordinary tap, not ptap1).
+Those rings are not wired: they are the substrate net `sub!`, tied to VEE through the cell's ptap1
+ring. The hand schematics use `sub!` for every npn13G2 4th terminal and rppd body.
+
+## Devices
+Device cells come from the kit's Magic generators (fixed by `flow/kit_overlay.tcl`), written by
+`flow/gen_devices.tcl` into the cell's folder: `ulx_npn_nx<N>` (npn13G2, le 0.9 um), `ulx_rppd_w<W>_l<L>`
+(rppd without its own guard ring, end contacts on metal1). In the layouts each npn13G2 is mirrored so
+its collector strap faces up (north), its base down, its emitter plate (metal2) leaves sideways.
+
+## Supply
+VCC = 0 V (ground), VEE = -3.3 V. See `reports/` for the measured worst Vce of each device.
