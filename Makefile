@@ -50,23 +50,27 @@ $(B)/$(CELL).gds: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/gds.tcl
 	@test -s $@ || { echo "gds: $@ not written, see $(B)/gds.log"; exit 1; }
 
 drc: check-cell $(B)/drc.json
+	@tclsh $(ROOT)/flow/verdict.tcl drc $(B)/drc.json
 $(B)/drc.json: $(B)/$(CELL).gds $(ROOT)/flow/drc.tcl
 	tclsh $(ROOT)/flow/drc.tcl -gds $< -top $(CELL) -out $@
 
 lvs: check-cell $(B)/lvs.json
+	@tclsh $(ROOT)/flow/verdict.tcl lvs $(B)/lvs.json
 $(B)/lvs.json: $(B)/$(CELL).gds $(CELLS_DIR)/$(CELL)/$(CELL).cdl $(ROOT)/flow/lvs.tcl
 	tclsh $(ROOT)/flow/lvs.tcl -gds $< -top $(CELL) -cdl $(CELLS_DIR)/$(CELL)/$(CELL).cdl -out $@
 
 pex: check-cell $(B)/$(CELL).pex.spice
-$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl
+$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl $(ROOT)/flow/pex_clean.tcl
 	@mkdir -p $(B)/pex
 	cd $(B)/pex && CELL=$(CELL) ULX_ROOT=$(ROOT) $(MAGIC) $(ROOT)/flow/pex.tcl > $(B)/pex.log 2>&1 || { tail -20 $(B)/pex.log; exit 1; }
 	@test -s $@ || { echo "pex: $@ not written, see $(B)/pex.log"; exit 1; }
+	tclsh $(ROOT)/flow/pex_clean.tcl $@
 
 sim: check-cell drc lvs $(B)/results.json
+	@tclsh $(ROOT)/flow/verdict.tcl sim $(B)/results.json
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
-	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -area-from $(B)/$(CELL).gds
-	tclsh $(ROOT)/flow/report_cell.tcl $(CELL)
+	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -rshunt 1e12 -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
+	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh

@@ -3,10 +3,39 @@
 #   spacing  : a metal2 bar 0.10 um below the VCC rail (rule M2.b is 0.21 um)        -> DRC
 #   contact  : the via1 on the tail transistor's base strap removed (VBIAS's only contact) -> LVS
 #   ring     : the left side of the ptap1 guard ring removed                          -> slice check
+#   dckswap  : the D/DN and CK/CKN pin labels swapped (data drives the clock pair)      -> LVS, simulation
+#   tailhalf <cell> <pex.spice> <out.spice>: the tail-mirror emitter resistor of the extracted netlist
+#              replaced by two in series (half the mirrored current; the bias master untouched) -> swing
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow slice.tcl]
 lassign $argv kind cell out
-if {$kind ni {spacing contact ring}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring)"; exit 2 }
+if {$kind eq "tailhalf"} {
+    lassign $argv - cell pex twin
+    if {![file exists $pex]} { puts stderr "error: no extracted netlist $pex"; exit 2 }
+    set fh [open $pex]; set lines [split [read $fh] \n]; close $fh
+    # the device cell the tail resistor instances (X<...>RE) use
+    set top 0; set recell ""
+    foreach l $lines {
+        if {[regexp -nocase "^\\.subckt $cell\\s" $l]} { set top 1 }
+        if {$top && [regexp {^X\S*RE\s.*\s(\S+)$} $l -> recell]} break
+    }
+    if {$recell eq ""} { puts stderr "error: no tail resistor instance (X*RE) in $cell"; exit 2 }
+    set out {}; set in 0; set n 0
+    foreach l $lines {
+        if {[regexp -nocase "^\\.subckt $recell\\s" $l]} { set in 1 }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0 }
+        if {$in && [regexp {^(X\S+) (\S+) (\S+) (\S+) rppd (.*)$} $l -> nm a b body prm]} {
+            lappend out "$nm $a ${nm}_half $body rppd $prm" "${nm}b ${nm}_half $b $body rppd $prm"
+            incr n; continue
+        }
+        lappend out $l
+    }
+    if {$n != 1} { puts stderr "error: expected one rppd in $recell, found $n"; exit 2 }
+    set fh [open $twin w]; puts -nonewline $fh [join $out \n]; close $fh
+    puts "twin tailhalf of $cell in $twin ($recell doubled)"
+    exit 0
+}
+if {$kind ni {spacing contact ring dckswap}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring, dckswap, tailhalf)"; exit 2 }
 set src [file join $root cells $cell]
 if {![file isdirectory $src]} { puts stderr "error: unknown cell '$cell'"; exit 2 }
 set dst [file join $out $cell]
@@ -46,6 +75,16 @@ switch $kind {
         set i [find_rect via1 "expr {\$y1 < $y && \$y2 > $y}"]
         if {$i < 0} { puts stderr "error: no via1 on the tail base strap in $cell"; exit 2 }
         set lines [lreplace $lines $i $i]
+    }
+    dckswap {
+        set map {D CK CK D DN CKN CKN DN}
+        set n 0
+        set lines [lmap l $lines {
+            if {[regexp {^flabel .* (\S+)$} $l -> name] && [dict exists $map $name]} {
+                incr n; regsub { \S+$} $l " [dict get $map $name]"
+            } else { set l }
+        }]
+        if {$n != 4} { puts stderr "error: $cell has no D/DN/CK/CKN pins to swap"; exit 2 }
     }
     ring {
         set a [u $slice::ring_in]; set b [u [expr {$slice::ring_in+$slice::ring_w}]]

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797385818
+timestamp 1797385928
 << checkpaint >>
 rect -1200 7156 4800 7735
 rect 5600 7156 11600 7735

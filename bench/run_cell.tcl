@@ -1,0 +1,491 @@
+#!/usr/bin/env tclsh
+# run_cell.tcl -- Ulvex CML cell bench (ngspice 45 batch, IHP SG13G2 kit models).
+#
+#  tclsh bench/run_cell.tcl -cell <cell> -netlist <file> -out build/<cell>/results.json
+#        [-corners {hbt_typ hbt_wcs}] [-temps {-40 27 125 150}] [-jobs N]
+#        [-params cells/<cell>/params.tcl] [-area <um2>] [-fmin 10] [-fmax 200] [-fres 2]
+#        [-rshunt <ohm>]  (diagnostic only: shunt every node to ground, for extractions with
+#                          floating nodes; recorded in results.json)
+#
+#  -netlist: hand CDL (cells/<cell>/<cell>.cdl) or Magic extracted SPICE (.pex.spice); either is
+#            passed through bench/cdl2spice.tcl (idempotent) and the subckt named <cell> is
+#            instantiated by pin NAME.
+#  Runs every corner x temperature in parallel (ngspice -b background jobs, at most -jobs).
+#  latch: functional pattern test (transparent/hold), swing, power, headroom.
+#  div2 : divide-by-2 test with PULSE clock, swing, power, headroom, max toggle frequency by
+#         bisection on a sine clock between -fmin and -fmax GHz.
+#  Exit 0 only if every run at T <= 125 C passes function, stated swing and headroom
+#  (runs above 125 C are reported only).
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib.tcl]
+source [file join $here cdl2spice.tcl]
+source [file join $here limits.tcl]
+
+proc die {msg} { puts stderr "run_cell: ERROR: $msg"; exit 2 }
+
+# ------------------------------------------------------------------ arguments
+array set opt {-cell "" -netlist "" -out "" -corners {hbt_typ hbt_wcs} -temps {-40 27 125 150}
+    -jobs "" -params "" -area "" -rshunt "" -fmin 10 -fmax 200 -fres 2 -check_max_temp 125}
+# tolerate a Tcl-style list typed unquoted in a shell:  -temps {-40 27 125}
+set av {}; set acc ""
+foreach a $argv {
+    if {$acc ne ""} { append acc " $a"; if {[string index $a end] eq "\}"} { lappend av [string range $acc 1 end-1]; set acc "" }; continue }
+    if {[string index $a 0] eq "\{" && [string index $a end] ne "\}"} { set acc $a; continue }
+    if {[string index $a 0] eq "\{"} { set a [string range $a 1 end-1] }
+    lappend av $a
+}
+if {$acc ne ""} { die "unbalanced braces in arguments" }
+set argv $av
+if {[llength $argv] % 2} { die "odd number of arguments: $argv" }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { die "unknown option $k (known: [lsort [array names opt]])" }
+    set opt($k) $v
+}
+foreach k {-cell -netlist -out} { if {$opt($k) eq ""} { die "missing $k" } }
+if {[catch {ulx::kit} err]} { die $err }
+set cell $opt(-cell)
+if {$opt(-params) eq ""} { set opt(-params) [file join $ulx::repo cells $cell params.tcl] }
+if {![file readable $opt(-params)]} { die "unknown cell '$cell': no params file $opt(-params)" }
+namespace eval P {}
+namespace eval P [list source $opt(-params)]
+foreach v {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx} {
+    if {![info exists P::$v]} { die "$opt(-params) does not set $v" }
+}
+if {$P::bench_kind ni {latch div2}} { die "unknown bench_kind '$P::bench_kind' in $opt(-params)" }
+if {![file readable $opt(-netlist)]} { die "netlist not found/readable: $opt(-netlist)" }
+set avail [ulx::corners_available]
+foreach c $opt(-corners) {
+    if {[string tolower $c] ni $avail} { die "unknown corner '$c' (cornerHBT.lib has: $avail)" }
+}
+foreach t $opt(-temps) { if {![string is double -strict $t]} { die "bad temperature '$t'" } }
+if {$opt(-jobs) eq ""} { if {[catch {set opt(-jobs) [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]} { set opt(-jobs) 2 } }
+if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { die "bad -jobs $opt(-jobs)" }
+foreach k {-fmin -fmax -fres} { if {![string is double -strict $opt($k)] || $opt($k) <= 0} { die "bad $k" } }
+if {$opt(-fmin) >= $opt(-fmax)} { die "-fmin must be < -fmax" }
+set ulx::maxjobs $opt(-jobs)
+
+# ------------------------------------------------------------------ netlist
+set outfile [file normalize $opt(-out)]
+set rundir [file join [file dirname $outfile] runs_[file rootname [file tail $outfile]]]
+file delete -force $rundir
+file mkdir $rundir
+set ntext [ulx::readfile $opt(-netlist)]
+if {[catch {set stext [cdl2spice::convert $ntext VEE]} err]} { die $err }
+set netfile [file join $rundir $cell.spice]
+ulx::writefile $netfile $stext\n
+# find .subckt <cell> and its pins / npn devices
+set pins {}; set body {}; set in 0
+foreach line [cdl2spice::logical_lines $stext] {
+    set toks [regexp -all -inline {\S+} $line]
+    if {!$in && [string equal -nocase [lindex $toks 0] .subckt] && [string equal -nocase [lindex $toks 1] $cell]} {
+        set in 1
+        foreach p [lrange $toks 2 end] { if {[string first = $p] < 0} { lappend pins [string toupper $p] } }
+        continue
+    }
+    if {$in && [string match -nocase .ends* [lindex $toks 0]]} break
+    if {$in} { append body $line\n }
+}
+if {!$in} { die "no .subckt $cell in $opt(-netlist)" }
+set need [expr {$P::bench_kind eq "latch" ? {VCC VEE VBIAS D DN CK CKN Q QN} : {VCC VEE VBIAS CK CKN Q QN}}]
+foreach p $need { if {$p ni $pins} { die "subckt $cell lacks pin $p (pins: $pins)" } }
+foreach p $pins { if {$p ni $need} { die "subckt $cell has unexpected pin $p" } }
+# top-level net for each pin
+array set pinnet {VCC 0 VEE vee VBIAS vbias D d DN dn CK ck CKN ckn Q q QN qn}
+set pinvec [dict create]
+foreach p $pins { dict set pinvec $p [expr {$pinnet($p) eq "0" ? "" : "v($pinnet($p))"}] }
+# every npn13G2, however deep in the hierarchy: {path cvec bvec evec nx}
+if {[catch {set npns [cdl2spice::npn_hier $stext $cell xdut $pinvec]} err]} { die $err }
+if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
+
+# ------------------------------------------------------------------ deck
+set sw [expr {$P::drive_swing_mv/1000.0}]
+set vee [expr {double($P::vee_v)}]
+set nxtail [dict get $P::nx tail]
+proc deck {corner temp kind stim tstop tmax} {
+    global cell netfile pins sw vee nxtail npns
+    set d "* Ulvex bench $cell $kind corner=$corner T=$temp\n"
+    append d ".lib [ulx::modelfile cornerHBT.lib] $corner\n"
+    append d ".lib [ulx::modelfile cornerRES.lib] res_typ\n"
+    append d ".include $netfile\n.temp $temp\n"
+    append d "VEE vee 0 $vee\nVEEB veeb 0 $vee\n"
+    append d "* tail mirror master: diode-connected npn13G2 + same degeneration, fed by Iref\n"
+    append d "IREF 0 vbias ${P::tail_target_ma}m\n"
+    append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
+    append d "XRM xme veeb veeb rppd w=${P::rdegen_w_um}u l=${P::rdegen_l_um}u\n"
+    append d "* clock level shift reference: one Vbe below VCC (emitter follower at tail current)\n"
+    append d "ILV lv veeb ${P::tail_target_ma}m\nXQL 0 0 lv veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d $stim
+    append d "BCK ck 0 V=v(lv)-$sw*(1-v(cr))\nBCKN ckn 0 V=v(lv)-$sw*v(cr)\n"
+    set inst "XDUT"
+    foreach p $pins { append inst " $::pinnet($p)" }
+    append d "$inst $cell\n"
+    # divider: initial state to break the symmetric (metastable) DC solution; the latch gets its
+    # state from the data pattern (transparent from t=0)
+    if {$::P::bench_kind eq "div2"} { append d ".ic v(q)=0 v(qn)=[expr {-$sw}]\n" }
+    # vectors: outputs, inputs, supply current, npn terminal nodes, npn collector currents
+    set vecs {v(q) v(qn) v(ck) v(ckn) i(vee)}
+    if {$::P::bench_kind eq "latch"} { lappend vecs v(d) v(dn) }
+    set lets {}
+    set k 0
+    foreach n $npns {
+        lassign $n inst c b e nx
+        foreach v [list $c $b $e] { if {$v ne "" && $v ni $vecs} { lappend vecs $v } }
+        lappend lets "let ic$k = @q.$inst.qnpn13g2\[ic\]"
+        lappend saves "@q.$inst.qnpn13g2\[ic\]"
+        incr k
+    }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption noinit\n@OPTS@\n"
+    append d "save [join $vecs] [join $saves]\n"
+    append d "op\n[join $lets \n]\nwrdata op.dat [join $vecs] [lmap i [lsearch -all $npns *] {string cat ic$i}]\n"
+    append d "tran [expr {$tmax/2}] $tstop 0 $tmax\n[join $lets \n]\n"
+    append d "wrdata tran.dat [join $vecs] [lmap i [lsearch -all $npns *] {string cat ic$i}]\n"
+    append d "echo RES done 1\n.endc\n.end\n"
+    return $d
+}
+
+# ------------------------------------------------------------------ waveform analysis
+proc readdat {file} {
+    set f [open $file]; set hdr [gets $f]; set data [read $f]; close $f
+    set names [regexp -all -inline {\S+} $hdr]
+    set cols [dict create]
+    set n [llength $names]
+    set rows [regexp -all -inline {\S+} $data]
+    for {set i 0} {$i < $n} {incr i} { set c($i) {} }
+    set j 0
+    foreach x $rows { lappend c([expr {$j % $n}]) $x; incr j }
+    for {set i 0} {$i < $n} {incr i} { dict set cols [lindex $names $i] $c($i) }
+    return $cols
+}
+proc col {cols name} {
+    if {$name eq ""} { return "" }
+    foreach k [dict keys $cols] { if {[string equal -nocase $k $name]} { return [dict get $cols $k] } }
+    error "vector $name missing in waveform"
+}
+proc interpv {tl yl t} {
+    set lo 0; set hi [expr {[llength $tl]-1}]
+    while {$hi-$lo > 1} { set m [expr {($lo+$hi)/2}]; if {[lindex $tl $m] <= $t} { set lo $m } else { set hi $m } }
+    set t0 [lindex $tl $lo]; set t1 [lindex $tl $hi]
+    if {$t1 == $t0} { return [lindex $yl $lo] }
+    return [expr {[lindex $yl $lo] + ([lindex $yl $hi]-[lindex $yl $lo])*($t-$t0)/($t1-$t0)}]
+}
+proc tavg {tl yl t0 t1} {
+    set s 0.0; set pt ""; set py ""
+    foreach t $tl y $yl {
+        if {$pt ne "" && $t > $t0 && $pt < $t1} {
+            set a [expr {max($pt,$t0)}]; set b [expr {min($t,$t1)}]
+            set s [expr {$s + 0.5*($py+$y)*($b-$a)}]
+        }
+        set pt $t; set py $y
+    }
+    return [expr {$s/($t1-$t0)}]
+}
+# headroom from op + tran: returns dict
+proc headroom {dir} {
+    global npns
+    set r [dict create vce 0 vce_dev "" vcb 0 vcb_dev "" ic 0 ic_dev "" vce_op 0 vce_op_dev ""]
+    foreach f {op.dat tran.dat} {
+        set cols [readdat [file join $dir $f]]
+        set k 0
+        foreach n $npns {
+            lassign $n inst c b e nx
+            set inst [string toupper [string range $inst 5 end]]
+            set vc [col $cols $c]; set vb [col $cols $b]; set ve [col $cols $e]
+            set ic [col $cols ic$k]
+            set len [llength $ic]
+            for {set i 0} {$i < $len} {incr i} {
+                set xc [expr {$vc eq "" ? 0.0 : [lindex $vc $i]}]
+                set xb [expr {$vb eq "" ? 0.0 : [lindex $vb $i]}]
+                set xe [expr {$ve eq "" ? 0.0 : [lindex $ve $i]}]
+                set vce [expr {$xc-$xe}]; set vcb [expr {$xc-$xb}]; set icm [expr {1000.0*[lindex $ic $i]/$nx}]
+                if {$f eq "op.dat" && $vce > [dict get $r vce_op]} { dict set r vce_op $vce; dict set r vce_op_dev $inst }
+                if {$vce > [dict get $r vce]} { dict set r vce $vce; dict set r vce_dev $inst }
+                if {$vcb > [dict get $r vcb]} { dict set r vcb $vcb; dict set r vcb_dev $inst }
+                if {$icm > [dict get $r ic]} { dict set r ic $icm; dict set r ic_dev $inst }
+            }
+            incr k
+        }
+    }
+    return $r
+}
+proc merge_headroom {key h {src func}} {
+    global R
+    foreach {q d} {vce vce_dev vcb vcb_dev ic ic_dev vce_op vce_op_dev} {
+        if {![dict exists $R($key) h_$q] || [dict get $h $q] > [dict get $R($key) h_$q]} {
+            dict set R($key) h_$q [dict get $h $q]; dict set R($key) h_$d [dict get $h $d]; dict set R($key) h_${q}_src $src
+        }
+    }
+}
+
+# latch pattern: 8 clock periods x 4 quarter-slots; CK high in slots 0,1. D changes T/8 into a slot.
+set latch_bits {1 0 1 1  1 1 0 0  0 1 0 1  0 0 1 0  1 1 0 1  0 0 1 1  1 0 1 0  0 1 1 0}
+set edge_ps 20
+set latch_fck_ghz 2.0
+set div_fck_ghz 2.0
+
+proc latch_stim {} {
+    global latch_bits edge_ps latch_fck_ghz
+    set T [expr {1e-9/$latch_fck_ghz}]; set s [expr {$T/4}]; set e [expr {$edge_ps*1e-12}]
+    set pwl "0 [lindex $latch_bits 0]"
+    set prev [lindex $latch_bits 0]
+    set j 0
+    foreach b $latch_bits {
+        if {$j > 0 && $b != $prev} {
+            set t [expr {$j*$s + $T/8}]
+            append pwl " [format %.4e [expr {$t-$e/2}]] $prev [format %.4e [expr {$t+$e/2}]] $b"
+        }
+        set prev $b; incr j
+    }
+    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=-$::sw*(1-v(dr))\nBDN dn 0 V=-$::sw*v(dr)\n"
+    append st "VCR cr 0 PULSE(0 1 0 $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
+    return [list $st [expr {[llength $latch_bits]*$s}] [expr {$T/200}]]
+}
+proc latch_eval {key dir} {
+    global R latch_bits latch_fck_ghz
+    set cols [readdat [file join $dir tran.dat]]
+    set tl [col $cols time]; set q [col $cols v(q)]; set qn [col $cols v(qn)]; set ivee [col $cols i(vee)]
+    set T [expr {1e-9/$latch_fck_ghz}]; set s [expr {$T/4}]
+    set stated [expr {$::P::stated_swing_mv/1000.0}]
+    set held ""; set ok 1; set fails {}
+    set qhi {}; set qlo {}; set qnhi {}; set qnlo {}
+    set j 0
+    foreach b $latch_bits {
+        set slot [expr {$j % 4}]
+        if {$slot < 2} { set exp $b; set held $b } else { set exp $held }
+        set tc [expr {($j+1)*$s - 0.08*$s}]
+        set vq [interpv $tl $q $tc]; set vqn [interpv $tl $qn $tc]; set vd [expr {$vq-$vqn}]
+        if {$exp} { lappend qhi $vq; lappend qnlo $vqn } else { lappend qlo $vq; lappend qnhi $vqn }
+        # logic state check (same threshold as the divider's hysteretic crossing detector):
+        # |Q-QN| must reach half the stated single-ended swing on the right side; swing is checked separately
+        if {($exp && $vd < $stated/2) || (!$exp && $vd > -$stated/2)} {
+            set ok 0; lappend fails [format "t=%.0fps exp=%d vdiff=%.0fmV" [expr {$tc*1e12}] $exp [expr {$vd*1000}]]
+        }
+        incr j
+    }
+    set sq [expr {[tcl::mathfunc::min {*}$qhi] - [tcl::mathfunc::max {*}$qlo]}]
+    set sqn [expr {[tcl::mathfunc::min {*}$qnhi] - [tcl::mathfunc::max {*}$qnlo]}]
+    dict set R($key) swing_mv [format %.1f [expr {1000*min($sq,$sqn)}]]
+    dict set R($key) power_mw [format %.3f [expr {1000*abs($::vee)*[tavg $tl $ivee [lindex $tl 0] [lindex $tl end]]}]]
+    dict set R($key) function [expr {$ok ? "pass" : "fail"}]
+    if {!$ok} { dict set R($key) function_detail [join [lrange $fails 0 4] "; "] }
+    merge_headroom $key [headroom $dir]
+}
+
+# divider: clock stimulus (pulse or sine), settle + window cycles
+set div_settle 10
+set div_window 32 ;# clock cycles (even) = 16 output cycles
+proc div_stim {fghz shape} {
+    global edge_ps div_settle div_window
+    set T [expr {1e-9/$fghz}]; set e [expr {$edge_ps*1e-12}]
+    if {$shape eq "pulse"} {
+        set st "VCR cr 0 PULSE(0 1 [format %.4e [expr {$T/4}]] $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
+        set tmax [expr {min($T/100, $e/4)}]
+    } else {
+        set st "VCR cr 0 SIN(0.5 0.5 ${fghz}g)\n"
+        set tmax [expr {$T/40}]
+    }
+    return [list $st [expr {($div_settle+$div_window)*$T}] $tmax]
+}
+proc div_eval {dir fghz} {
+    global div_settle div_window
+    set cols [readdat [file join $dir tran.dat]]
+    set tl [col $cols time]; set q [col $cols v(q)]; set qn [col $cols v(qn)]; set ivee [col $cols i(vee)]
+    set T [expr {1e-9/$fghz}]
+    set t0 [expr {$div_settle*$T}]; set t1 [expr {($div_settle+$div_window)*$T}]
+    set stated [expr {$::P::stated_swing_mv/1000.0}]
+    set h [expr {$stated/2}]
+    # hysteretic crossings of vdiff
+    set state 0; set xs {}
+    foreach t $tl a $q b $qn {
+        set v [expr {$a-$b}]
+        if {$v > $h && $state != 1} { if {$state != 0} { lappend xs $t }; set state 1 }
+        if {$v < -$h && $state != -1} { if {$state != 0} { lappend xs $t }; set state -1 }
+    }
+    set win [lmap x $xs {expr {$x > $t0 && $x <= $t1 ? $x : [continue]}}]
+    set n [llength $win]
+    set regular 1
+    for {set i 1} {$i < $n} {incr i} {
+        set dt [expr {[lindex $win $i]-[lindex $win $i-1]}]
+        if {$dt < 0.5*$T || $dt > 1.5*$T} { set regular 0 }
+    }
+    set divides [expr {$n == $div_window && $regular}]
+    # swing: per output period (2 clock periods) max-min of Q and QN; min over periods
+    set sw 1e9
+    for {set k 0} {$k < $div_window/2} {incr k} {
+        set a [expr {$t0 + 2*$k*$T}]; set b [expr {$a + 2*$T}]
+        foreach y [list $q $qn] {
+            set mx -1e9; set mn 1e9
+            foreach t $tl v $y { if {$t >= $a && $t <= $b} { if {$v > $mx} {set mx $v}; if {$v < $mn} {set mn $v} } }
+            set sw [expr {min($sw, $mx-$mn)}]
+        }
+    }
+    set p [expr {1000*abs($::vee)*[tavg $tl $ivee $t0 $t1]}]
+    return [dict create divides $divides transitions $n expected $div_window swing_mv [expr {1000*$sw}] power_mw $p]
+}
+
+# ------------------------------------------------------------------ scheduling
+set pending 0
+# Numerical option ladder: the kit VBIC (self-heating on) occasionally aborts with "timestep too
+# small" at clock edges; a run that aborts is retried with the next (equally or more accurate) set.
+set opt_ladder {{method=gear reltol=1e-4} {method=trap reltol=1e-4} {method=gear reltol=1e-5 maxord=2}}
+proc sim {dir deck cb {lvl 0}} {
+    set o [lindex $::opt_ladder $lvl]
+    if {$::opt(-rshunt) ne ""} { append o " rshunt=$::opt(-rshunt)" }
+    # ngspice defaults to 2 OpenMP threads (num_threads), which is read when a circuit is loaded:
+    # the deck is split into the circuit (ckt.sp) and a control wrapper that sets num_threads=1
+    # first, so each job is one thread and -jobs N means N cores.
+    set full [string map [list @OPTS@ "option $o"] $deck]
+    set i [string first "\n.control\n" $full]
+    file mkdir $dir
+    ulx::writefile [file join $dir ckt.sp] "[string range $full 0 $i].end\n"
+    set ctl [string range $full [expr {$i+10}] [expr {[string first "\n.endc" $full]}]]
+    set wrap "* control wrapper for ckt.sp\n.control\nset num_threads=1\nsource ckt.sp\n$ctl.endc\n.end\n"
+    ulx::submit $dir bench.sp $wrap [list apply {{dir deck cb lvl res log rc} {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $log] && $lvl+1 < [llength $::opt_ladder]} {
+            incr ::retries
+            sim $dir $deck $cb [expr {$lvl+1}]
+            return
+        }
+        {*}$cb $res $log $rc
+    }} $dir $deck $cb $lvl]
+}
+set retries 0
+proc finish_one {} { incr ::pending -1; if {$::pending == 0} { set ::alldone 1 } }
+proc check_log {key what res log rc} {
+    if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line} $log]} {
+        set tail [join [lrange [split [string trim $log] \n] end-6 end] "\n    "]
+        set why "ngspice failed"
+        if {[regexp -nocase {timestep too small[^\n]*} $log m]} { set why "transient did not converge with any option set ($m)" }
+        dict set ::R($key) error "$what: $why\n    $tail"
+        return 0
+    }
+    return 1
+}
+proc tog_works {ev} {
+    return [expr {[dict get $ev divides] && [dict get $ev swing_mv] >= $::P::stated_swing_mv}]
+}
+proc tog_step {key dir f} {
+    global opt
+    set t [dict get $::R($key) tog]
+    set n [dict get $t n]; dict set t n [incr n]; dict set ::R($key) tog $t
+    lassign [div_stim $f sine] st tstop tmax
+    lassign [split $key /] corner temp
+    sim $dir/tog$n [deck $corner $temp tog$f $st $tstop $tmax] [list apply {{key dir f res log rc} {
+        global opt
+        set t [dict get $::R($key) tog]
+        set works 0
+        if {[check_log $key "toggle ${f}GHz" $res $log $rc]} {
+            if {[catch {div_eval $dir $f} ev]} { dict set ::R($key) error "analysis: $ev"; finish_one; return }
+            set works [tog_works $ev]
+            merge_headroom $key [headroom $dir] "sine ${f}GHz"
+            dict lappend t trace [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev transitions]]
+        } else { finish_one; return }
+        if {$works} { dict set t lo $f } else { dict set t hi $f }
+        dict set ::R($key) tog $t
+        set lo [dict get $t lo]; set hi [dict get $t hi]
+        if {$f == $opt(-fmin) && !$works} { dict set ::R($key) toggle_note "fails at fmin $opt(-fmin) GHz"; finish_one; return }
+        if {$f == $opt(-fmin)} { tog_step $key [file dirname $dir] $opt(-fmax); return }
+        if {$f == $opt(-fmax) && $works} { dict set ::R($key) toggle_note ">= fmax"; finish_one; return }
+        if {$hi - $lo <= $opt(-fres)} { finish_one; return }
+        tog_step $key [file dirname $dir] [format %.3f [expr {($lo+$hi)/2.0}]]
+    }} $key $dir/tog$n $f]
+}
+
+array set R {}
+set t_start [clock milliseconds]
+foreach corner $opt(-corners) {
+    foreach temp $opt(-temps) {
+        set key $corner/$temp
+        set R($key) [dict create corner $corner temp_c $temp]
+        set dir [file join $rundir ${corner}_T$temp]
+        if {$P::bench_kind eq "latch"} {
+            lassign [latch_stim] st tstop tmax
+            incr pending
+            sim $dir/func [deck $corner $temp func $st $tstop $tmax] [list apply {{key dir res log rc} {
+                if {[check_log $key func $res $log $rc]} {
+                    if {[catch {latch_eval $key $dir} err]} { dict set ::R($key) error "analysis: $err" }
+                }
+                finish_one
+            }} $key $dir/func]
+        } else {
+            # functional (pulse clock) run
+            lassign [div_stim $div_fck_ghz pulse] st tstop tmax
+            incr pending
+            sim $dir/func [deck $corner $temp func $st $tstop $tmax] [list apply {{key dir res log rc} {
+                if {[check_log $key func $res $log $rc] && ![catch {div_eval $dir $::div_fck_ghz} ev]} {
+                    dict set ::R($key) function [expr {[dict get $ev divides] ? "pass" : "fail"}]
+                    if {![dict get $ev divides]} { dict set ::R($key) function_detail "[dict get $ev transitions] output transitions in [dict get $ev expected] clock cycles" }
+                    dict set ::R($key) swing_mv [format %.1f [dict get $ev swing_mv]]
+                    dict set ::R($key) power_mw [format %.3f [dict get $ev power_mw]]
+                    merge_headroom $key [headroom $dir]
+                } elseif {[info exists ev]} { dict set ::R($key) error "analysis: $ev" }
+                finish_one
+            }} $key $dir/func]
+            # toggle search: verify fmin, fmax, then bisect
+            dict set R($key) tog [dict create lo "" hi "" n 0]
+            incr pending
+            tog_step $key $dir $opt(-fmin)
+        }
+    }
+}
+if {$pending} { vwait alldone }
+set elapsed [expr {([clock milliseconds]-$t_start)/1000.0}]
+
+# ------------------------------------------------------------------ report
+proc jstr {s} { return "\"[string map {\\ \\\\ \" \\\" \n \\n \t \\t} $s]\"" }
+proc f4 {v} { if {[string is double -strict $v]} { return [format %.4f $v] }; return "" }
+proc jnum {v} { if {$v eq "" || ![string is double -strict $v]} { return null }; return $v }
+set failures {}
+set runs {}
+foreach corner $opt(-corners) {
+    foreach temp $opt(-temps) {
+        set r $R($corner/$temp)
+        set checked [expr {$temp <= $opt(-check_max_temp)}]
+        set get [list apply {{r k} { expr {[dict exists $r $k] ? [dict get $r $k] : ""} }}]
+        set tog ""
+        if {$P::bench_kind eq "div2" && [dict exists $r tog]} { set tog [dict get [dict get $r tog] lo] }
+        set fn [{*}$get $r function]; if {$fn eq ""} { set fn fail }
+        set hr pass
+        set why {}
+        if {[{*}$get $r error] ne ""} { lappend why [dict get $r error]; set fn fail }
+        if {[{*}$get $r h_vce] eq "" || [dict get $r h_vce] > $limit(bvceo_v)} { set hr fail; lappend why "Vce [{*}$get $r h_vce] V ([{*}$get $r h_vce_dev]) > BVCEO $limit(bvceo_v)" }
+        if {[{*}$get $r h_vcb] eq "" || [dict get $r h_vcb] > $limit(bvcbo_v)} { set hr fail; lappend why "Vcb [{*}$get $r h_vcb] V > BVCBO $limit(bvcbo_v)" }
+        if {[{*}$get $r h_ic] eq "" || [dict get $r h_ic] > $limit(icmax_ma_per_emitter)} { set hr fail; lappend why "Ic [{*}$get $r h_ic] mA/emitter > $limit(icmax_ma_per_emitter)" }
+        if {$fn ne "pass"} { lappend why "function fail [{*}$get $r function_detail]" }
+        set swing [{*}$get $r swing_mv]
+        if {$swing eq "" || $swing < $P::stated_swing_mv} { lappend why "swing ${swing} mV < stated $P::stated_swing_mv mV" }
+        set status [expr {[llength $why] ? "fail" : "pass"}]
+        if {$checked && [llength $why]} { lappend failures "$corner ${temp}C: [join $why {; }]" }
+        set j "    {\"corner\": [jstr $corner], \"temp_c\": $temp, \"checked\": [expr {$checked?"true":"false"}], \"status\": [jstr $status],"
+        append j " \"swing_mv\": [jnum $swing], \"power_mw\": [jnum [{*}$get $r power_mw]], \"toggle_ghz\": [jnum $tog],"
+        append j " \"function\": [jstr $fn], \"vce_max_v\": [jnum [f4 [{*}$get $r h_vce]]], \"vce_max_dev\": [jstr [{*}$get $r h_vce_dev]], \"vce_max_run\": [jstr [{*}$get $r h_vce_src]], \"vce_op_max_v\": [jnum [f4 [{*}$get $r h_vce_op]]], \"vce_op_max_dev\": [jstr [{*}$get $r h_vce_op_dev]],"
+        append j " \"vcb_max_v\": [jnum [f4 [{*}$get $r h_vcb]]], \"vcb_max_dev\": [jstr [{*}$get $r h_vcb_dev]],"
+        append j " \"ic_max_ma_per_emitter\": [jnum [f4 [{*}$get $r h_ic]]], \"ic_max_dev\": [jstr [{*}$get $r h_ic_dev]], \"headroom\": [jstr $hr]"
+        if {$P::bench_kind eq "div2" && [dict exists $r tog]} {
+            set tr [expr {[dict exists [dict get $r tog] trace] ? [dict get [dict get $r tog] trace] : {}}]
+            append j ", \"toggle_search\": \[[join [lmap x $tr {format {{"f_ghz": %s, "works": %s, "swing_mv": %s, "transitions": %s}} {*}[lreplace $x 1 1 [expr {[lindex $x 1]?"true":"false"}]]}] {, }]\]"
+            if {[{*}$get $r toggle_note] ne ""} { append j ", \"toggle_note\": [jstr [dict get $r toggle_note]]" }
+        }
+        if {[llength $why]} { append j ", \"problems\": [jstr [join $why {; }]]" }
+        append j "}"
+        lappend runs $j
+        puts [format "%-8s %5s C  %-4s swing %6s mV  power %7s mW  toggle %7s GHz  func %-4s  Vce %s V (%s) Vcb %s V  Ic %s mA/em%s" \
+            $corner $temp $status $swing [{*}$get $r power_mw] $tog $fn [f4 [{*}$get $r h_vce]] [{*}$get $r h_vce_dev] \
+            [f4 [{*}$get $r h_vcb]] [f4 [{*}$get $r h_ic]] [expr {$checked ? "" : "  (report only)"}]]
+    }
+}
+set json "{\n  \"cell\": [jstr $cell],\n  \"netlist\": [jstr [file normalize $opt(-netlist)]],\n  \"area_um2\": [jnum $opt(-area)],\n"
+append json "  \"stated_swing_mv\": $P::stated_swing_mv,\n  \"check_max_temp_c\": $opt(-check_max_temp),\n"
+append json "  \"limits\": {\"bvceo_v\": $limit(bvceo_v), \"bvcbo_v\": $limit(bvcbo_v), \"icmax_ma_per_emitter\": $limit(icmax_ma_per_emitter)},\n"
+append json "  \"bench\": {\"tail_ref_ma\": $P::tail_target_ma, \"drive_swing_mv\": $P::drive_swing_mv, \"vee_v\": $P::vee_v, \"res_corner\": \"res_typ\", \"fmin_ghz\": $opt(-fmin), \"fmax_ghz\": $opt(-fmax), \"fres_ghz\": $opt(-fres), \"jobs\": $opt(-jobs), \"elapsed_s\": $elapsed, \"numeric_retries\": $retries, \"rshunt\": [jnum $opt(-rshunt)]},\n"
+append json "  \"pass\": [expr {[llength $failures] ? "false" : "true"}],\n"
+append json "  \"runs\": \[\n[join $runs ",\n"]\n  \]\n}\n"
+file mkdir [file dirname $outfile]
+ulx::writefile $outfile $json
+puts "results: $outfile  (${elapsed} s, $opt(-jobs) jobs, $retries numeric retries)"
+if {[llength $failures]} {
+    puts stderr "run_cell: FAIL $cell ([file tail $opt(-netlist)]):"
+    foreach f $failures { puts stderr "  $f" }
+    exit 1
+}
+puts "run_cell: PASS $cell"
+exit 0

@@ -1,0 +1,111 @@
+#!/usr/bin/env tclsh
+# tests/bench/run_tests.tcl -- regression tests for bench/run_cell.tcl on the hand CDL netlists.
+#   1. ulx_cml_latch, ulx_cml_div2 CDL: bench must PASS (exit 0)
+#   2. tail-halved twins (tail degeneration resistor doubled = two identical rppd in series):
+#      bench must FAIL with swing < stated at 125 C
+#   3. latch twin with D<->CK (and DN<->CKN) swapped at the pins: bench must FAIL function
+#   4. bad input (unknown cell / corner, missing netlist): non-zero exit with a message
+# Usage: tclsh tests/bench/run_tests.tcl ?-jobs N?  (default: all CPUs)  Outputs go to build/tests/bench/.
+set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set jobs [expr {[lindex $argv 0] eq "-jobs" ? [lindex $argv 1] : [exec env -u OMP_NUM_THREADS nproc]}]
+set bench [file join $repo bench run_cell.tcl]
+set out [file join $repo build tests bench]
+file mkdir $out
+set fails 0
+proc readf {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+proc writef {p t} { set f [open $p w]; puts -nonewline $f $t; close $f }
+proc run {name args} {
+    global bench jobs
+    set i [lsearch $args -out]
+    if {$i >= 0} { file delete -force [lindex $args $i+1] }
+    set t0 [clock milliseconds]
+    set rc [catch {exec tclsh $bench {*}$args -jobs $jobs 2>@1} msg opts]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    puts "---- $name: exit $code, ${dt} s"
+    puts $msg
+    return [list $code $msg $dt]
+}
+proc check {name cond} {
+    global fails
+    if {$cond} { puts "ok   $name" } else { puts "FAIL $name"; incr fails }
+}
+# minimal JSON access: list of runs as dicts (flat values only)
+proc runs_of {json} {
+    set res {}
+    foreach {- body} [regexp -all -inline {\{("corner"[^\{\}]*?)(?:, "toggle_search"|\})} $json] {
+        set d {}
+        foreach {- k v} [regexp -all -inline {"([a-z_0-9]+)": ("[^"]*"|[-0-9.eE]+|null|true|false)} $body] {
+            dict set d $k [string trim $v \"]
+        }
+        lappend res $d
+    }
+    return $res
+}
+# twin: every rppd with a terminal on VEE (tail degeneration) becomes two identical rppd in series
+proc tail_halved {text} {
+    set out {}
+    foreach line [split $text \n] {
+        set t [regexp -all -inline {\S+} $line]
+        set m [lsearch -nocase $t rppd]
+        if {[string match -nocase R* [lindex $t 0]] && $m > 2 && "VEE" in [string toupper [lrange $t 1 2]]} {
+            lassign $t n a b
+            lappend out "$n $a ${n}_TWINMID [join [lrange $t 3 end]]" "${n}TWIN ${n}_TWINMID $b [join [lrange $t 3 end]]"
+        } else { lappend out $line }
+    }
+    return [join $out \n]
+}
+set times {}
+foreach cell {ulx_cml_latch ulx_cml_div2} {
+    set cdl [file join $repo cells $cell $cell.cdl]
+    lassign [run "$cell nominal" -cell $cell -netlist $cdl -out $out/$cell/results.json] code msg dt
+    dict set times "$cell nominal (2 corners x 4 temps)" $dt
+    check "$cell nominal passes" [expr {$code == 0}]
+    set twin $out/$cell/${cell}_tailhalf.cdl
+    file mkdir $out/$cell
+    writef $twin [tail_halved [readf $cdl]]
+    check "$cell twin really has doubled degeneration" [regexp {TWINMID} [readf $twin]]
+    lassign [run "$cell tail halved" -cell $cell -netlist $twin -out $out/$cell/tailhalf.json -temps {27 125}] code msg dt
+    dict set times "$cell tail-halved twin (2 corners x 2 temps)" $dt
+    check "$cell tail-halved bench exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $msg]}]
+    set stated [lindex [regexp -inline {"stated_swing_mv": ([0-9.]+)} [readf $out/$cell/tailhalf.json]] 1]
+    foreach r [runs_of [readf $out/$cell/tailhalf.json]] {
+        if {[dict get $r temp_c] == 125} {
+            check "$cell tail-halved [dict get $r corner] 125C swing [dict get $r swing_mv] < stated $stated" \
+                [expr {[dict get $r swing_mv] ne "null" && [dict get $r swing_mv] < $stated}]
+        }
+    }
+}
+# latch with the D and CK nets swapped inside the cell (wiring error: the data pair is driven by the
+# clock and the clock pair by the data); the pin header is unchanged, the bench binds pins by name
+set cdl [readf [file join $repo cells ulx_cml_latch ulx_cml_latch.cdl]]
+set sw {}
+foreach line [split $cdl \n] {
+    if {[regexp {^\s*[QqRr]} $line]} {
+        set swapmap {D CK DN CKN CK D CKN DN}
+        set line [join [lmap t [regexp -all -inline {\S+} $line] {expr {[dict exists $swapmap $t] ? [dict get $swapmap $t] : $t}}]]
+    }
+    lappend sw $line
+}
+set swapped [join $sw \n]
+check "swap twin differs" [expr {$swapped ne $cdl}]
+writef $out/ulx_cml_latch/ulx_cml_latch_dckswap.cdl $swapped
+lassign [run "latch D/CK swapped" -cell ulx_cml_latch -netlist $out/ulx_cml_latch/ulx_cml_latch_dckswap.cdl -out $out/ulx_cml_latch/dckswap.json] code msg dt
+check "latch D/CK swap exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $msg]}]
+set nf 0
+foreach r [runs_of [readf $out/ulx_cml_latch/dckswap.json]] { if {[dict get $r function] eq "fail"} { incr nf } }
+check "latch D/CK swap: function fails in all $nf runs" [expr {$nf == [llength [runs_of [readf $out/ulx_cml_latch/dckswap.json]]] && $nf > 0}]
+# bad input
+set lcdl [file join $repo cells ulx_cml_latch ulx_cml_latch.cdl]
+foreach {what args pat} [list \
+    "unknown cell"   [list -cell ulx_nope -netlist $lcdl -out $out/bad.json] {unknown cell} \
+    "unknown corner" [list -cell ulx_cml_latch -netlist $lcdl -out $out/bad.json -corners hbt_xyz] {unknown corner} \
+    "missing netlist" [list -cell ulx_cml_latch -netlist $out/none.spice -out $out/bad.json] {netlist not found} \
+    "wrong subckt"   [list -cell ulx_cml_div2 -netlist $lcdl -out $out/bad.json] {no .subckt} ] {
+    lassign [run $what {*}$args] code msg
+    check "$what -> exit $code with message" [expr {$code != 0 && [regexp -nocase $pat $msg]}]
+}
+puts "\ntimes (jobs=$jobs):"
+dict for {k v} $times { puts [format "  %-48s %6.1f s" $k $v] }
+if {$fails} { puts "\n$fails test(s) FAILED"; exit 1 }
+puts "\nall bench tests passed"

@@ -1,0 +1,15 @@
+# Post-layout proof on the Magic-extracted netlists (parasitic R and C), hbt_typ and hbt_wcs,
+# -40/27/125 C checked, 150 C reported; and the twins that must fail.
+set bench "tclsh bench/run_cell.tcl -rshunt 1e12 -jobs [exec nproc]"
+foreach c $::cells {
+    check "$c: post-layout function, stated swing, headroom at hbt_typ/hbt_wcs, -40..125 C" pass \
+        "make --no-print-directory CELL=$c sim" "run_cell: PASS $c"
+    set p build/$c/$c.pex.spice
+    check "$c twin: tail mirror current halved fails the stated swing at 125 C" fail \
+        "tclsh tests/make_twin.tcl tailhalf $c $p build/twins/$c.tailhalf.spice && $bench -cell $c -netlist build/twins/$c.tailhalf.spice -params cells/$c/params.tcl -temps 125 -out build/twins/$c.tailhalf.json" \
+        "125 C  fail swing"
+}
+set d [pwd]/build/twins/dckswap
+check "ulx_cml_latch twin: D/DN and CK/CKN swapped fails function post-layout" fail \
+    "tclsh tests/make_twin.tcl dckswap ulx_cml_latch $d && make --no-print-directory CELL=ulx_cml_latch CELLS_DIR=$d BUILD=$d/build pex && $bench -cell ulx_cml_latch -netlist $d/build/ulx_cml_latch/ulx_cml_latch.pex.spice -params cells/ulx_cml_latch/params.tcl -temps 27 -out $d/r.json" \
+    "func fail"
