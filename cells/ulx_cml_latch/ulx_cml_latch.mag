@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797385927
+timestamp 1797386989
 << checkpaint >>
 rect -1200 7156 4800 7735
 rect -1650 1774 8450 7156

@@ -41,14 +41,20 @@ proc strap_via {x ys yt} {
 
 # One latch body at x offset ox. n: dict of net roles -> used only for which track a base goes to.
 #   ckside: "CK" if this latch is transparent on CK high (QC1 base on the CK track), else "CKN".
-proc latch_body {ox tag ckside devs} {
+# Local x (0..BODY_W) of a latch body to cell x; a mirrored body has its data side on the right.
+set BODY_W 34.0
+proc X {dx} {
+    upvar 1 ox ox mirror mirror
+    return [expr {$mirror ? $ox+$::BODY_W-$dx : $ox+$dx}]
+}
+proc latch_body {ox tag ckside devs {mirror 0}} {
     global y1 y2 y3 y4 yVB yCK yCKN yA yB yQ yQN WW
     lassign $devs npn rl re lre
-    set xD1 [expr {$ox+4}];  set xD2 [expr {$ox+12}]
-    set xH1 [expr {$ox+20}]; set xH2 [expr {$ox+28}]
-    set xC1 [expr {$ox+8}];  set xC2 [expr {$ox+24}]
-    set xT  [expr {$ox+16}]; set xRE [expr {$ox+22}]
-    set xq  [expr {$ox+32.4}]; set xqn [expr {$ox+33.2}]
+    set xD1 [X 4];  set xD2 [X 12]
+    set xH1 [X 20]; set xH2 [X 28]
+    set xC1 [X 8];  set xC2 [X 24]
+    set xT  [X 16]; set xRE [X 22]
+    set xq  [X 32.4]; set xqn [X 33.2]
     foreach {i x} [list QD1 $xD1 QD2 $xD2 QH1 $xH1 QH2 $xH2] { npn $npn $tag$i $x $y3 }
     npn $npn ${tag}QC1 $xC1 $y2
     npn $npn ${tag}QC2 $xC2 $y2
@@ -78,7 +84,7 @@ proc latch_body {ox tag ckside devs} {
     stub_to_m3 $xT [expr {$y1-1.135}] $yVB
     set yre [expr {$y1-[rppd_pad $lre]}]
     mw::use $re ${tag}RE $xRE $yre
-    mw::rect metal2 $xT [expr {$y1-0.3}] [expr {$xRE+0.2}] [expr {$y1+0.3}]
+    mw::rect metal2 $xT [expr {$y1-0.3}] [X 22.2] [expr {$y1+0.3}]
     mw::via via1 $xRE $y1 0.3
     set ybot [expr {$yre-[rppd_pad $lre]}]
     mw::wire metal1 $WW $xRE $ybot $xRE 1.0
@@ -149,28 +155,39 @@ mw::wire metal3 $WW [dict get $p xqn] $yQN $W $yQN; pin metal3 [expr {$W-0.3}] [
 mw::write [file join $root cells ulx_cml_latch ulx_cml_latch.mag]
 mw::normalize [file join $root cells ulx_cml_latch] ulx_cml_latch
 
-# --- ulx_cml_div2: master (transparent on CK high) and slave (on CKN high) side by side ---
+# --- ulx_cml_div2: master (transparent on CK high) mirrored, so its data side faces the slave's ---
+# The four cross connections (master Q/QN -> slave D/DN, slave QN/Q -> master D/DN, the inversion
+# that divides) then stay in the middle of the cell instead of running its whole width.
 mw::reset
-set W 70.4
-set m [latch_body 1.0 M_ CK $devs]
+set W 69.6
+set m [latch_body 1.0 M_ CK $devs 1]
 set s [latch_body 35.0 S_ CKN $devs]
 frame $W
 # clock tracks from the left edge past the last clock-pair base
-mw::wire metal3 $WW 0 $yCK [dict get $s xC2] $yCK;   pin metal3 0 [expr {$yCK-0.15}] 0.3 [expr {$yCK+0.15}] CK
-mw::wire metal3 $WW 0 $yCKN [dict get $s xC2] $yCKN; pin metal3 0 [expr {$yCKN-0.15}] 0.3 [expr {$yCKN+0.15}] CKN
-# master Q/QN -> slave D/DN on the lower metal3 tracks
-mw::wire metal3 $WW [dict get $m xq] $yA [dict get $s xD1] $yA
-mw::wire metal3 $WW [dict get $m xqn] $yB [dict get $s xD2] $yB
-# slave QN -> master D and slave Q -> master DN on metal4 over the top (the inversion that divides)
-set xa [expr {1.0+1.0}]; set xb [expr {1.0+1.6}]
-set yf1 28.2; set yf2 27.4
-set xr1 [expr {$W-1.0}]; set xr2 [expr {$W-1.6}]
-mw::via via3 $xr1 $yQN; mw::wire metal4 $WW $xr1 $yQN $xr1 $yf1; mw::wire metal4 $WW $xr1 $yf1 $xa $yf1
-mw::wire metal4 $WW $xa $yf1 $xa $yA; mw::via via3 $xa $yA
-mw::wire metal3 $WW $xa $yA [dict get $m xD1] $yA
-mw::via via3 $xr2 $yQ; mw::wire metal4 $WW $xr2 $yQ $xr2 $yf2; mw::wire metal4 $WW $xr2 $yf2 $xb $yf2
-mw::wire metal4 $WW $xb $yf2 $xb $yB; mw::via via3 $xb $yB
-mw::wire metal3 $WW $xb $yB [dict get $m xD2] $yB
+set xck [expr {max([dict get $s xC1],[dict get $s xC2])}]
+mw::wire metal3 $WW 0 $yCK $xck $yCK;   pin metal3 0 [expr {$yCK-0.15}] 0.3 [expr {$yCK+0.15}] CK
+mw::wire metal3 $WW 0 $yCKN $xck $yCKN; pin metal3 0 [expr {$yCKN-0.15}] 0.3 [expr {$yCKN+0.15}] CKN
+set mD1 [dict get $m xD1]; set mD2 [dict get $m xD2]; set sD1 [dict get $s xD1]; set sD2 [dict get $s xD2]
+# master Q -> slave D: metal3 on the Q track, a metal2 drop in the gap, metal3 on the D track
+set xa [expr {$mD1+4.5}]
+mw::wire metal3 $WW $mD2 $yQ $xa $yQ; mw::via via2 $xa $yQ
+mw::wire metal2 $WW $xa $yQ $xa $yA;  mw::via via2 $xa $yA
+mw::wire metal3 $WW $xa $yA $sD1 $yA
+# slave QN -> master D: the same, one track to the left
+set xc [expr {$mD1+3.3}]
+mw::wire metal3 $WW $sD1 $yQN $xc $yQN; mw::via via2 $xc $yQN
+mw::wire metal2 $WW $xc $yQN $xc $yA;   mw::via via2 $xc $yA
+mw::wire metal3 $WW $xc $yA $mD1 $yA
+# master QN -> slave DN on metal4
+set xb1 [expr {$mD1-1.2}]; set xb2 [expr {$sD2-2.4}]
+mw::via via3 $xb1 $yQN; mw::wire metal4 $WW $xb1 $yQN $xb2 $yQN
+mw::wire metal4 $WW $xb2 $yQN $xb2 $yB; mw::via via3 $xb2 $yB
+mw::wire metal3 $WW $xb2 $yB $sD2 $yB
+# slave Q -> master DN on metal4, under the other one
+set xd1 [expr {$sD2+2.4}]; set xd2 [expr {$mD2+2.4}]; set yd [expr {$yB-1.0}]
+mw::via via3 $xd1 $yQ; mw::wire metal4 $WW $xd1 $yQ $xd1 $yd
+mw::wire metal4 $WW $xd1 $yd $xd2 $yd; mw::wire metal4 $WW $xd2 $yd $xd2 $yB; mw::via via3 $xd2 $yB
+mw::wire metal3 $WW $xd2 $yB $mD2 $yB
 # outputs: the slave's output tracks to the right edge
 mw::wire metal3 $WW [dict get $s xq] $yQ $W $yQ;    pin metal3 [expr {$W-0.3}] [expr {$yQ-0.15}] $W [expr {$yQ+0.15}] Q
 mw::wire metal3 $WW [dict get $s xqn] $yQN $W $yQN; pin metal3 [expr {$W-0.3}] [expr {$yQN-0.15}] $W [expr {$yQN+0.15}] QN
