@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386990
+timestamp 1797387302
 << checkpaint >>
 rect 2400 7156 11600 7735
 rect -1250 1774 15250 7156
@@ -11,33 +11,33 @@ rect 1150 -1586 6450 -1492
 rect 7550 -1492 13600 94
 rect 7550 -1586 12850 -1492
 << ptapdiff >>
-rect 40 6180 6900 6200
+rect 40 6180 6700 6200
 rect 40 60 60 6180
-rect 6880 6148 6900 6180
-rect 92 6128 6900 6148
-rect 7020 6180 13880 6200
-rect 7020 6148 7040 6180
-rect 7020 6128 13828 6148
+rect 6680 6148 6700 6180
+rect 92 6128 6700 6148
+rect 6820 6180 13480 6200
+rect 6820 6148 6840 6180
+rect 6820 6128 13428 6148
 rect 92 112 112 6128
-rect 13808 112 13828 6128
-rect 92 92 13828 112
-rect 13860 60 13880 6180
-rect 40 40 13880 60
+rect 13408 112 13428 6128
+rect 92 92 13428 112
+rect 13460 60 13480 6180
+rect 40 40 13480 60
 << ptapdiffcont >>
-rect 60 6148 6880 6180
+rect 60 6148 6680 6180
 rect 60 92 92 6148
-rect 7040 6148 13860 6180
-rect 13828 92 13860 6148
-rect 60 60 13860 92
+rect 6840 6148 13460 6180
+rect 13428 92 13460 6148
+rect 60 60 13460 92
 << metal1 >>
-rect 50 6180 6890 6190
+rect 50 6180 6690 6190
 rect 50 280 60 6180
-rect 6880 6148 6890 6180
+rect 6680 6148 6690 6180
 rect 0 60 60 280
-rect 92 6138 6890 6148
-rect 7030 6180 13870 6190
-rect 7030 6148 7040 6180
-rect 7030 6138 13828 6148
+rect 92 6138 6690 6148
+rect 6830 6180 13470 6190
+rect 6830 6148 6840 6180
+rect 6830 6138 13428 6148
 rect 92 280 102 6138
 rect 4570 5725 4630 5735
 rect 4570 5685 4580 5725
@@ -81,11 +81,11 @@ rect 11420 1040 11430 1080
 rect 11370 1030 11430 1040
 rect 2570 280 2630 568
 rect 11370 280 11430 568
-rect 13818 280 13828 6138
-rect 92 92 13828 280
-rect 13860 280 13870 6180
-rect 13860 60 13920 280
-rect 0 40 13920 60
+rect 13418 280 13428 6138
+rect 92 92 13428 280
+rect 13460 280 13470 6180
+rect 13460 60 13520 280
+rect 0 40 13520 60
 << via1 >>
 rect 4580 5685 4620 5725
 rect 6180 5685 6220 5725
@@ -126,7 +126,7 @@ rect 11380 1040 11420 1080
 rect 3780 813 3820 853
 rect 10180 813 10220 853
 << metal2 >>
-rect 0 5960 13920 6200
+rect 0 5960 13520 6200
 rect 4570 5725 4630 5960
 rect 4570 5685 4580 5725
 rect 4620 5685 4630 5725
@@ -146,103 +146,103 @@ rect 9370 5675 9430 5685
 rect 4570 5435 4630 5445
 rect 4570 5395 4580 5435
 rect 4620 5395 4630 5435
-rect 322 5080 398 5098
-rect 322 5040 340 5080
-rect 380 5040 398 5080
-rect 322 5022 398 5040
-rect 2962 5080 3038 5098
-rect 2962 5040 2980 5080
-rect 3020 5040 3038 5080
-rect 2962 5022 3038 5040
-rect 330 3818 390 5022
-rect 482 4920 558 4938
-rect 482 4880 500 4920
-rect 540 4880 558 4920
-rect 482 4862 558 4880
-rect 1362 4920 1438 4938
-rect 1362 4880 1380 4920
-rect 1420 4880 1438 4920
-rect 1362 4862 1438 4880
-rect 490 3978 550 4862
-rect 1370 4667 1430 4862
+rect 2962 5280 3038 5298
+rect 2962 5240 2980 5280
+rect 3020 5240 3038 5280
+rect 2962 5222 3038 5240
+rect 3542 5280 3618 5298
+rect 3542 5240 3560 5280
+rect 3600 5240 3618 5280
+rect 3542 5222 3618 5240
+rect 1362 4840 1438 4858
+rect 1362 4800 1380 4840
+rect 1420 4800 1438 4840
+rect 1362 4782 1438 4800
+rect 1370 4667 1430 4782
 rect 1370 4627 1380 4667
 rect 1420 4627 1430 4667
 rect 1370 4626 1430 4627
-rect 2970 4667 3030 5022
-rect 4570 4938 4630 5395
-rect 6170 5435 6230 5445
-rect 6170 5395 6180 5435
-rect 6220 5395 6230 5435
-rect 6170 5098 6230 5395
-rect 7770 5435 7830 5445
-rect 7770 5395 7780 5435
-rect 7820 5395 7830 5435
-rect 7770 5098 7830 5395
-rect 9370 5435 9430 5445
-rect 9370 5395 9380 5435
-rect 9420 5395 9430 5435
-rect 6162 5080 6238 5098
-rect 6162 5040 6180 5080
-rect 6220 5040 6238 5080
-rect 6162 5022 6238 5040
-rect 6822 5080 6898 5098
-rect 6822 5040 6840 5080
-rect 6880 5040 6898 5080
-rect 6822 5022 6898 5040
-rect 7762 5080 7838 5098
-rect 7762 5040 7780 5080
-rect 7820 5040 7838 5080
-rect 7762 5022 7838 5040
-rect 4562 4920 4638 4938
-rect 4562 4880 4580 4920
-rect 4620 4880 4638 4920
-rect 4562 4862 4638 4880
+rect 2970 4667 3030 5222
 rect 2970 4627 2980 4667
 rect 3020 4627 3030 4667
 rect 2970 4626 3030 4627
-rect 4570 4667 4630 4862
-rect 4570 4627 4580 4667
-rect 4620 4627 4630 4667
-rect 4570 4626 4630 4627
-rect 6170 4667 6230 5022
-rect 6170 4627 6180 4667
-rect 6220 4627 6230 4667
-rect 6170 4626 6230 4627
 rect 1400 4360 3000 4480
-rect 4600 4360 6200 4480
 rect 1370 4213 1430 4214
 rect 1370 4173 1380 4213
 rect 1420 4173 1430 4213
-rect 482 3960 558 3978
-rect 482 3920 500 3960
-rect 540 3920 558 3960
-rect 482 3902 558 3920
-rect 1370 3818 1430 4173
-rect 322 3800 398 3818
-rect 322 3760 340 3800
-rect 380 3760 398 3800
-rect 322 3742 398 3760
-rect 1362 3800 1438 3818
-rect 1362 3760 1380 3800
-rect 1420 3760 1438 3800
-rect 1362 3742 1438 3760
+rect 1370 3618 1430 4173
+rect 1362 3600 1438 3618
+rect 1362 3560 1380 3600
+rect 1420 3560 1438 3600
+rect 1362 3542 1438 3560
 rect 2170 2987 2230 4360
 rect 2970 4213 3030 4214
 rect 2970 4173 2980 4213
 rect 3020 4173 3030 4213
-rect 2970 3978 3030 4173
+rect 2970 4058 3030 4173
+rect 2962 4040 3038 4058
+rect 2962 4000 2980 4040
+rect 3020 4000 3038 4040
+rect 2962 3982 3038 4000
+rect 3550 3618 3610 5222
+rect 4570 4858 4630 5395
+rect 6170 5435 6230 5445
+rect 6170 5395 6180 5435
+rect 6220 5395 6230 5435
+rect 6170 5298 6230 5395
+rect 7770 5435 7830 5445
+rect 7770 5395 7780 5435
+rect 7820 5395 7830 5435
+rect 7770 5298 7830 5395
+rect 9370 5435 9430 5445
+rect 9370 5395 9380 5435
+rect 9420 5395 9430 5435
+rect 6162 5280 6238 5298
+rect 6162 5240 6180 5280
+rect 6220 5240 6238 5280
+rect 6162 5222 6238 5240
+rect 6822 5280 6898 5298
+rect 6822 5240 6840 5280
+rect 6880 5240 6898 5280
+rect 6822 5222 6898 5240
+rect 7762 5280 7838 5298
+rect 7762 5240 7780 5280
+rect 7820 5240 7838 5280
+rect 7762 5222 7838 5240
+rect 3982 4840 4058 4858
+rect 3982 4800 4000 4840
+rect 4040 4800 4058 4840
+rect 3982 4782 4058 4800
+rect 4562 4840 4638 4858
+rect 4562 4800 4580 4840
+rect 4620 4800 4638 4840
+rect 4562 4782 4638 4800
+rect 3990 4058 4050 4782
+rect 4570 4667 4630 4782
+rect 4570 4627 4580 4667
+rect 4620 4627 4630 4667
+rect 4570 4626 4630 4627
+rect 6170 4667 6230 5222
+rect 6170 4627 6180 4667
+rect 6220 4627 6230 4667
+rect 6170 4626 6230 4627
+rect 4600 4360 6200 4480
 rect 4570 4213 4630 4214
 rect 4570 4173 4580 4213
 rect 4620 4173 4630 4213
-rect 2962 3960 3038 3978
-rect 2962 3920 2980 3960
-rect 3020 3920 3038 3960
-rect 2962 3902 3038 3920
-rect 4570 3818 4630 4173
-rect 4562 3800 4638 3818
-rect 4562 3760 4580 3800
-rect 4620 3760 4638 3800
-rect 4562 3742 4638 3760
+rect 3982 4040 4058 4058
+rect 3982 4000 4000 4040
+rect 4040 4000 4058 4040
+rect 3982 3982 4058 4000
+rect 4570 3618 4630 4173
+rect 3542 3600 3618 3618
+rect 3542 3560 3560 3600
+rect 3600 3560 3618 3600
+rect 3542 3542 3618 3560
+rect 4562 3600 4638 3618
+rect 4562 3560 4580 3600
+rect 4620 3560 4638 3600
+rect 4562 3542 4638 3560
 rect 2170 2947 2180 2987
 rect 2220 2947 2230 2987
 rect 2170 2946 2230 2947
@@ -250,72 +250,59 @@ rect 5370 2987 5430 4360
 rect 6170 4213 6230 4214
 rect 6170 4173 6180 4213
 rect 6220 4173 6230 4213
-rect 6170 3978 6230 4173
-rect 6830 3978 6890 5022
-rect 7062 4920 7138 4938
-rect 7062 4880 7080 4920
-rect 7120 4880 7138 4920
-rect 7062 4862 7138 4880
-rect 7070 3978 7130 4862
-rect 7770 4667 7830 5022
-rect 9370 4938 9430 5395
-rect 10962 5080 11038 5098
-rect 10962 5040 10980 5080
-rect 11020 5040 11038 5080
-rect 10962 5022 11038 5040
-rect 13602 5080 13678 5098
-rect 13602 5040 13620 5080
-rect 13660 5040 13678 5080
-rect 13602 5022 13678 5040
-rect 9362 4920 9438 4938
-rect 9362 4880 9380 4920
-rect 9420 4880 9438 4920
-rect 9362 4862 9438 4880
+rect 6170 4058 6230 4173
+rect 6830 4058 6890 5222
+rect 7062 4840 7138 4858
+rect 7062 4800 7080 4840
+rect 7120 4800 7138 4840
+rect 7062 4782 7138 4800
+rect 7070 4058 7130 4782
+rect 7770 4667 7830 5222
+rect 9370 4858 9430 5395
+rect 10382 5280 10458 5298
+rect 10382 5240 10400 5280
+rect 10440 5240 10458 5280
+rect 10382 5222 10458 5240
+rect 10962 5280 11038 5298
+rect 10962 5240 10980 5280
+rect 11020 5240 11038 5280
+rect 10962 5222 11038 5240
+rect 9362 4840 9438 4858
+rect 9362 4800 9380 4840
+rect 9420 4800 9438 4840
+rect 9362 4782 9438 4800
+rect 9942 4840 10018 4858
+rect 9942 4800 9960 4840
+rect 10000 4800 10018 4840
+rect 9942 4782 10018 4800
 rect 7770 4627 7780 4667
 rect 7820 4627 7830 4667
 rect 7770 4626 7830 4627
-rect 9370 4667 9430 4862
+rect 9370 4667 9430 4782
 rect 9370 4627 9380 4667
 rect 9420 4627 9430 4667
 rect 9370 4626 9430 4627
-rect 10970 4667 11030 5022
-rect 12562 4920 12638 4938
-rect 12562 4880 12580 4920
-rect 12620 4880 12638 4920
-rect 12562 4862 12638 4880
-rect 13442 4920 13518 4938
-rect 13442 4880 13460 4920
-rect 13500 4880 13518 4920
-rect 13442 4862 13518 4880
-rect 10970 4627 10980 4667
-rect 11020 4627 11030 4667
-rect 10970 4626 11030 4627
-rect 12570 4667 12630 4862
-rect 12570 4627 12580 4667
-rect 12620 4627 12630 4667
-rect 12570 4626 12630 4627
 rect 7800 4360 9400 4480
-rect 11000 4360 12600 4480
 rect 7770 4213 7830 4214
 rect 7770 4173 7780 4213
 rect 7820 4173 7830 4213
-rect 7770 3978 7830 4173
-rect 6162 3960 6238 3978
-rect 6162 3920 6180 3960
-rect 6220 3920 6238 3960
-rect 6162 3902 6238 3920
-rect 6822 3960 6898 3978
-rect 6822 3920 6840 3960
-rect 6880 3920 6898 3960
-rect 6822 3902 6898 3920
-rect 7062 3960 7138 3978
-rect 7062 3920 7080 3960
-rect 7120 3920 7138 3960
-rect 7062 3902 7138 3920
-rect 7762 3960 7838 3978
-rect 7762 3920 7780 3960
-rect 7820 3920 7838 3960
-rect 7762 3902 7838 3920
+rect 7770 4058 7830 4173
+rect 6162 4040 6238 4058
+rect 6162 4000 6180 4040
+rect 6220 4000 6238 4040
+rect 6162 3982 6238 4000
+rect 6822 4040 6898 4058
+rect 6822 4000 6840 4040
+rect 6880 4000 6898 4040
+rect 6822 3982 6898 4000
+rect 7062 4040 7138 4058
+rect 7062 4000 7080 4040
+rect 7120 4000 7138 4040
+rect 7062 3982 7138 4000
+rect 7762 4040 7838 4058
+rect 7762 4000 7780 4040
+rect 7820 4000 7838 4040
+rect 7762 3982 7838 4000
 rect 5370 2947 5380 2987
 rect 5420 2947 5430 2987
 rect 5370 2946 5430 2947
@@ -323,19 +310,42 @@ rect 8570 2987 8630 4360
 rect 9370 4213 9430 4214
 rect 9370 4173 9380 4213
 rect 9420 4173 9430 4213
-rect 9370 3818 9430 4173
+rect 9370 3618 9430 4173
+rect 9950 4058 10010 4782
+rect 9942 4040 10018 4058
+rect 9942 4000 9960 4040
+rect 10000 4000 10018 4040
+rect 9942 3982 10018 4000
+rect 10390 3618 10450 5222
+rect 10970 4667 11030 5222
+rect 12562 4840 12638 4858
+rect 12562 4800 12580 4840
+rect 12620 4800 12638 4840
+rect 12562 4782 12638 4800
+rect 10970 4627 10980 4667
+rect 11020 4627 11030 4667
+rect 10970 4626 11030 4627
+rect 12570 4667 12630 4782
+rect 12570 4627 12580 4667
+rect 12620 4627 12630 4667
+rect 12570 4626 12630 4627
+rect 11000 4360 12600 4480
 rect 10970 4213 11030 4214
 rect 10970 4173 10980 4213
 rect 11020 4173 11030 4213
-rect 10970 3978 11030 4173
-rect 10962 3960 11038 3978
-rect 10962 3920 10980 3960
-rect 11020 3920 11038 3960
-rect 10962 3902 11038 3920
-rect 9362 3800 9438 3818
-rect 9362 3760 9380 3800
-rect 9420 3760 9438 3800
-rect 9362 3742 9438 3760
+rect 10970 4058 11030 4173
+rect 10962 4040 11038 4058
+rect 10962 4000 10980 4040
+rect 11020 4000 11038 4040
+rect 10962 3982 11038 4000
+rect 9362 3600 9438 3618
+rect 9362 3560 9380 3600
+rect 9420 3560 9438 3600
+rect 9362 3542 9438 3560
+rect 10382 3600 10458 3618
+rect 10382 3560 10400 3600
+rect 10440 3560 10458 3600
+rect 10382 3542 10458 3560
 rect 8570 2947 8580 2987
 rect 8620 2947 8630 2987
 rect 8570 2946 8630 2947
@@ -343,21 +353,11 @@ rect 11770 2987 11830 4360
 rect 12570 4213 12630 4214
 rect 12570 4173 12580 4213
 rect 12620 4173 12630 4213
-rect 12570 3818 12630 4173
-rect 13450 3978 13510 4862
-rect 13442 3960 13518 3978
-rect 13442 3920 13460 3960
-rect 13500 3920 13518 3960
-rect 13442 3902 13518 3920
-rect 13610 3818 13670 5022
-rect 12562 3800 12638 3818
-rect 12562 3760 12580 3800
-rect 12620 3760 12638 3800
-rect 12562 3742 12638 3760
-rect 13602 3800 13678 3818
-rect 13602 3760 13620 3800
-rect 13660 3760 13678 3800
-rect 13602 3742 13678 3760
+rect 12570 3618 12630 4173
+rect 12562 3600 12638 3618
+rect 12562 3560 12580 3600
+rect 12620 3560 12638 3600
+rect 12562 3542 12638 3560
 rect 11770 2947 11780 2987
 rect 11820 2947 11830 2987
 rect 11770 2946 11830 2947
@@ -428,34 +428,34 @@ rect 10162 600 10180 640
 rect 10220 600 10238 640
 rect 10162 582 10238 600
 << via2 >>
-rect 340 5040 380 5080
-rect 2980 5040 3020 5080
-rect 500 4880 540 4920
-rect 1380 4880 1420 4920
-rect 6180 5040 6220 5080
-rect 6840 5040 6880 5080
-rect 7780 5040 7820 5080
-rect 4580 4880 4620 4920
-rect 500 3920 540 3960
-rect 340 3760 380 3800
-rect 1380 3760 1420 3800
-rect 2980 3920 3020 3960
-rect 4580 3760 4620 3800
-rect 7080 4880 7120 4920
-rect 10980 5040 11020 5080
-rect 13620 5040 13660 5080
-rect 9380 4880 9420 4920
-rect 12580 4880 12620 4920
-rect 13460 4880 13500 4920
-rect 6180 3920 6220 3960
-rect 6840 3920 6880 3960
-rect 7080 3920 7120 3960
-rect 7780 3920 7820 3960
-rect 10980 3920 11020 3960
-rect 9380 3760 9420 3800
-rect 13460 3920 13500 3960
-rect 12580 3760 12620 3800
-rect 13620 3760 13660 3800
+rect 2980 5240 3020 5280
+rect 3560 5240 3600 5280
+rect 1380 4800 1420 4840
+rect 1380 3560 1420 3600
+rect 2980 4000 3020 4040
+rect 6180 5240 6220 5280
+rect 6840 5240 6880 5280
+rect 7780 5240 7820 5280
+rect 4000 4800 4040 4840
+rect 4580 4800 4620 4840
+rect 4000 4000 4040 4040
+rect 3560 3560 3600 3600
+rect 4580 3560 4620 3600
+rect 7080 4800 7120 4840
+rect 10400 5240 10440 5280
+rect 10980 5240 11020 5280
+rect 9380 4800 9420 4840
+rect 9960 4800 10000 4840
+rect 6180 4000 6220 4040
+rect 6840 4000 6880 4040
+rect 7080 4000 7120 4040
+rect 7780 4000 7820 4040
+rect 9960 4000 10000 4040
+rect 12580 4800 12620 4840
+rect 10980 4000 11020 4040
+rect 9380 3560 9420 3600
+rect 10400 3560 10440 3600
+rect 12580 3560 12620 3600
 rect 2180 2120 2220 2160
 rect 5380 2280 5420 2320
 rect 8580 2120 8620 2160
@@ -463,138 +463,138 @@ rect 11780 2280 11820 2320
 rect 3780 600 3820 640
 rect 10180 600 10220 640
 << metal3 >>
-rect 322 5090 398 5098
-rect 2962 5090 3038 5098
-rect 5922 5090 5998 5098
-rect 6162 5090 6238 5098
-rect 322 5080 6238 5090
-rect 322 5040 340 5080
-rect 380 5040 2980 5080
-rect 3020 5040 5940 5080
-rect 5980 5040 6180 5080
-rect 6220 5040 6238 5080
-rect 322 5030 6238 5040
-rect 322 5022 398 5030
-rect 2962 5022 3038 5030
-rect 5922 5022 5998 5030
-rect 6162 5022 6238 5030
-rect 6822 5090 6898 5098
-rect 7762 5090 7838 5098
-rect 10962 5090 11038 5098
-rect 13602 5090 13678 5098
-rect 6822 5080 13950 5090
-rect 6822 5040 6840 5080
-rect 6880 5040 7780 5080
-rect 7820 5040 10980 5080
-rect 11020 5040 13620 5080
-rect 13660 5040 13950 5080
-rect 6822 5030 13950 5040
-rect 6822 5022 6898 5030
-rect 7762 5022 7838 5030
-rect 10962 5022 11038 5030
-rect 13602 5022 13678 5030
-rect 482 4930 558 4938
-rect 1362 4930 1438 4938
-rect 4562 4930 4638 4938
-rect 7062 4930 7138 4938
-rect 482 4920 7138 4930
-rect 482 4880 500 4920
-rect 540 4880 1380 4920
-rect 1420 4880 4580 4920
-rect 4620 4880 7080 4920
-rect 7120 4880 7138 4920
-rect 482 4870 7138 4880
-rect 482 4862 558 4870
-rect 1362 4862 1438 4870
-rect 4562 4862 4638 4870
-rect 7062 4862 7138 4870
-rect 9362 4930 9438 4938
-rect 9842 4930 9918 4938
-rect 12562 4930 12638 4938
-rect 13442 4930 13518 4938
-rect 9362 4920 13950 4930
-rect 9362 4880 9380 4920
-rect 9420 4880 9860 4920
-rect 9900 4880 12580 4920
-rect 12620 4880 13460 4920
-rect 13500 4880 13950 4920
-rect 9362 4870 13950 4880
-rect 9362 4862 9438 4870
-rect 9842 4862 9918 4870
-rect 12562 4862 12638 4870
-rect 13442 4862 13518 4870
-rect 482 3970 558 3978
-rect 2962 3970 3038 3978
-rect 482 3960 3038 3970
-rect 482 3920 500 3960
-rect 540 3920 2980 3960
-rect 3020 3920 3038 3960
-rect 482 3910 3038 3920
-rect 482 3902 558 3910
-rect 2962 3902 3038 3910
-rect 6162 3970 6238 3978
-rect 6822 3970 6898 3978
-rect 6162 3960 6898 3970
-rect 6162 3920 6180 3960
-rect 6220 3920 6840 3960
-rect 6880 3920 6898 3960
-rect 6162 3910 6898 3920
-rect 6162 3902 6238 3910
-rect 6822 3902 6898 3910
-rect 7062 3970 7138 3978
-rect 7762 3970 7838 3978
-rect 7062 3960 7838 3970
-rect 7062 3920 7080 3960
-rect 7120 3920 7780 3960
-rect 7820 3920 7838 3960
-rect 7062 3910 7838 3920
-rect 7062 3902 7138 3910
-rect 7762 3902 7838 3910
-rect 10962 3970 11038 3978
-rect 13442 3970 13518 3978
-rect 10962 3960 13518 3970
-rect 10962 3920 10980 3960
-rect 11020 3920 13460 3960
-rect 13500 3920 13518 3960
-rect 10962 3910 13518 3920
-rect 10962 3902 11038 3910
-rect 13442 3902 13518 3910
-rect 322 3810 398 3818
-rect 1362 3810 1438 3818
-rect 322 3800 1438 3810
-rect 322 3760 340 3800
-rect 380 3760 1380 3800
-rect 1420 3760 1438 3800
-rect 322 3750 1438 3760
-rect 322 3742 398 3750
-rect 1362 3742 1438 3750
-rect 4562 3810 4638 3818
-rect 5042 3810 5118 3818
-rect 4562 3800 5118 3810
-rect 4562 3760 4580 3800
-rect 4620 3760 5060 3800
-rect 5100 3760 5118 3800
-rect 4562 3750 5118 3760
-rect 4562 3742 4638 3750
-rect 5042 3742 5118 3750
-rect 8882 3810 8958 3818
-rect 9362 3810 9438 3818
-rect 8882 3800 9438 3810
-rect 8882 3760 8900 3800
-rect 8940 3760 9380 3800
-rect 9420 3760 9438 3800
-rect 8882 3750 9438 3760
-rect 8882 3742 8958 3750
-rect 9362 3742 9438 3750
-rect 12562 3810 12638 3818
-rect 13602 3810 13678 3818
-rect 12562 3800 13678 3810
-rect 12562 3760 12580 3800
-rect 12620 3760 13620 3800
-rect 13660 3760 13678 3800
-rect 12562 3750 13678 3760
-rect 12562 3742 12638 3750
-rect 13602 3742 13678 3750
+rect 2962 5290 3038 5298
+rect 3542 5290 3618 5298
+rect 5922 5290 5998 5298
+rect 6162 5290 6238 5298
+rect 2962 5280 6238 5290
+rect 2962 5240 2980 5280
+rect 3020 5240 3560 5280
+rect 3600 5240 5940 5280
+rect 5980 5240 6180 5280
+rect 6220 5240 6238 5280
+rect 2962 5230 6238 5240
+rect 2962 5222 3038 5230
+rect 3542 5222 3618 5230
+rect 5922 5222 5998 5230
+rect 6162 5222 6238 5230
+rect 6822 5290 6898 5298
+rect 7762 5290 7838 5298
+rect 10382 5290 10458 5298
+rect 10962 5290 11038 5298
+rect 6822 5280 13550 5290
+rect 6822 5240 6840 5280
+rect 6880 5240 7780 5280
+rect 7820 5240 10400 5280
+rect 10440 5240 10980 5280
+rect 11020 5240 13550 5280
+rect 6822 5230 13550 5240
+rect 6822 5222 6898 5230
+rect 7762 5222 7838 5230
+rect 10382 5222 10458 5230
+rect 10962 5222 11038 5230
+rect 1362 4850 1438 4858
+rect 3982 4850 4058 4858
+rect 4562 4850 4638 4858
+rect 7062 4850 7138 4858
+rect 1362 4840 7138 4850
+rect 1362 4800 1380 4840
+rect 1420 4800 4000 4840
+rect 4040 4800 4580 4840
+rect 4620 4800 7080 4840
+rect 7120 4800 7138 4840
+rect 1362 4790 7138 4800
+rect 1362 4782 1438 4790
+rect 3982 4782 4058 4790
+rect 4562 4782 4638 4790
+rect 7062 4782 7138 4790
+rect 9362 4850 9438 4858
+rect 9642 4850 9718 4858
+rect 9942 4850 10018 4858
+rect 12562 4850 12638 4858
+rect 9362 4840 13550 4850
+rect 9362 4800 9380 4840
+rect 9420 4800 9660 4840
+rect 9700 4800 9960 4840
+rect 10000 4800 12580 4840
+rect 12620 4800 13550 4840
+rect 9362 4790 13550 4800
+rect 9362 4782 9438 4790
+rect 9642 4782 9718 4790
+rect 9942 4782 10018 4790
+rect 12562 4782 12638 4790
+rect 2962 4050 3038 4058
+rect 3982 4050 4058 4058
+rect 2962 4040 4058 4050
+rect 2962 4000 2980 4040
+rect 3020 4000 4000 4040
+rect 4040 4000 4058 4040
+rect 2962 3990 4058 4000
+rect 2962 3982 3038 3990
+rect 3982 3982 4058 3990
+rect 6162 4050 6238 4058
+rect 6822 4050 6898 4058
+rect 6162 4040 6898 4050
+rect 6162 4000 6180 4040
+rect 6220 4000 6840 4040
+rect 6880 4000 6898 4040
+rect 6162 3990 6898 4000
+rect 6162 3982 6238 3990
+rect 6822 3982 6898 3990
+rect 7062 4050 7138 4058
+rect 7762 4050 7838 4058
+rect 7062 4040 7838 4050
+rect 7062 4000 7080 4040
+rect 7120 4000 7780 4040
+rect 7820 4000 7838 4040
+rect 7062 3990 7838 4000
+rect 7062 3982 7138 3990
+rect 7762 3982 7838 3990
+rect 9942 4050 10018 4058
+rect 10962 4050 11038 4058
+rect 9942 4040 11038 4050
+rect 9942 4000 9960 4040
+rect 10000 4000 10980 4040
+rect 11020 4000 11038 4040
+rect 9942 3990 11038 4000
+rect 9942 3982 10018 3990
+rect 10962 3982 11038 3990
+rect 1362 3610 1438 3618
+rect 3542 3610 3618 3618
+rect 1362 3600 3618 3610
+rect 1362 3560 1380 3600
+rect 1420 3560 3560 3600
+rect 3600 3560 3618 3600
+rect 1362 3550 3618 3560
+rect 1362 3542 1438 3550
+rect 3542 3542 3618 3550
+rect 4562 3610 4638 3618
+rect 5042 3610 5118 3618
+rect 4562 3600 5118 3610
+rect 4562 3560 4580 3600
+rect 4620 3560 5060 3600
+rect 5100 3560 5118 3600
+rect 4562 3550 5118 3560
+rect 4562 3542 4638 3550
+rect 5042 3542 5118 3550
+rect 8882 3610 8958 3618
+rect 9362 3610 9438 3618
+rect 8882 3600 9438 3610
+rect 8882 3560 8900 3600
+rect 8940 3560 9380 3600
+rect 9420 3560 9438 3600
+rect 8882 3550 9438 3560
+rect 8882 3542 8958 3550
+rect 9362 3542 9438 3550
+rect 10382 3610 10458 3618
+rect 12562 3610 12638 3618
+rect 10382 3600 12638 3610
+rect 10382 3560 10400 3600
+rect 10440 3560 12580 3600
+rect 12620 3560 12638 3600
+rect 10382 3550 12638 3560
+rect 10382 3542 10458 3550
+rect 12562 3542 12638 3550
 rect 5362 2330 5438 2338
 rect 11762 2330 11838 2338
 rect -30 2320 11838 2330
@@ -615,41 +615,41 @@ rect 2162 2102 2238 2110
 rect 8562 2102 8638 2110
 rect 3762 650 3838 658
 rect 10162 650 10238 658
-rect -30 640 13950 650
+rect -30 640 13550 650
 rect -30 600 3780 640
 rect 3820 600 10180 640
-rect 10220 600 13950 640
-rect -30 590 13950 600
+rect 10220 600 13550 640
+rect -30 590 13550 600
 rect 3762 582 3838 590
 rect 10162 582 10238 590
 << via3 >>
-rect 5940 5040 5980 5080
-rect 9860 4880 9900 4920
-rect 5060 3760 5100 3800
-rect 8900 3760 8940 3800
+rect 5940 5240 5980 5280
+rect 9660 4800 9700 4840
+rect 5060 3560 5100 3600
+rect 8900 3560 8940 3600
 << metal4 >>
-rect 5922 5090 5998 5098
-rect 5922 5080 8950 5090
-rect 5922 5040 5940 5080
-rect 5980 5040 8950 5080
-rect 5922 5030 8950 5040
-rect 5922 5022 5998 5030
-rect 8890 3818 8950 5030
-rect 9842 4920 9918 4938
-rect 9842 4880 9860 4920
-rect 9900 4880 9918 4920
-rect 9842 4862 9918 4880
-rect 5042 3800 5118 3818
-rect 5042 3760 5060 3800
-rect 5100 3760 5118 3800
-rect 5042 3742 5118 3760
-rect 8882 3800 8958 3818
-rect 8882 3760 8900 3800
-rect 8940 3760 8958 3800
-rect 8882 3742 8958 3760
-rect 5050 3610 5110 3742
-rect 9850 3610 9910 4862
-rect 5050 3550 9910 3610
+rect 5922 5290 5998 5298
+rect 5922 5280 8950 5290
+rect 5922 5240 5940 5280
+rect 5980 5240 8950 5280
+rect 5922 5230 8950 5240
+rect 5922 5222 5998 5230
+rect 8890 3618 8950 5230
+rect 9642 4840 9718 4858
+rect 9642 4800 9660 4840
+rect 9700 4800 9718 4840
+rect 9642 4782 9718 4800
+rect 5042 3600 5118 3618
+rect 5042 3560 5060 3600
+rect 5100 3560 5118 3600
+rect 5042 3542 5118 3560
+rect 8882 3600 8958 3618
+rect 8882 3560 8900 3600
+rect 8940 3560 8958 3600
+rect 8882 3542 8958 3560
+rect 5050 3410 5110 3542
+rect 9650 3410 9710 4782
+rect 5050 3350 9710 3410
 use ulx_npn_nx1  M_QC1
 timestamp 1797385663
 transform 1 0 5400 0 -1 2740
@@ -731,10 +731,10 @@ timestamp 1797385663
 transform 1 0 7800 0 1 5560
 box -200 -175 200 175
 << labels >>
-rlabel comment s 6960 76 6960 76 0 sub!
-flabel metal1 s 0 40 13920 280 0 FreeSans 80 0 0 0 VEE
+rlabel comment s 6760 76 6760 76 0 sub!
+flabel metal1 s 0 40 13520 280 0 FreeSans 80 0 0 0 VEE
 port 1 nsew signal bidirectional
-flabel metal2 s 0 5960 13920 6200 0 FreeSans 80 0 0 0 VCC
+flabel metal2 s 0 5960 13520 6200 0 FreeSans 80 0 0 0 VCC
 port 2 nsew signal bidirectional
 flabel metal3 s 0 590 60 650 0 FreeSans 80 0 0 0 VBIAS
 port 3 nsew signal bidirectional
@@ -742,10 +742,10 @@ flabel metal3 s 0 2270 60 2330 0 FreeSans 80 0 0 0 CK
 port 4 nsew signal bidirectional
 flabel metal3 s 0 2110 60 2170 0 FreeSans 80 0 0 0 CKN
 port 5 nsew signal bidirectional
-flabel metal3 s 13860 4870 13920 4930 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 13460 4790 13520 4850 0 FreeSans 80 0 0 0 Q
 port 6 nsew signal bidirectional
-flabel metal3 s 13860 5030 13920 5090 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 13460 5230 13520 5290 0 FreeSans 80 0 0 0 QN
 port 7 nsew signal bidirectional
 << properties >>
-string FIXED_BBOX 0 0 13920 6240
+string FIXED_BBOX 0 0 13520 6240
 << end >>

@@ -16,8 +16,9 @@ set NPN_CY -1.135; set NPN_BY 1.135; set NPN_EH 0.775
 set y1 5.3; set y2 13.7; set y3 22.1; set y4 27.8
 set yVB $slice::vbias_y
 set yCK [expr {$y2-2.2}]; set yCKN [expr {$y2-3.0}]
-set yA [expr {$y3-2.4}];  set yB [expr {$y3-3.2}]
-set yQ [expr {$y3+2.4}];  set yQN [expr {$y3+3.2}]
+# complementary tracks 2.2 um apart: their coupling is Miller-doubled on a differential swing
+set yA [expr {$y3-2.0}];  set yB [expr {$y3-4.2}]
+set yQ [expr {$y3+2.0}];  set yQN [expr {$y3+4.2}]
 
 proc rppd_pad {l} { return [expr {$l/2.0+0.28}] }
 
@@ -54,7 +55,7 @@ proc latch_body {ox tag ckside devs {mirror 0}} {
     set xH1 [X 20]; set xH2 [X 28]
     set xC1 [X 8];  set xC2 [X 24]
     set xT  [X 16]; set xRE [X 22]
-    set xq  [X 32.4]; set xqn [X 33.2]
+    set xq  [X 14.9]; set xqn [X 17.1]
     foreach {i x} [list QD1 $xD1 QD2 $xD2 QH1 $xH1 QH2 $xH2] { npn $npn $tag$i $x $y3 }
     npn $npn ${tag}QC1 $xC1 $y2
     npn $npn ${tag}QC2 $xC2 $y2
@@ -95,14 +96,14 @@ proc latch_body {ox tag ckside devs {mirror 0}} {
         mw::via via1 $x $pb 0.3; mw::wire metal2 $WW $x $pb $x $yt
         mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x [expr {$::H-0.8}]
     }
-    # output tracks and the column that brings them down to the hold bases
-    mw::wire metal3 $WW $xD2 $yQ $xq $yQ
-    mw::wire metal3 $WW $xD1 $yQN $xqn $yQN
+    # output tracks and the column (between the data and hold pairs) that brings them down to the hold bases
+    mw::wire metal3 $WW $xD2 $yQ $xH2 $yQ
+    mw::wire metal3 $WW $xD1 $yQN $xH1 $yQN
     mw::via via2 $xq $yQ; mw::wire metal2 $WW $xq $yQ $xq $yA; mw::via via2 $xq $yA
     mw::via via2 $xqn $yQN; mw::wire metal2 $WW $xqn $yQN $xqn $yB; mw::via via2 $xqn $yB
     mw::wire metal3 $WW $xH1 $yA $xq $yA
     mw::wire metal3 $WW $xH2 $yB $xqn $yB
-    return [dict create xD1 $xD1 xD2 $xD2 xq $xq xqn $xqn xC1 $xC1 xC2 $xC2 xT $xT]
+    return [dict create xD1 $xD1 xD2 $xD2 xH1 $xH1 xH2 $xH2 xq $xq xqn $xqn xC1 $xC1 xC2 $xC2 xT $xT]
 }
 
 # Cell frame: ptap1 ring (seen by LVS as ptap1 between VEE and the substrate), rails, bias track.
@@ -142,7 +143,7 @@ set devs {ulx_npn_nx1 ulx_rppd_w2_l0p89 ulx_rppd_w2_l2p05 2.05}
 
 # --- ulx_cml_latch ---
 mw::reset
-set W 36.0
+set W 33.6
 set p [latch_body 1.0 "" CK $devs]
 frame $W
 # inputs from the left edge, outputs to the right edge, all on metal3
@@ -159,7 +160,7 @@ mw::normalize [file join $root cells ulx_cml_latch] ulx_cml_latch
 # The four cross connections (master Q/QN -> slave D/DN, slave QN/Q -> master D/DN, the inversion
 # that divides) then stay in the middle of the cell instead of running its whole width.
 mw::reset
-set W 69.6
+set W 67.6
 set m [latch_body 1.0 M_ CK $devs 1]
 set s [latch_body 35.0 S_ CKN $devs]
 frame $W
@@ -184,7 +185,7 @@ mw::via via3 $xb1 $yQN; mw::wire metal4 $WW $xb1 $yQN $xb2 $yQN
 mw::wire metal4 $WW $xb2 $yQN $xb2 $yB; mw::via via3 $xb2 $yB
 mw::wire metal3 $WW $xb2 $yB $sD2 $yB
 # slave Q -> master DN on metal4, under the other one
-set xd1 [expr {$sD2+2.4}]; set xd2 [expr {$mD2+2.4}]; set yd [expr {$yB-1.0}]
+set xd1 [expr {$sD2+1.4}]; set xd2 [expr {$mD2+2.4}]; set yd [expr {$yB-1.0}]
 mw::via via3 $xd1 $yQ; mw::wire metal4 $WW $xd1 $yQ $xd1 $yd
 mw::wire metal4 $WW $xd1 $yd $xd2 $yd; mw::wire metal4 $WW $xd2 $yd $xd2 $yB; mw::via via3 $xd2 $yB
 mw::wire metal3 $WW $xd2 $yB $mD2 $yB
