@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797387302
+timestamp 1797387484
 << checkpaint >>
 rect 2400 7156 11600 7735
 rect -1250 1774 15250 7156
@@ -463,178 +463,146 @@ rect 11780 2280 11820 2320
 rect 3780 600 3820 640
 rect 10180 600 10220 640
 << metal3 >>
-rect 2962 5290 3038 5298
-rect 3542 5290 3618 5298
-rect 5922 5290 5998 5298
-rect 6162 5290 6238 5298
-rect 2962 5280 6238 5290
+rect 2962 5280 3038 5298
+rect 3542 5280 3618 5298
+rect 5922 5280 5998 5298
+rect 6162 5280 6238 5298
 rect 2962 5240 2980 5280
 rect 3020 5240 3560 5280
 rect 3600 5240 5940 5280
 rect 5980 5240 6180 5280
 rect 6220 5240 6238 5280
-rect 2962 5230 6238 5240
-rect 2962 5222 3038 5230
-rect 3542 5222 3618 5230
-rect 5922 5222 5998 5230
-rect 6162 5222 6238 5230
-rect 6822 5290 6898 5298
-rect 7762 5290 7838 5298
-rect 10382 5290 10458 5298
-rect 10962 5290 11038 5298
-rect 6822 5280 13550 5290
+rect 2962 5222 3038 5240
+rect 3542 5222 3618 5240
+rect 5922 5222 5998 5240
+rect 6162 5222 6238 5240
+rect 6822 5280 6898 5298
+rect 7762 5280 7838 5298
+rect 10382 5280 10458 5298
+rect 10962 5280 11038 5298
 rect 6822 5240 6840 5280
 rect 6880 5240 7780 5280
 rect 7820 5240 10400 5280
 rect 10440 5240 10980 5280
-rect 11020 5240 13550 5280
-rect 6822 5230 13550 5240
-rect 6822 5222 6898 5230
-rect 7762 5222 7838 5230
-rect 10382 5222 10458 5230
-rect 10962 5222 11038 5230
-rect 1362 4850 1438 4858
-rect 3982 4850 4058 4858
-rect 4562 4850 4638 4858
-rect 7062 4850 7138 4858
-rect 1362 4840 7138 4850
+rect 11020 5240 13540 5280
+rect 6822 5222 6898 5240
+rect 7762 5222 7838 5240
+rect 10382 5222 10458 5240
+rect 10962 5222 11038 5240
+rect 1362 4840 1438 4858
+rect 3982 4840 4058 4858
+rect 4562 4840 4638 4858
+rect 7062 4840 7138 4858
 rect 1362 4800 1380 4840
 rect 1420 4800 4000 4840
 rect 4040 4800 4580 4840
 rect 4620 4800 7080 4840
 rect 7120 4800 7138 4840
-rect 1362 4790 7138 4800
-rect 1362 4782 1438 4790
-rect 3982 4782 4058 4790
-rect 4562 4782 4638 4790
-rect 7062 4782 7138 4790
-rect 9362 4850 9438 4858
-rect 9642 4850 9718 4858
-rect 9942 4850 10018 4858
-rect 12562 4850 12638 4858
-rect 9362 4840 13550 4850
+rect 1362 4782 1438 4800
+rect 3982 4782 4058 4800
+rect 4562 4782 4638 4800
+rect 7062 4782 7138 4800
+rect 9362 4840 9438 4858
+rect 9642 4840 9718 4858
+rect 9942 4840 10018 4858
+rect 12562 4840 12638 4858
 rect 9362 4800 9380 4840
 rect 9420 4800 9660 4840
 rect 9700 4800 9960 4840
 rect 10000 4800 12580 4840
-rect 12620 4800 13550 4840
-rect 9362 4790 13550 4800
-rect 9362 4782 9438 4790
-rect 9642 4782 9718 4790
-rect 9942 4782 10018 4790
-rect 12562 4782 12638 4790
-rect 2962 4050 3038 4058
-rect 3982 4050 4058 4058
-rect 2962 4040 4058 4050
+rect 12620 4800 13540 4840
+rect 9362 4782 9438 4800
+rect 9642 4782 9718 4800
+rect 9942 4782 10018 4800
+rect 12562 4782 12638 4800
+rect 2962 4040 3038 4058
+rect 3982 4040 4058 4058
 rect 2962 4000 2980 4040
 rect 3020 4000 4000 4040
 rect 4040 4000 4058 4040
-rect 2962 3990 4058 4000
-rect 2962 3982 3038 3990
-rect 3982 3982 4058 3990
-rect 6162 4050 6238 4058
-rect 6822 4050 6898 4058
-rect 6162 4040 6898 4050
+rect 2962 3982 3038 4000
+rect 3982 3982 4058 4000
+rect 6162 4040 6238 4058
+rect 6822 4040 6898 4058
 rect 6162 4000 6180 4040
 rect 6220 4000 6840 4040
 rect 6880 4000 6898 4040
-rect 6162 3990 6898 4000
-rect 6162 3982 6238 3990
-rect 6822 3982 6898 3990
-rect 7062 4050 7138 4058
-rect 7762 4050 7838 4058
-rect 7062 4040 7838 4050
+rect 6162 3982 6238 4000
+rect 6822 3982 6898 4000
+rect 7062 4040 7138 4058
+rect 7762 4040 7838 4058
 rect 7062 4000 7080 4040
 rect 7120 4000 7780 4040
 rect 7820 4000 7838 4040
-rect 7062 3990 7838 4000
-rect 7062 3982 7138 3990
-rect 7762 3982 7838 3990
-rect 9942 4050 10018 4058
-rect 10962 4050 11038 4058
-rect 9942 4040 11038 4050
+rect 7062 3982 7138 4000
+rect 7762 3982 7838 4000
+rect 9942 4040 10018 4058
+rect 10962 4040 11038 4058
 rect 9942 4000 9960 4040
 rect 10000 4000 10980 4040
 rect 11020 4000 11038 4040
-rect 9942 3990 11038 4000
-rect 9942 3982 10018 3990
-rect 10962 3982 11038 3990
-rect 1362 3610 1438 3618
-rect 3542 3610 3618 3618
-rect 1362 3600 3618 3610
+rect 9942 3982 10018 4000
+rect 10962 3982 11038 4000
+rect 1362 3600 1438 3618
+rect 3542 3600 3618 3618
 rect 1362 3560 1380 3600
 rect 1420 3560 3560 3600
 rect 3600 3560 3618 3600
-rect 1362 3550 3618 3560
-rect 1362 3542 1438 3550
-rect 3542 3542 3618 3550
-rect 4562 3610 4638 3618
-rect 5042 3610 5118 3618
-rect 4562 3600 5118 3610
+rect 1362 3542 1438 3560
+rect 3542 3542 3618 3560
+rect 4562 3600 4638 3618
+rect 5042 3600 5118 3618
 rect 4562 3560 4580 3600
 rect 4620 3560 5060 3600
 rect 5100 3560 5118 3600
-rect 4562 3550 5118 3560
-rect 4562 3542 4638 3550
-rect 5042 3542 5118 3550
-rect 8882 3610 8958 3618
-rect 9362 3610 9438 3618
-rect 8882 3600 9438 3610
+rect 4562 3542 4638 3560
+rect 5042 3542 5118 3560
+rect 8882 3600 8958 3618
+rect 9362 3600 9438 3618
 rect 8882 3560 8900 3600
 rect 8940 3560 9380 3600
 rect 9420 3560 9438 3600
-rect 8882 3550 9438 3560
-rect 8882 3542 8958 3550
-rect 9362 3542 9438 3550
-rect 10382 3610 10458 3618
-rect 12562 3610 12638 3618
-rect 10382 3600 12638 3610
+rect 8882 3542 8958 3560
+rect 9362 3542 9438 3560
+rect 10382 3600 10458 3618
+rect 12562 3600 12638 3618
 rect 10382 3560 10400 3600
 rect 10440 3560 12580 3600
 rect 12620 3560 12638 3600
-rect 10382 3550 12638 3560
-rect 10382 3542 10458 3550
-rect 12562 3542 12638 3550
-rect 5362 2330 5438 2338
-rect 11762 2330 11838 2338
-rect -30 2320 11838 2330
-rect -30 2280 5380 2320
+rect 10382 3542 10458 3560
+rect 12562 3542 12638 3560
+rect 5362 2320 5438 2338
+rect 11762 2320 11838 2338
+rect -20 2280 5380 2320
 rect 5420 2280 11780 2320
 rect 11820 2280 11838 2320
-rect -30 2270 11838 2280
-rect 5362 2262 5438 2270
-rect 11762 2262 11838 2270
-rect 2162 2170 2238 2178
-rect 8562 2170 8638 2178
-rect -30 2160 11830 2170
-rect -30 2120 2180 2160
+rect 5362 2262 5438 2280
+rect 11762 2262 11838 2280
+rect 2162 2160 2238 2178
+rect 8562 2160 8638 2178
+rect -20 2120 2180 2160
 rect 2220 2120 8580 2160
-rect 8620 2120 11830 2160
-rect -30 2110 11830 2120
-rect 2162 2102 2238 2110
-rect 8562 2102 8638 2110
-rect 3762 650 3838 658
-rect 10162 650 10238 658
-rect -30 640 13550 650
-rect -30 600 3780 640
+rect 8620 2120 11820 2160
+rect 2162 2102 2238 2120
+rect 8562 2102 8638 2120
+rect 3762 640 3838 658
+rect 10162 640 10238 658
+rect -20 600 3780 640
 rect 3820 600 10180 640
-rect 10220 600 13550 640
-rect -30 590 13550 600
-rect 3762 582 3838 590
-rect 10162 582 10238 590
+rect 10220 600 13540 640
+rect 3762 582 3838 600
+rect 10162 582 10238 600
 << via3 >>
 rect 5940 5240 5980 5280
 rect 9660 4800 9700 4840
 rect 5060 3560 5100 3600
 rect 8900 3560 8940 3600
 << metal4 >>
-rect 5922 5290 5998 5298
-rect 5922 5280 8950 5290
+rect 5922 5280 5998 5298
 rect 5922 5240 5940 5280
-rect 5980 5240 8950 5280
-rect 5922 5230 8950 5240
-rect 5922 5222 5998 5230
-rect 8890 3618 8950 5230
+rect 5980 5240 8940 5280
+rect 5922 5222 5998 5240
+rect 8900 3618 8940 5240
 rect 9642 4840 9718 4858
 rect 9642 4800 9660 4840
 rect 9700 4800 9718 4840
@@ -647,9 +615,9 @@ rect 8882 3600 8958 3618
 rect 8882 3560 8900 3600
 rect 8940 3560 8958 3600
 rect 8882 3542 8958 3560
-rect 5050 3410 5110 3542
-rect 9650 3410 9710 4782
-rect 5050 3350 9710 3410
+rect 5060 3400 5100 3542
+rect 9660 3400 9700 4782
+rect 5060 3360 9700 3400
 use ulx_npn_nx1  M_QC1
 timestamp 1797385663
 transform 1 0 5400 0 -1 2740
@@ -736,15 +704,15 @@ flabel metal1 s 0 40 13520 280 0 FreeSans 80 0 0 0 VEE
 port 1 nsew signal bidirectional
 flabel metal2 s 0 5960 13520 6200 0 FreeSans 80 0 0 0 VCC
 port 2 nsew signal bidirectional
-flabel metal3 s 0 590 60 650 0 FreeSans 80 0 0 0 VBIAS
+flabel metal3 s 0 600 60 640 0 FreeSans 80 0 0 0 VBIAS
 port 3 nsew signal bidirectional
-flabel metal3 s 0 2270 60 2330 0 FreeSans 80 0 0 0 CK
+flabel metal3 s 0 2280 60 2320 0 FreeSans 80 0 0 0 CK
 port 4 nsew signal bidirectional
-flabel metal3 s 0 2110 60 2170 0 FreeSans 80 0 0 0 CKN
+flabel metal3 s 0 2120 60 2160 0 FreeSans 80 0 0 0 CKN
 port 5 nsew signal bidirectional
-flabel metal3 s 13460 4790 13520 4850 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 13460 4800 13520 4840 0 FreeSans 80 0 0 0 Q
 port 6 nsew signal bidirectional
-flabel metal3 s 13460 5230 13520 5290 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 13460 5240 13520 5280 0 FreeSans 80 0 0 0 QN
 port 7 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 13520 6240

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797387302
+timestamp 1797387484
 << checkpaint >>
 rect -1200 7156 4800 7735
 rect -1650 1774 8450 7156
@@ -243,78 +243,60 @@ rect 1780 2280 1820 2320
 rect 4980 2120 5020 2160
 rect 3380 600 3420 640
 << metal3 >>
-rect 962 5290 1038 5298
-rect 3582 5290 3658 5298
-rect 4162 5290 4238 5298
-rect 962 5280 6750 5290
+rect 962 5280 1038 5298
+rect 3582 5280 3658 5298
+rect 4162 5280 4238 5298
 rect 962 5240 980 5280
 rect 1020 5240 3600 5280
 rect 3640 5240 4180 5280
-rect 4220 5240 6750 5280
-rect 962 5230 6750 5240
-rect 962 5222 1038 5230
-rect 3582 5222 3658 5230
-rect 4162 5222 4238 5230
-rect 2562 4850 2638 4858
-rect 3142 4850 3218 4858
-rect 5762 4850 5838 4858
-rect 2562 4840 6750 4850
+rect 4220 5240 6740 5280
+rect 962 5222 1038 5240
+rect 3582 5222 3658 5240
+rect 4162 5222 4238 5240
+rect 2562 4840 2638 4858
+rect 3142 4840 3218 4858
+rect 5762 4840 5838 4858
 rect 2562 4800 2580 4840
 rect 2620 4800 3160 4840
 rect 3200 4800 5780 4840
-rect 5820 4800 6750 4840
-rect 2562 4790 6750 4800
-rect 2562 4782 2638 4790
-rect 3142 4782 3218 4790
-rect 5762 4782 5838 4790
-rect 962 4050 1038 4058
-rect -30 4040 1038 4050
-rect -30 4000 980 4040
+rect 5820 4800 6740 4840
+rect 2562 4782 2638 4800
+rect 3142 4782 3218 4800
+rect 5762 4782 5838 4800
+rect 962 4040 1038 4058
+rect -20 4000 980 4040
 rect 1020 4000 1038 4040
-rect -30 3990 1038 4000
-rect 962 3982 1038 3990
-rect 3142 4050 3218 4058
-rect 4162 4050 4238 4058
-rect 3142 4040 4238 4050
+rect 962 3982 1038 4000
+rect 3142 4040 3218 4058
+rect 4162 4040 4238 4058
 rect 3142 4000 3160 4040
 rect 3200 4000 4180 4040
 rect 4220 4000 4238 4040
-rect 3142 3990 4238 4000
-rect 3142 3982 3218 3990
-rect 4162 3982 4238 3990
-rect 2562 3610 2638 3618
-rect -30 3600 2638 3610
-rect -30 3560 2580 3600
+rect 3142 3982 3218 4000
+rect 4162 3982 4238 4000
+rect 2562 3600 2638 3618
+rect -20 3560 2580 3600
 rect 2620 3560 2638 3600
-rect -30 3550 2638 3560
-rect 2562 3542 2638 3550
-rect 3582 3610 3658 3618
-rect 5762 3610 5838 3618
-rect 3582 3600 5838 3610
+rect 2562 3542 2638 3560
+rect 3582 3600 3658 3618
+rect 5762 3600 5838 3618
 rect 3582 3560 3600 3600
 rect 3640 3560 5780 3600
 rect 5820 3560 5838 3600
-rect 3582 3550 5838 3560
-rect 3582 3542 3658 3550
-rect 5762 3542 5838 3550
-rect 1762 2330 1838 2338
-rect -30 2320 1838 2330
-rect -30 2280 1780 2320
+rect 3582 3542 3658 3560
+rect 5762 3542 5838 3560
+rect 1762 2320 1838 2338
+rect -20 2280 1780 2320
 rect 1820 2280 1838 2320
-rect -30 2270 1838 2280
-rect 1762 2262 1838 2270
-rect 4962 2170 5038 2178
-rect -30 2160 5038 2170
-rect -30 2120 4980 2160
+rect 1762 2262 1838 2280
+rect 4962 2160 5038 2178
+rect -20 2120 4980 2160
 rect 5020 2120 5038 2160
-rect -30 2110 5038 2120
-rect 4962 2102 5038 2110
-rect 3362 650 3438 658
-rect -30 640 6750 650
-rect -30 600 3380 640
-rect 3420 600 6750 640
-rect -30 590 6750 600
-rect 3362 582 3438 590
+rect 4962 2102 5038 2120
+rect 3362 640 3438 658
+rect -20 600 3380 640
+rect 3420 600 6740 640
+rect 3362 582 3438 600
 use ulx_npn_nx1  QC1
 timestamp 1797385663
 transform 1 0 1800 0 -1 2740
@@ -361,19 +343,19 @@ flabel metal1 s 0 40 6720 280 0 FreeSans 80 0 0 0 VEE
 port 1 nsew signal bidirectional
 flabel metal2 s 0 5960 6720 6200 0 FreeSans 80 0 0 0 VCC
 port 2 nsew signal bidirectional
-flabel metal3 s 0 590 60 650 0 FreeSans 80 0 0 0 VBIAS
+flabel metal3 s 0 600 60 640 0 FreeSans 80 0 0 0 VBIAS
 port 3 nsew signal bidirectional
-flabel metal3 s 0 3990 60 4050 0 FreeSans 80 0 0 0 D
+flabel metal3 s 0 4000 60 4040 0 FreeSans 80 0 0 0 D
 port 4 nsew signal bidirectional
-flabel metal3 s 0 3550 60 3610 0 FreeSans 80 0 0 0 DN
+flabel metal3 s 0 3560 60 3600 0 FreeSans 80 0 0 0 DN
 port 5 nsew signal bidirectional
-flabel metal3 s 0 2270 60 2330 0 FreeSans 80 0 0 0 CK
+flabel metal3 s 0 2280 60 2320 0 FreeSans 80 0 0 0 CK
 port 6 nsew signal bidirectional
-flabel metal3 s 0 2110 60 2170 0 FreeSans 80 0 0 0 CKN
+flabel metal3 s 0 2120 60 2160 0 FreeSans 80 0 0 0 CKN
 port 7 nsew signal bidirectional
-flabel metal3 s 6660 4790 6720 4850 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 6660 4800 6720 4840 0 FreeSans 80 0 0 0 Q
 port 8 nsew signal bidirectional
-flabel metal3 s 6660 5230 6720 5290 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 6660 5240 6720 5280 0 FreeSans 80 0 0 0 QN
 port 9 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 6720 6240

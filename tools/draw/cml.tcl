@@ -9,7 +9,8 @@ set H $slice::pitch
 set RING_IN $slice::ring_in
 set RING_W $slice::ring_w
 set RING_GAP $slice::ring_gap
-set WW 0.3           ;# signal wire width (m2, m3)
+set WW 0.3           ;# metal2 wire width (end caps over the strap vias need it)
+set TW 0.2           ;# metal3/metal4 track width: the minimum, for the least capacitance
 # npn13G2 Nx=1 pin offsets from its origin (fixed kit generator): C strap south, B north, E on m2
 set NPN_CY -1.135; set NPN_BY 1.135; set NPN_EH 0.775
 # Rows of a latch body (y of npn origins) and its m3 tracks
@@ -49,7 +50,7 @@ proc X {dx} {
     return [expr {$mirror ? $ox+$::BODY_W-$dx : $ox+$dx}]
 }
 proc latch_body {ox tag ckside devs {mirror 0}} {
-    global y1 y2 y3 y4 yVB yCK yCKN yA yB yQ yQN WW
+    global y1 y2 y3 y4 yVB yCK yCKN yA yB yQ yQN WW TW
     lassign $devs npn rl re lre
     set xD1 [X 4];  set xD2 [X 12]
     set xH1 [X 20]; set xH2 [X 28]
@@ -97,18 +98,18 @@ proc latch_body {ox tag ckside devs {mirror 0}} {
         mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x [expr {$::H-0.8}]
     }
     # output tracks and the column (between the data and hold pairs) that brings them down to the hold bases
-    mw::wire metal3 $WW $xD2 $yQ $xH2 $yQ
-    mw::wire metal3 $WW $xD1 $yQN $xH1 $yQN
+    mw::wire metal3 $TW $xD2 $yQ $xH2 $yQ
+    mw::wire metal3 $TW $xD1 $yQN $xH1 $yQN
     mw::via via2 $xq $yQ; mw::wire metal2 $WW $xq $yQ $xq $yA; mw::via via2 $xq $yA
     mw::via via2 $xqn $yQN; mw::wire metal2 $WW $xqn $yQN $xqn $yB; mw::via via2 $xqn $yB
-    mw::wire metal3 $WW $xH1 $yA $xq $yA
-    mw::wire metal3 $WW $xH2 $yB $xqn $yB
+    mw::wire metal3 $TW $xH1 $yA $xq $yA
+    mw::wire metal3 $TW $xH2 $yB $xqn $yB
     return [dict create xD1 $xD1 xD2 $xD2 xH1 $xH1 xH2 $xH2 xq $xq xqn $xqn xC1 $xC1 xC2 $xC2 xT $xT]
 }
 
 # Cell frame: ptap1 ring (seen by LVS as ptap1 between VEE and the substrate), rails, bias track.
 proc frame {W} {
-    global H RING_IN RING_W WW yVB
+    global H RING_IN RING_W WW TW yVB
     set a $RING_IN; set w $RING_W
     set x0 $a; set y0 $a; set x1 [expr {$W-$a}]; set y1 [expr {$H-$a}]
     foreach {l d} {ptapdiff 0 ptapdiffcont 0.1 metal1 0.05} {
@@ -129,8 +130,8 @@ proc frame {W} {
     mw::label metal1 0 0.2 $W 1.4 VEE 1
     mw::label metal2 0 [expr {$H-1.4}] $W [expr {$H-0.2}] VCC 1
     # VBIAS: its own metal3 track, edge to edge
-    mw::wire metal3 $WW 0 $yVB $W $yVB
-    mw::label metal3 0 [expr {$yVB-0.15}] 0.3 [expr {$yVB+0.15}] VBIAS 1
+    mw::wire metal3 $TW 0 $yVB $W $yVB
+    mw::label metal3 0 [expr {$yVB-$TW/2}] 0.3 [expr {$yVB+$TW/2}] VBIAS 1
     mw::prop FIXED_BBOX "0 0 [mw::u $W] [mw::u $H]"
     set g $::RING_GAP
     set ai [expr {($x1-$x0)*($y1-$y0) - ($x1-$x0-2*$w)*($y1-$y0-2*$w) - $g*$w}]
@@ -147,12 +148,12 @@ set W 33.6
 set p [latch_body 1.0 "" CK $devs]
 frame $W
 # inputs from the left edge, outputs to the right edge, all on metal3
-mw::wire metal3 $WW 0 $yA [dict get $p xD1] $yA;  pin metal3 0 [expr {$yA-0.15}] 0.3 [expr {$yA+0.15}] D
-mw::wire metal3 $WW 0 $yB [dict get $p xD2] $yB;  pin metal3 0 [expr {$yB-0.15}] 0.3 [expr {$yB+0.15}] DN
-mw::wire metal3 $WW 0 $yCK [dict get $p xC1] $yCK;   pin metal3 0 [expr {$yCK-0.15}] 0.3 [expr {$yCK+0.15}] CK
-mw::wire metal3 $WW 0 $yCKN [dict get $p xC2] $yCKN; pin metal3 0 [expr {$yCKN-0.15}] 0.3 [expr {$yCKN+0.15}] CKN
-mw::wire metal3 $WW [dict get $p xq] $yQ $W $yQ;    pin metal3 [expr {$W-0.3}] [expr {$yQ-0.15}] $W [expr {$yQ+0.15}] Q
-mw::wire metal3 $WW [dict get $p xqn] $yQN $W $yQN; pin metal3 [expr {$W-0.3}] [expr {$yQN-0.15}] $W [expr {$yQN+0.15}] QN
+mw::wire metal3 $TW 0 $yA [dict get $p xD1] $yA;  pin metal3 0 [expr {$yA-$TW/2}] 0.3 [expr {$yA+$TW/2}] D
+mw::wire metal3 $TW 0 $yB [dict get $p xD2] $yB;  pin metal3 0 [expr {$yB-$TW/2}] 0.3 [expr {$yB+$TW/2}] DN
+mw::wire metal3 $TW 0 $yCK [dict get $p xC1] $yCK;   pin metal3 0 [expr {$yCK-$TW/2}] 0.3 [expr {$yCK+$TW/2}] CK
+mw::wire metal3 $TW 0 $yCKN [dict get $p xC2] $yCKN; pin metal3 0 [expr {$yCKN-$TW/2}] 0.3 [expr {$yCKN+$TW/2}] CKN
+mw::wire metal3 $TW [dict get $p xq] $yQ $W $yQ;    pin metal3 [expr {$W-0.3}] [expr {$yQ-$TW/2}] $W [expr {$yQ+$TW/2}] Q
+mw::wire metal3 $TW [dict get $p xqn] $yQN $W $yQN; pin metal3 [expr {$W-0.3}] [expr {$yQN-$TW/2}] $W [expr {$yQN+$TW/2}] QN
 mw::write [file join $root cells ulx_cml_latch ulx_cml_latch.mag]
 mw::normalize [file join $root cells ulx_cml_latch] ulx_cml_latch
 
@@ -166,32 +167,32 @@ set s [latch_body 35.0 S_ CKN $devs]
 frame $W
 # clock tracks from the left edge past the last clock-pair base
 set xck [expr {max([dict get $s xC1],[dict get $s xC2])}]
-mw::wire metal3 $WW 0 $yCK $xck $yCK;   pin metal3 0 [expr {$yCK-0.15}] 0.3 [expr {$yCK+0.15}] CK
-mw::wire metal3 $WW 0 $yCKN $xck $yCKN; pin metal3 0 [expr {$yCKN-0.15}] 0.3 [expr {$yCKN+0.15}] CKN
+mw::wire metal3 $TW 0 $yCK $xck $yCK;   pin metal3 0 [expr {$yCK-$TW/2}] 0.3 [expr {$yCK+$TW/2}] CK
+mw::wire metal3 $TW 0 $yCKN $xck $yCKN; pin metal3 0 [expr {$yCKN-$TW/2}] 0.3 [expr {$yCKN+$TW/2}] CKN
 set mD1 [dict get $m xD1]; set mD2 [dict get $m xD2]; set sD1 [dict get $s xD1]; set sD2 [dict get $s xD2]
 # master Q -> slave D: metal3 on the Q track, a metal2 drop in the gap, metal3 on the D track
 set xa [expr {$mD1+4.5}]
-mw::wire metal3 $WW $mD2 $yQ $xa $yQ; mw::via via2 $xa $yQ
+mw::wire metal3 $TW $mD2 $yQ $xa $yQ; mw::via via2 $xa $yQ
 mw::wire metal2 $WW $xa $yQ $xa $yA;  mw::via via2 $xa $yA
-mw::wire metal3 $WW $xa $yA $sD1 $yA
+mw::wire metal3 $TW $xa $yA $sD1 $yA
 # slave QN -> master D: the same, one track to the left
 set xc [expr {$mD1+3.3}]
-mw::wire metal3 $WW $sD1 $yQN $xc $yQN; mw::via via2 $xc $yQN
+mw::wire metal3 $TW $sD1 $yQN $xc $yQN; mw::via via2 $xc $yQN
 mw::wire metal2 $WW $xc $yQN $xc $yA;   mw::via via2 $xc $yA
-mw::wire metal3 $WW $xc $yA $mD1 $yA
+mw::wire metal3 $TW $xc $yA $mD1 $yA
 # master QN -> slave DN on metal4
 set xb1 [expr {$mD1-1.2}]; set xb2 [expr {$sD2-2.4}]
-mw::via via3 $xb1 $yQN; mw::wire metal4 $WW $xb1 $yQN $xb2 $yQN
-mw::wire metal4 $WW $xb2 $yQN $xb2 $yB; mw::via via3 $xb2 $yB
-mw::wire metal3 $WW $xb2 $yB $sD2 $yB
+mw::via via3 $xb1 $yQN; mw::wire metal4 $TW $xb1 $yQN $xb2 $yQN
+mw::wire metal4 $TW $xb2 $yQN $xb2 $yB; mw::via via3 $xb2 $yB
+mw::wire metal3 $TW $xb2 $yB $sD2 $yB
 # slave Q -> master DN on metal4, under the other one
 set xd1 [expr {$sD2+1.4}]; set xd2 [expr {$mD2+2.4}]; set yd [expr {$yB-1.0}]
-mw::via via3 $xd1 $yQ; mw::wire metal4 $WW $xd1 $yQ $xd1 $yd
-mw::wire metal4 $WW $xd1 $yd $xd2 $yd; mw::wire metal4 $WW $xd2 $yd $xd2 $yB; mw::via via3 $xd2 $yB
-mw::wire metal3 $WW $xd2 $yB $mD2 $yB
+mw::via via3 $xd1 $yQ; mw::wire metal4 $TW $xd1 $yQ $xd1 $yd
+mw::wire metal4 $TW $xd1 $yd $xd2 $yd; mw::wire metal4 $TW $xd2 $yd $xd2 $yB; mw::via via3 $xd2 $yB
+mw::wire metal3 $TW $xd2 $yB $mD2 $yB
 # outputs: the slave's output tracks to the right edge
-mw::wire metal3 $WW [dict get $s xq] $yQ $W $yQ;    pin metal3 [expr {$W-0.3}] [expr {$yQ-0.15}] $W [expr {$yQ+0.15}] Q
-mw::wire metal3 $WW [dict get $s xqn] $yQN $W $yQN; pin metal3 [expr {$W-0.3}] [expr {$yQN-0.15}] $W [expr {$yQN+0.15}] QN
+mw::wire metal3 $TW [dict get $s xq] $yQ $W $yQ;    pin metal3 [expr {$W-0.3}] [expr {$yQ-$TW/2}] $W [expr {$yQ+$TW/2}] Q
+mw::wire metal3 $TW [dict get $s xqn] $yQN $W $yQN; pin metal3 [expr {$W-0.3}] [expr {$yQN-$TW/2}] $W [expr {$yQN+$TW/2}] QN
 set d [file join $root cells ulx_cml_div2]
 foreach f [glob [file join $root cells ulx_cml_latch *.mag]] {
     if {[file tail $f] ne "ulx_cml_latch.mag"} { file copy -force $f $d }
