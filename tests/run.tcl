@@ -32,7 +32,11 @@ proc check {name expect cmd {pattern ""}} {
 }
 
 set fast [expr {[info exists ::env(FAST)] && $::env(FAST)}]
-foreach f [lsort [glob -nocomplain tests/suite/*.tcl]] { source $f }
+# FAST=1: the quick subset for iteration (bad input, slice, DRC, LVS, extraction); CI runs every suite.
+foreach f [lsort [glob -nocomplain tests/suite/*.tcl]] {
+    if {$fast && [file tail $f] ni {00_flow.tcl 20_cells.tcl}} continue
+    source $f
+}
 
 puts ""
 if {[llength $::failures]} { puts "failed: [join $::failures {, }]" }

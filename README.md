@@ -17,7 +17,7 @@ Tcl) and by building the patched copy of the kit's Magic files outside the repos
 with the machine. CI runs `bash .ci/run`, which calls `make test` (9 min on 2 cores).
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
-committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1` is not a thing: CI runs it all.
+committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
 
 ## The library so far
 
