@@ -35,5 +35,5 @@ QST  ST VBIAS STE sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RSL1 VCC Q sub! rppd w=2u l=0.89u
 RSL2 VCC QN sub! rppd w=2u l=0.89u
 RES  STE VEE sub! rppd w=2u l=2.05u
-RPTAP VEE sub! ptap1 A=69.8256p P=388.64u
+RPTAP VEE sub! ptap1 A=66.2256p P=368.64u
 .ENDS ulx_cml_div2

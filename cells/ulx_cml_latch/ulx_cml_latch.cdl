@@ -23,5 +23,5 @@ QT  T VBIAS TE sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RL1 VCC Q sub! rppd w=2u l=0.89u
 RL2 VCC QN sub! rppd w=2u l=0.89u
 RE  TE VEE sub! rppd w=2u l=2.05u
-RPTAP VEE sub! ptap1 A=45.3456p P=252.64u
+RPTAP VEE sub! ptap1 A=43.4736p P=242.24u
 .ENDS ulx_cml_latch

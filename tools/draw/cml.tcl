@@ -44,7 +44,9 @@ proc strap_via {x ys yt} {
 # One latch body at x offset ox. n: dict of net roles -> used only for which track a base goes to.
 #   ckside: "CK" if this latch is transparent on CK high (QC1 base on the CK track), else "CKN".
 # Local x (0..BODY_W) of a latch body to cell x; a mirrored body has its data side on the right.
-set BODY_W 34.0
+# npn13G2 pitch along a row: the guard rings (6.7 um with pSD) keep 0.5 um apart
+set NPN_PITCH 7.2
+set BODY_W [expr {4+3*$NPN_PITCH+6}]
 proc X {dx} {
     upvar 1 ox ox mirror mirror
     return [expr {$mirror ? $ox+$::BODY_W-$dx : $ox+$dx}]
@@ -52,11 +54,12 @@ proc X {dx} {
 proc latch_body {ox tag ckside devs {mirror 0}} {
     global y1 y2 y3 y4 yVB yCK yCKN yA yB yQ yQN WW TW
     lassign $devs npn rl re lre
-    set xD1 [X 4];  set xD2 [X 12]
-    set xH1 [X 20]; set xH2 [X 28]
-    set xC1 [X 8];  set xC2 [X 24]
-    set xT  [X 16]; set xRE [X 22]
-    set xq  [X 14.9]; set xqn [X 17.1]
+    set p $::NPN_PITCH
+    set xD1 [X 4];  set xD2 [X [expr {4+$p}]]
+    set xH1 [X [expr {4+2*$p}]]; set xH2 [X [expr {4+3*$p}]]
+    set xC1 [X [expr {4+0.5*$p}]];  set xC2 [X [expr {4+2.5*$p}]]
+    set xT  [X [expr {4+1.5*$p}]]; set xRE [X [expr {4+1.5*$p+6}]]
+    set xq  [X [expr {4+1.5*$p-1.1}]]; set xqn [X [expr {4+1.5*$p+1.1}]]
     foreach {i x} [list QD1 $xD1 QD2 $xD2 QH1 $xH1 QH2 $xH2] { npn $npn $tag$i $x $y3 }
     npn $npn ${tag}QC1 $xC1 $y2
     npn $npn ${tag}QC2 $xC2 $y2
@@ -86,7 +89,7 @@ proc latch_body {ox tag ckside devs {mirror 0}} {
     stub_to_m3 $xT [expr {$y1-1.135}] $yVB
     set yre [expr {$y1-[rppd_pad $lre]}]
     mw::use $re ${tag}RE $xRE $yre
-    mw::rect metal2 $xT [expr {$y1-0.3}] [X 22.2] [expr {$y1+0.3}]
+    mw::rect metal2 $xT [expr {$y1-0.3}] [X [expr {4+1.5*$p+6.2}]] [expr {$y1+0.3}]
     mw::via via1 $xRE $y1 0.3
     set ybot [expr {$yre-[rppd_pad $lre]}]
     mw::wire metal1 $WW $xRE $ybot $xRE 1.0
@@ -144,7 +147,7 @@ set devs {ulx_npn_nx1 ulx_rppd_w2_l0p89 ulx_rppd_w2_l2p05 2.05}
 
 # --- ulx_cml_latch ---
 mw::reset
-set W 33.6
+set W [expr {ceil((1.0+4+3*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
 set p [latch_body 1.0 "" CK $devs]
 frame $W
 # inputs from the left edge, outputs to the right edge, all on metal3
@@ -161,9 +164,9 @@ mw::normalize [file join $root cells ulx_cml_latch] ulx_cml_latch
 # The four cross connections (master Q/QN -> slave D/DN, slave QN/Q -> master D/DN, the inversion
 # that divides) then stay in the middle of the cell instead of running its whole width.
 mw::reset
-set W 67.6
+set W [expr {ceil((1.0+$BODY_W+4+3*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
 set m [latch_body 1.0 M_ CK $devs 1]
-set s [latch_body 35.0 S_ CKN $devs]
+set s [latch_body [expr {1.0+$BODY_W}] S_ CKN $devs]
 frame $W
 # clock tracks from the left edge past the last clock-pair base
 set xck [expr {max([dict get $s xC1],[dict get $s xC2])}]
