@@ -1,14 +1,5 @@
 # ulx_cml_div2 design parameters (read by bench/run_cell.tcl and tests/bench).
-# Resistor lengths come from bench/size_rppd.tcl (simulated rppd R vs l at w, res_typ, 27 C).
+# The divider is two ulx_cml_latch bodies: it keeps the latch's sizes and stated swing.
+source [file join [file dirname [file dirname [file normalize [info script]]]] ulx_cml_latch params.tcl]
 set cell              ulx_cml_div2
 set bench_kind        div2     ;# bench test set: latch | div2
-set vee_v             -3.3     ;# VEE rail (VCC = 0 V)
-set stated_swing_mv   250      ;# single-ended output swing guaranteed at -40..125 C, typ+wcs
-set tail_target_ma    2.0      ;# tail current per latch (2 latches) (mirror reference current in the bench)
-set drive_swing_mv    300      ;# single-ended stimulus swing for data/clock (a nominal ULX gate output)
-set rload_w_um        2.0      ;# rppd load resistors RL* (VCC to Q/QN)
-set rload_l_um        0.89     ;#   -> ~150 ohm
-set rdegen_w_um       2.0      ;# rppd tail degeneration RE* (tail emitter to VEE), also in the bench master
-set rdegen_l_um       2.05     ;#   -> ~300 ohm
-# Nx (emitters of 0.07 x 0.9 um) per device role
-set nx {data 1 hold 1 clk 1 tail 1}
