@@ -13,3 +13,7 @@ set d [pwd]/build/twins/dckswap
 check "ulx_cml_latch twin: D/DN and CK/CKN swapped fails function post-layout" fail \
     "tclsh tests/make_twin.tcl dckswap ulx_cml_latch $d && make --no-print-directory CELL=ulx_cml_latch CELLS_DIR=$d BUILD=$d/build pex && $bench -cell ulx_cml_latch -netlist $d/build/ulx_cml_latch/ulx_cml_latch.pex.spice -params cells/ulx_cml_latch/params.tcl -temps 27 -out $d/r.json" \
     "func fail"
+# headroom twin: the same extracted latch on VEE = -4.0 V puts the tail npn13G2 above BVCEO
+check "ulx_cml_latch twin: VEE -4.0 V exceeds BVCEO and is caught by the headroom check" fail \
+    "mkdir -p build/twins && printf 'source [pwd]/cells/ulx_cml_latch/params.tcl\\nset vee_v -4.0\\n' > build/twins/vee4.tcl && $bench -cell ulx_cml_latch -netlist build/ulx_cml_latch/ulx_cml_latch.pex.spice -params build/twins/vee4.tcl -temps 27 -out build/twins/vee4.json" \
+    "> BVCEO 1.4"
