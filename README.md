@@ -14,7 +14,7 @@ and `hbt_wcs`, -40/27/125 C checked, 150 C reported). Every figure is measured o
 Both start by installing what the machine lacks (`tools/install.sh`: Debian's `tcllib`, for JSON in
 Tcl) and by building the patched copy of the kit's Magic files outside the repository. Everything else
 (magic, klayout with `/opt/eda/bin/python`, ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT`) ships
-with the machine. CI runs `bash .ci/run`, which calls `make test` (9 min on 2 cores).
+with the machine. CI runs `bash .ci/run`, which calls `make test` (24 checks, 7.5 min on 2 cores).
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
 committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
