@@ -17,15 +17,13 @@ proc ulx::lyrdb_counts {files} {
     set counts [dict create]
     foreach f $files {
         set fh [open $f]; set xml [read $fh]; close $fh
-        # Items are <item> ... <category>'name'</category> ...
+        # Items are <item> ... <category>'name'</category> ...; an item whose category is not
+        # parsed still counts, as "unparsed"
         set items [string range $xml [string first "<items>" $xml] end]
-        foreach {- cat} [regexp -all -inline {<category>'?([^<']*)'?</category>} $items] {
-            dict incr counts $cat
-        }
-        set nitems [regexp -all {<item>} $xml]
-        set found 0
-        dict for {k v} $counts { incr found $v }
-        if {$nitems > $found} { dict incr counts unparsed [expr {$nitems-$found}] }
+        set cats [regexp -all -inline {<category>'?([^<']*)'?</category>} $items]
+        foreach {- cat} $cats { dict incr counts $cat }
+        set missing [expr {[regexp -all {<item>} $xml] - [llength $cats]/2}]
+        if {$missing > 0} { dict incr counts unparsed $missing }
     }
     return $counts
 }
