@@ -20,7 +20,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all
+.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all kit-cmos
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -71,6 +71,10 @@ sim: check-cell drc lvs $(B)/results.json
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
 	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -rshunt 1e12 -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
+
+# The kit's own CMOS cells (sg13g2_dfrbp_1 divider, sg13g2_dlhq_1 latch) at 1.2 V, for comparison.
+kit-cmos:
+	tclsh $(ROOT)/bench/kit_cmos.tcl -jobs $(JOBS) -out $(BUILD)/kit_cmos/results.json -report $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD)/kit_cmos)/kit_cmos.md
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh
