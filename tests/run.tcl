@@ -35,6 +35,8 @@ set fast [expr {[info exists ::env(FAST)] && $::env(FAST)}]
 # FAST=1: the quick subset for iteration (bad input, slice, DRC, LVS, extraction); CI runs every suite.
 foreach f [lsort [glob -nocomplain tests/suite/*.tcl]] {
     if {$fast && [file tail $f] ni {00_flow.tcl 20_cells.tcl}} continue
+    # SUITE=<glob>: only the suite files that match (iteration on one part)
+    if {[info exists ::env(SUITE)] && ![string match $::env(SUITE) [file tail $f]]} continue
     source $f
 }
 
