@@ -20,6 +20,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 source [file join $here cdl2spice.tcl]
 source [file join $here limits.tcl]
+source [file join $here avalanche.tcl]
 
 proc die {msg} { puts stderr "run_cell: ERROR: $msg"; exit 2 }
 
@@ -101,6 +102,18 @@ if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
 set sw [expr {$P::drive_swing_mv/1000.0}]
 set vee [expr {double($P::vee_v)}]
 set nxtail [dict get $P::nx tail]
+# Devices a cell states as exceptions to BVCEO (regexp on the device name, params.tcl
+# bvceo_exception_re): their Vce is reported, and instead of BVCEO they must keep the model's
+# avalanche current below limit(aval_max_ua) at every instant (bench/avalanche.tcl).
+if {![info exists P::bvceo_exception_re]} { set P::bvceo_exception_re "" }
+if {$P::bvceo_exception_re ne "" && [catch {regexp -- $P::bvceo_exception_re x}]} { die "bad bvceo_exception_re in $opt(-params)" }
+# Input/output levels in Vbe steps below VCC: CML cells take data at 0 and clock at 1 (defaults);
+# ECL cells (emitter-follower outputs) take data at 1 and clock at 2 and drive their outputs at 1.
+foreach {v d} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} {
+    if {![info exists P::$v]} { set P::$v $d }
+    if {[set P::$v] ni {0 1 2}} { die "$v must be 0, 1 or 2 (Vbe steps below VCC)" }
+}
+proc level_ref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
 proc deck {corner temp kind stim tstop tmax} {
     global cell netfile pins sw vee nxtail npns
     set d "* Ulvex bench $cell $kind corner=$corner T=$temp\n"
@@ -112,16 +125,21 @@ proc deck {corner temp kind stim tstop tmax} {
     append d "IREF 0 vbias ${P::tail_target_ma}m\n"
     append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
     append d "XRM xme veeb veeb rppd w=${P::rdegen_w_um}u l=${P::rdegen_l_um}u\n"
-    append d "* clock level shift reference: one Vbe below VCC (emitter follower at tail current)\n"
-    append d "ILV lv veeb ${P::tail_target_ma}m\nXQL 0 0 lv veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d "* level shift references: lv1 one Vbe, lv2 two Vbe below VCC (emitter followers at tail current)\n"
+    append d "ILV1 lv1 veeb ${P::tail_target_ma}m\nXQL1 0 0 lv1 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d "ILV2 lv2 veeb ${P::tail_target_ma}m\nXQL2 0 lv1 lv2 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
     append d $stim
-    append d "BCK ck 0 V=v(lv)-$sw*(1-v(cr))\nBCKN ckn 0 V=v(lv)-$sw*v(cr)\n"
+    set ckl [level_ref $::P::clock_level_vbe]
+    append d "BCK ck 0 V=$ckl-$sw*(1-v(cr))\nBCKN ckn 0 V=$ckl-$sw*v(cr)\n"
     set inst "XDUT"
     foreach p $pins { append inst " $::pinnet($p)" }
     append d "$inst $cell\n"
     # divider: initial state to break the symmetric (metastable) DC solution; the latch gets its
     # state from the data pattern (transparent from t=0)
-    if {$::P::bench_kind eq "div2"} { append d ".ic v(q)=0 v(qn)=[expr {-$sw}]\n" }
+    # divider: a 20 ps, 0.3 mA current kick into Q decides the state out of the symmetric DC
+    # solution (no .ic: a forced node voltage that differs from the settled level leaves the
+    # divider in a false start whose length depends on the guess)
+    if {$::P::bench_kind eq "div2"} { append d "IKICK 0 q PULSE(0 0.3m 0 5p 5p 10p 1)\n" }
     # vectors: outputs, inputs, supply current, npn terminal nodes, npn collector currents
     set vecs {v(q) v(qn) v(ck) v(ckn) i(vee)}
     if {$::P::bench_kind eq "latch"} { lappend vecs v(d) v(dn) }
@@ -137,7 +155,8 @@ proc deck {corner temp kind stim tstop tmax} {
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption noinit\n@OPTS@\n"
     append d "save [join $vecs] [join $saves]\n"
     append d "op\n[join $lets \n]\nwrdata op.dat [join $vecs] [lmap i [lsearch -all $npns *] {string cat ic$i}]\n"
-    append d "tran [expr {$tmax/2}] $tstop 0 $tmax\n[join $lets \n]\n"
+    # rounded times: a tstop that the last step misses by ~1e-25 s aborts ngspice ("timestep too small")
+    append d "tran [format %.4e [expr {$tmax/2}]] [format %.5e $tstop] 0 [format %.4e $tmax]\n[join $lets \n]\n"
     append d "wrdata tran.dat [join $vecs] [lmap i [lsearch -all $npns *] {string cat ic$i}]\n"
     append d "echo RES done 1\n.endc\n.end\n"
     return $d
@@ -180,9 +199,11 @@ proc tavg {tl yl t0 t1} {
     return [expr {$s/($t1-$t0)}]
 }
 # headroom from op + tran: returns dict
-proc headroom {dir} {
+proc headroom {dir {key ""}} {
     global npns
-    set r [dict create vce 0 vce_dev "" vcb 0 vcb_dev "" ic 0 ic_dev "" vce_op 0 vce_op_dev ""]
+    set r [dict create vce 0 vce_dev "" vcb 0 vcb_dev "" ic 0 ic_dev "" vce_op 0 vce_op_dev "" xvce 0 xvce_dev "" igc 0 igc_dev ""]
+    set exre $::P::bvceo_exception_re
+    if {$exre ne ""} { set m1t [aval::table $::rundir {*}[split $key /]] }
     foreach f {op.dat tran.dat} {
         set cols [readdat [file join $dir $f]]
         set k 0
@@ -197,8 +218,14 @@ proc headroom {dir} {
                 set xb [expr {$vb eq "" ? 0.0 : [lindex $vb $i]}]
                 set xe [expr {$ve eq "" ? 0.0 : [lindex $ve $i]}]
                 set vce [expr {$xc-$xe}]; set vcb [expr {$xc-$xb}]; set icm [expr {1000.0*[lindex $ic $i]/$nx}]
-                if {$f eq "op.dat" && $vce > [dict get $r vce_op]} { dict set r vce_op $vce; dict set r vce_op_dev $inst }
-                if {$vce > [dict get $r vce]} { dict set r vce $vce; dict set r vce_dev $inst }
+                if {$exre ne "" && [regexp -- $exre $inst]} {
+                    if {$vce > [dict get $r xvce]} { dict set r xvce $vce; dict set r xvce_dev $inst }
+                    set igc [expr {1e6*max(0.0,[lindex $ic $i])*[aval::m1 $m1t $vcb]}]
+                    if {$igc > [dict get $r igc]} { dict set r igc $igc; dict set r igc_dev $inst }
+                } else {
+                    if {$f eq "op.dat" && $vce > [dict get $r vce_op]} { dict set r vce_op $vce; dict set r vce_op_dev $inst }
+                    if {$vce > [dict get $r vce]} { dict set r vce $vce; dict set r vce_dev $inst }
+                }
                 if {$vcb > [dict get $r vcb]} { dict set r vcb $vcb; dict set r vcb_dev $inst }
                 if {$icm > [dict get $r ic]} { dict set r ic $icm; dict set r ic_dev $inst }
             }
@@ -209,7 +236,7 @@ proc headroom {dir} {
 }
 proc merge_headroom {key h {src func}} {
     global R
-    foreach {q d} {vce vce_dev vcb vcb_dev ic ic_dev vce_op vce_op_dev} {
+    foreach {q d} {vce vce_dev vcb vcb_dev ic ic_dev vce_op vce_op_dev xvce xvce_dev igc igc_dev} {
         if {![dict exists $R($key) h_$q] || [dict get $h $q] > [dict get $R($key) h_$q]} {
             dict set R($key) h_$q [dict get $h $q]; dict set R($key) h_$d [dict get $h $d]; dict set R($key) h_${q}_src $src
         }
@@ -235,7 +262,8 @@ proc latch_stim {} {
         }
         set prev $b; incr j
     }
-    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=-$::sw*(1-v(dr))\nBDN dn 0 V=-$::sw*v(dr)\n"
+    set dl [level_ref $::P::data_level_vbe]
+    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=$dl-$::sw*(1-v(dr))\nBDN dn 0 V=$dl-$::sw*v(dr)\n"
     append st "VCR cr 0 PULSE(0 1 0 $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
     return [list $st [expr {[llength $latch_bits]*$s}] [expr {$T/200}]]
 }
@@ -267,7 +295,7 @@ proc latch_eval {key dir} {
     dict set R($key) power_mw [format %.3f [expr {1000*abs($::vee)*[tavg $tl $ivee [lindex $tl 0] [lindex $tl end]]}]]
     dict set R($key) function [expr {$ok ? "pass" : "fail"}]
     if {!$ok} { dict set R($key) function_detail [join [lrange $fails 0 4] "; "] }
-    merge_headroom $key [headroom $dir]
+    merge_headroom $key [headroom $dir $key]
 }
 
 # divider: clock stimulus (pulse or sine), settle + window cycles
@@ -277,10 +305,10 @@ proc div_stim {fghz shape} {
     global edge_ps div_settle div_window
     set T [expr {1e-9/$fghz}]; set e [expr {$edge_ps*1e-12}]
     if {$shape eq "pulse"} {
-        set st "VCR cr 0 PULSE(0 1 [format %.4e [expr {$T/4}]] $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
+        set st "VCR cr 0 PULSE(1 0 [format %.4e [expr {$T/4}]] $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
         set tmax [expr {min($T/100, $e/4)}]
     } else {
-        set st "VCR cr 0 SIN(0.5 0.5 ${fghz}g)\n"
+        set st "BCR cr 0 V=0.5+0.5*cos(2*pi*${fghz}e9*time)\n"
         set tmax [expr {$T/40}]
     }
     return [list $st [expr {($div_settle+$div_window)*$T}] $tmax]
@@ -307,7 +335,11 @@ proc div_eval {dir fghz} {
         set dt [expr {[lindex $win $i]-[lindex $win $i-1]}]
         if {$dt < 0.5*$T || $dt > 1.5*$T} { set regular 0 }
     }
-    set divides [expr {$n == $div_window && $regular}]
+    # a divide-by-2 output crosses once per clock period: every interval within 0.5..1.5 T and the
+    # crossings spanning the window. The count may be div_window +- 1: a crossing that falls within
+    # a step of the window's edge is counted on either side of it depending on the clock phase.
+    if {$n >= 2 && ([lindex $win 0] > $t0 + 1.5*$T || [lindex $win end] < $t1 - 1.5*$T)} { set regular 0 }
+    set divides [expr {abs($n - $div_window) <= 1 && $regular}]
     # swing: per output period (2 clock periods) max-min of Q and QN; min over periods
     set sw 1e9
     for {set k 0} {$k < $div_window/2} {incr k} {
@@ -376,7 +408,7 @@ proc tog_step {key dir f} {
         if {[check_log $key "toggle ${f}GHz" $res $log $rc]} {
             if {[catch {div_eval $dir $f} ev]} { dict set ::R($key) error "analysis: $ev"; finish_one; return }
             set works [tog_works $ev]
-            merge_headroom $key [headroom $dir] "sine ${f}GHz"
+            merge_headroom $key [headroom $dir $key] "sine ${f}GHz"
             dict lappend t trace [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev transitions]]
         } else { finish_one; return }
         if {$works} { dict set t lo $f } else { dict set t hi $f }
@@ -416,7 +448,7 @@ foreach corner $opt(-corners) {
                     if {![dict get $ev divides]} { dict set ::R($key) function_detail "[dict get $ev transitions] output transitions in [dict get $ev expected] clock cycles" }
                     dict set ::R($key) swing_mv [format %.1f [dict get $ev swing_mv]]
                     dict set ::R($key) power_mw [format %.3f [dict get $ev power_mw]]
-                    merge_headroom $key [headroom $dir]
+                    merge_headroom $key [headroom $dir $key]
                 } elseif {[info exists ev]} { dict set ::R($key) error "analysis: $ev" }
                 finish_one
             }} $key $dir/func]
@@ -448,6 +480,7 @@ foreach corner $opt(-corners) {
         set why {}
         if {[{*}$get $r error] ne ""} { lappend why [dict get $r error]; set fn fail }
         if {[{*}$get $r h_vce] eq "" || [dict get $r h_vce] > $limit(bvceo_v)} { set hr fail; lappend why "Vce [{*}$get $r h_vce] V ([{*}$get $r h_vce_dev]) > BVCEO $limit(bvceo_v)" }
+        if {$P::bvceo_exception_re ne "" && ([{*}$get $r h_igc] eq "" || [dict get $r h_igc] > $limit(aval_max_ua))} { set hr fail; lappend why "avalanche [{*}$get $r h_igc] uA ([{*}$get $r h_igc_dev]) > $limit(aval_max_ua) uA" }
         if {[{*}$get $r h_vcb] eq "" || [dict get $r h_vcb] > $limit(bvcbo_v)} { set hr fail; lappend why "Vcb [{*}$get $r h_vcb] V > BVCBO $limit(bvcbo_v)" }
         if {[{*}$get $r h_ic] eq "" || [dict get $r h_ic] > $limit(icmax_ma_per_emitter)} { set hr fail; lappend why "Ic [{*}$get $r h_ic] mA/emitter > $limit(icmax_ma_per_emitter)" }
         if {$fn ne "pass"} { lappend why "function fail [{*}$get $r function_detail]" }
@@ -458,6 +491,7 @@ foreach corner $opt(-corners) {
         set j "    {\"corner\": [jstr $corner], \"temp_c\": $temp, \"checked\": [expr {$checked?"true":"false"}], \"status\": [jstr $status],"
         append j " \"swing_mv\": [jnum $swing], \"power_mw\": [jnum [{*}$get $r power_mw]], \"toggle_ghz\": [jnum $tog],"
         append j " \"function\": [jstr $fn], \"vce_max_v\": [jnum [f4 [{*}$get $r h_vce]]], \"vce_max_dev\": [jstr [{*}$get $r h_vce_dev]], \"vce_max_run\": [jstr [{*}$get $r h_vce_src]], \"vce_op_max_v\": [jnum [f4 [{*}$get $r h_vce_op]]], \"vce_op_max_dev\": [jstr [{*}$get $r h_vce_op_dev]],"
+        if {$P::bvceo_exception_re ne ""} { append j " \"exception_vce_max_v\": [jnum [f4 [{*}$get $r h_xvce]]], \"exception_vce_dev\": [jstr [{*}$get $r h_xvce_dev]], \"aval_max_ua\": [jnum [f4 [{*}$get $r h_igc]]], \"aval_dev\": [jstr [{*}$get $r h_igc_dev]],"}
         append j " \"vcb_max_v\": [jnum [f4 [{*}$get $r h_vcb]]], \"vcb_max_dev\": [jstr [{*}$get $r h_vcb_dev]],"
         append j " \"ic_max_ma_per_emitter\": [jnum [f4 [{*}$get $r h_ic]]], \"ic_max_dev\": [jstr [{*}$get $r h_ic_dev]], \"headroom\": [jstr $hr]"
         if {$P::bench_kind eq "div2" && [dict exists $r tog]} {
@@ -471,11 +505,15 @@ foreach corner $opt(-corners) {
         puts [format "%-8s %5s C  %-4s swing %6s mV  power %7s mW  toggle %7s GHz  func %-4s  Vce %s V (%s) Vcb %s V  Ic %s mA/em%s" \
             $corner $temp $status $swing [{*}$get $r power_mw] $tog $fn [f4 [{*}$get $r h_vce]] [{*}$get $r h_vce_dev] \
             [f4 [{*}$get $r h_vcb]] [f4 [{*}$get $r h_ic]] [expr {$checked ? "" : "  (report only)"}]]
+        if {$P::bvceo_exception_re ne ""} {
+            puts [format "%-8s %5s C  BVCEO exceptions: Vce %s V (%s), avalanche %s uA (%s), limit %s uA" $corner $temp \
+                [f4 [{*}$get $r h_xvce]] [{*}$get $r h_xvce_dev] [f4 [{*}$get $r h_igc]] [{*}$get $r h_igc_dev] $limit(aval_max_ua)]
+        }
     }
 }
 set json "{\n  \"cell\": [jstr $cell],\n  \"netlist\": [jstr [file normalize $opt(-netlist)]],\n  \"area_um2\": [jnum $opt(-area)],\n"
 append json "  \"stated_swing_mv\": $P::stated_swing_mv,\n  \"check_max_temp_c\": $opt(-check_max_temp),\n"
-append json "  \"limits\": {\"bvceo_v\": $limit(bvceo_v), \"bvcbo_v\": $limit(bvcbo_v), \"icmax_ma_per_emitter\": $limit(icmax_ma_per_emitter)},\n"
+append json "  \"limits\": {\"bvceo_exception_re\": [jstr $P::bvceo_exception_re], \"aval_max_ua\": $limit(aval_max_ua), \"bvceo_v\": $limit(bvceo_v), \"bvcbo_v\": $limit(bvcbo_v), \"icmax_ma_per_emitter\": $limit(icmax_ma_per_emitter)},\n"
 append json "  \"bench\": {\"tail_ref_ma\": $P::tail_target_ma, \"drive_swing_mv\": $P::drive_swing_mv, \"vee_v\": $P::vee_v, \"res_corner\": \"res_typ\", \"fmin_ghz\": $opt(-fmin), \"fmax_ghz\": $opt(-fmax), \"fres_ghz\": $opt(-fres), \"jobs\": $opt(-jobs), \"elapsed_s\": $elapsed, \"numeric_retries\": $retries, \"rshunt\": [jnum $opt(-rshunt)]},\n"
 append json "  \"pass\": [expr {[llength $failures] ? "false" : "true"}],\n"
 append json "  \"runs\": \[\n[join $runs ",\n"]\n  \]\n}\n"

@@ -56,7 +56,8 @@ proc tail_halved {text} {
     return [join $out \n]
 }
 set times {}
-foreach cell {ulx_cml_latch ulx_cml_div2} {
+set bench_cells [lsort [lmap d [glob -type d [file join $repo cells ulx_*]] {file tail $d}]]
+foreach cell $bench_cells {
     set cdl [file join $repo cells $cell $cell.cdl]
     lassign [run "$cell nominal" -cell $cell -netlist $cdl -out $out/$cell/results.json] code msg dt
     dict set times "$cell nominal (2 corners x 4 temps)" $dt
@@ -95,6 +96,19 @@ check "latch D/CK swap exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $m
 set nf 0
 foreach r [runs_of [readf $out/ulx_cml_latch/dckswap.json]] { if {[dict get $r function] eq "fail"} { incr nf } }
 check "latch D/CK swap: function fails in all $nf runs" [expr {$nf == [llength [runs_of [readf $out/ulx_cml_latch/dckswap.json]]] && $nf > 0}]
+# ECL latch: its data and hold pairs are stated BVCEO exceptions (off-state Vce = 2 Vbe). Without
+# the exception the BVCEO check must fail; with the data driven one Vbe too low (a level error that
+# puts the on-state data pair at Vcb ~ 1.5 V) the avalanche check must fail.
+if {"ulx_ecl_latch" in $bench_cells} {
+    set ecdl [file join $repo cells ulx_ecl_latch ulx_ecl_latch.cdl]
+    set ep [file join $repo cells ulx_ecl_latch params.tcl]
+    writef $out/ecl_noexc.tcl "source $ep\nset bvceo_exception_re {}\n"
+    lassign [run "ECL latch without its BVCEO exception" -cell ulx_ecl_latch -netlist $ecdl -params $out/ecl_noexc.tcl -temps 27 -out $out/ecl_noexc.json] code msg
+    check "ECL latch without exception fails BVCEO on a data/hold device" [expr {$code == 1 && [regexp {Vce [0-9.]+ V \(XQ[DH][12]\) > BVCEO 1.4} $msg]}]
+    writef $out/ecl_lowdata.tcl "source $ep\nset data_level_vbe 2\n"
+    lassign [run "ECL latch with data one Vbe too low" -cell ulx_ecl_latch -netlist $ecdl -params $out/ecl_lowdata.tcl -temps 27 -out $out/ecl_lowdata.json] code msg
+    check "ECL latch with data one Vbe too low fails the avalanche check" [expr {$code == 1 && [regexp {avalanche [0-9.]+ uA \(XQ[DH][12]\) > 5.0 uA} $msg]}]
+}
 # bad input
 set lcdl [file join $repo cells ulx_cml_latch ulx_cml_latch.cdl]
 foreach {what args pat} [list \

@@ -7,7 +7,7 @@ left and right. The numbers live in `flow/slice.tcl`; `flow/check_slice.tcl` che
 | item | value | why |
 | --- | --- | --- |
 | pitch (cell height) | **31.2 um** | three npn13G2 rows (8.4 um apart, the guard ring of a device is 6.9 um tall) plus a row of rppd loads and the two rails |
-| width | a multiple of 0.2 um | abutment on a coarse grid; latch 36.0 um, divide-by-2 70.4 um |
+| width | a multiple of 0.2 um | abutment on a coarse grid; CML latch 31.0 um, CML divide-by-2 62.6 um |
 | origin | lower left corner, `FIXED_BBOX 0 0 W 31.2` | the abutment box |
 | VEE rail | metal1, y 0.2 to 1.4, edge to edge | lies over the lower side of the ptap1 ring, which it ties |
 | VCC rail | metal2, y 29.8 to 31.0, edge to edge | a different metal from VEE, so it may cross the ring's upper side |
@@ -38,4 +38,7 @@ Device cells come from the kit's Magic generators (fixed by `flow/kit_overlay.tc
 its collector strap faces up (north), its base down, its emitter plate (metal2) leaves sideways.
 
 ## Supply
-VCC = 0 V (ground), VEE = -3.3 V. See `reports/` for the measured worst Vce of each device.
+VCC = 0 V (ground). CML cells: VEE = -3.3 V. ECL cells (`ulx_ecl_*`): VEE = -4.0 V on the same
+rail position, with their own VBIAS master (VBIAS is referenced to VEE). An ECL slice and a CML slice
+therefore never abut in one row: a tree puts its ECL stages and its CML stages in separate rows. See
+the README for the headroom statement and `reports/` for the measured worst Vce of each device.
