@@ -20,7 +20,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all
+.PHONY: default all test kit gds drc lvs pex sim sim-keep size check-cell clean cells-all
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -66,11 +66,26 @@ $(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl $(ROOT)/flo
 	@test -s $@ || { echo "pex: $@ not written, see $(B)/pex.log"; exit 1; }
 	tclsh $(ROOT)/flow/pex_clean.tcl $@
 
+# The post-layout bench, shared by `sim` and the sizing loop's evaluations (loop/size.tcl).
+RUN_CELL = tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $(B)/$(CELL).pex.spice -jobs $(JOBS) -rshunt 1e12 -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
+
 sim: check-cell drc lvs $(B)/results.json
 	@tclsh $(ROOT)/flow/verdict.tcl sim $(B)/results.json
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
-	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -rshunt 1e12 -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
+	$(RUN_CELL) -out $@
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
+
+# Sizing loop: make size CELL=<c> [BUDGET=10] [SEED=1] [JOBS=2] (JOBS = candidates evaluated at once,
+# one ngspice process each). The table reports/<c>_sizing.csv is its memory: a rerun resumes from it.
+BUDGET ?= 10
+SEED   ?= 1
+# sim-keep: the bench on a candidate; unlike results.json (a make target, deleted when the bench
+# fails), sim.json is kept for a failing candidate so the loop can record why it failed.
+sim-keep: check-cell
+	$(RUN_CELL) -out $(B)/sim.json
+
+size: check-cell kit
+	tclsh $(ROOT)/loop/size.tcl -cell $(CELL) -budget $(BUDGET) -seed $(SEED) -jobs $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh

@@ -100,9 +100,13 @@ if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
 # ------------------------------------------------------------------ deck
 set sw [expr {$P::drive_swing_mv/1000.0}]
 set vee [expr {double($P::vee_v)}]
-set nxtail [dict get $P::nx tail]
+# The tail mirror master stands for the library's bias generator. A cell whose own tail was resized
+# (loop/size.tcl) pins the master to its hand-sized values with bias_nx / bias_rdegen_l_um, so a
+# resized tail changes the mirrored current instead of moving the reference with it.
+set nxtail [expr {[info exists P::bias_nx] ? $P::bias_nx : [dict get $P::nx tail]}]
+set rdegen_master [expr {[info exists P::bias_rdegen_l_um] ? $P::bias_rdegen_l_um : $P::rdegen_l_um}]
 proc deck {corner temp kind stim tstop tmax} {
-    global cell netfile pins sw vee nxtail npns
+    global cell netfile pins sw vee nxtail npns rdegen_master
     set d "* Ulvex bench $cell $kind corner=$corner T=$temp\n"
     append d ".lib [ulx::modelfile cornerHBT.lib] $corner\n"
     append d ".lib [ulx::modelfile cornerRES.lib] res_typ\n"
@@ -111,7 +115,7 @@ proc deck {corner temp kind stim tstop tmax} {
     append d "* tail mirror master: diode-connected npn13G2 + same degeneration, fed by Iref\n"
     append d "IREF 0 vbias ${P::tail_target_ma}m\n"
     append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
-    append d "XRM xme veeb veeb rppd w=${P::rdegen_w_um}u l=${P::rdegen_l_um}u\n"
+    append d "XRM xme veeb veeb rppd w=${P::rdegen_w_um}u l=${::rdegen_master}u\n"
     append d "* clock level shift reference: one Vbe below VCC (emitter follower at tail current)\n"
     append d "ILV lv veeb ${P::tail_target_ma}m\nXQL 0 0 lv veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
     append d $stim
