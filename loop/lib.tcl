@@ -328,7 +328,8 @@ proc sz::write_table {file points best} {
             }
             foreach g $::sz::groups { lappend f [format %g [dict get $pt point $g]] }
             foreach c $::sz::run_cols {
-                if {[dict exists $r $c]} { lappend f [dict get $r $c] } elseif {[dict exists $pt $c]} { lappend f [dict get $pt $c] } else { lappend f "" }
+                set k [expr {$c eq "power_x_area" ? "pxa" : $c}]
+                if {[dict exists $r $c]} { lappend f [dict get $r $c] } elseif {[dict exists $pt $k]} { lappend f [dict get $pt $k] } else { lappend f "" }
             }
             append out [join [lmap x $f {csvfield $x}] ,]\n
         }
@@ -373,6 +374,14 @@ proc sz::read_table {file} {
     }
     foreach e [lsort -integer [dict keys $byeval]] {
         set pt [dict get $byeval $e]
+        # power x area of a table written before it had the column: power at hbt_typ 27 C x area
+        if {[dict get $pt pxa] eq "" && [dict get $pt status] in {feasible infeasible} && [dict get $pt area_um2] ne ""} {
+            foreach rr [dict get $pt rows] {
+                if {[dict get $rr corner] eq "hbt_typ" && [dict get $rr temp_c] == 27 && [dict get $rr power_mw] ne ""} {
+                    dict set pt pxa [format %.1f [expr {[dict get $rr power_mw]*[dict get $pt area_um2]}]]
+                }
+            }
+        }
         if {[dict get $pt status] ni {feasible infeasible rejected error pending}} { error "$file: eval $e has unknown status '[dict get $pt status]'" }
         lappend points $pt
     }

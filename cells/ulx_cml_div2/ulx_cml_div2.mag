@@ -6,10 +6,10 @@ timestamp 1797387609
 rect 2080 7156 10960 7735
 rect -1250 1774 14290 7156
 rect -530 94 13570 1774
-rect 160 -1492 6210 94
-rect 910 -1586 6210 -1492
-rect 6830 -1492 12880 94
-rect 6830 -1586 12130 -1492
+rect 160 -1492 6395 94
+rect 725 -1586 6395 -1492
+rect 6645 -1492 12880 94
+rect 6645 -1586 12315 -1492
 << ptapdiff >>
 rect 40 6180 6200 6200
 rect 40 60 60 6180
@@ -642,22 +642,22 @@ use ulx_npn_nx1  M_QH2
 timestamp 1797385663
 transform 1 0 1400 0 -1 4420
 box -650 -736 650 646
-use ulx_npn_nx1  M_QT
-timestamp 1797385663
+use ulx_npn_nx2  M_QT
+timestamp 1797390312
 transform 1 0 3560 0 -1 1060
-box -650 -736 650 646
-use ulx_rppd_w2_l2p05  M_RE
-timestamp 1797385663
+box -835 -736 835 646
+use ulx_rppd_w2_l2  M_RE
+timestamp 1797390312
 transform 1 0 2360 0 1 799
-box -200 -291 200 291
-use ulx_rppd_w2_l0p89  M_RL1
-timestamp 1797385663
+box -200 -286 200 286
+use ulx_rppd_w2_l0p86  M_RL1
+timestamp 1797390312
 transform 1 0 4280 0 1 5560
-box -200 -175 200 175
-use ulx_rppd_w2_l0p89  M_RL2
-timestamp 1797385663
+box -200 -172 200 172
+use ulx_rppd_w2_l0p86  M_RL2
+timestamp 1797390312
 transform 1 0 5720 0 1 5560
-box -200 -175 200 175
+box -200 -172 200 172
 use ulx_npn_nx1  S_QC1
 timestamp 1797385663
 transform 1 0 8040 0 -1 2740
@@ -682,22 +682,22 @@ use ulx_npn_nx1  S_QH2
 timestamp 1797385663
 transform 1 0 11640 0 -1 4420
 box -650 -736 650 646
-use ulx_npn_nx1  S_QT
-timestamp 1797385663
+use ulx_npn_nx2  S_QT
+timestamp 1797390312
 transform 1 0 9480 0 -1 1060
-box -650 -736 650 646
-use ulx_rppd_w2_l2p05  S_RE
-timestamp 1797385663
+box -835 -736 835 646
+use ulx_rppd_w2_l2  S_RE
+timestamp 1797390312
 transform 1 0 10680 0 1 799
-box -200 -291 200 291
-use ulx_rppd_w2_l0p89  S_RL1
-timestamp 1797385663
+box -200 -286 200 286
+use ulx_rppd_w2_l0p86  S_RL1
+timestamp 1797390312
 transform 1 0 8760 0 1 5560
-box -200 -175 200 175
-use ulx_rppd_w2_l0p89  S_RL2
-timestamp 1797385663
+box -200 -172 200 172
+use ulx_rppd_w2_l0p86  S_RL2
+timestamp 1797390312
 transform 1 0 7320 0 1 5560
-box -200 -175 200 175
+box -200 -172 200 172
 << labels >>
 rlabel comment s 6260 76 6260 76 0 sub!
 flabel metal1 s 0 40 12520 280 0 FreeSans 80 0 0 0 VEE

@@ -34,8 +34,32 @@ below the data level), tail npn13G2 with a 300 ohm rppd emitter resistor mirrori
 through VBIAS (2 mA). Loads 150 ohm rppd, swing about 300 mV single-ended (stated: 250 mV).
 The bench measures every npn13G2's Vce, Vcb and collector current per emitter at the operating point
 and over the transient, and fails on BVCEO 1.4 V, BVCBO 3.8 V or ICMAX 3.5 mA per emitter (kit process
-specification). Post-layout worst case: Vce 1.382 V (the off clock transistor, hbt_wcs, -40 C),
+specification). Post-layout worst case: Vce 1.371 V (the off clock transistor, hbt_wcs, -40 C),
 Vcb 0.60 V, Ic 2.65 mA per emitter.
+
+## Sizing loop
+`make size CELL=<cell> [BUDGET=10] [SEED=1] [JOBS=2]` (`loop/size.tcl`) sizes a cell on post-layout
+figures alone. It changes only what `cells/<cell>/sizing.tcl` declares: npn13G2 Nx, rppd lengths and
+the tail mirror (Nx, emitter resistor), through the kit generators' parameters of the placed
+instances; placement and wiring stay as drawn. A candidate whose resized device overlaps another
+placed instance is rejected (recorded, never repaired); the others must pass the kit DRC and the kit
+LVS against the hand CDL with the new device parameters (a parameter edit of the hand schematic, not a
+schematic taken from the layout), then go through extraction and the bench (all corners and
+temperatures). Objective: score = min(toggle/target) over the targets in `sizing.tcl`; first
+min(score, 1), then lower power x area, then score. The table `reports/<cell>_sizing.csv` keeps every
+point (one row per corner and temperature, the accepted one marked) and is the loop's memory: a rerun
+resumes from it. The accepted point is written back into `cells/<cell>/` (the `.mag` instance
+references, device cells, CDL device parameters, a marked block in `params.tcl`). The bench's tail
+mirror master (the library bias generator) stays at the hand-sized values (`bias_nx`,
+`bias_rdegen_l_um`), so a resized tail changes the mirrored current.
+
+`ulx_cml_div2` was sized this way (`make size CELL=ulx_cml_div2 BUDGET=16 SEED=1 JOBS=2`, 16
+evaluations, 17 proposals rejected by the fit check, about 2.5 min per evaluation with two at once):
+tail Nx 1 -> 2, RE 2.05 -> 2.0 um, RL 0.89 -> 0.86 um; toggle 93.1 -> 100.5 GHz (hbt_typ 27 C) and
+67.9 -> 73.8 GHz (hbt_wcs 125 C), power 12.93 -> 14.12 mW, area unchanged (placement is fixed).
+`tools/draw/cml.tcl` still records the hand sizes: rerunning it redraws the unsized divider.
+The toggle rate is found by bisection to 2 GHz (`bench/run_cell.tcl -fres`), so changes smaller than
+that (most RL steps) do not move the score.
 
 ## Where things are
 - `cells/<cell>/`: the `.mag` (source), the kit-generated device cells it places, the hand-written
