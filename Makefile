@@ -71,7 +71,8 @@ RUN_CELL = tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $(B)/$(CELL).
 
 sim: check-cell drc lvs $(B)/results.json
 	@tclsh $(ROOT)/flow/verdict.tcl sim $(B)/results.json
-$(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
+# every params.tcl: a cell's params may source another's (the divider takes the latch's)
+$(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(wildcard $(CELLS_DIR)/*/params.tcl)
 	$(RUN_CELL) -out $@
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
 

@@ -2,7 +2,7 @@
 # Resistor lengths come from bench/size_rppd.tcl (simulated rppd R vs l at w, res_typ, 27 C).
 set cell              ulx_cml_latch
 set bench_kind        latch    ;# bench test set: latch | div2
-set vee_v             -3.3     ;# VEE rail (VCC = 0 V)
+set vee_v             -3.6     ;# VEE rail (VCC = 0 V), shared with the ECL cells (README: supply and headroom)
 set stated_swing_mv   250      ;# single-ended output swing guaranteed at -40..125 C, typ+wcs
 set tail_target_ma    2.0      ;# tail current per latch (mirror reference current in the bench)
 set drive_swing_mv    300      ;# single-ended stimulus swing for data/clock (a nominal ULX gate output)
