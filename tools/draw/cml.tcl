@@ -145,6 +145,10 @@ proc pin {layer x1 y1 x2 y2 name} { mw::label $layer $x1 $y1 $x2 $y2 $name 1 }
 
 set devs {ulx_npn_nx1 ulx_rppd_w2_l0p89 ulx_rppd_w2_l2p05 2.05}
 
+# Sourced as a library (tools/draw/demux.tcl sets ::ulx_draw_lib): the procs and the row/track
+# numbers above only, no cell is drawn.
+if {[info exists ::ulx_draw_lib]} return
+
 # --- ulx_cml_latch ---
 mw::reset
 set W [expr {ceil((1.0+4+3*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
