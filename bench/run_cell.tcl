@@ -14,12 +14,16 @@
 #  latch: functional pattern test (transparent/hold), swing, power, headroom.
 #  div2 : divide-by-2 test with PULSE clock, swing, power, headroom, max toggle frequency by
 #         bisection on a sine clock between -fmin and -fmax GHz.
+#  demux2: 1:2 DEMUX, PRBS7 data at 2x the clock, both outputs checked bit by bit and aligned,
+#         swing, power, headroom, max data rate by the same bisection on a sine clock
+#         (bench/demux2.tcl).
 #  Exit 0 only if every run at T <= 125 C passes function, stated swing and headroom
 #  (runs above 125 C are reported only).
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 source [file join $here cdl2spice.tcl]
 source [file join $here limits.tcl]
+source [file join $here demux2.tcl]
 
 proc die {msg} { puts stderr "run_cell: ERROR: $msg"; exit 2 }
 
@@ -51,7 +55,7 @@ namespace eval P [list source $opt(-params)]
 foreach v {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx} {
     if {![info exists P::$v]} { die "$opt(-params) does not set $v" }
 }
-if {$P::bench_kind ni {latch div2}} { die "unknown bench_kind '$P::bench_kind' in $opt(-params)" }
+if {$P::bench_kind ni {latch div2 demux2}} { die "unknown bench_kind '$P::bench_kind' in $opt(-params)" }
 if {![file readable $opt(-netlist)]} { die "netlist not found/readable: $opt(-netlist)" }
 set avail [ulx::corners_available]
 foreach c $opt(-corners) {
@@ -87,10 +91,12 @@ foreach line [cdl2spice::logical_lines $stext] {
 }
 if {!$in} { die "no .subckt $cell in $opt(-netlist)" }
 set need [expr {$P::bench_kind eq "latch" ? {VCC VEE VBIAS D DN CK CKN Q QN} : {VCC VEE VBIAS CK CKN Q QN}}]
+if {$P::bench_kind eq "demux2"} { set need $demux2::pins }
 foreach p $need { if {$p ni $pins} { die "subckt $cell lacks pin $p (pins: $pins)" } }
 foreach p $pins { if {$p ni $need} { die "subckt $cell has unexpected pin $p" } }
 # top-level net for each pin
 array set pinnet {VCC 0 VEE vee VBIAS vbias D d DN dn CK ck CKN ckn Q q QN qn}
+array set pinnet {Q0 q0 Q0N q0n Q1 q1 Q1N q1n}
 set pinvec [dict create]
 foreach p $pins { dict set pinvec $p [expr {$pinnet($p) eq "0" ? "" : "v($pinnet($p))"}] }
 # every npn13G2, however deep in the hierarchy: {path cvec bvec evec nx}
@@ -124,6 +130,7 @@ proc deck {corner temp kind stim tstop tmax} {
     if {$::P::bench_kind eq "div2"} { append d ".ic v(q)=0 v(qn)=[expr {-$sw}]\n" }
     # vectors: outputs, inputs, supply current, npn terminal nodes, npn collector currents
     set vecs {v(q) v(qn) v(ck) v(ckn) i(vee)}
+    if {$::P::bench_kind eq "demux2"} { set vecs [concat $demux2::outvecs {v(ck) v(ckn) i(vee)}] }
     if {$::P::bench_kind eq "latch"} { lappend vecs v(d) v(dn) }
     set lets {}
     set k 0
@@ -406,6 +413,8 @@ foreach corner $opt(-corners) {
                 }
                 finish_one
             }} $key $dir/func]
+        } elseif {$P::bench_kind eq "demux2"} {
+            demux2::schedule $key $corner $temp $dir
         } else {
             # functional (pulse clock) run
             lassign [div_stim $div_fck_ghz pulse] st tstop tmax
@@ -465,11 +474,14 @@ foreach corner $opt(-corners) {
             append j ", \"toggle_search\": \[[join [lmap x $tr {format {{"f_ghz": %s, "works": %s, "swing_mv": %s, "transitions": %s}} {*}[lreplace $x 1 1 [expr {[lindex $x 1]?"true":"false"}]]}] {, }]\]"
             if {[{*}$get $r toggle_note] ne ""} { append j ", \"toggle_note\": [jstr [dict get $r toggle_note]]" }
         }
+        if {$P::bench_kind eq "demux2"} { append j [demux2::json $r] }
         if {[llength $why]} { append j ", \"problems\": [jstr [join $why {; }]]" }
         append j "}"
         lappend runs $j
-        puts [format "%-8s %5s C  %-4s swing %6s mV  power %7s mW  toggle %7s GHz  func %-4s  Vce %s V (%s) Vcb %s V  Ic %s mA/em%s" \
-            $corner $temp $status $swing [{*}$get $r power_mw] $tog $fn [f4 [{*}$get $r h_vce]] [{*}$get $r h_vce_dev] \
+        set togtxt [format "toggle %7s GHz" $tog]
+        if {$P::bench_kind eq "demux2"} { set togtxt [format "rate %7s Gb/s" [demux2::rate_of $r]] }
+        puts [format "%-8s %5s C  %-4s swing %6s mV  power %7s mW  %s  func %-4s  Vce %s V (%s) Vcb %s V  Ic %s mA/em%s" \
+            $corner $temp $status $swing [{*}$get $r power_mw] $togtxt $fn [f4 [{*}$get $r h_vce]] [{*}$get $r h_vce_dev] \
             [f4 [{*}$get $r h_vcb]] [f4 [{*}$get $r h_ic]] [expr {$checked ? "" : "  (report only)"}]]
     }
 }

@@ -24,10 +24,19 @@ append t "- area: [get $r area_um2 %.1f] um^2 (slice pitch $slice::pitch um)\n"
 append t "- stated single-ended swing: [get $r stated_swing_mv] mV at every corner, -40..125 C\n"
 append t "- supply: VCC 0 V, VEE -3.3 V; limits: BVCEO 1.4 V, BVCBO 3.8 V, ICMAX 3.5 mA per emitter\n"
 append t $verdicts
-append t "\n| corner | T (C) | checked | swing (mV) | power (mW) | toggle (GHz) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |\n"
+# 1:2 cells (bench_kind demux2) report a maximum data rate where the dividers report a toggle rate
+set rk toggle_ghz; set rh "toggle (GHz)"
+foreach run [dict get $r runs] { if {[dict exists $run data_rate_gbps]} { set rk data_rate_gbps; set rh "data rate (Gb/s)" } }
+append t "\n| corner | T (C) | checked | swing (mV) | power (mW) | $rh | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |\n"
 append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach run [dict get $r runs] {
-    append t "| [get $run corner] | [get $run temp_c] | [expr {[get $run checked] eq "true" || [get $run checked] eq 1 ? "yes" : "reported"}] | [get $run swing_mv %.1f] | [get $run power_mw %.2f] | [get $run toggle_ghz %.1f] | [get $run function] | [get $run vce_max_v %.3f] | [get $run vce_max_dev] | [get $run vcb_max_v %.3f] | [get $run ic_max_ma_per_emitter %.2f] |\n"
+    append t "| [get $run corner] | [get $run temp_c] | [expr {[get $run checked] eq "true" || [get $run checked] eq 1 ? "yes" : "reported"}] | [get $run swing_mv %.1f] | [get $run power_mw %.2f] | [get $run $rk %.1f] | [get $run function] | [get $run vce_max_v %.3f] | [get $run vce_max_dev] | [get $run vcb_max_v %.3f] | [get $run ic_max_ma_per_emitter %.2f] |\n"
+}
+if {$rk eq "data_rate_gbps"} {
+    append t "\nData rate: PRBS7 on D at twice the (sine) clock, bisected on the clock; a rate works when every\n"
+    append t "output bit of Q0 and Q1 is right beyond half the stated swing over the whole second half of its\n"
+    append t "bit (both outputs valid together after the same rising edge) and the settled swing is met\n"
+    append t "(bench/demux2.tcl).\n"
 }
 append t "\nPower is the cell's own VEE current times 3.3 V (the bias master and the stimulus are outside the cell).\n"
 file mkdir $rdir

@@ -3,3 +3,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] ulx_cml_latch params.tcl]
 set cell              ulx_cml_demux2
 set bench_kind        demux2   ;# bench test set: latch | div2 | demux2
+# Rate search: the clock is bisected between -fmin and this (GHz; data rate = 2 x clock). Each latch
+# has half a clock period to settle, as in the divider, whose toggle rate (~93 GHz, 27 C typ) bounds
+# the clock from above; a step above it only costs simulation time.
+set rate_fmax_ghz     100

@@ -4,7 +4,8 @@
 #   2. tail-halved twins (tail degeneration resistor doubled = two identical rppd in series):
 #      bench must FAIL with swing < stated at 125 C
 #   3. latch twin with D<->CK (and DN<->CKN) swapped at the pins: bench must FAIL function
-#   4. bad input (unknown cell / corner, missing netlist): non-zero exit with a message
+#   4. ulx_cml_demux2 (short): nominal, tail-halved twin, output latch on the wrong clock phase
+#   5. bad input (unknown cell / corner, missing netlist): non-zero exit with a message
 # Usage: tclsh tests/bench/run_tests.tcl ?-jobs N?  (default: all CPUs)  Outputs go to build/tests/bench/.
 set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set jobs [expr {[lindex $argv 0] eq "-jobs" ? [lindex $argv 1] : [exec env -u OMP_NUM_THREADS nproc]}]
@@ -33,7 +34,7 @@ proc check {name cond} {
 # minimal JSON access: list of runs as dicts (flat values only)
 proc runs_of {json} {
     set res {}
-    foreach {- body} [regexp -all -inline {\{("corner"[^\{\}]*?)(?:, "toggle_search"|\})} $json] {
+    foreach {- body} [regexp -all -inline {\{("corner"[^\{\}]*?)(?:, "toggle_search"|, "rate_search"|\})} $json] {
         set d {}
         foreach {- k v} [regexp -all -inline {"([a-z_0-9]+)": ("[^"]*"|[-0-9.eE]+|null|true|false)} $body] {
             dict set d $k [string trim $v \"]
@@ -95,6 +96,45 @@ check "latch D/CK swap exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $m
 set nf 0
 foreach r [runs_of [readf $out/ulx_cml_latch/dckswap.json]] { if {[dict get $r function] eq "fail"} { incr nf } }
 check "latch D/CK swap: function fails in all $nf runs" [expr {$nf == [llength [runs_of [readf $out/ulx_cml_latch/dckswap.json]]] && $nf > 0}]
+# ulx_cml_demux2 on its hand CDL (ideal wires), kept short (the full sweep runs post-layout):
+# nominal at 27 C typ and 125 C wcs; the tail-halved twin fails swing at 125 C; a twin with the
+# output latch L3 of the three-latch branch on the opposite clock phase (Q0 then changes on the
+# falling edge, one bit later than Q1's) fails function: the bench checks the bits and their alignment.
+set cell ulx_cml_demux2
+set cdl [file join $repo cells $cell $cell.cdl]
+file mkdir $out/$cell
+lassign [run "$cell nominal" -cell $cell -netlist $cdl -out $out/$cell/typ27.json -corners hbt_typ -temps 27] code msg dt
+dict set times "$cell nominal (typ 27 C)" $dt
+check "$cell nominal passes at 27 C typ" [expr {$code == 0}]
+check "$cell reports a data rate" [regexp {"data_rate_gbps": [0-9]} [readf $out/$cell/typ27.json]]
+lassign [run "$cell nominal wcs 125" -cell $cell -netlist $cdl -out $out/$cell/wcs125.json -corners hbt_wcs -temps 125] code msg dt
+dict set times "$cell nominal (wcs 125 C)" $dt
+check "$cell nominal passes at 125 C wcs" [expr {$code == 0}]
+set twin $out/$cell/${cell}_tailhalf.cdl
+writef $twin [tail_halved [readf $cdl]]
+check "$cell twin really has doubled degeneration" [regexp {TWINMID} [readf $twin]]
+lassign [run "$cell tail halved" -cell $cell -netlist $twin -out $out/$cell/tailhalf.json -temps 125] code msg dt
+dict set times "$cell tail-halved twin (2 corners x 125 C)" $dt
+check "$cell tail-halved bench exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $msg]}]
+set stated [lindex [regexp -inline {"stated_swing_mv": ([0-9.]+)} [readf $out/$cell/tailhalf.json]] 1]
+check "$cell tail-halved: two runs reported" [expr {[llength [runs_of [readf $out/$cell/tailhalf.json]]] == 2}]
+foreach r [runs_of [readf $out/$cell/tailhalf.json]] {
+    check "$cell tail-halved [dict get $r corner] 125C swing [dict get $r swing_mv] < stated $stated" \
+        [expr {[dict get $r swing_mv] ne "null" && [dict get $r swing_mv] < $stated}]
+}
+set ph {}
+foreach line [split [readf $cdl] \n] {
+    if {[regexp -nocase {^XL3\s} $line]} {
+        set line [join [lmap t [regexp -all -inline {\S+} $line] {expr {$t eq "CK" ? "CKN" : $t eq "CKN" ? "CK" : $t}}]]
+    }
+    lappend ph $line
+}
+set ph [join $ph \n]
+check "$cell L3-phase twin differs" [expr {$ph ne [readf $cdl]}]
+writef $out/$cell/${cell}_l3phase.cdl $ph
+lassign [run "$cell L3 on the opposite phase" -cell $cell -netlist $out/$cell/${cell}_l3phase.cdl -out $out/$cell/l3phase.json -corners hbt_typ -temps 27] code msg dt
+dict set times "$cell L3-phase twin (typ 27 C)" $dt
+check "$cell L3-phase twin exits 1 with Q0 bits wrong" [expr {$code == 1 && [regexp {function fail \d+ of \d+ output bits wrong: Q0 bit} $msg]}]
 # bad input
 set lcdl [file join $repo cells ulx_cml_latch ulx_cml_latch.cdl]
 foreach {what args pat} [list \
