@@ -13,7 +13,7 @@ left and right. The numbers live in `flow/slice.tcl`; `flow/check_slice.tcl` che
 | VCC rail | metal2, y 29.8 to 31.0, edge to edge | a different metal from VEE, so it may cross the ring's upper side |
 | VBIAS | metal3 track at y = 3.1 um, edge to edge, pins at both edges by abutment | its own track; never on a rail (the tail mirror's base must not see rail IR drop or noise) |
 | D/DN, CK/CKN | metal3, at the left edge | inputs come from the stage before |
-| Q/QN (Q0/Q0N, Q1/Q1N) | metal3, at the right edge | outputs go to the stage after |
+| Q/QN (Q0/Q0N, Q1/Q1N) | metal3, at the right edge | outputs go to the stage after; in `ulx_cml_demux2` Q1/Q1N leave on the latch's Q/QN tracks (y 24.1/26.3), Q0/Q0N at y 21.4/22.8 (they come over the branch of two on metal4) |
 | guard ring | ptap1: ptap 0.36 um wide, 0.2 um inside the cell edge, contacted and covered by metal1, tied to VEE; one 0.6 um gap in the middle of the top side | seen by the kit's KLayout LVS as a `ptap1` device between VEE and the substrate `sub!`, so the hand schematic carries it |
 
 ## The ring and its gap
