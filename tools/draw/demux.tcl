@@ -16,8 +16,11 @@
 #   {*}$body <ox> <tag> <CK|CKN>
 # that draws one latch with its left edge at ox and returns a dict with at least xD1 xD2 (where the
 # D and DN tracks end at its data pair), xq xqn (a point on its Q and QN tracks); optional keys
-# w (body width, default BODY_W) and yA yB yQ yQN (its D, DN, Q, QN track heights, default the CML
-# body's). ulx_ecl_demux2 is drawn by the same proc with the ECL latch body.
+# w (body width, default BODY_W), wlast (the width it needs as the last body, up to the cell edge;
+# default the CML body's) and yA yB yQ yQN (its D, DN, Q, QN track heights, default the CML body's).
+# The links use the 3 um next to each body's right boundary (x from w-2.4 to w+0.6) on metal2,
+# metal3 and metal4: a body must keep that strip free on those metals, as the CML body does.
+# ulx_ecl_demux2 is drawn by the same proc with the ECL latch body.
 set ::ulx_draw_lib 1
 source [file join [file dirname [file normalize [info script]]] cml.tcl]
 
@@ -42,7 +45,8 @@ proc demux2 {cell body devfrom} {
     }
     lassign $P l1 l2 l3 l4 l5
     # width: the last body needs only its right-hand guard rings and the ring margin (as the latch)
-    set W [expr {ceil(([dict get $l5 ox]+4+3*$::NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
+    set wl [expr {[dict exists $l5 wlast] ? [dict get $l5 wlast] : 4+3*$::NPN_PITCH+3.45+0.21+0.56+0.18}]
+    set W [expr {ceil(([dict get $l5 ox]+$wl)/0.2-1e-6)*0.2}]
     frame $W
     # a Q -> D link through the gap right of body a (as ulx_cml_div2): Q track to x1, metal2 drop to
     # the D track, D track to b's data pair; QN likewise one step right, to DN
