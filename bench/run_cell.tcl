@@ -101,6 +101,13 @@ if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
 set sw [expr {$P::drive_swing_mv/1000.0}]
 set vee [expr {double($P::vee_v)}]
 set nxtail [dict get $P::nx tail]
+# Input/output levels in Vbe steps below VCC: CML cells take data at 0 and clock at 1 (defaults);
+# ECL cells (emitter-follower outputs) take data at 1 and clock at 2 and drive their outputs at 1.
+foreach {v d} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} {
+    if {![info exists P::$v]} { set P::$v $d }
+    if {[set P::$v] ni {0 1 2}} { die "$v must be 0, 1 or 2 (Vbe steps below VCC)" }
+}
+proc level_ref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
 proc deck {corner temp kind stim tstop tmax} {
     global cell netfile pins sw vee nxtail npns
     set d "* Ulvex bench $cell $kind corner=$corner T=$temp\n"
@@ -112,16 +119,21 @@ proc deck {corner temp kind stim tstop tmax} {
     append d "IREF 0 vbias ${P::tail_target_ma}m\n"
     append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
     append d "XRM xme veeb veeb rppd w=${P::rdegen_w_um}u l=${P::rdegen_l_um}u\n"
-    append d "* clock level shift reference: one Vbe below VCC (emitter follower at tail current)\n"
-    append d "ILV lv veeb ${P::tail_target_ma}m\nXQL 0 0 lv veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d "* level shift references: lv1 one Vbe, lv2 two Vbe below VCC (emitter followers at tail current)\n"
+    append d "ILV1 lv1 veeb ${P::tail_target_ma}m\nXQL1 0 0 lv1 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d "ILV2 lv2 veeb ${P::tail_target_ma}m\nXQL2 0 lv1 lv2 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
     append d $stim
-    append d "BCK ck 0 V=v(lv)-$sw*(1-v(cr))\nBCKN ckn 0 V=v(lv)-$sw*v(cr)\n"
+    set ckl [level_ref $::P::clock_level_vbe]
+    append d "BCK ck 0 V=$ckl-$sw*(1-v(cr))\nBCKN ckn 0 V=$ckl-$sw*v(cr)\n"
     set inst "XDUT"
     foreach p $pins { append inst " $::pinnet($p)" }
     append d "$inst $cell\n"
     # divider: initial state to break the symmetric (metastable) DC solution; the latch gets its
     # state from the data pattern (transparent from t=0)
-    if {$::P::bench_kind eq "div2"} { append d ".ic v(q)=0 v(qn)=[expr {-$sw}]\n" }
+    # divider: a 20 ps, 0.3 mA current kick into Q decides the state out of the symmetric DC
+    # solution (no .ic: a forced node voltage that differs from the settled level leaves the
+    # divider in a false start whose length depends on the guess)
+    if {$::P::bench_kind eq "div2"} { append d "IKICK 0 q PULSE(0 0.3m 0 5p 5p 10p 1)\n" }
     # vectors: outputs, inputs, supply current, npn terminal nodes, npn collector currents
     set vecs {v(q) v(qn) v(ck) v(ckn) i(vee)}
     if {$::P::bench_kind eq "latch"} { lappend vecs v(d) v(dn) }
@@ -137,7 +149,8 @@ proc deck {corner temp kind stim tstop tmax} {
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption noinit\n@OPTS@\n"
     append d "save [join $vecs] [join $saves]\n"
     append d "op\n[join $lets \n]\nwrdata op.dat [join $vecs] [lmap i [lsearch -all $npns *] {string cat ic$i}]\n"
-    append d "tran [expr {$tmax/2}] $tstop 0 $tmax\n[join $lets \n]\n"
+    # rounded times: a tstop that the last step misses by ~1e-25 s aborts ngspice ("timestep too small")
+    append d "tran [format %.4e [expr {$tmax/2}]] [format %.5e $tstop] 0 [format %.4e $tmax]\n[join $lets \n]\n"
     append d "wrdata tran.dat [join $vecs] [lmap i [lsearch -all $npns *] {string cat ic$i}]\n"
     append d "echo RES done 1\n.endc\n.end\n"
     return $d
@@ -235,7 +248,8 @@ proc latch_stim {} {
         }
         set prev $b; incr j
     }
-    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=-$::sw*(1-v(dr))\nBDN dn 0 V=-$::sw*v(dr)\n"
+    set dl [level_ref $::P::data_level_vbe]
+    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=$dl-$::sw*(1-v(dr))\nBDN dn 0 V=$dl-$::sw*v(dr)\n"
     append st "VCR cr 0 PULSE(0 1 0 $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
     return [list $st [expr {[llength $latch_bits]*$s}] [expr {$T/200}]]
 }
@@ -277,10 +291,10 @@ proc div_stim {fghz shape} {
     global edge_ps div_settle div_window
     set T [expr {1e-9/$fghz}]; set e [expr {$edge_ps*1e-12}]
     if {$shape eq "pulse"} {
-        set st "VCR cr 0 PULSE(0 1 [format %.4e [expr {$T/4}]] $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
+        set st "VCR cr 0 PULSE(1 0 [format %.4e [expr {$T/4}]] $e $e [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
         set tmax [expr {min($T/100, $e/4)}]
     } else {
-        set st "VCR cr 0 SIN(0.5 0.5 ${fghz}g)\n"
+        set st "BCR cr 0 V=0.5+0.5*cos(2*pi*${fghz}e9*time)\n"
         set tmax [expr {$T/40}]
     }
     return [list $st [expr {($div_settle+$div_window)*$T}] $tmax]
