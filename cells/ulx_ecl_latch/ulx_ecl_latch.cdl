@@ -24,10 +24,10 @@ RL2 VCC XN sub! rppd w=2u l=0.89u
 RE  TE VEE sub! rppd w=2u l=2.05u
 QF1 VCC X  Q  sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QF2 VCC XN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RS1 Q  F1 sub! rppd w=1u l=RSL
-RS2 QN F2 sub! rppd w=1u l=RSL
+RS1 Q  F1 sub! rppd w=1u l=4.2u
+RS2 QN F2 sub! rppd w=1u l=4.2u
 QS1 F1 VBIAS E1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QS2 F2 VBIAS E2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RS1E E1 VEE sub! rppd w=2u l=REL
-RS2E E2 VEE sub! rppd w=2u l=REL
+RS1E E1 VEE sub! rppd w=2u l=4.37u
+RS2E E2 VEE sub! rppd w=2u l=4.37u
 .ENDS ulx_ecl_latch
