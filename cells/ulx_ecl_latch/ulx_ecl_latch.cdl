@@ -30,4 +30,5 @@ QS1 F1 VBIAS E1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QS2 F2 VBIAS E2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RS1E E1 VEE sub! rppd w=2u l=4.37u
 RS2E E2 VEE sub! rppd w=2u l=4.37u
+RPTAP VEE sub! ptap1 A=53.8416p P=299.84u
 .ENDS ulx_ecl_latch

@@ -1,0 +1,202 @@
+# Hand placement of the ECL cells (coordinates in microns, chosen by hand; see docs/conventions.md).
+# tclsh tools/draw/ecl.tcl  -> rewrites cells/ulx_ecl_latch/ulx_ecl_latch.mag and cells/ulx_ecl_div2/ulx_ecl_div2.mag
+# (and generates the kit device cells with flow/gen_devices.tcl if one is missing).
+#
+# An ECL latch body is one row of six npn13G2 at the top (y3), the clock pair in the middle row (y2),
+# the tail and the two follower sinks in the bottom row (y1):
+#
+#   y3:  QF2  QH1  QD1  QD2  QH2  QF1        c0..c5, 7.2 um apart
+#   y2:            QC2   QC1                 (RS2 above QS2, RS1 above QS1: the sinks' series rppd)
+#   y1:  QS2  RS2E      QT  RE    RS1E  QS1
+#
+# The collector nodes stay local: XN = QF2 base, QH1 and QD1 collectors (left half), X = QD2 and QH2
+# collectors, QF1 base (right half); both on one short metal3 track above the row (each on its
+# own half). The long runs (hold bases, outputs, and in the divider the cross connections) are the
+# follower outputs Q/QN, on metal3 tracks below the row.
+source [file join [file dirname [file normalize [info script]]] body.tcl]
+
+set EBODY_W [expr {8+5*$NPN_PITCH}]
+# local x of the body to cell x (a mirrored body has its QF1 side on the left)
+proc EX {dx} {
+    upvar 1 ox ox mirror mirror
+    return [expr {$mirror ? $ox+$::EBODY_W-$dx : $ox+$dx}]
+}
+set yX [expr {$y3+2.0}]        ;# X / XN collector track (metal3), just above the collector straps
+set yRS 13.5                   ;# centre of the sink series rppd (row 2, above the sink)
+set yRSE_top [expr {$y1+1.3}]  ;# top pad of the sink degeneration rppd (its bottom pad clears the ring)
+
+# One ECL latch body at x offset ox.
+#   ckside: CK if this latch is transparent on CK high (QC1 base on CK)
+#   tracks: dict D DN Q QN -> y of the metal3 track each role lands on (Q/QN: own follower outputs)
+#   devs:   {npn rload rdegen l_degen rsink l_sink rsinke l_sinke}
+# Returns a dict: for each role D DN Q QN the list of x where a stub lands on its track (via2),
+# and xCK xCKN (clock-pair bases, landing on the clock tracks).
+proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
+    global y1 y2 y3 y4 yVB yCK yCKN yX yRS yRSE_top WW TW H
+    lassign $devs npn rl re lre rs lrs rse lrse
+    set p $::NPN_PITCH
+    for {set i 0} {$i < 6} {incr i} { set c($i) [expr {4+$i*$p}] }
+    set yD [dict get $tracks D]; set yDN [dict get $tracks DN]
+    set yQ [dict get $tracks Q]; set yQN [dict get $tracks QN]
+    set cy [expr {$y3+1.135}]; set by [expr {$y3-1.135}]
+    # --- top row
+    foreach {i nm} {0 QF2 1 QH1 2 QD1 3 QD2 4 QH2 5 QF1} { npn $npn $tag$nm [EX $c($i)] $y3 }
+    # collectors to the X/XN track
+    foreach i {1 2 3 4} { stub_to_m3 [EX $c($i)] $cy $yX }
+    # follower collectors straight up to the VCC rail
+    foreach i {0 5} { strap_via [EX $c($i)] $cy [expr {$H-0.8}] }
+    # follower bases: a metal2 jog at strap level to a column beside the device, up to the X track
+    foreach {i d} {0 -1.4 5 1.4} {
+        set x [EX $c($i)]; set xd [EX [expr {$c($i)+$d}]]
+        mw::rect via1 [expr {$x-0.1}] [expr {$by-0.1}] [expr {$x+0.1}] [expr {$by+0.1}]
+        mw::rect metal2 [expr {min($x,$xd)-0.15}] [expr {$by-0.2}] [expr {max($x,$xd)+0.15}] [expr {$by+0.105}]
+        mw::wire metal2 $WW $xd [expr {$by-0.05}] $xd $yX
+        mw::via via2 $xd $yX
+    }
+    mw::wire metal3 $TW [EX [expr {$c(0)-1.4}]] $yX [EX $c(2)] $yX
+    mw::wire metal3 $TW [EX $c(3)] $yX [EX [expr {$c(5)+1.4}]] $yX
+    # follower emitters (Q = QF1, QN = QF2) leave sideways to a column in the gap, down to their tracks
+    set xeN [expr {$c(0)+$p/2}]; set xeQ [expr {$c(5)-$p/2}]
+    mw::rect metal2 [EX $c(0)] [expr {$y3-0.3}] [EX [expr {$xeN+0.15}]] [expr {$y3+0.3}]
+    mw::wire metal2 $WW [EX $xeN] $y3 [EX $xeN] $yQN; mw::via via2 [EX $xeN] $yQN
+    mw::rect metal2 [EX $c(5)] [expr {$y3-0.3}] [EX [expr {$xeQ-0.15}]] [expr {$y3+0.3}]
+    mw::wire metal2 $WW [EX $xeQ] $y3 [EX $xeQ] $yQ; mw::via via2 [EX $xeQ] $yQ
+    # data and hold bases
+    stub_to_m3 [EX $c(2)] $by $yD
+    stub_to_m3 [EX $c(3)] $by $yDN
+    stub_to_m3 [EX $c(1)] $by $yQ
+    stub_to_m3 [EX $c(4)] $by $yQN
+    # --- clock pair under the middle: QC1 between the data pair (SD), QC2 between QH1 and QD1 (SH)
+    set xC1 [EX [expr {$c(2)+$p/2}]]; set xC2 [EX [expr {$c(1)+$p/2}]]
+    npn $npn ${tag}QC1 $xC1 $y2
+    npn $npn ${tag}QC2 $xC2 $y2
+    set c2y [expr {$y2+1.135}]
+    # SD: data pair emitters on metal2, down to QC1's collector
+    mw::rect metal2 [EX $c(2)] [expr {$y3-0.3}] [EX $c(3)] [expr {$y3+0.3}]
+    strap_via $xC1 $c2y $y3
+    # SH: QH1's emitter on metal2 to QC2's collector column, then metal3 over the data pair to QH2
+    mw::rect metal2 [EX $c(1)] [expr {$y3-0.3}] [EX [expr {$c(1)+$p/2+0.15}]] [expr {$y3+0.3}]
+    strap_via $xC2 $c2y $y3
+    mw::via via2 $xC2 $y3
+    mw::wire metal3 $TW $xC2 $y3 [EX $c(4)] $y3
+    mw::via via2 [EX $c(4)] $y3
+    set b2 [expr {$y2-1.135}]
+    if {$ckside eq "CK"} { set t1 $yCK; set t2 $yCKN } else { set t1 $yCKN; set t2 $yCK }
+    stub_to_m3 $xC1 $b2 $t1
+    stub_to_m3 $xC2 $b2 $t2
+    # T: clock pair emitters to the tail collector
+    mw::rect metal2 $xC1 [expr {$y2-0.3}] $xC2 [expr {$y2+0.3}]
+    set xT [EX $c(2)]
+    npn $npn ${tag}QT $xT $y1
+    strap_via $xT [expr {$y1+1.135}] $y2
+    stub_to_m3 $xT [expr {$y1-1.135}] $yVB
+    set xRE [EX [expr {$c(2)+6}]]
+    set yre [expr {$y1-[rppd_pad $lre]}]
+    mw::use $re ${tag}RE $xRE $yre
+    mw::rect metal2 $xT [expr {$y1-0.3}] [EX [expr {$c(2)+6.2}]] [expr {$y1+0.3}]
+    mw::via via1 $xRE $y1 0.3
+    mw::wire metal1 $WW $xRE [expr {$yre-[rppd_pad $lre]}] $xRE 1.0
+    # --- follower sinks under the followers: QS (base VBIAS), RS in series with the collector, RSE to VEE
+    foreach {i s dir yo} [list 0 2 1 $yQN 5 1 -1 $yQ] {
+        set x [EX $c($i)]
+        npn $npn ${tag}QS$s $x $y1
+        stub_to_m3 $x [expr {$y1-1.135}] $yVB
+        # series rppd above the sink: bottom pad to its collector, top pad to the follower output track
+        mw::use $rs ${tag}RS$s $x $yRS
+        set pb [expr {$yRS-[rppd_pad $lrs]}]; set pt [expr {$yRS+[rppd_pad $lrs]}]
+        strap_via $x [expr {$y1+1.135}] $pb; mw::via via1 $x $pb 0.3
+        mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x $yo; mw::via via2 $x $yo
+        # degeneration rppd beside the sink, its top pad level with the emitter exit
+        set xe [EX [expr {$c($i)+$dir*5.0}]]
+        set yc [expr {$yRSE_top-[rppd_pad $lrse]}]
+        mw::use $rse ${tag}RS${s}E $xe $yc
+        mw::rect metal2 $x [expr {$y1-0.3}] [EX [expr {$c($i)+$dir*5.15}]] [expr {$y1+0.3}]
+        mw::wire metal2 $WW $xe $y1 $xe $yRSE_top
+        mw::via via1 $xe $yRSE_top 0.3
+        # the bottom pad sits 0.14 um above the VEE rail: tie it with metal1 of the pad's full width (M1.b)
+        mw::rect metal1 [expr {$xe-0.98}] 1.0 [expr {$xe+0.98}] [expr {$yc-[rppd_pad $lrse]}]
+    }
+    # --- loads above the inner data pair: bottom pad to the X/XN track, top pad to VCC
+    foreach {i nm} {2 RL2 3 RL1} {
+        set x [EX $c($i)]
+        mw::use $rl $tag$nm $x $y4
+        set pb [expr {$y4-0.725}]; set pt [expr {$y4+0.725}]
+        mw::via via1 $x $pb 0.3; mw::wire metal2 $WW $x $pb $x $yX
+        mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x [expr {$H-0.8}]
+    }
+    return [dict create D [list [EX $c(2)]] DN [list [EX $c(3)]] \
+        Q [list [EX $c(1)] [EX $xeQ] [EX $c(5)]] QN [list [EX $c(4)] [EX $xeN] [EX $c(0)]] \
+        xCK [expr {$ckside eq "CK" ? $xC1 : $xC2}] xCKN [expr {$ckside eq "CK" ? $xC2 : $xC1}]]
+}
+
+# metal3 track of a net through all its landing points (and to the cell edge if it is a pin)
+proc net_track {y xs {pin ""} {W 0} {side ""}} {
+    global TW
+    set a [tcl::mathfunc::min {*}$xs]; set b [tcl::mathfunc::max {*}$xs]
+    if {$side eq "left"} { set a 0 }
+    if {$side eq "right"} { set b $W }
+    mw::wire metal3 $TW $a $y $b $y
+    if {$side eq "left"} { pin metal3 0 [expr {$y-$TW/2}] 0.3 [expr {$y+$TW/2}] $pin }
+    if {$side eq "right"} { pin metal3 [expr {$W-0.3}] [expr {$y-$TW/2}] $W [expr {$y+$TW/2}] $pin }
+}
+
+# kit device cells, generated by flow/gen_devices.tcl (only when one is missing: the .mag files are sources)
+set devspecs {
+    {ulx_npn_nx1 sg13g2::npn13g2 {nx 1 l 0.9 doports 1}}
+    {ulx_rppd_w2_l0p89 sg13g2::rppd {w 2 l 0.89 guard 0 vias 0}}
+    {ulx_rppd_w2_l2p05 sg13g2::rppd {w 2 l 2.05 guard 0 vias 0}}
+    {ulx_rppd_w1_l4p2 sg13g2::rppd {w 1 l 4.2 guard 0 vias 0}}
+    {ulx_rppd_w2_l4p37 sg13g2::rppd {w 2 l 4.37 guard 0 vias 0}}
+}
+set devs {ulx_npn_nx1 ulx_rppd_w2_l0p89 ulx_rppd_w2_l2p05 2.05 ulx_rppd_w1_l4p2 4.2 ulx_rppd_w2_l4p37 4.37}
+proc gen_devices {dir} {
+    set missing 0
+    foreach s $::devspecs { if {![file exists [file join $dir [lindex $s 0].mag]]} { set missing 1 } }
+    if {!$missing} return
+    set kit [expr {[info exists ::env(ULX_KIT)] ? $::env(ULX_KIT) : [file join $::env(HOME) .cache ulvex sg13g2-magic]}]
+    set ::env(ULX_OUT) $dir; set ::env(ULX_DEVICES) $::devspecs
+    exec magic -dnull -noconsole -rcfile [file join $kit ihp-sg13g2.magicrc] \
+        [file join $::root flow gen_devices.tcl] >@ stdout 2>@ stderr
+}
+
+# Follower-output track heights below the top row (complementary nets 2.2 um apart)
+set yT1 20.1; set yT2 19.0; set yT3 17.9; set yT4 16.8
+
+# --- ulx_ecl_latch ---
+set d [file join $root cells ulx_ecl_latch]
+gen_devices $d
+mw::reset
+set W [expr {ceil((1.0+4+5*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
+set p [ecl_body 1.0 "" CK $devs [dict create D $yT1 DN $yT3 Q $yT2 QN $yT4]]
+frame $W
+net_track $yT1 [dict get $p D] D $W left
+net_track $yT3 [dict get $p DN] DN $W left
+net_track $yCK [list [dict get $p xCK]] CK $W left
+net_track $yCKN [list [dict get $p xCKN]] CKN $W left
+net_track $yT2 [dict get $p Q] Q $W right
+net_track $yT4 [dict get $p QN] QN $W right
+mw::write [file join $d ulx_ecl_latch.mag]
+mw::normalize $d ulx_ecl_latch
+
+# --- ulx_ecl_div2: master (transparent on CK high) mirrored, its data pair and QF2 face the slave's ---
+# Every cross connection is a follower output on its own metal3 track:
+#   MQ  (master QF1)  -> master QH1, slave QD1          MQN (master QF2) -> master QH2, slave QD2
+#   QN  (slave QF2)   -> slave QH2, master QD1, pin     Q   (slave QF1)  -> slave QH1, master QD2, pin
+mw::reset
+set ox2 [expr {1.0+$EBODY_W-0.8}]
+set W [expr {ceil(($ox2+4+5*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
+set m [ecl_body 1.0 M_ CK $devs [dict create D $yT4 DN $yT2 Q $yT1 QN $yT3] 1]
+set s [ecl_body $ox2 S_ CKN $devs [dict create D $yT1 DN $yT3 Q $yT2 QN $yT4]]
+frame $W
+net_track $yCK [list [dict get $m xCK] [dict get $s xCK]] CK $W left
+net_track $yCKN [list [dict get $m xCKN] [dict get $s xCKN]] CKN $W left
+net_track $yT1 [concat [dict get $m Q] [dict get $s D]]
+net_track $yT3 [concat [dict get $m QN] [dict get $s DN]]
+net_track $yT2 [concat [dict get $s Q] [dict get $m DN]] Q $W right
+net_track $yT4 [concat [dict get $s QN] [dict get $m D]] QN $W right
+set d2 [file join $root cells ulx_ecl_div2]
+foreach f [glob [file join $d *.mag]] {
+    if {[file tail $f] ne "ulx_ecl_latch.mag"} { file copy -force $f $d2 }
+}
+mw::write [file join $d2 ulx_ecl_div2.mag]
+mw::normalize $d2 ulx_ecl_div2
