@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797389873
+timestamp 1797390303
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect 10320 7156 16160 7735
@@ -305,19 +305,19 @@ rect 1682 4000 1700 4040
 rect 1740 4000 1758 4040
 rect 1682 3982 1758 4000
 rect 970 3196 1030 3982
-rect 2410 3618 2470 4173
+rect 2410 3378 2470 4173
 rect 3850 4213 3910 4214
 rect 3850 4173 3860 4213
 rect 3900 4173 3910 4213
-rect 3850 3838 3910 4173
-rect 3842 3820 3918 3838
-rect 3842 3780 3860 3820
-rect 3900 3780 3918 3820
-rect 3842 3762 3918 3780
-rect 2402 3600 2478 3618
-rect 2402 3560 2420 3600
-rect 2460 3560 2478 3600
-rect 2402 3542 2478 3560
+rect 3850 3718 3910 4173
+rect 3842 3700 3918 3718
+rect 3842 3660 3860 3700
+rect 3900 3660 3918 3700
+rect 3842 3642 3918 3660
+rect 2402 3360 2478 3378
+rect 2402 3320 2420 3360
+rect 2460 3320 2478 3360
+rect 2402 3302 2478 3320
 rect 970 3156 980 3196
 rect 1020 3156 1030 3196
 rect 970 3146 1030 3156
@@ -325,14 +325,13 @@ rect 4570 2987 4630 4360
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
-rect 5290 3398 5350 4173
-rect 5282 3380 5358 3398
-rect 5282 3340 5300 3380
-rect 5340 3340 5358 3380
-rect 5282 3322 5358 3340
+rect 5290 3038 5350 4173
 rect 4570 2947 4580 2987
 rect 4620 2947 4630 2987
-rect 4570 2946 4630 2947
+rect 5282 3020 5358 3038
+rect 5282 2980 5300 3020
+rect 5340 2980 5358 3020
+rect 5282 2962 5358 2980
 rect 6010 2987 6070 4360
 rect 6730 4213 6790 4214
 rect 6730 4173 6740 4213
@@ -342,7 +341,7 @@ rect 6722 4040 6798 4058
 rect 6722 4000 6740 4040
 rect 6780 4000 6798 4040
 rect 6722 3982 6798 4000
-rect 7450 3618 7510 4360
+rect 7450 3378 7510 4360
 rect 8450 4214 8510 4782
 rect 8170 4213 8510 4214
 rect 8170 4173 8180 4213
@@ -426,42 +425,42 @@ rect 9330 4213 9670 4214
 rect 9330 4173 9620 4213
 rect 9660 4173 9670 4213
 rect 9330 4153 9670 4173
-rect 7442 3600 7518 3618
-rect 7442 3560 7460 3600
-rect 7500 3560 7518 3600
-rect 7442 3542 7518 3560
-rect 8162 3600 8238 3618
-rect 8162 3560 8180 3600
-rect 8220 3560 8238 3600
-rect 8162 3542 8238 3560
-rect 8170 3196 8230 3542
-rect 10330 3398 10390 4360
-rect 11050 4213 11110 4214
-rect 11050 4173 11060 4213
-rect 11100 4173 11110 4213
-rect 11050 3838 11110 4173
-rect 11042 3820 11118 3838
-rect 11042 3780 11060 3820
-rect 11100 3780 11118 3820
-rect 11042 3762 11118 3780
-rect 9602 3380 9678 3398
-rect 9602 3340 9620 3380
-rect 9660 3340 9678 3380
-rect 9602 3322 9678 3340
-rect 10322 3380 10398 3398
-rect 10322 3340 10340 3380
-rect 10380 3340 10398 3380
-rect 10322 3322 10398 3340
+rect 7442 3360 7518 3378
+rect 7442 3320 7460 3360
+rect 7500 3320 7518 3360
+rect 7442 3302 7518 3320
+rect 8162 3360 8238 3378
+rect 8162 3320 8180 3360
+rect 8220 3320 8238 3360
+rect 8162 3302 8238 3320
+rect 8170 3196 8230 3302
 rect 8170 3156 8180 3196
 rect 8220 3156 8230 3196
 rect 8170 3146 8230 3156
-rect 9610 3196 9670 3322
+rect 9610 3196 9670 3206
 rect 9610 3156 9620 3196
 rect 9660 3156 9670 3196
-rect 9610 3146 9670 3156
+rect 9610 3038 9670 3156
+rect 10330 3038 10390 4360
+rect 11050 4213 11110 4214
+rect 11050 4173 11060 4213
+rect 11100 4173 11110 4213
+rect 11050 3718 11110 4173
+rect 11042 3700 11118 3718
+rect 11042 3660 11060 3700
+rect 11100 3660 11118 3700
+rect 11042 3642 11118 3660
+rect 4570 2946 4630 2947
 rect 6010 2947 6020 2987
 rect 6060 2947 6070 2987
-rect 6010 2946 6070 2947
+rect 9602 3020 9678 3038
+rect 9602 2980 9620 3020
+rect 9660 2980 9678 3020
+rect 9602 2962 9678 2980
+rect 10322 3020 10398 3038
+rect 10322 2980 10340 3020
+rect 10380 2980 10398 3020
+rect 10322 2962 10398 2980
 rect 11770 2987 11830 4360
 rect 12490 4213 12550 4214
 rect 12490 4173 12500 4213
@@ -471,6 +470,7 @@ rect 12482 4040 12558 4058
 rect 12482 4000 12500 4040
 rect 12540 4000 12558 4040
 rect 12482 3982 12558 4000
+rect 6010 2946 6070 2947
 rect 11770 2947 11780 2987
 rect 11820 2947 11830 2987
 rect 11770 2946 11830 2947
@@ -478,39 +478,39 @@ rect 13210 2987 13270 4360
 rect 13930 4213 13990 4214
 rect 13930 4173 13940 4213
 rect 13980 4173 13990 4213
-rect 13930 3618 13990 4173
+rect 13930 3378 13990 4173
 rect 15370 4213 15430 4214
 rect 15370 4173 15380 4213
 rect 15420 4173 15430 4213
-rect 13922 3600 13998 3618
-rect 13922 3560 13940 3600
-rect 13980 3560 13998 3600
-rect 13922 3542 13998 3560
-rect 15370 3398 15430 4173
-rect 16090 3838 16150 4360
+rect 13922 3360 13998 3378
+rect 13922 3320 13940 3360
+rect 13980 3320 13998 3360
+rect 13922 3302 13998 3320
+rect 15370 3038 15430 4173
+rect 16090 3718 16150 4360
 rect 17090 4214 17150 4782
 rect 16810 4213 17150 4214
 rect 16810 4173 16820 4213
 rect 16860 4173 17150 4213
 rect 16810 4153 17150 4173
-rect 16082 3820 16158 3838
-rect 16082 3780 16100 3820
-rect 16140 3780 16158 3820
-rect 16082 3762 16158 3780
-rect 16802 3820 16878 3838
-rect 16802 3780 16820 3820
-rect 16860 3780 16878 3820
-rect 16802 3762 16878 3780
-rect 15362 3380 15438 3398
-rect 15362 3340 15380 3380
-rect 15420 3340 15438 3380
-rect 15362 3322 15438 3340
-rect 16810 3196 16870 3762
+rect 16082 3700 16158 3718
+rect 16082 3660 16100 3700
+rect 16140 3660 16158 3700
+rect 16082 3642 16158 3660
+rect 16802 3700 16878 3718
+rect 16802 3660 16820 3700
+rect 16860 3660 16878 3700
+rect 16802 3642 16878 3660
+rect 16810 3196 16870 3642
 rect 16810 3156 16820 3196
 rect 16860 3156 16870 3196
 rect 16810 3146 16870 3156
 rect 13210 2947 13220 2987
 rect 13260 2947 13270 2987
+rect 15362 3020 15438 3038
+rect 15362 2980 15380 3020
+rect 15420 2980 15438 3020
+rect 15362 2962 15438 2980
 rect 13210 2946 13270 2947
 rect 4600 2680 6040 2800
 rect 11800 2680 13240 2800
@@ -670,9 +670,9 @@ rect 2420 4400 2460 4440
 rect 6020 4400 6060 4440
 rect 980 4000 1020 4040
 rect 1700 4000 1740 4040
-rect 3860 3780 3900 3820
-rect 2420 3560 2460 3600
-rect 5300 3340 5340 3380
+rect 3860 3660 3900 3700
+rect 2420 3320 2460 3360
+rect 5300 2980 5340 3020
 rect 6740 4000 6780 4040
 rect 11060 4800 11100 4840
 rect 12500 4800 12540 4840
@@ -681,16 +681,16 @@ rect 15380 4800 15420 4840
 rect 17100 4800 17140 4840
 rect 11780 4400 11820 4440
 rect 15380 4400 15420 4440
-rect 7460 3560 7500 3600
-rect 8180 3560 8220 3600
-rect 11060 3780 11100 3820
-rect 9620 3340 9660 3380
-rect 10340 3340 10380 3380
+rect 7460 3320 7500 3360
+rect 8180 3320 8220 3360
+rect 11060 3660 11100 3700
+rect 9620 2980 9660 3020
+rect 10340 2980 10380 3020
 rect 12500 4000 12540 4040
-rect 13940 3560 13980 3600
-rect 16100 3780 16140 3820
-rect 16820 3780 16860 3820
-rect 15380 3340 15420 3380
+rect 13940 3320 13980 3360
+rect 16100 3660 16140 3700
+rect 16820 3660 16860 3700
+rect 15380 2980 15420 3020
 rect 4580 2280 4620 2320
 rect 11780 2280 11820 2320
 rect 6020 2120 6060 2160
@@ -769,45 +769,59 @@ rect 962 3982 1038 4000
 rect 1682 3982 1758 4000
 rect 6722 3982 6798 4000
 rect 12482 3982 12558 4000
-rect 3842 3820 3918 3838
-rect 11042 3820 11118 3838
-rect 16082 3820 16158 3838
-rect 16802 3820 16878 3838
-rect 3842 3780 3860 3820
-rect 3900 3780 11060 3820
-rect 11100 3780 16100 3820
-rect 16140 3780 16820 3820
-rect 16860 3780 17740 3820
-rect 3842 3762 3918 3780
-rect 11042 3762 11118 3780
-rect 16082 3762 16158 3780
-rect 16802 3762 16878 3780
-rect 2402 3600 2478 3618
-rect 7442 3600 7518 3618
-rect 8162 3600 8238 3618
-rect 13922 3600 13998 3618
-rect 2402 3560 2420 3600
-rect 2460 3560 7460 3600
-rect 7500 3560 8180 3600
-rect 8220 3560 13940 3600
-rect 13980 3560 13998 3600
-rect 2402 3542 2478 3560
-rect 7442 3542 7518 3560
-rect 8162 3542 8238 3560
-rect 13922 3542 13998 3560
-rect 5282 3380 5358 3398
-rect 9602 3380 9678 3398
-rect 10322 3380 10398 3398
-rect 15362 3380 15438 3398
-rect 5282 3340 5300 3380
-rect 5340 3340 9620 3380
-rect 9660 3340 10340 3380
-rect 10380 3340 15380 3380
-rect 15420 3340 17740 3380
-rect 5282 3322 5358 3340
-rect 9602 3322 9678 3340
-rect 10322 3322 10398 3340
-rect 15362 3322 15438 3340
+rect 3842 3700 3918 3718
+rect 3842 3660 3860 3700
+rect 3900 3660 3918 3700
+rect 3842 3642 3918 3660
+rect 11042 3700 11118 3718
+rect 11042 3660 11060 3700
+rect 11100 3660 11118 3700
+rect 11042 3642 11118 3660
+rect 16082 3700 16158 3718
+rect 16082 3660 16100 3700
+rect 16140 3660 16158 3700
+rect 16082 3642 16158 3660
+rect 16802 3700 16878 3718
+rect 16802 3660 16820 3700
+rect 16860 3660 16878 3700
+rect 16802 3642 16878 3660
+rect 17562 3700 17638 3718
+rect 17562 3660 17580 3700
+rect 17620 3660 17740 3700
+rect 17562 3642 17638 3660
+rect 2402 3360 2478 3378
+rect 7442 3360 7518 3378
+rect 8162 3360 8238 3378
+rect 13922 3360 13998 3378
+rect 2402 3320 2420 3360
+rect 2460 3320 7460 3360
+rect 7500 3320 8180 3360
+rect 8220 3320 13940 3360
+rect 13980 3320 13998 3360
+rect 2402 3302 2478 3320
+rect 7442 3302 7518 3320
+rect 8162 3302 8238 3320
+rect 13922 3302 13998 3320
+rect 5282 3020 5358 3038
+rect 5282 2980 5300 3020
+rect 5340 2980 5358 3020
+rect 5282 2962 5358 2980
+rect 9602 3020 9678 3038
+rect 9602 2980 9620 3020
+rect 9660 2980 9678 3020
+rect 9602 2962 9678 2980
+rect 10322 3020 10398 3038
+rect 10322 2980 10340 3020
+rect 10380 2980 10398 3020
+rect 10322 2962 10398 2980
+rect 15362 3020 15438 3038
+rect 15362 2980 15380 3020
+rect 15420 2980 15438 3020
+rect 15362 2962 15438 2980
+rect 17562 3020 17638 3038
+rect 17562 2980 17580 3020
+rect 17620 2980 17740 3020
+rect 17562 2962 17638 2980
 rect 4562 2320 4638 2338
 rect 11762 2320 11838 2338
 rect -20 2280 4580 2320
@@ -841,6 +855,50 @@ rect 8162 582 8238 600
 rect 9602 582 9678 600
 rect 12482 582 12558 600
 rect 16802 582 16878 600
+<< via3 >>
+rect 3860 3660 3900 3700
+rect 11060 3660 11100 3700
+rect 16100 3660 16140 3700
+rect 16820 3660 16860 3700
+rect 17580 3660 17620 3700
+rect 5300 2980 5340 3020
+rect 9620 2980 9660 3020
+rect 10340 2980 10380 3020
+rect 15380 2980 15420 3020
+rect 17580 2980 17620 3020
+<< metal4 >>
+rect 3842 3700 3918 3718
+rect 11042 3700 11118 3718
+rect 16082 3700 16158 3718
+rect 16802 3700 16878 3718
+rect 17562 3700 17638 3718
+rect 3842 3660 3860 3700
+rect 3900 3660 11060 3700
+rect 11100 3660 16100 3700
+rect 16140 3660 16820 3700
+rect 16860 3660 17580 3700
+rect 17620 3660 17638 3700
+rect 3842 3642 3918 3660
+rect 11042 3642 11118 3660
+rect 16082 3642 16158 3660
+rect 16802 3642 16878 3660
+rect 17562 3642 17638 3660
+rect 5282 3020 5358 3038
+rect 9602 3020 9678 3038
+rect 10322 3020 10398 3038
+rect 15362 3020 15438 3038
+rect 17562 3020 17638 3038
+rect 5282 2980 5300 3020
+rect 5340 2980 9620 3020
+rect 9660 2980 10340 3020
+rect 10380 2980 15380 3020
+rect 15420 2980 17580 3020
+rect 17620 2980 17638 3020
+rect 5282 2962 5358 2980
+rect 9602 2962 9678 2980
+rect 10322 2962 10398 2980
+rect 15362 2962 15438 2980
+rect 17562 2962 17638 2980
 use ulx_npn_nx1  M_QC1
 timestamp 1797389660
 transform 1 0 4600 0 -1 2740
@@ -997,9 +1055,9 @@ flabel metal3 s 0 2280 60 2320 0 FreeSans 80 0 0 0 CK
 port 4 nsew signal bidirectional
 flabel metal3 s 0 2120 60 2160 0 FreeSans 80 0 0 0 CKN
 port 5 nsew signal bidirectional
-flabel metal3 s 17660 3780 17720 3820 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 17660 3660 17720 3700 0 FreeSans 80 0 0 0 Q
 port 6 nsew signal bidirectional
-flabel metal3 s 17660 3340 17720 3380 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 17660 2980 17720 3020 0 FreeSans 80 0 0 0 QN
 port 7 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 17720 6240

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797389872
+timestamp 1797390303
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect -1650 -1586 10850 7156
@@ -206,27 +206,27 @@ rect 690 4213 1030 4214
 rect 690 4173 980 4213
 rect 1020 4173 1030 4213
 rect 690 4153 1030 4173
-rect 1690 3398 1750 4360
+rect 970 3196 1030 3206
+rect 970 3156 980 3196
+rect 1020 3156 1030 3196
+rect 970 3038 1030 3156
+rect 1690 3038 1750 4360
 rect 2410 4213 2470 4214
 rect 2410 4173 2420 4213
 rect 2460 4173 2470 4213
-rect 2410 3838 2470 4173
-rect 2402 3820 2478 3838
-rect 2402 3780 2420 3820
-rect 2460 3780 2478 3820
-rect 2402 3762 2478 3780
-rect 962 3380 1038 3398
-rect 962 3340 980 3380
-rect 1020 3340 1038 3380
-rect 962 3322 1038 3340
-rect 1682 3380 1758 3398
-rect 1682 3340 1700 3380
-rect 1740 3340 1758 3380
-rect 1682 3322 1758 3340
-rect 970 3196 1030 3322
-rect 970 3156 980 3196
-rect 1020 3156 1030 3196
-rect 970 3146 1030 3156
+rect 2410 3718 2470 4173
+rect 2402 3700 2478 3718
+rect 2402 3660 2420 3700
+rect 2460 3660 2478 3700
+rect 2402 3642 2478 3660
+rect 962 3020 1038 3038
+rect 962 2980 980 3020
+rect 1020 2980 1038 3020
+rect 962 2962 1038 2980
+rect 1682 3020 1758 3038
+rect 1682 2980 1700 3020
+rect 1740 2980 1758 3020
+rect 1682 2962 1758 2980
 rect 3130 2987 3190 4360
 rect 3850 4213 3910 4214
 rect 3850 4173 3860 4213
@@ -243,39 +243,39 @@ rect 4570 2987 4630 4360
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
-rect 5290 3618 5350 4173
+rect 5290 3378 5350 4173
 rect 6730 4213 6790 4214
 rect 6730 4173 6740 4213
 rect 6780 4173 6790 4213
-rect 5282 3600 5358 3618
-rect 5282 3560 5300 3600
-rect 5340 3560 5358 3600
-rect 5282 3542 5358 3560
-rect 6730 3398 6790 4173
-rect 7450 3838 7510 4360
+rect 5282 3360 5358 3378
+rect 5282 3320 5300 3360
+rect 5340 3320 5358 3360
+rect 5282 3302 5358 3320
+rect 6730 3038 6790 4173
+rect 7450 3718 7510 4360
 rect 8450 4214 8510 4782
 rect 8170 4213 8510 4214
 rect 8170 4173 8180 4213
 rect 8220 4173 8510 4213
 rect 8170 4153 8510 4173
-rect 7442 3820 7518 3838
-rect 7442 3780 7460 3820
-rect 7500 3780 7518 3820
-rect 7442 3762 7518 3780
-rect 8162 3820 8238 3838
-rect 8162 3780 8180 3820
-rect 8220 3780 8238 3820
-rect 8162 3762 8238 3780
-rect 6722 3380 6798 3398
-rect 6722 3340 6740 3380
-rect 6780 3340 6798 3380
-rect 6722 3322 6798 3340
-rect 8170 3196 8230 3762
+rect 7442 3700 7518 3718
+rect 7442 3660 7460 3700
+rect 7500 3660 7518 3700
+rect 7442 3642 7518 3660
+rect 8162 3700 8238 3718
+rect 8162 3660 8180 3700
+rect 8220 3660 8238 3700
+rect 8162 3642 8238 3660
+rect 8170 3196 8230 3642
 rect 8170 3156 8180 3196
 rect 8220 3156 8230 3196
 rect 8170 3146 8230 3156
 rect 4570 2947 4580 2987
 rect 4620 2947 4630 2987
+rect 6722 3020 6798 3038
+rect 6722 2980 6740 3020
+rect 6780 2980 6798 3020
+rect 6722 2962 6798 2980
 rect 4570 2946 4630 2947
 rect 3160 2680 4600 2800
 rect 3130 2533 3190 2534
@@ -359,14 +359,14 @@ rect 6740 4800 6780 4840
 rect 8460 4800 8500 4840
 rect 3140 4400 3180 4440
 rect 6740 4400 6780 4440
-rect 2420 3780 2460 3820
-rect 980 3340 1020 3380
-rect 1700 3340 1740 3380
+rect 2420 3660 2460 3700
+rect 980 2980 1020 3020
+rect 1700 2980 1740 3020
 rect 3860 4000 3900 4040
-rect 5300 3560 5340 3600
-rect 7460 3780 7500 3820
-rect 8180 3780 8220 3820
-rect 6740 3340 6780 3380
+rect 5300 3320 5340 3360
+rect 7460 3660 7500 3700
+rect 8180 3660 8220 3700
+rect 6740 2980 6780 3020
 rect 3140 2120 3180 2160
 rect 4580 2280 4620 2320
 rect 980 600 1020 640
@@ -404,30 +404,42 @@ rect 3842 4040 3918 4058
 rect -20 4000 3860 4040
 rect 3900 4000 3918 4040
 rect 3842 3982 3918 4000
-rect 2402 3820 2478 3838
-rect 7442 3820 7518 3838
-rect 8162 3820 8238 3838
-rect 2402 3780 2420 3820
-rect 2460 3780 7460 3820
-rect 7500 3780 8180 3820
-rect 8220 3780 9100 3820
-rect 2402 3762 2478 3780
-rect 7442 3762 7518 3780
-rect 8162 3762 8238 3780
-rect 5282 3600 5358 3618
-rect -20 3560 5300 3600
-rect 5340 3560 5358 3600
-rect 5282 3542 5358 3560
-rect 962 3380 1038 3398
-rect 1682 3380 1758 3398
-rect 6722 3380 6798 3398
-rect 962 3340 980 3380
-rect 1020 3340 1700 3380
-rect 1740 3340 6740 3380
-rect 6780 3340 9100 3380
-rect 962 3322 1038 3340
-rect 1682 3322 1758 3340
-rect 6722 3322 6798 3340
+rect 2402 3700 2478 3718
+rect 2402 3660 2420 3700
+rect 2460 3660 2478 3700
+rect 2402 3642 2478 3660
+rect 7442 3700 7518 3718
+rect 7442 3660 7460 3700
+rect 7500 3660 7518 3700
+rect 7442 3642 7518 3660
+rect 8162 3700 8238 3718
+rect 8162 3660 8180 3700
+rect 8220 3660 8238 3700
+rect 8162 3642 8238 3660
+rect 8922 3700 8998 3718
+rect 8922 3660 8940 3700
+rect 8980 3660 9100 3700
+rect 8922 3642 8998 3660
+rect 5282 3360 5358 3378
+rect -20 3320 5300 3360
+rect 5340 3320 5358 3360
+rect 5282 3302 5358 3320
+rect 962 3020 1038 3038
+rect 962 2980 980 3020
+rect 1020 2980 1038 3020
+rect 962 2962 1038 2980
+rect 1682 3020 1758 3038
+rect 1682 2980 1700 3020
+rect 1740 2980 1758 3020
+rect 1682 2962 1758 2980
+rect 6722 3020 6798 3038
+rect 6722 2980 6740 3020
+rect 6780 2980 6798 3020
+rect 6722 2962 6798 2980
+rect 8922 3020 8998 3038
+rect 8922 2980 8940 3020
+rect 8980 2980 9100 3020
+rect 8922 2962 8998 2980
 rect 4562 2320 4638 2338
 rect -20 2280 4580 2320
 rect 4620 2280 4638 2320
@@ -446,6 +458,42 @@ rect 8220 600 9100 640
 rect 962 582 1038 600
 rect 3842 582 3918 600
 rect 8162 582 8238 600
+<< via3 >>
+rect 2420 3660 2460 3700
+rect 7460 3660 7500 3700
+rect 8180 3660 8220 3700
+rect 8940 3660 8980 3700
+rect 980 2980 1020 3020
+rect 1700 2980 1740 3020
+rect 6740 2980 6780 3020
+rect 8940 2980 8980 3020
+<< metal4 >>
+rect 2402 3700 2478 3718
+rect 7442 3700 7518 3718
+rect 8162 3700 8238 3718
+rect 8922 3700 8998 3718
+rect 2402 3660 2420 3700
+rect 2460 3660 7460 3700
+rect 7500 3660 8180 3700
+rect 8220 3660 8940 3700
+rect 8980 3660 8998 3700
+rect 2402 3642 2478 3660
+rect 7442 3642 7518 3660
+rect 8162 3642 8238 3660
+rect 8922 3642 8998 3660
+rect 962 3020 1038 3038
+rect 1682 3020 1758 3038
+rect 6722 3020 6798 3038
+rect 8922 3020 8998 3038
+rect 962 2980 980 3020
+rect 1020 2980 1700 3020
+rect 1740 2980 6740 3020
+rect 6780 2980 8940 3020
+rect 8980 2980 8998 3020
+rect 962 2962 1038 2980
+rect 1682 2962 1758 2980
+rect 6722 2962 6798 2980
+rect 8922 2962 8998 2980
 use ulx_npn_nx1  QC1
 timestamp 1797389660
 transform 1 0 4600 0 -1 2740
@@ -528,15 +576,15 @@ flabel metal3 s 0 600 60 640 0 FreeSans 80 0 0 0 VBIAS
 port 3 nsew signal bidirectional
 flabel metal3 s 0 4000 60 4040 0 FreeSans 80 0 0 0 D
 port 4 nsew signal bidirectional
-flabel metal3 s 0 3560 60 3600 0 FreeSans 80 0 0 0 DN
+flabel metal3 s 0 3320 60 3360 0 FreeSans 80 0 0 0 DN
 port 5 nsew signal bidirectional
 flabel metal3 s 0 2280 60 2320 0 FreeSans 80 0 0 0 CK
 port 6 nsew signal bidirectional
 flabel metal3 s 0 2120 60 2160 0 FreeSans 80 0 0 0 CKN
 port 7 nsew signal bidirectional
-flabel metal3 s 9020 3780 9080 3820 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 9020 3660 9080 3700 0 FreeSans 80 0 0 0 Q
 port 8 nsew signal bidirectional
-flabel metal3 s 9020 3340 9080 3380 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 9020 2980 9080 3020 0 FreeSans 80 0 0 0 QN
 port 9 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 9080 6240

@@ -58,14 +58,11 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
     # follower emitters (Q = QF1, QN = QF2) leave sideways to a column in the gap, down to their tracks
     set xeN [expr {$c(0)+$p/2}]; set xeQ [expr {$c(5)-$p/2}]
     mw::rect metal2 [EX $c(0)] [expr {$y3-0.3}] [EX [expr {$xeN+0.15}]] [expr {$y3+0.3}]
-    mw::wire metal2 $WW [EX $xeN] $y3 [EX $xeN] $yQN; mw::via via2 [EX $xeN] $yQN
+    mw::wire metal2 $WW [EX $xeN] $y3 [EX $xeN] $yQN; land [EX $xeN] $yQN
     mw::rect metal2 [EX $c(5)] [expr {$y3-0.3}] [EX [expr {$xeQ-0.15}]] [expr {$y3+0.3}]
-    mw::wire metal2 $WW [EX $xeQ] $y3 [EX $xeQ] $yQ; mw::via via2 [EX $xeQ] $yQ
+    mw::wire metal2 $WW [EX $xeQ] $y3 [EX $xeQ] $yQ; land [EX $xeQ] $yQ
     # data and hold bases
-    stub_to_m3 [EX $c(2)] $by $yD
-    stub_to_m3 [EX $c(3)] $by $yDN
-    stub_to_m3 [EX $c(1)] $by $yQ
-    stub_to_m3 [EX $c(4)] $by $yQN
+    foreach {i y} [list 2 $yD 3 $yDN 1 $yQ 4 $yQN] { strap_via [EX $c($i)] $by $y; land [EX $c($i)] $y }
     # --- clock pair under the middle: QC1 between the data pair (SD), QC2 between QH1 and QD1 (SH)
     set xC1 [EX [expr {$c(2)+$p/2}]]; set xC2 [EX [expr {$c(1)+$p/2}]]
     npn $npn ${tag}QC1 $xC1 $y2
@@ -105,7 +102,7 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
         mw::use $rs ${tag}RS$s $x $yRS
         set pb [expr {$yRS-[rppd_pad $lrs]}]; set pt [expr {$yRS+[rppd_pad $lrs]}]
         strap_via $x [expr {$y1+1.135}] $pb; mw::via via1 $x $pb 0.3
-        mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x $yo; mw::via via2 $x $yo
+        mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x $yo; land $x $yo
         # degeneration rppd beside the sink, its top pad level with the emitter exit
         set xe [EX [expr {$c($i)+$dir*5.0}]]
         set yc [expr {$yRSE_top-[rppd_pad $lrse]}]
@@ -129,13 +126,25 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
         xCK [expr {$ckside eq "CK" ? $xC1 : $xC2}] xCKN [expr {$ckside eq "CK" ? $xC2 : $xC1}]]
 }
 
-# metal3 track of a net through all its landing points (and to the cell edge if it is a pin)
+# A stub lands on a follower-output track: via2, and via3 too if the track is on metal4.
+proc land {x y} {
+    mw::via via2 $x $y
+    if {[dict get $::TRACK_LAYER $y] eq "metal4"} { mw::via via3 $x $y }
+}
+# Track of a net through all its landing points (and to the cell edge if it is a pin; the pin
+# itself is metal3: a metal4 track comes down through a via3 0.6 um before the edge).
 proc net_track {y xs {pin ""} {W 0} {side ""}} {
     global TW
+    set layer [expr {[dict exists $::TRACK_LAYER $y] ? [dict get $::TRACK_LAYER $y] : "metal3"}]
     set a [tcl::mathfunc::min {*}$xs]; set b [tcl::mathfunc::max {*}$xs]
-    if {$side eq "left"} { set a 0 }
-    if {$side eq "right"} { set b $W }
-    mw::wire metal3 $TW $a $y $b $y
+    if {$side eq "left"} {
+        if {$layer eq "metal4"} { mw::via via3 0.6 $y; mw::wire metal3 $TW 0 $y 0.6 $y; set a 0.6 } else { set a 0 }
+    }
+    if {$side eq "right"} {
+        set e [expr {$W-0.6}]
+        if {$layer eq "metal4"} { mw::via via3 $e $y; mw::wire metal3 $TW $e $y $W $y; set b $e } else { set b $W }
+    }
+    mw::wire $layer $TW $a $y $b $y
     if {$side eq "left"} { pin metal3 0 [expr {$y-$TW/2}] 0.3 [expr {$y+$TW/2}] $pin }
     if {$side eq "right"} { pin metal3 [expr {$W-0.3}] [expr {$y-$TW/2}] $W [expr {$y+$TW/2}] $pin }
 }
@@ -159,8 +168,10 @@ proc gen_devices {dir} {
         [file join $::root flow gen_devices.tcl] >@ stdout 2>@ stderr
 }
 
-# Follower-output track heights below the top row (complementary nets 2.2 um apart)
-set yT1 20.1; set yT2 19.0; set yT3 17.9; set yT4 16.8
+# Follower-output tracks below the top row. They run side by side for most of the divider, and
+# their coupling is what costs most speed: metal3 and metal4 alternate, 1.7 um apart (3.4 um on one layer).
+set yT1 20.1; set yT2 18.4; set yT3 16.7; set yT4 15.0
+set TRACK_LAYER [dict create $yT1 metal3 $yT2 metal4 $yT3 metal3 $yT4 metal4]
 
 # --- ulx_ecl_latch ---
 set d [file join $root cells ulx_ecl_latch]
