@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390303
+timestamp 1797390590
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect 10320 7156 16160 7735
@@ -70,38 +70,38 @@ rect 13930 5435 13990 5445
 rect 13930 5395 13940 5435
 rect 13980 5395 13990 5435
 rect 13930 5385 13990 5395
-rect 970 3196 1030 3206
-rect 970 3156 980 3196
-rect 1020 3156 1030 3196
-rect 970 3146 1030 3156
-rect 8170 3196 8230 3206
-rect 8170 3156 8180 3196
-rect 8220 3156 8230 3196
-rect 8170 3146 8230 3156
-rect 9610 3196 9670 3206
-rect 9610 3156 9620 3196
-rect 9660 3156 9670 3196
-rect 9610 3146 9670 3156
-rect 16810 3196 16870 3206
-rect 16810 3156 16820 3196
-rect 16860 3156 16870 3196
-rect 16810 3146 16870 3156
-rect 970 2244 1030 2254
-rect 970 2204 980 2244
-rect 1020 2204 1030 2244
-rect 970 2194 1030 2204
-rect 8170 2244 8230 2254
-rect 8170 2204 8180 2244
-rect 8220 2204 8230 2244
-rect 8170 2194 8230 2204
-rect 9610 2244 9670 2254
-rect 9610 2204 9620 2244
-rect 9660 2204 9670 2244
-rect 9610 2194 9670 2204
-rect 16810 2244 16870 2254
-rect 16810 2204 16820 2244
-rect 16860 2204 16870 2244
-rect 16810 2194 16870 2204
+rect 970 3576 1030 3586
+rect 970 3536 980 3576
+rect 1020 3536 1030 3576
+rect 970 3526 1030 3536
+rect 8170 3576 8230 3586
+rect 8170 3536 8180 3576
+rect 8220 3536 8230 3576
+rect 8170 3526 8230 3536
+rect 9610 3576 9670 3586
+rect 9610 3536 9620 3576
+rect 9660 3536 9670 3576
+rect 9610 3526 9670 3536
+rect 16810 3576 16870 3586
+rect 16810 3536 16820 3576
+rect 16860 3536 16870 3576
+rect 16810 3526 16870 3536
+rect 970 2624 1030 2634
+rect 970 2584 980 2624
+rect 1020 2584 1030 2624
+rect 970 2574 1030 2584
+rect 8170 2624 8230 2634
+rect 8170 2584 8180 2624
+rect 8220 2584 8230 2624
+rect 8170 2574 8230 2584
+rect 9610 2624 9670 2634
+rect 9610 2584 9620 2624
+rect 9660 2584 9670 2624
+rect 9610 2574 9670 2584
+rect 16810 2624 16870 2634
+rect 16810 2584 16820 2624
+rect 16860 2584 16870 2624
+rect 16810 2574 16870 2584
 rect 1970 1340 2030 1350
 rect 1970 1300 1980 1340
 rect 2020 1300 2030 1340
@@ -170,22 +170,22 @@ rect 12500 4173 12540 4213
 rect 13940 4173 13980 4213
 rect 15380 4173 15420 4213
 rect 16820 4173 16860 4213
-rect 980 3156 1020 3196
-rect 8180 3156 8220 3196
-rect 9620 3156 9660 3196
-rect 16820 3156 16860 3196
+rect 980 3536 1020 3576
+rect 8180 3536 8220 3576
+rect 9620 3536 9660 3576
+rect 16820 3536 16860 3576
 rect 4580 2947 4620 2987
 rect 6020 2947 6060 2987
 rect 11780 2947 11820 2987
 rect 13220 2947 13260 2987
+rect 980 2584 1020 2624
+rect 8180 2584 8220 2624
+rect 9620 2584 9660 2624
+rect 16820 2584 16860 2624
 rect 4580 2493 4620 2533
 rect 6020 2493 6060 2533
 rect 11780 2493 11820 2533
 rect 13220 2493 13260 2533
-rect 980 2204 1020 2244
-rect 8180 2204 8220 2244
-rect 9620 2204 9660 2244
-rect 16820 2204 16860 2244
 rect 980 1267 1020 1307
 rect 1980 1300 2020 1340
 rect 5300 1267 5340 1307
@@ -292,56 +292,57 @@ rect 690 4213 1030 4214
 rect 690 4173 980 4213
 rect 1020 4173 1030 4213
 rect 690 4153 1030 4173
-rect 1690 4058 1750 4360
+rect 970 3576 1030 3586
+rect 970 3536 980 3576
+rect 1020 3536 1030 3576
+rect 970 3378 1030 3536
+rect 1690 3378 1750 4360
 rect 2410 4213 2470 4214
 rect 2410 4173 2420 4213
 rect 2460 4173 2470 4213
-rect 962 4040 1038 4058
-rect 962 4000 980 4040
-rect 1020 4000 1038 4040
-rect 962 3982 1038 4000
-rect 1682 4040 1758 4058
-rect 1682 4000 1700 4040
-rect 1740 4000 1758 4040
-rect 1682 3982 1758 4000
-rect 970 3196 1030 3982
-rect 2410 3378 2470 4173
+rect 962 3360 1038 3378
+rect 962 3320 980 3360
+rect 1020 3320 1038 3360
+rect 962 3302 1038 3320
+rect 1682 3360 1758 3378
+rect 1682 3320 1700 3360
+rect 1740 3320 1758 3360
+rect 1682 3302 1758 3320
+rect 2410 3038 2470 4173
 rect 3850 4213 3910 4214
 rect 3850 4173 3860 4213
 rect 3900 4173 3910 4213
-rect 3850 3718 3910 4173
-rect 3842 3700 3918 3718
-rect 3842 3660 3860 3700
-rect 3900 3660 3918 3700
-rect 3842 3642 3918 3660
-rect 2402 3360 2478 3378
-rect 2402 3320 2420 3360
-rect 2460 3320 2478 3360
-rect 2402 3302 2478 3320
-rect 970 3156 980 3196
-rect 1020 3156 1030 3196
-rect 970 3146 1030 3156
+rect 3850 4058 3910 4173
+rect 3842 4040 3918 4058
+rect 3842 4000 3860 4040
+rect 3900 4000 3918 4040
+rect 3842 3982 3918 4000
+rect 2402 3020 2478 3038
+rect 2402 2980 2420 3020
+rect 2460 2980 2478 3020
+rect 2402 2962 2478 2980
 rect 4570 2987 4630 4360
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
-rect 5290 3038 5350 4173
+rect 5290 3718 5350 4173
+rect 5282 3700 5358 3718
+rect 5282 3660 5300 3700
+rect 5340 3660 5358 3700
+rect 5282 3642 5358 3660
 rect 4570 2947 4580 2987
 rect 4620 2947 4630 2987
-rect 5282 3020 5358 3038
-rect 5282 2980 5300 3020
-rect 5340 2980 5358 3020
-rect 5282 2962 5358 2980
+rect 4570 2946 4630 2947
 rect 6010 2987 6070 4360
 rect 6730 4213 6790 4214
 rect 6730 4173 6740 4213
 rect 6780 4173 6790 4213
-rect 6730 4058 6790 4173
-rect 6722 4040 6798 4058
-rect 6722 4000 6740 4040
-rect 6780 4000 6798 4040
-rect 6722 3982 6798 4000
-rect 7450 3378 7510 4360
+rect 6730 3378 6790 4173
+rect 6722 3360 6798 3378
+rect 6722 3320 6740 3360
+rect 6780 3320 6798 3360
+rect 6722 3302 6798 3320
+rect 7450 3038 7510 4360
 rect 8450 4214 8510 4782
 rect 8170 4213 8510 4214
 rect 8170 4173 8180 4213
@@ -425,51 +426,50 @@ rect 9330 4213 9670 4214
 rect 9330 4173 9620 4213
 rect 9660 4173 9670 4213
 rect 9330 4153 9670 4173
-rect 7442 3360 7518 3378
-rect 7442 3320 7460 3360
-rect 7500 3320 7518 3360
-rect 7442 3302 7518 3320
-rect 8162 3360 8238 3378
-rect 8162 3320 8180 3360
-rect 8220 3320 8238 3360
-rect 8162 3302 8238 3320
-rect 8170 3196 8230 3302
-rect 8170 3156 8180 3196
-rect 8220 3156 8230 3196
-rect 8170 3146 8230 3156
-rect 9610 3196 9670 3206
-rect 9610 3156 9620 3196
-rect 9660 3156 9670 3196
-rect 9610 3038 9670 3156
-rect 10330 3038 10390 4360
+rect 10330 3718 10390 4360
 rect 11050 4213 11110 4214
 rect 11050 4173 11060 4213
 rect 11100 4173 11110 4213
-rect 11050 3718 11110 4173
-rect 11042 3700 11118 3718
-rect 11042 3660 11060 3700
-rect 11100 3660 11118 3700
-rect 11042 3642 11118 3660
-rect 4570 2946 4630 2947
+rect 11050 4058 11110 4173
+rect 11042 4040 11118 4058
+rect 11042 4000 11060 4040
+rect 11100 4000 11118 4040
+rect 11042 3982 11118 4000
+rect 9602 3700 9678 3718
+rect 9602 3660 9620 3700
+rect 9660 3660 9678 3700
+rect 9602 3642 9678 3660
+rect 10322 3700 10398 3718
+rect 10322 3660 10340 3700
+rect 10380 3660 10398 3700
+rect 10322 3642 10398 3660
+rect 8170 3576 8230 3586
+rect 8170 3536 8180 3576
+rect 8220 3536 8230 3576
+rect 8170 3038 8230 3536
+rect 9610 3576 9670 3642
+rect 9610 3536 9620 3576
+rect 9660 3536 9670 3576
+rect 9610 3526 9670 3536
 rect 6010 2947 6020 2987
 rect 6060 2947 6070 2987
-rect 9602 3020 9678 3038
-rect 9602 2980 9620 3020
-rect 9660 2980 9678 3020
-rect 9602 2962 9678 2980
-rect 10322 3020 10398 3038
-rect 10322 2980 10340 3020
-rect 10380 2980 10398 3020
-rect 10322 2962 10398 2980
+rect 7442 3020 7518 3038
+rect 7442 2980 7460 3020
+rect 7500 2980 7518 3020
+rect 7442 2962 7518 2980
+rect 8162 3020 8238 3038
+rect 8162 2980 8180 3020
+rect 8220 2980 8238 3020
+rect 8162 2962 8238 2980
 rect 11770 2987 11830 4360
 rect 12490 4213 12550 4214
 rect 12490 4173 12500 4213
 rect 12540 4173 12550 4213
-rect 12490 4058 12550 4173
-rect 12482 4040 12558 4058
-rect 12482 4000 12500 4040
-rect 12540 4000 12558 4040
-rect 12482 3982 12558 4000
+rect 12490 3378 12550 4173
+rect 12482 3360 12558 3378
+rect 12482 3320 12500 3360
+rect 12540 3320 12558 3360
+rect 12482 3302 12558 3320
 rect 6010 2946 6070 2947
 rect 11770 2947 11780 2987
 rect 11820 2947 11830 2987
@@ -478,42 +478,46 @@ rect 13210 2987 13270 4360
 rect 13930 4213 13990 4214
 rect 13930 4173 13940 4213
 rect 13980 4173 13990 4213
-rect 13930 3378 13990 4173
+rect 13930 3038 13990 4173
 rect 15370 4213 15430 4214
 rect 15370 4173 15380 4213
 rect 15420 4173 15430 4213
-rect 13922 3360 13998 3378
-rect 13922 3320 13940 3360
-rect 13980 3320 13998 3360
-rect 13922 3302 13998 3320
-rect 15370 3038 15430 4173
-rect 16090 3718 16150 4360
+rect 15370 3718 15430 4173
+rect 16090 4058 16150 4360
 rect 17090 4214 17150 4782
 rect 16810 4213 17150 4214
 rect 16810 4173 16820 4213
 rect 16860 4173 17150 4213
 rect 16810 4153 17150 4173
-rect 16082 3700 16158 3718
-rect 16082 3660 16100 3700
-rect 16140 3660 16158 3700
-rect 16082 3642 16158 3660
-rect 16802 3700 16878 3718
-rect 16802 3660 16820 3700
-rect 16860 3660 16878 3700
-rect 16802 3642 16878 3660
-rect 16810 3196 16870 3642
-rect 16810 3156 16820 3196
-rect 16860 3156 16870 3196
-rect 16810 3146 16870 3156
+rect 16082 4040 16158 4058
+rect 16082 4000 16100 4040
+rect 16140 4000 16158 4040
+rect 16082 3982 16158 4000
+rect 16802 4040 16878 4058
+rect 16802 4000 16820 4040
+rect 16860 4000 16878 4040
+rect 16802 3982 16878 4000
+rect 15362 3700 15438 3718
+rect 15362 3660 15380 3700
+rect 15420 3660 15438 3700
+rect 15362 3642 15438 3660
+rect 16810 3576 16870 3982
+rect 16810 3536 16820 3576
+rect 16860 3536 16870 3576
+rect 16810 3526 16870 3536
 rect 13210 2947 13220 2987
 rect 13260 2947 13270 2987
-rect 15362 3020 15438 3038
-rect 15362 2980 15380 3020
-rect 15420 2980 15438 3020
-rect 15362 2962 15438 2980
+rect 13922 3020 13998 3038
+rect 13922 2980 13940 3020
+rect 13980 2980 13998 3020
+rect 13922 2962 13998 2980
 rect 13210 2946 13270 2947
 rect 4600 2680 6040 2800
 rect 11800 2680 13240 2800
+rect 970 2624 1030 2634
+rect 970 2584 980 2624
+rect 1020 2584 1030 2624
+rect 970 1307 1030 2584
 rect 4570 2533 4630 2534
 rect 4570 2493 4580 2533
 rect 4620 2493 4630 2533
@@ -522,10 +526,6 @@ rect 4562 2320 4638 2338
 rect 4562 2280 4580 2320
 rect 4620 2280 4638 2320
 rect 4562 2262 4638 2280
-rect 970 2244 1030 2254
-rect 970 2204 980 2244
-rect 1020 2204 1030 2244
-rect 970 1307 1030 2204
 rect 970 1267 980 1307
 rect 1020 1267 1030 1307
 rect 970 1266 1030 1267
@@ -534,21 +534,13 @@ rect 1970 1300 1980 1340
 rect 2020 1300 2030 1340
 rect 1970 1120 2030 1300
 rect 5290 1307 5350 2680
+rect 8170 2624 8230 2634
+rect 8170 2584 8180 2624
+rect 8220 2584 8230 2624
 rect 6010 2533 6070 2534
 rect 6010 2493 6020 2533
 rect 6060 2493 6070 2533
 rect 6010 2178 6070 2493
-rect 11770 2533 11830 2534
-rect 11770 2493 11780 2533
-rect 11820 2493 11830 2533
-rect 11770 2338 11830 2493
-rect 11762 2320 11838 2338
-rect 11762 2280 11780 2320
-rect 11820 2280 11838 2320
-rect 11762 2262 11838 2280
-rect 8170 2244 8230 2254
-rect 8170 2204 8180 2244
-rect 8220 2204 8230 2244
 rect 6002 2160 6078 2178
 rect 6002 2120 6020 2160
 rect 6060 2120 6078 2160
@@ -560,14 +552,22 @@ rect 7170 1340 7230 1350
 rect 7170 1300 7180 1340
 rect 7220 1300 7230 1340
 rect 7170 1120 7230 1300
-rect 8170 1307 8230 2204
+rect 8170 1307 8230 2584
 rect 8170 1267 8180 1307
 rect 8220 1267 8230 1307
 rect 8170 1266 8230 1267
-rect 9610 2244 9670 2254
-rect 9610 2204 9620 2244
-rect 9660 2204 9670 2244
-rect 9610 1307 9670 2204
+rect 9610 2624 9670 2634
+rect 9610 2584 9620 2624
+rect 9660 2584 9670 2624
+rect 9610 1307 9670 2584
+rect 11770 2533 11830 2534
+rect 11770 2493 11780 2533
+rect 11820 2493 11830 2533
+rect 11770 2338 11830 2493
+rect 11762 2320 11838 2338
+rect 11762 2280 11780 2320
+rect 11820 2280 11838 2320
+rect 11762 2262 11838 2280
 rect 9610 1267 9620 1307
 rect 9660 1267 9670 1307
 rect 9610 1266 9670 1267
@@ -576,13 +576,13 @@ rect 10610 1300 10620 1340
 rect 10660 1300 10670 1340
 rect 10610 1120 10670 1300
 rect 12490 1307 12550 2680
+rect 16810 2624 16870 2634
+rect 16810 2584 16820 2624
+rect 16860 2584 16870 2624
 rect 13210 2533 13270 2534
 rect 13210 2493 13220 2533
 rect 13260 2493 13270 2533
 rect 13210 2178 13270 2493
-rect 16810 2244 16870 2254
-rect 16810 2204 16820 2244
-rect 16860 2204 16870 2244
 rect 13202 2160 13278 2178
 rect 13202 2120 13220 2160
 rect 13260 2120 13278 2160
@@ -594,7 +594,7 @@ rect 15810 1340 15870 1350
 rect 15810 1300 15820 1340
 rect 15860 1300 15870 1340
 rect 15810 1120 15870 1300
-rect 16810 1307 16870 2204
+rect 16810 1307 16870 2584
 rect 16810 1267 16820 1307
 rect 16860 1267 16870 1307
 rect 16810 1266 16870 1267
@@ -668,12 +668,12 @@ rect 8460 4800 8500 4840
 rect 9340 4800 9380 4840
 rect 2420 4400 2460 4440
 rect 6020 4400 6060 4440
-rect 980 4000 1020 4040
-rect 1700 4000 1740 4040
-rect 3860 3660 3900 3700
-rect 2420 3320 2460 3360
-rect 5300 2980 5340 3020
-rect 6740 4000 6780 4040
+rect 980 3320 1020 3360
+rect 1700 3320 1740 3360
+rect 3860 4000 3900 4040
+rect 2420 2980 2460 3020
+rect 5300 3660 5340 3700
+rect 6740 3320 6780 3360
 rect 11060 4800 11100 4840
 rect 12500 4800 12540 4840
 rect 13940 4800 13980 4840
@@ -681,19 +681,19 @@ rect 15380 4800 15420 4840
 rect 17100 4800 17140 4840
 rect 11780 4400 11820 4440
 rect 15380 4400 15420 4440
-rect 7460 3320 7500 3360
-rect 8180 3320 8220 3360
-rect 11060 3660 11100 3700
-rect 9620 2980 9660 3020
-rect 10340 2980 10380 3020
-rect 12500 4000 12540 4040
-rect 13940 3320 13980 3360
-rect 16100 3660 16140 3700
-rect 16820 3660 16860 3700
-rect 15380 2980 15420 3020
+rect 11060 4000 11100 4040
+rect 9620 3660 9660 3700
+rect 10340 3660 10380 3700
+rect 7460 2980 7500 3020
+rect 8180 2980 8220 3020
+rect 12500 3320 12540 3360
+rect 16100 4000 16140 4040
+rect 16820 4000 16860 4040
+rect 15380 3660 15420 3700
+rect 13940 2980 13980 3020
 rect 4580 2280 4620 2320
-rect 11780 2280 11820 2320
 rect 6020 2120 6060 2160
+rect 11780 2280 11820 2320
 rect 13220 2120 13260 2160
 rect 980 600 1020 640
 rect 5300 600 5340 640
@@ -756,72 +756,68 @@ rect 11820 4400 15380 4440
 rect 15420 4400 15438 4440
 rect 11762 4382 11838 4400
 rect 15362 4382 15438 4400
-rect 962 4040 1038 4058
-rect 1682 4040 1758 4058
-rect 6722 4040 6798 4058
-rect 12482 4040 12558 4058
-rect 962 4000 980 4040
-rect 1020 4000 1700 4040
-rect 1740 4000 6740 4040
-rect 6780 4000 12500 4040
-rect 12540 4000 12558 4040
-rect 962 3982 1038 4000
-rect 1682 3982 1758 4000
-rect 6722 3982 6798 4000
-rect 12482 3982 12558 4000
-rect 3842 3700 3918 3718
-rect 3842 3660 3860 3700
-rect 3900 3660 3918 3700
-rect 3842 3642 3918 3660
-rect 11042 3700 11118 3718
-rect 11042 3660 11060 3700
-rect 11100 3660 11118 3700
-rect 11042 3642 11118 3660
-rect 16082 3700 16158 3718
-rect 16082 3660 16100 3700
-rect 16140 3660 16158 3700
-rect 16082 3642 16158 3660
-rect 16802 3700 16878 3718
-rect 16802 3660 16820 3700
-rect 16860 3660 16878 3700
-rect 16802 3642 16878 3660
+rect 3842 4040 3918 4058
+rect 11042 4040 11118 4058
+rect 16082 4040 16158 4058
+rect 16802 4040 16878 4058
+rect 3842 4000 3860 4040
+rect 3900 4000 11060 4040
+rect 11100 4000 16100 4040
+rect 16140 4000 16820 4040
+rect 16860 4000 17740 4040
+rect 3842 3982 3918 4000
+rect 11042 3982 11118 4000
+rect 16082 3982 16158 4000
+rect 16802 3982 16878 4000
+rect 5282 3700 5358 3718
+rect 5282 3660 5300 3700
+rect 5340 3660 5358 3700
+rect 5282 3642 5358 3660
+rect 9602 3700 9678 3718
+rect 9602 3660 9620 3700
+rect 9660 3660 9678 3700
+rect 9602 3642 9678 3660
+rect 10322 3700 10398 3718
+rect 10322 3660 10340 3700
+rect 10380 3660 10398 3700
+rect 10322 3642 10398 3660
+rect 15362 3700 15438 3718
+rect 15362 3660 15380 3700
+rect 15420 3660 15438 3700
+rect 15362 3642 15438 3660
 rect 17562 3700 17638 3718
 rect 17562 3660 17580 3700
 rect 17620 3660 17740 3700
 rect 17562 3642 17638 3660
-rect 2402 3360 2478 3378
-rect 7442 3360 7518 3378
-rect 8162 3360 8238 3378
-rect 13922 3360 13998 3378
-rect 2402 3320 2420 3360
-rect 2460 3320 7460 3360
-rect 7500 3320 8180 3360
-rect 8220 3320 13940 3360
-rect 13980 3320 13998 3360
-rect 2402 3302 2478 3320
-rect 7442 3302 7518 3320
-rect 8162 3302 8238 3320
-rect 13922 3302 13998 3320
-rect 5282 3020 5358 3038
-rect 5282 2980 5300 3020
-rect 5340 2980 5358 3020
-rect 5282 2962 5358 2980
-rect 9602 3020 9678 3038
-rect 9602 2980 9620 3020
-rect 9660 2980 9678 3020
-rect 9602 2962 9678 2980
-rect 10322 3020 10398 3038
-rect 10322 2980 10340 3020
-rect 10380 2980 10398 3020
-rect 10322 2962 10398 2980
-rect 15362 3020 15438 3038
-rect 15362 2980 15380 3020
-rect 15420 2980 15438 3020
-rect 15362 2962 15438 2980
-rect 17562 3020 17638 3038
-rect 17562 2980 17580 3020
-rect 17620 2980 17740 3020
-rect 17562 2962 17638 2980
+rect 962 3360 1038 3378
+rect 1682 3360 1758 3378
+rect 6722 3360 6798 3378
+rect 12482 3360 12558 3378
+rect 962 3320 980 3360
+rect 1020 3320 1700 3360
+rect 1740 3320 6740 3360
+rect 6780 3320 12500 3360
+rect 12540 3320 12558 3360
+rect 962 3302 1038 3320
+rect 1682 3302 1758 3320
+rect 6722 3302 6798 3320
+rect 12482 3302 12558 3320
+rect 2402 3020 2478 3038
+rect 2402 2980 2420 3020
+rect 2460 2980 2478 3020
+rect 2402 2962 2478 2980
+rect 7442 3020 7518 3038
+rect 7442 2980 7460 3020
+rect 7500 2980 7518 3020
+rect 7442 2962 7518 2980
+rect 8162 3020 8238 3038
+rect 8162 2980 8180 3020
+rect 8220 2980 8238 3020
+rect 8162 2962 8238 2980
+rect 13922 3020 13998 3038
+rect 13922 2980 13940 3020
+rect 13980 2980 13998 3020
+rect 13922 2962 13998 2980
 rect 4562 2320 4638 2338
 rect 11762 2320 11838 2338
 rect -20 2280 4580 2320
@@ -856,49 +852,45 @@ rect 9602 582 9678 600
 rect 12482 582 12558 600
 rect 16802 582 16878 600
 << via3 >>
-rect 3860 3660 3900 3700
-rect 11060 3660 11100 3700
-rect 16100 3660 16140 3700
-rect 16820 3660 16860 3700
+rect 5300 3660 5340 3700
+rect 9620 3660 9660 3700
+rect 10340 3660 10380 3700
+rect 15380 3660 15420 3700
 rect 17580 3660 17620 3700
-rect 5300 2980 5340 3020
-rect 9620 2980 9660 3020
-rect 10340 2980 10380 3020
-rect 15380 2980 15420 3020
-rect 17580 2980 17620 3020
+rect 2420 2980 2460 3020
+rect 7460 2980 7500 3020
+rect 8180 2980 8220 3020
+rect 13940 2980 13980 3020
 << metal4 >>
-rect 3842 3700 3918 3718
-rect 11042 3700 11118 3718
-rect 16082 3700 16158 3718
-rect 16802 3700 16878 3718
+rect 5282 3700 5358 3718
+rect 9602 3700 9678 3718
+rect 10322 3700 10398 3718
+rect 15362 3700 15438 3718
 rect 17562 3700 17638 3718
-rect 3842 3660 3860 3700
-rect 3900 3660 11060 3700
-rect 11100 3660 16100 3700
-rect 16140 3660 16820 3700
-rect 16860 3660 17580 3700
+rect 5282 3660 5300 3700
+rect 5340 3660 9620 3700
+rect 9660 3660 10340 3700
+rect 10380 3660 15380 3700
+rect 15420 3660 17580 3700
 rect 17620 3660 17638 3700
-rect 3842 3642 3918 3660
-rect 11042 3642 11118 3660
-rect 16082 3642 16158 3660
-rect 16802 3642 16878 3660
+rect 5282 3642 5358 3660
+rect 9602 3642 9678 3660
+rect 10322 3642 10398 3660
+rect 15362 3642 15438 3660
 rect 17562 3642 17638 3660
-rect 5282 3020 5358 3038
-rect 9602 3020 9678 3038
-rect 10322 3020 10398 3038
-rect 15362 3020 15438 3038
-rect 17562 3020 17638 3038
-rect 5282 2980 5300 3020
-rect 5340 2980 9620 3020
-rect 9660 2980 10340 3020
-rect 10380 2980 15380 3020
-rect 15420 2980 17580 3020
-rect 17620 2980 17638 3020
-rect 5282 2962 5358 2980
-rect 9602 2962 9678 2980
-rect 10322 2962 10398 2980
-rect 15362 2962 15438 2980
-rect 17562 2962 17638 2980
+rect 2402 3020 2478 3038
+rect 7442 3020 7518 3038
+rect 8162 3020 8238 3038
+rect 13922 3020 13998 3038
+rect 2402 2980 2420 3020
+rect 2460 2980 7460 3020
+rect 7500 2980 8180 3020
+rect 8220 2980 13940 3020
+rect 13980 2980 13998 3020
+rect 2402 2962 2478 2980
+rect 7442 2962 7518 2980
+rect 8162 2962 8238 2980
+rect 13922 2962 13998 2980
 use ulx_npn_nx1  M_QC1
 timestamp 1797389660
 transform 1 0 4600 0 -1 2740
@@ -957,7 +949,7 @@ transform 1 0 5320 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w1_l4p2  M_RS1
 timestamp 1797389660
-transform 1 0 1000 0 1 2700
+transform 1 0 1000 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  M_RS1E
 timestamp 1797389660
@@ -965,7 +957,7 @@ transform 1 0 2000 0 1 827
 box -200 -523 200 523
 use ulx_rppd_w1_l4p2  M_RS2
 timestamp 1797389660
-transform 1 0 8200 0 1 2700
+transform 1 0 8200 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  M_RS2E
 timestamp 1797389660
@@ -1029,7 +1021,7 @@ transform 1 0 12520 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w1_l4p2  S_RS1
 timestamp 1797389660
-transform 1 0 16840 0 1 2700
+transform 1 0 16840 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  S_RS1E
 timestamp 1797389660
@@ -1037,7 +1029,7 @@ transform 1 0 15840 0 1 827
 box -200 -523 200 523
 use ulx_rppd_w1_l4p2  S_RS2
 timestamp 1797389660
-transform 1 0 9640 0 1 2700
+transform 1 0 9640 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  S_RS2E
 timestamp 1797389660
@@ -1055,9 +1047,9 @@ flabel metal3 s 0 2280 60 2320 0 FreeSans 80 0 0 0 CK
 port 4 nsew signal bidirectional
 flabel metal3 s 0 2120 60 2160 0 FreeSans 80 0 0 0 CKN
 port 5 nsew signal bidirectional
-flabel metal3 s 17660 3660 17720 3700 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 17660 4000 17720 4040 0 FreeSans 80 0 0 0 Q
 port 6 nsew signal bidirectional
-flabel metal3 s 17660 2980 17720 3020 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 17660 3660 17720 3700 0 FreeSans 80 0 0 0 QN
 port 7 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 17720 6240

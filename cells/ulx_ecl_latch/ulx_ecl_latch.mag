@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390303
+timestamp 1797390590
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect -1650 -1586 10850 7156
@@ -52,22 +52,22 @@ rect 5290 5435 5350 5445
 rect 5290 5395 5300 5435
 rect 5340 5395 5350 5435
 rect 5290 5385 5350 5395
-rect 970 3196 1030 3206
-rect 970 3156 980 3196
-rect 1020 3156 1030 3196
-rect 970 3146 1030 3156
-rect 8170 3196 8230 3206
-rect 8170 3156 8180 3196
-rect 8220 3156 8230 3196
-rect 8170 3146 8230 3156
-rect 970 2244 1030 2254
-rect 970 2204 980 2244
-rect 1020 2204 1030 2244
-rect 970 2194 1030 2204
-rect 8170 2244 8230 2254
-rect 8170 2204 8180 2244
-rect 8220 2204 8230 2244
-rect 8170 2194 8230 2204
+rect 970 3576 1030 3586
+rect 970 3536 980 3576
+rect 1020 3536 1030 3576
+rect 970 3526 1030 3536
+rect 8170 3576 8230 3586
+rect 8170 3536 8180 3576
+rect 8220 3536 8230 3576
+rect 8170 3526 8230 3536
+rect 970 2624 1030 2634
+rect 970 2584 980 2624
+rect 1020 2584 1030 2624
+rect 970 2574 1030 2584
+rect 8170 2624 8230 2634
+rect 8170 2584 8180 2624
+rect 8220 2584 8230 2624
+rect 8170 2574 8230 2584
 rect 1970 1340 2030 1350
 rect 1970 1300 1980 1340
 rect 2020 1300 2030 1340
@@ -105,14 +105,14 @@ rect 3860 4173 3900 4213
 rect 5300 4173 5340 4213
 rect 6740 4173 6780 4213
 rect 8180 4173 8220 4213
-rect 980 3156 1020 3196
-rect 8180 3156 8220 3196
+rect 980 3536 1020 3576
+rect 8180 3536 8220 3576
 rect 3140 2947 3180 2987
 rect 4580 2947 4620 2987
+rect 980 2584 1020 2624
+rect 8180 2584 8220 2624
 rect 3140 2493 3180 2533
 rect 4580 2493 4620 2533
-rect 980 2204 1020 2244
-rect 8180 2204 8220 2244
 rect 980 1267 1020 1307
 rect 1980 1300 2020 1340
 rect 3860 1267 3900 1307
@@ -206,36 +206,36 @@ rect 690 4213 1030 4214
 rect 690 4173 980 4213
 rect 1020 4173 1030 4213
 rect 690 4153 1030 4173
-rect 970 3196 1030 3206
-rect 970 3156 980 3196
-rect 1020 3156 1030 3196
-rect 970 3038 1030 3156
-rect 1690 3038 1750 4360
+rect 1690 3718 1750 4360
 rect 2410 4213 2470 4214
 rect 2410 4173 2420 4213
 rect 2460 4173 2470 4213
-rect 2410 3718 2470 4173
-rect 2402 3700 2478 3718
-rect 2402 3660 2420 3700
-rect 2460 3660 2478 3700
-rect 2402 3642 2478 3660
-rect 962 3020 1038 3038
-rect 962 2980 980 3020
-rect 1020 2980 1038 3020
-rect 962 2962 1038 2980
-rect 1682 3020 1758 3038
-rect 1682 2980 1700 3020
-rect 1740 2980 1758 3020
-rect 1682 2962 1758 2980
+rect 2410 4058 2470 4173
+rect 2402 4040 2478 4058
+rect 2402 4000 2420 4040
+rect 2460 4000 2478 4040
+rect 2402 3982 2478 4000
+rect 962 3700 1038 3718
+rect 962 3660 980 3700
+rect 1020 3660 1038 3700
+rect 962 3642 1038 3660
+rect 1682 3700 1758 3718
+rect 1682 3660 1700 3700
+rect 1740 3660 1758 3700
+rect 1682 3642 1758 3660
+rect 970 3576 1030 3642
+rect 970 3536 980 3576
+rect 1020 3536 1030 3576
+rect 970 3526 1030 3536
 rect 3130 2987 3190 4360
 rect 3850 4213 3910 4214
 rect 3850 4173 3860 4213
 rect 3900 4173 3910 4213
-rect 3850 4058 3910 4173
-rect 3842 4040 3918 4058
-rect 3842 4000 3860 4040
-rect 3900 4000 3918 4040
-rect 3842 3982 3918 4000
+rect 3850 3378 3910 4173
+rect 3842 3360 3918 3378
+rect 3842 3320 3860 3360
+rect 3900 3320 3918 3360
+rect 3842 3302 3918 3320
 rect 3130 2947 3140 2987
 rect 3180 2947 3190 2987
 rect 3130 2946 3190 2947
@@ -243,48 +243,48 @@ rect 4570 2987 4630 4360
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
-rect 5290 3378 5350 4173
+rect 5290 3038 5350 4173
 rect 6730 4213 6790 4214
 rect 6730 4173 6740 4213
 rect 6780 4173 6790 4213
-rect 5282 3360 5358 3378
-rect 5282 3320 5300 3360
-rect 5340 3320 5358 3360
-rect 5282 3302 5358 3320
-rect 6730 3038 6790 4173
-rect 7450 3718 7510 4360
+rect 6730 3718 6790 4173
+rect 7450 4058 7510 4360
 rect 8450 4214 8510 4782
 rect 8170 4213 8510 4214
 rect 8170 4173 8180 4213
 rect 8220 4173 8510 4213
 rect 8170 4153 8510 4173
-rect 7442 3700 7518 3718
-rect 7442 3660 7460 3700
-rect 7500 3660 7518 3700
-rect 7442 3642 7518 3660
-rect 8162 3700 8238 3718
-rect 8162 3660 8180 3700
-rect 8220 3660 8238 3700
-rect 8162 3642 8238 3660
-rect 8170 3196 8230 3642
-rect 8170 3156 8180 3196
-rect 8220 3156 8230 3196
-rect 8170 3146 8230 3156
+rect 7442 4040 7518 4058
+rect 7442 4000 7460 4040
+rect 7500 4000 7518 4040
+rect 7442 3982 7518 4000
+rect 8162 4040 8238 4058
+rect 8162 4000 8180 4040
+rect 8220 4000 8238 4040
+rect 8162 3982 8238 4000
+rect 6722 3700 6798 3718
+rect 6722 3660 6740 3700
+rect 6780 3660 6798 3700
+rect 6722 3642 6798 3660
+rect 8170 3576 8230 3982
+rect 8170 3536 8180 3576
+rect 8220 3536 8230 3576
+rect 8170 3526 8230 3536
 rect 4570 2947 4580 2987
 rect 4620 2947 4630 2987
-rect 6722 3020 6798 3038
-rect 6722 2980 6740 3020
-rect 6780 2980 6798 3020
-rect 6722 2962 6798 2980
+rect 5282 3020 5358 3038
+rect 5282 2980 5300 3020
+rect 5340 2980 5358 3020
+rect 5282 2962 5358 2980
 rect 4570 2946 4630 2947
 rect 3160 2680 4600 2800
+rect 970 2624 1030 2634
+rect 970 2584 980 2624
+rect 1020 2584 1030 2624
+rect 970 1307 1030 2584
 rect 3130 2533 3190 2534
 rect 3130 2493 3140 2533
 rect 3180 2493 3190 2533
-rect 970 2244 1030 2254
-rect 970 2204 980 2244
-rect 1020 2204 1030 2244
-rect 970 1307 1030 2204
 rect 3130 2178 3190 2493
 rect 3122 2160 3198 2178
 rect 3122 2120 3140 2160
@@ -298,6 +298,9 @@ rect 1970 1300 1980 1340
 rect 2020 1300 2030 1340
 rect 1970 1120 2030 1300
 rect 3850 1307 3910 2680
+rect 8170 2624 8230 2634
+rect 8170 2584 8180 2624
+rect 8220 2584 8230 2624
 rect 4570 2533 4630 2534
 rect 4570 2493 4580 2533
 rect 4620 2493 4630 2533
@@ -306,9 +309,6 @@ rect 4562 2320 4638 2338
 rect 4562 2280 4580 2320
 rect 4620 2280 4638 2320
 rect 4562 2262 4638 2280
-rect 8170 2244 8230 2254
-rect 8170 2204 8180 2244
-rect 8220 2204 8230 2244
 rect 3850 1267 3860 1307
 rect 3900 1267 3910 1307
 rect 3850 1266 3910 1267
@@ -316,7 +316,7 @@ rect 7170 1340 7230 1350
 rect 7170 1300 7180 1340
 rect 7220 1300 7230 1340
 rect 7170 1120 7230 1300
-rect 8170 1307 8230 2204
+rect 8170 1307 8230 2584
 rect 8170 1267 8180 1307
 rect 8220 1267 8230 1307
 rect 8170 1266 8230 1267
@@ -359,14 +359,14 @@ rect 6740 4800 6780 4840
 rect 8460 4800 8500 4840
 rect 3140 4400 3180 4440
 rect 6740 4400 6780 4440
-rect 2420 3660 2460 3700
-rect 980 2980 1020 3020
-rect 1700 2980 1740 3020
-rect 3860 4000 3900 4040
-rect 5300 3320 5340 3360
-rect 7460 3660 7500 3700
-rect 8180 3660 8220 3700
-rect 6740 2980 6780 3020
+rect 2420 4000 2460 4040
+rect 980 3660 1020 3700
+rect 1700 3660 1740 3700
+rect 3860 3320 3900 3360
+rect 7460 4000 7500 4040
+rect 8180 4000 8220 4040
+rect 6740 3660 6780 3700
+rect 5300 2980 5340 3020
 rect 3140 2120 3180 2160
 rect 4580 2280 4620 2320
 rect 980 600 1020 640
@@ -400,46 +400,44 @@ rect 3180 4400 6740 4440
 rect 6780 4400 6798 4440
 rect 3122 4382 3198 4400
 rect 6722 4382 6798 4400
-rect 3842 4040 3918 4058
-rect -20 4000 3860 4040
-rect 3900 4000 3918 4040
-rect 3842 3982 3918 4000
-rect 2402 3700 2478 3718
-rect 2402 3660 2420 3700
-rect 2460 3660 2478 3700
-rect 2402 3642 2478 3660
-rect 7442 3700 7518 3718
-rect 7442 3660 7460 3700
-rect 7500 3660 7518 3700
-rect 7442 3642 7518 3660
-rect 8162 3700 8238 3718
-rect 8162 3660 8180 3700
-rect 8220 3660 8238 3700
-rect 8162 3642 8238 3660
+rect 2402 4040 2478 4058
+rect 7442 4040 7518 4058
+rect 8162 4040 8238 4058
+rect 2402 4000 2420 4040
+rect 2460 4000 7460 4040
+rect 7500 4000 8180 4040
+rect 8220 4000 9100 4040
+rect 2402 3982 2478 4000
+rect 7442 3982 7518 4000
+rect 8162 3982 8238 4000
+rect 962 3700 1038 3718
+rect 962 3660 980 3700
+rect 1020 3660 1038 3700
+rect 962 3642 1038 3660
+rect 1682 3700 1758 3718
+rect 1682 3660 1700 3700
+rect 1740 3660 1758 3700
+rect 1682 3642 1758 3660
+rect 6722 3700 6798 3718
+rect 6722 3660 6740 3700
+rect 6780 3660 6798 3700
+rect 6722 3642 6798 3660
 rect 8922 3700 8998 3718
 rect 8922 3660 8940 3700
 rect 8980 3660 9100 3700
 rect 8922 3642 8998 3660
-rect 5282 3360 5358 3378
-rect -20 3320 5300 3360
-rect 5340 3320 5358 3360
-rect 5282 3302 5358 3320
-rect 962 3020 1038 3038
-rect 962 2980 980 3020
-rect 1020 2980 1038 3020
-rect 962 2962 1038 2980
-rect 1682 3020 1758 3038
-rect 1682 2980 1700 3020
-rect 1740 2980 1758 3020
-rect 1682 2962 1758 2980
-rect 6722 3020 6798 3038
-rect 6722 2980 6740 3020
-rect 6780 2980 6798 3020
-rect 6722 2962 6798 2980
-rect 8922 3020 8998 3038
-rect 8922 2980 8940 3020
-rect 8980 2980 9100 3020
-rect 8922 2962 8998 2980
+rect 3842 3360 3918 3378
+rect -20 3320 3860 3360
+rect 3900 3320 3918 3360
+rect 3842 3302 3918 3320
+rect 82 3020 158 3038
+rect -20 2980 100 3020
+rect 140 2980 158 3020
+rect 82 2962 158 2980
+rect 5282 3020 5358 3038
+rect 5282 2980 5300 3020
+rect 5340 2980 5358 3020
+rect 5282 2962 5358 2980
 rect 4562 2320 4638 2338
 rect -20 2280 4580 2320
 rect 4620 2280 4638 2320
@@ -459,41 +457,33 @@ rect 962 582 1038 600
 rect 3842 582 3918 600
 rect 8162 582 8238 600
 << via3 >>
-rect 2420 3660 2460 3700
-rect 7460 3660 7500 3700
-rect 8180 3660 8220 3700
+rect 980 3660 1020 3700
+rect 1700 3660 1740 3700
+rect 6740 3660 6780 3700
 rect 8940 3660 8980 3700
-rect 980 2980 1020 3020
-rect 1700 2980 1740 3020
-rect 6740 2980 6780 3020
-rect 8940 2980 8980 3020
+rect 100 2980 140 3020
+rect 5300 2980 5340 3020
 << metal4 >>
-rect 2402 3700 2478 3718
-rect 7442 3700 7518 3718
-rect 8162 3700 8238 3718
+rect 962 3700 1038 3718
+rect 1682 3700 1758 3718
+rect 6722 3700 6798 3718
 rect 8922 3700 8998 3718
-rect 2402 3660 2420 3700
-rect 2460 3660 7460 3700
-rect 7500 3660 8180 3700
-rect 8220 3660 8940 3700
+rect 962 3660 980 3700
+rect 1020 3660 1700 3700
+rect 1740 3660 6740 3700
+rect 6780 3660 8940 3700
 rect 8980 3660 8998 3700
-rect 2402 3642 2478 3660
-rect 7442 3642 7518 3660
-rect 8162 3642 8238 3660
+rect 962 3642 1038 3660
+rect 1682 3642 1758 3660
+rect 6722 3642 6798 3660
 rect 8922 3642 8998 3660
-rect 962 3020 1038 3038
-rect 1682 3020 1758 3038
-rect 6722 3020 6798 3038
-rect 8922 3020 8998 3038
-rect 962 2980 980 3020
-rect 1020 2980 1700 3020
-rect 1740 2980 6740 3020
-rect 6780 2980 8940 3020
-rect 8980 2980 8998 3020
-rect 962 2962 1038 2980
-rect 1682 2962 1758 2980
-rect 6722 2962 6798 2980
-rect 8922 2962 8998 2980
+rect 82 3020 158 3038
+rect 5282 3020 5358 3038
+rect 82 2980 100 3020
+rect 140 2980 5300 3020
+rect 5340 2980 5358 3020
+rect 82 2962 158 2980
+rect 5282 2962 5358 2980
 use ulx_npn_nx1  QC1
 timestamp 1797389660
 transform 1 0 4600 0 -1 2740
@@ -552,7 +542,7 @@ transform 1 0 3880 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w1_l4p2  RS1
 timestamp 1797389660
-transform 1 0 8200 0 1 2700
+transform 1 0 8200 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  RS1E
 timestamp 1797389660
@@ -560,7 +550,7 @@ transform 1 0 7200 0 1 827
 box -200 -523 200 523
 use ulx_rppd_w1_l4p2  RS2
 timestamp 1797389660
-transform 1 0 1000 0 1 2700
+transform 1 0 1000 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  RS2E
 timestamp 1797389660
@@ -574,17 +564,17 @@ flabel metal2 s 0 5960 9080 6200 0 FreeSans 80 0 0 0 VCC
 port 2 nsew signal bidirectional
 flabel metal3 s 0 600 60 640 0 FreeSans 80 0 0 0 VBIAS
 port 3 nsew signal bidirectional
-flabel metal3 s 0 4000 60 4040 0 FreeSans 80 0 0 0 D
+flabel metal3 s 0 3320 60 3360 0 FreeSans 80 0 0 0 D
 port 4 nsew signal bidirectional
-flabel metal3 s 0 3320 60 3360 0 FreeSans 80 0 0 0 DN
+flabel metal3 s 0 2980 60 3020 0 FreeSans 80 0 0 0 DN
 port 5 nsew signal bidirectional
 flabel metal3 s 0 2280 60 2320 0 FreeSans 80 0 0 0 CK
 port 6 nsew signal bidirectional
 flabel metal3 s 0 2120 60 2160 0 FreeSans 80 0 0 0 CKN
 port 7 nsew signal bidirectional
-flabel metal3 s 9020 3660 9080 3700 0 FreeSans 80 0 0 0 Q
+flabel metal3 s 9020 4000 9080 4040 0 FreeSans 80 0 0 0 Q
 port 8 nsew signal bidirectional
-flabel metal3 s 9020 2980 9080 3020 0 FreeSans 80 0 0 0 QN
+flabel metal3 s 9020 3660 9080 3700 0 FreeSans 80 0 0 0 QN
 port 9 nsew signal bidirectional
 << properties >>
 string FIXED_BBOX 0 0 9080 6240

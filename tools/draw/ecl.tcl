@@ -22,7 +22,7 @@ proc EX {dx} {
     return [expr {$mirror ? $ox+$::EBODY_W-$dx : $ox+$dx}]
 }
 set yX [expr {$y3+2.0}]        ;# X / XN collector track (metal3), just above the collector straps
-set yRS 13.5                   ;# centre of the sink series rppd (row 2, above the sink)
+set yRS 15.4                   ;# centre of the sink series rppd (row 2, above the sink)
 set yRSE_top [expr {$y1+1.3}]  ;# top pad of the sink degeneration rppd (its bottom pad clears the ring)
 
 # One ECL latch body at x offset ox.
@@ -178,14 +178,14 @@ set d [file join $root cells ulx_ecl_latch]
 gen_devices $d
 mw::reset
 set W [expr {ceil((1.0+4+5*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
-set p [ecl_body 1.0 "" CK $devs [dict create D $yT1 DN $yT3 Q $yT2 QN $yT4]]
+set p [ecl_body 1.0 "" CK $devs [dict create D $yT3 DN $yT4 Q $yT1 QN $yT2]]
 frame $W
-net_track $yT1 [dict get $p D] D $W left
-net_track $yT3 [dict get $p DN] DN $W left
+net_track $yT3 [dict get $p D] D $W left
+net_track $yT4 [dict get $p DN] DN $W left
 net_track $yCK [list [dict get $p xCK]] CK $W left
 net_track $yCKN [list [dict get $p xCKN]] CKN $W left
-net_track $yT2 [dict get $p Q] Q $W right
-net_track $yT4 [dict get $p QN] QN $W right
+net_track $yT1 [dict get $p Q] Q $W right
+net_track $yT2 [dict get $p QN] QN $W right
 mw::write [file join $d ulx_ecl_latch.mag]
 mw::normalize $d ulx_ecl_latch
 
@@ -196,15 +196,15 @@ mw::normalize $d ulx_ecl_latch
 mw::reset
 set ox2 [expr {1.0+$EBODY_W-0.8}]
 set W [expr {ceil(($ox2+4+5*$NPN_PITCH+3.45+0.21+0.56+0.18)/0.2-1e-6)*0.2}]
-set m [ecl_body 1.0 M_ CK $devs [dict create D $yT4 DN $yT2 Q $yT1 QN $yT3] 1]
-set s [ecl_body $ox2 S_ CKN $devs [dict create D $yT1 DN $yT3 Q $yT2 QN $yT4]]
+set m [ecl_body 1.0 M_ CK $devs [dict create D $yT2 DN $yT1 Q $yT3 QN $yT4] 1]
+set s [ecl_body $ox2 S_ CKN $devs [dict create D $yT3 DN $yT4 Q $yT1 QN $yT2]]
 frame $W
 net_track $yCK [list [dict get $m xCK] [dict get $s xCK]] CK $W left
 net_track $yCKN [list [dict get $m xCKN] [dict get $s xCKN]] CKN $W left
-net_track $yT1 [concat [dict get $m Q] [dict get $s D]]
-net_track $yT3 [concat [dict get $m QN] [dict get $s DN]]
-net_track $yT2 [concat [dict get $s Q] [dict get $m DN]] Q $W right
-net_track $yT4 [concat [dict get $s QN] [dict get $m D]] QN $W right
+net_track $yT3 [concat [dict get $m Q] [dict get $s D]]
+net_track $yT4 [concat [dict get $m QN] [dict get $s DN]]
+net_track $yT1 [concat [dict get $s Q] [dict get $m DN]] Q $W right
+net_track $yT2 [concat [dict get $s QN] [dict get $m D]] QN $W right
 set d2 [file join $root cells ulx_ecl_div2]
 foreach f [glob [file join $d *.mag]] {
     if {[file tail $f] ne "ulx_ecl_latch.mag"} { file copy -force $f $d2 }
