@@ -1,12 +1,12 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390590
+timestamp 1797390721
 << checkpaint >>
 rect 1680 7156 7520 7735
-rect -1650 -1586 10850 7156
-rect -200 -1696 4200 -1586
-rect 5000 -1696 9400 -1586
+rect -1650 1774 10850 7156
+rect -210 -1586 10850 1774
+rect 1240 -1696 9400 -1586
 << ptapdiff >>
 rect 40 6180 4480 6200
 rect 40 60 60 6180
@@ -52,36 +52,36 @@ rect 5290 5435 5350 5445
 rect 5290 5395 5300 5435
 rect 5340 5395 5350 5435
 rect 5290 5385 5350 5395
-rect 970 3576 1030 3586
-rect 970 3536 980 3576
-rect 1020 3536 1030 3576
-rect 970 3526 1030 3536
+rect 2410 3576 2470 3586
+rect 2410 3536 2420 3576
+rect 2460 3536 2470 3576
+rect 2410 3526 2470 3536
 rect 8170 3576 8230 3586
 rect 8170 3536 8180 3576
 rect 8220 3536 8230 3576
 rect 8170 3526 8230 3536
-rect 970 2624 1030 2634
-rect 970 2584 980 2624
-rect 1020 2584 1030 2624
-rect 970 2574 1030 2584
+rect 2410 2624 2470 2634
+rect 2410 2584 2420 2624
+rect 2460 2584 2470 2624
+rect 2410 2574 2470 2584
 rect 8170 2624 8230 2634
 rect 8170 2584 8180 2624
 rect 8220 2584 8230 2624
 rect 8170 2574 8230 2584
-rect 1970 1340 2030 1350
-rect 1970 1300 1980 1340
-rect 2020 1300 2030 1340
+rect 3410 1340 3470 1350
+rect 3410 1300 3420 1340
+rect 3460 1300 3470 1340
 rect 7170 1340 7230 1350
-rect 1970 1290 2030 1300
+rect 3410 1290 3470 1300
 rect 7170 1300 7180 1340
 rect 7220 1300 7230 1340
 rect 7170 1290 7230 1300
-rect 5050 1080 5110 1090
-rect 5050 1040 5060 1080
-rect 5100 1040 5110 1080
-rect 5050 1030 5110 1040
-rect 1804 280 2196 334
-rect 5050 280 5110 568
+rect 6490 1080 6550 1090
+rect 6490 1040 6500 1080
+rect 6540 1040 6550 1080
+rect 6490 1030 6550 1040
+rect 3244 280 3636 334
+rect 6490 280 6550 568
 rect 7004 280 7396 334
 rect 8978 280 8988 6138
 rect 92 92 8988 280
@@ -105,31 +105,34 @@ rect 3860 4173 3900 4213
 rect 5300 4173 5340 4213
 rect 6740 4173 6780 4213
 rect 8180 4173 8220 4213
-rect 980 3536 1020 3576
+rect 2420 3536 2460 3576
 rect 8180 3536 8220 3576
-rect 3140 2947 3180 2987
 rect 4580 2947 4620 2987
-rect 980 2584 1020 2624
+rect 6020 2947 6060 2987
+rect 2420 2584 2460 2624
 rect 8180 2584 8220 2624
-rect 3140 2493 3180 2533
 rect 4580 2493 4620 2533
-rect 980 1267 1020 1307
-rect 1980 1300 2020 1340
-rect 3860 1267 3900 1307
+rect 6020 2493 6060 2533
+rect 2420 1267 2460 1307
+rect 3420 1300 3460 1340
+rect 5300 1267 5340 1307
 rect 7180 1300 7220 1340
 rect 8180 1267 8220 1307
-rect 5060 1040 5100 1080
-rect 980 813 1020 853
-rect 3860 813 3900 853
+rect 6500 1040 6540 1080
+rect 2420 813 2460 853
+rect 5300 813 5340 853
 rect 8180 813 8220 853
 << metal2 >>
 rect 0 5960 9080 6200
-rect 682 4840 758 4858
-rect 682 4800 700 4840
-rect 740 4800 758 4840
-rect 682 4782 758 4800
-rect 690 4214 750 4782
-rect 970 4667 1030 5960
+rect 962 4840 1038 4858
+rect 962 4800 980 4840
+rect 1020 4800 1038 4840
+rect 962 4782 1038 4800
+rect 970 4667 1030 4782
+rect 970 4627 980 4667
+rect 1020 4627 1030 4667
+rect 970 4626 1030 4627
+rect 2410 4667 2470 5960
 rect 3850 5725 3910 5960
 rect 3850 5685 3860 5725
 rect 3900 5685 3910 5725
@@ -146,10 +149,10 @@ rect 5290 5435 5350 5445
 rect 5290 5395 5300 5435
 rect 5340 5395 5350 5435
 rect 5290 4858 5350 5395
-rect 2402 4840 2478 4858
-rect 2402 4800 2420 4840
-rect 2460 4800 2478 4840
-rect 2402 4782 2478 4800
+rect 2682 4840 2758 4858
+rect 2682 4800 2700 4840
+rect 2740 4800 2758 4840
+rect 2682 4782 2758 4800
 rect 3842 4840 3918 4858
 rect 3842 4800 3860 4840
 rect 3900 4800 3918 4840
@@ -162,13 +165,20 @@ rect 6722 4840 6798 4858
 rect 6722 4800 6740 4840
 rect 6780 4800 6798 4840
 rect 6722 4782 6798 4800
-rect 970 4627 980 4667
-rect 1020 4627 1030 4667
-rect 970 4626 1030 4627
-rect 2410 4667 2470 4782
 rect 2410 4627 2420 4667
 rect 2460 4627 2470 4667
 rect 2410 4626 2470 4627
+rect 962 4520 1038 4538
+rect 962 4480 980 4520
+rect 1020 4480 1038 4520
+rect 962 4462 1038 4480
+rect 1690 4360 2440 4480
+rect 970 4213 1030 4214
+rect 970 4173 980 4213
+rect 1020 4173 1030 4213
+rect 970 3378 1030 4173
+rect 1690 3718 1750 4360
+rect 2690 4214 2750 4782
 rect 3850 4667 3910 4782
 rect 3850 4627 3860 4667
 rect 3900 4627 3910 4667
@@ -189,61 +199,67 @@ rect 8442 4782 8518 4800
 rect 8170 4627 8180 4667
 rect 8220 4627 8230 4667
 rect 8170 4626 8230 4627
-rect 1000 4360 1750 4480
-rect 2440 4458 3190 4480
-rect 2440 4440 3198 4458
-rect 2440 4400 3140 4440
-rect 3180 4400 3198 4440
-rect 2440 4382 3198 4400
-rect 2440 4360 3190 4382
-rect 3880 4360 5320 4480
-rect 6722 4440 6798 4458
-rect 6722 4400 6740 4440
-rect 6780 4400 6798 4440
-rect 6722 4382 6798 4400
-rect 7450 4360 8200 4480
-rect 690 4213 1030 4214
-rect 690 4173 980 4213
-rect 1020 4173 1030 4213
-rect 690 4153 1030 4173
-rect 1690 3718 1750 4360
-rect 2410 4213 2470 4214
+rect 4562 4520 4638 4538
+rect 4562 4480 4580 4520
+rect 4620 4480 4638 4520
+rect 4562 4462 4638 4480
+rect 5282 4520 5358 4538
+rect 5282 4480 5300 4520
+rect 5340 4480 5358 4520
+rect 5282 4462 5358 4480
+rect 3842 4360 3918 4378
+rect 3842 4320 3860 4360
+rect 3900 4320 3918 4360
+rect 3842 4302 3918 4320
+rect 2410 4213 2750 4214
 rect 2410 4173 2420 4213
-rect 2460 4173 2470 4213
-rect 2410 4058 2470 4173
-rect 2402 4040 2478 4058
-rect 2402 4000 2420 4040
-rect 2460 4000 2478 4040
-rect 2402 3982 2478 4000
-rect 962 3700 1038 3718
-rect 962 3660 980 3700
-rect 1020 3660 1038 3700
-rect 962 3642 1038 3660
+rect 2460 4173 2750 4213
+rect 2410 4153 2750 4173
+rect 3850 4213 3910 4214
+rect 3850 4173 3860 4213
+rect 3900 4173 3910 4213
+rect 3850 4058 3910 4173
+rect 3842 4040 3918 4058
+rect 3842 4000 3860 4040
+rect 3900 4000 3918 4040
+rect 3842 3982 3918 4000
 rect 1682 3700 1758 3718
 rect 1682 3660 1700 3700
 rect 1740 3660 1758 3700
 rect 1682 3642 1758 3660
-rect 970 3576 1030 3642
-rect 970 3536 980 3576
-rect 1020 3536 1030 3576
-rect 970 3526 1030 3536
-rect 3130 2987 3190 4360
-rect 3850 4213 3910 4214
-rect 3850 4173 3860 4213
-rect 3900 4173 3910 4213
-rect 3850 3378 3910 4173
-rect 3842 3360 3918 3378
-rect 3842 3320 3860 3360
-rect 3900 3320 3918 3360
-rect 3842 3302 3918 3320
-rect 3130 2947 3140 2987
-rect 3180 2947 3190 2987
-rect 3130 2946 3190 2947
-rect 4570 2987 4630 4360
+rect 2402 3700 2478 3718
+rect 2402 3660 2420 3700
+rect 2460 3660 2478 3700
+rect 2402 3642 2478 3660
+rect 2410 3576 2470 3642
+rect 2410 3536 2420 3576
+rect 2460 3536 2470 3576
+rect 2410 3526 2470 3536
+rect 962 3360 1038 3378
+rect 962 3320 980 3360
+rect 1020 3320 1038 3360
+rect 962 3302 1038 3320
+rect 4570 2987 4630 4462
+rect 6002 4360 6078 4378
+rect 6002 4320 6020 4360
+rect 6060 4320 6078 4360
+rect 6002 4302 6078 4320
+rect 6722 4360 6798 4378
+rect 6722 4320 6740 4360
+rect 6780 4320 6798 4360
+rect 6722 4302 6798 4320
+rect 7450 4360 8200 4480
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
 rect 5290 3038 5350 4173
+rect 4570 2947 4580 2987
+rect 4620 2947 4630 2987
+rect 5282 3020 5358 3038
+rect 5282 2980 5300 3020
+rect 5340 2980 5358 3020
+rect 5282 2962 5358 2980
+rect 6010 2987 6070 4302
 rect 6730 4213 6790 4214
 rect 6730 4173 6740 4213
 rect 6780 4173 6790 4213
@@ -270,37 +286,15 @@ rect 8170 3576 8230 3982
 rect 8170 3536 8180 3576
 rect 8220 3536 8230 3576
 rect 8170 3526 8230 3536
-rect 4570 2947 4580 2987
-rect 4620 2947 4630 2987
-rect 5282 3020 5358 3038
-rect 5282 2980 5300 3020
-rect 5340 2980 5358 3020
-rect 5282 2962 5358 2980
 rect 4570 2946 4630 2947
-rect 3160 2680 4600 2800
-rect 970 2624 1030 2634
-rect 970 2584 980 2624
-rect 1020 2584 1030 2624
-rect 970 1307 1030 2584
-rect 3130 2533 3190 2534
-rect 3130 2493 3140 2533
-rect 3180 2493 3190 2533
-rect 3130 2178 3190 2493
-rect 3122 2160 3198 2178
-rect 3122 2120 3140 2160
-rect 3180 2120 3198 2160
-rect 3122 2102 3198 2120
-rect 970 1267 980 1307
-rect 1020 1267 1030 1307
-rect 970 1266 1030 1267
-rect 1970 1340 2030 1350
-rect 1970 1300 1980 1340
-rect 2020 1300 2030 1340
-rect 1970 1120 2030 1300
-rect 3850 1307 3910 2680
-rect 8170 2624 8230 2634
-rect 8170 2584 8180 2624
-rect 8220 2584 8230 2624
+rect 6010 2947 6020 2987
+rect 6060 2947 6070 2987
+rect 6010 2946 6070 2947
+rect 4600 2680 6040 2800
+rect 2410 2624 2470 2634
+rect 2410 2584 2420 2624
+rect 2460 2584 2470 2624
+rect 2410 1307 2470 2584
 rect 4570 2533 4630 2534
 rect 4570 2493 4580 2533
 rect 4620 2493 4630 2533
@@ -309,9 +303,28 @@ rect 4562 2320 4638 2338
 rect 4562 2280 4580 2320
 rect 4620 2280 4638 2320
 rect 4562 2262 4638 2280
-rect 3850 1267 3860 1307
-rect 3900 1267 3910 1307
-rect 3850 1266 3910 1267
+rect 2410 1267 2420 1307
+rect 2460 1267 2470 1307
+rect 2410 1266 2470 1267
+rect 3410 1340 3470 1350
+rect 3410 1300 3420 1340
+rect 3460 1300 3470 1340
+rect 3410 1120 3470 1300
+rect 5290 1307 5350 2680
+rect 8170 2624 8230 2634
+rect 8170 2584 8180 2624
+rect 8220 2584 8230 2624
+rect 6010 2533 6070 2534
+rect 6010 2493 6020 2533
+rect 6060 2493 6070 2533
+rect 6010 2178 6070 2493
+rect 6002 2160 6078 2178
+rect 6002 2120 6020 2160
+rect 6060 2120 6078 2160
+rect 6002 2102 6078 2120
+rect 5290 1267 5300 1307
+rect 5340 1267 5350 1307
+rect 5290 1266 5350 1267
 rect 7170 1340 7230 1350
 rect 7170 1300 7180 1340
 rect 7220 1300 7230 1340
@@ -320,68 +333,72 @@ rect 8170 1307 8230 2584
 rect 8170 1267 8180 1307
 rect 8220 1267 8230 1307
 rect 8170 1266 8230 1267
-rect 1000 1000 2030 1120
-rect 3880 1080 5120 1120
-rect 3880 1040 5060 1080
-rect 5100 1040 5120 1080
-rect 3880 1000 5120 1040
+rect 2440 1000 3470 1120
+rect 5320 1080 6560 1120
+rect 5320 1040 6500 1080
+rect 6540 1040 6560 1080
+rect 5320 1000 6560 1040
 rect 7170 1000 8200 1120
-rect 970 853 1030 854
-rect 970 813 980 853
-rect 1020 813 1030 853
-rect 970 658 1030 813
-rect 3850 853 3910 854
-rect 3850 813 3860 853
-rect 3900 813 3910 853
-rect 3850 658 3910 813
+rect 2410 853 2470 854
+rect 2410 813 2420 853
+rect 2460 813 2470 853
+rect 2410 658 2470 813
+rect 5290 853 5350 854
+rect 5290 813 5300 853
+rect 5340 813 5350 853
+rect 5290 658 5350 813
 rect 8170 853 8230 854
 rect 8170 813 8180 853
 rect 8220 813 8230 853
 rect 8170 658 8230 813
-rect 962 640 1038 658
-rect 962 600 980 640
-rect 1020 600 1038 640
-rect 962 582 1038 600
-rect 3842 640 3918 658
-rect 3842 600 3860 640
-rect 3900 600 3918 640
-rect 3842 582 3918 600
+rect 2402 640 2478 658
+rect 2402 600 2420 640
+rect 2460 600 2478 640
+rect 2402 582 2478 600
+rect 5282 640 5358 658
+rect 5282 600 5300 640
+rect 5340 600 5358 640
+rect 5282 582 5358 600
 rect 8162 640 8238 658
 rect 8162 600 8180 640
 rect 8220 600 8238 640
 rect 8162 582 8238 600
 << via2 >>
-rect 700 4800 740 4840
-rect 2420 4800 2460 4840
+rect 980 4800 1020 4840
+rect 2700 4800 2740 4840
 rect 3860 4800 3900 4840
 rect 5300 4800 5340 4840
 rect 6740 4800 6780 4840
+rect 980 4480 1020 4520
 rect 8460 4800 8500 4840
-rect 3140 4400 3180 4440
-rect 6740 4400 6780 4440
-rect 2420 4000 2460 4040
-rect 980 3660 1020 3700
+rect 4580 4480 4620 4520
+rect 5300 4480 5340 4520
+rect 3860 4320 3900 4360
+rect 3860 4000 3900 4040
 rect 1700 3660 1740 3700
-rect 3860 3320 3900 3360
+rect 2420 3660 2460 3700
+rect 980 3320 1020 3360
+rect 6020 4320 6060 4360
+rect 6740 4320 6780 4360
+rect 5300 2980 5340 3020
 rect 7460 4000 7500 4040
 rect 8180 4000 8220 4040
 rect 6740 3660 6780 3700
-rect 5300 2980 5340 3020
-rect 3140 2120 3180 2160
 rect 4580 2280 4620 2320
-rect 980 600 1020 640
-rect 3860 600 3900 640
+rect 6020 2120 6060 2160
+rect 2420 600 2460 640
+rect 5300 600 5340 640
 rect 8180 600 8220 640
 << metal3 >>
-rect 682 4840 758 4858
-rect 2402 4840 2478 4858
+rect 962 4840 1038 4858
+rect 2682 4840 2758 4858
 rect 3842 4840 3918 4858
-rect 682 4800 700 4840
-rect 740 4800 2420 4840
-rect 2460 4800 3860 4840
+rect 962 4800 980 4840
+rect 1020 4800 2700 4840
+rect 2740 4800 3860 4840
 rect 3900 4800 3918 4840
-rect 682 4782 758 4800
-rect 2402 4782 2478 4800
+rect 962 4782 1038 4800
+rect 2682 4782 2758 4800
 rect 3842 4782 3918 4800
 rect 5282 4840 5358 4858
 rect 6722 4840 6798 4858
@@ -393,31 +410,44 @@ rect 8500 4800 8518 4840
 rect 5282 4782 5358 4800
 rect 6722 4782 6798 4800
 rect 8442 4782 8518 4800
-rect 3122 4440 3198 4458
-rect 6722 4440 6798 4458
-rect 3122 4400 3140 4440
-rect 3180 4400 6740 4440
-rect 6780 4400 6798 4440
-rect 3122 4382 3198 4400
-rect 6722 4382 6798 4400
-rect 2402 4040 2478 4058
+rect 962 4520 1038 4538
+rect 4562 4520 4638 4538
+rect 5282 4520 5358 4538
+rect 962 4480 980 4520
+rect 1020 4480 4580 4520
+rect 4620 4480 5300 4520
+rect 5340 4480 5358 4520
+rect 962 4462 1038 4480
+rect 4562 4462 4638 4480
+rect 5282 4462 5358 4480
+rect 3842 4360 3918 4378
+rect 6002 4360 6078 4378
+rect 6722 4360 6798 4378
+rect 3842 4320 3860 4360
+rect 3900 4320 6020 4360
+rect 6060 4320 6740 4360
+rect 6780 4320 6798 4360
+rect 3842 4302 3918 4320
+rect 6002 4302 6078 4320
+rect 6722 4302 6798 4320
+rect 3842 4040 3918 4058
 rect 7442 4040 7518 4058
 rect 8162 4040 8238 4058
-rect 2402 4000 2420 4040
-rect 2460 4000 7460 4040
+rect 3842 4000 3860 4040
+rect 3900 4000 7460 4040
 rect 7500 4000 8180 4040
 rect 8220 4000 9100 4040
-rect 2402 3982 2478 4000
+rect 3842 3982 3918 4000
 rect 7442 3982 7518 4000
 rect 8162 3982 8238 4000
-rect 962 3700 1038 3718
-rect 962 3660 980 3700
-rect 1020 3660 1038 3700
-rect 962 3642 1038 3660
 rect 1682 3700 1758 3718
 rect 1682 3660 1700 3700
 rect 1740 3660 1758 3700
 rect 1682 3642 1758 3660
+rect 2402 3700 2478 3718
+rect 2402 3660 2420 3700
+rect 2460 3660 2478 3700
+rect 2402 3642 2478 3660
 rect 6722 3700 6798 3718
 rect 6722 3660 6740 3700
 rect 6780 3660 6798 3700
@@ -426,10 +456,10 @@ rect 8922 3700 8998 3718
 rect 8922 3660 8940 3700
 rect 8980 3660 9100 3700
 rect 8922 3642 8998 3660
-rect 3842 3360 3918 3378
-rect -20 3320 3860 3360
-rect 3900 3320 3918 3360
-rect 3842 3302 3918 3320
+rect 962 3360 1038 3378
+rect -20 3320 980 3360
+rect 1020 3320 1038 3360
+rect 962 3302 1038 3320
 rect 82 3020 158 3038
 rect -20 2980 100 3020
 rect 140 2980 158 3020
@@ -442,39 +472,39 @@ rect 4562 2320 4638 2338
 rect -20 2280 4580 2320
 rect 4620 2280 4638 2320
 rect 4562 2262 4638 2280
-rect 3122 2160 3198 2178
-rect -20 2120 3140 2160
-rect 3180 2120 3198 2160
-rect 3122 2102 3198 2120
-rect 962 640 1038 658
-rect 3842 640 3918 658
+rect 6002 2160 6078 2178
+rect -20 2120 6020 2160
+rect 6060 2120 6078 2160
+rect 6002 2102 6078 2120
+rect 2402 640 2478 658
+rect 5282 640 5358 658
 rect 8162 640 8238 658
-rect -20 600 980 640
-rect 1020 600 3860 640
-rect 3900 600 8180 640
+rect -20 600 2420 640
+rect 2460 600 5300 640
+rect 5340 600 8180 640
 rect 8220 600 9100 640
-rect 962 582 1038 600
-rect 3842 582 3918 600
+rect 2402 582 2478 600
+rect 5282 582 5358 600
 rect 8162 582 8238 600
 << via3 >>
-rect 980 3660 1020 3700
 rect 1700 3660 1740 3700
+rect 2420 3660 2460 3700
 rect 6740 3660 6780 3700
 rect 8940 3660 8980 3700
 rect 100 2980 140 3020
 rect 5300 2980 5340 3020
 << metal4 >>
-rect 962 3700 1038 3718
 rect 1682 3700 1758 3718
+rect 2402 3700 2478 3718
 rect 6722 3700 6798 3718
 rect 8922 3700 8998 3718
-rect 962 3660 980 3700
-rect 1020 3660 1700 3700
-rect 1740 3660 6740 3700
+rect 1682 3660 1700 3700
+rect 1740 3660 2420 3700
+rect 2460 3660 6740 3700
 rect 6780 3660 8940 3700
 rect 8980 3660 8998 3700
-rect 962 3642 1038 3660
 rect 1682 3642 1758 3660
+rect 2402 3642 2478 3660
 rect 6722 3642 6798 3660
 rect 8922 3642 8998 3660
 rect 82 3020 158 3038
@@ -490,11 +520,11 @@ transform 1 0 4600 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  QC2
 timestamp 1797389660
-transform 1 0 3160 0 -1 2740
+transform 1 0 6040 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  QD1
 timestamp 1797389660
-transform 1 0 3880 0 -1 4420
+transform 1 0 1000 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QD2
 timestamp 1797389660
@@ -506,11 +536,11 @@ transform 1 0 8200 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QF2
 timestamp 1797389660
-transform 1 0 1000 0 -1 4420
+transform 1 0 2440 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QH1
 timestamp 1797389660
-transform 1 0 2440 0 -1 4420
+transform 1 0 3880 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QH2
 timestamp 1797389660
@@ -522,15 +552,15 @@ transform 1 0 8200 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  QS2
 timestamp 1797389660
-transform 1 0 1000 0 -1 1060
+transform 1 0 2440 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  QT
 timestamp 1797389660
-transform 1 0 3880 0 -1 1060
+transform 1 0 5320 0 -1 1060
 box -650 -736 650 646
 use ulx_rppd_w2_l2p05  RE
 timestamp 1797389660
-transform 1 0 5080 0 1 799
+transform 1 0 6520 0 1 799
 box -200 -291 200 291
 use ulx_rppd_w2_l0p89  RL1
 timestamp 1797389660
@@ -550,11 +580,11 @@ transform 1 0 7200 0 1 827
 box -200 -523 200 523
 use ulx_rppd_w1_l4p2  RS2
 timestamp 1797389660
-transform 1 0 1000 0 1 3080
+transform 1 0 2440 0 1 3080
 box -100 -506 100 506
 use ulx_rppd_w2_l4p37  RS2E
 timestamp 1797389660
-transform 1 0 2000 0 1 827
+transform 1 0 3440 0 1 827
 box -200 -523 200 523
 << labels >>
 rlabel comment s 4540 76 4540 76 0 sub!

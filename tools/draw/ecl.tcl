@@ -39,62 +39,63 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
     set yD [dict get $tracks D]; set yDN [dict get $tracks DN]
     set yQ [dict get $tracks Q]; set yQN [dict get $tracks QN]
     set cy [expr {$y3+1.135}]; set by [expr {$y3-1.135}]
-    # --- top row
-    foreach {i nm} {0 QF2 1 QH1 2 QD1 3 QD2 4 QH2 5 QF1} { npn $npn $tag$nm [EX $c($i)] $y3 }
+    # --- top row: XN half (QD1 QF2 QH1), X half (QD2 QH2 QF1)
+    foreach {i nm} {0 QD1 1 QF2 2 QH1 3 QD2 4 QH2 5 QF1} { npn $npn $tag$nm [EX $c($i)] $y3 }
     # collectors to the X/XN track
-    foreach i {1 2 3 4} { stub_to_m3 [EX $c($i)] $cy $yX }
+    foreach i {0 2 3 4} { stub_to_m3 [EX $c($i)] $cy $yX }
     # follower collectors straight up to the VCC rail
-    foreach i {0 5} { strap_via [EX $c($i)] $cy [expr {$H-0.8}] }
-    # follower bases: a metal2 jog at strap level to a column beside the device, up to the X track
-    foreach {i d} {0 -1.4 5 1.4} {
-        set x [EX $c($i)]; set xd [EX [expr {$c($i)+$d}]]
+    foreach i {1 5} { strap_via [EX $c($i)] $cy [expr {$H-0.8}] }
+    # follower bases: a metal2 jog at strap level to a column beside the device (east, away from
+    # the emitter exit), up to the X track
+    foreach i {1 5} {
+        set x [EX $c($i)]; set xd [EX [expr {$c($i)+1.4}]]
         mw::rect via1 [expr {$x-0.1}] [expr {$by-0.1}] [expr {$x+0.1}] [expr {$by+0.1}]
         mw::rect metal2 [expr {min($x,$xd)-0.15}] [expr {$by-0.2}] [expr {max($x,$xd)+0.15}] [expr {$by+0.105}]
         mw::wire metal2 $WW $xd [expr {$by-0.05}] $xd $yX
         mw::via via2 $xd $yX
     }
-    mw::wire metal3 $TW [EX [expr {$c(0)-1.4}]] $yX [EX $c(2)] $yX
+    mw::wire metal3 $TW [EX $c(0)] $yX [EX $c(2)] $yX
     mw::wire metal3 $TW [EX $c(3)] $yX [EX [expr {$c(5)+1.4}]] $yX
-    # follower emitters (Q = QF1, QN = QF2) leave sideways to a column in the gap, down to their tracks
-    set xeN [expr {$c(0)+$p/2}]; set xeQ [expr {$c(5)-$p/2}]
-    mw::rect metal2 [EX $c(0)] [expr {$y3-0.3}] [EX [expr {$xeN+0.15}]] [expr {$y3+0.3}]
-    mw::wire metal2 $WW [EX $xeN] $y3 [EX $xeN] $yQN; land [EX $xeN] $yQN
-    mw::rect metal2 [EX $c(5)] [expr {$y3-0.3}] [EX [expr {$xeQ-0.15}]] [expr {$y3+0.3}]
-    mw::wire metal2 $WW [EX $xeQ] $y3 [EX $xeQ] $yQ; land [EX $xeQ] $yQ
+    # follower emitters (QN = QF2, Q = QF1) leave west to a column in the gap, down to their tracks
+    set xeN [expr {$c(1)-$p/2}]; set xeQ [expr {$c(5)-$p/2}]
+    foreach {i xe y} [list 1 $xeN $yQN 5 $xeQ $yQ] {
+        mw::rect metal2 [EX $c($i)] [expr {$y3-0.3}] [EX [expr {$xe-0.15}]] [expr {$y3+0.3}]
+        mw::wire metal2 $WW [EX $xe] $y3 [EX $xe] $y; land [EX $xe] $y
+    }
     # data and hold bases
-    foreach {i y} [list 2 $yD 3 $yDN 1 $yQ 4 $yQN] { strap_via [EX $c($i)] $by $y; land [EX $c($i)] $y }
-    # --- clock pair under the middle: QC1 between the data pair (SD), QC2 between QH1 and QD1 (SH)
-    set xC1 [EX [expr {$c(2)+$p/2}]]; set xC2 [EX [expr {$c(1)+$p/2}]]
+    foreach {i y} [list 0 $yD 3 $yDN 2 $yQ 4 $yQN] { strap_via [EX $c($i)] $by $y; land [EX $c($i)] $y }
+    # --- emitter nodes on metal3 over the top row, on two heights of the emitter plates:
+    #     SD (QD1 c0 .. QD2 c3) 0.4 um above the row centre, SH (QH1 c2 .. QH2 c4) 0.4 um below
+    set ySD [expr {$y3+0.4}]; set ySH [expr {$y3-0.4}]
+    foreach i {0 3} { mw::via via2 [EX $c($i)] $ySD }
+    foreach i {2 4} { mw::via via2 [EX $c($i)] $ySH }
+    mw::wire metal3 $TW [EX $c(0)] $ySD [EX $c(3)] $ySD
+    mw::wire metal3 $TW [EX $c(2)] $ySH [EX $c(4)] $ySH
+    # --- clock pair in the gaps under them: QC1 (SD) between QH1 and QD2, QC2 (SH) between QD2 and QH2
+    set xC1 [EX [expr {$c(2)+$p/2}]]; set xC2 [EX [expr {$c(3)+$p/2}]]
     npn $npn ${tag}QC1 $xC1 $y2
     npn $npn ${tag}QC2 $xC2 $y2
     set c2y [expr {$y2+1.135}]
-    # SD: data pair emitters on metal2, down to QC1's collector
-    mw::rect metal2 [EX $c(2)] [expr {$y3-0.3}] [EX $c(3)] [expr {$y3+0.3}]
-    strap_via $xC1 $c2y $y3
-    # SH: QH1's emitter on metal2 to QC2's collector column, then metal3 over the data pair to QH2
-    mw::rect metal2 [EX $c(1)] [expr {$y3-0.3}] [EX [expr {$c(1)+$p/2+0.15}]] [expr {$y3+0.3}]
-    strap_via $xC2 $c2y $y3
-    mw::via via2 $xC2 $y3
-    mw::wire metal3 $TW $xC2 $y3 [EX $c(4)] $y3
-    mw::via via2 [EX $c(4)] $y3
+    strap_via $xC1 $c2y $ySD; mw::via via2 $xC1 $ySD
+    strap_via $xC2 $c2y $ySH; mw::via via2 $xC2 $ySH
     set b2 [expr {$y2-1.135}]
     if {$ckside eq "CK"} { set t1 $yCK; set t2 $yCKN } else { set t1 $yCKN; set t2 $yCK }
     stub_to_m3 $xC1 $b2 $t1
     stub_to_m3 $xC2 $b2 $t2
     # T: clock pair emitters to the tail collector
     mw::rect metal2 $xC1 [expr {$y2-0.3}] $xC2 [expr {$y2+0.3}]
-    set xT [EX $c(2)]
+    set xT [EX $c(3)]
     npn $npn ${tag}QT $xT $y1
     strap_via $xT [expr {$y1+1.135}] $y2
     stub_to_m3 $xT [expr {$y1-1.135}] $yVB
-    set xRE [EX [expr {$c(2)+6}]]
+    set xRE [EX [expr {$c(3)+6}]]
     set yre [expr {$y1-[rppd_pad $lre]}]
     mw::use $re ${tag}RE $xRE $yre
-    mw::rect metal2 $xT [expr {$y1-0.3}] [EX [expr {$c(2)+6.2}]] [expr {$y1+0.3}]
+    mw::rect metal2 $xT [expr {$y1-0.3}] [EX [expr {$c(3)+6.2}]] [expr {$y1+0.3}]
     mw::via via1 $xRE $y1 0.3
     mw::wire metal1 $WW $xRE [expr {$yre-[rppd_pad $lre]}] $xRE 1.0
     # --- follower sinks under the followers: QS (base VBIAS), RS in series with the collector, RSE to VEE
-    foreach {i s dir yo} [list 0 2 1 $yQN 5 1 -1 $yQ] {
+    foreach {i s dir yo} [list 1 2 1 $yQN 5 1 -1 $yQ] {
         set x [EX $c($i)]
         npn $npn ${tag}QS$s $x $y1
         stub_to_m3 $x [expr {$y1-1.135}] $yVB
@@ -121,8 +122,8 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
         mw::via via1 $x $pb 0.3; mw::wire metal2 $WW $x $pb $x $yX
         mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x [expr {$H-0.8}]
     }
-    return [dict create D [list [EX $c(2)]] DN [list [EX $c(3)]] \
-        Q [list [EX $c(1)] [EX $xeQ] [EX $c(5)]] QN [list [EX $c(4)] [EX $xeN] [EX $c(0)]] \
+    return [dict create D [list [EX $c(0)]] DN [list [EX $c(3)]] \
+        Q [list [EX $c(2)] [EX $xeQ] [EX $c(5)]] QN [list [EX $c(4)] [EX $xeN] [EX $c(1)]] \
         xCK [expr {$ckside eq "CK" ? $xC1 : $xC2}] xCKN [expr {$ckside eq "CK" ? $xC2 : $xC1}]]
 }
 
