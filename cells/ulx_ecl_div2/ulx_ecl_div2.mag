@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390721
+timestamp 1797390770
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect 10320 7156 16160 7735
@@ -205,11 +205,6 @@ rect 13940 813 13980 853
 rect 16820 813 16860 853
 << metal2 >>
 rect 0 5960 17720 6200
-rect 682 4840 758 4858
-rect 682 4800 700 4840
-rect 740 4800 758 4840
-rect 682 4782 758 4800
-rect 690 4214 750 4782
 rect 970 4667 1030 5960
 rect 3850 5725 3910 5960
 rect 3850 5685 3860 5725
@@ -227,6 +222,10 @@ rect 5290 5435 5350 5445
 rect 5290 5395 5300 5435
 rect 5340 5395 5350 5435
 rect 5290 4858 5350 5395
+rect 1242 4840 1318 4858
+rect 1242 4800 1260 4840
+rect 1300 4800 1318 4840
+rect 1242 4782 1318 4800
 rect 2402 4840 2478 4858
 rect 2402 4800 2420 4840
 rect 2460 4800 2478 4840
@@ -246,6 +245,9 @@ rect 6442 4782 6518 4800
 rect 970 4627 980 4667
 rect 1020 4627 1030 4667
 rect 970 4626 1030 4627
+rect 570 4390 1000 4450
+rect 570 3378 630 4390
+rect 1250 4214 1310 4782
 rect 2410 4667 2470 4782
 rect 2410 4627 2420 4667
 rect 2460 4627 2470 4667
@@ -261,21 +263,11 @@ rect 5290 4626 5350 4627
 rect 3842 4520 3918 4538
 rect 3842 4480 3860 4520
 rect 3900 4480 3918 4520
-rect 1000 4360 1750 4480
 rect 3842 4462 3918 4480
 rect 4562 4520 4638 4538
 rect 4562 4480 4580 4520
 rect 4620 4480 4638 4520
 rect 4562 4462 4638 4480
-rect 690 4213 1030 4214
-rect 690 4173 980 4213
-rect 1020 4173 1030 4213
-rect 690 4153 1030 4173
-rect 970 3576 1030 3586
-rect 970 3536 980 3576
-rect 1020 3536 1030 3576
-rect 970 3378 1030 3536
-rect 1690 3378 1750 4360
 rect 2402 4360 2478 4378
 rect 2402 4320 2420 4360
 rect 2460 4320 2478 4360
@@ -284,17 +276,25 @@ rect 3122 4360 3198 4378
 rect 3122 4320 3140 4360
 rect 3180 4320 3198 4360
 rect 3122 4302 3198 4320
+rect 970 4213 1310 4214
+rect 970 4173 980 4213
+rect 1020 4173 1310 4213
+rect 970 4153 1310 4173
 rect 2410 4213 2470 4214
 rect 2410 4173 2420 4213
 rect 2460 4173 2470 4213
+rect 970 3576 1030 3586
+rect 970 3536 980 3576
+rect 1020 3536 1030 3576
+rect 970 3378 1030 3536
+rect 562 3360 638 3378
+rect 562 3320 580 3360
+rect 620 3320 638 3360
+rect 562 3302 638 3320
 rect 962 3360 1038 3378
 rect 962 3320 980 3360
 rect 1020 3320 1038 3360
 rect 962 3302 1038 3320
-rect 1682 3360 1758 3378
-rect 1682 3320 1700 3360
-rect 1740 3320 1758 3360
-rect 1682 3302 1758 3320
 rect 2410 3038 2470 4173
 rect 2402 3020 2478 3038
 rect 2402 2980 2420 3020
@@ -371,18 +371,22 @@ rect 15362 4840 15438 4858
 rect 15362 4800 15380 4840
 rect 15420 4800 15438 4840
 rect 15362 4782 15438 4800
+rect 16522 4840 16598 4858
+rect 16522 4800 16540 4840
+rect 16580 4800 16598 4840
+rect 16522 4782 16598 4800
 rect 11050 4627 11060 4667
 rect 11100 4627 11110 4667
 rect 11050 4626 11110 4627
 rect 8162 4520 8238 4538
 rect 8162 4480 8180 4520
 rect 8220 4480 8238 4520
-rect 6760 4360 7510 4480
 rect 8162 4462 8238 4480
 rect 9602 4520 9678 4538
 rect 9602 4480 9620 4520
 rect 9660 4480 9678 4520
 rect 9602 4462 9678 4480
+rect 6760 4390 7510 4450
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
@@ -399,8 +403,8 @@ rect 5282 3320 5300 3360
 rect 5340 3320 5358 3360
 rect 5282 3302 5358 3320
 rect 6730 3038 6790 3536
-rect 7450 3038 7510 4360
-rect 10330 4360 11080 4480
+rect 7450 3038 7510 4390
+rect 10330 4390 11080 4450
 rect 8170 4213 8230 4214
 rect 8170 4173 8180 4213
 rect 8220 4173 8230 4213
@@ -413,7 +417,7 @@ rect 8162 3660 8180 3700
 rect 8220 3660 8238 3700
 rect 8162 3642 8238 3660
 rect 9610 3378 9670 4173
-rect 10330 3718 10390 4360
+rect 10330 3718 10390 4390
 rect 11330 4214 11390 4782
 rect 12490 4667 12550 4782
 rect 12490 4627 12500 4667
@@ -427,14 +431,6 @@ rect 15370 4667 15430 4782
 rect 15370 4627 15380 4667
 rect 15420 4627 15430 4667
 rect 15370 4626 15430 4627
-rect 16810 4667 16870 5960
-rect 17082 4840 17158 4858
-rect 17082 4800 17100 4840
-rect 17140 4800 17158 4840
-rect 17082 4782 17158 4800
-rect 16810 4627 16820 4667
-rect 16860 4627 16870 4667
-rect 16810 4626 16870 4627
 rect 13202 4520 13278 4538
 rect 13202 4480 13220 4520
 rect 13260 4480 13278 4520
@@ -494,7 +490,6 @@ rect 15362 4360 15438 4378
 rect 15362 4320 15380 4360
 rect 15420 4320 15438 4360
 rect 15362 4302 15438 4320
-rect 16090 4360 16840 4480
 rect 13930 4213 13990 4214
 rect 13930 4173 13940 4213
 rect 13980 4173 13990 4213
@@ -507,24 +502,29 @@ rect 13922 2980 13940 3020
 rect 13980 2980 13998 3020
 rect 13922 2962 13998 2980
 rect 14650 2987 14710 4302
+rect 16530 4214 16590 4782
+rect 16810 4667 16870 5960
+rect 16810 4627 16820 4667
+rect 16860 4627 16870 4667
+rect 16810 4626 16870 4627
+rect 16840 4390 17270 4450
 rect 15370 4213 15430 4214
 rect 15370 4173 15380 4213
 rect 15420 4173 15430 4213
 rect 15370 3718 15430 4173
-rect 16090 4058 16150 4360
-rect 17090 4214 17150 4782
-rect 16810 4213 17150 4214
-rect 16810 4173 16820 4213
-rect 16860 4173 17150 4213
-rect 16810 4153 17150 4173
-rect 16082 4040 16158 4058
-rect 16082 4000 16100 4040
-rect 16140 4000 16158 4040
-rect 16082 3982 16158 4000
+rect 16530 4213 16870 4214
+rect 16530 4173 16820 4213
+rect 16860 4173 16870 4213
+rect 16530 4153 16870 4173
+rect 17210 4058 17270 4390
 rect 16802 4040 16878 4058
 rect 16802 4000 16820 4040
 rect 16860 4000 16878 4040
 rect 16802 3982 16878 4000
+rect 17202 4040 17278 4058
+rect 17202 4000 17220 4040
+rect 17260 4000 17278 4040
+rect 17202 3982 17278 4000
 rect 15362 3700 15438 3718
 rect 15362 3660 15380 3700
 rect 15420 3660 15438 3700
@@ -684,7 +684,7 @@ rect 16802 600 16820 640
 rect 16860 600 16878 640
 rect 16802 582 16878 600
 << via2 >>
-rect 700 4800 740 4840
+rect 1260 4800 1300 4840
 rect 2420 4800 2460 4840
 rect 3860 4800 3900 4840
 rect 5300 4800 5340 4840
@@ -693,8 +693,8 @@ rect 3860 4480 3900 4520
 rect 4580 4480 4620 4520
 rect 2420 4320 2460 4360
 rect 3140 4320 3180 4360
+rect 580 3320 620 3360
 rect 980 3320 1020 3360
-rect 1700 3320 1740 3360
 rect 2420 2980 2460 3020
 rect 3860 4000 3900 4040
 rect 5300 4320 5340 4360
@@ -704,11 +704,11 @@ rect 11340 4800 11380 4840
 rect 12500 4800 12540 4840
 rect 13940 4800 13980 4840
 rect 15380 4800 15420 4840
+rect 16540 4800 16580 4840
 rect 8180 4480 8220 4520
 rect 9620 4480 9660 4520
 rect 5300 3320 5340 3360
 rect 8180 3660 8220 3700
-rect 17100 4800 17140 4840
 rect 13220 4480 13260 4520
 rect 13940 4480 13980 4520
 rect 12500 4320 12540 4360
@@ -721,8 +721,8 @@ rect 7460 2980 7500 3020
 rect 14660 4320 14700 4360
 rect 15380 4320 15420 4360
 rect 13940 2980 13980 3020
-rect 16100 4000 16140 4040
 rect 16820 4000 16860 4040
+rect 17220 4000 17260 4040
 rect 15380 3660 15420 3700
 rect 3140 2120 3180 2160
 rect 4580 2280 4620 2320
@@ -735,14 +735,14 @@ rect 11060 600 11100 640
 rect 13940 600 13980 640
 rect 16820 600 16860 640
 << metal3 >>
-rect 682 4840 758 4858
+rect 1242 4840 1318 4858
 rect 2402 4840 2478 4858
 rect 3842 4840 3918 4858
-rect 682 4800 700 4840
-rect 740 4800 2420 4840
+rect 980 4800 1260 4840
+rect 1300 4800 2420 4840
 rect 2460 4800 3860 4840
 rect 3900 4800 3918 4840
-rect 682 4782 758 4800
+rect 1242 4782 1318 4800
 rect 2402 4782 2478 4800
 rect 3842 4782 3918 4800
 rect 5282 4840 5358 4858
@@ -767,14 +767,14 @@ rect 11322 4782 11398 4800
 rect 12482 4782 12558 4800
 rect 13922 4840 13998 4858
 rect 15362 4840 15438 4858
-rect 17082 4840 17158 4858
+rect 16522 4840 16598 4858
 rect 13922 4800 13940 4840
 rect 13980 4800 15380 4840
-rect 15420 4800 17100 4840
-rect 17140 4800 17158 4840
+rect 15420 4800 16540 4840
+rect 16580 4800 16860 4840
 rect 13922 4782 13998 4800
 rect 15362 4782 15438 4800
-rect 17082 4782 17158 4800
+rect 16522 4782 16598 4800
 rect 3842 4520 3918 4538
 rect 4562 4520 4638 4538
 rect 8162 4520 8238 4538
@@ -817,17 +817,17 @@ rect 14642 4302 14718 4320
 rect 15362 4302 15438 4320
 rect 3842 4040 3918 4058
 rect 12482 4040 12558 4058
-rect 16082 4040 16158 4058
 rect 16802 4040 16878 4058
+rect 17202 4040 17278 4058
 rect 3842 4000 3860 4040
 rect 3900 4000 12500 4040
-rect 12540 4000 16100 4040
-rect 16140 4000 16820 4040
-rect 16860 4000 17740 4040
+rect 12540 4000 16820 4040
+rect 16860 4000 17220 4040
+rect 17260 4000 17740 4040
 rect 3842 3982 3918 4000
 rect 12482 3982 12558 4000
-rect 16082 3982 16158 4000
 rect 16802 3982 16878 4000
+rect 17202 3982 17278 4000
 rect 8162 3700 8238 3718
 rect 8162 3660 8180 3700
 rect 8220 3660 8238 3700
@@ -848,17 +848,17 @@ rect 17562 3700 17638 3718
 rect 17562 3660 17580 3700
 rect 17620 3660 17740 3700
 rect 17562 3642 17638 3660
+rect 562 3360 638 3378
 rect 962 3360 1038 3378
-rect 1682 3360 1758 3378
 rect 5282 3360 5358 3378
 rect 9602 3360 9678 3378
-rect 962 3320 980 3360
-rect 1020 3320 1700 3360
-rect 1740 3320 5300 3360
+rect 562 3320 580 3360
+rect 620 3320 980 3360
+rect 1020 3320 5300 3360
 rect 5340 3320 9620 3360
 rect 9660 3320 9678 3360
+rect 562 3302 638 3320
 rect 962 3302 1038 3320
-rect 1682 3302 1758 3320
 rect 5282 3302 5358 3320
 rect 9602 3302 9678 3320
 rect 2402 3020 2478 3038

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390721
+timestamp 1797390770
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect -1650 1774 10850 7156
@@ -165,6 +165,10 @@ rect 6722 4840 6798 4858
 rect 6722 4800 6740 4840
 rect 6780 4800 6798 4840
 rect 6722 4782 6798 4800
+rect 7882 4840 7958 4858
+rect 7882 4800 7900 4840
+rect 7940 4800 7958 4840
+rect 7882 4782 7958 4800
 rect 2410 4627 2420 4667
 rect 2460 4627 2470 4667
 rect 2410 4626 2470 4627
@@ -172,12 +176,12 @@ rect 962 4520 1038 4538
 rect 962 4480 980 4520
 rect 1020 4480 1038 4520
 rect 962 4462 1038 4480
-rect 1690 4360 2440 4480
+rect 1690 4390 2440 4450
 rect 970 4213 1030 4214
 rect 970 4173 980 4213
 rect 1020 4173 1030 4213
 rect 970 3378 1030 4173
-rect 1690 3718 1750 4360
+rect 1690 3718 1750 4390
 rect 2690 4214 2750 4782
 rect 3850 4667 3910 4782
 rect 3850 4627 3860 4667
@@ -191,14 +195,6 @@ rect 6730 4667 6790 4782
 rect 6730 4627 6740 4667
 rect 6780 4627 6790 4667
 rect 6730 4626 6790 4627
-rect 8170 4667 8230 5960
-rect 8442 4840 8518 4858
-rect 8442 4800 8460 4840
-rect 8500 4800 8518 4840
-rect 8442 4782 8518 4800
-rect 8170 4627 8180 4667
-rect 8220 4627 8230 4667
-rect 8170 4626 8230 4627
 rect 4562 4520 4638 4538
 rect 4562 4480 4580 4520
 rect 4620 4480 4638 4520
@@ -248,7 +244,6 @@ rect 6722 4360 6798 4378
 rect 6722 4320 6740 4360
 rect 6780 4320 6798 4360
 rect 6722 4302 6798 4320
-rect 7450 4360 8200 4480
 rect 5290 4213 5350 4214
 rect 5290 4173 5300 4213
 rect 5340 4173 5350 4213
@@ -260,24 +255,29 @@ rect 5282 2980 5300 3020
 rect 5340 2980 5358 3020
 rect 5282 2962 5358 2980
 rect 6010 2987 6070 4302
+rect 7890 4214 7950 4782
+rect 8170 4667 8230 5960
+rect 8170 4627 8180 4667
+rect 8220 4627 8230 4667
+rect 8170 4626 8230 4627
+rect 8200 4390 8630 4450
 rect 6730 4213 6790 4214
 rect 6730 4173 6740 4213
 rect 6780 4173 6790 4213
 rect 6730 3718 6790 4173
-rect 7450 4058 7510 4360
-rect 8450 4214 8510 4782
-rect 8170 4213 8510 4214
-rect 8170 4173 8180 4213
-rect 8220 4173 8510 4213
-rect 8170 4153 8510 4173
-rect 7442 4040 7518 4058
-rect 7442 4000 7460 4040
-rect 7500 4000 7518 4040
-rect 7442 3982 7518 4000
+rect 7890 4213 8230 4214
+rect 7890 4173 8180 4213
+rect 8220 4173 8230 4213
+rect 7890 4153 8230 4173
+rect 8570 4058 8630 4390
 rect 8162 4040 8238 4058
 rect 8162 4000 8180 4040
 rect 8220 4000 8238 4040
 rect 8162 3982 8238 4000
+rect 8562 4040 8638 4058
+rect 8562 4000 8580 4040
+rect 8620 4000 8638 4040
+rect 8562 3982 8638 4000
 rect 6722 3700 6798 3718
 rect 6722 3660 6740 3700
 rect 6780 3660 6798 3700
@@ -369,8 +369,8 @@ rect 2700 4800 2740 4840
 rect 3860 4800 3900 4840
 rect 5300 4800 5340 4840
 rect 6740 4800 6780 4840
+rect 7900 4800 7940 4840
 rect 980 4480 1020 4520
-rect 8460 4800 8500 4840
 rect 4580 4480 4620 4520
 rect 5300 4480 5340 4520
 rect 3860 4320 3900 4360
@@ -381,8 +381,8 @@ rect 980 3320 1020 3360
 rect 6020 4320 6060 4360
 rect 6740 4320 6780 4360
 rect 5300 2980 5340 3020
-rect 7460 4000 7500 4040
 rect 8180 4000 8220 4040
+rect 8580 4000 8620 4040
 rect 6740 3660 6780 3700
 rect 4580 2280 4620 2320
 rect 6020 2120 6060 2160
@@ -402,14 +402,14 @@ rect 2682 4782 2758 4800
 rect 3842 4782 3918 4800
 rect 5282 4840 5358 4858
 rect 6722 4840 6798 4858
-rect 8442 4840 8518 4858
+rect 7882 4840 7958 4858
 rect 5282 4800 5300 4840
 rect 5340 4800 6740 4840
-rect 6780 4800 8460 4840
-rect 8500 4800 8518 4840
+rect 6780 4800 7900 4840
+rect 7940 4800 8220 4840
 rect 5282 4782 5358 4800
 rect 6722 4782 6798 4800
-rect 8442 4782 8518 4800
+rect 7882 4782 7958 4800
 rect 962 4520 1038 4538
 rect 4562 4520 4638 4538
 rect 5282 4520 5358 4538
@@ -431,15 +431,15 @@ rect 3842 4302 3918 4320
 rect 6002 4302 6078 4320
 rect 6722 4302 6798 4320
 rect 3842 4040 3918 4058
-rect 7442 4040 7518 4058
 rect 8162 4040 8238 4058
+rect 8562 4040 8638 4058
 rect 3842 4000 3860 4040
-rect 3900 4000 7460 4040
-rect 7500 4000 8180 4040
-rect 8220 4000 9100 4040
+rect 3900 4000 8180 4040
+rect 8220 4000 8580 4040
+rect 8620 4000 9100 4040
 rect 3842 3982 3918 4000
-rect 7442 3982 7518 4000
 rect 8162 3982 8238 4000
+rect 8562 3982 8638 4000
 rect 1682 3700 1758 3718
 rect 1682 3660 1700 3700
 rect 1740 3660 1758 3700

@@ -45,21 +45,23 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
     foreach i {0 2 3 4} { stub_to_m3 [EX $c($i)] $cy $yX }
     # follower collectors straight up to the VCC rail
     foreach i {1 5} { strap_via [EX $c($i)] $cy [expr {$H-0.8}] }
-    # follower bases: a metal2 jog at strap level to a column beside the device (east, away from
-    # the emitter exit), up to the X track
-    foreach i {1 5} {
-        set x [EX $c($i)]; set xd [EX [expr {$c($i)+1.4}]]
+    # follower bases: a metal2 jog at strap level to a column beside the device (on the side away
+    # from the emitter exit, inside the X/XN span), up to the X track
+    foreach {i d} {1 1.4 5 -1.4} {
+        set x [EX $c($i)]; set xd [EX [expr {$c($i)+$d}]]
         mw::rect via1 [expr {$x-0.1}] [expr {$by-0.1}] [expr {$x+0.1}] [expr {$by+0.1}]
         mw::rect metal2 [expr {min($x,$xd)-0.15}] [expr {$by-0.2}] [expr {max($x,$xd)+0.15}] [expr {$by+0.105}]
         mw::wire metal2 $WW $xd [expr {$by-0.05}] $xd $yX
         mw::via via2 $xd $yX
     }
     mw::wire metal3 $TW [EX $c(0)] $yX [EX $c(2)] $yX
-    mw::wire metal3 $TW [EX $c(3)] $yX [EX [expr {$c(5)+1.4}]] $yX
-    # follower emitters (QN = QF2, Q = QF1) leave west to a column in the gap, down to their tracks
-    set xeN [expr {$c(1)-$p/2}]; set xeQ [expr {$c(5)-$p/2}]
+    mw::wire metal3 $TW [EX $c(3)] $yX [EX $c(5)] $yX
+    # follower emitters leave sideways to a column, down to their tracks: QN (QF2) west into the
+    # gap, Q (QF1) east over its own guard ring, at the end of the body
+    set xeN [expr {$c(1)-$p/2}]; set xeQ [expr {$c(5)+2.0}]
     foreach {i xe y} [list 1 $xeN $yQN 5 $xeQ $yQ] {
-        mw::rect metal2 [EX $c($i)] [expr {$y3-0.3}] [EX [expr {$xe-0.15}]] [expr {$y3+0.3}]
+        set e [expr {$xe < $c($i) ? -0.15 : 0.15}]
+        mw::rect metal2 [EX $c($i)] [expr {$y3-0.15}] [EX [expr {$xe+$e}]] [expr {$y3+0.15}]
         mw::wire metal2 $WW [EX $xe] $y3 [EX $xe] $y; land [EX $xe] $y
     }
     # data and hold bases
