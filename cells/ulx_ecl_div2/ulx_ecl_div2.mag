@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390770
+timestamp 1797390852
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect 10320 7156 16160 7735
@@ -776,44 +776,52 @@ rect 13922 4782 13998 4800
 rect 15362 4782 15438 4800
 rect 16522 4782 16598 4800
 rect 3842 4520 3918 4538
-rect 4562 4520 4638 4538
-rect 8162 4520 8238 4538
 rect 3842 4480 3860 4520
-rect 3900 4480 4580 4520
-rect 4620 4480 8180 4520
-rect 8220 4480 8238 4520
+rect 3900 4480 3918 4520
 rect 3842 4462 3918 4480
+rect 4562 4520 4638 4538
+rect 4562 4480 4580 4520
+rect 4620 4480 4638 4520
 rect 4562 4462 4638 4480
+rect 8162 4520 8238 4538
+rect 8162 4480 8180 4520
+rect 8220 4480 8238 4520
 rect 8162 4462 8238 4480
 rect 9602 4520 9678 4538
-rect 13202 4520 13278 4538
-rect 13922 4520 13998 4538
 rect 9602 4480 9620 4520
-rect 9660 4480 13220 4520
-rect 13260 4480 13940 4520
-rect 13980 4480 13998 4520
+rect 9660 4480 9678 4520
 rect 9602 4462 9678 4480
+rect 13202 4520 13278 4538
+rect 13202 4480 13220 4520
+rect 13260 4480 13278 4520
 rect 13202 4462 13278 4480
+rect 13922 4520 13998 4538
+rect 13922 4480 13940 4520
+rect 13980 4480 13998 4520
 rect 13922 4462 13998 4480
 rect 2402 4360 2478 4378
-rect 3122 4360 3198 4378
-rect 5282 4360 5358 4378
 rect 2402 4320 2420 4360
-rect 2460 4320 3140 4360
-rect 3180 4320 5300 4360
-rect 5340 4320 5358 4360
+rect 2460 4320 2478 4360
 rect 2402 4302 2478 4320
+rect 3122 4360 3198 4378
+rect 3122 4320 3140 4360
+rect 3180 4320 3198 4360
 rect 3122 4302 3198 4320
+rect 5282 4360 5358 4378
+rect 5282 4320 5300 4360
+rect 5340 4320 5358 4360
 rect 5282 4302 5358 4320
 rect 12482 4360 12558 4378
-rect 14642 4360 14718 4378
-rect 15362 4360 15438 4378
 rect 12482 4320 12500 4360
-rect 12540 4320 14660 4360
-rect 14700 4320 15380 4360
-rect 15420 4320 15438 4360
+rect 12540 4320 12558 4360
 rect 12482 4302 12558 4320
+rect 14642 4360 14718 4378
+rect 14642 4320 14660 4360
+rect 14700 4320 14718 4360
 rect 14642 4302 14718 4320
+rect 15362 4360 15438 4378
+rect 15362 4320 15380 4360
+rect 15420 4320 15438 4360
 rect 15362 4302 15438 4320
 rect 3842 4040 3918 4058
 rect 12482 4040 12558 4058
@@ -911,6 +919,18 @@ rect 11042 582 11118 600
 rect 13922 582 13998 600
 rect 16802 582 16878 600
 << via3 >>
+rect 3860 4480 3900 4520
+rect 4580 4480 4620 4520
+rect 8180 4480 8220 4520
+rect 9620 4480 9660 4520
+rect 13220 4480 13260 4520
+rect 13940 4480 13980 4520
+rect 2420 4320 2460 4360
+rect 3140 4320 3180 4360
+rect 5300 4320 5340 4360
+rect 12500 4320 12540 4360
+rect 14660 4320 14700 4360
+rect 15380 4320 15420 4360
 rect 8180 3660 8220 3700
 rect 10340 3660 10380 3700
 rect 11060 3660 11100 3700
@@ -921,6 +941,46 @@ rect 6740 2980 6780 3020
 rect 7460 2980 7500 3020
 rect 13940 2980 13980 3020
 << metal4 >>
+rect 3842 4520 3918 4538
+rect 4562 4520 4638 4538
+rect 8162 4520 8238 4538
+rect 3842 4480 3860 4520
+rect 3900 4480 4580 4520
+rect 4620 4480 8180 4520
+rect 8220 4480 8238 4520
+rect 3842 4462 3918 4480
+rect 4562 4462 4638 4480
+rect 8162 4462 8238 4480
+rect 9602 4520 9678 4538
+rect 13202 4520 13278 4538
+rect 13922 4520 13998 4538
+rect 9602 4480 9620 4520
+rect 9660 4480 13220 4520
+rect 13260 4480 13940 4520
+rect 13980 4480 13998 4520
+rect 9602 4462 9678 4480
+rect 13202 4462 13278 4480
+rect 13922 4462 13998 4480
+rect 2402 4360 2478 4378
+rect 3122 4360 3198 4378
+rect 5282 4360 5358 4378
+rect 2402 4320 2420 4360
+rect 2460 4320 3140 4360
+rect 3180 4320 5300 4360
+rect 5340 4320 5358 4360
+rect 2402 4302 2478 4320
+rect 3122 4302 3198 4320
+rect 5282 4302 5358 4320
+rect 12482 4360 12558 4378
+rect 14642 4360 14718 4378
+rect 15362 4360 15438 4378
+rect 12482 4320 12500 4360
+rect 12540 4320 14660 4360
+rect 14700 4320 15380 4360
+rect 15420 4320 15438 4360
+rect 12482 4302 12558 4320
+rect 14642 4302 14718 4320
+rect 15362 4302 15438 4320
 rect 8162 3700 8238 3718
 rect 10322 3700 10398 3718
 rect 11042 3700 11118 3718

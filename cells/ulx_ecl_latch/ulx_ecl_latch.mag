@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390770
+timestamp 1797390852
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect -1650 1774 10850 7156
@@ -411,24 +411,28 @@ rect 5282 4782 5358 4800
 rect 6722 4782 6798 4800
 rect 7882 4782 7958 4800
 rect 962 4520 1038 4538
-rect 4562 4520 4638 4538
-rect 5282 4520 5358 4538
 rect 962 4480 980 4520
-rect 1020 4480 4580 4520
-rect 4620 4480 5300 4520
-rect 5340 4480 5358 4520
+rect 1020 4480 1038 4520
 rect 962 4462 1038 4480
+rect 4562 4520 4638 4538
+rect 4562 4480 4580 4520
+rect 4620 4480 4638 4520
 rect 4562 4462 4638 4480
+rect 5282 4520 5358 4538
+rect 5282 4480 5300 4520
+rect 5340 4480 5358 4520
 rect 5282 4462 5358 4480
 rect 3842 4360 3918 4378
-rect 6002 4360 6078 4378
-rect 6722 4360 6798 4378
 rect 3842 4320 3860 4360
-rect 3900 4320 6020 4360
-rect 6060 4320 6740 4360
-rect 6780 4320 6798 4360
+rect 3900 4320 3918 4360
 rect 3842 4302 3918 4320
+rect 6002 4360 6078 4378
+rect 6002 4320 6020 4360
+rect 6060 4320 6078 4360
 rect 6002 4302 6078 4320
+rect 6722 4360 6798 4378
+rect 6722 4320 6740 4360
+rect 6780 4320 6798 4360
 rect 6722 4302 6798 4320
 rect 3842 4040 3918 4058
 rect 8162 4040 8238 4058
@@ -487,6 +491,12 @@ rect 2402 582 2478 600
 rect 5282 582 5358 600
 rect 8162 582 8238 600
 << via3 >>
+rect 980 4480 1020 4520
+rect 4580 4480 4620 4520
+rect 5300 4480 5340 4520
+rect 3860 4320 3900 4360
+rect 6020 4320 6060 4360
+rect 6740 4320 6780 4360
 rect 1700 3660 1740 3700
 rect 2420 3660 2460 3700
 rect 6740 3660 6780 3700
@@ -494,6 +504,26 @@ rect 8940 3660 8980 3700
 rect 100 2980 140 3020
 rect 5300 2980 5340 3020
 << metal4 >>
+rect 962 4520 1038 4538
+rect 4562 4520 4638 4538
+rect 5282 4520 5358 4538
+rect 962 4480 980 4520
+rect 1020 4480 4580 4520
+rect 4620 4480 5300 4520
+rect 5340 4480 5358 4520
+rect 962 4462 1038 4480
+rect 4562 4462 4638 4480
+rect 5282 4462 5358 4480
+rect 3842 4360 3918 4378
+rect 6002 4360 6078 4378
+rect 6722 4360 6798 4378
+rect 3842 4320 3860 4360
+rect 3900 4320 6020 4360
+rect 6060 4320 6740 4360
+rect 6780 4320 6798 4360
+rect 3842 4302 3918 4320
+rect 6002 4302 6078 4320
+rect 6722 4302 6798 4320
 rect 1682 3700 1758 3718
 rect 2402 3700 2478 3718
 rect 6722 3700 6798 3718

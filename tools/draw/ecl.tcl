@@ -69,17 +69,17 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
     # --- emitter nodes on metal3 over the top row, on two heights of the emitter plates:
     #     SD (QD1 c0 .. QD2 c3) 0.4 um above the row centre, SH (QH1 c2 .. QH2 c4) 0.4 um below
     set ySD [expr {$y3+0.4}]; set ySH [expr {$y3-0.4}]
-    foreach i {0 3} { mw::via via2 [EX $c($i)] $ySD }
-    foreach i {2 4} { mw::via via2 [EX $c($i)] $ySH }
-    mw::wire metal3 $TW [EX $c(0)] $ySD [EX $c(3)] $ySD
-    mw::wire metal3 $TW [EX $c(2)] $ySH [EX $c(4)] $ySH
+    foreach i {0 3} { mw::via via2 [EX $c($i)] $ySD; mw::via via3 [EX $c($i)] $ySD }
+    foreach i {2 4} { mw::via via2 [EX $c($i)] $ySH; mw::via via3 [EX $c($i)] $ySH }
+    mw::wire metal4 $TW [EX $c(0)] $ySD [EX $c(3)] $ySD
+    mw::wire metal4 $TW [EX $c(2)] $ySH [EX $c(4)] $ySH
     # --- clock pair in the gaps under them: QC1 (SD) between QH1 and QD2, QC2 (SH) between QD2 and QH2
     set xC1 [EX [expr {$c(2)+$p/2}]]; set xC2 [EX [expr {$c(3)+$p/2}]]
     npn $npn ${tag}QC1 $xC1 $y2
     npn $npn ${tag}QC2 $xC2 $y2
     set c2y [expr {$y2+1.135}]
-    strap_via $xC1 $c2y $ySD; mw::via via2 $xC1 $ySD
-    strap_via $xC2 $c2y $ySH; mw::via via2 $xC2 $ySH
+    strap_via $xC1 $c2y $ySD; mw::via via2 $xC1 $ySD; mw::via via3 $xC1 $ySD
+    strap_via $xC2 $c2y $ySH; mw::via via2 $xC2 $ySH; mw::via via3 $xC2 $ySH
     set b2 [expr {$y2-1.135}]
     if {$ckside eq "CK"} { set t1 $yCK; set t2 $yCKN } else { set t1 $yCKN; set t2 $yCK }
     stub_to_m3 $xC1 $b2 $t1
