@@ -3,16 +3,17 @@
 # (and generates the kit device cells with flow/gen_devices.tcl if one is missing).
 #
 # An ECL latch body is one row of six npn13G2 at the top (y3), the clock pair in the middle row (y2),
-# the tail and the two follower sinks in the bottom row (y1):
+# the tail and the two follower sinks in the bottom row (y1) (local x, c0..c5 7.2 um apart):
 #
-#   y3:  QF2  QH1  QD1  QD2  QH2  QF1        c0..c5, 7.2 um apart
-#   y2:            QC2   QC1                 (RS2 above QS2, RS1 above QS1: the sinks' series rppd)
-#   y1:  QS2  RS2E      QT  RE    RS1E  QS1
+#   y3:  QD1  QF2  QH1 | QD2  QH2  QF1       XN half | X half
+#   y2:       RS2     QC1  QC2        RS1    (RS: the sinks' series rppd, above each sink)
+#   y1:       QS2 RS2E    QT  RE  RS1E  QS1
 #
-# The collector nodes stay local: XN = QF2 base, QH1 and QD1 collectors (left half), X = QD2 and QH2
-# collectors, QF1 base (right half); both on one short metal3 track above the row (each on its
-# own half). The long runs (hold bases, outputs, and in the divider the cross connections) are the
-# follower outputs Q/QN, on metal3 tracks below the row.
+# The collector nodes stay local: XN = QD1/QH1 collectors and the QF2 base, X = QD2/QH2 collectors
+# and the QF1 base, each on a short metal3 track over its own half. The emitter nodes SD and SH run on
+# metal4 over the row. The long runs (hold bases, outputs, and in the divider the cross connections)
+# are the follower outputs, on four tracks below the row that alternate metal3/metal4: their mutual
+# coupling was the largest single post-layout loss of the divider (see reports/ulx_ecl_div2.md).
 source [file join [file dirname [file normalize [info script]]] body.tcl]
 
 set EBODY_W [expr {8+5*$NPN_PITCH}]
@@ -27,7 +28,7 @@ set yRSE_top [expr {$y1+1.3}]  ;# top pad of the sink degeneration rppd (its bot
 
 # One ECL latch body at x offset ox.
 #   ckside: CK if this latch is transparent on CK high (QC1 base on CK)
-#   tracks: dict D DN Q QN -> y of the metal3 track each role lands on (Q/QN: own follower outputs)
+#   tracks: dict D DN Q QN -> y of the track each role lands on (Q/QN: own follower outputs)
 #   devs:   {npn rload rdegen l_degen rsink l_sink rsinke l_sinke}
 # Returns a dict: for each role D DN Q QN the list of x where a stub lands on its track (via2),
 # and xCK xCKN (clock-pair bases, landing on the clock tracks).
@@ -192,8 +193,9 @@ net_track $yT2 [dict get $p QN] QN $W right
 mw::write [file join $d ulx_ecl_latch.mag]
 mw::normalize $d ulx_ecl_latch
 
-# --- ulx_ecl_div2: master (transparent on CK high) mirrored, its data pair and QF2 face the slave's ---
-# Every cross connection is a follower output on its own metal3 track:
+# --- ulx_ecl_div2: master (transparent on CK high) mirrored, so the two QD1 stand side by side ---
+# Every cross connection is a follower output on its own track (Q, QN: the pins, on the upper two,
+# nearest the base straps; MQ, MQN below; each metal layer carries two nets in quadrature):
 #   MQ  (master QF1)  -> master QH1, slave QD1          MQN (master QF2) -> master QH2, slave QD2
 #   QN  (slave QF2)   -> slave QH2, master QD1, pin     Q   (slave QF1)  -> slave QH1, master QD2, pin
 mw::reset
