@@ -321,7 +321,15 @@ proc div_eval {dir fghz} {
         set dt [expr {[lindex $win $i]-[lindex $win $i-1]}]
         if {$dt < 0.5*$T || $dt > 1.5*$T} { set regular 0 }
     }
-    set divides [expr {$n == $div_window && $regular}]
+    # The window spans div_window clock periods, so a divider toggling once per clock period makes
+    # div_window crossings in it, or one more or less when a crossing falls on a window edge (its
+    # phase against the window is the divider's own delay). Counting exactly div_window rejected a
+    # working divider at that one phase and broke the frequency search's monotonic assumption
+    # (ulx_ecl_div2 hbt_wcs 27 C: 33 regular crossings at 81 GHz, working again at 83..93 GHz).
+    # What proves division: every interval regular (above) and the crossings covering the window
+    # to within one period at both ends.
+    set covers [expr {$n > 0 && [lindex $win 0]-$t0 <= $T && $t1-[lindex $win end] <= $T}]
+    set divides [expr {abs($n-$div_window) <= 1 && $regular && $covers}]
     # swing: per output period (2 clock periods) max-min of Q and QN; min over periods
     set sw 1e9
     for {set k 0} {$k < $div_window/2} {incr k} {
