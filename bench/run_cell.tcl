@@ -327,8 +327,8 @@ proc div_eval {dir fghz} {
     # working divider at that one phase and broke the frequency search's monotonic assumption
     # (ulx_ecl_div2 hbt_wcs 27 C: 33 regular crossings at 81 GHz, working again at 83..93 GHz).
     # What proves division: every interval regular (above) and the crossings covering the window
-    # to within one period at both ends.
-    set covers [expr {$n > 0 && [lindex $win 0]-$t0 <= $T && $t1-[lindex $win end] <= $T}]
+    # at both ends with no larger gap than the regularity bound (1.5 periods).
+    set covers [expr {$n > 0 && [lindex $win 0]-$t0 <= 1.5*$T && $t1-[lindex $win end] <= 1.5*$T}]
     set divides [expr {abs($n-$div_window) <= 1 && $regular && $covers}]
     # swing: per output period (2 clock periods) max-min of Q and QN; min over periods
     set sw 1e9

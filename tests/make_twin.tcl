@@ -70,9 +70,21 @@ switch $kind {
         set lines [linsert $lines [expr {$i+1}] "rect [u 9.0] $y1 [u 11.0] $y2"]
     }
     contact {
-        # the tail npn (QT) base strap via: at y = 5.3 - 1.135 in every latch body
-        set y [u [expr {5.3-1.135}]]
-        set i [find_rect via1 "expr {\$y1 < $y && \$y2 > $y}"]
+        # the base strap via of the (first) tail npn, the instance named QT or <prefix>_QT: placed
+        # flipped (C north), its base strap is 1.135 um below its origin. Found by the instance, not
+        # by height alone: the ECL cells have their follower sinks on the tail's row as well.
+        set x ""
+        for {set k 0} {$k < [llength $lines]} {incr k} {
+            if {[regexp {^use \S+\s+(\S+_)?QT$} [lindex $lines $k]]} {
+                for {set j $k} {$j < $k+4} {incr j} {
+                    if {[regexp {^transform 1 0 (-?\d+) 0 -1 (-?\d+)} [lindex $lines $j] -> x y0]} break
+                }
+                break
+            }
+        }
+        if {$x eq ""} { puts stderr "error: no flipped tail npn (instance QT) in $cell"; exit 2 }
+        set y [expr {$y0-[u 1.135]}]
+        set i [find_rect via1 "expr {\$x1 < $x && \$x2 > $x && \$y1 < $y && \$y2 > $y}"]
         if {$i < 0} { puts stderr "error: no via1 on the tail base strap in $cell"; exit 2 }
         set lines [lreplace $lines $i $i]
     }

@@ -7,7 +7,7 @@ foreach c $::cells {
     set p build/$c/$c.pex.spice
     check "$c twin: tail mirror current halved fails the stated swing at 125 C" fail \
         "tclsh tests/make_twin.tcl tailhalf $c $p build/twins/$c.tailhalf.spice && $bench -cell $c -netlist build/twins/$c.tailhalf.spice -params cells/$c/params.tcl -temps 125 -out build/twins/$c.tailhalf.json" \
-        "125 C  fail swing"
+        "mV < stated"
 }
 set d [pwd]/build/twins/dckswap
 check "ulx_cml_latch twin: D/DN and CK/CKN swapped fails function post-layout" fail \
