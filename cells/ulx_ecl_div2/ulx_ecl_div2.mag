@@ -1,13 +1,11 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390852
+timestamp 1797394105
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect 10320 7156 16160 7735
 rect -1650 -1586 19490 7156
-rect -200 -1696 7960 -1586
-rect 9880 -1696 18040 -1586
 << ptapdiff >>
 rect 40 6180 8800 6200
 rect 40 60 60 6180
@@ -125,12 +123,12 @@ rect 15130 1080 15190 1090
 rect 15130 1040 15140 1080
 rect 15180 1040 15190 1080
 rect 15130 1030 15190 1040
-rect 1804 280 2196 334
-rect 2650 280 2710 568
-rect 5564 280 5956 334
-rect 11884 280 12276 334
-rect 15130 280 15190 568
-rect 15644 280 16036 334
+rect 1804 280 2196 952
+rect 2650 280 2710 878
+rect 5564 280 5956 952
+rect 11884 280 12276 952
+rect 15130 280 15190 878
+rect 15644 280 16036 952
 rect 17618 280 17628 6138
 rect 92 92 17628 280
 rect 17660 280 17670 6180
@@ -1011,149 +1009,149 @@ rect 6722 2962 6798 2980
 rect 7442 2962 7518 2980
 rect 13922 2962 13998 2980
 use ulx_npn_nx1  M_QC1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 4600 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  M_QC2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 3160 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  M_QD1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 8200 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  M_QD2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 3880 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  M_QF1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 1000 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  M_QF2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 6760 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  M_QH1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 5320 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  M_QH2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 2440 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  M_QS1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 1000 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  M_QS2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 6760 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  M_QT
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 3880 0 -1 1060
 box -650 -736 650 646
-use ulx_rppd_w2_l2p05  M_RE
-timestamp 1797389660
-transform 1 0 2680 0 1 799
-box -200 -291 200 291
+use ulx_rppd_w2_l0p5  M_RE
+timestamp 1797394104
+transform 1 0 2680 0 1 954
+box -200 -136 200 136
 use ulx_rppd_w2_l0p89  M_RL1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 3880 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w2_l0p89  M_RL2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 5320 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w1_l4p2  M_RS1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 1000 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l4p37  M_RS1E
-timestamp 1797389660
-transform 1 0 2000 0 1 827
-box -200 -523 200 523
+use ulx_rppd_w2_l1p28  M_RS1E
+timestamp 1797394104
+transform 1 0 2000 0 1 1136
+box -200 -214 200 214
 use ulx_rppd_w1_l4p2  M_RS2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 6760 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l4p37  M_RS2E
-timestamp 1797389660
-transform 1 0 5760 0 1 827
-box -200 -523 200 523
+use ulx_rppd_w2_l1p28  M_RS2E
+timestamp 1797394104
+transform 1 0 5760 0 1 1136
+box -200 -214 200 214
 use ulx_npn_nx1  S_QC1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 13240 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  S_QC2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 14680 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  S_QD1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 9640 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  S_QD2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 13960 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  S_QF1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 16840 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  S_QF2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 11080 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  S_QH1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 12520 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  S_QH2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 15400 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  S_QS1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 16840 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  S_QS2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 11080 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  S_QT
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 13960 0 -1 1060
 box -650 -736 650 646
-use ulx_rppd_w2_l2p05  S_RE
-timestamp 1797389660
-transform 1 0 15160 0 1 799
-box -200 -291 200 291
+use ulx_rppd_w2_l0p5  S_RE
+timestamp 1797394104
+transform 1 0 15160 0 1 954
+box -200 -136 200 136
 use ulx_rppd_w2_l0p89  S_RL1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 13960 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w2_l0p89  S_RL2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 12520 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w1_l4p2  S_RS1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 16840 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l4p37  S_RS1E
-timestamp 1797389660
-transform 1 0 15840 0 1 827
-box -200 -523 200 523
+use ulx_rppd_w2_l1p28  S_RS1E
+timestamp 1797394104
+transform 1 0 15840 0 1 1136
+box -200 -214 200 214
 use ulx_rppd_w1_l4p2  S_RS2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 11080 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l4p37  S_RS2E
-timestamp 1797389660
-transform 1 0 12080 0 1 827
-box -200 -523 200 523
+use ulx_rppd_w2_l1p28  S_RS2E
+timestamp 1797394104
+transform 1 0 12080 0 1 1136
+box -200 -214 200 214
 << labels >>
 rlabel comment s 8860 76 8860 76 0 sub!
 flabel metal1 s 0 40 17720 280 0 FreeSans 80 0 0 0 VEE

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797389660
+timestamp 1797394104
 << checkpaint >>
 rect -2650 -2736 2650 2646
 << pwell >>
@@ -45,7 +45,7 @@ rect 518 -682 596 -650
 << metal2 >>
 rect -149 -155 149 155
 use npn13g2_base  npn13g2_base_0
-timestamp 0
+timestamp 1797389660
 transform 1 0 0 0 1 0
 box -211 -460 211 494
 << labels >>

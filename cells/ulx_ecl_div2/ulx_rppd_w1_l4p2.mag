@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797389660
+timestamp 1797394104
 << checkpaint >>
 rect -1050 -1253 1050 1253
 << poly >>

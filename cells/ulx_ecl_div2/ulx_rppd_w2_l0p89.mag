@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797389660
+timestamp 1797394104
 << checkpaint >>
 rect -2200 -2175 2200 2175
 << poly >>

@@ -1,5 +1,5 @@
 * ulx_ecl_latch -- series-gated ECL D latch with emitter-follower outputs (HAND-WRITTEN schematic)
-* Pins: VCC (0 V)  VEE (ECL rail, see params.tcl)  VBIAS (tail mirror base)
+* Pins: VCC (0 V)  VEE (-3.6 V, shared with the CML cells)  VBIAS (tail mirror base)
 *       D DN (data, ECL level: one Vbe below VCC)  CK CKN (clock, two Vbe below VCC)  Q QN (ECL level)
 * Transparent when CK-CKN > 0 (Q follows D), holds when CK-CKN < 0.
 * The hold pair is driven from the follower outputs, so the loop sees the followers' low impedance.
@@ -21,14 +21,14 @@ QC2 SH CKN T sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QT  T VBIAS TE sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RL1 VCC X sub! rppd w=2u l=0.89u
 RL2 VCC XN sub! rppd w=2u l=0.89u
-RE  TE VEE sub! rppd w=2u l=2.05u
+RE  TE VEE sub! rppd w=2u l=0.5u
 QF1 VCC X  Q  sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QF2 VCC XN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
 RS1 Q  F1 sub! rppd w=1u l=4.2u
 RS2 QN F2 sub! rppd w=1u l=4.2u
 QS1 F1 VBIAS E1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QS2 F2 VBIAS E2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RS1E E1 VEE sub! rppd w=2u l=4.37u
-RS2E E2 VEE sub! rppd w=2u l=4.37u
+RS1E E1 VEE sub! rppd w=2u l=1.28u
+RS2E E2 VEE sub! rppd w=2u l=1.28u
 RPTAP VEE sub! ptap1 A=53.8416p P=299.84u
 .ENDS ulx_ecl_latch

@@ -1,12 +1,11 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797390852
+timestamp 1797394105
 << checkpaint >>
 rect 1680 7156 7520 7735
 rect -1650 1774 10850 7156
 rect -210 -1586 10850 1774
-rect 1240 -1696 9400 -1586
 << ptapdiff >>
 rect 40 6180 4480 6200
 rect 40 60 60 6180
@@ -80,9 +79,9 @@ rect 6490 1080 6550 1090
 rect 6490 1040 6500 1080
 rect 6540 1040 6550 1080
 rect 6490 1030 6550 1040
-rect 3244 280 3636 334
-rect 6490 280 6550 568
-rect 7004 280 7396 334
+rect 3244 280 3636 952
+rect 6490 280 6550 878
+rect 7004 280 7396 952
 rect 8978 280 8988 6138
 rect 92 92 8988 280
 rect 9020 280 9030 6180
@@ -545,77 +544,77 @@ rect 5340 2980 5358 3020
 rect 82 2962 158 2980
 rect 5282 2962 5358 2980
 use ulx_npn_nx1  QC1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 4600 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  QC2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 6040 0 -1 2740
 box -650 -736 650 646
 use ulx_npn_nx1  QD1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 1000 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QD2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 5320 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QF1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 8200 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QF2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 2440 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QH1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 3880 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QH2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 6760 0 -1 4420
 box -650 -736 650 646
 use ulx_npn_nx1  QS1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 8200 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  QS2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 2440 0 -1 1060
 box -650 -736 650 646
 use ulx_npn_nx1  QT
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 5320 0 -1 1060
 box -650 -736 650 646
-use ulx_rppd_w2_l2p05  RE
-timestamp 1797389660
-transform 1 0 6520 0 1 799
-box -200 -291 200 291
+use ulx_rppd_w2_l0p5  RE
+timestamp 1797394104
+transform 1 0 6520 0 1 954
+box -200 -136 200 136
 use ulx_rppd_w2_l0p89  RL1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 5320 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w2_l0p89  RL2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 3880 0 1 5560
 box -200 -175 200 175
 use ulx_rppd_w1_l4p2  RS1
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 8200 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l4p37  RS1E
-timestamp 1797389660
-transform 1 0 7200 0 1 827
-box -200 -523 200 523
+use ulx_rppd_w2_l1p28  RS1E
+timestamp 1797394104
+transform 1 0 7200 0 1 1136
+box -200 -214 200 214
 use ulx_rppd_w1_l4p2  RS2
-timestamp 1797389660
+timestamp 1797394104
 transform 1 0 2440 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l4p37  RS2E
-timestamp 1797389660
-transform 1 0 3440 0 1 827
-box -200 -523 200 523
+use ulx_rppd_w2_l1p28  RS2E
+timestamp 1797394104
+transform 1 0 3440 0 1 1136
+box -200 -214 200 214
 << labels >>
 rlabel comment s 4540 76 4540 76 0 sub!
 flabel metal1 s 0 40 9080 280 0 FreeSans 80 0 0 0 VEE

@@ -157,11 +157,11 @@ proc net_track {y xs {pin ""} {W 0} {side ""}} {
 set devspecs {
     {ulx_npn_nx1 sg13g2::npn13g2 {nx 1 l 0.9 doports 1}}
     {ulx_rppd_w2_l0p89 sg13g2::rppd {w 2 l 0.89 guard 0 vias 0}}
-    {ulx_rppd_w2_l2p05 sg13g2::rppd {w 2 l 2.05 guard 0 vias 0}}
+    {ulx_rppd_w2_l0p5 sg13g2::rppd {w 2 l 0.5 guard 0 vias 0}}
     {ulx_rppd_w1_l4p2 sg13g2::rppd {w 1 l 4.2 guard 0 vias 0}}
-    {ulx_rppd_w2_l4p37 sg13g2::rppd {w 2 l 4.37 guard 0 vias 0}}
+    {ulx_rppd_w2_l1p28 sg13g2::rppd {w 2 l 1.28 guard 0 vias 0}}
 }
-set devs {ulx_npn_nx1 ulx_rppd_w2_l0p89 ulx_rppd_w2_l2p05 2.05 ulx_rppd_w1_l4p2 4.2 ulx_rppd_w2_l4p37 4.37}
+set devs {ulx_npn_nx1 ulx_rppd_w2_l0p89 ulx_rppd_w2_l0p5 0.5 ulx_rppd_w1_l4p2 4.2 ulx_rppd_w2_l1p28 1.28}
 proc gen_devices {dir} {
     set missing 0
     foreach s $::devspecs { if {![file exists [file join $dir [lindex $s 0].mag]]} { set missing 1 } }
