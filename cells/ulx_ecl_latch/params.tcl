@@ -18,3 +18,6 @@ set rsink_l_um        4.2
 set rsinke_w_um       2.0      ;# rppd RS1E/RS2E sink degeneration (~200 ohm): sink current 1 mA off VBIAS (0.2 V)
 set rsinke_l_um       1.28
 set bvceo_exception_re {(^|[._])X?([A-Z0-9]+_)?Q[MS]?[DH][12]([.]|$)}   ;# data and hold pairs: off-state Vce = 2 Vbe (ECL levels, README); matches CDL (XQD1, XM.XQD1) and extracted (XM_QD1.X...) names
+# the bench's mirror master (the ECL VBIAS generator) stays at the hand sizes when a cell is resized
+set bias_nx           1
+set bias_rdegen_l_um  0.5
