@@ -6,7 +6,7 @@ target hbt_wcs 125 89
 
 # tail mirror: Nx and emitter resistor (the bench's bias master stays at the hand sizes)
 group tail -kind npn  -inst {M_QT S_QT} -cdl {QMT QST} -pvar {nx tail} -values {1 2}
-group re   -kind rppd -inst {M_RE S_RE} -cdl {REM RES} -pvar rdegen_l_um -range {0.3 0.7 0.05}
+group re   -kind rppd -inst {M_RE S_RE} -cdl {REM RES} -pvar rdegen_l_um -range {0.5 0.7 0.05}
 # collector loads (swing = tail current x RL)
 group rl   -kind rppd -inst {M_RL1 M_RL2 S_RL1 S_RL2} -cdl {RML1 RML2 RSL1 RSL2} -pvar rload_l_um -range {0.59 1.07 0.03}
 # follower sinks: their degeneration sets the sink current (a faster falling edge on the wires)
