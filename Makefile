@@ -77,3 +77,52 @@ test: kit
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- views (LEF, Liberty, Verilog, datasheet)
+#   make views | make CELL=<c> views      every view of every cell / of one cell (the Liberty files
+#                                         hold every cell, so they are rewritten from all cells' runs)
+#   make lef | lib | verilog | datasheet  one kind of view; make CELL=<c> lef|char|verilog|datasheet
+# LEF_DIR/LIB_DIR/VLOG_DIR move the outputs (the tests regenerate into build/ and compare).
+LEF_DIR     ?= $(ROOT)/lef
+LIB_DIR     ?= $(ROOT)/lib
+VLOG_DIR    ?= $(ROOT)/verilog
+override LEF_DIR  := $(abspath $(LEF_DIR))
+override LIB_DIR  := $(abspath $(LIB_DIR))
+override VLOG_DIR := $(abspath $(VLOG_DIR))
+VIEW_BENCH  := $(ROOT)/bench/char_cell.tcl $(ROOT)/bench/views_lib.tcl $(ROOT)/bench/lib.tcl $(ROOT)/bench/cdl2spice.tcl
+VIEW_VARS    = LEF_DIR=$(LEF_DIR) LIB_DIR=$(LIB_DIR) VLOG_DIR=$(VLOG_DIR)
+.PHONY: views lef char lib verilog datasheet
+
+lib: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c char || exit 1; done
+	tclsh $(ROOT)/flow/liberty.tcl -outdir $(LIB_DIR) -build $(BUILD) -cellsdir $(CELLS_DIR) -cells "$(CELLS)"
+
+ifeq ($(CELL),)
+views: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) lef char || exit 1; done
+	$(MAKE) --no-print-directory $(VIEW_VARS) lib
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) verilog datasheet || exit 1; done
+lef verilog datasheet: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) $@ || exit 1; done
+else
+views: check-cell lef char
+	$(MAKE) --no-print-directory CELL= $(VIEW_VARS) lib
+	$(MAKE) --no-print-directory $(VIEW_VARS) verilog datasheet
+
+lef: check-cell $(LEF_DIR)/$(CELL).lef
+	@tclsh $(ROOT)/flow/lef_check.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag $(LEF_DIR)/$(CELL).lef
+$(LEF_DIR)/$(CELL).lef: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/lef.tcl $(ROOT)/flow/slice.tcl
+	@mkdir -p $(B)/lef $(LEF_DIR)
+	cd $(B)/lef && CELL=$(CELL) ULX_ROOT=$(ROOT) LEF_OUT=$(LEF_DIR) $(MAGIC) $(ROOT)/flow/lef.tcl > $(B)/lef.log 2>&1 || { tail -20 $(B)/lef.log; exit 1; }
+	@test -s $@ || { echo "lef: $@ not written, see $(B)/lef.log"; exit 1; }
+
+char: check-cell $(B)/char.tcl
+$(B)/char.tcl: $(B)/$(CELL).pex.spice $(CELLS_DIR)/$(CELL)/params.tcl $(VIEW_BENCH)
+	tclsh $(ROOT)/bench/char_cell.tcl -cell $(CELL) -netlist $< -params $(CELLS_DIR)/$(CELL)/params.tcl -out $@ -jobs $(JOBS)
+
+verilog: check-cell
+	tclsh $(ROOT)/flow/verilog.tcl -cell $(CELL) -libdir $(LIB_DIR) -out $(VLOG_DIR)/$(CELL).v
+
+datasheet: check-cell sim $(B)/$(CELL).gds
+	tclsh $(ROOT)/flow/datasheet.tcl -cell $(CELL) -build $(B) -libdir $(LIB_DIR) -lefdir $(LEF_DIR) -cellsdir $(CELLS_DIR) -out $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))/$(CELL).md
+endif

@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+# arc_check.tcl -- re-simulates one arc of a cell on its extracted netlist and compares it with the
+# Liberty table: the clock-to-output arc (CK -> first output, its timing_type edge) at the last
+# point of the table index (largest slew and load), cell_rise and cell_fall.
+#
+#  tclsh bench/arc_check.tcl -cell <cell> -netlist build/<cell>/<cell>.pex.spice -lib lib/ulvex_hbt_typ_27C.lib
+#        [-params cells/<cell>/params.tcl] [-out dir] [-tol 0.10]
+#
+# The stimulus is not the characterisation's: a free-running PULSE clock at 5 GHz (8 cycles) and, for a
+# cell with data, a PULSE data source at half that rate that changes in the middle of the clock's
+# low phase, so every active clock edge moves the output. The delay is the mean over the cycles
+# after the first of clock differential zero crossing -> output differential zero crossing.
+# Corner and temperature are the Liberty file's (operating_conditions).
+# Prints "ARC PASS" or "ARC FAIL" with both numbers; fails when they differ by more than -tol of the
+# simulated value.
+set here [file dirname [file normalize [info script]]]
+source [file join $here views_lib.tcl]
+source [file join [file dirname $here] flow libparse.tcl]
+array set opt {-cell "" -netlist "" -lib "" -params "" -out "" -tol 0.10}
+foreach {k v} $argv { if {![info exists opt($k)]} { vx::die "unknown option $k" }; set opt($k) $v }
+foreach k {-cell -netlist -lib} { if {$opt($k) eq ""} { vx::die "missing $k" } }
+set cell $opt(-cell)
+if {$opt(-params) eq ""} { set opt(-params) [file join $ulx::repo cells $cell params.tcl] }
+if {![file exists $opt(-lib)]} { vx::die "no Liberty file $opt(-lib)" }
+set L [lib::read $opt(-lib)]
+set lname [lindex [dict get $L args] 0]
+if {![regexp {^ulvex_(.+)_(m?\d+)C$} $lname -> corner tn]} { vx::die "library name $lname is not ulvex_<corner>_<T>C" }
+set temp [string map {m -} $tn]
+if {$opt(-out) eq ""} { set opt(-out) [file join $ulx::repo build $cell arc_$lname] }
+set out [file normalize $opt(-out)]
+file delete -force $out
+vx::init $cell $opt(-netlist) $opt(-params) $out
+if {[catch {lib::cell $L $cell} C]} { vx::die "$cell is not in $opt(-lib)" }
+set opin [lindex $vx::outputs 0 0]
+set arcs [lib::timings [lib::pin $C $opin] CK *_edge]
+if {[llength $arcs] != 1} { vx::die "$cell: [llength $arcs] clock arcs CK -> $opin in $lname" }
+set arc [lindex $arcs 0]
+set ttype [lib::attr $arc timing_type]
+set slews [lib::template_index $L ulx_delay index_1]
+set loads [lib::template_index $L ulx_delay index_2]
+set slew [lindex $slews end]; set load [lindex $loads end]
+set tab_r [lindex [lib::table $arc cell_rise] end end]
+set tab_f [lindex [lib::table $arc cell_fall] end end]
+
+# ---- stimulus
+set T 200e-12
+set N 8
+set e [expr {$slew*1e-12/0.6}]
+set st "VCR cr 0 PULSE(1 0 [format %.4e [expr {$T/4-$e/2}]] [format %.4e $e] [format %.4e $e] [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
+set ic {}
+if {[lsearch -exact $vx::pins D] >= 0} {
+    append st "VDR dr 0 PULSE(0 1 [format %.4e [expr {$T/2-$e/2}]] [format %.4e $e] [format %.4e $e] [format %.4e [expr {$T-$e}]] [format %.4e [expr {2*$T}]])\n"
+} else {
+    foreach pr $vx::outputs { lassign $pr p n; lappend ic [vx::net $p] [expr {-$vx::sw}] [vx::net $n] 0 }
+}
+set deck [vx::deck $corner $temp "arc check" $st -load $load -ic $ic -control [vx::tran_control [expr {$N*$T}] 0.5e-12]]
+vx::sim [file join $out spice] $deck [list apply {{dir res} {}}]
+vx::wait
+
+set cols [vx::readdat [file join $out spice tran.dat]]
+set tl [vx::col $cols time]
+set ck [vx::diff $cols {CK CKN}]
+set y [vx::diff $cols [lindex $vx::outputs 0]]
+set dir [expr {$ttype eq "rising_edge" ? 1 : -1}]
+set rs {}; set fs {}
+foreach c [vx::crossings $tl $ck 0.05] {
+    lassign $c t d
+    if {$d != $dir || $t < $T} continue
+    set to [vx::cross $tl $y 0 0 $t [expr {$t+$T/2}]]
+    if {$to eq ""} continue
+    set after [vx::interp $tl $y [expr {$t+$T/2-1e-12}]]
+    if {$after > 0} { lappend rs [expr {($to-$t)*1e12}] } else { lappend fs [expr {($to-$t)*1e12}] }
+}
+if {![llength $rs] || ![llength $fs]} { puts "ARC FAIL $cell $lname: the output did not move on the clock ([llength $rs] rises, [llength $fs] falls)"; exit 1 }
+set sim_r [expr {[tcl::mathop::+ {*}$rs]/[llength $rs]}]
+set sim_f [expr {[tcl::mathop::+ {*}$fs]/[llength $fs]}]
+set bad {}
+foreach w {rise fall} s [list $sim_r $sim_f] t [list $tab_r $tab_f] {
+    set dev [expr {($t-$s)/$s}]
+    lappend msg [format "cell_%s table %.2f ps, re-simulated %.2f ps (%+.1f %%)" $w $t $s [expr {100*$dev}]]
+    if {abs($dev) > $opt(-tol)} { lappend bad $w }
+}
+set head "$cell $lname CK -> $opin ($ttype) at slew $slew ps, load $load fF:"
+if {[llength $bad]} { puts "ARC FAIL $head [join $msg {; }]; off by more than [expr {100*$opt(-tol)}] %: [join $bad {, }]"; exit 1 }
+puts "ARC PASS $head [join $msg {; }]"

@@ -1,0 +1,257 @@
+# views_lib.tcl -- shared ngspice deck, job and waveform helpers for the view benches
+# (bench/char_cell.tcl characterisation, bench/arc_check.tcl, bench/model_check.tcl).
+#
+# The deck is the one of bench/run_cell.tcl: VEE -3.3 V, tail mirror master (Iref into a
+# diode-connected npn13G2 with the same degeneration) on VBIAS, data levels 0 / -swing, clock
+# levels one Vbe below VCC (emitter follower at tail current) and that minus the swing, all from
+# the cell's params.tcl. Inputs are driven through two control nodes: dr (data, 0..1) and cr
+# (clock, 0..1), so an input edge is a linear ramp of both sides of the pair at once and the
+# differential zero crossing is the middle of the ramp.
+set _vx_here [file dirname [file normalize [info script]]]
+source [file join $_vx_here lib.tcl]
+source [file join $_vx_here cdl2spice.tcl]
+
+namespace eval vx {
+    variable cell ""
+    variable kind ""
+    variable pins {}
+    variable inputs {}      ;# logic input pairs {D DN} {CK CKN}
+    variable outputs {}     ;# output pairs {Q QN} ...
+    variable netfile ""
+    variable sw 0.3
+    variable vee -3.3
+    variable retries 0
+    variable pending 0
+    # numerical option ladder of run_cell.tcl (the kit VBIC can abort at an edge; retried with the
+    # next, equally or more accurate, set)
+    variable ladder {{method=gear reltol=1e-4} {method=trap reltol=1e-4} {method=gear reltol=1e-5 maxord=2}}
+    variable rshunt 1e12
+}
+
+proc bgerror {msg} { puts stderr "error: $msg\n$::errorInfo"; exit 3 }
+proc vx::die {msg} { puts stderr "error: $msg"; exit 2 }
+
+# Load params, convert the netlist into rundir, find the cell's pins. Returns nothing; dies on bad input.
+proc vx::init {cell netlist params rundir} {
+    variable pins; variable inputs; variable outputs; variable netfile; variable sw; variable vee
+    set vx::cell $cell
+    if {[catch {ulx::kit} err]} { die $err }
+    if {![file readable $params]} { die "unknown cell '$cell': no params file $params" }
+    namespace eval ::P {}
+    namespace eval ::P [list source $params]
+    foreach v {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx} {
+        if {![info exists ::P::$v]} { die "$params does not set $v" }
+    }
+    set vx::kind $::P::bench_kind
+    if {$vx::kind ni {latch div2 demux2}} { die "unknown bench_kind '$vx::kind' in $params (latch, div2, demux2)" }
+    if {![file readable $netlist]} { die "netlist not found: $netlist (run make CELL=$cell pex)" }
+    file mkdir $rundir
+    if {[catch {set stext [cdl2spice::convert [ulx::readfile $netlist] VEE]} err]} { die $err }
+    set netfile [file join $rundir $cell.spice]
+    ulx::writefile $netfile $stext\n
+    set pins {}; set in 0
+    foreach line [cdl2spice::logical_lines $stext] {
+        set toks [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $toks 0] .subckt] && [string equal -nocase [lindex $toks 1] $cell]} {
+            foreach p [lrange $toks 2 end] { if {[string first = $p] < 0} { lappend pins [string toupper $p] } }
+            set in 1; break
+        }
+    }
+    if {!$in} { die "no .subckt $cell in $netlist" }
+    set need(latch)  {VCC VEE VBIAS D DN CK CKN Q QN}
+    set need(div2)   {VCC VEE VBIAS CK CKN Q QN}
+    set need(demux2) {VCC VEE VBIAS D DN CK CKN Q0 Q0N Q1 Q1N}
+    foreach p $need($vx::kind) { if {$p ni $pins} { die "subckt $cell lacks pin $p (pins: $pins)" } }
+    foreach p $pins { if {$p ni $need($vx::kind)} { die "subckt $cell has unexpected pin $p for a $vx::kind" } }
+    set inputs {}
+    foreach pr {{D DN} {CK CKN}} { if {[lindex $pr 0] in $pins} { lappend inputs $pr } }
+    set outputs {}
+    foreach pr {{Q QN} {Q0 Q0N} {Q1 Q1N}} { if {[lindex $pr 0] in $pins} { lappend outputs $pr } }
+    set sw [expr {$::P::drive_swing_mv/1000.0}]
+    set vee [expr {double($::P::vee_v)}]
+}
+
+proc vx::net {p} { return [expr {$p eq "VCC" ? "0" : [string tolower $p]}] }
+
+# PWL of a 0..1 control node: init value, list of {t_mid value} changes, full ramp time edge (s).
+proc vx::pwl {name init events edge} {
+    set s "0 $init"
+    set prev $init
+    foreach ev $events {
+        lassign $ev t v
+        if {$v == $prev} continue
+        append s " [format %.6e [expr {$t-$edge/2}]] $prev [format %.6e [expr {$t+$edge/2}]] $v"
+        set prev $v
+    }
+    return "V[string toupper $name] $name 0 PWL($s)\n"
+}
+
+# Deck text. stim: lines driving dr/cr (or replacing the input sources: opts -nodrive {D CK});
+# opts: -load fF (on every output pin), -ic {node value ...}, -control text (after the circuit),
+#       -inputs-ac pin (put an AC source in series with that input pin)
+proc vx::deck {corner temp title stim args} {
+    variable cell; variable pins; variable netfile; variable sw; variable vee
+    array set o {-load 0 -ic {} -control "" -ac "" -nodeset {}}
+    array set o $args
+    set nxtail [dict get $::P::nx tail]
+    set d "* Ulvex view bench $cell $title corner=$corner T=$temp\n"
+    append d ".lib [ulx::modelfile cornerHBT.lib] $corner\n"
+    append d ".lib [ulx::modelfile cornerRES.lib] res_typ\n"
+    append d ".include $netfile\n.temp $temp\n"
+    append d "VEE vee 0 $vee\nVEEB veeb 0 $vee\n"
+    append d "IREF 0 vbias ${::P::tail_target_ma}m\n"
+    append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
+    append d "XRM xme veeb veeb rppd w=${::P::rdegen_w_um}u l=${::P::rdegen_l_um}u\n"
+    append d "ILV lv veeb ${::P::tail_target_ma}m\nXQL 0 0 lv veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d $stim
+    # drivers (run_cell.tcl levels); a pin named in -ac gets an AC source in series
+    set drv {D {-$sw*(1-v(dr))} DN {-$sw*v(dr)} CK {v(lv)-$sw*(1-v(cr))} CKN {v(lv)-$sw*v(cr)}}
+    foreach {p expr} $drv {
+        if {$p ni $pins} continue
+        set n [net $p]
+        set e [subst -nocommands $expr]
+        if {$p eq $o(-ac)} {
+            append d "B$p ${n}_x 0 V=$e\nVAC$p $n ${n}_x DC 0 AC 1\n"
+        } else {
+            append d "B$p $n 0 V=$e\n"
+        }
+    }
+    set inst "XDUT"
+    foreach p $pins { append inst " [net $p]" }
+    append d "$inst $cell\n"
+    if {$o(-load) > 0} {
+        foreach pr $vx::outputs { foreach p $pr { append d "CL$p [net $p] 0 $o(-load)f\n" } }
+    }
+    if {[llength $o(-ic)]} { append d ".ic [join [lmap {n v} $o(-ic) {string cat "v($n)=$v"}]]\n" }
+    if {[llength $o(-nodeset)]} { append d ".nodeset [join [lmap {n v} $o(-nodeset) {string cat "v($n)=$v"}]]\n" }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\noption noinit\n@OPTS@\n"
+    append d $o(-control)
+    append d "echo RES done 1\n.endc\n.end\n"
+    return $d
+}
+
+# vectors every transient writes
+proc vx::vecs {} {
+    set v {i(vee)}
+    foreach pr [concat $vx::inputs $vx::outputs] { foreach p $pr { lappend v "v([net $p])" } }
+    return $v
+}
+proc vx::tran_control {tstop tmax {file tran.dat}} {
+    return "save [join [vecs]]\ntran [expr {$tmax/4}] $tstop 0 $tmax\nwrdata $file [join [vecs]]\n"
+}
+
+# Run a deck asynchronously (ulx job pool), retrying down the option ladder; cb gets {res log}.
+proc vx::sim {dir deck cb {lvl 0}} {
+    variable ladder
+    set o "[lindex $ladder $lvl] rshunt=$vx::rshunt"
+    set full [string map [list @OPTS@ "option $o"] $deck]
+    set i [string first "\n.control\n" $full]
+    file mkdir $dir
+    ulx::writefile [file join $dir ckt.sp] "[string range $full 0 $i].end\n"
+    set ctl [string range $full [expr {$i+10}] [string first "\n.endc" $full]]
+    set wrap "* control wrapper for ckt.sp\n.control\nset num_threads=1\nsource ckt.sp\n$ctl.endc\n.end\n"
+    incr vx::pending
+    ulx::submit $dir bench.sp $wrap [list apply {{dir deck cb lvl res log rc} {
+        incr vx::pending -1
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $log] && $lvl+1 < [llength $vx::ladder]} {
+            incr vx::retries
+            vx::sim $dir $deck $cb [expr {$lvl+1}]
+            return
+        }
+        if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line|error:} $log]} {
+            puts stderr "ngspice failed in $dir:\n[join [lrange [split [string trim $log] \n] end-8 end] \n]"
+            exit 3
+        }
+        {*}$cb $dir $res
+        if {$vx::pending == 0} { set ::vx::alldone 1 }
+    }} $dir $deck $cb $lvl]
+}
+proc vx::wait {} { if {$vx::pending > 0} { vwait ::vx::alldone } }
+
+# ---- waveforms
+proc vx::readdat {file} {
+    set f [open $file]; set hdr [gets $f]; set data [read $f]; close $f
+    set names [regexp -all -inline {\S+} $hdr]
+    set n [llength $names]
+    for {set i 0} {$i < $n} {incr i} { set c($i) {} }
+    set j 0
+    foreach x [regexp -all -inline {\S+} $data] { lappend c([expr {$j % $n}]) $x; incr j }
+    set cols [dict create]
+    for {set i 0} {$i < $n} {incr i} { dict set cols [string tolower [lindex $names $i]] $c($i) }
+    return $cols
+}
+proc vx::col {cols name} {
+    set name [string tolower $name]
+    if {![dict exists $cols $name]} { error "vector $name missing" }
+    return [dict get $cols $name]
+}
+# differential vector of a pair {P PN}
+proc vx::diff {cols pr} {
+    return [lmap a [col $cols "v([net [lindex $pr 0]])"] b [col $cols "v([net [lindex $pr 1]])"] {expr {$a-$b}}]
+}
+proc vx::interp {tl yl t} {
+    set lo 0; set hi [expr {[llength $tl]-1}]
+    while {$hi-$lo > 1} { set m [expr {($lo+$hi)/2}]; if {[lindex $tl $m] <= $t} { set lo $m } else { set hi $m } }
+    set t0 [lindex $tl $lo]; set t1 [lindex $tl $hi]
+    if {$t1 == $t0} { return [lindex $yl $lo] }
+    return [expr {[lindex $yl $lo] + ([lindex $yl $hi]-[lindex $yl $lo])*($t-$t0)/($t1-$t0)}]
+}
+# first time in [a,b] where y crosses level in direction dir (1 rising, -1 falling, 0 any); "" if none
+proc vx::cross {tl yl level dir a b} {
+    set pt ""; set py ""
+    foreach t $tl y $yl {
+        if {$t < $a} { set pt $t; set py $y; continue }
+        if {$pt ne "" && $pt >= $a - 1e-15} {
+            set up [expr {$py < $level && $y >= $level}]
+            set dn [expr {$py > $level && $y <= $level}]
+            if {($dir >= 0 && $up) || ($dir <= 0 && $dn)} {
+                return [expr {$pt + ($level-$py)*($t-$pt)/($y-$py)}]
+            }
+        }
+        if {$t > $b} break
+        set pt $t; set py $y
+    }
+    return ""
+}
+# all crossings (hysteresis h) of y around 0: list of {t dir}
+proc vx::crossings {tl yl h} {
+    set state 0; set res {}; set last [lindex $tl 0]
+    foreach t $tl y $yl {
+        if {$y > $h && $state != 1} { if {$state != 0} { lappend res [list [cross $tl $yl 0 1 $last $t] 1] }; set state 1 }
+        if {$y < -$h && $state != -1} { if {$state != 0} { lappend res [list [cross $tl $yl 0 -1 $last $t] -1] }; set state -1 }
+        if {abs($y) >= $h} { set last $t }
+    }
+    return $res
+}
+# integral of y over [a,b] (trapezoid)
+proc vx::integ {tl yl a b} {
+    set s 0.0; set pt ""; set py ""
+    foreach t $tl y $yl {
+        if {$pt ne "" && $t > $a && $pt < $b} {
+            set x0 [expr {max($pt,$a)}]; set x1 [expr {min($t,$b)}]
+            set y0 [expr {$py + ($y-$py)*($x0-$pt)/($t-$pt)}]; set y1 [expr {$py + ($y-$py)*($x1-$pt)/($t-$pt)}]
+            set s [expr {$s + 0.5*($y0+$y1)*($x1-$x0)}]
+        }
+        if {$t >= $b} break
+        set pt $t; set py $y
+    }
+    return $s
+}
+# 20-80 % transition time of an edge of y (differential) that crosses 0 at tc, between the settled
+# levels v0 (before) and v1 (after); searched in [a,b]
+proc vx::trans {tl yl tc v0 v1 a b} {
+    set dir [expr {$v1 > $v0 ? 1 : -1}]
+    set l20 [expr {$v0 + 0.2*($v1-$v0)}]; set l80 [expr {$v0 + 0.8*($v1-$v0)}]
+    # the last crossing of 20 % before tc and the first of 80 % after
+    set t20 ""; set pt ""; set py ""
+    foreach t $tl y $yl {
+        if {$t > $tc} break
+        if {$pt ne "" && $t >= $a && (($dir > 0 && $py < $l20 && $y >= $l20) || ($dir < 0 && $py > $l20 && $y <= $l20))} {
+            set t20 [expr {$pt + ($l20-$py)*($t-$pt)/($y-$py)}]
+        }
+        set pt $t; set py $y
+    }
+    set t80 [cross $tl $yl $l80 $dir $tc $b]
+    if {$t20 eq "" || $t80 eq ""} { error "no 20/80 % points around t=$tc" }
+    return [expr {$t80-$t20}]
+}

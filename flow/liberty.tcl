@@ -1,0 +1,184 @@
+# Liberty view of the library: one file per corner AND temperature,
+#   <outdir>/ulvex_<corner>_<T>C.lib   (T = m40, 27, 125, 150; 150 C is reported, not checked)
+# from the characterisation of every cell (build/<cell>/char.tcl, bench/char_cell.tcl on the
+# Magic extraction). Deterministic: no date, fixed print precision, cells in name order.
+#
+# Usage: tclsh flow/liberty.tcl -outdir lib -build build -cells {ulx_a ulx_b} [-cellsdir cells]
+#        [-corners {hbt_typ hbt_wcs}] [-temps {-40 27 125 150}]
+set root [file dirname [file dirname [file normalize [info script]]]]
+proc die {msg} { puts stderr "liberty: error: $msg"; exit 2 }
+array set opt [list -outdir [file join $root lib] -build [file join $root build] -cells {} \
+    -cellsdir [file join $root cells] -corners {hbt_typ hbt_wcs} -temps {-40 27 125 150}]
+if {[llength $argv] % 2} { die "odd arguments" }
+foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
+if {![llength $opt(-cells)]} { die "no cells given" }
+
+proc tname {t} { return [string map {- m} $t] }
+proc libname {corner t} { return "ulvex_${corner}_[tname $t]C" }
+
+# ---- read the characterisations
+set chars {}
+foreach c [lsort $opt(-cells)] {
+    set f [file join $opt(-build) $c char.tcl]
+    if {![file exists $f]} { die "no characterisation $f (make CELL=$c char)" }
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set d [dict create]
+    foreach line [split $txt \n] { if {$line eq "" || [string index $line 0] eq "#"} continue; dict set d {*}$line }
+    set mag [file join $opt(-cellsdir) $c $c.mag]
+    if {![file exists $mag]} { die "no $mag" }
+    set fh [open $mag]; set m [read $fh]; close $fh
+    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $m -> x1 y1 x2 y2]} { die "no FIXED_BBOX in $mag" }
+    dict set d area [format %.2f [expr {($x2-$x1)*($y2-$y1)/40000.0}]]
+    lappend chars $d
+}
+# every cell must share the index
+set c0 [lindex $chars 0]
+foreach d $chars {
+    foreach k {slews_ps loads_ff} { if {[dict get $d $k] ne [dict get $c0 $k]} { die "[dict get $d cell]: $k differs from [dict get $c0 cell]" } }
+}
+set slews [dict get $c0 slews_ps]; set loads [dict get $c0 loads_ff]
+
+proc jl {l} { return [join $l ", "] }
+proc tbl {ind name tpl rows {i1 ""} {i2 ""}} {
+    set s "$ind$name ($tpl) \{\n"
+    append s "$ind  values ( \\\n"
+    set r {}
+    foreach row $rows { lappend r "$ind    \"[jl $row]\"" }
+    append s "[join $r ", \\\n"] \\\n$ind  );\n$ind\}\n"
+    return $s
+}
+# the timing group of one arc onto output pin p; inv: the pin is the N side (rise/fall swapped)
+proc timing_group {ind from type a inv sense} {
+    set sw [expr {$inv ? {rise fall fall rise} : {rise rise fall fall}}]
+    set s "${ind}timing () \{\n"
+    append s "$ind  related_pin : \"$from\" ;\n"
+    if {$type ne "combinational"} { append s "$ind  timing_type : $type ;\n" } else { append s "$ind  timing_sense : $sense ;\n" }
+    foreach {lib src} $sw {
+        append s [tbl "$ind  " cell_$lib ulx_delay [dict get $a ${src}_delay]]
+        append s [tbl "$ind  " ${lib}_transition ulx_delay [dict get $a ${src}_trans]]
+    }
+    append s "${ind}\}\n"
+    return $s
+}
+
+proc write_lib {corner t file} {
+    global chars slews loads opt
+    set key $corner/$t
+    set name [libname $corner $t]
+    set L "/*\n * $name: Ulvex npn13G2 current-mode (CML/ECL) cells, IHP SG13G2, cornerHBT $corner, [expr {$t}] C"
+    append L [expr {$t > 125 ? " (reported only: outside the checked -40..125 C range)" : ""}] ".\n"
+    append L " * Written by flow/liberty.tcl from bench/char_cell.tcl: ngspice 45 on the Magic extraction\n"
+    append L " * (parasitic R and C) with the kit's HBT models, VEE -3.3 V, VCC 0 V, tail mirror on VBIAS.\n"
+    append L " * Every logic signal is a differential pair: P is a logic pin with complementary_pin naming its N\n"
+    append L " * side. A delay runs from the input pair's differential zero crossing to the output pair's; a\n"
+    append L " * transition is the 20-80 % time of the differential signal. The N output's arcs are the same\n"
+    append L " * events as its P output's, with rise and fall exchanged.\n"
+    append L " * Power: these cells steer constant tail currents, so the static draw |VEE| x I(VEE) is the\n"
+    append L " * cell_leakage_power (mW); internal_power (fJ, on the P output only) is the energy drawn from VEE\n"
+    append L " * above that static draw around the output transition, and is close to zero.\n"
+    append L " */\n"
+    append L "library ($name) \{\n"
+    append L "  technology (cmos) ;\n  delay_model : table_lookup ;\n"
+    append L "  time_unit : \"1ps\" ;\n  voltage_unit : \"1V\" ;\n  current_unit : \"1mA\" ;\n"
+    append L "  pulling_resistance_unit : \"1kohm\" ;\n  leakage_power_unit : \"1mW\" ;\n  capacitive_load_unit (1, ff) ;\n"
+    foreach x {rise fall} {
+        append L "  input_threshold_pct_$x : 50 ;\n  output_threshold_pct_$x : 50 ;\n"
+        append L "  slew_lower_threshold_pct_$x : 20 ;\n  slew_upper_threshold_pct_$x : 80 ;\n"
+    }
+    append L "  slew_derate_from_library : 1 ;\n"
+    append L "  nom_process : 1 ;\n  nom_temperature : $t ;\n  nom_voltage : 3.3 ;\n"
+    append L "  voltage_map (VCC, 0) ;\n  voltage_map (VEE, -3.3) ;\n"
+    append L "  operating_conditions (${corner}_[tname $t]C) \{\n    process : 1 ;\n    temperature : $t ;\n    voltage : 3.3 ;\n  \}\n"
+    append L "  default_operating_conditions : ${corner}_[tname $t]C ;\n"
+    append L "  default_max_transition : [lindex $slews end] ;\n"
+    append L "  lu_table_template (ulx_delay) \{\n    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;\n"
+    append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $loads]\") ;\n  \}\n"
+    append L "  lu_table_template (ulx_cons) \{\n    variable_1 : constrained_pin_transition ;\n    variable_2 : related_pin_transition ;\n"
+    append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $slews]\") ;\n  \}\n"
+    append L "  power_lut_template (ulx_energy) \{\n    variable_1 : input_transition_time ;\n    variable_2 : total_output_net_capacitance ;\n"
+    append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $loads]\") ;\n  \}\n"
+    foreach d $chars {
+        set cell [dict get $d cell]
+        if {![dict exists $d runs $key]} { die "$cell: no characterisation at $key" }
+        set r [dict get $d runs $key]
+        set kind [dict get $d kind]
+        set arcs [dict get $r arcs]
+        append L "  cell ($cell) \{\n"
+        append L "    area : [dict get $d area] ;\n"
+        append L "    cell_leakage_power : [dict get $r leakage_mw] ;\n"
+        append L "    leakage_power () \{\n      value : [dict get $r leakage_mw] ;\n    \}\n"
+        append L "    pg_pin (VCC) \{\n      pg_type : primary_power ;\n      voltage_name : VCC ;\n    \}\n"
+        append L "    pg_pin (VEE) \{\n      pg_type : primary_ground ;\n      voltage_name : VEE ;\n    \}\n"
+        # sequential function
+        switch $kind {
+            latch { append L "    latch (IQ, IQN) \{\n      enable : \"CK\" ;\n      data_in : \"D\" ;\n    \}\n" }
+            div2 {
+                set ed [lindex [lmap a [dict keys $arcs] {expr {[lindex $a 0] eq "CK" ? [lindex $a 2] : [continue]}}] 0]
+                set clk [expr {$ed eq "falling_edge" ? "!CK" : "CK"}]
+                append L "    ff (IQ, IQN) \{\n      clocked_on : \"$clk\" ;\n      next_state : \"IQN\" ;\n    \}\n"
+            }
+            default { die "$cell: no Liberty model for bench_kind $kind" }
+        }
+        # VBIAS: the tail-mirror base, an analog input on its own track
+        append L "    pin (VBIAS) \{\n      direction : input ;\n      is_analog : true ;\n      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n    \}\n"
+        set caps [dict get $r cap_ff]
+        foreach pr [dict get $d inputs] {
+            lassign $pr p pn
+            append L "    pin ($p) \{\n      direction : input ;\n      complementary_pin : \"$pn\" ;\n"
+            append L "      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"
+            append L "      capacitance : [dict get $caps $p] ;\n      max_transition : [lindex $slews end] ;\n"
+            if {$p eq "CK"} { append L "      clock : true ;\n" }
+            if {[dict exists $r constraints [list $p CK]]} {
+                set cs [dict get $r constraints [list $p CK]]
+                foreach k {setup hold} {
+                    append L "      timing () \{\n        related_pin : \"CK\" ;\n        timing_type : ${k}_falling ;\n"
+                    append L [tbl "        " rise_constraint ulx_cons [dict get $cs ${k}_rise]]
+                    append L [tbl "        " fall_constraint ulx_cons [dict get $cs ${k}_fall]]
+                    append L "      \}\n"
+                }
+            }
+            append L "    \}\n"
+            append L "    pin ($pn) \{\n      direction : input ;\n      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"
+            append L "      capacitance : [dict get $caps $pn] ;\n      max_transition : [lindex $slews end] ;\n    \}\n"
+        }
+        foreach pr [dict get $d outputs] {
+            lassign $pr p pn
+            foreach {pin inv fn} [list $p 0 IQ $pn 1 IQN] {
+                append L "    pin ($pin) \{\n      direction : output ;\n"
+                if {!$inv} { append L "      complementary_pin : \"$pn\" ;\n" }
+                append L "      function : \"$fn\" ;\n      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"
+                append L "      max_capacitance : [lindex $loads end] ;\n"
+                foreach a [lsort [dict keys $arcs]] {
+                    lassign $a from to type
+                    if {$to ne $p} continue
+                    set sense [expr {$inv ? "negative_unate" : "positive_unate"}]
+                    append L [timing_group "      " $from $type [dict get $arcs $a] $inv $sense]
+                }
+                if {!$inv} {
+                    foreach a [lsort [dict keys $arcs]] {
+                        lassign $a from to type
+                        if {$to ne $p} continue
+                        set ad [dict get $arcs $a]
+                        append L "      internal_power () \{\n        related_pin : \"$from\" ;\n"
+                        append L [tbl "        " rise_power ulx_energy [dict get $ad rise_energy]]
+                        append L [tbl "        " fall_power ulx_energy [dict get $ad fall_energy]]
+                        append L "      \}\n"
+                    }
+                }
+                append L "    \}\n"
+            }
+        }
+        append L "  \}\n"
+    }
+    append L "\}\n"
+    set fh [open $file w]; puts -nonewline $fh $L; close $fh
+}
+
+file mkdir $opt(-outdir)
+foreach corner $opt(-corners) {
+    foreach t $opt(-temps) {
+        set f [file join $opt(-outdir) [libname $corner $t].lib]
+        write_lib $corner $t $f
+        puts "liberty: $f"
+    }
+}
