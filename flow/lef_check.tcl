@@ -92,7 +92,7 @@ if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $lef -> sw sh]} { fault "no SIZE" }
 if {![regexp {CLASS CORE ;} $lef]} { fault "MACRO is not CLASS CORE" }
 if {![regexp {SITE ulvex_slice ;} $lef]} { fault "MACRO is not on SITE ulvex_slice" }
 array set lpin {}
-foreach {- name body} [regexp -all -inline {PIN (\S+)\n(.*?)\n\s*END \1\n} $lef] {
+foreach {- name body} [regexp -all -inline {\mPIN (\S+)\n(.*?)\n\s*END \1\n} $lef] {
     set rects {}
     set ly ""
     foreach l [split $body \n] {

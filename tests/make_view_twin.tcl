@@ -1,0 +1,95 @@
+# Damaged copies ("twins") of the committed views, for the view tests that must see them fail.
+# Usage: tclsh tests/make_view_twin.tcl <kind> <in> <out> ?cell?
+#   lefmove  <cell.lef> <out.lef>        the first rectangle of the first output pin moved 1.0 um up,
+#                                        off its metal (the .mag is unchanged)
+#   libhalf  <lib> <out.lib>             every cell's cell_rise and cell_fall of the clock arc onto its
+#                                        first output pin halved
+#   libnoarc <lib> <out.lib> <cell>      every timing group of <cell> removed
+#   vlogedge <cell.v> <out.v>            the model's clock sense inverted (latch transparent on CK low,
+#                                        divider toggling on the other edge)
+#   vlogpin  <cell.v> <out.v>            the model's first output pin renamed (…_X)
+lassign $argv kind in out cell
+proc die {m} { puts stderr "error: $m"; exit 2 }
+if {$kind ni {lefmove libhalf libnoarc vlogedge vlogpin}} { die "unknown twin kind '$kind' (lefmove, libhalf, libnoarc, vlogedge, vlogpin)" }
+if {![file exists $in]} { die "no input $in" }
+set fh [open $in]; set text [read $fh]; close $fh
+set lines [split $text \n]
+set n 0
+switch $kind {
+    lefmove {
+        set inpin 0; set isout 0; set done 0
+        set res {}
+        foreach l $lines {
+            if {[regexp {^\s*PIN (\S+)} $l]} { set inpin 1; set isout 0 }
+            if {$inpin && [regexp {DIRECTION OUTPUT} $l]} { set isout 1 }
+            if {!$done && $isout && [regexp {^(\s*RECT\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(\s*;.*)$} $l -> pre x1 y1 x2 y2 post]} {
+                set l [format "%s%.3f %.3f %.3f %.3f%s" $pre $x1 [expr {$y1+1.0}] $x2 [expr {$y2+1.0}] $post]
+                set done 1; incr n
+            }
+            lappend res $l
+        }
+        set lines $res
+    }
+    libhalf {
+        # state: in a cell, in its first output pin, in the CK edge timing group, in cell_rise/fall
+        set res {}; set pin ""; set first ""; set tim 0; set rel ""; set tab 0; set depth 0
+        set buf {}
+        foreach l $lines {
+            if {[regexp {^\s*cell \((\S+)\)} $l]} { set first "" }
+            if {[regexp {^\s*pin \((\S+)\)} $l -> pin]} { set isout 0 }
+            if {[regexp {direction : output} $l] && $first eq ""} { set first $pin }
+            if {[regexp {^\s*timing \(\)} $l]} { set tim 1; set rel "" }
+            if {$tim && [regexp {related_pin : "(\S+)"} $l -> rel]} {}
+            if {$tim && [regexp {^\s*(cell_rise|cell_fall) \(} $l]} { set tab [expr {$pin eq $first && $rel eq "CK"}] }
+            if {$tim && [regexp {^\s*(rise|fall)_transition \(} $l]} { set tab 0 }
+            if {$tab && [regexp {^(\s*)"([^"]*)"(.*)$} $l -> ind vals rest]} {
+                set l "$ind\"[join [lmap v [split $vals ,] {format %.2f [expr {[string trim $v]/2.0}]}] {, }]\"$rest"
+                incr n
+            }
+            lappend res $l
+        }
+        set lines $res
+    }
+    libnoarc {
+        if {$cell eq ""} { die "libnoarc needs a cell" }
+        set res {}; set incell 0; set skip 0; set lvl 0
+        foreach l $lines {
+            if {[regexp {^\s*cell \((\S+)\)} $l -> c]} { set incell [expr {$c eq $cell}] }
+            if {$incell && !$skip && [regexp {^\s*timing \(\) \{} $l]} { set skip 1; set lvl 0; incr n }
+            if {$skip} {
+                incr lvl [expr {[regexp -all {\{} $l] - [regexp -all {\}} $l]}]
+                if {$lvl <= 0} { set skip 0 }
+                continue
+            }
+            lappend res $l
+        }
+        set lines $res
+    }
+    vlogedge {
+        set map {"if (ck === 1'b1)" "if (ck === 1'b0)" "else if (ck !== 1'b0)" "else if (ck !== 1'b1)" "posedge ck" "negedge ck" "negedge ck" "posedge ck"}
+        set res {}
+        foreach l $lines {
+            if {![string match {*$setuphold*} $l]} {
+                set m [string map $map $l]
+                if {$m ne $l} { incr n }
+                set l $m
+            }
+            lappend res $l
+        }
+        set lines $res
+    }
+    vlogpin {
+        set res {}; set name ""
+        foreach l $lines {
+            if {$name eq "" && [regexp {^\s*output (\w+)} $l -> name]} {}
+            lappend res $l
+        }
+        if {$name eq ""} { die "no output port in $in" }
+        set lines [lmap l $res {regsub -all "\\m$name\\M" $l "${name}_X"}]
+        incr n
+    }
+}
+if {$n == 0} { die "$kind: nothing to change in $in" }
+file mkdir [file dirname $out]
+set fh [open $out w]; puts -nonewline $fh [join $lines \n]; close $fh
+puts "twin $kind: $out ($n edits)"

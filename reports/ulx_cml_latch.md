@@ -1,4 +1,96 @@
-# ulx_cml_latch
+# ulx_cml_latch -- datasheet
+
+Written by `flow/datasheet.tcl` (`make CELL=ulx_cml_latch views`) from the cell's measured build outputs: every figure is
+post-layout (Magic extraction with parasitic R and C, ngspice 45, the kit's HBT models). The views it
+describes: `lef/ulx_cml_latch.lef`, `lib/ulvex_<corner>_<T>C.lib`, `verilog/ulx_cml_latch.v`, and the hand CDL
+`cells/ulx_cml_latch/ulx_cml_latch.cdl` (the schematic the kit's KLayout LVS reads; never derived from the layout).
+
+## Function
+
+Two-level series-gated current-mode D latch: transparent while CK-CKN > 0 (Q-QN follows D-DN), holds while CK-CKN < 0.
+
+Every logic signal is a differential pair (P, N); the logic value is the sign of P-N, and the Liberty
+and Verilog views model P as the logic pin with `complementary_pin` N. Delays are measured between
+differential zero crossings.
+
+## Pins
+
+| pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |
+|---|---|---|---|---|
+| VEE | inout | ground (Metal1) | - | -3.3 V rail, metal1 at the bottom |
+| VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
+| VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2 mA reference), metal3 track at y = 3.1 um |
+| D | input | signal (Metal3) | 4.329 | data, CML level (0 / -swing) |
+| DN | input | signal (Metal3) | 5.079 | data, N side |
+| CK | input | signal (Metal3) | 4.93 | clock, one Vbe below the data level |
+| CKN | input | signal (Metal3) | 5.98 | clock, N side |
+| Q | output | signal (Metal3) | - | output |
+| QN | output | signal (Metal3) | - | output, N side |
+
+## Supply and headroom
+
+VCC = 0 V, VEE = -3.3 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
+Worst npn13G2 Vce over the checked range: 1.371 V (XQC1.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
+power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
+energy drawn above that static draw per output transition (fJ, near zero).
+
+## Layout
+
+![layout of ulx_cml_latch](img/ulx_cml_latch_layout.png)
+
+31.000 x 31.200 um (967.20 um^2), CLASS CORE on SITE `ulvex_slice` (0.2 x 31.2 um: the slice pitch), SYMMETRY X.
+
+## Post-layout waveform
+
+![waveform of ulx_cml_latch](img/ulx_cml_latch_wave.png)
+
+hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_cml_latch hbt_typ 27 C: 24 half-cycles x 1 outputs, 6 edges, largest edge time difference 0.10 ps (2.3 % of the delay), swing Q 297 mV, QN 297 mV; Verilog -Ttyp
+
+## Over corners and temperatures
+
+Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables), rise / fall of the output pair.
+
+| corner | T (C) | swing (mV) | rate | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
+|---|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | 304.1 | - | 4.13 / 4.10 | 3.38 / 3.05 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.54 / 4.42 | 6.4638 | 967.20 |
+| hbt_typ | 27 | 301.2 | - | 4.45 / 4.42 | 3.51 / 3.20 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.64 / 4.51 | 6.4807 | 967.20 |
+| hbt_typ | 125 | 297.1 | - | 4.92 / 4.90 | 3.74 / 3.46 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.92 / 4.80 | 6.5060 | 967.20 |
+| hbt_typ | 150 (reported) | 295.9 | - | 5.06 / 5.05 | 3.83 / 3.55 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.03 / 4.90 | 6.5132 | 967.20 |
+| hbt_wcs | -40 | 302.4 | - | 4.68 / 4.65 | 3.73 / 3.40 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.96 / 4.83 | 6.4512 | 967.20 |
+| hbt_wcs | 27 | 298.4 | - | 5.05 / 5.02 | 3.88 / 3.57 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.07 / 4.93 | 6.4629 | 967.20 |
+| hbt_wcs | 125 | 291.6 | - | 5.59 / 5.57 | 4.15 / 3.88 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.39 / 5.27 | 6.4787 | 967.20 |
+| hbt_wcs | 150 (reported) | 289.5 | - | 5.75 / 5.74 | 4.25 / 3.98 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.51 / 5.39 | 6.4832 | 967.20 |
+
+Swing and rate: `bench/run_cell.tcl` (`build/ulx_cml_latch/results.json`); delays, constraints and power: the Liberty files.
+Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
+
+## Next to the kit's CMOS cells
+
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+
+| cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
+|---|---|---|---|---|---|
+| ulx_cml_latch | hbt_typ 27 C, VEE -3.3 V | 967.20 | 4.45 / 4.42 | 6.4807 mW | 5 ps, 2 fF |
+| ulx_cml_latch | hbt_wcs 125 C, VEE -3.3 V | 967.20 | 5.59 / 5.57 | 6.4787 mW | 5 ps, 2 fF |
+| sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dfrbp_1 | slow 1.08 V 125 C | 52.6176 | 293.4 / 269.9 | 2634 pW (leakage) | 18.6 ps, 1.0 fF |
+
+The CMOS cells draw almost nothing when idle and C V^2 f when switching; these cells draw their tail
+current at every rate, which buys clock-to-Q delays of a few ps.
+
+## Checks (make test, tests/suite/70_views.tcl)
+
+- LEF pins on the .mag's port shapes (`flow/lef_check.tcl`); committed LEF and Liberty equal regenerated ones.
+- One arc re-simulated on the extraction within 10 % of the Liberty table (`bench/arc_check.tcl`).
+- ngspice on the extraction against the Verilog model, cycle by cycle, at hbt_typ and hbt_wcs (`bench/model_check.tcl`).
+- OpenSTA reads every Liberty file and times a netlist of every cell (`flow/sta_check.tcl`).
+- CDL, LEF, Liberty and Verilog name the same pins (`flow/pins_check.tcl`).
+
+## Post-layout bench (bench/run_cell.tcl)
 
 Measured post-layout on the Magic extraction (parasitic R and C) with the kit's HBT models;
 generated by `flow/report_cell.tcl` from `build/ulx_cml_latch/results.json`.
