@@ -51,7 +51,7 @@ proc f2 {v} { return [format %.2f $v] }
 # ------------------------------------------------------------------ measurements of one transient
 # events: list of {t pin} (pin D or CK: the input pair whose ramp is centred at t); returns for each
 # event that moves an output pair: {event_index outpair dir delay_s trans_s energy_j}
-proc analyse {dir events tstop edge} {
+proc analyse {dir events tstop edge {tskip 0}} {
     set cols [vx::readdat [file join $dir tran.dat]]
     set tl [vx::col $cols time]
     set iv [vx::col $cols i(vee)]
@@ -64,6 +64,7 @@ proc analyse {dir events tstop edge} {
         set y [vx::diff $cols $pr]
         for {set k 0} {$k < $n} {incr k} {
             lassign [lindex $events $k] te pin
+            if {$te < $tskip} continue
             set a [expr {$te-$edge/2-1e-12}]
             set b [expr {$k+1 < $n ? [lindex $events $k+1 0]-$edge/2-1e-12 : $tstop}]
             set tc [vx::cross $tl $y 0 0 $te $b]
@@ -91,50 +92,127 @@ proc latch_arc_deck {corner temp slew load} {
     return [list [vx::deck $corner $temp "arc s=$slew l=$load" $st -load $load -control [vx::tran_control $tstop 0.5e-12]] \
         [lmap x $ev {lrange $x 0 1}] $tstop $e]
 }
-# divider (and any clocked-only cell): a square clock, CK high first, 6 edges 100 ps apart
+# clocked cells without a transparent path (divider, 1:2 demux): a square clock, CK high first,
+# edges 100 ps apart (6, or 9 with data); a cell with data gets a data pattern that changes half way between clock
+# edges and makes every output move on every update edge (D at edge k = floor(k/2) mod 2), and the
+# first 4 edges (which clear the pipeline) are not measured.
 proc clock_arc_deck {corner temp slew load} {
     set e [edge_of $slew]
+    set hasD [expr {"D" in $vx::pins}]
+    set nedge [expr {$hasD ? 9 : 6}]
     set ev {}
     set v 1
-    for {set k 1} {$k <= 6} {incr k} { set v [expr {1-$v}]; lappend ev [list [expr {$k*100e-12}] CK $v] }
-    set st [vx::pwl cr 1 [lmap x $ev {list [lindex $x 0] [lindex $x 2]}] $e]
-    set tstop 700e-12
-    set ic [list q 0 qn [expr {-$vx::sw}]]
+    for {set k 1} {$k <= $nedge} {incr k} {
+        set v [expr {1-$v}]; lappend ev [list [expr {$k*100e-12}] CK $v]
+        if {$hasD} { lappend ev [list [expr {$k*100e-12+50e-12}] D [expr {(($k+1)/2) % 2}]] }
+    }
+    set st [vx::pwl cr 1 [lmap x $ev {expr {[lindex $x 1] eq "CK" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e]
+    if {$hasD} { append st [vx::pwl dr 0 [lmap x $ev {expr {[lindex $x 1] eq "D" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e] }
+    set tstop [expr {($nedge+1)*100e-12}]
+    set ic {}
+    if {!$hasD} { foreach pr $vx::outputs { lassign $pr p n; lappend ic [vx::net $p] 0 [vx::net $n] [expr {-$vx::sw}] } }
     return [list [vx::deck $corner $temp "arc s=$slew l=$load" $st -load $load -ic $ic -control [vx::tran_control $tstop 0.5e-12]] \
-        [lmap x $ev {lrange $x 0 1}] $tstop $e]
+        [lmap x $ev {lrange $x 0 1}] $tstop $e [expr {$hasD ? 450e-12 : 0}]]
 }
 # latch constraint run: CK falls (closes) at 80 ps; D (from init) changes at 80 ps + off (|off| <= 32 ps);
 # the state is read 150 ps after the closing edge.
-# Returns the final differential output sign check deck.
-proc latch_cons_deck {corner temp ckslew dslew init off} {
+proc latch_cons_deck {corner temp ckslew dslew init off sp} {
     set st [vx::pwl cr 1 {{80e-12 0}} [edge_of $ckslew]]
     append st [vx::pwl dr $init [list [list [expr {80e-12+$off}] [expr {1-$init}]]] [edge_of $dslew]]
     set ctl "save v(q) v(qn)\ntran 0.125p 230p 0 0.5p\nlet vd = v(q)-v(qn)\nlet vend = vd\[length(vd)-1\]\necho RES vend \$&vend\n"
     return [vx::deck $corner $temp "cons" $st -control $ctl]
 }
+# 1:2 demux constraint run for one output: its sampling clock edge at 60 ps (the clock starts at
+# the other level), then edges every 50 ps; D (from init) changes at 60 ps + off (|off| <= 16 ps); the output is
+# read 25 ps after its update edge (lag half periods after the sampling edge).
+proc demux_cons_deck {corner temp ckslew dslew init off sp} {
+    set out [dict get $sp out]; set lag [dict get $sp lag]
+    set c0 [expr {[dict get $sp edge] eq "falling" ? 1 : 0}]
+    set ev {}; set v $c0
+    for {set k 0} {$k <= $lag} {incr k} { set v [expr {1-$v}]; lappend ev [list [expr {60e-12+$k*50e-12}] $v] }
+    set st [vx::pwl cr $c0 $ev [edge_of $ckslew]]
+    append st [vx::pwl dr $init [list [list [expr {60e-12+$off}] [expr {1-$init}]]] [edge_of $dslew]]
+    set tstop [expr {60e-12+$lag*50e-12+25e-12}]
+    set a [vx::net [lindex $out 0]]; set b [vx::net [lindex $out 1]]
+    set ctl "save v($a) v($b)\ntran 0.25p [format %.4e $tstop] 0 1p\nlet vd = v($a)-v($b)\nlet vend = vd\[length(vd)-1\]\necho RES vend \$&vend\n"
+    return [vx::deck $corner $temp "cons" $st -control $ctl]
+}
+# 1:2 demux function discovery: 10 clock cycles at 10 GHz, pseudo-random data at two bits per cycle;
+# for each output pair: the clock edge it updates on and how many half periods (lag) before that
+# edge its bit was sampled. R(key,seq) = dict {Q0 QN0} -> {update rise|fall lag m}
+proc demux_discover {corner temp cb} {
+    set seed 4321
+    set ev {}; set bits {}; set v 1
+    for {set k 1} {$k <= 20} {incr k} {
+        set v [expr {1-$v}]; lappend ev [list [expr {$k*50e-12}] CK $v]
+        set seed [expr {(1103515245*$seed + 12345) % 2147483648}]
+        lappend bits [expr {($seed >> 16) & 1}]
+    }
+    set dev {}
+    foreach b $bits x $ev { lappend dev [list [expr {[lindex $x 0]-25e-12}] $b] }
+    set e [edge_of 5]
+    set st [vx::pwl cr 1 [lmap x $ev {list [lindex $x 0] [lindex $x 2]}] $e]
+    append st [vx::pwl dr [lindex $bits 0] [lrange $dev 1 end] $e]
+    set deck [vx::deck $corner $temp discover $st -control [vx::tran_control 1050e-12 0.5e-12]]
+    vx::sim [file join $::rundir ${corner}_T$temp discover] $deck [list apply {{key ev bits cb dir res} {
+        set cols [vx::readdat [file join $dir tran.dat]]
+        set tl [vx::col $cols time]
+        set seq [dict create]
+        foreach pr $vx::outputs {
+            set y [vx::diff $cols $pr]
+            set dirs {}
+            foreach c [vx::crossings $tl $y 0.05] {
+                set tc [lindex $c 0]; set last ""
+                foreach x $ev { if {[lindex $x 0] < $tc} { set last $x } }
+                if {$last ne "" && [lindex $last 0] > 200e-12} { lappend dirs [expr {[lindex $last 2] ? "rise" : "fall"}] }
+            }
+            set dirs [lsort -unique $dirs]
+            if {[llength $dirs] != 1} { puts stderr "error: $key: output [lindex $pr 0] moves on clock edges '$dirs' (one edge expected)"; exit 3 }
+            set u [lindex $dirs 0]
+            set found ""
+            for {set m 0} {$m <= 5 && $found eq ""} {incr m} {
+                set ok 1; set n 0
+                for {set k 5} {$k < 20} {incr k} {
+                    set x [lindex $ev $k]
+                    if {([lindex $x 2] ? "rise" : "fall") ne $u || $k-$m < 0} continue
+                    set val [expr {[vx::interp $tl $y [expr {[lindex $x 0]+25e-12}]] > 0}]
+                    if {$val != [lindex $bits [expr {$k-$m}]]} { set ok 0; break }
+                    incr n
+                }
+                if {$ok && $n >= 5} { set found $m }
+            }
+            if {$found eq ""} { puts stderr "error: $key: output [lindex $pr 0] is no delayed copy of D sampled on a clock edge"; exit 3 }
+            dict set seq $pr [list update $u lag $found]
+        }
+        set ::R($key,seq) $seq
+        {*}$cb
+    }} $corner/$temp $ev $bits [list $cb $corner $temp]]
+}
 
 # ------------------------------------------------------------------ jobs
 array set R {}
-# arcs: R(key,arc,<from>,<to>,<slew_i>,<load_j>) = list of {dir delay trans energy}
+# arcs: R(key,meas,<slew_i>,<load_j>) = list of {pin out dir delay trans energy related_edge}
 proc arc_jobs {corner temp} {
     global SLEWS LOADS
     set key $corner/$temp
     for {set i 0} {$i < [llength $SLEWS]} {incr i} {
         for {set j 0} {$j < [llength $LOADS]} {incr j} {
+            set skip 0
             if {$vx::kind eq "latch"} {
                 lassign [latch_arc_deck $corner $temp [lindex $SLEWS $i] [lindex $LOADS $j]] deck ev tstop e
             } else {
-                lassign [clock_arc_deck $corner $temp [lindex $SLEWS $i] [lindex $LOADS $j]] deck ev tstop e
+                lassign [clock_arc_deck $corner $temp [lindex $SLEWS $i] [lindex $LOADS $j]] deck ev tstop e skip
             }
             set dir [file join $::rundir ${corner}_T$temp arc_${i}_$j]
-            vx::sim $dir $deck [list apply {{key i j ev tstop e dir res} {
-                foreach m [analyse $dir $ev $tstop $e] {
+            vx::sim $dir $deck [list apply {{key i j ev tstop e skip dir res} {
+                foreach m [analyse $dir $ev $tstop $e $skip] {
                     lassign $m k pr d delay tr en
                     lassign [lindex $ev $k] te pin
+                    if {$te < $skip} continue
                     # the edge of the related pin: rising/falling for CK, for D the data direction
                     lappend ::R($key,meas,$i,$j) [list $pin [lindex $pr 0] $d $delay $tr $en [clk_dir $ev $k]]
                 }
-            }} $key $i $j $ev $tstop $e]
+            }} $key $i $j $ev $tstop $e $skip]
         }
     }
 }
@@ -147,54 +225,69 @@ proc clk_dir {ev k} {
     return [expr {$v ? "rise" : "fall"}]
 }
 
-# constraint bisection: kind setup|hold, ddir rise|fall (data edge direction)
-proc cons_job {corner temp i j kind ddir} {
-    global SLEWS
-    set init [expr {$ddir eq "rise" ? 0 : 1}]
+# constraint bisection: kind setup|hold, ddir rise|fall (data edge direction), sp: the run
+# {deck latch|demux edge falling|rising out {P N} lag m}; R(key,cons,edge,kind,ddir,i,j)
+proc cons_job {corner temp i j kind ddir sp} {
     set key $corner/$temp
+    set g [dict get $sp edge],$kind,$ddir,$i,$j
     # setup: offset -s (data before clock); pass if final state = new value; find min s
     # hold : offset +h (data after clock); pass if final state = old value; find min h
-    set st [dict create lo -32e-12 hi 32e-12 n 0 phase lo]
-    set ::B($key,$kind,$ddir,$i,$j) $st
-    cons_step $corner $temp $i $j $kind $ddir -32e-12
+    set w [expr {[dict get $sp deck] eq "latch" ? 32e-12 : 16e-12}]
+    set ::B($key,$g) [dict create lo -$w hi $w n 0 phase lo]
+    cons_step $corner $temp $i $j $kind $ddir $sp -$w
 }
 proc cons_pass {kind init vend} {
     set newv [expr {1-$init}]
     set want [expr {$kind eq "setup" ? $newv : $init}]
     return [expr {$want ? $vend > 0 : $vend < 0}]
 }
-proc cons_step {corner temp i j kind ddir x} {
+proc cons_step {corner temp i j kind ddir sp x} {
     global SLEWS RES
     set key $corner/$temp
+    set g [dict get $sp edge],$kind,$ddir,$i,$j
     set init [expr {$ddir eq "rise" ? 0 : 1}]
-    set b $::B($key,$kind,$ddir,$i,$j)
-    dict incr b n
-    set ::B($key,$kind,$ddir,$i,$j) $b
+    dict incr ::B($key,$g) n
     set off [expr {$kind eq "setup" ? -$x : $x}]
-    set deck [latch_cons_deck $corner $temp [lindex $SLEWS $j] [lindex $SLEWS $i] $init $off]
-    set dir [file join $::rundir ${corner}_T$temp ${kind}_${ddir}_${i}_${j}_[dict get $b n]]
-    vx::sim $dir $deck [list apply {{corner temp i j kind ddir x dir res} {
+    set deck [[dict get $sp deck]_cons_deck $corner $temp [lindex $SLEWS $j] [lindex $SLEWS $i] $init $off $sp]
+    set dir [file join $::rundir ${corner}_T$temp ${kind}_[dict get $sp edge]_${ddir}_${i}_${j}_[dict get $::B($key,$g) n]]
+    vx::sim $dir $deck [list apply {{corner temp i j kind ddir sp x dir res} {
         set key $corner/$temp
-        set b $::B($key,$kind,$ddir,$i,$j)
+        set g [dict get $sp edge],$kind,$ddir,$i,$j
+        set b $::B($key,$g)
         set init [expr {$ddir eq "rise" ? 0 : 1}]
         set ok [cons_pass $kind $init [dict get $res vend]]
         set ph [dict get $b phase]
         if {$ph eq "lo"} {
-            if {$ok} { puts stderr "error: $key $kind $ddir passes at the lowest offset [expr {$x*1e12}] ps"; exit 3 }
-            dict set b phase hi; set ::B($key,$kind,$ddir,$i,$j) $b
-            cons_step $corner $temp $i $j $kind $ddir [dict get $b hi]; return
+            if {$ok} { puts stderr "error: $key $g passes at the lowest offset [expr {$x*1e12}] ps"; exit 3 }
+            dict set b phase hi; set ::B($key,$g) $b
+            cons_step $corner $temp $i $j $kind $ddir $sp [dict get $b hi]; return
         }
         if {$ph eq "hi"} {
-            if {!$ok} { puts stderr "error: $key $kind $ddir fails at the highest offset [expr {$x*1e12}] ps"; exit 3 }
+            if {!$ok} { puts stderr "error: $key $g fails at the highest offset [expr {$x*1e12}] ps"; exit 3 }
             dict set b phase bis
         } else {
             if {$ok} { dict set b hi $x } else { dict set b lo $x }
         }
-        set ::B($key,$kind,$ddir,$i,$j) $b
+        set ::B($key,$g) $b
         set lo [dict get $b lo]; set hi [dict get $b hi]
-        if {$hi - $lo <= $::RES*1.0001} { set ::R($key,cons,$kind,$ddir,$i,$j) $hi; return }
-        cons_step $corner $temp $i $j $kind $ddir [expr {($lo+$hi)/2.0}]
-    }} $corner $temp $i $j $kind $ddir $x]
+        if {$hi - $lo <= $::RES*1.0001} { set ::R($key,cons,$g) $hi; return }
+        cons_step $corner $temp $i $j $kind $ddir $sp [expr {($lo+$hi)/2.0}]
+    }} $corner $temp $i $j $kind $ddir $sp $x]
+}
+# the demux's constraint runs once its function is known: one per sampling edge, at the first
+# index point only (the tables are scalar: these runs cost five latches each)
+proc demux_cons_jobs {corner temp} {
+    set key $corner/$temp
+    set done {}
+    dict for {pr s} $::R($key,seq) {
+        set u [dict get $s update]; set lag [dict get $s lag]
+        set sdir [expr {$lag % 2 ? ($u eq "rise" ? "fall" : "rise") : $u}]
+        set edge [expr {$sdir eq "rise" ? "rising" : "falling"}]
+        if {$edge in $done} continue
+        lappend done $edge
+        lappend ::R($key,consedges) $edge
+        foreach k {setup hold} { foreach d {rise fall} { cons_job $corner $temp 0 0 $k $d [list deck demux edge $edge out $pr lag $lag] } }
+    }
 }
 
 # input capacitance (AC 1 GHz, in series with the pin) and static current, per logic state
@@ -227,10 +320,12 @@ foreach corner $opt(-corners) {
         if {$vx::kind eq "latch"} {
             for {set i 0} {$i < [llength $SLEWS]} {incr i} {
                 for {set j 0} {$j < [llength $SLEWS]} {incr j} {
-                    foreach k {setup hold} { foreach d {rise fall} { cons_job $corner $temp $i $j $k $d } }
+                    foreach k {setup hold} { foreach d {rise fall} { cons_job $corner $temp $i $j $k $d {deck latch edge falling} } }
                 }
             }
+            set R($corner/$temp,consedges) falling
         }
+        if {$vx::kind eq "demux2"} { demux_discover $corner $temp demux_cons_jobs }
     }
 }
 vx::wait
@@ -292,21 +387,29 @@ foreach corner $opt(-corners) {
             dict set arcout $a $ad
         }
         dict set r arcs $arcout
-        if {$vx::kind eq "latch"} {
-            set cons [dict create]
-            foreach k {setup hold} {
-                foreach d {rise fall} {
-                    set rows {}
-                    for {set i 0} {$i < $nS} {incr i} {
-                        set row {}
-                        for {set j 0} {$j < $nS} {incr j} { lappend row [f2 [expr {1e12*$R($key,cons,$k,$d,$i,$j)}]] }
-                        lappend rows $row
+        # constraints of D against each clock edge that samples it (latch: 2 x 2 tables; demux:
+        # the first index point only)
+        if {[info exists R($key,consedges)]} {
+            set allc [dict create]
+            foreach edge [lsort $R($key,consedges)] {
+                set cons [dict create]
+                set n [expr {$vx::kind eq "latch" ? $nS : 1}]
+                foreach k {setup hold} {
+                    foreach d {rise fall} {
+                        set rows {}
+                        for {set i 0} {$i < $n} {incr i} {
+                            set row {}
+                            for {set j 0} {$j < $n} {incr j} { lappend row [f2 [expr {1e12*$R($key,cons,$edge,$k,$d,$i,$j)}]] }
+                            lappend rows $row
+                        }
+                        dict set cons ${k}_$d $rows
                     }
-                    dict set cons ${k}_$d $rows
                 }
+                dict set allc [list D CK $edge] $cons
             }
-            dict set r constraints [dict create {D CK} $cons]
+            dict set r constraints $allc
         }
+        if {[info exists R($key,seq)]} { dict set r seq $R($key,seq) }
         dict set runs $key $r
     }
 }

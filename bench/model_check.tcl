@@ -12,7 +12,7 @@
 # with the first load of the index, as the model's delays are. The Verilog bench gets the same
 # events at the inputs' differential zero crossings.
 # Checks: (1) at the end of every half clock cycle the sign of each output pair in ngspice equals
-# the model's value (0/1; X fails); (2) the output edges pair one to one and each ngspice crossing
+# the model's value (0/1; X fails, except up to 6 leading samples of a pipelined cell); (2) the output edges pair one to one and each ngspice crossing
 # lies within -tol of the model's path delay (10 %) of the model's edge, or 0.5 ps, whichever is
 # larger; (3) every output's single-ended swing reaches the cell's stated swing.
 # Prints "MODEL PASS <cell> <corner> <T>" or the mismatches; exit 1 on a mismatch.
@@ -111,14 +111,22 @@ foreach line [split $vlog \n] {
 }
 if {[llength $vs] != [llength $samples]} { lappend faults "Verilog bench printed [llength $vs] samples, expected [llength $samples]" }
 set maxdt 0.0; set nedges 0; set mism 0
-set k 0
 foreach pr $vx::outputs {
     set y [vx::diff $cols $pr]
+    set k [lsearch -exact $outs [lindex $pr 0]]   ;# its column in the model's printout
+    # from a quarter period after the model's output is first known (X at power-up)
+    set tknown 0
+    foreach x $vevs { if {[string index [lindex $x 1] $k] ne "x"} { set tknown [lindex $x 0]; break } }
+    set t0 [expr {$tknown + $T/4}]
     # (1) samples
-    set i 0
+    set i 0; set lead 1
     foreach t $samples s $vs {
         set sv [vx::interp $tl $y $t]
         set mv [string index [lindex $s 1] $k]
+        # a pipelined cell (1:2 demux) is unknown in the model until its first data has passed:
+        # leading X samples are skipped, at most 6 (three clock cycles)
+        if {$lead && $mv eq "x" && $i < 6} { incr i; continue }
+        set lead 0
         set sp [expr {$sv > 0 ? 1 : 0}]
         if {$mv ne $sp} {
             incr mism
@@ -134,8 +142,8 @@ foreach pr $vx::outputs {
         if {$prev ne "" && $prev ne "x" && $b ne "x" && $b ne $prev} { lappend medges [list $t [expr {$b ? 1 : -1}]] }
         set prev $b
     }
-    set sedges [lmap c [vx::crossings $tl $y 0.05] {expr {[lindex $c 0] > $T/4 ? $c : [continue]}}]
-    set medges [lmap c $medges {expr {[lindex $c 0] > $T/4 ? $c : [continue]}}]
+    set sedges [lmap c [vx::crossings $tl $y 0.05] {expr {[lindex $c 0] > $t0 ? $c : [continue]}}]
+    set medges [lmap c $medges {expr {[lindex $c 0] > $t0 ? $c : [continue]}}]
     if {[llength $medges] != [llength $sedges]} {
         lappend faults "[lindex $pr 0]: ngspice has [llength $sedges] output edges, the model [llength $medges]"
     } else {
@@ -157,13 +165,12 @@ foreach pr $vx::outputs {
     foreach p $pr {
         set v [vx::col $cols "v([vx::net $p])"]
         set hi {}; set lo {}
-        foreach t $samples { set x [vx::interp $tl $v $t]; set dd [vx::interp $tl $y $t]; if {($dd > 0) == ($p eq [lindex $pr 0])} { lappend hi $x } else { lappend lo $x } }
+        foreach t $samples { if {$t < $t0} continue; set x [vx::interp $tl $v $t]; set dd [vx::interp $tl $y $t]; if {($dd > 0) == ($p eq [lindex $pr 0])} { lappend hi $x } else { lappend lo $x } }
         if {![llength $hi] || ![llength $lo]} { lappend faults "$p never toggles"; continue }
         set swing [expr {1000*([tcl::mathfunc::min {*}$hi] - [tcl::mathfunc::max {*}$lo])}]
         lappend swings [format "%s %.0f mV" $p $swing]
         if {$swing < $::P::stated_swing_mv} { lappend faults [format "%s swing %.0f mV < stated %s mV" $p $swing $::P::stated_swing_mv] }
     }
-    incr k
 }
 if {$mism > 8} { lappend faults "... $mism sample mismatches in all" }
 set summary [format "%d half-cycles x %d outputs, %d edges, largest edge time difference %.2f ps (%.1f %% of the delay), swing %s; Verilog -T%s" \

@@ -117,6 +117,21 @@ proc write_lib {corner t file} {
                 set clk [expr {$ed eq "falling_edge" ? "!CK" : "CK"}]
                 append L "    ff (IQ, IQN) \{\n      clocked_on : \"$clk\" ;\n      next_state : \"IQN\" ;\n    \}\n"
             }
+            demux2 {
+                # each output is D sampled on one clock edge and passed on to the edge it updates on
+                # (lag half periods later): a chain of ff groups, one per clock edge
+                if {![dict exists $r seq]} { die "$cell: no function found for the demux outputs" }
+                dict for {pr sq} [dict get $r seq] {
+                    set o [lindex $pr 0]; set u [dict get $sq update]; set lag [dict get $sq lag]
+                    set prev D
+                    for {set j 0} {$j <= $lag} {incr j} {
+                        set dj [expr {($lag-$j) % 2 ? ($u eq "rise" ? "fall" : "rise") : $u}]
+                        set var [expr {$j == $lag ? "I$o" : "I${o}_S$j"}]
+                        append L "    ff ($var, ${var}N) \{\n      clocked_on : \"[expr {$dj eq "rise" ? "CK" : "!CK"}]\" ;\n      next_state : \"$prev\" ;\n    \}\n"
+                        set prev $var
+                    }
+                }
+            }
             default { die "$cell: no Liberty model for bench_kind $kind" }
         }
         # VBIAS: the tail-mirror base, an analog input on its own track
@@ -128,13 +143,19 @@ proc write_lib {corner t file} {
             append L "      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"
             append L "      capacitance : [dict get $caps $p] ;\n      max_transition : [lindex $slews end] ;\n"
             if {$p eq "CK"} { append L "      clock : true ;\n" }
-            if {[dict exists $r constraints [list $p CK]]} {
-                set cs [dict get $r constraints [list $p CK]]
-                foreach k {setup hold} {
-                    append L "      timing () \{\n        related_pin : \"CK\" ;\n        timing_type : ${k}_falling ;\n"
-                    append L [tbl "        " rise_constraint ulx_cons [dict get $cs ${k}_rise]]
-                    append L [tbl "        " fall_constraint ulx_cons [dict get $cs ${k}_fall]]
-                    append L "      \}\n"
+            if {[dict exists $r constraints]} {
+                dict for {ck cs} [dict get $r constraints] {
+                    lassign $ck cp rel edge
+                    if {$cp ne $p} continue
+                    foreach k {setup hold} {
+                        append L "      timing () \{\n        related_pin : \"$rel\" ;\n        timing_type : ${k}_$edge ;\n"
+                        foreach x {rise fall} {
+                            set rows [dict get $cs ${k}_$x]
+                            set tpl [expr {[llength $rows] == 1 && [llength [lindex $rows 0]] == 1 ? "scalar" : "ulx_cons"}]
+                            append L [tbl "        " ${x}_constraint $tpl $rows]
+                        }
+                        append L "      \}\n"
+                    }
                 }
             }
             append L "    \}\n"
@@ -143,7 +164,8 @@ proc write_lib {corner t file} {
         }
         foreach pr [dict get $d outputs] {
             lassign $pr p pn
-            foreach {pin inv fn} [list $p 0 IQ $pn 1 IQN] {
+            set iv [expr {$kind eq "demux2" ? "I$p" : "IQ"}]
+            foreach {pin inv fn} [list $p 0 $iv $pn 1 ${iv}N] {
                 append L "    pin ($pin) \{\n      direction : output ;\n"
                 if {!$inv} { append L "      complementary_pin : \"$pn\" ;\n" }
                 append L "      function : \"$fn\" ;\n      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"

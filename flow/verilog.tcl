@@ -46,6 +46,7 @@ proc cons {pin type tbl} {
     set r {}
     foreach m {min typ max} {
         set t [lib::timings [lib::pin [dict get $::C $m] $pin] CK $type]
+        if {[llength $t] != 1} { die "$::cell: [llength $t] $type groups on $pin" }
         lappend r [lindex [lib::table [lindex $t 0] $tbl] 0 0]
     }
     return [join $r :]
@@ -73,49 +74,85 @@ foreach pr $ipairs {
     append v "  reg $r;\n  always @($p or $n)\n    if ($p === ~$n) $r = $p;\n    else if (($p ^ $n) === 1'bx) $r = 1'bx;\n"
 }
 append v "  reg notifier;\n"
-set seq [lindex [concat [lib::sub $ct latch] [lib::sub $ct ff]] 0]
-set stype [dict get $seq type]
+set latches [lib::sub $ct latch]
+set regs {}
+set ffs [lib::sub $ct ff]
 set spec ""
-switch $stype {
-    latch {
-        set en [lib::attr $seq enable]; set din [lib::attr $seq data_in]
-        if {$en ne "CK" || $din ne "D"} { die "$cell: latch enable $en data $din not modelled" }
-        append v "  reg iq;\n"
-        append v "  // transparent while CK is high, holds while it is low\n"
-        append v "  always @(d or ck)\n    if (ck === 1'b1) iq = d;\n    else if (ck !== 1'b0) iq = 1'bx;\n"
-        append v "  always @(notifier) iq = 1'bx;\n"
-        foreach pr $pairs {
-            lassign $pr p n
-            append v "  buf (${p}, iq);\n  not (${n}, iq);\n"
-            foreach o [list $p $n] {
-                set e [trip $o CK rising_edge cell_rise]; set f [trip $o CK rising_edge cell_fall]
-                append spec "    (CK, CKN *> $o) = ($e, $f);\n"
-                set e [trip $o D combinational cell_rise]; set f [trip $o D combinational cell_fall]
-                append spec "    (D, DN *> $o) = ($e, $f);\n"
-            }
-        }
-        append spec "    \$setuphold(negedge CK, posedge D, [cons D setup_falling rise_constraint], [cons D hold_falling rise_constraint], notifier);\n"
-        append spec "    \$setuphold(negedge CK, negedge D, [cons D setup_falling fall_constraint], [cons D hold_falling fall_constraint], notifier);\n"
+# constraints of D: every setup/hold group, by clock edge
+proc setuphold {} {
+    set s ""
+    if {[catch {lib::pin [dict get $::C typ] D}]} { return "" }
+    foreach edge {rising falling} {
+        if {![llength [lib::timings [lib::pin [dict get $::C typ] D] CK setup_$edge]]} continue
+        set ve [expr {$edge eq "rising" ? "posedge" : "negedge"}]
+        append s "    \$setuphold($ve CK, posedge D, [cons D setup_$edge rise_constraint], [cons D hold_$edge rise_constraint], notifier);\n"
+        append s "    \$setuphold($ve CK, negedge D, [cons D setup_$edge fall_constraint], [cons D hold_$edge fall_constraint], notifier);\n"
     }
-    ff {
-        set clk [lib::attr $seq clocked_on]; set nx [lib::attr $seq next_state]
-        if {$clk ni {CK !CK} || $nx ne "IQN"} { die "$cell: ff clocked_on $clk next_state $nx not modelled" }
-        set edge [expr {$clk eq "CK" ? "posedge" : "negedge"}]
-        set tt [expr {$clk eq "CK" ? "rising_edge" : "falling_edge"}]
-        append v "  reg iq;  // no reset: the power-up state is either; a test bench sets it (dut.iq)\n"
-        append v "  // toggles on every [expr {$clk eq "CK" ? "rising" : "falling"}] edge of CK (differential)\n"
-        append v "  always @($edge ck) iq <= ~iq;\n"
-        append v "  always @(ck) if (ck !== 1'b0 && ck !== 1'b1) iq <= 1'bx;\n"
-        foreach pr $pairs {
-            lassign $pr p n
-            append v "  buf (${p}, iq);\n  not (${n}, iq);\n"
-            foreach o [list $p $n] {
-                append spec "    (CK, CKN *> $o) = ([trip $o CK $tt cell_rise], [trip $o CK $tt cell_fall]);\n"
-            }
-        }
-    }
-    default { die "$cell: no model for $stype" }
+    return $s
 }
+# path delays of every output pair from CK (its edge arc) and, where the Liberty has it, from D
+proc paths {pairs} {
+    set s ""
+    foreach pr $pairs {
+        foreach o $pr {
+            set p [lib::pin [dict get $::C typ] $o]
+            foreach t [lib::timings $p CK *_edge] {
+                set tt [lib::attr $t timing_type]
+                append s "    (CK, CKN *> $o) = ([trip $o CK $tt cell_rise], [trip $o CK $tt cell_fall]);\n"
+            }
+            if {[llength [lib::timings $p D combinational]]} {
+                append s "    (D, DN *> $o) = ([trip $o D combinational cell_rise], [trip $o D combinational cell_fall]);\n"
+            }
+        }
+    }
+    return $s
+}
+if {[llength $latches]} {
+    set seq [lindex $latches 0]
+    set en [lib::attr $seq enable]; set din [lib::attr $seq data_in]
+    if {$en ne "CK" || $din ne "D" || [llength $latches] != 1 || [llength $ffs]} { die "$cell: latch enable $en data $din not modelled" }
+    append v "  reg iq;\n"
+    append v "  // transparent while CK is high, holds while it is low\n"
+    append v "  always @(d or ck)\n    if (ck === 1'b1) iq = d;\n    else if (ck !== 1'b0) iq = 1'bx;\n"
+    append v "  always @(notifier) iq = 1'bx;\n"
+} elseif {[llength $ffs]} {
+    # one register per ff group (its first variable; the second is its complement), clocked on the
+    # group's clock edge; non-blocking assignments, so a chain passes one stage per edge
+    set regs {}
+    foreach f $ffs { lassign [dict get $f args] a b; dict set regs $a [string tolower $a]; dict set regs $b "~[string tolower $a]" }
+    proc vexpr {x regs} {
+        set x [string trim $x]
+        if {$x eq "D"} { return d }
+        if {[string index $x 0] eq "!"} { return "~[vexpr [string range $x 1 end] $regs]" }
+        if {[dict exists $regs $x]} { return [dict get $regs $x] }
+        die "$::cell: next_state '$x' not modelled"
+    }
+    append v "  // no reset: the power-up state is either; a test bench sets it (dut.<reg>)\n"
+    append v "  // a clock edge counts only from a known level (X -> 1 is no rising edge: the register goes X)\n"
+    append v "  reg ck_was;\n  always @(ck) ck_was <= ck;\n"
+    foreach f $ffs {
+        lassign [dict get $f args] a b
+        set clk [lib::attr $f clocked_on]
+        if {$clk ni {CK !CK}} { die "$cell: ff clocked_on $clk not modelled" }
+        set edge [expr {$clk eq "CK" ? "posedge" : "negedge"}]
+        set r [string tolower $a]
+        set from [expr {$edge eq "posedge" ? "1'b0" : "1'b1"}]
+        append v "  reg $r;\n  always @($edge ck) $r <= (ck_was === $from) ? [vexpr [lib::attr $f next_state] $regs] : 1'bx;\n"
+        append v "  always @(ck) if (ck !== 1'b0 && ck !== 1'b1) $r <= 1'bx;\n"
+        append v "  always @(notifier) $r <= 1'bx;\n"
+    }
+} else {
+    die "$cell: no latch or ff group"
+}
+foreach pr $pairs {
+    lassign $pr p n
+    set fn [lib::attr [lib::pin $ct $p] function]
+    if {![dict exists $regs $fn] && [llength $latches] == 0} { die "$cell: output $p function $fn not modelled" }
+    set src [expr {[llength $latches] ? "iq" : [dict get $regs $fn]}]
+    append v "  buf ($p, $src);\n  not ($n, $src);\n"
+}
+append spec [paths $pairs]
+append spec [setuphold]
 append v "  specify\n$spec  endspecify\nendmodule\n`endcelldefine\n"
 file mkdir [file dirname $opt(-out)]
 set fh [open $opt(-out) w]; puts -nonewline $fh $v; close $fh

@@ -66,7 +66,7 @@ switch $kind {
         set lines $res
     }
     vlogedge {
-        set map {"if (ck === 1'b1)" "if (ck === 1'b0)" "else if (ck !== 1'b0)" "else if (ck !== 1'b1)" "posedge ck" "negedge ck" "negedge ck" "posedge ck"}
+        set map {"if (ck === 1'b1)" "if (ck === 1'b0)" "else if (ck !== 1'b0)" "else if (ck !== 1'b1)" "posedge ck) " "negedge ck) " "negedge ck) " "posedge ck) " "(ck_was === 1'b0)" "(ck_was === 1'b1)" "(ck_was === 1'b1)" "(ck_was === 1'b0)"}
         set res {}
         foreach l $lines {
             if {![string match {*$setuphold*} $l]} {

@@ -23,10 +23,14 @@ module ulx_cml_div2 (
     if (CK === ~CKN) ck = CK;
     else if ((CK ^ CKN) === 1'bx) ck = 1'bx;
   reg notifier;
-  reg iq;  // no reset: the power-up state is either; a test bench sets it (dut.iq)
-  // toggles on every falling edge of CK (differential)
-  always @(negedge ck) iq <= ~iq;
+  // no reset: the power-up state is either; a test bench sets it (dut.<reg>)
+  // a clock edge counts only from a known level (X -> 1 is no rising edge: the register goes X)
+  reg ck_was;
+  always @(ck) ck_was <= ck;
+  reg iq;
+  always @(negedge ck) iq <= (ck_was === 1'b1) ? ~iq : 1'bx;
   always @(ck) if (ck !== 1'b0 && ck !== 1'b1) iq <= 1'bx;
+  always @(notifier) iq <= 1'bx;
   buf (Q, iq);
   not (QN, iq);
   specify
