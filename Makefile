@@ -1,5 +1,5 @@
 # Ulvex: one Makefile for the whole library.
-#   make                 rebuild, check, extract and characterise every cell, write reports
+#   make                 rebuild, check, extract and characterise every cell, write reports and views
 #   make test            the proof (what CI runs)
 #   make CELL=<c> gds|drc|lvs|pex|sim|all
 SHELL       := /bin/bash
@@ -28,6 +28,7 @@ default: cells-all
 cells-all: kit
 	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c all || exit 1; done
 	tclsh $(ROOT)/flow/report_index.tcl $(CELLS)
+	$(MAKE) --no-print-directory views
 else
 default: all
 all: sim

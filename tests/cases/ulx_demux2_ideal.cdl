@@ -1,7 +1,7 @@
 * ulx_demux2_ideal -- a 1:2 DEMUX of five ulx_cml_latch bodies (ideal wires), after Fig. 3 of the
 * paper: latches clocked on both edges, one branch of three and one of two, both outputs updated on
 * the same clock edge. Written for the view benches only (bench_kind demux2 before the layout cells
-* exist); used with cells/ulx_cml_latch/ulx_cml_latch.cdl prepended (tests/cases/demux2_views.sh).
+* exist); run by tests/cases/demux2_views.sh with cells/ulx_cml_latch/ulx_cml_latch.cdl prepended.
 *   branch 0: LA1 (transparent CK high) -> LA2 (CK low) -> LA3 (CK high) -> Q0/Q0N
 *             D sampled on the falling edge, out on the next rising edge
 *   branch 1: LB1 (transparent CK low) -> LB2 (CK high) -> Q1/Q1N
