@@ -130,7 +130,7 @@ foreach f {0 0.25 0.5 0.75 1.0} {
     set x [expr {$left + $f*($W-$left-$right)}]
     lappend draw -draw "text [expr {int($x)-12}],$yl '[format %.0f [expr {$f*$t1*1e12}]] ps'"
 }
-if {[catch {exec convert {*}$draw $wave_png 2>@1} m]} { ulx::die "datasheet: waveform picture: $m" }
+if {[catch {exec convert {*}$draw -define png:exclude-chunks=date,time +set date:create +set date:modify $wave_png 2>@1} m]} { ulx::die "datasheet: waveform picture: $m" }
 
 # ---- kit CMOS neighbours (their own Liberty, typ 1.2 V 25 C and slow 1.08 V 125 C)
 set kitlib [file join [file dirname $lyp] .. .. .. libs.ref sg13g2_stdcell lib]
