@@ -69,13 +69,56 @@ with a damaged copy made by `tests/make_view_twin.tcl` that must fail.
   (not in `make test`) until the demux layouts exist.
 
 ## Supply and headroom
-VCC = 0 V, VEE = -3.3 V. Each latch is a three-high stack: data/hold pair, clock pair (clock one Vbe
-below the data level), tail npn13G2 with a 300 ohm rppd emitter resistor mirroring an off-cell master
-through VBIAS (2 mA). Loads 150 ohm rppd, swing about 300 mV single-ended (stated: 250 mV).
+VCC = 0 V, VEE = -3.6 V for every cell. ECL and CML cells share one VEE because they share one
+substrate: every ptap1 guard ring ties the p-substrate to VEE, so two VEE values on one die would put
+the difference across the substrate.
+
+### CML cells
+Each latch is a three-high stack:
+- the data and hold pairs;
+- the clock pair, with the clock one Vbe below the data level;
+- the tail npn13G2, with a 300 ohm rppd emitter resistor (0.6 V at 2 mA), mirroring an off-cell
+  master through VBIAS.
+
+The loads are 150 ohm rppd, giving a swing of about 300 mV single-ended (stated: 250 mV).
+
+### ECL cells
+Each latch has four levels:
+- an emitter follower;
+- the data and hold pairs, with inputs one Vbe below VCC;
+- the clock pair, two Vbe below;
+- the tail.
+
+This stack needs more room than -3.3 V gives: there the tail would be left with about 0.3 V at -40 C.
+At -3.6 V the ECL tail and sinks use 0.2 V of emitter degeneration, 100 ohm (rppd l = 0.5 um, the
+kit minimum) and 200 ohm, off their own VBIAS master. The CML master keeps 0.6 V. VBIAS is a per-family
+net (the block has VBIAS and VBIAS_ECL). Each follower sinks 1 mA through an npn13G2 mirror, with a
+1.2 kohm rppd in series with the sink collector, which holds the sink's Vce at or below 1.34 V.
+
+### Limits and exceptions
 The bench measures every npn13G2's Vce, Vcb and collector current per emitter at the operating point
-and over the transient, and fails on BVCEO 1.4 V, BVCBO 3.8 V or ICMAX 3.5 mA per emitter (kit process
-specification). Post-layout worst case: Vce 1.371 V (the off clock transistor, hbt_wcs, -40 C),
-Vcb 0.60 V, Ic 2.65 mA per emitter.
+and over the transient. It fails on BVCEO 1.4 V, BVCBO 3.8 V or ICMAX 3.5 mA per emitter (kit process
+specification), and every cell's figures in `reports/` were measured against these limits.
+
+There is one stated exception: the ECL data and hold pairs. A switched-off device there has its
+collector at VCC and its emitter two Vbe below, so its Vce reaches 2.03-2.11 V at -40 C post-layout.
+That follows from ECL levels, and no supply removes it.
+- **How it is declared:** `bvceo_exception_re` in the cell's `params.tcl`.
+- **What is checked instead:** the avalanche current the kit's VBIC model gives,
+  Igc = Ic x (M-1)(Vcb, T), evaluated along every waveform (`bench/avalanche.tcl`). (M-1) is measured
+  per corner and temperature as the base-current difference between the kit model and a copy with
+  avc1 = 0; the copy is generated at run time.
+- **The limit:** 5 uA (`bench/limits.tcl`), that is 0.5 % of the 1 mA follower that drives each of
+  those bases. BVCEO is the open-base limit, and these bases are not open.
+- **Measured, post-layout:** the switched-off device carries no current, and the switched-on one sits
+  at Vcb of about 0.6 V. The worst is 2.6 uA, in the divider at hbt_typ -40 C while switching near
+  its maximum toggle rate.
+- **Model range:** above Vce 2.0 V, at -40 C, the kit's model card is outside its fitted range
+  (0.4-2.0 V).
+- **Twins that prove the check works** (`tests/bench`): without the exception the latch fails BVCEO;
+  with data driven one Vbe too low it fails the avalanche limit.
+
+Post-layout worst Vce outside the exception: 1.37 V (a clock transistor, hbt_wcs, -40 C).
 
 ## Sizing loop
 `make size CELL=<cell> [BUDGET=10] [SEED=1] [JOBS=2]` (`loop/size.tcl`) sizes a cell on post-layout
