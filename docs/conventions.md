@@ -38,7 +38,7 @@ Device cells come from the kit's Magic generators (fixed by `flow/kit_overlay.tc
 its collector strap faces up (north), its base down, its emitter plate (metal2) leaves sideways.
 
 ## Supply
-VCC = 0 V (ground). CML cells: VEE = -3.3 V. ECL cells (`ulx_ecl_*`): VEE = -4.0 V on the same
-rail position, with their own VBIAS master (VBIAS is referenced to VEE). An ECL slice and a CML slice
-therefore never abut in one row: a tree puts its ECL stages and its CML stages in separate rows. See
-the README for the headroom statement and `reports/` for the measured worst Vce of each device.
+VCC = 0 V (ground), VEE = -3.6 V for every cell: one substrate, tied to VEE by every ptap1 ring,
+so one VEE. ECL cells (`ulx_ecl_*`) and CML cells differ in their tail degeneration (0.2 V and
+0.6 V), so each family has its own VBIAS master and net; an ECL slice and a CML slice abut
+electrically only through VCC and VEE. See the README for the headroom statement.
