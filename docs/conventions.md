@@ -40,5 +40,6 @@ its collector strap faces up (north), its base down, its emitter plate (metal2) 
 ## Supply
 VCC = 0 V (ground), VEE = -3.6 V for every cell: one substrate, tied to VEE by every ptap1 ring,
 so one VEE. ECL cells (`ulx_ecl_*`) and CML cells differ in their tail degeneration (0.2 V and
-0.6 V), so each family has its own VBIAS master and net; an ECL slice and a CML slice abut
-electrically only through VCC and VEE. See the README for the headroom statement.
+0.6 V), so each family has its own VBIAS master and net. The VBIAS track sits at the same height in both,
+so slices abut only within their family: a tree puts its ECL stages and its CML stages in separate
+rows (the block does). See the README for the headroom statement.
