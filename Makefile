@@ -2,6 +2,7 @@
 #   make                 rebuild, check, extract and characterise every cell, write reports
 #   make test            the proof (what CI runs)
 #   make CELL=<c> gds|drc|lvs|pex|sim|all
+#   make block           place and route every cell in one block, kit DRC + LVS, STA (block/)
 SHELL       := /bin/bash
 ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PDK_ROOT    ?= /opt/pdk
@@ -20,7 +21,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all
+.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all block
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -71,6 +72,12 @@ sim: check-cell drc lvs $(B)/results.json
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
 	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -rshunt 1e12 -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
+
+# The block: every cell with a layout, placed, routed, merged with the cells' GDS, checked.
+LAYOUT_CELLS = $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard $(CELLS_DIR)/ulx_*/ulx_*.mag)))))
+block: kit
+	@for c in $(LAYOUT_CELLS); do [ -f $(CELLS_DIR)/$$c/$$c.mag ] || continue; $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
+	JOBS=$(JOBS) tclsh $(ROOT)/block/run.tcl -cells $(CELLS_DIR) -build $(BUILD) -report $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD)/block)
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh
