@@ -22,6 +22,11 @@ source $bdir/plan.tcl
 set first [lindex $plan_rows 0 2 0]
 lassign $first inst cell
 
+# the comparer's reasons, from the deck's database
+proc why {tdir} {
+    set db [lindex [glob -nocomplain [file join $tdir lvs_run_lvs *.lvsdb]] 0]
+    if {$db ne ""} { catch {exec $::ulx::python [file join $::root block lvs_why.py] $db >@ stdout 2>@ stderr} }
+}
 switch $kind {
     vbias_vee {
         exec tclsh [file join $root block gen_netlist.tcl] -cells [file normalize $opt(-cells)] -out $tdir -twin vbias_vee
@@ -29,6 +34,7 @@ switch $kind {
         if {![regexp -line {^\* NEGATIVE TWIN vbias_vee: (.*)$} $t -> what]} { ulx::die "twin: the CDL twin was not made" }
         puts "twin vbias_vee: $what"
         set rc [catch {exec tclsh [file join $root flow lvs.tcl] -gds $bdir/ulx_block.gds -top ulx_block -cdl $tdir/ulx_block.cdl -out $tdir/lvs.json >@ stdout 2>@ stderr}]
+        why $tdir
         exit $rc
     }
     dropcell {
@@ -45,6 +51,7 @@ switch $kind {
         exec $ulx::python [file join $root block merge.py] --def $bdir/ulx_block.def --lefs $lefs --gds $gds --out $tdir/ulx_block.gds --drop $inst
         puts "twin dropcell: $inst ($cell) left out of the routed GDS"
         set rc [catch {exec tclsh [file join $root flow lvs.tcl] -gds $tdir/ulx_block.gds -top ulx_block -cdl $bdir/ulx_block.cdl -out $tdir/lvs.json >@ stdout 2>@ stderr}]
+        why $tdir
         exit $rc
     }
     noarc {
