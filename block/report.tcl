@@ -51,11 +51,11 @@ append m "| kit LVS (run_lvs.py, deep) against the block's CDL | $lvs |\n\n"
 append m "## Timing (OpenSTA, block/sta.tcl)\n\n"
 if {[file exists $bdir/sta.json] && [dict get $blk sta] eq "pass"} {
     set sta [ulx::read_json $bdir/sta.json]
-    append m "Clock CKIN period [dict get $sta period_ps] ps (block/gen_netlist.tcl's SDC); the critical path is the\n"
+    append m "Clock CKIN period [format %g [dict get $sta period_ps]] ps (block/gen_netlist.tcl's SDC); the critical path is the\n"
     append m "least-slack path through a cell's own arc.\n\n"
     append m "| corner | critical path | arrival | slack | longest path arrival |\n| --- | --- | --- | --- | --- |\n"
     dict for {c v} $sta {
-        if {$c eq "period_ps"} continue
+        if {$c in {period_ps parasitics}} continue
         append m "| $c | [dict get $v through] | [format %.2f [dict get $v arrival_ps]] ps | [format %.2f [dict get $v slack_ps]] ps | [format %.2f [dict get $v longest_arrival_ps]] ps |\n"
     }
     # the full critical path of the first corner, from sta.rpt

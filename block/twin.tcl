@@ -21,6 +21,9 @@ file mkdir $tdir
 source $bdir/plan.tcl
 set first [lindex $plan_rows 0 2 0]
 lassign $first inst cell
+# the noarc twin damages a cell with a Q output (a latch or a divider)
+set qcell ""
+foreach r $plan_rows { foreach c [lindex $r 2] { if {$qcell eq "" && [regexp {_(latch|div2)$} [lindex $c 1]]} { set qcell [lindex $c 1] } } }
 
 # the comparer's reasons, from the deck's database
 proc why {tdir} {
@@ -57,6 +60,8 @@ switch $kind {
     noarc {
         set libs [lsort [glob -nocomplain [file join $root lib *.lib]]]
         if {$libs eq ""} { ulx::die "twin: no Liberty (lib/*.lib) to damage" }
+        if {$qcell eq ""} { ulx::die "twin: no latch or divider in the block" }
+        set cell $qcell
         set out {}
         set cut 0
         foreach l $libs {
