@@ -67,6 +67,17 @@ with a damaged copy made by `tests/make_view_twin.tcl` that must fail.
 - `tests/cases/demux2_views.sh` runs the demux path on an ideal-wire 1:2 demux of five latch schematics
   (not in `make test`) until the demux layouts exist.
 
+## The block
+`make block` places and routes every cell that has a layout in one block, `ulx_block` (`block/`):
+`gen_netlist.tcl` writes a 1:2 receiver front end (Verilog, the CDL for LVS, SDC) from `cells/ulx_*`;
+OpenROAD (`pnr.tcl`) puts the cells as FIRM instances on rows of the library site, one row per rail
+family (CML: VEE/VBIAS; ECL: VEE_ECL/VBIAS_ECL, mirrored so the VCC rails meet), with routing channels
+between cells, continues VEE (Metal1), VCC (Metal2) and VBIAS (Metal3, its own track) across the
+channels as special wires, routes the signals on Metal2..Metal5 and extracts them (OpenRCX);
+OpenSTA (`sta.tcl`) reports the critical path on the Liberty with the routed parasitics; KLayout
+(`merge.py`) merges the routed DEF with the cells' GDS into `build/block/ulx_block.gds`, which the
+kit's DRC and LVS check. Figures: `reports/block.md`. Test: `tests/suite/90_block.tcl`.
+
 ## Supply and headroom
 VCC = 0 V, VEE = -3.3 V. Each latch is a three-high stack: data/hold pair, clock pair (clock one Vbe
 below the data level), tail npn13G2 with a 300 ohm rppd emitter resistor mirroring an off-cell master
@@ -87,6 +98,7 @@ Vcb 0.60 V, Ic 2.65 mA per emitter.
 - `bench/`: ngspice benches driven from Tcl (`run_cell.tcl`; for the views `char_cell.tcl`,
   `arc_check.tcl`, `model_check.tcl` on `views_lib.tcl`), run in parallel per corner and temperature.
 - `lef/`, `lib/`, `verilog/`: the committed views (see Views).
+- `block/`: the routed block (see The block).
 - `tests/`: the runner (`run.tcl`), suites (`tests/suite/`), the twin makers
   (`make_twin.tcl`, `make_view_twin.tcl`).  `tools/draw/`: the record of how each `.mag` was hand-placed.
 - `docs/conventions.md`: the slice template (pitch 31.2 um, rails, VBIAS track, ptap1 ring, pins).

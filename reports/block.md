@@ -11,7 +11,7 @@ Rails and bias ports: VBIAS, VCC, VEE; inputs CKIN/CKINN, DIN/DINN; outputs CML_
 | --- | --- | --- |
 | cml | VCC, VEE, VBIAS | u_cml_latch (ulx_cml_latch), u_cml_div2 (ulx_cml_div2) |
 
-Cell views: ulx_cml_latch: Magic lef write (build/block/lef/ulx_cml_latch.lef); ulx_cml_div2: Magic lef write (build/block/lef/ulx_cml_div2.lef).
+Cell views: ulx_cml_latch: lef/ulx_cml_latch.lef; ulx_cml_div2: lef/ulx_cml_div2.lef.
 
 ## Floorplan and routing (OpenROAD, block/pnr.tcl)
 
@@ -25,7 +25,7 @@ the channels by special wires; signals routed on Metal2..Metal5.
 | area | 4642.9 um2 |
 | cell area | 2920.3 um2 (2 instances) |
 | utilisation (cell area / die area) | 62.9 % |
-| signal wire length (detailed route) | 174.3 um (8 nets) |
+| signal wire length (detailed route) | 177.8 um (8 nets) |
 | router DRC violations | 0 |
 | unrouted nets | 0 |
 | kit DRC (run_drc.py --no_density) on build/block/ulx_block.gds | 0 errors |
@@ -33,13 +33,13 @@ the channels by special wires; signals routed on Metal2..Metal5.
 
 ## Timing (OpenSTA, block/sta.tcl)
 
-Clock CKIN period 20.000000 ps (block/gen_netlist.tcl's SDC); the critical path is the
+Clock CKIN period 20 ps (block/gen_netlist.tcl's SDC); the critical path is the
 least-slack path through a cell's own arc.
 
 | corner | critical path | arrival | slack | longest path arrival |
 | --- | --- | --- | --- | --- |
-| typ_27C | u_cml_div2/QN CML_CKDIV2N | 15.47 ps | 4.53 ps | 15.47 ps |
-| wcs_125C | u_cml_div2/QN CML_CKDIV2N | 16.98 ps | 3.02 ps | 16.98 ps |
+| typ_27C | u_cml_div2/QN CML_CKDIV2N | 15.95 ps | 4.05 ps | 15.95 ps |
+| wcs_125C | u_cml_div2/QN CML_CKDIV2N | 17.48 ps | 2.52 ps | 17.48 ps |
 
 ```
 ## typ_27C: critical path
@@ -54,9 +54,9 @@ Corner: typ_27C
            0.00   10.00   10.00   clock CKIN (fall edge)
                    0.00   10.00   clock network delay (ideal)
            0.00    0.00   10.00 v u_cml_div2/CK (ulx_cml_div2)
-   0.00    4.60    5.47   15.47 ^ u_cml_div2/QN (ulx_cml_div2)
-           4.60    0.00   15.47 ^ CML_CKDIV2N (out)
-                          15.47   data arrival time
+   5.50    5.83    5.93   15.93 ^ u_cml_div2/QN (ulx_cml_div2)
+           5.83    0.02   15.95 ^ CML_CKDIV2N (out)
+                          15.95   data arrival time
 
            0.00   20.00   20.00   clock CKIN (rise edge)
                    0.00   20.00   clock network delay (ideal)
@@ -65,9 +65,9 @@ Corner: typ_27C
                           20.00   data required time
 -----------------------------------------------------------------------
                           20.00   data required time
-                         -15.47   data arrival time
+                         -15.95   data arrival time
 -----------------------------------------------------------------------
-                           4.53   slack (MET)
+                           4.05   slack (MET)
 ```
 
 ## Run time
@@ -75,12 +75,12 @@ Corner: typ_27C
 | stage | seconds |
 | --- | --- |
 | netlist | 0.2 |
-| lef | 1.1 |
-| sta | 0.0 |
-| route | 0.9 |
-| merge | 0.3 |
-| drc | 106.2 |
-| lvs | 5.2 |
-| total | 113.9 |
+| lef | 0.1 |
+| route | 4.3 |
+| sta | 0.2 |
+| merge | 0.6 |
+| drc | 410.3 |
+| lvs | 18.4 |
+| total | 434.0 |
 
 Measured on 2 core(s) available to the run.
