@@ -34,7 +34,7 @@ dict for {c s} [dict get $blk lef_source] { lappend ls "$c: $s" }
 append m "[join $ls {; }].\n\n"
 
 append m "## Floorplan and routing (OpenROAD, block/pnr.tcl)\n\n"
-append m "Cells placed as blocks in rows of the slice pitch (31.2 um), one row per rail family, with routing\n"
+append m "Cells placed as FIRM instances on rows of the library's site (the slice pitch, 31.2 um), one row per rail family, with routing\n"
 append m "channels between cells; VEE (Metal1), VCC (Metal2) and VBIAS (Metal3, its own track) continued across\n"
 append m "the channels by special wires; signals routed on Metal2..Metal5.\n\n"
 append m "| figure | value |\n| --- | --- |\n"
@@ -45,6 +45,10 @@ append m "| utilisation (cell area / die area) | [format %.1f [expr {100.0 * [di
 append m "| signal wire length (detailed route) | [format %.1f [dict get $pnr wirelength_um]] um ([dict get $pnr signal_nets] nets) |\n"
 append m "| router DRC violations | [dict get $pnr router_drc] |\n"
 append m "| unrouted nets | [dict get $pnr unrouted] |\n"
+if {[file exists $bdir/ulx_block.patches.json]} {
+    set pj [ulx::read_json $bdir/ulx_block.patches.json]
+    append m "| minimum-area patches added after routing (block/merge.py) | [join [lmap {k v} $pj {string cat $k " " $v}] {, }] |\n"
+}
 append m "| kit DRC (run_drc.py --no_density) on build/block/ulx_block.gds | $drc errors |\n"
 append m "| kit LVS (run_lvs.py, deep) against the block's CDL | $lvs |\n\n"
 
@@ -72,7 +76,7 @@ if {[file exists $bdir/sta.json] && [dict get $blk sta] eq "pass"} {
 append m "\n## Run time\n\n| stage | seconds |\n| --- | --- |\n"
 dict for {s t} [dict get $blk stages] { append m "| $s | [format %.1f $t] |\n" }
 append m "| total | [format %.1f [dict get $blk seconds]] |\n"
-append m "\nMeasured on [ulx::cores] core(s) available to the run.\n"
+append m "\nWall-clock seconds on [ulx::cores] core(s) available to the run (a shared machine: the kit DRC's time\nvaries with the load).\n"
 file mkdir $rdir
 set fh [open $rdir/block.md w]; puts -nonewline $fh $m; close $fh
 puts "report: wrote $rdir/block.md"

@@ -15,7 +15,7 @@ Cell views: ulx_cml_latch: lef/ulx_cml_latch.lef; ulx_cml_div2: lef/ulx_cml_div2
 
 ## Floorplan and routing (OpenROAD, block/pnr.tcl)
 
-Cells placed as blocks in rows of the slice pitch (31.2 um), one row per rail family, with routing
+Cells placed as FIRM instances on rows of the library's site (the slice pitch, 31.2 um), one row per rail family, with routing
 channels between cells; VEE (Metal1), VCC (Metal2) and VBIAS (Metal3, its own track) continued across
 the channels by special wires; signals routed on Metal2..Metal5.
 
@@ -28,6 +28,7 @@ the channels by special wires; signals routed on Metal2..Metal5.
 | signal wire length (detailed route) | 177.8 um (8 nets) |
 | router DRC violations | 0 |
 | unrouted nets | 0 |
+| minimum-area patches added after routing (block/merge.py) | Metal2 0, Metal3 0, Metal4 3, Metal5 0 |
 | kit DRC (run_drc.py --no_density) on build/block/ulx_block.gds | 0 errors |
 | kit LVS (run_lvs.py, deep) against the block's CDL | match |
 
@@ -83,4 +84,5 @@ Corner: typ_27C
 | lvs | 18.4 |
 | total | 434.0 |
 
-Measured on 2 core(s) available to the run.
+Wall-clock seconds on 8 core(s) available to the run (a shared machine: the kit DRC's time
+varies with the load).
