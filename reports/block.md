@@ -77,12 +77,12 @@ Corner: typ_27C
 | --- | --- |
 | netlist | 0.2 |
 | lef | 0.1 |
-| route | 4.3 |
+| route | 4.0 |
 | sta | 0.2 |
 | merge | 0.6 |
-| drc | 410.3 |
-| lvs | 18.4 |
-| total | 434.0 |
+| drc | 365.2 |
+| lvs | 14.0 |
+| total | 384.2 |
 
-Wall-clock seconds on 8 core(s) available to the run (a shared machine: the kit DRC's time
+Wall-clock seconds on 2 core(s) available to the run (a shared machine: the kit DRC's time
 varies with the load).
