@@ -8,7 +8,7 @@
 # Floorplan choice: the cells are hand-placed analog slices (fixed 31.2 um pitch, rails and the VBIAS
 # track edge to edge), so they are placed as blocks (CLASS BLOCK macros, FIRM) in rows of the slice
 # pitch, not on a standard-cell site. One row per rail family: the CML row (VEE, VBIAS) at the bottom,
-# the ECL row (VEE_ECL, VBIAS_ECL) above it mirrored (MX) so both rows' VCC rails meet in the middle.
+# the ECL row (VBIAS_ECL) above it mirrored (MX) so both rows' VCC rails meet in the middle; VEE joined by a strap.
 # Between cells a routing channel; the rails and the VBIAS track are continued across the channels and
 # to the block's left edge by special wires on the cells' own layers (VEE Metal1, VCC Metal2, VBIAS
 # Metal3), so VBIAS reaches every cell on its own Metal3 track and is never a rail.
@@ -136,6 +136,11 @@ set vccys {}
 foreach r $rowinfo { lassign $r fam y orient; lappend vccys {*}[band $y $orient {*}$::pnr::vcc_band] }
 set vlo [tcl::mathfunc::min {*}$vccys]; set vhi [tcl::mathfunc::max {*}$vccys]
 if {[llength $rowinfo] > 1} { sbox VCC Metal2 0 $vlo $::pnr::margin_left $vhi }
+# Rows that share a rail net (VEE: one substrate, one VEE for both families) are joined by a Metal1
+# strap over the left margin, from the lowest to the highest of their VEE bands.
+set veeys {}
+foreach r $rowinfo { lassign $r fam y orient rails; if {[lindex $rails 1] eq "VEE"} { lappend veeys {*}[band $y $orient {*}$::pnr::vee_band] } }
+if {[llength $veeys] > 2} { sbox VEE Metal1 0 [tcl::mathfunc::min {*}$veeys] 2.0 [tcl::mathfunc::max {*}$veeys] }
 set done {}
 foreach r $rowinfo {
     lassign $r fam y orient rails
