@@ -2,7 +2,7 @@
 # Installs what the project needs beyond the machine image (Debian packages only).
 set -euo pipefail
 need=()
-echo 'package require json' | tclsh >/dev/null 2>&1 || need+=(tcllib)
+echo 'exit [catch {package require json}]' | tclsh >/dev/null 2>&1 || need+=(tcllib)
 if [ ${#need[@]} -gt 0 ]; then
   if [ "$(id -u)" = 0 ]; then
     apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need[@]}"
