@@ -27,6 +27,13 @@ if {[string match "*Congratulations! Netlists match.*" $log]} {
 ulx::write_json $opt(-out) [dict create cell $opt(-top) verdict $verdict seconds $secs log [file join $rundir run.log]]
 if {$verdict ne "match"} {
     puts stderr "LVS FAIL $opt(-top): $verdict (see $rundir/run.log)"
+    # the comparer's own reasons (port, net and device mismatches), from the LVS database
+    foreach db [glob -nocomplain -directory $rundir *.lvsdb] {
+        set fh [open $db]; set t [read $fh]; close $fh
+        set msgs [regexp -all -inline {M\(E B\('((?:[^'\\]|\\.)*)'\)\)} $t]
+        foreach {- m} [lrange $msgs 0 23] { puts stderr "  lvsdb: [string map {\\' '} $m]" }
+        if {[llength $msgs] > 24} { puts stderr "  lvsdb: ... [expr {[llength $msgs]/2-12}] more" }
+    }
     exit 1
 }
 puts "LVS PASS $opt(-top): netlists match ($secs s)"

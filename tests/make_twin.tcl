@@ -4,6 +4,8 @@
 #   contact  : the via1 on the tail transistor's base strap removed (VBIAS's only contact) -> LVS
 #   ring     : the left side of the ptap1 guard ring removed                          -> slice check
 #   dckswap  : the D/DN and CK/CKN pin labels swapped (data drives the clock pair)      -> LVS, simulation
+#   innercut : the metal2 strap of the inner tail node T (clock-pair emitters to the tail collector,
+#              y 13.4..14.0 um in a latch body) removed in the first body: T cut in three  -> LVS
 #   tailhalf <cell> <pex.spice> <out.spice>: the tail-mirror emitter resistor of the extracted netlist
 #              replaced by two in series (half the mirrored current; the bias master untouched) -> swing
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -35,7 +37,7 @@ if {$kind eq "tailhalf"} {
     puts "twin tailhalf of $cell in $twin ($recell doubled)"
     exit 0
 }
-if {$kind ni {spacing contact ring dckswap}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring, dckswap, tailhalf)"; exit 2 }
+if {$kind ni {spacing contact ring dckswap innercut}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring, dckswap, innercut, tailhalf)"; exit 2 }
 set src [file join $root cells $cell]
 if {![file isdirectory $src]} { puts stderr "error: unknown cell '$cell'"; exit 2 }
 set dst [file join $out $cell]
@@ -85,6 +87,13 @@ switch $kind {
             } else { set l }
         }]
         if {$n != 4} { puts stderr "error: $cell has no D/DN/CK/CKN pins to swap"; exit 2 }
+    }
+    innercut {
+        # the T strap of tools/draw/cml.tcl: metal2 from QC1 to QC2 at y2 = 13.7 um, 0.6 um wide
+        set ya [u 13.4]; set yb [u 14.0]; set wmin [u 5.0]
+        set i [find_rect metal2 "expr {\$y1 == $ya && \$y2 == $yb && \$x2-\$x1 > $wmin}"]
+        if {$i < 0} { puts stderr "error: no tail-node (T) metal2 strap at y 13.4..14.0 um in $cell"; exit 2 }
+        set lines [lreplace $lines $i $i]
     }
     ring {
         set a [u $slice::ring_in]; set b [u [expr {$slice::ring_in+$slice::ring_w}]]

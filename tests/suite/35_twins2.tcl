@@ -1,0 +1,22 @@
+# Damaged copies caught by the kit LVS (issue 6, item 7): two inputs of an asymmetric cell swapped,
+# and an inner node cut. Made by tests/make_twin.tcl from the cell's sources into build/twins/.
+# Every cell with both D and CK pins (a latch-type cell) gets the swap; every cell gets the cut.
+if {![info exists ::cells]} { set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]] }
+proc cdl_pins {c} {
+    set fh [open cells/$c/$c.cdl]; set t [read $fh]; close $fh
+    if {![regexp -nocase -line "^\\.SUBCKT\\s+$c\\s+(.*)$" $t -> pins]} { return {} }
+    return $pins
+}
+foreach c $::cells {
+    set pins [cdl_pins $c]
+    if {"D" in $pins && "CK" in $pins} {
+        set d [pwd]/build/twins2/dckswap
+        check "$c twin: D/DN and CK/CKN labels swapped is caught by the kit LVS (port mismatch)" fail \
+            "tclsh tests/make_twin.tcl dckswap $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs" \
+            "Port mismatch 'D' vs. 'CK'"
+    }
+    set d [pwd]/build/twins2/innercut
+    check "$c twin: inner tail node T cut (clock-pair emitters from the tail collector) is caught by the kit LVS" fail \
+        "tclsh tests/make_twin.tcl innercut $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs" \
+        "is not matching any net from reference netlist"
+}
