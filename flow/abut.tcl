@@ -1,0 +1,175 @@
+# Abutment array: every cell of the library abutted to every other (and to itself) left/right in the
+# slice pitch, built by Magic from the cells' .mag, with the netlist the slice template promises.
+# Usage: tclsh flow/abut.tcl ?-cells "c1 c2 .."? ?-out DIR? ?-mode array|mixed|gap?
+#   array (default): row R0, every ordered pair (A,B) of cells side by side, A left of B, unmirrored;
+#                    row MY, the same cells each mirrored left/right (a whole row flipped, data
+#                    flowing right to left). One row each: the cell sequence is an Euler circuit of
+#                    the complete directed graph with loops, n*n+1 cells cover all n*n ordered pairs.
+#   mixed (twin):    the first cell, a mirrored copy, the cell again: A|A' joins outputs to outputs,
+#                    A'|A inputs to inputs; the library does not allow it and LVS must say so.
+#   gap (twin):      the first cell twice, 0.1 um apart (off the abutment pitch) -> DRC and LVS.
+# Writes DIR/ulx_abut.gds (Magic), DIR/ulx_abut.cdl (the cells' hand CDLs verbatim and a generated
+# top .SUBCKT), DIR/abut.txt (the placement). Default DIR: build/abut.
+#
+# The netlist says what the slice template (docs/conventions.md) promises of abutment: VCC (metal2),
+# VEE (metal1) and VBIAS (metal3 track) run edge to edge and join along a row; every signal pin
+# (inputs at the left edge, outputs at the right edge, on metal3 at different heights) stays its own
+# net; the substrate sub! is one net. It is not derived from the layout: LVS checks the layout agrees.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] slice.tcl]
+set root $ulx::root
+set cdir [expr {[info exists ::env(CELLS_DIR)] ? $::env(CELLS_DIR) : [file join $root cells]}]
+array set opt [list -cells "" -out [file join $root build abut] -mode array]
+if {[llength $argv] % 2} { ulx::die "abut: usage: tclsh flow/abut.tcl ?-cells LIST? ?-out DIR? ?-mode array|mixed|gap?" }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { ulx::die "abut: unknown option $k" }
+    set opt($k) $v
+}
+if {$opt(-mode) ni {array mixed gap}} { ulx::die "abut: unknown mode '$opt(-mode)' (array, mixed, gap)" }
+set cells $opt(-cells)
+if {$cells eq ""} { set cells [lsort [lmap d [glob -nocomplain -type d [file join $cdir ulx_*]] {file tail $d}]] }
+if {$cells eq ""} { ulx::die "abut: no cells under $cdir" }
+set top ulx_abut
+set rails [list VCC VEE VBIAS]
+
+# per cell: width from FIXED_BBOX, pins from the hand CDL
+proc um {v} { return [expr {$v/200.0}] }
+foreach c $cells {
+    set mag [file join $cdir $c $c.mag]
+    set cdl [file join $cdir $c $c.cdl]
+    foreach f [list $mag $cdl] { if {![file exists $f]} { ulx::die "abut: unknown cell '$c' (no $f)" } }
+    set fh [open $mag]; set t [read $fh]; close $fh
+    if {![regexp {string FIXED_BBOX 0 0 (\d+) (\d+)} $t -> w h]} { ulx::die "abut: $c.mag has no FIXED_BBOX 0 0 W H" }
+    if {abs([um $h]-$slice::pitch) > 1e-6} { ulx::die "abut: $c is [um $h] um tall, not the slice pitch $slice::pitch" }
+    set W($c) [um $w]
+    # pin label rectangles (for the top-level labels that name each instance's pins)
+    foreach {- ll x1 y1 x2 y2 txt} [regexp -all -line -inline {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $t] {
+        set LAB($c,$txt) [list $ll [um $x1] [um $y1] [um $x2] [um $y2]]
+    }
+    set fh [open $cdl]; set t [read $fh]; close $fh
+    if {![regexp -nocase -line "^\\.SUBCKT\\s+$c\\s+(.*)$" $t -> pins]} { ulx::die "abut: no .SUBCKT $c in $cdl" }
+    set PINS($c) $pins
+    set CDL($c) $t
+    foreach r $rails { if {$r ni $pins} { ulx::die "abut: $c has no $r pin" } }
+    foreach p $pins { if {![info exists LAB($c,$p)]} { ulx::die "abut: $c.mag has no pin label $p" } }
+}
+# device sub-cells of the same name must be the same cell in every folder (one name, one layout in a GDS)
+foreach c $cells {
+    foreach f [glob -nocomplain -directory [file join $cdir $c] *.mag] {
+        set n [file tail $f]
+        if {$n eq "$c.mag"} continue
+        set fh [open $f]; set t [regsub -all -line {^timestamp .*$} [read $fh] ""]; close $fh
+        if {[info exists SUB($n)] && $SUB($n) ne $t} { ulx::die "abut: sub-cell $n differs between cell folders; rename one" }
+        set SUB($n) $t
+    }
+}
+
+# Euler circuit over all ordered pairs (with loops) of n cells: Hierholzer
+proc euler {n} {
+    for {set u 0} {$u < $n} {incr u} { set out($u) {}; for {set v [expr {$n-1}]} {$v >= 0} {incr v -1} { lappend out($u) $v } }
+    set stack {0}; set path {}
+    while {[llength $stack]} {
+        set u [lindex $stack end]
+        if {[llength $out($u)]} {
+            lappend stack [lindex $out($u) end]
+            set out($u) [lrange $out($u) 0 end-1]
+        } else {
+            lappend path $u
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return [lreverse $path]
+}
+
+# rows: list of {name y {cell flipped gap_before} ...}
+set rowpitch [expr {$slice::pitch + 4.8}]
+set c0 [lindex $cells 0]
+switch $opt(-mode) {
+    array {
+        set seq [lmap i [euler [llength $cells]] {lindex $cells $i}]
+        set rows [list [list R0 0.0 [lmap c $seq {list $c 0 0.0}]] \
+                       [list MY $rowpitch [lmap c $seq {list $c 1 0.0}]]]
+    }
+    mixed { set rows [list [list MIX 0.0 [list [list $c0 0 0.0] [list $c0 1 0.0] [list $c0 0 0.0]]]] }
+    gap   { set rows [list [list GAP 0.0 [list [list $c0 0 0.0] [list $c0 0 0.1]]]] }
+}
+
+file delete -force $opt(-out)
+file mkdir $opt(-out)
+set out [file normalize $opt(-out)]
+# Magic batch script and the placement record
+set ms {}
+foreach c $cells { lappend ms "addpath [file join $cdir $c]" }
+foreach c $cells { lappend ms "load $c -dereference" }
+lappend ms "load $top" "snap internal"
+set place {}
+set inst {}
+set npairs 0
+set ports {}
+foreach row $rows {
+    lassign $row rn y items
+    set x 0.0
+    set i 0
+    set prev ""
+    foreach it $items {
+        lassign $it c flip gap
+        set x [expr {$x + $gap}]
+        set name ${rn}_$i
+        # child origin (0,0) of a mirrored cell is its right edge
+        set px [expr {$flip ? $x + $W($c) : $x}]
+        lappend ms "getcell $c [expr {$flip ? {h} : {}}] child 0 0 parent [format %.3fum $px] [format %.3fum $y]" "identify $name"
+        # top-level port labels on the instance's pin shapes: its signal pins, and the rails at the
+        # row's first cell. Two labels on one net (pins joined by abutment) make LVS fail.
+        # Magic keeps a label only on paint of its own cell: the label sits on a copy of the cell's
+        # pin-label rectangle, which lies on the pin's own shape (no new geometry once merged).
+        foreach p $PINS($c) {
+            if {$p in $rails && $i > 0} continue
+            lassign $LAB($c,$p) ll lx1 ly1 lx2 ly2
+            set gx1 [expr {$flip ? $px - $lx2 : $px + $lx1}]
+            set gx2 [expr {$flip ? $px - $lx1 : $px + $lx2}]
+            set net [expr {$p in $rails ? "${p}_$rn" : "${name}_$p"}]
+            set b [lmap v [list $gx1 [expr {$y+$ly1}] $gx2 [expr {$y+$ly2}]] {format %.3fum $v}]
+            lappend ms "box $b" "paint $ll" "label $net c $ll" "port make"
+            lappend ports $net
+        }
+        lappend place [format "%-8s %-24s %-8s x %9.3f .. %9.3f  y %7.3f" $name $c [expr {$flip ? "mirrored" : "-"}] $x [expr {$x+$W($c)}] $y]
+        lappend inst [list $name $c $rn]
+        if {$prev ne ""} { incr npairs }
+        set prev $c
+        set x [expr {$x + $W($c)}]
+        incr i
+    }
+}
+lappend ms "select top cell" "gds write [file join $out $top.gds]" "puts \"wrote [file join $out $top.gds]\"" "quit -noprompt"
+set fh [open [file join $out abut_magic.tcl] w]; puts $fh [join $ms \n]; close $fh
+set fh [open [file join $out abut.txt] w]
+puts $fh "# $top ($opt(-mode)): [llength $inst] cells, $npairs abutted pairs"
+puts $fh [join $place \n]
+close $fh
+
+# netlist: the hand CDLs verbatim, then the top
+set nl [list "* $top -- generated by flow/abut.tcl ($opt(-mode)) from the cells' hand CDLs" \
+             "* rails VCC VEE VBIAS joined along each row by abutment; every signal pin its own net" \
+             "* The substrate sub! is one net under every cell: each hand subckt below is verbatim except" \
+             "* that sub! is appended to its .SUBCKT line as a pin (the layout's substrate is a pin of each" \
+             "* cell once they share it; a .GLOBAL would also make it a top-level port, which the layout" \
+             "* cannot name: the kit deck attaches no text to the substrate)."]
+foreach c $cells {
+    set t [regsub -nocase -line "^(\\.SUBCKT\\s+$c\\s+.*)$" [string trimright $CDL($c)] {\1 sub!}]
+    lappend nl "" "* ---- $c (cells/$c/$c.cdl, sub! made a pin)" $t
+}
+lappend nl "" ".SUBCKT $top [join $ports]"
+foreach it $inst {
+    lassign $it name c rn
+    set nets [lmap p $PINS($c) { expr {$p in $rails ? "${p}_$rn" : "${name}_$p"} }]
+    lappend nl "X$name [join $nets] sub $c"
+}
+lappend nl ".ENDS $top"
+set fh [open [file join $out $top.cdl] w]; puts $fh [join $nl \n]; close $fh
+
+set kit [expr {[info exists ::env(ULX_KIT)] ? $::env(ULX_KIT) : [file join $::env(HOME) .cache ulvex sg13g2-magic]}]
+cd $out
+set rc [catch {exec magic -dnull -noconsole -rcfile [file join $kit ihp-sg13g2.magicrc] [file join $out abut_magic.tcl] \
+        >& [file join $out magic.log]} err]
+if {![file exists [file join $out $top.gds]]} { ulx::die "abut: Magic wrote no GDS (see $out/magic.log)" }
+puts "abut: $top ($opt(-mode)): [llength $inst] cells, $npairs abutted pairs -> $out/$top.gds, $out/$top.cdl"
