@@ -20,7 +20,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all
+.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all abut kitxor
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -71,6 +71,17 @@ sim: check-cell drc lvs $(B)/results.json
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(CELLS_DIR)/$(CELL)/params.tcl
 	tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $< -out $@ -jobs $(JOBS) -rshunt 1e12 -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
+
+# Abutment array of every cell with every other (flow/abut.tcl), kit DRC and LVS on it.
+abut: kit
+	tclsh $(ROOT)/flow/abut.tcl -out $(BUILD)/abut
+	tclsh $(ROOT)/flow/drc.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -out $(BUILD)/abut/drc.json
+	tclsh $(ROOT)/flow/lvs.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -cdl $(BUILD)/abut/ulx_abut.cdl -out $(BUILD)/abut/lvs.json
+
+# No cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against libs.ref/*/gds (flow/kitxor.py).
+kitxor: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
+	$(PYTHON_EXE) $(ROOT)/flow/kitxor.py --out $(BUILD)/kitxor.json $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh

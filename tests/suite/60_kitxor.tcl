@@ -1,0 +1,19 @@
+# No kit cell in the library (issue 6, item 6): a KLayout XOR of Activ, GatPoly and Metal1 of every
+# cell of ours (each library cell and its sub-cells, from build/<cell>/<cell>.gds) against every cell
+# of $PDK_ROOT/ihp-sg13g2/libs.ref/*/gds, under the 8 orientations at any offset (flow/kitxor.py).
+if {![info exists ::cells]} { set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]] }
+set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python"}]
+set gds [lmap c $::cells {set _ build/$c/$c.gds}]
+set mk [join [lmap c $::cells {set _ "make --no-print-directory CELL=$c gds >/dev/null"}] " && "]
+check "kit XOR: no cell of the library equals a cell of the kit's libs.ref (8 orientations, any offset)" pass \
+    "$mk && $py flow/kitxor.py --out build/kitxor.json $gds" "kitxor PASS"
+# Twins: a kit standard cell copied and renamed into a fake ulx cell in build/, as drawn and mirrored.
+set t build/twins/kitcopy
+check "kit XOR twin: sg13g2_dfrbp_1 copied as ulx_fake_dff is caught" fail \
+    "$py tests/make_kitcopy.py sg13g2_dfrbp_1 ulx_fake_dff 'r0 0,0' $t/ulx_fake_dff.gds && $py flow/kitxor.py $t/ulx_fake_dff.gds" \
+    "EQUAL ulx_fake_dff.gds:ulx_fake_dff == kit ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds:sg13g2_dfrbp_1"
+check "kit XOR twin: sg13g2_dfrbp_1 mirrored, turned and moved (m45 1.23,4.56) as ulx_fake_dffm is caught" fail \
+    "$py tests/make_kitcopy.py sg13g2_dfrbp_1 ulx_fake_dffm 'm45 1.23,4.56' $t/ulx_fake_dffm.gds && $py flow/kitxor.py $t/ulx_fake_dffm.gds" \
+    "sg13g2_dfrbp_1 (orientation m45"
+check "kit XOR: a GDS that does not exist gets a clear error" fail \
+    "$py flow/kitxor.py build/nosuch/nosuch.gds" "error: no GDS at build/nosuch/nosuch.gds"
