@@ -15,10 +15,52 @@ file mkdir build/tests
 
 # expect: pass | fail ; pattern: glob the output must contain (for fail, the reason)
 proc check {name expect cmd {pattern ""}} {
-    set log [file join build tests [string map {/ _ " " _} $name].log]
+    set log [check_log $name]
     set t0 [clock milliseconds]
     set rc [catch {exec bash -c "$cmd" >& $log}]
-    set secs [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
+    judge $name $expect $pattern $rc [expr {([clock milliseconds]-$t0)/1000.0}] $log
+}
+proc check_log {name} { return [file join build tests [regsub -all {[^A-Za-z0-9_.,:()+=-]} $name _].log] }
+
+# Independent checks run side by side, at most JOBS (default: the cores this process may use) at a
+# time; results print in the order given. specs: a list of {name expect cmd ?pattern?}.
+# Only for checks that share no build outputs.
+proc check_parallel {specs} {
+    set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [exec nproc]}]
+    set n [llength $specs]
+    set running {}
+    set next 0
+    set done 0
+    while {$done < $n} {
+        while {$next < $n && [llength $running] < $jobs} {
+            lassign [lindex $specs $next] name expect cmd
+            set log [check_log $name]
+            file delete -force $log.rc
+            set t0($next) [clock milliseconds]
+            exec env ULX_CMD=$cmd ULX_LOG=$log bash -c {bash -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
+            lappend running $next
+            incr next
+        }
+        after 200
+        foreach i $running {
+            set log [check_log [lindex $specs $i 0]]
+            if {[file exists $log.rc] && [file size $log.rc] > 0} {
+                set secs($i) [expr {([clock milliseconds]-$t0($i))/1000.0}]
+                set fh [open $log.rc]; set rc($i) [string trim [read $fh]]; close $fh
+                file delete $log.rc
+                set running [lsearch -all -inline -not -exact $running $i]
+                incr done
+            }
+        }
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $specs $i] name expect cmd pattern
+        judge $name $expect $pattern [expr {$rc($i) != 0}] $secs($i) [check_log $name] ", in parallel"
+    }
+}
+
+proc judge {name expect pattern rc secs log {note ""}} {
+    set secs [format %.1f $secs]
     set fh [open $log]; set out [read $fh]; close $fh
     set ok [expr {($expect eq "pass") ? !$rc : $rc}]
     if {$ok && $pattern ne "" && ![string match -nocase "*$pattern*" $out]} {
@@ -31,11 +73,11 @@ proc check {name expect cmd {pattern ""}} {
     }
     if {$ok} {
         incr ::passed
-        puts "PASS  $name  (${secs}s)"
+        puts "PASS  $name  (${secs}s$note)"
     } else {
         incr ::failed
         lappend ::failures $name
-        puts "FAIL  $name  (${secs}s, expected $expect) log: $log"
+        puts "FAIL  $name  (${secs}s$note, expected $expect) log: $log"
         puts [join [lrange [split [string trimright $out] \n] end-15 end] \n]
     }
 }

@@ -7,16 +7,19 @@ proc cdl_pins {c} {
     if {![regexp -nocase -line "^\\.SUBCKT\\s+$c\\s+(.*)$" $t -> pins]} { return {} }
     return $pins
 }
+# LVS runs on one core: the twins run side by side (check_parallel), each in its own folder.
+set specs {}
 foreach c $::cells {
     set pins [cdl_pins $c]
     if {"D" in $pins && "CK" in $pins} {
         set d [pwd]/build/twins2/dckswap
-        check "$c twin: D/DN and CK/CKN labels swapped is caught by the kit LVS (port mismatch)" fail \
+        lappend specs [list "$c twin: D/DN and CK/CKN labels swapped is caught by the kit LVS (port mismatch)" fail \
             "tclsh tests/make_twin.tcl dckswap $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs" \
-            "Port mismatch 'D' vs. 'CK'"
+            "Port mismatch 'D' vs. 'CK'"]
     }
     set d [pwd]/build/twins2/innercut
-    check "$c twin: inner tail node T cut (clock-pair emitters from the tail collector) is caught by the kit LVS" fail \
+    lappend specs [list "$c twin: inner tail node T cut (clock-pair emitters from the tail collector) is caught by the kit LVS" fail \
         "tclsh tests/make_twin.tcl innercut $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs" \
-        "is not matching any net from reference netlist"
+        "is not matching any net from reference netlist"]
 }
+check_parallel $specs
