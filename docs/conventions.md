@@ -39,3 +39,19 @@ its collector strap faces up (north), its base down, its emitter plate (metal2) 
 
 ## Supply
 VCC = 0 V (ground), VEE = -3.3 V. See `reports/` for the measured worst Vce of each device.
+
+## Abutment: what the library allows (checked by `make abut` and `tests/suite/50_abut.tcl`)
+- Any cell beside any other (and itself), both unmirrored, in one row at the slice pitch: VCC
+  (metal2), VEE (metal1) and VBIAS (metal3) join edge to edge; no signal pin joins (the inputs at the
+  left edge and the outputs at the right edge sit at different heights). Kit DRC and LVS check this on
+  `build/abut/ulx_abut.gds`, an Euler sequence of the cells (every ordered pair once).
+- A whole row mirrored left/right (data flowing right to left): the same, mirrored; also in the array.
+- **Not allowed: a mirrored cell beside an unmirrored one.** The pins run to the cell edge (and 0.1 um
+  past it, outside the FIXED_BBOX) at the same heights in every cell, so A|A' joins Q to Q and QN to QN,
+  and A'|A joins D, DN, CK, CKN to their namesakes. The twin `abut_mixed` shows the kit LVS catching it.
+  Proposed fix in the template, if mixed orientation is ever wanted: signal pins stop at least
+  0.2 um inside the cell edge (M3.b is 0.21 um, so two facing pin ends keep 0.4 um) and are reached
+  by routing; only VCC, VEE and VBIAS reach the edge.
+- No tapless cells exist: every cell carries its own ptap1 ring, so no tap-cell interleaving is needed.
+- Rows are not abutted vertically (VEE is at the bottom and VCC at the top of every cell; flipped rows
+  sharing a rail are not part of the template).
