@@ -86,8 +86,8 @@ set fast [expr {[info exists ::env(FAST)] && $::env(FAST)}]
 # FAST=1: the quick subset for iteration (bad input, slice, DRC, LVS, extraction); CI runs every suite.
 foreach f [lsort [glob -nocomplain tests/suite/*.tcl]] {
     if {$fast && [file tail $f] ni {00_flow.tcl 20_cells.tcl}} continue
-    # ONLY=<glob>: run only the suite files whose name matches (for iteration; CI runs every suite)
-    if {[info exists ::env(ONLY)] && ![string match $::env(ONLY) [file tail $f]]} continue
+    # SUITE=<glob>: only the suite files that match (iteration on one part)
+    if {[info exists ::env(SUITE)] && ![string match $::env(SUITE) [file tail $f]]} continue
     set t0 [clock milliseconds]
     puts "== [file tail $f]"
     source $f
