@@ -1,10 +1,12 @@
 # Abutment array: every cell of the library abutted to every other (and to itself) left/right in the
 # slice pitch, built by Magic from the cells' .mag, with the netlist the slice template promises.
 # Usage: tclsh flow/abut.tcl ?-cells "c1 c2 .."? ?-out DIR? ?-mode array|mixed|gap?
-#   array (default): row R0, every ordered pair (A,B) of cells side by side, A left of B, unmirrored;
-#                    row MY, the same cells each mirrored left/right (a whole row flipped, data
-#                    flowing right to left). One row each: the cell sequence is an Euler circuit of
-#                    the complete directed graph with loops, n*n+1 cells cover all n*n ordered pairs.
+#   array (default): per abutment family F (params.tcl abut_row, else ulx_<F>_*; ECL and CML
+#                    slices never share a row): row <F>R0, every ordered pair (A,B) of the family's
+#                    cells side by side, A left of B, unmirrored; row <F>MY, the same cells each
+#                    mirrored left/right (a whole row flipped, data flowing right to left). The cell
+#                    sequence is an Euler circuit of the complete directed graph with loops: n*n+1
+#                    cells cover all n*n ordered pairs.
 #   mixed (twin):    the first cell, a mirrored copy, the cell again: A|A' joins outputs to outputs,
 #                    A'|A inputs to inputs; the library does not allow it and LVS must say so.
 #   gap (twin):      the first cell twice, 0.1 um apart (off the abutment pitch) -> DRC and LVS.
@@ -12,9 +14,11 @@
 # top .SUBCKT), DIR/abut.txt (the placement). Default DIR: build/abut.
 #
 # The netlist says what the slice template (docs/conventions.md) promises of abutment: VCC (metal2),
-# VEE (metal1) and VBIAS (metal3 track) run edge to edge and join along a row; every signal pin
-# (inputs at the left edge, outputs at the right edge, on metal3 at different heights) stays its own
-# net; the substrate sub! is one net. It is not derived from the layout: LVS checks the layout agrees.
+# VEE (metal1) and VBIAS (metal3 track) run edge to edge and join along a row; a pin the cell declares
+# as running through it (params.tcl abut_through) joins the facing neighbour's pin of that name; every
+# other signal pin (inputs at the left edge, outputs at the right edge, on metal3 at different
+# heights) stays its own net; the substrate sub! is one net. The netlist is not derived from the
+# layout: LVS checks that the layout agrees.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] slice.tcl]
 set root $ulx::root
@@ -49,6 +53,20 @@ foreach c $cells {
     set fh [open $cdl]; set t [read $fh]; close $fh
     if {![regexp -nocase -line "^\\.SUBCKT\\s+$c\\s+(.*)$" $t -> pins]} { ulx::die "abut: no .SUBCKT $c in $cdl" }
     set PINS($c) $pins
+    # abutment family: params.tcl abut_row, else the name's family (ulx_<family>_...): the
+    # conventions keep ECL and CML slices in separate rows (own VBIAS master)
+    set FAM($c) [lindex [split $c _] 1]
+    # through pins: declared in the cell's params.tcl (set abut_through {CK CKN}); none if unset
+    set THROUGH($c) {}
+    set pf [file join $cdir $c params.tcl]
+    if {[file exists $pf]} {
+        set ip [interp create]
+        if {[catch {$ip eval [list source $pf]} e]} { ulx::die "abut: $pf: $e" }
+        if {[$ip eval {info exists abut_through}]} { set THROUGH($c) [$ip eval {set abut_through}] }
+        if {[$ip eval {info exists abut_row}]} { set FAM($c) [$ip eval {set abut_row}] }
+        interp delete $ip
+    }
+    foreach p $THROUGH($c) { if {$p ni $pins} { ulx::die "abut: $c: through pin $p is not a pin of its CDL" } }
     set CDL($c) $t
     foreach r $rails { if {$r ni $pins} { ulx::die "abut: $c has no $r pin" } }
     foreach p $pins { if {![info exists LAB($c,$p)]} { ulx::die "abut: $c.mag has no pin label $p" } }
@@ -86,9 +104,17 @@ set rowpitch [expr {$slice::pitch + 4.8}]
 set c0 [lindex $cells 0]
 switch $opt(-mode) {
     array {
-        set seq [lmap i [euler [llength $cells]] {lindex $cells $i}]
-        set rows [list [list R0 0.0 [lmap c $seq {list $c 0 0.0}]] \
-                       [list MY $rowpitch [lmap c $seq {list $c 1 0.0}]]]
+        # one pair of rows per abutment family (cells of different families never share a row)
+        set rows {}
+        set y 0.0
+        foreach fam [lsort -unique [lmap c $cells {set FAM($c)}]] {
+            set fc [lmap c $cells {expr {$FAM($c) eq $fam ? $c : [continue]}}]
+            set seq [lmap i [euler [llength $fc]] {lindex $fc $i}]
+            set F [string toupper $fam]
+            lappend rows [list ${F}R0 $y [lmap c $seq {list $c 0 0.0}]]
+            lappend rows [list ${F}MY [expr {$y+$rowpitch}] [lmap c $seq {list $c 1 0.0}]]
+            set y [expr {$y+2*$rowpitch}]
+        }
     }
     mixed { set rows [list [list MIX 0.0 [list [list $c0 0 0.0] [list $c0 1 0.0] [list $c0 0 0.0]]]] }
     gap   { set rows [list [list GAP 0.0 [list [list $c0 0 0.0] [list $c0 0 0.1]]]] }
@@ -97,47 +123,105 @@ switch $opt(-mode) {
 file delete -force $opt(-out)
 file mkdir $opt(-out)
 set out [file normalize $opt(-out)]
-# Magic batch script and the placement record
-set ms {}
-foreach c $cells { lappend ms "addpath [file join $cdir $c]" }
-foreach c $cells { lappend ms "load $c -dereference" }
-lappend ms "load $top" "snap internal"
+# Placement: instances with their row, position and orientation
 set place {}
 set inst {}
 set npairs 0
-set ports {}
 foreach row $rows {
     lassign $row rn y items
     set x 0.0
     set i 0
-    set prev ""
     foreach it $items {
         lassign $it c flip gap
         set x [expr {$x + $gap}]
         set name ${rn}_$i
-        # child origin (0,0) of a mirrored cell is its right edge
-        set px [expr {$flip ? $x + $W($c) : $x}]
-        lappend ms "getcell $c [expr {$flip ? {h} : {}}] child 0 0 parent [format %.3fum $px] [format %.3fum $y]" "identify $name"
-        # top-level port labels on the instance's pin shapes: its signal pins, and the rails at the
-        # row's first cell. Two labels on one net (pins joined by abutment) make LVS fail.
-        # Magic keeps a label only on paint of its own cell: the label sits on a copy of the cell's
-        # pin-label rectangle, which lies on the pin's own shape (no new geometry once merged).
-        foreach p $PINS($c) {
-            if {$p in $rails && $i > 0} continue
-            lassign $LAB($c,$p) ll lx1 ly1 lx2 ly2
-            set gx1 [expr {$flip ? $px - $lx2 : $px + $lx1}]
-            set gx2 [expr {$flip ? $px - $lx1 : $px + $lx2}]
-            set net [expr {$p in $rails ? "${p}_$rn" : "${name}_$p"}]
-            set b [lmap v [list $gx1 [expr {$y+$ly1}] $gx2 [expr {$y+$ly2}]] {format %.3fum $v}]
-            lappend ms "box $b" "paint $ll" "label $net c $ll" "port make"
-            lappend ports $net
-        }
         lappend place [format "%-8s %-24s %-8s x %9.3f .. %9.3f  y %7.3f" $name $c [expr {$flip ? "mirrored" : "-"}] $x [expr {$x+$W($c)}] $y]
-        lappend inst [list $name $c $rn]
-        if {$prev ne ""} { incr npairs }
-        set prev $c
+        lappend inst [list $name $c $rn $flip $x $y]
+        if {$i > 0} { incr npairs }
         set x [expr {$x + $W($c)}]
         incr i
+    }
+}
+
+# Nets (union-find over instance pins): each pin its own net, except
+#  - VCC, VEE, VBIAS: one net per row (edge to edge in every cell);
+#  - a cell's through pins (params.tcl: abut_through, inputs whose metal3 also runs to its right edge
+#    at the same height) join the neighbour's pin of the same name on the facing edge.
+# Nothing else is joined: any other contact across an edge is a short the LVS must report.
+proc find {k} {
+    while {$::UF($k) ne $k} { set k $::UF($k) }
+    return $k
+}
+proc union {a b} {
+    set ra [find $a]; set rb [find $b]
+    if {$ra ne $rb} { set ::UF($rb) $ra }
+}
+foreach it $inst {
+    lassign $it name c rn
+    foreach p $PINS($c) { set UF($name,$p) $name,$p }
+}
+# the named pins on a cell's original left or right edge
+proc edge_pins {c side} {
+    set ps {}
+    foreach p $::PINS($c) {
+        if {$p in $::THROUGH($c) || ($side eq "left" ? $p in $slice::left_pins : $p in $slice::right_pins)} { lappend ps $p }
+    }
+    return $ps
+}
+set prev ""
+set joins {}
+foreach it $inst {
+    lassign $it name c rn flip
+    if {$prev ne "" && [lindex $prev 2] eq $rn} {
+        lassign $prev pn pc - pflip
+        foreach r $rails { union $pn,$r $name,$r }
+        # the left cell's side facing right and the right cell's side facing left
+        set lp [edge_pins $pc [expr {$pflip ? "left" : "right"}]]
+        set rp [edge_pins $c [expr {$flip ? "right" : "left"}]]
+        foreach p $lp {
+            if {$p in $rp && ($p in $THROUGH($pc) || $p in $THROUGH($c))} {
+                union $pn,$p $name,$p
+                lappend joins "$pn.$p-$name.$p"
+            }
+        }
+    }
+    set prev $it
+}
+proc netname {k} {
+    set r [find $k]
+    lassign [split $r ,] n p
+    # a rail is named after its row, a signal after its first pin
+    if {$p in $::rails} { return ${p}_[lindex [split $n _] 0] }
+    return ${n}_$p
+}
+
+file delete -force $opt(-out)
+file mkdir $opt(-out)
+set out [file normalize $opt(-out)]
+# Magic batch script
+set ms {}
+foreach c $cells { lappend ms "addpath [file join $cdir $c]" }
+foreach c $cells { lappend ms "load $c -dereference" }
+lappend ms "load $top" "snap internal"
+set ports {}
+foreach it $inst {
+    lassign $it name c rn flip x y
+    # child origin (0,0) of a mirrored cell is its right edge
+    set px [expr {$flip ? $x + $W($c) : $x}]
+    lappend ms "getcell $c [expr {$flip ? {h} : {}}] child 0 0 parent [format %.3fum $px] [format %.3fum $y]" "identify $name"
+    # top-level port labels, one per net, on the pin shape of the net's first instance pin. Two
+    # labels on one layout net (pins joined by abutment that the netlist keeps apart) fail the LVS.
+    # Magic keeps a label only on paint of its own cell: the label sits on a copy of the cell's
+    # pin-label rectangle, which lies on the pin's own shape (no new geometry once merged).
+    foreach p $PINS($c) {
+        set net [netname $name,$p]
+        if {$net in $ports} continue
+        lassign $LAB($c,$p) ll lx1 ly1 lx2 ly2
+        set gx1 [expr {$flip ? $px - $lx2 : $px + $lx1}]
+        set gx2 [expr {$flip ? $px - $lx1 : $px + $lx2}]
+        set b [lmap v [list $gx1 [expr {$y+$ly1}] $gx2 [expr {$y+$ly2}]] {format %.3fum $v}]
+        lappend ms "box $b" "paint $ll" "label $net c $ll" "port make"
+        lappend ports $net
     }
 }
 lappend ms "select top cell" "gds write [file join $out $top.gds]" "puts \"wrote [file join $out $top.gds]\"" "quit -noprompt"
@@ -145,11 +229,13 @@ set fh [open [file join $out abut_magic.tcl] w]; puts $fh [join $ms \n]; close $
 set fh [open [file join $out abut.txt] w]
 puts $fh "# $top ($opt(-mode)): [llength $inst] cells, $npairs abutted pairs"
 puts $fh [join $place \n]
+puts $fh "# through-pin joins by abutment: [expr {$joins eq {} ? {none} : [join $joins]}]"
 close $fh
 
 # netlist: the hand CDLs verbatim, then the top
 set nl [list "* $top -- generated by flow/abut.tcl ($opt(-mode)) from the cells' hand CDLs" \
-             "* rails VCC VEE VBIAS joined along each row by abutment; every signal pin its own net" \
+             "* rails VCC VEE VBIAS joined along each row by abutment; a cell's through pins (params.tcl" \
+             "* abut_through) joined to the facing neighbour's pin of that name; every other pin its own net" \
              "* The substrate sub! is one net under every cell: each hand subckt below is verbatim except" \
              "* that sub! is appended to its .SUBCKT line as a pin (the layout's substrate is a pin of each" \
              "* cell once they share it; a .GLOBAL would also make it a top-level port, which the layout" \
@@ -160,8 +246,8 @@ foreach c $cells {
 }
 lappend nl "" ".SUBCKT $top [join $ports]"
 foreach it $inst {
-    lassign $it name c rn
-    set nets [lmap p $PINS($c) { expr {$p in $rails ? "${p}_$rn" : "${name}_$p"} }]
+    lassign $it name c
+    set nets [lmap p $PINS($c) { netname $name,$p }]
     lappend nl "X$name [join $nets] sub $c"
 }
 lappend nl ".ENDS $top"

@@ -7,3 +7,6 @@ set bench_kind        demux2   ;# bench test set: latch | div2 | demux2
 # has half a clock period to settle, as in the divider, whose toggle rate (~93 GHz, 27 C typ) bounds
 # the clock from above; a step above it only costs simulation time.
 set rate_fmax_ghz     100
+# Through pins (flow/abut.tcl): the clock tracks CK/CKN run edge to edge through all five bodies
+# (tools/draw/demux.tcl), so a cell abutted on the right gets this cell's CK/CKN on its own.
+set abut_through      {CK CKN}

@@ -44,17 +44,24 @@ therefore never abut in one row: a tree puts its ECL stages and its CML stages i
 the README for the headroom statement and `reports/` for the measured worst Vce of each device.
 
 ## Abutment: what the library allows (checked by `make abut` and `tests/suite/50_abut.tcl`)
-- Any cell beside any other (and itself), both unmirrored, in one row at the slice pitch: VCC
-  (metal2), VEE (metal1) and VBIAS (metal3) join edge to edge; no signal pin joins (the inputs at the
-  left edge and the outputs at the right edge sit at different heights). Kit DRC and LVS check this on
-  `build/abut/ulx_abut.gds`, an Euler sequence of the cells (every ordered pair once).
-- A whole row mirrored left/right (data flowing right to left): the same, mirrored; also in the array.
+- Any cell beside any other of its family (and itself), both unmirrored, in one row at the slice
+  pitch: VCC (metal2), VEE (metal1) and VBIAS (metal3) join edge to edge; no other pin joins, except
+  a **through pin** the cell declares in its `params.tcl` (`set abut_through {CK CKN}`): an input
+  whose metal3 also runs to the cell's right edge at the same height, so the neighbour on the right
+  gets it on its pin of the same name. `ulx_cml_demux2` declares CK/CKN (its clock tracks run edge
+  to edge through its five bodies): a cell abutted on its right shares its clock. That suits a
+  divide-by-2 there (it makes the next stage's clock), not a next-stage latch or demux2, which needs
+  the divided clock: such a neighbour must not abut a demux2 directly.
+- Families: ECL and CML slices never share a row (own VBIAS masters). The family is the name's
+  (`ulx_<family>_*`) unless `params.tcl` sets `abut_row`; the array has a pair of rows per family.
+- A whole row mirrored left/right (data flowing right to left): the same, mirrored; also in the array
+  (`build/abut/ulx_abut.gds`, an Euler sequence of each family's cells: every ordered pair once).
 - **Not allowed: a mirrored cell beside an unmirrored one.** The pins run to the cell edge (and 0.1 um
   past it, outside the FIXED_BBOX) at the same heights in every cell, so A|A' joins Q to Q and QN to QN,
   and A'|A joins D, DN, CK, CKN to their namesakes. The twin `abut_mixed` shows the kit LVS catching it.
   Proposed fix in the template, if mixed orientation is ever wanted: signal pins stop at least
   0.2 um inside the cell edge (M3.b is 0.21 um, so two facing pin ends keep 0.4 um) and are reached
-  by routing; only VCC, VEE and VBIAS reach the edge.
+  by routing; only VCC, VEE, VBIAS (and declared through pins) reach the edge.
 - No tapless cells exist: every cell carries its own ptap1 ring, so no tap-cell interleaving is needed.
 - Rows are not abutted vertically (VEE is at the bottom and VCC at the top of every cell; flipped rows
   sharing a rail are not part of the template).
