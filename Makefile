@@ -20,11 +20,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-<<<<<<< HEAD
-.PHONY: default all test kit gds drc lvs pex sim check-cell clean cells-all abut kitxor
-=======
-.PHONY: default all test kit gds drc lvs pex sim sim-keep size check-cell clean cells-all kit-cmos
->>>>>>> main
+.PHONY: default all test kit gds drc lvs pex sim sim-keep size check-cell clean cells-all kit-cmos abut kitxor
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -80,18 +76,6 @@ $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(wildcard
 	$(RUN_CELL) -out $@
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
 
-<<<<<<< HEAD
-# Abutment array of every cell with every other (flow/abut.tcl), kit DRC and LVS on it.
-abut: kit
-	tclsh $(ROOT)/flow/abut.tcl -out $(BUILD)/abut
-	tclsh $(ROOT)/flow/drc.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -out $(BUILD)/abut/drc.json
-	tclsh $(ROOT)/flow/lvs.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -cdl $(BUILD)/abut/ulx_abut.cdl -out $(BUILD)/abut/lvs.json
-
-# No cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against libs.ref/*/gds (flow/kitxor.py).
-kitxor: kit
-	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
-	$(PYTHON_EXE) $(ROOT)/flow/kitxor.py --out $(BUILD)/kitxor.json $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
-=======
 # The kit's own CMOS cells (sg13g2_dfrbp_1 divider, sg13g2_dlhq_1 latch) at 1.2 V, for comparison.
 kit-cmos:
 	tclsh $(ROOT)/bench/kit_cmos.tcl -jobs $(JOBS) -out $(BUILD)/kit_cmos/results.json -report $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD)/kit_cmos)/kit_cmos.md
@@ -107,7 +91,17 @@ sim-keep: check-cell
 
 size: check-cell kit
 	tclsh $(ROOT)/loop/size.tcl -cell $(CELL) -budget $(BUDGET) -seed $(SEED) -jobs $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
->>>>>>> main
+
+# Abutment array of every cell with every other (flow/abut.tcl), kit DRC and LVS on it.
+abut: kit
+	tclsh $(ROOT)/flow/abut.tcl -out $(BUILD)/abut
+	tclsh $(ROOT)/flow/drc.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -out $(BUILD)/abut/drc.json
+	tclsh $(ROOT)/flow/lvs.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -cdl $(BUILD)/abut/ulx_abut.cdl -out $(BUILD)/abut/lvs.json
+
+# No cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against libs.ref/*/gds (flow/kitxor.py).
+kitxor: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
+	$(PYTHON_EXE) $(ROOT)/flow/kitxor.py --out $(BUILD)/kitxor.json $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh
