@@ -13,9 +13,12 @@ foreach c $::cells {
     set pins [cdl_pins $c]
     if {"D" in $pins && "CK" in $pins} {
         set d [pwd]/build/twins2/dckswap
-        lappend specs [list "$c twin: D/DN and CK/CKN labels swapped is caught by the kit LVS (port mismatch)" fail \
-            "tclsh tests/make_twin.tcl dckswap $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs" \
-            "Port mismatch 'D' vs. 'CK'"]
+        # the twin fails the kit LVS; its control (the same twin GDS against the hand CDL with D/CK and
+        # DN/CKN renamed alike) passes: the swap, and nothing else, is what the LVS caught
+        set g $d/build/$c/$c.gds
+        lappend specs [list "$c twin: D/DN and CK/CKN labels swapped is caught by the kit LVS (control: matches the CDL renamed alike)" fail \
+            "tclsh tests/make_twin.tcl dckswap $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs; rc=\$?; tclsh tests/cdl_rename.tcl cells/$c/$c.cdl $d/control/$c.cdl D CK DN CKN && tclsh flow/lvs.tcl -gds $g -top $c -cdl $d/control/$c.cdl -out $d/control/$c.lvs.json && echo CONTROL MATCH; exit \$rc" \
+            "LVS FAIL $c: mismatch*CONTROL MATCH"]
     }
     set d [pwd]/build/twins2/innercut
     lappend specs [list "$c twin: inner tail node T cut (clock-pair emitters from the tail collector) is caught by the kit LVS" fail \
