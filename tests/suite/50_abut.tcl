@@ -1,7 +1,7 @@
 # Abutment array (issue 6, items 2/3): every cell beside every other and itself, left/right in the
 # slice pitch, unmirrored (row R0) and in a wholly mirrored row (MY), built by Magic from the cells'
 # .mag (flow/abut.tcl). Kit DRC must find zero errors; kit LVS must match the generated netlist of
-# the hand CDLs, which joins only VCC/VEE/VBIAS (and the substrate) by abutment.
+# the hand CDLs, which joins only VCC/VEE/VBIAS, the substrate and declared through pins by abutment.
 # The twins: a cell beside its own mirror image (A|A' and A'|A) is not allowed by the library: the
 # pins sit at the same heights on both cells' edges, so outputs join outputs and inputs join inputs;
 # two cells 0.1 um apart (off the abutment pitch) break the rails.
@@ -23,5 +23,5 @@ check_parallel [list \
     [list "abut: a cell that does not exist gets a clear error" fail \
         "$abut -cells nosuch -out $t/bad" "unknown cell 'nosuch'"] \
 ]
-check "abut: kit LVS of the array against the hand CDLs (rails joined, every signal pin its own net)" pass \
+check "abut: kit LVS of the array against the hand CDLs (rails and declared through pins joined, every other pin its own net)" pass \
     [abut_lvs $a] "LVS PASS ulx_abut: netlists match"
