@@ -21,7 +21,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-.PHONY: default all test kit gds drc lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block
+.PHONY: default all test kit gds drc lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -99,6 +99,17 @@ LAYOUT_CELLS = $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard $(CELLS_DIR)/ulx
 block: kit
 	@for c in $(LAYOUT_CELLS); do [ -f $(CELLS_DIR)/$$c/$$c.mag ] || continue; $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
 	JOBS=$(JOBS) tclsh $(ROOT)/block/run.tcl -cells $(CELLS_DIR) -build $(BUILD) -report $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD)/block)
+
+# Abutment array of every cell with every other (flow/abut.tcl), kit DRC and LVS on it.
+abut: kit
+	tclsh $(ROOT)/flow/abut.tcl -out $(BUILD)/abut
+	tclsh $(ROOT)/flow/drc.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -out $(BUILD)/abut/drc.json
+	tclsh $(ROOT)/flow/lvs.tcl -gds $(BUILD)/abut/ulx_abut.gds -top ulx_abut -cdl $(BUILD)/abut/ulx_abut.cdl -out $(BUILD)/abut/lvs.json
+
+# No cell equal to a kit cell: XOR of Activ, GatPoly, Metal1 against libs.ref/*/gds (flow/kitxor.py).
+kitxor: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
+	$(PYTHON_EXE) $(ROOT)/flow/kitxor.py --out $(BUILD)/kitxor.json $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh
