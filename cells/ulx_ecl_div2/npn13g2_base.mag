@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797394104
+timestamp 1797395010
 << checkpaint >>
 rect -2203 1830 2203 2494
 rect -2211 -2282 2211 1830

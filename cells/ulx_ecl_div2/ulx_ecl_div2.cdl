@@ -18,9 +18,9 @@ QMH1 MXN MQ  MSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QMH2 MX  MQN MSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QMC1 MSD CK  MT sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QMC2 MSH CKN MT sub! npn13G2 Nx=1 le=0.9u we=0.07u
-QMT  MT VBIAS MTE sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RML1 VCC MX  sub! rppd w=2u l=0.89u
-RML2 VCC MXN sub! rppd w=2u l=0.89u
+QMT  MT VBIAS MTE sub! npn13G2 Nx=2 le=0.9u we=0.07u
+RML1 VCC MX  sub! rppd w=2u l=0.86u
+RML2 VCC MXN sub! rppd w=2u l=0.86u
 REM  MTE VEE sub! rppd w=2u l=0.5u
 QMF1 VCC MX  MQ  sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QMF2 VCC MXN MQN sub! npn13G2 Nx=1 le=0.9u we=0.07u
@@ -28,8 +28,8 @@ RMS1 MQ  MF1 sub! rppd w=1u l=4.2u
 RMS2 MQN MF2 sub! rppd w=1u l=4.2u
 QMS1 MF1 VBIAS ME1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QMS2 MF2 VBIAS ME2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RMS1E ME1 VEE sub! rppd w=2u l=1.28u
-RMS2E ME2 VEE sub! rppd w=2u l=1.28u
+RMS1E ME1 VEE sub! rppd w=2u l=1.36u
+RMS2E ME2 VEE sub! rppd w=2u l=1.36u
 * ---- slave latch: D=MQ DN=MQN, clock CKN (transparent on CK low)
 QSD1 SXN MQ  SSD sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QSD2 SX  MQN SSD sub! npn13G2 Nx=1 le=0.9u we=0.07u
@@ -37,9 +37,9 @@ QSH1 SXN Q   SSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QSH2 SX  QN  SSH sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QSC1 SSD CKN ST sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QSC2 SSH CK  ST sub! npn13G2 Nx=1 le=0.9u we=0.07u
-QST  ST VBIAS STE sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RSL1 VCC SX  sub! rppd w=2u l=0.89u
-RSL2 VCC SXN sub! rppd w=2u l=0.89u
+QST  ST VBIAS STE sub! npn13G2 Nx=2 le=0.9u we=0.07u
+RSL1 VCC SX  sub! rppd w=2u l=0.86u
+RSL2 VCC SXN sub! rppd w=2u l=0.86u
 RES  STE VEE sub! rppd w=2u l=0.5u
 QSF1 VCC SX  Q  sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QSF2 VCC SXN QN sub! npn13G2 Nx=1 le=0.9u we=0.07u
@@ -47,7 +47,7 @@ RSS1 Q  SF1 sub! rppd w=1u l=4.2u
 RSS2 QN SF2 sub! rppd w=1u l=4.2u
 QSS1 SF1 VBIAS SE1 sub! npn13G2 Nx=1 le=0.9u we=0.07u
 QSS2 SF2 VBIAS SE2 sub! npn13G2 Nx=1 le=0.9u we=0.07u
-RSS1E SE1 VEE sub! rppd w=2u l=1.28u
-RSS2E SE2 VEE sub! rppd w=2u l=1.28u
+RSS1E SE1 VEE sub! rppd w=2u l=1.36u
+RSS2E SE2 VEE sub! rppd w=2u l=1.36u
 RPTAP VEE sub! ptap1 A=84.9456p P=472.64u
 .ENDS ulx_ecl_div2

@@ -1048,38 +1048,38 @@ use ulx_npn_nx1  M_QS2
 timestamp 1797394104
 transform 1 0 6760 0 -1 1060
 box -650 -736 650 646
-use ulx_npn_nx1  M_QT
-timestamp 1797394104
+use ulx_npn_nx2  M_QT
+timestamp 1797395010
 transform 1 0 3880 0 -1 1060
-box -650 -736 650 646
+box -835 -736 835 646
 use ulx_rppd_w2_l0p5  M_RE
 timestamp 1797394104
 transform 1 0 2680 0 1 954
 box -200 -136 200 136
-use ulx_rppd_w2_l0p89  M_RL1
-timestamp 1797394104
+use ulx_rppd_w2_l0p86  M_RL1
+timestamp 1797395010
 transform 1 0 3880 0 1 5560
-box -200 -175 200 175
-use ulx_rppd_w2_l0p89  M_RL2
-timestamp 1797394104
+box -200 -172 200 172
+use ulx_rppd_w2_l0p86  M_RL2
+timestamp 1797395010
 transform 1 0 5320 0 1 5560
-box -200 -175 200 175
+box -200 -172 200 172
 use ulx_rppd_w1_l4p2  M_RS1
 timestamp 1797394104
 transform 1 0 1000 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l1p28  M_RS1E
-timestamp 1797394104
+use ulx_rppd_w2_l1p36  M_RS1E
+timestamp 1797395010
 transform 1 0 2000 0 1 1136
-box -200 -214 200 214
+box -200 -222 200 222
 use ulx_rppd_w1_l4p2  M_RS2
 timestamp 1797394104
 transform 1 0 6760 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l1p28  M_RS2E
-timestamp 1797394104
+use ulx_rppd_w2_l1p36  M_RS2E
+timestamp 1797395010
 transform 1 0 5760 0 1 1136
-box -200 -214 200 214
+box -200 -222 200 222
 use ulx_npn_nx1  S_QC1
 timestamp 1797394104
 transform 1 0 13240 0 -1 2740
@@ -1120,38 +1120,38 @@ use ulx_npn_nx1  S_QS2
 timestamp 1797394104
 transform 1 0 11080 0 -1 1060
 box -650 -736 650 646
-use ulx_npn_nx1  S_QT
-timestamp 1797394104
+use ulx_npn_nx2  S_QT
+timestamp 1797395010
 transform 1 0 13960 0 -1 1060
-box -650 -736 650 646
+box -835 -736 835 646
 use ulx_rppd_w2_l0p5  S_RE
 timestamp 1797394104
 transform 1 0 15160 0 1 954
 box -200 -136 200 136
-use ulx_rppd_w2_l0p89  S_RL1
-timestamp 1797394104
+use ulx_rppd_w2_l0p86  S_RL1
+timestamp 1797395010
 transform 1 0 13960 0 1 5560
-box -200 -175 200 175
-use ulx_rppd_w2_l0p89  S_RL2
-timestamp 1797394104
+box -200 -172 200 172
+use ulx_rppd_w2_l0p86  S_RL2
+timestamp 1797395010
 transform 1 0 12520 0 1 5560
-box -200 -175 200 175
+box -200 -172 200 172
 use ulx_rppd_w1_l4p2  S_RS1
 timestamp 1797394104
 transform 1 0 16840 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l1p28  S_RS1E
-timestamp 1797394104
+use ulx_rppd_w2_l1p36  S_RS1E
+timestamp 1797395010
 transform 1 0 15840 0 1 1136
-box -200 -214 200 214
+box -200 -222 200 222
 use ulx_rppd_w1_l4p2  S_RS2
 timestamp 1797394104
 transform 1 0 11080 0 1 3080
 box -100 -506 100 506
-use ulx_rppd_w2_l1p28  S_RS2E
-timestamp 1797394104
+use ulx_rppd_w2_l1p36  S_RS2E
+timestamp 1797395010
 transform 1 0 12080 0 1 1136
-box -200 -214 200 214
+box -200 -222 200 222
 << labels >>
 rlabel comment s 8860 76 8860 76 0 sub!
 flabel metal1 s 0 40 17720 280 0 FreeSans 80 0 0 0 VEE
