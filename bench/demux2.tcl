@@ -54,7 +54,8 @@ proc demux2::stim {fghz shape win} {
         }
         set prev $b
     }
-    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=-$::sw*(1-v(dr))\nBDN dn 0 V=-$::sw*v(dr)\n"
+    set dl [level_ref $::P::data_level_vbe]
+    set st "VDR dr 0 PWL($pwl)\nBD d 0 V=$dl-$::sw*(1-v(dr))\nBDN dn 0 V=$dl-$::sw*v(dr)\n"
     if {$shape eq "pulse"} {
         set ec [expr {$::edge_ps*1e-12}]
         append st "VCR cr 0 PULSE(0 1 [format %.4e [expr {$T-$ec/2}]] $ec $ec [format %.4e [expr {$T/2-$ec}]] [format %.4e $T])\n"

@@ -92,3 +92,39 @@ proc ulx::onread {ch dir name cb} {
     after 0 [list {*}$cb [parse_res $log] $log $rc]
     pump
 }
+
+# ---- the bench's supply, bias and input levels (shared by bench/run_cell.tcl and the view benches
+# in bench/views_lib.tcl, so both drive a cell exactly alike). They read the cell's params in ::P.
+# Input/output levels in Vbe steps below VCC: CML cells take data at 0 and clock at 1 (defaults);
+# ECL cells (emitter-follower outputs) take data at 1 and clock at 2 and drive their outputs at 1.
+# Sets the defaults in ::P; returns an error message ("" if the levels are good).
+proc ulx::bench_levels {} {
+    foreach {v d} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} {
+        if {![info exists ::P::$v]} { set ::P::$v $d }
+        if {[set ::P::$v] ni {0 1 2}} { return "$v must be 0, 1 or 2 (Vbe steps below VCC)" }
+    }
+    return ""
+}
+# node expression of the level n Vbe below VCC (the references lv1, lv2 of ulx::bench_supply)
+proc ulx::level_ref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
+# The tail mirror master stands for the library's bias generator. A cell whose own tail was resized
+# (loop/size.tcl) pins the master to its hand-sized values with bias_nx / bias_rdegen_l_um, so a
+# resized tail changes the mirrored current instead of moving the reference with it.
+proc ulx::bias_master {} {
+    return [list [expr {[info exists ::P::bias_nx] ? $::P::bias_nx : [dict get $::P::nx tail]}] \
+                 [expr {[info exists ::P::bias_rdegen_l_um] ? $::P::bias_rdegen_l_um : $::P::rdegen_l_um}]]
+}
+# deck lines: VEE rails, the tail mirror master on vbias, the level references lv1 and lv2
+proc ulx::bench_supply {} {
+    lassign [bias_master] nxtail rdegen_master
+    set vee [expr {double($::P::vee_v)}]
+    set d "VEE vee 0 $vee\nVEEB veeb 0 $vee\n"
+    append d "* tail mirror master: diode-connected npn13G2 + same degeneration, fed by Iref\n"
+    append d "IREF 0 vbias ${::P::tail_target_ma}m\n"
+    append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
+    append d "XRM xme veeb veeb rppd w=${::P::rdegen_w_um}u l=${rdegen_master}u\n"
+    append d "* level shift references: lv1 one Vbe, lv2 two Vbe below VCC (emitter followers at tail current)\n"
+    append d "ILV1 lv1 veeb ${::P::tail_target_ma}m\nXQL1 0 0 lv1 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d "ILV2 lv2 veeb ${::P::tail_target_ma}m\nXQL2 0 lv1 lv2 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    return $d
+}

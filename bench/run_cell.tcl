@@ -107,37 +107,23 @@ if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
 # ------------------------------------------------------------------ deck
 set sw [expr {$P::drive_swing_mv/1000.0}]
 set vee [expr {double($P::vee_v)}]
-# The tail mirror master stands for the library's bias generator. A cell whose own tail was resized
-# (loop/size.tcl) pins the master to its hand-sized values with bias_nx / bias_rdegen_l_um, so a
-# resized tail changes the mirrored current instead of moving the reference with it.
-set nxtail [expr {[info exists P::bias_nx] ? $P::bias_nx : [dict get $P::nx tail]}]
-set rdegen_master [expr {[info exists P::bias_rdegen_l_um] ? $P::bias_rdegen_l_um : $P::rdegen_l_um}]
+lassign [ulx::bias_master] nxtail rdegen_master
 # Devices a cell states as exceptions to BVCEO (regexp on the device name, params.tcl
 # bvceo_exception_re): their Vce is reported, and instead of BVCEO they must keep the model's
 # avalanche current below limit(aval_max_ua) at every instant (bench/avalanche.tcl).
 if {![info exists P::bvceo_exception_re]} { set P::bvceo_exception_re "" }
 if {$P::bvceo_exception_re ne "" && [catch {regexp -- $P::bvceo_exception_re x}]} { die "bad bvceo_exception_re in $opt(-params)" }
-# Input/output levels in Vbe steps below VCC: CML cells take data at 0 and clock at 1 (defaults);
-# ECL cells (emitter-follower outputs) take data at 1 and clock at 2 and drive their outputs at 1.
-foreach {v d} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} {
-    if {![info exists P::$v]} { set P::$v $d }
-    if {[set P::$v] ni {0 1 2}} { die "$v must be 0, 1 or 2 (Vbe steps below VCC)" }
-}
-proc level_ref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
+# input/output levels (Vbe steps below VCC) and the deck's supply/bias lines: bench/lib.tcl
+set err [ulx::bench_levels]
+if {$err ne ""} { die $err }
+proc level_ref {n} { return [ulx::level_ref $n] }
 proc deck {corner temp kind stim tstop tmax} {
     global cell netfile pins sw vee nxtail npns rdegen_master
     set d "* Ulvex bench $cell $kind corner=$corner T=$temp\n"
     append d ".lib [ulx::modelfile cornerHBT.lib] $corner\n"
     append d ".lib [ulx::modelfile cornerRES.lib] res_typ\n"
     append d ".include $netfile\n.temp $temp\n"
-    append d "VEE vee 0 $vee\nVEEB veeb 0 $vee\n"
-    append d "* tail mirror master: diode-connected npn13G2 + same degeneration, fed by Iref\n"
-    append d "IREF 0 vbias ${P::tail_target_ma}m\n"
-    append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
-    append d "XRM xme veeb veeb rppd w=${P::rdegen_w_um}u l=${::rdegen_master}u\n"
-    append d "* level shift references: lv1 one Vbe, lv2 two Vbe below VCC (emitter followers at tail current)\n"
-    append d "ILV1 lv1 veeb ${P::tail_target_ma}m\nXQL1 0 0 lv1 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
-    append d "ILV2 lv2 veeb ${P::tail_target_ma}m\nXQL2 0 lv1 lv2 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d [ulx::bench_supply]
     append d $stim
     set ckl [level_ref $::P::clock_level_vbe]
     append d "BCK ck 0 V=$ckl-$sw*(1-v(cr))\nBCKN ckn 0 V=$ckl-$sw*v(cr)\n"

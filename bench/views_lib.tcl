@@ -1,10 +1,12 @@
 # views_lib.tcl -- shared ngspice deck, job and waveform helpers for the view benches
 # (bench/char_cell.tcl characterisation, bench/arc_check.tcl, bench/model_check.tcl).
 #
-# The deck is the one of bench/run_cell.tcl: VEE -3.3 V, tail mirror master (Iref into a
-# diode-connected npn13G2 with the same degeneration) on VBIAS, data levels 0 / -swing, clock
-# levels one Vbe below VCC (emitter follower at tail current) and that minus the swing, all from
-# the cell's params.tcl. Inputs are driven through two control nodes: dr (data, 0..1) and cr
+# The deck is the one of bench/run_cell.tcl, from the same code (bench/lib.tcl ulx::bench_supply,
+# ulx::bias_master, ulx::level_ref): VEE from params vee_v, the tail mirror master (Iref into a
+# diode-connected npn13G2 with the degeneration; bias_nx / bias_rdegen_l_um when the cell sets
+# them) on VBIAS, the level references lv1/lv2 (one and two Vbe below VCC); data driven at
+# data_level_vbe and clock at clock_level_vbe (CML 0 / 1, ECL 1 / 2) and those minus the swing.
+# Inputs are driven through two control nodes: dr (data, 0..1) and cr
 # (clock, 0..1), so an input edge is a linear ramp of both sides of the pair at once and the
 # differential zero crossing is the middle of the ramp.
 set _vx_here [file dirname [file normalize [info script]]]
@@ -43,6 +45,8 @@ proc vx::init {cell netlist params rundir} {
         if {![info exists ::P::$v]} { die "$params does not set $v" }
     }
     set vx::kind $::P::bench_kind
+    set err [ulx::bench_levels]
+    if {$err ne ""} { die "$params: $err" }
     if {$vx::kind ni {latch div2 demux2}} { die "unknown bench_kind '$vx::kind' in $params (latch, div2, demux2)" }
     if {![file readable $netlist]} { die "netlist not found: $netlist (run make CELL=$cell pex)" }
     file mkdir $rundir
@@ -93,19 +97,15 @@ proc vx::deck {corner temp title stim args} {
     variable cell; variable pins; variable netfile; variable sw; variable vee
     array set o {-load 0 -ic {} -control "" -ac "" -nodeset {}}
     array set o $args
-    set nxtail [dict get $::P::nx tail]
     set d "* Ulvex view bench $cell $title corner=$corner T=$temp\n"
     append d ".lib [ulx::modelfile cornerHBT.lib] $corner\n"
     append d ".lib [ulx::modelfile cornerRES.lib] res_typ\n"
     append d ".include $netfile\n.temp $temp\n"
-    append d "VEE vee 0 $vee\nVEEB veeb 0 $vee\n"
-    append d "IREF 0 vbias ${::P::tail_target_ma}m\n"
-    append d "XQM vbias vbias xme veeb npn13G2 Nx=$nxtail le=0.9u we=0.07u\n"
-    append d "XRM xme veeb veeb rppd w=${::P::rdegen_w_um}u l=${::P::rdegen_l_um}u\n"
-    append d "ILV lv veeb ${::P::tail_target_ma}m\nXQL 0 0 lv veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
+    append d [ulx::bench_supply]
     append d $stim
     # drivers (run_cell.tcl levels); a pin named in -ac gets an AC source in series
-    set drv {D {-$sw*(1-v(dr))} DN {-$sw*v(dr)} CK {v(lv)-$sw*(1-v(cr))} CKN {v(lv)-$sw*v(cr)}}
+    set dl [ulx::level_ref $::P::data_level_vbe]; set ckl [ulx::level_ref $::P::clock_level_vbe]
+    set drv {D {$dl-$sw*(1-v(dr))} DN {$dl-$sw*v(dr)} CK {$ckl-$sw*(1-v(cr))} CKN {$ckl-$sw*v(cr)}}
     foreach {p expr} $drv {
         if {$p ni $pins} continue
         set n [net $p]
@@ -122,12 +122,36 @@ proc vx::deck {corner temp title stim args} {
     if {$o(-load) > 0} {
         foreach pr $vx::outputs { foreach p $pr { append d "CL$p [net $p] 0 $o(-load)f\n" } }
     }
-    if {[llength $o(-ic)]} { append d ".ic [join [lmap {n v} $o(-ic) {string cat "v($n)=$v"}]]\n" }
-    if {[llength $o(-nodeset)]} { append d ".nodeset [join [lmap {n v} $o(-nodeset) {string cat "v($n)=$v"}]]\n" }
+    # -ic / -nodeset values of output nodes are given at the CML output level (0 / -swing); an ECL
+    # cell's outputs sit output_level_vbe lower: they are shifted by the level reference's operating
+    # point at this corner and temperature (vx::outlevel)
+    if {[llength $o(-ic)]} { append d ".ic [join [lmap {n v} [outshift $corner $temp $o(-ic)] {string cat "v($n)=$v"}]]\n" }
+    if {[llength $o(-nodeset)]} { append d ".nodeset [join [lmap {n v} [outshift $corner $temp $o(-nodeset)] {string cat "v($n)=$v"}]]\n" }
     append d ".control\nset wr_singlescale\nset wr_vecnames\noption noinit\n@OPTS@\n"
     append d $o(-control)
     append d "echo RES done 1\n.endc\n.end\n"
     return $d
+}
+
+# the DC voltage of level n (Vbe steps below VCC) at a corner and temperature: an operating point of
+# the bench's level references alone (no cell), cached
+proc vx::outlevel {corner temp n} {
+    variable lvcache
+    if {$n == 0} { return 0.0 }
+    if {![info exists lvcache($corner,$temp)]} {
+        set d "* level references $corner T=$temp\n.lib [ulx::modelfile cornerHBT.lib] $corner\n.lib [ulx::modelfile cornerRES.lib] res_typ\n.temp $temp\n"
+        append d [ulx::bench_supply]
+        append d ".control\nop\nlet a = v(lv1)\nlet b = v(lv2)\necho RES lv1 \$&a\necho RES lv2 \$&b\n.endc\n.end\n"
+        set res [ulx::run_sync [file join [file dirname $vx::netfile] levels_${corner}_T$temp] levels.sp $d]
+        if {![dict exists $res lv2]} { die "level references: no operating point at $corner $temp" }
+        set lvcache($corner,$temp) [list 0.0 [dict get $res lv1] [dict get $res lv2]]
+    }
+    return [lindex $lvcache($corner,$temp) $n]
+}
+proc vx::outshift {corner temp nvs} {
+    set outn [lmap p [concat {*}$vx::outputs] {net $p}]
+    set sh [outlevel $corner $temp $::P::output_level_vbe]
+    return [concat {*}[lmap {n v} $nvs {list $n [expr {$n in $outn && $sh != 0 ? [format %.4f [expr {$v+$sh}]] : $v}]}]]
 }
 
 # vectors every transient writes
