@@ -58,11 +58,303 @@ library (ulvex_hbt_typ_125C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 35.2300 ;
+    leakage_power () {
+      value : 35.2300 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.888 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.184 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 48.433 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 48.447 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.30, 7.06", \
+            "5.87, 6.90" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.23, 8.86", \
+            "10.55, 11.84" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.23, 7.00", \
+            "5.80, 6.84" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.15, 8.80", \
+            "10.46, 11.76" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.81, -2.92", \
+            "-4.75, -4.88" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.75, -2.86", \
+            "-4.71, -4.84" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.23, 7.00", \
+            "5.80, 6.84" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.15, 8.80", \
+            "10.46, 11.76" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.30, 7.06", \
+            "5.87, 6.90" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.23, 8.86", \
+            "10.55, 11.84" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.29, 6.05", \
+            "4.30, 5.42" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.27, 6.66", \
+            "8.40, 9.70" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.24, 6.01", \
+            "4.27, 5.40" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.15, 6.59", \
+            "8.33, 9.64" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.75, -2.86", \
+            "-4.71, -4.84" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.81, -2.92", \
+            "-4.75, -4.88" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.24, 6.01", \
+            "4.27, 5.40" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.15, 6.59", \
+            "8.33, 9.64" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.29, 6.05", \
+            "4.30, 5.42" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.27, 6.66", \
+            "8.40, 9.70" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.9666 ;
+    cell_leakage_power : 15.5956 ;
     leakage_power () {
-      value : 12.9666 ;
+      value : 15.5956 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.819 ;
+      capacitance : 18.249 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.971 ;
+      capacitance : 18.398 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.47, 7.23", \
-            "7.06, 8.08" \
+            "6.35, 7.08", \
+            "6.94, 7.96" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.36, 7.93", \
-            "9.40, 10.60" \
+            "6.19, 7.68", \
+            "9.55, 10.72" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.53, 7.29", \
-            "7.18, 8.20" \
+            "6.39, 7.13", \
+            "7.05, 8.07" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.32, 7.91", \
-            "9.51, 10.72" \
+            "6.14, 7.66", \
+            "9.72, 10.88" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.01, -0.01", \
-            "0.01, -0.01" \
+            "-0.62, -0.64", \
+            "-0.59, -0.60" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.55, -0.57", \
-            "-0.58, -0.60" \
+            "-1.19, -1.21", \
+            "-1.19, -1.21" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.53, 7.29", \
-            "7.18, 8.20" \
+            "6.39, 7.13", \
+            "7.05, 8.07" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.32, 7.91", \
-            "9.51, 10.72" \
+            "6.14, 7.66", \
+            "9.72, 10.88" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.47, 7.23", \
-            "7.06, 8.08" \
+            "6.35, 7.08", \
+            "6.94, 7.96" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.36, 7.93", \
-            "9.40, 10.60" \
+            "6.19, 7.68", \
+            "9.55, 10.72" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.5060 ;
+    cell_leakage_power : 7.1479 ;
     leakage_power () {
-      value : 6.5060 ;
+      value : 7.1479 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -261,7 +553,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.533 ;
+      capacitance : 5.544 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -269,7 +561,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.643 ;
+      capacitance : 6.611 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -284,26 +576,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.92, 5.67", \
-            "4.00, 5.16" \
+            "4.91, 5.66", \
+            "3.98, 5.14" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.92, 6.52", \
-            "8.29, 9.56" \
+            "4.93, 6.52", \
+            "8.30, 9.57" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.90, 5.66", \
-            "3.99, 5.16" \
+            "4.89, 5.65", \
+            "3.97, 5.14" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.80, 6.43", \
-            "8.22, 9.49" \
+            "4.81, 6.44", \
+            "8.23, 9.51" \
           );
         }
       }
@@ -312,26 +604,26 @@ library (ulvex_hbt_typ_125C) {
         timing_sense : positive_unate ;
         cell_rise (ulx_delay) {
           values ( \
-            "3.74, 4.47", \
+            "3.75, 4.47", \
             "4.95, 5.95" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
             "5.23, 6.80", \
-            "11.50, 12.24" \
+            "11.52, 12.26" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
             "3.46, 4.21", \
-            "3.87, 4.86" \
+            "3.86, 4.86" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
             "5.16, 6.76", \
-            "11.52, 12.26" \
+            "11.55, 12.28" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.13, 0.11", \
-            "0.13, 0.12" \
+            "0.13, 0.12", \
+            "0.14, 0.13" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.18, 0.16", \
-            "0.20, 0.20" \
+            "0.19, 0.17", \
+            "0.21, 0.21" \
           );
         }
       }
@@ -354,14 +646,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "D" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.03, -0.03", \
+            "-0.03, -0.04", \
             "-0.03, -0.03" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.16, 0.16", \
-            "0.17, 0.18" \
+            "0.18, 0.17", \
+            "0.19, 0.19" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.90, 5.66", \
-            "3.99, 5.16" \
+            "4.89, 5.65", \
+            "3.97, 5.14" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.80, 6.43", \
-            "8.22, 9.49" \
+            "4.81, 6.44", \
+            "8.23, 9.51" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.92, 5.67", \
-            "4.00, 5.16" \
+            "4.91, 5.66", \
+            "3.98, 5.14" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.92, 6.52", \
-            "8.29, 9.56" \
+            "4.93, 6.52", \
+            "8.30, 9.57" \
           );
         }
       }
@@ -406,25 +698,397 @@ library (ulvex_hbt_typ_125C) {
         cell_rise (ulx_delay) {
           values ( \
             "3.46, 4.21", \
-            "3.87, 4.86" \
+            "3.86, 4.86" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
             "5.16, 6.76", \
-            "11.52, 12.26" \
+            "11.55, 12.28" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "3.74, 4.47", \
+            "3.75, 4.47", \
             "4.95, 5.95" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
             "5.23, 6.80", \
-            "11.50, 12.24" \
+            "11.52, 12.26" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.3329 ;
+    leakage_power () {
+      value : 30.3329 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.226 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.853 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.93, 7.63", \
+            "6.85, 7.60" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.87, 5.91", \
+            "7.61, 8.29" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.87, 7.52", \
+            "6.74, 7.45" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.09, 6.14", \
+            "7.82, 8.48" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.64, 0.63", \
+            "0.52, 0.50" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.39, -0.40", \
+            "-0.59, -0.60" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.87, 7.52", \
+            "6.74, 7.45" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.09, 6.14", \
+            "7.82, 8.48" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.93, 7.63", \
+            "6.85, 7.60" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.87, 5.91", \
+            "7.61, 8.29" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.2602 ;
+    leakage_power () {
+      value : 15.2602 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.358 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.188 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 7.932 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.616 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.40, 6.05", \
+            "3.96, 4.73" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.07, 4.87", \
+            "7.22, 7.82" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.46, 6.14", \
+            "4.19, 4.95" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.92, 4.74", \
+            "7.25, 7.83" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.02, 4.63", \
+            "5.33, 5.91" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.20, 4.78", \
+            "10.85, 10.94" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.41, 4.04", \
+            "2.86, 3.44" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.10, 4.66", \
+            "10.90, 10.99" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.06, -0.06", \
+            "-0.03, -0.04" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.00, -0.01", \
+            "0.03, 0.03" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.17, -0.17", \
+            "-0.18, -0.18" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.33, 0.33", \
+            "0.34, 0.35" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.46, 6.14", \
+            "4.19, 4.95" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.92, 4.74", \
+            "7.25, 7.83" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.40, 6.05", \
+            "3.96, 4.73" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.07, 4.87", \
+            "7.22, 7.82" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.41, 4.04", \
+            "2.86, 3.44" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.10, 4.66", \
+            "10.90, 10.99" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.02, 4.63", \
+            "5.33, 5.91" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.20, 4.78", \
+            "10.85, 10.94" \
           );
         }
       }

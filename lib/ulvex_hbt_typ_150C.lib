@@ -58,11 +58,303 @@ library (ulvex_hbt_typ_150C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 35.2190 ;
+    leakage_power () {
+      value : 35.2190 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.021 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.317 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 49.896 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 49.910 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.48, 7.24", \
+            "5.99, 7.04" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.38, 8.98", \
+            "10.86, 12.16" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.41, 7.18", \
+            "5.92, 6.97" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.31, 8.93", \
+            "10.76, 12.07" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.72, -2.82", \
+            "-4.73, -4.86" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.66, -2.76", \
+            "-4.69, -4.82" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.41, 7.18", \
+            "5.92, 6.97" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.31, 8.93", \
+            "10.76, 12.07" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.48, 7.24", \
+            "5.99, 7.04" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.38, 8.98", \
+            "10.86, 12.16" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.45, 6.23", \
+            "4.39, 5.53" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.44, 6.83", \
+            "8.64, 9.95" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.40, 6.18", \
+            "4.36, 5.50" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.33, 6.76", \
+            "8.59, 9.90" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.66, -2.76", \
+            "-4.69, -4.82" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.72, -2.82", \
+            "-4.73, -4.86" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.40, 6.18", \
+            "4.36, 5.50" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.33, 6.76", \
+            "8.59, 9.90" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.45, 6.23", \
+            "4.39, 5.53" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.44, 6.83", \
+            "8.64, 9.95" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.9762 ;
+    cell_leakage_power : 15.6313 ;
     leakage_power () {
-      value : 12.9762 ;
+      value : 15.6313 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.428 ;
+      capacitance : 18.881 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.580 ;
+      capacitance : 19.031 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.68, 7.43", \
-            "7.18, 8.22" \
+            "6.55, 7.29", \
+            "7.05, 8.09" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.53, 8.08", \
-            "9.67, 10.87" \
+            "6.34, 7.83", \
+            "9.82, 10.98" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.73, 7.49", \
-            "7.31, 8.34" \
+            "6.59, 7.33", \
+            "7.19, 8.22" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.49, 8.07", \
-            "9.80, 11.00" \
+            "6.30, 7.81", \
+            "10.00, 11.16" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.04, -0.05", \
-            "-0.02, -0.04" \
+            "-0.67, -0.68", \
+            "-0.63, -0.64" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.53, -0.55", \
-            "-0.55, -0.57" \
+            "-1.18, -1.19", \
+            "-1.17, -1.18" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.73, 7.49", \
-            "7.31, 8.34" \
+            "6.59, 7.33", \
+            "7.19, 8.22" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.49, 8.07", \
-            "9.80, 11.00" \
+            "6.30, 7.81", \
+            "10.00, 11.16" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.68, 7.43", \
-            "7.18, 8.22" \
+            "6.55, 7.29", \
+            "7.05, 8.09" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.53, 8.08", \
-            "9.67, 10.87" \
+            "6.34, 7.83", \
+            "9.82, 10.98" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.5132 ;
+    cell_leakage_power : 7.1559 ;
     leakage_power () {
-      value : 6.5132 ;
+      value : 7.1559 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -214,7 +506,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.479 ;
+      capacitance : 4.482 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -253,7 +545,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.231 ;
+      capacitance : 5.233 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -261,7 +553,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.790 ;
+      capacitance : 5.801 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -269,7 +561,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.948 ;
+      capacitance : 6.962 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -284,26 +576,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.06, 5.81", \
-            "4.08, 5.25" \
+            "5.05, 5.80", \
+            "4.06, 5.23" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.03, 6.61", \
-            "8.50, 9.78" \
+            "5.03, 6.62", \
+            "8.52, 9.79" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.05, 5.80", \
-            "4.07, 5.25" \
+            "5.03, 5.79", \
+            "4.05, 5.23" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.90, 6.52", \
-            "8.44, 9.72" \
+            "4.90, 6.53", \
+            "8.45, 9.73" \
           );
         }
       }
@@ -319,7 +611,7 @@ library (ulvex_hbt_typ_150C) {
         rise_transition (ulx_delay) {
           values ( \
             "5.31, 6.88", \
-            "11.84, 12.57" \
+            "11.86, 12.59" \
           );
         }
         cell_fall (ulx_delay) {
@@ -330,8 +622,8 @@ library (ulvex_hbt_typ_150C) {
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.27, 6.85", \
-            "11.88, 12.60" \
+            "5.28, 6.85", \
+            "11.90, 12.62" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.16, 0.15", \
-            "0.16, 0.15" \
+            "0.17, 0.16", \
+            "0.17, 0.16" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.20, 0.19", \
-            "0.22, 0.21" \
+            "0.21, 0.20", \
+            "0.23, 0.23" \
           );
         }
       }
@@ -354,14 +646,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "D" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.04, -0.04", \
+            "-0.05, -0.05", \
             "-0.04, -0.04" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.15, 0.15", \
-            "0.16, 0.16" \
+            "0.16, 0.16", \
+            "0.17, 0.17" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.05, 5.80", \
-            "4.07, 5.25" \
+            "5.03, 5.79", \
+            "4.05, 5.23" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.90, 6.52", \
-            "8.44, 9.72" \
+            "4.90, 6.53", \
+            "8.45, 9.73" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.06, 5.81", \
-            "4.08, 5.25" \
+            "5.05, 5.80", \
+            "4.06, 5.23" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.03, 6.61", \
-            "8.50, 9.78" \
+            "5.03, 6.62", \
+            "8.52, 9.79" \
           );
         }
       }
@@ -411,8 +703,8 @@ library (ulvex_hbt_typ_150C) {
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.27, 6.85", \
-            "11.88, 12.60" \
+            "5.28, 6.85", \
+            "11.90, 12.62" \
           );
         }
         cell_fall (ulx_delay) {
@@ -424,7 +716,379 @@ library (ulvex_hbt_typ_150C) {
         fall_transition (ulx_delay) {
           values ( \
             "5.31, 6.88", \
-            "11.84, 12.57" \
+            "11.86, 12.59" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.3928 ;
+    leakage_power () {
+      value : 30.3928 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.726 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.403 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.13, 7.85", \
+            "6.98, 7.75" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.01, 6.05", \
+            "7.89, 8.58" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.05, 7.72", \
+            "6.85, 7.57" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.22, 6.27", \
+            "8.13, 8.81" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.62, 0.61", \
+            "0.50, 0.49" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.35, -0.35", \
+            "-0.54, -0.55" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.05, 7.72", \
+            "6.85, 7.57" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.22, 6.27", \
+            "8.13, 8.81" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.13, 7.85", \
+            "6.98, 7.75" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.01, 6.05", \
+            "7.89, 8.58" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.2999 ;
+    leakage_power () {
+      value : 15.2999 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.304 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -2.00", \
+            "1.00, 0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.50", \
+            "-0.50, 0.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.134 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.189 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.893 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.53, 6.20", \
+            "4.04, 4.83" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.17, 4.97", \
+            "7.48, 8.10" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.60, 6.30", \
+            "4.28, 5.07" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.02, 4.84", \
+            "7.51, 8.11" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.09, 4.72", \
+            "5.39, 5.98" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.30, 4.88", \
+            "11.23, 11.32" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.50, 4.15", \
+            "2.97, 3.57" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.20, 4.76", \
+            "11.28, 11.37" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.02, -0.02", \
+            "-0.00, -0.00" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.02, 0.01", \
+            "0.04, 0.04" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.18, -0.18", \
+            "-0.19, -0.19" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.32, 0.32", \
+            "0.33, 0.33" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.60, 6.30", \
+            "4.28, 5.07" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.02, 4.84", \
+            "7.51, 8.11" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.53, 6.20", \
+            "4.04, 4.83" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.17, 4.97", \
+            "7.48, 8.10" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.50, 4.15", \
+            "2.97, 3.57" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.20, 4.76", \
+            "11.28, 11.37" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.09, 4.72", \
+            "5.39, 5.98" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.30, 4.88", \
+            "11.23, 11.32" \
           );
         }
       }

@@ -58,11 +58,303 @@ library (ulvex_hbt_typ_27C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 35.3036 ;
+    leakage_power () {
+      value : 35.3036 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.703 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.997 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 45.276 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 45.290 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.71, 6.44", \
+            "5.45, 6.43" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.87, 8.57", \
+            "9.61, 10.87" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.64, 6.39", \
+            "5.38, 6.37" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.81, 8.53", \
+            "9.54, 10.81" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.72, -2.81", \
+            "-4.61, -4.72" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.67, -2.76", \
+            "-4.57, -4.69" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.64, 6.39", \
+            "5.38, 6.37" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.81, 8.53", \
+            "9.54, 10.81" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.71, 6.44", \
+            "5.45, 6.43" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.87, 8.57", \
+            "9.61, 10.87" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.74, 5.46", \
+            "3.97, 5.04" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.80, 6.25", \
+            "7.57, 8.89" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.70, 5.43", \
+            "3.94, 5.02" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.70, 6.20", \
+            "7.50, 8.83" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.67, -2.76", \
+            "-4.57, -4.69" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.72, -2.81", \
+            "-4.61, -4.72" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.70, 5.43", \
+            "3.94, 5.02" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.70, 6.20", \
+            "7.50, 8.83" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.74, 5.46", \
+            "3.97, 5.04" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.80, 6.25", \
+            "7.57, 8.89" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.9351 ;
+    cell_leakage_power : 15.4699 ;
     leakage_power () {
-      value : 12.9351 ;
+      value : 15.4699 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 16.518 ;
+      capacitance : 16.597 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 16.672 ;
+      capacitance : 16.747 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.82, 6.56", \
-            "6.68, 7.67" \
+            "5.73, 6.43", \
+            "6.59, 7.58" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.98, 7.64", \
-            "8.58, 9.82" \
+            "5.81, 7.39", \
+            "8.73, 9.92" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.93, 6.67", \
-            "6.80, 7.78" \
+            "5.81, 6.52", \
+            "6.70, 7.68" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.93, 7.59", \
-            "8.58, 9.83" \
+            "5.75, 7.34", \
+            "8.77, 9.98" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.13, 0.10", \
-            "0.10, 0.08" \
+            "-0.49, -0.52", \
+            "-0.48, -0.51" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.72, -0.75", \
-            "-0.77, -0.80" \
+            "-1.38, -1.41", \
+            "-1.40, -1.43" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.93, 6.67", \
-            "6.80, 7.78" \
+            "5.81, 6.52", \
+            "6.70, 7.68" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.93, 7.59", \
-            "8.58, 9.83" \
+            "5.75, 7.34", \
+            "8.77, 9.98" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.82, 6.56", \
-            "6.68, 7.67" \
+            "5.73, 6.43", \
+            "6.59, 7.58" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.98, 7.64", \
-            "8.58, 9.82" \
+            "5.81, 7.39", \
+            "8.73, 9.92" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.4807 ;
+    cell_leakage_power : 7.1202 ;
     leakage_power () {
-      value : 6.4807 ;
+      value : 7.1202 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -214,7 +506,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.329 ;
+      capacitance : 4.330 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -228,7 +520,7 @@ library (ulvex_hbt_typ_27C) {
         fall_constraint (ulx_cons) {
           values ( \
             "0.50, -0.50", \
-            "1.50, 0.50" \
+            "1.50, 1.00" \
           );
         }
       }
@@ -244,7 +536,7 @@ library (ulvex_hbt_typ_27C) {
         fall_constraint (ulx_cons) {
           values ( \
             "0.00, 1.00", \
-            "-1.00, 0.00" \
+            "-1.00, -0.50" \
           );
         }
       }
@@ -253,7 +545,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.079 ;
+      capacitance : 5.080 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -261,7 +553,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.930 ;
+      capacitance : 4.931 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -284,26 +576,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.45, 5.18", \
-            "3.71, 4.82" \
+            "4.44, 5.17", \
+            "3.69, 4.81" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.64, 6.30", \
-            "7.53, 8.81" \
+            "4.65, 6.31", \
+            "7.54, 8.83" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.42, 5.16", \
-            "3.70, 4.82" \
+            "4.41, 5.15", \
+            "3.68, 4.81" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.51, 6.21", \
-            "7.47, 8.75" \
+            "4.52, 6.22", \
+            "7.48, 8.76" \
           );
         }
       }
@@ -319,19 +611,19 @@ library (ulvex_hbt_typ_27C) {
         rise_transition (ulx_delay) {
           values ( \
             "4.97, 6.60", \
-            "10.22, 11.01" \
+            "10.24, 11.03" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
             "3.20, 3.94", \
-            "3.58, 4.55" \
+            "3.57, 4.55" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
             "4.88, 6.54", \
-            "10.22, 11.00" \
+            "10.25, 11.02" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.02, 0.00", \
+            "0.02, -0.00", \
             "0.05, 0.04" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.09, 0.07", \
-            "0.13, 0.12" \
+            "0.09, 0.08", \
+            "0.13, 0.13" \
           );
         }
       }
@@ -360,8 +652,8 @@ library (ulvex_hbt_typ_27C) {
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.18, 0.18", \
-            "0.19, 0.19" \
+            "0.20, 0.19", \
+            "0.20, 0.20" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.42, 5.16", \
-            "3.70, 4.82" \
+            "4.41, 5.15", \
+            "3.68, 4.81" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.51, 6.21", \
-            "7.47, 8.75" \
+            "4.52, 6.22", \
+            "7.48, 8.76" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.45, 5.18", \
-            "3.71, 4.82" \
+            "4.44, 5.17", \
+            "3.69, 4.81" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.64, 6.30", \
-            "7.53, 8.81" \
+            "4.65, 6.31", \
+            "7.54, 8.83" \
           );
         }
       }
@@ -406,13 +698,13 @@ library (ulvex_hbt_typ_27C) {
         cell_rise (ulx_delay) {
           values ( \
             "3.20, 3.94", \
-            "3.58, 4.55" \
+            "3.57, 4.55" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
             "4.88, 6.54", \
-            "10.22, 11.00" \
+            "10.25, 11.02" \
           );
         }
         cell_fall (ulx_delay) {
@@ -424,7 +716,379 @@ library (ulvex_hbt_typ_27C) {
         fall_transition (ulx_delay) {
           values ( \
             "4.97, 6.60", \
-            "10.22, 11.01" \
+            "10.24, 11.03" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.1404 ;
+    leakage_power () {
+      value : 30.1404 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.225 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 18.847 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.14, 6.80", \
+            "6.29, 6.98" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.40, 5.43", \
+            "6.65, 7.27" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.17, 6.76", \
+            "6.31, 6.95" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.64, 5.69", \
+            "6.71, 7.34" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.69, 0.67", \
+            "0.56, 0.55" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.68, -0.69", \
+            "-0.85, -0.87" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.17, 6.76", \
+            "6.31, 6.95" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.64, 5.69", \
+            "6.71, 7.34" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.14, 6.80", \
+            "6.29, 6.98" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.40, 5.43", \
+            "6.65, 7.27" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.1237 ;
+    leakage_power () {
+      value : 15.1237 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.445 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.00", \
+            "1.00, 1.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 1.50", \
+            "-0.50, -0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.275 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 7.456 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.101 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.85, 5.45", \
+            "3.58, 4.26" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.71, 4.50", \
+            "6.28, 6.81" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.88, 5.51", \
+            "3.74, 4.42" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.58, 4.37", \
+            "6.35, 6.86" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.74, 4.31", \
+            "5.12, 5.65" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.83, 4.41", \
+            "9.45, 9.53" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.08, 3.67", \
+            "2.45, 2.97" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.75, 4.29", \
+            "9.50, 9.57" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.17, -0.18", \
+            "-0.13, -0.13" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.07, -0.08", \
+            "-0.03, -0.03" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.17, -0.17", \
+            "-0.18, -0.18" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.35, 0.34", \
+            "0.35, 0.35" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.88, 5.51", \
+            "3.74, 4.42" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.58, 4.37", \
+            "6.35, 6.86" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.85, 5.45", \
+            "3.58, 4.26" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.71, 4.50", \
+            "6.28, 6.81" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.08, 3.67", \
+            "2.45, 2.97" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.75, 4.29", \
+            "9.50, 9.57" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.74, 4.31", \
+            "5.12, 5.65" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.83, 4.41", \
+            "9.45, 9.53" \
           );
         }
       }

@@ -58,11 +58,303 @@ library (ulvex_hbt_typ_m40C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 35.3563 ;
+    leakage_power () {
+      value : 35.3563 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.575 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.869 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 44.956 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 44.968 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.34, 6.07", \
+            "5.13, 6.10" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.79, 8.54", \
+            "9.18, 10.45" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.29, 6.03", \
+            "5.08, 6.04" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.74, 8.49", \
+            "9.12, 10.40" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.49, -2.56", \
+            "-4.24, -4.34" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.44, -2.51", \
+            "-4.21, -4.32" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.29, 6.03", \
+            "5.08, 6.04" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.74, 8.49", \
+            "9.12, 10.40" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.34, 6.07", \
+            "5.13, 6.10" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.79, 8.54", \
+            "9.18, 10.45" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.38, 5.09", \
+            "3.69, 4.74" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.63, 6.15", \
+            "7.15, 8.49" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.34, 5.07", \
+            "3.67, 4.73" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.53, 6.10", \
+            "7.08, 8.42" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.44, -2.51", \
+            "-4.21, -4.32" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.49, -2.56", \
+            "-4.24, -4.34" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.34, 5.07", \
+            "3.67, 4.73" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.53, 6.10", \
+            "7.08, 8.42" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.38, 5.09", \
+            "3.69, 4.74" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.63, 6.15", \
+            "7.15, 8.49" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.9141 ;
+    cell_leakage_power : 15.3985 ;
     leakage_power () {
-      value : 12.9141 ;
+      value : 15.3985 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 16.340 ;
+      capacitance : 16.368 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 16.493 ;
+      capacitance : 16.518 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.44, 6.18", \
-            "6.43, 7.41" \
+            "5.36, 6.07", \
+            "6.36, 7.34" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.90, 7.59", \
-            "8.19, 9.45" \
+            "5.72, 7.34", \
+            "8.34, 9.55" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.60, 6.33", \
-            "6.59, 7.55" \
+            "5.50, 6.20", \
+            "6.50, 7.46" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.83, 7.53", \
-            "8.09, 9.38" \
+            "5.64, 7.28", \
+            "8.28, 9.51" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.14, 0.11", \
-            "0.11, 0.09" \
+            "-0.51, -0.54", \
+            "-0.51, -0.54" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.94, -0.98", \
-            "-0.99, -1.01" \
+            "-1.66, -1.69", \
+            "-1.68, -1.70" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.60, 6.33", \
-            "6.59, 7.55" \
+            "5.50, 6.20", \
+            "6.50, 7.46" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.83, 7.53", \
-            "8.09, 9.38" \
+            "5.64, 7.28", \
+            "8.28, 9.51" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.44, 6.18", \
-            "6.43, 7.41" \
+            "5.36, 6.07", \
+            "6.36, 7.34" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.90, 7.59", \
-            "8.19, 9.45" \
+            "5.72, 7.34", \
+            "8.34, 9.55" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.4638 ;
+    cell_leakage_power : 7.1031 ;
     leakage_power () {
-      value : 6.4638 ;
+      value : 7.1031 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -214,7 +506,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.258 ;
+      capacitance : 4.259 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -284,26 +576,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.13, 4.85", \
-            "3.46, 4.55" \
+            "4.12, 4.85", \
+            "3.44, 4.53" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.54, 6.22", \
-            "7.13, 8.42" \
+            "4.54, 6.23", \
+            "7.14, 8.44" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.10, 4.83", \
-            "3.45, 4.55" \
+            "4.09, 4.83", \
+            "3.43, 4.53" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.42, 6.14", \
-            "7.07, 8.37" \
+            "4.43, 6.15", \
+            "7.08, 8.38" \
           );
         }
       }
@@ -319,7 +611,7 @@ library (ulvex_hbt_typ_m40C) {
         rise_transition (ulx_delay) {
           values ( \
             "4.86, 6.53", \
-            "9.46, 10.29" \
+            "9.49, 10.31" \
           );
         }
         cell_fall (ulx_delay) {
@@ -331,7 +623,7 @@ library (ulvex_hbt_typ_m40C) {
         fall_transition (ulx_delay) {
           values ( \
             "4.75, 6.46", \
-            "9.45, 10.27" \
+            "9.48, 10.30" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.00, -0.01", \
-            "0.04, 0.03" \
+            "-0.00, -0.02", \
+            "0.03, 0.02" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
             "0.07, 0.05", \
-            "0.10, 0.09" \
+            "0.10, 0.10" \
           );
         }
       }
@@ -360,8 +652,8 @@ library (ulvex_hbt_typ_m40C) {
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.16, 0.16", \
-            "0.16, 0.17" \
+            "0.18, 0.17", \
+            "0.18, 0.18" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.10, 4.83", \
-            "3.45, 4.55" \
+            "4.09, 4.83", \
+            "3.43, 4.53" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.42, 6.14", \
-            "7.07, 8.37" \
+            "4.43, 6.15", \
+            "7.08, 8.38" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.13, 4.85", \
-            "3.46, 4.55" \
+            "4.12, 4.85", \
+            "3.44, 4.53" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.54, 6.22", \
-            "7.13, 8.42" \
+            "4.54, 6.23", \
+            "7.14, 8.44" \
           );
         }
       }
@@ -412,7 +704,7 @@ library (ulvex_hbt_typ_m40C) {
         rise_transition (ulx_delay) {
           values ( \
             "4.75, 6.46", \
-            "9.45, 10.27" \
+            "9.48, 10.30" \
           );
         }
         cell_fall (ulx_delay) {
@@ -424,7 +716,379 @@ library (ulvex_hbt_typ_m40C) {
         fall_transition (ulx_delay) {
           values ( \
             "4.86, 6.53", \
-            "9.46, 10.29" \
+            "9.49, 10.31" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.0347 ;
+    leakage_power () {
+      value : 30.0347 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.074 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 18.695 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.65, 6.28", \
+            "5.89, 6.53" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.14, 5.20", \
+            "6.11, 6.71" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.73, 6.29", \
+            "6.02, 6.63" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.41, 5.47", \
+            "6.12, 6.73" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.66, 0.64", \
+            "0.52, 0.51" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.97, -0.98", \
+            "-1.14, -1.15" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.73, 6.29", \
+            "6.02, 6.63" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.41, 5.47", \
+            "6.12, 6.73" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.65, 6.28", \
+            "5.89, 6.53" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.14, 5.20", \
+            "6.11, 6.71" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.0449 ;
+    leakage_power () {
+      value : 15.0449 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.426 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "0.00, -1.00", \
+            "1.50, 1.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.50, 0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "0.50, 1.50", \
+            "-1.00, -0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-1.00, 0.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.256 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 7.407 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.034 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.45, 5.02", \
+            "3.22, 3.85" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.50, 4.28", \
+            "5.75, 6.25" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.47, 5.06", \
+            "3.36, 3.99" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.39, 4.14", \
+            "5.85, 6.31" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.56, 4.11", \
+            "5.01, 5.50" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.61, 4.19", \
+            "8.61, 8.68" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "2.86, 3.43", \
+            "2.18, 2.66" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.54, 4.10", \
+            "8.65, 8.72" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.19, -0.19", \
+            "-0.15, -0.15" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.08, -0.09", \
+            "-0.07, -0.07" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.19, -0.20", \
+            "-0.20, -0.20" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.33, 0.32", \
+            "0.33, 0.33" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.47, 5.06", \
+            "3.36, 3.99" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.39, 4.14", \
+            "5.85, 6.31" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.45, 5.02", \
+            "3.22, 3.85" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.50, 4.28", \
+            "5.75, 6.25" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "2.86, 3.43", \
+            "2.18, 2.66" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.54, 4.10", \
+            "8.65, 8.72" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.56, 4.11", \
+            "5.01, 5.50" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.61, 4.19", \
+            "8.61, 8.68" \
           );
         }
       }

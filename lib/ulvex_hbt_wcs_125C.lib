@@ -58,11 +58,303 @@ library (ulvex_hbt_wcs_125C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 34.6964 ;
+    leakage_power () {
+      value : 34.6964 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.741 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.036 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 51.532 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 51.552 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.06, 7.83", \
+            "6.58, 7.62" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.79, 9.36", \
+            "11.36, 12.64" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.98, 7.77", \
+            "6.51, 7.56" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.71, 9.30", \
+            "11.26, 12.54" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.47, -2.54", \
+            "-4.95, -5.10" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.41, -2.49", \
+            "-4.93, -5.08" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.98, 7.77", \
+            "6.51, 7.56" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.71, 9.30", \
+            "11.26, 12.54" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.06, 7.83", \
+            "6.58, 7.62" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.79, 9.36", \
+            "11.36, 12.64" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.01, 6.81", \
+            "4.99, 6.12" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.90, 7.27", \
+            "9.19, 10.47" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.96, 6.76", \
+            "4.96, 6.09" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.78, 7.19", \
+            "9.13, 10.41" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.41, -2.49", \
+            "-4.93, -5.08" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.47, -2.54", \
+            "-4.95, -5.10" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.96, 6.76", \
+            "4.96, 6.09" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.78, 7.19", \
+            "9.13, 10.41" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.01, 6.81", \
+            "4.99, 6.12" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.90, 7.27", \
+            "9.19, 10.47" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.8783 ;
+    cell_leakage_power : 15.6389 ;
     leakage_power () {
-      value : 12.8783 ;
+      value : 15.6389 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.088 ;
+      capacitance : 19.685 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.241 ;
+      capacitance : 19.837 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.30, 8.08", \
-            "7.84, 8.86" \
+            "7.17, 7.91", \
+            "7.68, 8.72" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.07, 8.60", \
-            "10.26, 11.44" \
+            "6.88, 8.35", \
+            "10.47, 11.61" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.36, 8.14", \
-            "7.98, 9.00" \
+            "7.21, 7.96", \
+            "7.82, 8.85" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.04, 8.59", \
-            "10.38, 11.56" \
+            "6.84, 8.33", \
+            "10.66, 11.80" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.06, -0.08", \
-            "-0.06, -0.07" \
+            "-0.76, -0.78", \
+            "-0.74, -0.75" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.61, -0.62", \
-            "-0.64, -0.66" \
+            "-1.32, -1.33", \
+            "-1.32, -1.33" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.36, 8.14", \
-            "7.98, 9.00" \
+            "7.21, 7.96", \
+            "7.82, 8.85" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.04, 8.59", \
-            "10.38, 11.56" \
+            "6.84, 8.33", \
+            "10.66, 11.80" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.30, 8.08", \
-            "7.84, 8.86" \
+            "7.17, 7.91", \
+            "7.68, 8.72" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.07, 8.60", \
-            "10.26, 11.44" \
+            "6.88, 8.35", \
+            "10.47, 11.61" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.4787 ;
+    cell_leakage_power : 7.1145 ;
     leakage_power () {
-      value : 6.4787 ;
+      value : 7.1145 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -214,7 +506,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.811 ;
+      capacitance : 4.840 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -253,7 +545,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.686 ;
+      capacitance : 5.590 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -261,7 +553,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.134 ;
+      capacitance : 6.167 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -269,7 +561,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.182 ;
+      capacitance : 7.294 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -284,26 +576,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.59, 6.34", \
-            "4.64, 5.81" \
+            "5.57, 6.33", \
+            "4.62, 5.79" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.39, 6.95", \
-            "9.05, 10.29" \
+            "5.40, 6.96", \
+            "9.06, 10.30" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.57, 6.33", \
-            "4.64, 5.81" \
+            "5.56, 6.32", \
+            "4.62, 5.79" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.27, 6.86", \
-            "8.98, 10.22" \
+            "5.27, 6.87", \
+            "8.99, 10.23" \
           );
         }
       }
@@ -319,19 +611,19 @@ library (ulvex_hbt_wcs_125C) {
         rise_transition (ulx_delay) {
           values ( \
             "5.64, 7.19", \
-            "12.41, 13.12" \
+            "12.43, 13.14" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "3.88, 4.60", \
-            "4.34, 5.35" \
+            "3.87, 4.60", \
+            "4.34, 5.34" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
             "5.58, 7.14", \
-            "12.44, 13.15" \
+            "12.47, 13.17" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.19, 0.17", \
-            "0.19, 0.18" \
+            "0.20, 0.18", \
+            "0.20, 0.19" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.23, 0.22", \
-            "0.25, 0.25" \
+            "0.24, 0.23", \
+            "0.27, 0.26" \
           );
         }
       }
@@ -354,14 +646,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "D" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.04, -0.04", \
+            "-0.04, -0.05", \
             "-0.04, -0.04" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.16, 0.16", \
-            "0.17, 0.17" \
+            "0.17, 0.17", \
+            "0.18, 0.18" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.57, 6.33", \
-            "4.64, 5.81" \
+            "5.56, 6.32", \
+            "4.62, 5.79" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.27, 6.86", \
-            "8.98, 10.22" \
+            "5.27, 6.87", \
+            "8.99, 10.23" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.59, 6.34", \
-            "4.64, 5.81" \
+            "5.57, 6.33", \
+            "4.62, 5.79" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.39, 6.95", \
-            "9.05, 10.29" \
+            "5.40, 6.96", \
+            "9.06, 10.30" \
           );
         }
       }
@@ -405,14 +697,14 @@ library (ulvex_hbt_wcs_125C) {
         timing_sense : negative_unate ;
         cell_rise (ulx_delay) {
           values ( \
-            "3.88, 4.60", \
-            "4.34, 5.35" \
+            "3.87, 4.60", \
+            "4.34, 5.34" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
             "5.58, 7.14", \
-            "12.44, 13.15" \
+            "12.47, 13.17" \
           );
         }
         cell_fall (ulx_delay) {
@@ -424,7 +716,379 @@ library (ulvex_hbt_wcs_125C) {
         fall_transition (ulx_delay) {
           values ( \
             "5.64, 7.19", \
-            "12.41, 13.12" \
+            "12.43, 13.14" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.2575 ;
+    leakage_power () {
+      value : 30.2575 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.397 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.027 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.95, 8.71", \
+            "7.88, 8.68" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.42, 6.44", \
+            "8.46, 9.14" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.85, 8.55", \
+            "7.70, 8.45" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.65, 6.67", \
+            "8.67, 9.33" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.39, 0.38", \
+            "0.16, 0.15" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.65, -0.66", \
+            "-0.97, -0.99" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.85, 8.55", \
+            "7.70, 8.45" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.65, 6.67", \
+            "8.67, 9.33" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.95, 8.71", \
+            "7.88, 8.68" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.42, 6.44", \
+            "8.46, 9.14" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.2946 ;
+    leakage_power () {
+      value : 15.2946 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.717 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -2.00", \
+            "1.00, 0.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -2.00", \
+            "0.50, 0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.50", \
+            "-0.50, 0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.50", \
+            "0.00, 0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.565 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.509 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 9.143 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.20, 6.90", \
+            "4.79, 5.60" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.45, 5.24", \
+            "8.03, 8.65" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.27, 7.00", \
+            "5.04, 5.85" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.30, 5.11", \
+            "8.06, 8.65" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.52, 5.17", \
+            "5.88, 6.52" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.55, 5.14", \
+            "11.72, 11.82" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.93, 4.61", \
+            "3.45, 4.08" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.43, 5.00", \
+            "11.77, 11.87" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.03, 0.03", \
+            "0.05, 0.05" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.09, 0.09", \
+            "0.13, 0.13" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.19, -0.19", \
+            "-0.20, -0.20" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.35, 0.35", \
+            "0.36, 0.36" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.27, 7.00", \
+            "5.04, 5.85" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.30, 5.11", \
+            "8.06, 8.65" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.20, 6.90", \
+            "4.79, 5.60" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.45, 5.24", \
+            "8.03, 8.65" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.93, 4.61", \
+            "3.45, 4.08" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.43, 5.00", \
+            "11.77, 11.87" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.52, 5.17", \
+            "5.88, 6.52" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.55, 5.14", \
+            "11.72, 11.82" \
           );
         }
       }

@@ -58,11 +58,303 @@ library (ulvex_hbt_wcs_150C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 34.6350 ;
+    leakage_power () {
+      value : 34.6350 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.924 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.220 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 53.042 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 53.061 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.27, 8.05", \
+            "6.73, 7.78" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.99, 9.54", \
+            "11.68, 12.95" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.19, 7.98", \
+            "6.66, 7.72" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.91, 9.48", \
+            "11.57, 12.84" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.40, -2.48", \
+            "-4.94, -5.09" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.35, -2.42", \
+            "-4.91, -5.07" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.19, 7.98", \
+            "6.66, 7.72" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.91, 9.48", \
+            "11.57, 12.84" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.27, 8.05", \
+            "6.73, 7.78" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.99, 9.54", \
+            "11.68, 12.95" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.20, 7.01", \
+            "5.11, 6.25" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.13, 7.48", \
+            "9.46, 10.74" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.14, 6.96", \
+            "5.08, 6.23" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.00, 7.41", \
+            "9.39, 10.68" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.35, -2.42", \
+            "-4.91, -5.07" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.40, -2.48", \
+            "-4.94, -5.09" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.14, 6.96", \
+            "5.08, 6.23" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.00, 7.41", \
+            "9.39, 10.68" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.20, 7.01", \
+            "5.11, 6.25" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.13, 7.48", \
+            "9.46, 10.74" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.8793 ;
+    cell_leakage_power : 15.6624 ;
     leakage_power () {
-      value : 12.8793 ;
+      value : 15.6624 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.721 ;
+      capacitance : 20.309 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.875 ;
+      capacitance : 20.460 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.54, 8.32", \
-            "7.99, 9.03" \
+            "7.40, 8.16", \
+            "7.83, 8.88" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.29, 8.80", \
-            "10.55, 11.72" \
+            "7.09, 8.55", \
+            "10.75, 11.89" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.60, 8.39", \
-            "8.15, 9.18" \
+            "7.45, 8.21", \
+            "8.00, 9.03" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.26, 8.79", \
-            "10.68, 11.85" \
+            "7.05, 8.53", \
+            "10.95, 12.08" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.10, -0.11", \
-            "-0.09, -0.10" \
+            "-0.80, -0.80", \
+            "-0.76, -0.77" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.59, -0.61", \
-            "-0.62, -0.63" \
+            "-1.30, -1.30", \
+            "-1.29, -1.30" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.60, 8.39", \
-            "8.15, 9.18" \
+            "7.45, 8.21", \
+            "8.00, 9.03" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.26, 8.79", \
-            "10.68, 11.85" \
+            "7.05, 8.53", \
+            "10.95, 12.08" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.54, 8.32", \
-            "7.99, 9.03" \
+            "7.40, 8.16", \
+            "7.83, 8.88" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.29, 8.80", \
-            "10.55, 11.72" \
+            "7.09, 8.55", \
+            "10.75, 11.89" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.4832 ;
+    cell_leakage_power : 7.1196 ;
     leakage_power () {
-      value : 6.4832 ;
+      value : 7.1196 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -214,7 +506,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.940 ;
+      capacitance : 4.944 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -222,7 +514,7 @@ library (ulvex_hbt_wcs_150C) {
         rise_constraint (ulx_cons) {
           values ( \
             "0.50, -1.00", \
-            "1.50, 0.00" \
+            "1.50, 0.50" \
           );
         }
         fall_constraint (ulx_cons) {
@@ -238,7 +530,7 @@ library (ulvex_hbt_wcs_150C) {
         rise_constraint (ulx_cons) {
           values ( \
             "0.00, 1.50", \
-            "-1.00, 0.50" \
+            "-1.00, 0.00" \
           );
         }
         fall_constraint (ulx_cons) {
@@ -253,7 +545,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.676 ;
+      capacitance : 5.695 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -261,7 +553,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.407 ;
+      capacitance : 6.425 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -269,7 +561,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.599 ;
+      capacitance : 7.611 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -284,26 +576,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.75, 6.52", \
-            "4.75, 5.92" \
+            "5.74, 6.50", \
+            "4.73, 5.91" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.51, 7.06", \
-            "9.26, 10.50" \
+            "5.52, 7.07", \
+            "9.27, 10.51" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.74, 6.51", \
-            "4.75, 5.93" \
+            "5.72, 6.50", \
+            "4.73, 5.91" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.39, 6.96", \
-            "9.20, 10.43" \
+            "5.39, 6.97", \
+            "9.21, 10.45" \
           );
         }
       }
@@ -319,7 +611,7 @@ library (ulvex_hbt_wcs_150C) {
         rise_transition (ulx_delay) {
           values ( \
             "5.74, 7.28", \
-            "12.72, 13.43" \
+            "12.74, 13.45" \
           );
         }
         cell_fall (ulx_delay) {
@@ -331,7 +623,7 @@ library (ulvex_hbt_wcs_150C) {
         fall_transition (ulx_delay) {
           values ( \
             "5.68, 7.24", \
-            "12.77, 13.47" \
+            "12.80, 13.50" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.22, 0.21", \
-            "0.22, 0.21" \
+            "0.24, 0.22", \
+            "0.23, 0.22" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.25, 0.24", \
-            "0.27, 0.27" \
+            "0.27, 0.26", \
+            "0.28, 0.28" \
           );
         }
       }
@@ -354,14 +646,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "D" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.05, -0.05", \
+            "-0.06, -0.06", \
             "-0.05, -0.05" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.14, 0.14", \
-            "0.15, 0.15" \
+            "0.15, 0.15", \
+            "0.16, 0.16" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.74, 6.51", \
-            "4.75, 5.93" \
+            "5.72, 6.50", \
+            "4.73, 5.91" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.39, 6.96", \
-            "9.20, 10.43" \
+            "5.39, 6.97", \
+            "9.21, 10.45" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.75, 6.52", \
-            "4.75, 5.92" \
+            "5.74, 6.50", \
+            "4.73, 5.91" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.51, 7.06", \
-            "9.26, 10.50" \
+            "5.52, 7.07", \
+            "9.27, 10.51" \
           );
         }
       }
@@ -412,7 +704,7 @@ library (ulvex_hbt_wcs_150C) {
         rise_transition (ulx_delay) {
           values ( \
             "5.68, 7.24", \
-            "12.77, 13.47" \
+            "12.80, 13.50" \
           );
         }
         cell_fall (ulx_delay) {
@@ -424,7 +716,379 @@ library (ulvex_hbt_wcs_150C) {
         fall_transition (ulx_delay) {
           values ( \
             "5.74, 7.28", \
-            "12.72, 13.43" \
+            "12.74, 13.45" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.2702 ;
+    leakage_power () {
+      value : 30.2702 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.975 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.604 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "8.20, 8.97", \
+            "8.05, 8.86" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.59, 6.60", \
+            "8.75, 9.44" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "8.06, 8.78", \
+            "7.84, 8.61" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.81, 6.83", \
+            "8.99, 9.66" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.38, 0.37", \
+            "0.15, 0.13" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.60, -0.61", \
+            "-0.92, -0.94" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "8.06, 8.78", \
+            "7.84, 8.61" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.81, 6.83", \
+            "8.99, 9.66" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "8.20, 8.97", \
+            "8.05, 8.86" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.59, 6.60", \
+            "8.75, 9.44" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.3178 ;
+    leakage_power () {
+      value : 15.3178 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.667 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -2.00", \
+            "0.50, 0.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -2.00", \
+            "0.50, 0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.50", \
+            "0.00, 0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.50", \
+            "0.00, 0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.495 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.807 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 9.506 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.35, 7.07", \
+            "4.89, 5.72" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.56, 5.36", \
+            "8.30, 8.92" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.43, 7.18", \
+            "5.15, 5.99" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.42, 5.22", \
+            "8.32, 8.92" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.61, 5.27", \
+            "5.95, 6.61" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.65, 5.25", \
+            "12.07, 12.17" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.03, 4.72", \
+            "3.57, 4.22" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.52, 5.11", \
+            "12.12, 12.22" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.07, 0.07", \
+            "0.08, 0.08" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.11, 0.11", \
+            "0.14, 0.14" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.20, -0.20", \
+            "-0.21, -0.21" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.33, 0.33", \
+            "0.34, 0.34" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.43, 7.18", \
+            "5.15, 5.99" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.42, 5.22", \
+            "8.32, 8.92" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.35, 7.07", \
+            "4.89, 5.72" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.56, 5.36", \
+            "8.30, 8.92" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.03, 4.72", \
+            "3.57, 4.22" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.52, 5.11", \
+            "12.12, 12.22" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.61, 5.27", \
+            "5.95, 6.61" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.65, 5.25", \
+            "12.07, 12.17" \
           );
         }
       }

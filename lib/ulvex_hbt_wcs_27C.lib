@@ -58,11 +58,303 @@ library (ulvex_hbt_wcs_27C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 34.9766 ;
+    leakage_power () {
+      value : 34.9766 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.565 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.856 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 47.424 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 47.443 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.36, 7.10", \
+            "6.06, 7.06" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.29, 8.96", \
+            "10.39, 11.64" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.30, 7.05", \
+            "6.00, 7.00" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.23, 8.91", \
+            "10.31, 11.56" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.49, -2.57", \
+            "-4.83, -4.96" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.45, -2.53", \
+            "-4.80, -4.94" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.30, 7.05", \
+            "6.00, 7.00" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.23, 8.91", \
+            "10.31, 11.56" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.36, 7.10", \
+            "6.06, 7.06" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.29, 8.96", \
+            "10.39, 11.64" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.37, 6.11", \
+            "4.57, 5.65" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.29, 6.71", \
+            "8.36, 9.66" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.32, 6.08", \
+            "4.53, 5.63" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.18, 6.64", \
+            "8.29, 9.59" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.45, -2.53", \
+            "-4.80, -4.94" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.49, -2.57", \
+            "-4.83, -4.96" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.32, 6.08", \
+            "4.53, 5.63" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.18, 6.64", \
+            "8.29, 9.59" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.37, 6.11", \
+            "4.57, 5.65" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.29, 6.71", \
+            "8.36, 9.66" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.8805 ;
+    cell_leakage_power : 15.5645 ;
     leakage_power () {
-      value : 12.8805 ;
+      value : 15.5645 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.372 ;
+      capacitance : 17.549 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.526 ;
+      capacitance : 17.700 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.54, 7.28", \
-            "7.36, 8.36" \
+            "6.43, 7.16", \
+            "7.24, 8.26" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.56, 8.17", \
-            "9.42, 10.64" \
+            "6.40, 7.94", \
+            "9.65, 10.82" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.65, 7.40", \
-            "7.49, 8.49" \
+            "6.51, 7.24", \
+            "7.36, 8.36" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.50, 8.13", \
-            "9.45, 10.66" \
+            "6.34, 7.90", \
+            "9.75, 10.92" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.06, 0.04", \
-            "0.03, 0.01" \
+            "-0.65, -0.67", \
+            "-0.65, -0.67" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.76, -0.78", \
-            "-0.81, -0.84" \
+            "-1.49, -1.52", \
+            "-1.52, -1.54" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.65, 7.40", \
-            "7.49, 8.49" \
+            "6.51, 7.24", \
+            "7.36, 8.36" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.50, 8.13", \
-            "9.45, 10.66" \
+            "6.34, 7.90", \
+            "9.75, 10.92" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.54, 7.28", \
-            "7.36, 8.36" \
+            "6.43, 7.16", \
+            "7.24, 8.26" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.56, 8.17", \
-            "9.42, 10.64" \
+            "6.40, 7.94", \
+            "9.65, 10.82" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.4629 ;
+    cell_leakage_power : 7.0981 ;
     leakage_power () {
-      value : 6.4629 ;
+      value : 7.0981 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -214,7 +506,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.763 ;
+      capacitance : 4.764 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -227,7 +519,7 @@ library (ulvex_hbt_wcs_27C) {
         }
         fall_constraint (ulx_cons) {
           values ( \
-            "0.50, -1.00", \
+            "0.50, -0.50", \
             "1.50, 0.50" \
           );
         }
@@ -243,7 +535,7 @@ library (ulvex_hbt_wcs_27C) {
         }
         fall_constraint (ulx_cons) {
           values ( \
-            "0.00, 1.50", \
+            "0.00, 1.00", \
             "-1.00, 0.00" \
           );
         }
@@ -261,7 +553,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.350 ;
+      capacitance : 5.351 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -269,7 +561,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.400 ;
+      capacitance : 6.401 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -284,26 +576,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.05, 5.79", \
-            "4.28, 5.41" \
+            "5.03, 5.78", \
+            "4.26, 5.39" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.07, 6.70", \
-            "8.31, 9.57" \
+            "5.08, 6.71", \
+            "8.32, 9.58" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.02, 5.77", \
-            "4.27, 5.41" \
+            "5.01, 5.76", \
+            "4.25, 5.39" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.93, 6.60", \
-            "8.24, 9.50" \
+            "4.94, 6.61", \
+            "8.25, 9.52" \
           );
         }
       }
@@ -319,19 +611,19 @@ library (ulvex_hbt_wcs_27C) {
         rise_transition (ulx_delay) {
           values ( \
             "5.37, 6.97", \
-            "11.23, 11.98" \
+            "11.26, 12.00" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
             "3.57, 4.31", \
-            "4.01, 5.00" \
+            "4.00, 4.99" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
             "5.28, 6.91", \
-            "11.24, 11.97" \
+            "11.26, 12.00" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.06, 0.05", \
+            "0.06, 0.04", \
             "0.09, 0.08" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.13, 0.12", \
-            "0.17, 0.17" \
+            "0.14, 0.12", \
+            "0.18, 0.17" \
           );
         }
       }
@@ -354,14 +646,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "D" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.01, -0.02", \
-            "-0.01, -0.01" \
+            "-0.02, -0.02", \
+            "-0.02, -0.02" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.19, 0.19", \
-            "0.19, 0.20" \
+            "0.21, 0.20", \
+            "0.21, 0.21" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.02, 5.77", \
-            "4.27, 5.41" \
+            "5.01, 5.76", \
+            "4.25, 5.39" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.93, 6.60", \
-            "8.24, 9.50" \
+            "4.94, 6.61", \
+            "8.25, 9.52" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.05, 5.79", \
-            "4.28, 5.41" \
+            "5.03, 5.78", \
+            "4.26, 5.39" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.07, 6.70", \
-            "8.31, 9.57" \
+            "5.08, 6.71", \
+            "8.32, 9.58" \
           );
         }
       }
@@ -406,13 +698,13 @@ library (ulvex_hbt_wcs_27C) {
         cell_rise (ulx_delay) {
           values ( \
             "3.57, 4.31", \
-            "4.01, 5.00" \
+            "4.00, 4.99" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
             "5.28, 6.91", \
-            "11.24, 11.97" \
+            "11.26, 12.00" \
           );
         }
         cell_fall (ulx_delay) {
@@ -424,7 +716,379 @@ library (ulvex_hbt_wcs_27C) {
         fall_transition (ulx_delay) {
           values ( \
             "5.37, 6.97", \
-            "11.23, 11.98" \
+            "11.26, 12.00" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.2542 ;
+    leakage_power () {
+      value : 30.2542 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.049 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.672 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.04, 7.74", \
+            "7.19, 7.92" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.86, 5.87", \
+            "7.47, 8.11" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.04, 7.68", \
+            "7.15, 7.84" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.10, 6.12", \
+            "7.56, 8.18" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.42, 0.41", \
+            "0.18, 0.16" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.95, -0.96", \
+            "-1.26, -1.27" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.04, 7.68", \
+            "7.15, 7.84" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.10, 6.12", \
+            "7.56, 8.18" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.04, 7.74", \
+            "7.19, 7.92" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.86, 5.87", \
+            "7.47, 8.11" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.2224 ;
+    leakage_power () {
+      value : 15.2224 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.850 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.679 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 7.863 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.487 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.59, 6.23", \
+            "4.31, 5.04" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.07, 4.84", \
+            "7.09, 7.65" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.63, 6.30", \
+            "4.50, 5.23" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.95, 4.71", \
+            "7.17, 7.69" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.21, 4.81", \
+            "5.64, 6.22" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.18, 4.75", \
+            "10.43, 10.52" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.56, 4.19", \
+            "2.99, 3.57" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.08, 4.63", \
+            "10.48, 10.56" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.11, -0.11", \
+            "-0.07, -0.07" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.01, 0.00", \
+            "0.04, 0.04" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.18, -0.18", \
+            "-0.19, -0.19" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.37, 0.37", \
+            "0.38, 0.38" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.63, 6.30", \
+            "4.50, 5.23" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.95, 4.71", \
+            "7.17, 7.69" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.59, 6.23", \
+            "4.31, 5.04" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.07, 4.84", \
+            "7.09, 7.65" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.56, 4.19", \
+            "2.99, 3.57" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.08, 4.63", \
+            "10.48, 10.56" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.21, 4.81", \
+            "5.64, 6.22" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.18, 4.75", \
+            "10.43, 10.52" \
           );
         }
       }

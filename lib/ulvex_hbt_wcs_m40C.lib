@@ -58,11 +58,303 @@ library (ulvex_hbt_wcs_m40C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  cell (ulx_cml_demux2) {
+    area : 4910.88 ;
+    cell_leakage_power : 35.1621 ;
+    leakage_power () {
+      value : 35.1621 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.420 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.711 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 46.917 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 46.931 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.94, 6.68", \
+            "5.70, 6.68" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.16, 8.88", \
+            "10.00, 11.24" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.88, 6.63", \
+            "5.64, 6.63" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.11, 8.84", \
+            "9.93, 11.17" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.18, -2.26", \
+            "-4.43, -4.55" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.14, -2.21", \
+            "-4.42, -4.54" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.88, 6.63", \
+            "5.64, 6.63" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "7.11, 8.84", \
+            "9.93, 11.17" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.94, 6.68", \
+            "5.70, 6.68" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "7.16, 8.88", \
+            "10.00, 11.24" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.95, 5.69", \
+            "4.22, 5.30" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.07, 6.54", \
+            "7.96, 9.29" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.91, 5.66", \
+            "4.19, 5.28" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.97, 6.49", \
+            "7.89, 9.22" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-2.14, -2.21", \
+            "-4.42, -4.54" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-2.18, -2.26", \
+            "-4.43, -4.55" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.91, 5.66", \
+            "4.19, 5.28" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.97, 6.49", \
+            "7.89, 9.22" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.95, 5.69", \
+            "4.22, 5.30" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.07, 6.54", \
+            "7.96, 9.29" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 12.8789 ;
+    cell_leakage_power : 15.5290 ;
     leakage_power () {
-      value : 12.8789 ;
+      value : 15.5290 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -87,7 +379,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.115 ;
+      capacitance : 17.165 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -95,7 +387,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.268 ;
+      capacitance : 17.316 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -110,26 +402,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.10, 6.84", \
-            "7.06, 8.06" \
+            "6.02, 6.74", \
+            "6.98, 7.98" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.44, 8.10", \
-            "9.06, 10.30" \
+            "6.28, 7.87", \
+            "9.30, 10.50" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.26, 7.00", \
-            "7.22, 8.20" \
+            "6.14, 6.86", \
+            "7.11, 8.11" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.36, 8.03", \
-            "8.99, 10.25" \
+            "6.20, 7.81", \
+            "9.30, 10.51" \
           );
         }
       }
@@ -137,14 +429,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.08, 0.05", \
-            "0.04, 0.02" \
+            "-0.67, -0.70", \
+            "-0.69, -0.72" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.97, -0.99", \
-            "-1.02, -1.05" \
+            "-1.77, -1.80", \
+            "-1.80, -1.83" \
           );
         }
       }
@@ -160,26 +452,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.26, 7.00", \
-            "7.22, 8.20" \
+            "6.14, 6.86", \
+            "7.11, 8.11" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.36, 8.03", \
-            "8.99, 10.25" \
+            "6.20, 7.81", \
+            "9.30, 10.51" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.10, 6.84", \
-            "7.06, 8.06" \
+            "6.02, 6.74", \
+            "6.98, 7.98" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.44, 8.10", \
-            "9.06, 10.30" \
+            "6.28, 7.87", \
+            "9.30, 10.50" \
           );
         }
       }
@@ -187,9 +479,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.4512 ;
+    cell_leakage_power : 7.0874 ;
     leakage_power () {
-      value : 6.4512 ;
+      value : 7.0874 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -222,7 +514,7 @@ library (ulvex_hbt_wcs_m40C) {
         rise_constraint (ulx_cons) {
           values ( \
             "0.50, -0.50", \
-            "1.50, 0.50" \
+            "1.50, 1.00" \
           );
         }
         fall_constraint (ulx_cons) {
@@ -238,7 +530,7 @@ library (ulvex_hbt_wcs_m40C) {
         rise_constraint (ulx_cons) {
           values ( \
             "0.00, 1.00", \
-            "-1.00, 0.00" \
+            "-1.00, -0.50" \
           );
         }
         fall_constraint (ulx_cons) {
@@ -253,7 +545,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.430 ;
+      capacitance : 5.431 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -284,26 +576,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.68, 5.42", \
-            "3.98, 5.09" \
+            "4.67, 5.41", \
+            "3.96, 5.07" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.96, 6.60", \
-            "7.93, 9.21" \
+            "4.96, 6.62", \
+            "7.95, 9.23" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.65, 5.40", \
-            "3.97, 5.09" \
+            "4.64, 5.39", \
+            "3.95, 5.07" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.83, 6.52", \
-            "7.87, 9.15" \
+            "4.84, 6.53", \
+            "7.89, 9.17" \
           );
         }
       }
@@ -318,20 +610,20 @@ library (ulvex_hbt_wcs_m40C) {
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.25, 6.90", \
-            "10.56, 11.34" \
+            "5.26, 6.90", \
+            "10.59, 11.37" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
             "3.40, 4.15", \
-            "3.80, 4.79" \
+            "3.80, 4.78" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.15, 6.83", \
-            "10.56, 11.32" \
+            "5.15, 6.82", \
+            "10.59, 11.35" \
           );
         }
       }
@@ -339,14 +631,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.04, 0.02", \
-            "0.07, 0.06" \
+            "0.03, 0.01", \
+            "0.06, 0.05" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
             "0.10, 0.09", \
-            "0.13, 0.13" \
+            "0.14, 0.13" \
           );
         }
       }
@@ -354,14 +646,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "D" ;
         rise_power (ulx_energy) {
           values ( \
-            "-0.03, -0.03", \
+            "-0.03, -0.04", \
             "-0.03, -0.03" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "0.17, 0.17", \
-            "0.17, 0.18" \
+            "0.19, 0.18", \
+            "0.19, 0.19" \
           );
         }
       }
@@ -377,26 +669,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.65, 5.40", \
-            "3.97, 5.09" \
+            "4.64, 5.39", \
+            "3.95, 5.07" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.83, 6.52", \
-            "7.87, 9.15" \
+            "4.84, 6.53", \
+            "7.89, 9.17" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.68, 5.42", \
-            "3.98, 5.09" \
+            "4.67, 5.41", \
+            "3.96, 5.07" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.96, 6.60", \
-            "7.93, 9.21" \
+            "4.96, 6.62", \
+            "7.95, 9.23" \
           );
         }
       }
@@ -406,13 +698,13 @@ library (ulvex_hbt_wcs_m40C) {
         cell_rise (ulx_delay) {
           values ( \
             "3.40, 4.15", \
-            "3.80, 4.79" \
+            "3.80, 4.78" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.15, 6.83", \
-            "10.56, 11.32" \
+            "5.15, 6.82", \
+            "10.59, 11.35" \
           );
         }
         cell_fall (ulx_delay) {
@@ -423,8 +715,380 @@ library (ulvex_hbt_wcs_m40C) {
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.25, 6.90", \
-            "10.56, 11.34" \
+            "5.26, 6.90", \
+            "10.59, 11.37" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_div2) {
+    area : 2764.32 ;
+    cell_leakage_power : 30.2703 ;
+    leakage_power () {
+      value : 30.2703 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "!CK" ;
+      next_state : "IQN" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.845 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.466 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.47, 7.14", \
+            "6.73, 7.42" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.57, 5.59", \
+            "7.03, 7.63" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.54, 7.15", \
+            "6.82, 7.46" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.83, 5.86", \
+            "7.05, 7.64" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "0.01, -0.01", \
+            "-1.30, -1.32" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-1.63, -1.64", \
+            "-3.01, -3.03" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : falling_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.54, 7.15", \
+            "6.82, 7.46" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.83, 5.86", \
+            "7.05, 7.64" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.47, 7.14", \
+            "6.73, 7.42" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.57, 5.59", \
+            "7.03, 7.63" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_latch) {
+    area : 1416.48 ;
+    cell_leakage_power : 15.1845 ;
+    leakage_power () {
+      value : 15.1845 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    latch (IQ, IQN) {
+      enable : "CK" ;
+      data_in : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 4.828 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.50, 0.50" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "-0.50, -1.50", \
+            "1.00, 0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-1.00, 0.00" \
+          );
+        }
+        fall_constraint (ulx_cons) {
+          values ( \
+            "1.00, 2.00", \
+            "-0.50, 0.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.657 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 7.793 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 8.418 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "IQ" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.15, 5.77", \
+            "3.91, 4.60" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.87, 4.61", \
+            "6.64, 7.17" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.17, 5.81", \
+            "4.07, 4.76" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.75, 4.48", \
+            "6.75, 7.24" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.01, 4.60", \
+            "5.51, 6.05" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.97, 4.54", \
+            "9.69, 9.77" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "3.32, 3.93", \
+            "2.69, 3.23" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.88, 4.42", \
+            "9.72, 9.80" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.27, -0.28", \
+            "-0.81, -0.82" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-0.15, -0.16", \
+            "-0.70, -0.71" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-0.20, -0.20", \
+            "-0.22, -0.22" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "0.35, 0.35", \
+            "0.36, 0.36" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "IQN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.17, 5.81", \
+            "4.07, 4.76" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.75, 4.48", \
+            "6.75, 7.24" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.15, 5.77", \
+            "3.91, 4.60" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.87, 4.61", \
+            "6.64, 7.17" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "3.32, 3.93", \
+            "2.69, 3.23" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.88, 4.42", \
+            "9.72, 9.80" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.01, 4.60", \
+            "5.51, 6.05" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.97, 4.54", \
+            "9.69, 9.77" \
           );
         }
       }

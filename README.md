@@ -62,6 +62,13 @@ with a damaged copy made by `tests/make_view_twin.tcl` that must fail.
   output transition (near zero). Input capacitance: AC at 1 GHz, mean over the logic states.
   Regeneration is deterministic (no date, fixed print precision): the test re-extracts and
   re-characterises into `build/regen/` and compares with `diff -r`.
+- **Bench of the views** (`bench/views_lib.tcl`): the same supply, bias and drive as `bench/run_cell.tcl`,
+  from the same code in `bench/lib.tcl` (`ulx::bench_supply`, `ulx::bias_master`, `ulx::level_ref`,
+  `ulx::bench_levels`): VEE = the cell's `vee_v`, the tail mirror master at `bias_nx` /
+  `bias_rdegen_l_um` when the cell sets them, data at `data_level_vbe` and clock at `clock_level_vbe`
+  Vbe below VCC (CML 0 / 1, ECL 1 / 2). A stated initial state of an output pair (`.ic`, `.nodeset`)
+  is written at the CML level (0 / -swing) and shifted to the cell's `output_level_vbe` by the
+  operating point of the level reference at that corner and temperature (`vx::outlevel`).
 - **Verilog**: delays are the Liberty arcs at (5 ps, 2 fF) as `(min:typ:max)` = (hbt_typ -40 C :
   hbt_typ 27 C : hbt_wcs 125 C) (`iverilog -gspecify -Tmin|-Ttyp|-Tmax`); VCC/VEE/VBIAS are ports
   under `` `ifdef USE_POWER_PINS``. Icarus ignores `$setuphold`.
