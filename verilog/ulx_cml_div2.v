@@ -34,8 +34,8 @@ module ulx_cml_div2 (
   buf (Q, iq);
   not (QN, iq);
   specify
-    (CK, CKN *> Q) = (5.44:5.82:7.30, 5.60:5.93:7.36);
-    (CK, CKN *> QN) = (5.60:5.93:7.36, 5.44:5.82:7.30);
+    (CK, CKN *> Q) = (5.36:5.73:7.17, 5.50:5.81:7.21);
+    (CK, CKN *> QN) = (5.50:5.81:7.21, 5.36:5.73:7.17);
   endspecify
 endmodule
 `endcelldefine
