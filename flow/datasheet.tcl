@@ -176,9 +176,12 @@ append t "Every logic signal is a differential pair (P, N); the logic value is t
 append t "and Verilog views model P as the logic pin with `complementary_pin` N. Delays are measured between\n"
 append t "differential zero crossings.\n\n"
 append t "## Pins\n\n| pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |\n|---|---|---|---|---|\n"
-set what {VCC "0 V rail, metal2 at the top" VEE "-3.3 V rail, metal1 at the bottom" VBIAS "tail-mirror base, from an off-cell master (2 mA reference), metal3 track at y = 3.1 um"
-    D "data, CML level (0 / -swing)" DN "data, N side" CK "clock, one Vbe below the data level" CKN "clock, N side"
-    Q "output" QN "output, N side" Q0 "output 0" Q0N "output 0, N side" Q1 "output 1" Q1N "output 1, N side"}
+# input/output levels as the bench drives them (params data/clock/output_level_vbe; CML 0 / 1 / 0)
+foreach {v d} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} { if {![info exists P::$v]} { set P::$v $d } }
+proc lvtext {n} { return [lindex {"VCC level (0 / -swing)" "one Vbe below VCC (level -1, -swing)" "two Vbe below VCC (level -2, -swing)"} $n] }
+set what [list VCC "0 V rail, metal2 at the top" VEE "$P::vee_v V rail, metal1 at the bottom" VBIAS "tail-mirror base, from an off-cell master ($P::tail_target_ma mA reference), metal3 track at y = 3.1 um" \
+    D "data, [lvtext $P::data_level_vbe]" DN "data, N side" CK "clock, [lvtext $P::clock_level_vbe]" CKN "clock, N side" \
+    Q "output, [lvtext $P::output_level_vbe]" QN "output, N side" Q0 "output 0, [lvtext $P::output_level_vbe]" Q0N "output 0, N side" Q1 "output 1, [lvtext $P::output_level_vbe]" Q1N "output 1, N side"]
 set lef [rd [file join $opt(-lefdir) $cell.lef]]
 set caps $LF(hbt_typ,27,caps)
 foreach {- p body} [regexp -all -inline {\mPIN (\S+)\n(.*?)\n\s*END \1\n} $lef] {
@@ -220,8 +223,8 @@ append t "Setup / hold are given for a rising ; falling data edge (rise / fall i
 append t "## Next to the kit's CMOS cells\n\n"
 append t "From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.\n\n"
 append t "| cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |\n|---|---|---|---|---|---|\n"
-append t "| $cell | hbt_typ 27 C, VEE -3.3 V | $area | [fmt2 $LF(hbt_typ,27,ckq)] | $LF(hbt_typ,27,leak) mW | [lindex $slews 0] ps, [lindex $loads 0] fF |\n"
-append t "| $cell | hbt_wcs 125 C, VEE -3.3 V | $area | [fmt2 $LF(hbt_wcs,125,ckq)] | $LF(hbt_wcs,125,leak) mW | [lindex $slews 0] ps, [lindex $loads 0] fF |\n"
+append t "| $cell | hbt_typ 27 C, VEE $P::vee_v V | $area | [fmt2 $LF(hbt_typ,27,ckq)] | $LF(hbt_typ,27,leak) mW | [lindex $slews 0] ps, [lindex $loads 0] fF |\n"
+append t "| $cell | hbt_wcs 125 C, VEE $P::vee_v V | $area | [fmt2 $LF(hbt_wcs,125,ckq)] | $LF(hbt_wcs,125,leak) mW | [lindex $slews 0] ps, [lindex $loads 0] fF |\n"
 foreach x $cmos {
     lassign $x kc tag ar cr cf lk pt
     append t "| $kc | $tag | $ar | $cr / $cf | $lk (leakage) | $pt |\n"
