@@ -178,7 +178,7 @@ append t "differential zero crossings.\n\n"
 append t "## Pins\n\n| pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |\n|---|---|---|---|---|\n"
 # input/output levels as the bench drives them (params data/clock/output_level_vbe; CML 0 / 1 / 0)
 foreach {v d} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} { if {![info exists P::$v]} { set P::$v $d } }
-proc lvtext {n} { return [lindex {"VCC level (0 / -swing)" "one Vbe below VCC (level -1, -swing)" "two Vbe below VCC (level -2, -swing)"} $n] }
+proc lvtext {n} { return [lindex {"VCC level (0 / -swing)" "one Vbe below VCC (-Vbe / -Vbe - swing)" "two Vbe below VCC (-2 Vbe / -2 Vbe - swing)"} $n] }
 set what [list VCC "0 V rail, metal2 at the top" VEE "$P::vee_v V rail, metal1 at the bottom" VBIAS "tail-mirror base, from an off-cell master ($P::tail_target_ma mA reference), metal3 track at y = 3.1 um" \
     D "data, [lvtext $P::data_level_vbe]" DN "data, N side" CK "clock, [lvtext $P::clock_level_vbe]" CKN "clock, N side" \
     Q "output, [lvtext $P::output_level_vbe]" QN "output, N side" Q0 "output 0, [lvtext $P::output_level_vbe]" Q0N "output 0, N side" Q1 "output 1, [lvtext $P::output_level_vbe]" Q1N "output 1, N side"]

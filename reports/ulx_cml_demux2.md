@@ -20,7 +20,7 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 45.276 | clock, one Vbe below VCC (level -1, -swing) |
+| CK | input | signal (Metal3) | 45.276 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | CKN | input | signal (Metal3) | 45.29 | clock, N side |
 | D | input | signal (Metal3) | 21.703 | data, VCC level (0 / -swing) |
 | DN | input | signal (Metal3) | 21.997 | data, N side |

@@ -17,19 +17,19 @@ differential zero crossings.
 
 | pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |
 |---|---|---|---|---|
-| VEE | inout | ground (Metal1) | - | -3.3 V rail, metal1 at the bottom |
+| VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
-| VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2 mA reference), metal3 track at y = 3.1 um |
-| D | input | signal (Metal3) | 4.329 | data, CML level (0 / -swing) |
-| DN | input | signal (Metal3) | 5.079 | data, N side |
-| CK | input | signal (Metal3) | 4.93 | clock, one Vbe below the data level |
+| VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
+| D | input | signal (Metal3) | 4.33 | data, VCC level (0 / -swing) |
+| DN | input | signal (Metal3) | 5.08 | data, N side |
+| CK | input | signal (Metal3) | 4.931 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | CKN | input | signal (Metal3) | 5.98 | clock, N side |
-| Q | output | signal (Metal3) | - | output |
+| Q | output | signal (Metal3) | - | output, VCC level (0 / -swing) |
 | QN | output | signal (Metal3) | - | output, N side |
 
 ## Supply and headroom
 
-VCC = 0 V, VEE = -3.3 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
+VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
 Worst npn13G2 Vce over the checked range: 1.371 V (XQC1.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
 A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
 power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
@@ -46,7 +46,7 @@ energy drawn above that static draw per output transition (fJ, near zero).
 ![waveform of ulx_cml_latch](img/ulx_cml_latch_wave.png)
 
 hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
-run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_cml_latch hbt_typ 27 C: 24 half-cycles x 1 outputs, 6 edges, largest edge time difference 0.10 ps (2.3 % of the delay), swing Q 297 mV, QN 297 mV; Verilog -Ttyp
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_cml_latch hbt_typ 27 C: 24 half-cycles x 1 outputs, 6 edges, largest edge time difference 0.10 ps (2.3 % of the delay), swing Q 299 mV, QN 299 mV; Verilog -Ttyp
 
 ## Over corners and temperatures
 
@@ -54,14 +54,14 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | rate | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 304.1 | - | 4.13 / 4.10 | 3.38 / 3.05 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.54 / 4.42 | 6.4638 | 967.20 |
-| hbt_typ | 27 | 301.2 | - | 4.45 / 4.42 | 3.51 / 3.20 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.64 / 4.51 | 6.4807 | 967.20 |
-| hbt_typ | 125 | 297.1 | - | 4.92 / 4.90 | 3.74 / 3.46 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.92 / 4.80 | 6.5060 | 967.20 |
-| hbt_typ | 150 (reported) | 295.9 | - | 5.06 / 5.05 | 3.83 / 3.55 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.03 / 4.90 | 6.5132 | 967.20 |
-| hbt_wcs | -40 | 302.4 | - | 4.68 / 4.65 | 3.73 / 3.40 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.96 / 4.83 | 6.4512 | 967.20 |
-| hbt_wcs | 27 | 298.4 | - | 5.05 / 5.02 | 3.88 / 3.57 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.07 / 4.93 | 6.4629 | 967.20 |
-| hbt_wcs | 125 | 291.6 | - | 5.59 / 5.57 | 4.15 / 3.88 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.39 / 5.27 | 6.4787 | 967.20 |
-| hbt_wcs | 150 (reported) | 289.5 | - | 5.75 / 5.74 | 4.25 / 3.98 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.51 / 5.39 | 6.4832 | 967.20 |
+| hbt_typ | -40 | 306.3 | - | 4.12 / 4.09 | 3.38 / 3.05 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.54 / 4.43 | 7.1031 | 967.20 |
+| hbt_typ | 27 | 303.4 | - | 4.44 / 4.41 | 3.51 / 3.20 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.65 / 4.52 | 7.1202 | 967.20 |
+| hbt_typ | 125 | 299.3 | - | 4.91 / 4.89 | 3.75 / 3.46 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.93 / 4.81 | 7.1479 | 967.20 |
+| hbt_typ | 150 (reported) | 298.0 | - | 5.05 / 5.03 | 3.83 / 3.55 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.03 / 4.90 | 7.1559 | 967.20 |
+| hbt_wcs | -40 | 304.5 | - | 4.67 / 4.64 | 3.73 / 3.40 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.96 / 4.84 | 7.0874 | 967.20 |
+| hbt_wcs | 27 | 300.3 | - | 5.03 / 5.01 | 3.88 / 3.57 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.08 / 4.94 | 7.0981 | 967.20 |
+| hbt_wcs | 125 | 293.6 | - | 5.57 / 5.56 | 4.15 / 3.87 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.40 / 5.27 | 7.1145 | 967.20 |
+| hbt_wcs | 150 (reported) | 291.5 | - | 5.74 / 5.72 | 4.25 / 3.98 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.52 / 5.39 | 7.1196 | 967.20 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_cml_latch/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
@@ -72,8 +72,8 @@ From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the fi
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_cml_latch | hbt_typ 27 C, VEE -3.3 V | 967.20 | 4.45 / 4.42 | 6.4807 mW | 5 ps, 2 fF |
-| ulx_cml_latch | hbt_wcs 125 C, VEE -3.3 V | 967.20 | 5.59 / 5.57 | 6.4787 mW | 5 ps, 2 fF |
+| ulx_cml_latch | hbt_typ 27 C, VEE -3.6 V | 967.20 | 4.44 / 4.41 | 7.1202 mW | 5 ps, 2 fF |
+| ulx_cml_latch | hbt_wcs 125 C, VEE -3.6 V | 967.20 | 5.57 / 5.56 | 7.1145 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
@@ -97,7 +97,7 @@ generated by `flow/report_cell.tcl` from `build/ulx_cml_latch/results.json`.
 
 - area: 967.2 um^2 (slice pitch 31.2 um)
 - stated single-ended swing: 250 mV at every corner, -40..125 C
-- supply: VCC 0 V, VEE -3.3 V; limits: BVCEO 1.4 V, BVCBO 3.8 V, ICMAX 3.5 mA per emitter
+- supply: VCC 0 V, VEE -3.6 V; limits: BVCEO 1.4 V, BVCBO 3.8 V, ICMAX 3.5 mA per emitter
 - kit DRC (`run_drc.py --no_density`): 0 errors
 - kit LVS (`run_lvs.py --run_mode=deep`) against the hand CDL: match
 
@@ -112,4 +112,4 @@ generated by `flow/report_cell.tcl` from `build/ulx_cml_latch/results.json`.
 | hbt_wcs | 125 | yes | 293.6 | 7.11 | - | pass | 1.243 | XQT.XNPN13G2_BASE_0.X0 | 0.601 | 2.14 |
 | hbt_wcs | 150 | reported | 291.5 | 7.12 | - | pass | 1.279 | XQT.XNPN13G2_BASE_0.X0 | 0.602 | 2.13 |
 
-Power is the cell's own VEE current times 3.3 V (the bias master and the stimulus are outside the cell).
+Power is the cell's own VEE current times 3.6 V (the bias master and the stimulus are outside the cell).
