@@ -1,4 +1,94 @@
-# ulx_ecl_div2
+# ulx_ecl_div2 -- datasheet
+
+Written by `flow/datasheet.tcl` (`make CELL=ulx_ecl_div2 views`) from the cell's measured build outputs: every figure is
+post-layout (Magic extraction with parasitic R and C, ngspice 45, the kit's HBT models). The views it
+describes: `lef/ulx_ecl_div2.lef`, `lib/ulvex_<corner>_<T>C.lib`, `verilog/ulx_ecl_div2.v`, and the hand CDL
+`cells/ulx_ecl_div2/ulx_ecl_div2.cdl` (the schematic the kit's KLayout LVS reads; never derived from the layout).
+
+## Function
+
+Master-slave divide-by-2 of two current-mode latches: Q-QN toggles on every active clock edge (the edge in the Liberty ff group), so it runs at half the clock rate.
+
+Every logic signal is a differential pair (P, N); the logic value is the sign of P-N, and the Liberty
+and Verilog views model P as the logic pin with `complementary_pin` N. Delays are measured between
+differential zero crossings.
+
+## Pins
+
+| pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |
+|---|---|---|---|---|
+| VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
+| VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
+| VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
+| CK | input | signal (Metal3) | 19.225 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| CKN | input | signal (Metal3) | 18.847 | clock, N side |
+| Q | output | signal (Metal3) | - | output, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| QN | output | signal (Metal3) | - | output, N side |
+
+## Supply and headroom
+
+VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
+Worst npn13G2 Vce over the checked range: 1.351 V (XS_QC2.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
+power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
+energy drawn above that static draw per output transition (fJ, near zero).
+
+## Layout
+
+![layout of ulx_ecl_div2](img/ulx_ecl_div2_layout.png)
+
+88.600 x 31.200 um (2764.32 um^2), CLASS CORE on SITE `ulvex_slice` (0.2 x 31.2 um: the slice pitch), SYMMETRY X.
+
+## Post-layout waveform
+
+![waveform of ulx_ecl_div2](img/ulx_ecl_div2_wave.png)
+
+hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.30 ps (4.9 % of the delay), swing Q 287 mV, QN 288 mV; Verilog -Ttyp
+
+## Over corners and temperatures
+
+Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables), rise / fall of the output pair.
+
+| corner | T (C) | swing (mV) | max toggle (GHz) | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
+|---|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | 338.8 | 119.8 | 5.65 / 5.73 | - | - | 4.14 / 4.41 | 30.0347 | 2764.32 |
+| hbt_typ | 27 | 335.3 | 110.9 | 6.14 / 6.17 | - | - | 4.40 / 4.64 | 30.1404 | 2764.32 |
+| hbt_typ | 125 | 328.8 | 94.6 | 6.93 / 6.87 | - | - | 4.87 / 5.09 | 30.3329 | 2764.32 |
+| hbt_typ | 150 (reported) | 328.8 | 91.6 | 7.13 / 7.05 | - | - | 5.01 / 5.22 | 30.3928 | 2764.32 |
+| hbt_wcs | -40 | 335.6 | 102.0 | 6.47 / 6.54 | - | - | 4.57 / 4.83 | 30.2703 | 2764.32 |
+| hbt_wcs | 27 | 330.7 | 93.1 | 7.04 / 7.04 | - | - | 4.86 / 5.10 | 30.2542 | 2764.32 |
+| hbt_wcs | 125 | 321.1 | 81.2 | 7.95 / 7.85 | - | - | 5.42 / 5.65 | 30.2575 | 2764.32 |
+| hbt_wcs | 150 (reported) | 317.4 | 78.3 | 8.20 / 8.06 | - | - | 5.59 / 5.81 | 30.2702 | 2764.32 |
+
+Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_div2/results.json`); delays, constraints and power: the Liberty files.
+Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
+
+## Next to the kit's CMOS cells
+
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+
+| cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
+|---|---|---|---|---|---|
+| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 6.14 / 6.17 | 30.1404 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 7.95 / 7.85 | 30.2575 mW | 5 ps, 2 fF |
+| sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dfrbp_1 | slow 1.08 V 125 C | 52.6176 | 293.4 / 269.9 | 2634 pW (leakage) | 18.6 ps, 1.0 fF |
+
+The CMOS cells draw almost nothing when idle and C V^2 f when switching; these cells draw their tail
+current at every rate, which buys clock-to-Q delays of a few ps.
+
+## Checks (make test, tests/suite/70_views.tcl)
+
+- LEF pins on the .mag's port shapes (`flow/lef_check.tcl`); committed LEF and Liberty equal regenerated ones.
+- One arc re-simulated on the extraction within 10 % of the Liberty table (`bench/arc_check.tcl`).
+- ngspice on the extraction against the Verilog model, cycle by cycle, at hbt_typ and hbt_wcs (`bench/model_check.tcl`).
+- OpenSTA reads every Liberty file and times a netlist of every cell (`flow/sta_check.tcl`).
+- CDL, LEF, Liberty and Verilog name the same pins (`flow/pins_check.tcl`).
+
+## Post-layout bench (bench/run_cell.tcl)
 
 Measured post-layout on the Magic extraction (parasitic R and C) with the kit's HBT models;
 generated by `flow/report_cell.tcl` from `build/ulx_ecl_div2/results.json`.
@@ -12,7 +102,7 @@ generated by `flow/report_cell.tcl` from `build/ulx_ecl_div2/results.json`.
 | corner | T (C) | checked | swing (mV) | power (mW) | toggle (GHz) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | hbt_typ | -40 | yes | 338.8 | 30.03 | 119.8 | pass | 1.319 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.272 | 2.77 |
-| hbt_typ | 27 | yes | 337.1 | 30.13 | 110.9 | pass | 1.295 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.220 | 2.67 |
+| hbt_typ | 27 | yes | 335.3 | 30.13 | 110.9 | pass | 1.295 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.220 | 2.67 |
 | hbt_typ | 125 | yes | 328.8 | 30.33 | 94.6 | pass | 1.295 | XM_QC2.XNPN13G2_BASE_0.X0 | 1.136 | 2.45 |
 | hbt_typ | 150 | reported | 328.8 | 30.39 | 91.6 | pass | 1.237 | XM_QS1.XNPN13G2_BASE_0.X0 | 1.113 | 2.42 |
 | hbt_wcs | -40 | yes | 335.6 | 30.26 | 102.0 | pass | 1.351 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.287 | 2.65 |
