@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.3329 ;
+    cell_leakage_power : 32.4373 ;
     leakage_power () {
-      value : 30.3329 ;
+      value : 32.4373 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.226 ;
+      capacitance : 20.953 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.853 ;
+      capacitance : 20.583 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.93, 7.63", \
-            "6.85, 7.60" \
+            "6.75, 7.49", \
+            "6.42, 7.22" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.87, 5.91", \
-            "7.61, 8.29" \
+            "5.16, 6.49", \
+            "8.06, 8.85" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.87, 7.52", \
-            "6.74, 7.45" \
+            "6.94, 7.67", \
+            "6.72, 7.51" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.09, 6.14", \
-            "7.82, 8.48" \
+            "5.41, 6.75", \
+            "8.59, 9.33" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.64, 0.63", \
-            "0.52, 0.50" \
+            "-0.48, -0.48", \
+            "-0.50, -0.51" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.39, -0.40", \
-            "-0.59, -0.60" \
+            "-1.83, -1.84", \
+            "-1.95, -1.96" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.87, 7.52", \
-            "6.74, 7.45" \
+            "6.94, 7.67", \
+            "6.72, 7.51" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.09, 6.14", \
-            "7.82, 8.48" \
+            "5.41, 6.75", \
+            "8.59, 9.33" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.93, 7.63", \
-            "6.85, 7.60" \
+            "6.75, 7.49", \
+            "6.42, 7.22" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.87, 5.91", \
-            "7.61, 8.29" \
+            "5.16, 6.49", \
+            "8.06, 8.85" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.3928 ;
+    cell_leakage_power : 32.5581 ;
     leakage_power () {
-      value : 30.3928 ;
+      value : 32.5581 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.726 ;
+      capacitance : 21.215 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.403 ;
+      capacitance : 21.135 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.13, 7.85", \
-            "6.98, 7.75" \
+            "6.95, 7.69", \
+            "6.53, 7.34" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.01, 6.05", \
-            "7.89, 8.58" \
+            "5.27, 6.60", \
+            "8.35, 9.16" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.05, 7.72", \
-            "6.85, 7.57" \
+            "7.12, 7.86", \
+            "6.84, 7.64" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.22, 6.27", \
-            "8.13, 8.81" \
+            "5.53, 6.86", \
+            "8.94, 9.69" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.62, 0.61", \
-            "0.50, 0.49" \
+            "-0.49, -0.49", \
+            "-0.51, -0.51" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.35, -0.35", \
-            "-0.54, -0.55" \
+            "-1.77, -1.77", \
+            "-1.89, -1.89" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.05, 7.72", \
-            "6.85, 7.57" \
+            "7.12, 7.86", \
+            "6.84, 7.64" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.22, 6.27", \
-            "8.13, 8.81" \
+            "5.53, 6.86", \
+            "8.94, 9.69" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.13, 7.85", \
-            "6.98, 7.75" \
+            "6.95, 7.69", \
+            "6.53, 7.34" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.01, 6.05", \
-            "7.89, 8.58" \
+            "5.27, 6.60", \
+            "8.35, 9.16" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.1404 ;
+    cell_leakage_power : 32.0265 ;
     leakage_power () {
-      value : 30.1404 ;
+      value : 32.0265 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.225 ;
+      capacitance : 19.343 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.847 ;
+      capacitance : 18.967 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.14, 6.80", \
-            "6.29, 6.98" \
+            "6.01, 6.69", \
+            "5.93, 6.66" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.40, 5.43", \
-            "6.65, 7.27" \
+            "4.77, 6.08", \
+            "7.06, 7.81" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.17, 6.76", \
-            "6.31, 6.95" \
+            "6.28, 6.95", \
+            "6.30, 7.03" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.64, 5.69", \
-            "6.71, 7.34" \
+            "5.03, 6.37", \
+            "7.37, 8.09" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.69, 0.67", \
-            "0.56, 0.55" \
+            "-0.47, -0.49", \
+            "-0.52, -0.53" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.68, -0.69", \
-            "-0.85, -0.87" \
+            "-2.20, -2.21", \
+            "-2.32, -2.33" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.17, 6.76", \
-            "6.31, 6.95" \
+            "6.28, 6.95", \
+            "6.30, 7.03" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.64, 5.69", \
-            "6.71, 7.34" \
+            "5.03, 6.37", \
+            "7.37, 8.09" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.14, 6.80", \
-            "6.29, 6.98" \
+            "6.01, 6.69", \
+            "5.93, 6.66" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.40, 5.43", \
-            "6.65, 7.27" \
+            "4.77, 6.08", \
+            "7.06, 7.81" \
           );
         }
       }

@@ -216,13 +216,13 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.49, -2.56", \
+            "-2.50, -2.57", \
             "-4.24, -4.34" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-2.44, -2.51", \
+            "-2.45, -2.52", \
             "-4.21, -4.32" \
           );
         }
@@ -302,13 +302,13 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.44, -2.51", \
+            "-2.45, -2.52", \
             "-4.21, -4.32" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-2.49, -2.56", \
+            "-2.50, -2.57", \
             "-4.24, -4.34" \
           );
         }
@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.0347 ;
+    cell_leakage_power : 31.8035 ;
     leakage_power () {
-      value : 30.0347 ;
+      value : 31.8035 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.074 ;
+      capacitance : 19.115 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.695 ;
+      capacitance : 18.739 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.65, 6.28", \
-            "5.89, 6.53" \
+            "5.53, 6.18", \
+            "5.56, 6.24" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.14, 5.20", \
-            "6.11, 6.71" \
+            "4.56, 5.88", \
+            "6.51, 7.24" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.73, 6.29", \
-            "6.02, 6.63" \
+            "5.86, 6.50", \
+            "6.03, 6.72" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.41, 5.47", \
-            "6.12, 6.73" \
+            "4.84, 6.18", \
+            "6.71, 7.41" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.66, 0.64", \
-            "0.52, 0.51" \
+            "-0.60, -0.62", \
+            "-0.65, -0.66" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.97, -0.98", \
-            "-1.14, -1.15" \
+            "-2.63, -2.64", \
+            "-2.73, -2.74" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.73, 6.29", \
-            "6.02, 6.63" \
+            "5.86, 6.50", \
+            "6.03, 6.72" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.41, 5.47", \
-            "6.12, 6.73" \
+            "4.84, 6.18", \
+            "6.71, 7.41" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.65, 6.28", \
-            "5.89, 6.53" \
+            "5.53, 6.18", \
+            "5.56, 6.24" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.14, 5.20", \
-            "6.11, 6.71" \
+            "4.56, 5.88", \
+            "6.51, 7.24" \
           );
         }
       }

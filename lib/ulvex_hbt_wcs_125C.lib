@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.2575 ;
+    cell_leakage_power : 32.6527 ;
     leakage_power () {
-      value : 30.2575 ;
+      value : 32.6527 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.397 ;
+      capacitance : 22.358 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.027 ;
+      capacitance : 22.055 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.95, 8.71", \
-            "7.88, 8.68" \
+            "7.75, 8.54", \
+            "7.35, 8.19" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.42, 6.44", \
-            "8.46, 9.14" \
+            "5.67, 6.98", \
+            "9.04, 9.83" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.85, 8.55", \
-            "7.70, 8.45" \
+            "7.91, 8.69", \
+            "7.62, 8.44" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.65, 6.67", \
-            "8.67, 9.33" \
+            "5.92, 7.25", \
+            "9.63, 10.36" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.39, 0.38", \
-            "0.16, 0.15" \
+            "-0.91, -0.91", \
+            "-1.00, -1.00" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.65, -0.66", \
-            "-0.97, -0.99" \
+            "-2.27, -2.27", \
+            "-2.49, -2.50" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.85, 8.55", \
-            "7.70, 8.45" \
+            "7.91, 8.69", \
+            "7.62, 8.44" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.65, 6.67", \
-            "8.67, 9.33" \
+            "5.92, 7.25", \
+            "9.63, 10.36" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.95, 8.71", \
-            "7.88, 8.68" \
+            "7.75, 8.54", \
+            "7.35, 8.19" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.42, 6.44", \
-            "8.46, 9.14" \
+            "5.67, 6.98", \
+            "9.04, 9.83" \
           );
         }
       }

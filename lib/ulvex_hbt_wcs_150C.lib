@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.2702 ;
+    cell_leakage_power : 32.7178 ;
     leakage_power () {
-      value : 30.2702 ;
+      value : 32.7178 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.975 ;
+      capacitance : 23.026 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.604 ;
+      capacitance : 22.658 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.20, 8.97", \
-            "8.05, 8.86" \
+            "7.97, 8.78", \
+            "7.49, 8.35" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.59, 6.60", \
-            "8.75, 9.44" \
+            "5.79, 7.11", \
+            "9.35, 10.14" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.06, 8.78", \
-            "7.84, 8.61" \
+            "8.12, 8.91", \
+            "7.76, 8.60" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.81, 6.83", \
-            "8.99, 9.66" \
+            "6.05, 7.37", \
+            "9.98, 10.71" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.38, 0.37", \
-            "0.15, 0.13" \
+            "-0.89, -0.88", \
+            "-0.97, -0.98" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.60, -0.61", \
-            "-0.92, -0.94" \
+            "-2.18, -2.18", \
+            "-2.40, -2.40" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.06, 8.78", \
-            "7.84, 8.61" \
+            "8.12, 8.91", \
+            "7.76, 8.60" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.81, 6.83", \
-            "8.99, 9.66" \
+            "6.05, 7.37", \
+            "9.98, 10.71" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.20, 8.97", \
-            "8.05, 8.86" \
+            "7.97, 8.78", \
+            "7.49, 8.35" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.59, 6.60", \
-            "8.75, 9.44" \
+            "5.79, 7.11", \
+            "9.35, 10.14" \
           );
         }
       }

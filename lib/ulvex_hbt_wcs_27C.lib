@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.2542 ;
+    cell_leakage_power : 32.4672 ;
     leakage_power () {
-      value : 30.2542 ;
+      value : 32.4672 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.049 ;
+      capacitance : 20.321 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.672 ;
+      capacitance : 19.948 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.04, 7.74", \
-            "7.19, 7.92" \
+            "6.89, 7.63", \
+            "6.74, 7.51" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.86, 5.87", \
-            "7.47, 8.11" \
+            "5.21, 6.54", \
+            "8.03, 8.79" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.04, 7.68", \
-            "7.15, 7.84" \
+            "7.15, 7.88", \
+            "7.08, 7.85" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.10, 6.12", \
-            "7.56, 8.18" \
+            "5.48, 6.83", \
+            "8.43, 9.12" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.42, 0.41", \
-            "0.18, 0.16" \
+            "-1.03, -1.04", \
+            "-1.13, -1.14" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-0.95, -0.96", \
-            "-1.26, -1.27" \
+            "-2.75, -2.76", \
+            "-2.97, -2.99" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.04, 7.68", \
-            "7.15, 7.84" \
+            "7.15, 7.88", \
+            "7.08, 7.85" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.10, 6.12", \
-            "7.56, 8.18" \
+            "5.48, 6.83", \
+            "8.43, 9.12" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.04, 7.74", \
-            "7.19, 7.92" \
+            "6.89, 7.63", \
+            "6.74, 7.51" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.86, 5.87", \
-            "7.47, 8.11" \
+            "5.21, 6.54", \
+            "8.03, 8.79" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.2703 ;
+    cell_leakage_power : 32.4000 ;
     leakage_power () {
-      value : 30.2703 ;
+      value : 32.4000 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.845 ;
+      capacitance : 19.967 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -759,7 +759,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.466 ;
+      capacitance : 19.569 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -774,26 +774,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.47, 7.14", \
-            "6.73, 7.42" \
+            "6.35, 7.06", \
+            "6.30, 7.03" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.57, 5.59", \
-            "7.03, 7.63" \
+            "4.98, 6.31", \
+            "7.53, 8.24" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.54, 7.15", \
-            "6.82, 7.46" \
+            "6.67, 7.38", \
+            "6.73, 7.46" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.83, 5.86", \
-            "7.05, 7.64" \
+            "5.26, 6.61", \
+            "7.82, 8.48" \
           );
         }
       }
@@ -801,14 +801,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "0.01, -0.01", \
-            "-1.30, -1.32" \
+            "-1.25, -1.27", \
+            "-1.44, -1.46" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.63, -1.64", \
-            "-3.01, -3.03" \
+            "-3.29, -3.29", \
+            "-3.58, -3.59" \
           );
         }
       }
@@ -824,26 +824,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.54, 7.15", \
-            "6.82, 7.46" \
+            "6.67, 7.38", \
+            "6.73, 7.46" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.83, 5.86", \
-            "7.05, 7.64" \
+            "5.26, 6.61", \
+            "7.82, 8.48" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.47, 7.14", \
-            "6.73, 7.42" \
+            "6.35, 7.06", \
+            "6.30, 7.03" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.57, 5.59", \
-            "7.03, 7.63" \
+            "4.98, 6.31", \
+            "7.53, 8.24" \
           );
         }
       }

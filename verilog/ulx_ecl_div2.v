@@ -34,8 +34,8 @@ module ulx_ecl_div2 (
   buf (Q, iq);
   not (QN, iq);
   specify
-    (CK, CKN *> Q) = (5.65:6.14:7.95, 5.73:6.17:7.85);
-    (CK, CKN *> QN) = (5.73:6.17:7.85, 5.65:6.14:7.95);
+    (CK, CKN *> Q) = (5.53:6.01:7.75, 5.86:6.28:7.91);
+    (CK, CKN *> QN) = (5.86:6.28:7.91, 5.53:6.01:7.75);
   endspecify
 endmodule
 `endcelldefine

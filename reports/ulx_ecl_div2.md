@@ -20,15 +20,15 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 19.225 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
-| CKN | input | signal (Metal3) | 18.847 | clock, N side |
+| CK | input | signal (Metal3) | 19.343 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| CKN | input | signal (Metal3) | 18.967 | clock, N side |
 | Q | output | signal (Metal3) | - | output, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | QN | output | signal (Metal3) | - | output, N side |
 
 ## Supply and headroom
 
 VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
-Worst npn13G2 Vce over the checked range: 1.351 V (XS_QC2.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+Worst npn13G2 Vce over the checked range: 1.363 V (XS_QC2.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
 A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
 power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
 energy drawn above that static draw per output transition (fJ, near zero).
@@ -44,7 +44,7 @@ energy drawn above that static draw per output transition (fJ, near zero).
 ![waveform of ulx_ecl_div2](img/ulx_ecl_div2_wave.png)
 
 hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
-run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.30 ps (4.9 % of the delay), swing Q 287 mV, QN 288 mV; Verilog -Ttyp
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.32 ps (5.3 % of the delay), swing Q 332 mV, QN 332 mV; Verilog -Ttyp
 
 ## Over corners and temperatures
 
@@ -52,14 +52,14 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | max toggle (GHz) | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 338.8 | 119.8 | 5.65 / 5.73 | - | - | 4.14 / 4.41 | 30.0347 | 2764.32 |
-| hbt_typ | 27 | 335.3 | 110.9 | 6.14 / 6.17 | - | - | 4.40 / 4.64 | 30.1404 | 2764.32 |
-| hbt_typ | 125 | 328.8 | 94.6 | 6.93 / 6.87 | - | - | 4.87 / 5.09 | 30.3329 | 2764.32 |
-| hbt_typ | 150 (reported) | 328.8 | 91.6 | 7.13 / 7.05 | - | - | 5.01 / 5.22 | 30.3928 | 2764.32 |
-| hbt_wcs | -40 | 335.6 | 102.0 | 6.47 / 6.54 | - | - | 4.57 / 4.83 | 30.2703 | 2764.32 |
-| hbt_wcs | 27 | 330.7 | 93.1 | 7.04 / 7.04 | - | - | 4.86 / 5.10 | 30.2542 | 2764.32 |
-| hbt_wcs | 125 | 321.1 | 81.2 | 7.95 / 7.85 | - | - | 5.42 / 5.65 | 30.2575 | 2764.32 |
-| hbt_wcs | 150 (reported) | 317.4 | 78.3 | 8.20 / 8.06 | - | - | 5.59 / 5.81 | 30.2702 | 2764.32 |
+| hbt_typ | -40 | 389.2 | 124.3 | 5.53 / 5.86 | - | - | 4.56 / 4.84 | 31.8035 | 2764.32 |
+| hbt_typ | 27 | 387.0 | 113.9 | 6.01 / 6.28 | - | - | 4.77 / 5.03 | 32.0265 | 2764.32 |
+| hbt_typ | 125 | 387.2 | 99.1 | 6.75 / 6.94 | - | - | 5.16 / 5.41 | 32.4373 | 2764.32 |
+| hbt_typ | 150 (reported) | 384.3 | 94.6 | 6.95 / 7.12 | - | - | 5.27 / 5.53 | 32.5581 | 2764.32 |
+| hbt_wcs | -40 | 393.5 | 105.0 | 6.35 / 6.67 | - | - | 4.98 / 5.26 | 32.4000 | 2764.32 |
+| hbt_wcs | 27 | 389.6 | 96.1 | 6.89 / 7.15 | - | - | 5.21 / 5.48 | 32.4672 | 2764.32 |
+| hbt_wcs | 125 | 383.2 | 84.2 | 7.75 / 7.91 | - | - | 5.67 / 5.92 | 32.6527 | 2764.32 |
+| hbt_wcs | 150 (reported) | 382.1 | 81.2 | 7.97 / 8.12 | - | - | 5.79 / 6.05 | 32.7178 | 2764.32 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_div2/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
@@ -70,8 +70,8 @@ From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the fi
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 6.14 / 6.17 | 30.1404 mW | 5 ps, 2 fF |
-| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 7.95 / 7.85 | 30.2575 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 6.01 / 6.28 | 32.0265 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 7.75 / 7.91 | 32.6527 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
@@ -101,13 +101,13 @@ generated by `flow/report_cell.tcl` from `build/ulx_ecl_div2/results.json`.
 
 | corner | T (C) | checked | swing (mV) | power (mW) | toggle (GHz) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | yes | 338.8 | 30.03 | 119.8 | pass | 1.319 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.272 | 2.77 |
-| hbt_typ | 27 | yes | 335.3 | 30.13 | 110.9 | pass | 1.295 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.220 | 2.67 |
-| hbt_typ | 125 | yes | 328.8 | 30.33 | 94.6 | pass | 1.295 | XM_QC2.XNPN13G2_BASE_0.X0 | 1.136 | 2.45 |
-| hbt_typ | 150 | reported | 328.8 | 30.39 | 91.6 | pass | 1.237 | XM_QS1.XNPN13G2_BASE_0.X0 | 1.113 | 2.42 |
-| hbt_wcs | -40 | yes | 335.6 | 30.26 | 102.0 | pass | 1.351 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.287 | 2.65 |
-| hbt_wcs | 27 | yes | 330.7 | 30.25 | 93.1 | pass | 1.324 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.230 | 2.56 |
-| hbt_wcs | 125 | yes | 321.1 | 30.25 | 81.2 | pass | 1.266 | XM_QC2.XNPN13G2_BASE_0.X0 | 1.145 | 2.34 |
-| hbt_wcs | 150 | reported | 317.4 | 30.26 | 78.3 | pass | 1.247 | XM_QC2.XNPN13G2_BASE_0.X0 | 1.121 | 2.32 |
+| hbt_typ | -40 | yes | 389.2 | 31.79 | 124.3 | pass | 1.328 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.323 | 2.99 |
+| hbt_typ | 27 | yes | 387.0 | 32.02 | 113.9 | pass | 1.302 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.272 | 2.86 |
+| hbt_typ | 125 | yes | 387.2 | 32.43 | 99.1 | pass | 1.283 | XM_QS1.XNPN13G2_BASE_0.X0 | 1.190 | 2.85 |
+| hbt_typ | 150 | reported | 384.3 | 32.55 | 94.6 | pass | 1.314 | XS_QS1.XNPN13G2_BASE_0.X0 | 1.168 | 2.80 |
+| hbt_wcs | -40 | yes | 393.5 | 32.39 | 105.0 | pass | 1.363 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.342 | 2.89 |
+| hbt_wcs | 27 | yes | 389.6 | 32.46 | 96.1 | pass | 1.326 | XS_QC2.XNPN13G2_BASE_0.X0 | 1.290 | 2.87 |
+| hbt_wcs | 125 | yes | 383.2 | 32.65 | 84.2 | pass | 1.261 | XS_QC1.XNPN13G2_BASE_0.X0 | 1.205 | 2.74 |
+| hbt_wcs | 150 | reported | 382.1 | 32.71 | 81.2 | pass | 1.268 | XS_QS1.XNPN13G2_BASE_0.X0 | 1.182 | 2.70 |
 
 Power is the cell's own VEE current times 3.6 V (the bias master and the stimulus are outside the cell).
