@@ -54,7 +54,9 @@ proc ulx::parse_res {log} {
 proc ulx::run_sync {dir name deck} {
     prepare_dir $dir
     writefile [file join $dir $name] $deck
-    set log [exec sh -c "cd '$dir' && ngspice -b '$name' 2>&1" ]
+    set log [exec sh -c "cd '$dir' && ngspice -b '$name' 2>ngspice.err" ]
+    set ef [file join $dir ngspice.err]
+    if {[file exists $ef]} { append log \n[readfile $ef]; file delete $ef }
     writefile [file join $dir [file rootname $name].log] $log
     return [parse_res $log]
 }
@@ -72,7 +74,9 @@ proc ulx::pump {} {
     while {$running < $maxjobs && [llength $queue]} {
         lassign [lindex $queue 0] dir name cb
         set queue [lrange $queue 1 end]
-        set ch [open "|sh -c {cd '$dir' && exec ngspice -b '$name' 2>&1}" r]
+        # stderr to its own file, appended to the log at the end: merged into the pipe, ngspice's
+        # notes (e.g. "Starting dynamic gmin stepping") landed inside "RES <key> <value>" lines
+        set ch [open "|sh -c {cd '$dir' && exec ngspice -b '$name' 2>ngspice.err}" r]
         fconfigure $ch -blocking 0
         incr running
         set ::ulx::buf($ch) ""
@@ -87,6 +91,8 @@ proc ulx::onread {ch dir name cb} {
     set log $::ulx::buf($ch); unset ::ulx::buf($ch)
     set rc ""
     if {[catch {close $ch} err]} { set rc $err }
+    set ef [file join $dir ngspice.err]
+    if {[file exists $ef]} { append log \n[readfile $ef]; file delete $ef }
     writefile [file join $dir [file rootname $name].log] $log
     incr running -1
     after 0 [list {*}$cb [parse_res $log] $log $rc]

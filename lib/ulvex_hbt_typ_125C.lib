@@ -561,7 +561,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.611 ;
+      capacitance : 6.656 ;
       max_transition : 20 ;
     }
     pin (Q) {

@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 32.5581 ;
+    cell_leakage_power : 32.5585 ;
     leakage_power () {
-      value : 32.5581 ;
+      value : 32.5585 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -751,7 +751,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.215 ;
+      capacitance : 21.148 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -925,7 +925,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 8.189 ;
+      capacitance : 8.179 ;
       max_transition : 20 ;
       clock : true ;
     }

@@ -208,7 +208,7 @@ library (ulvex_hbt_typ_m40C) {
         fall_transition (ulx_delay) {
           values ( \
             "6.74, 8.49", \
-            "9.12, 10.40" \
+            "9.12, 10.39" \
           );
         }
       }
@@ -216,14 +216,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.50, -2.57", \
+            "-2.48, -2.55", \
             "-4.24, -4.34" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-2.45, -2.52", \
-            "-4.21, -4.32" \
+            "-2.43, -2.50", \
+            "-4.21, -4.31" \
           );
         }
       }
@@ -246,7 +246,7 @@ library (ulvex_hbt_typ_m40C) {
         rise_transition (ulx_delay) {
           values ( \
             "6.74, 8.49", \
-            "9.12, 10.40" \
+            "9.12, 10.39" \
           );
         }
         cell_fall (ulx_delay) {
@@ -282,7 +282,7 @@ library (ulvex_hbt_typ_m40C) {
         rise_transition (ulx_delay) {
           values ( \
             "4.63, 6.15", \
-            "7.15, 8.49" \
+            "7.15, 8.48" \
           );
         }
         cell_fall (ulx_delay) {
@@ -302,13 +302,13 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.45, -2.52", \
-            "-4.21, -4.32" \
+            "-2.43, -2.50", \
+            "-4.21, -4.31" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-2.50, -2.57", \
+            "-2.48, -2.55", \
             "-4.24, -4.34" \
           );
         }
@@ -344,7 +344,7 @@ library (ulvex_hbt_typ_m40C) {
         fall_transition (ulx_delay) {
           values ( \
             "4.63, 6.15", \
-            "7.15, 8.49" \
+            "7.15, 8.48" \
           );
         }
       }
