@@ -14,7 +14,7 @@ and `hbt_wcs`, -40/27/125 C checked, 150 C reported). Every figure is measured o
 Both start by installing what the machine lacks (`tools/install.sh`: Debian's `tcllib`, for JSON in
 Tcl) and by building the patched copy of the kit's Magic files outside the repository. Everything else
 (magic, klayout with `/opt/eda/bin/python`, ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT`) ships
-with the machine. CI runs `bash .ci/run`, which calls `make test` (24 checks, 7.5 min on 2 cores).
+with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins; the whole run on an idle 2-core machine was not measured in this session).
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
 committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
@@ -158,7 +158,10 @@ mirror master (the library bias generator) stays at the hand-sized values (`bias
 evaluations, 17 proposals rejected by the fit check, about 2.5 min per evaluation with two at once):
 tail Nx 1 -> 2, RE 2.05 -> 2.0 um, RL 0.89 -> 0.86 um; toggle 93.1 -> 100.5 GHz (hbt_typ 27 C) and
 67.9 -> 73.8 GHz (hbt_wcs 125 C), power 12.93 -> 14.12 mW, area unchanged (placement is fixed).
-`tools/draw/cml.tcl` still records the hand sizes: rerunning it redraws the unsized divider.
+`ulx_ecl_div2` likewise (`make size CELL=ulx_ecl_div2 BUDGET=10 SEED=1 JOBS=3`, 10 evaluations): tail
+Nx 1 -> 2, RL 0.89 -> 0.86 um, sink degeneration 1.28 -> 1.36 um; toggle 110.9 -> 113.9 GHz (hbt_typ 27 C),
+81.3 -> 84.2 GHz (hbt_wcs 125 C), power 30.1 -> 32.0 mW.
+`tools/draw/cml.tcl` and `tools/draw/ecl.tcl` still record the hand sizes: rerunning them redraws the unsized dividers.
 The toggle rate is found by bisection to 2 GHz (`bench/run_cell.tcl -fres`), so changes smaller than
 that (most RL steps) do not move the score.
 
