@@ -86,12 +86,12 @@ actual time borrow                      2.82
 | --- | --- |
 | netlist | 0.1 |
 | lef | 0.0 |
-| route | 2.1 |
+| route | 2.0 |
 | sta | 0.1 |
 | merge | 0.3 |
-| drc | 29.4 |
-| lvs | 7.1 |
-| total | 39.0 |
+| drc | 33.6 |
+| lvs | 9.2 |
+| total | 45.4 |
 
 Wall-clock seconds on 6 core(s) available to the run (a shared machine: the kit DRC's time
 varies with the load).
