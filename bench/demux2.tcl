@@ -135,7 +135,7 @@ proc demux2::schedule {key corner temp dir} {
                 if {![dict get $ev ok]} { dict set ::R($key) function_detail "[dict get $ev errors] of [dict get $ev nchecked] output bits wrong: [dict get $ev detail]" }
                 dict set ::R($key) swing_mv [format %.1f [dict get $ev swing_mv]]
                 dict set ::R($key) power_mw [format %.3f [dict get $ev power_mw]]
-                ::merge_headroom $key [::headroom $dir]
+                ::merge_headroom $key [::headroom $dir $key]
             }
         }
         ::finish_one
@@ -161,7 +161,7 @@ proc demux2::step {key dir f} {
         if {![::check_log $key "data rate [expr {2*$f}] Gb/s" $res $log $rc]} { ::finish_one; return }
         if {[catch {demux2::check $dir $f $demux2::window_search $bits} ev]} { dict set ::R($key) error "analysis: $ev"; ::finish_one; return }
         set works [expr {[dict get $ev ok] && [dict get $ev swing_mv] >= $::P::stated_swing_mv}]
-        ::merge_headroom $key [::headroom $dir] "sine clock ${f}GHz"
+        ::merge_headroom $key [::headroom $dir $key] "sine clock ${f}GHz"
         dict lappend t trace [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev errors]]
         if {$works} { dict set t lo $f } else { dict set t hi $f }
         dict set ::R($key) rate $t

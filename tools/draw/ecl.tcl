@@ -177,6 +177,10 @@ proc gen_devices {dir} {
 set yT1 20.1; set yT2 18.4; set yT3 16.7; set yT4 15.0
 set TRACK_LAYER [dict create $yT1 metal3 $yT2 metal4 $yT3 metal3 $yT4 metal4]
 
+# Sourced as a library (tools/draw/ecl_demux.tcl sets ::ulx_draw_lib): the procs, tracks and device
+# list above only, no cell is drawn.
+if {[info exists ::ulx_draw_lib]} return
+
 # --- ulx_ecl_latch ---
 set d [file join $root cells ulx_ecl_latch]
 gen_devices $d

@@ -20,7 +20,7 @@ proc mw::wire {layer w x1 y1 x2 y2} {
     if {$x1 == $x2} { mw::rect $layer [expr {$x1-$h}] [expr {min($y1,$y2)-$h}] [expr {$x1+$h}] [expr {max($y1,$y2)+$h}] }
 }
 # A via of one cut with metal pads of both layers (pad side p) around it.
-array set mw::vialayers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+array set mw::vialayers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
 proc mw::via {type x y {p 0.38}} {
     variable vialayers
     set c 0.1; set h [expr {$p/2.0}]
