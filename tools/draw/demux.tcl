@@ -20,7 +20,7 @@
 # default the CML body's) and yA yB yQ yQN (its D, DN, Q, QN track heights, default the CML body's).
 # The links use the 3 um next to each body's right boundary (x from w-2.4 to w+0.6) on metal2,
 # metal3 and metal4: a body must keep that strip free on those metals, as the CML body does.
-# ulx_ecl_demux2 is drawn by the same proc with the ECL latch body.
+# ulx_ecl_demux2 is drawn by tools/draw/ecl_demux.tcl: the ECL body routes its nets on shared track pairs, not this proc's links.
 set ::ulx_draw_lib 1
 source [file join [file dirname [file normalize [info script]]] cml.tcl]
 

@@ -10,7 +10,7 @@
 # Every net between bodies is a follower output and lands on one of the body's two track pairs
 # (ecl.tcl): A = yT1 (metal3) / yT2 (metal4), B = yT3 (metal3) / yT4 (metal4). A body's input and
 # output pairs are on different pairs, so along the chain the nets alternate A and B:
-#   B: D (edge..L1)   N23 (L2..L3)   D (..L4)   Q1 (L5..edge)
+#   B: D (edge..L1)   N23 (L2..L3)   D (..L4)   Q1 (L5.., out at y 13.3/12.5)
 #   A: N12 (L1..L2)   Q0 (L3..)      N45 (L4..L5)   Q0 (..edge)
 # The two nets that would cross bodies using the same pair (D from L1 to L4, Q0 from L3 to the right
 # edge) jump over them on metal5 at the height of their own tracks; metal5 is otherwise unused, so
@@ -81,11 +81,20 @@ foreach {y name} [list $yT1 Q0 $yT2 Q0N] {
     mw::wire metal3 $TW $xjQ2 $y $W $y
     pin metal3 [expr {$W-0.3}] [expr {$y-$TW/2}] $W [expr {$y+$TW/2}] $name
 }
-# the branch of two: N45 on A, Q1 on B to the right edge
+# the branch of two: N45 on A, Q1 on B. Q1 must not leave at B's heights: those are the D/DN
+# pins of every ECL cell's left edge, and a right-hand neighbour would join them. Near the edge each
+# output goes up to metal5, down to its own height below B, and out on metal3.
 net_track $yT1 [concat [at L4_ Q] [at L5_ D]]
 net_track $yT2 [concat [at L4_ QN] [at L5_ DN]]
-net_track $yT3 [at L5_ Q] Q1 $W right
-net_track $yT4 [at L5_ QN] Q1N $W right
+set yQ1 13.3; set yQ1N 12.5
+foreach {y yp xd role name} [list $yT3 $yQ1 [expr {$W-1.6}] Q Q1  $yT4 $yQ1N [expr {$W-0.8}] QN Q1N] {
+    net_track $y [concat [at L5_ $role] $xd]
+    up_to_m5 $xd $y
+    mw::wire metal5 $TW $xd $y $xd $yp
+    mw::via via4 $xd $yp; mw::via via3 $xd $yp
+    mw::wire metal3 $TW $xd $yp $W $yp
+    pin metal3 [expr {$W-0.3}] [expr {$yp-$TW/2}] $W [expr {$yp+$TW/2}] $name
+}
 
 mw::write [file join $d ulx_ecl_demux2.mag]
 mw::normalize $d ulx_ecl_demux2

@@ -13,7 +13,7 @@ left and right. The numbers live in `flow/slice.tcl`; `flow/check_slice.tcl` che
 | VCC rail | metal2, y 29.8 to 31.0, edge to edge | a different metal from VEE, so it may cross the ring's upper side |
 | VBIAS | metal3 track at y = 3.1 um, edge to edge, pins at both edges by abutment | its own track; never on a rail (the tail mirror's base must not see rail IR drop or noise) |
 | D/DN, CK/CKN | metal3, at the left edge | inputs come from the stage before |
-| Q/QN (Q0/Q0N, Q1/Q1N) | metal3, at the right edge | outputs go to the stage after; in `ulx_cml_demux2` Q1/Q1N leave on the latch's Q/QN tracks (y 24.1/26.3), Q0/Q0N at y 21.4/22.8 (they come over the branch of two on metal4) |
+| Q/QN (Q0/Q0N, Q1/Q1N) | metal3, at the right edge | outputs go to the stage after; in `ulx_cml_demux2` Q1/Q1N leave on the latch's Q/QN tracks (y 24.1/26.3), Q0/Q0N at y 21.4/22.8 (they come over the branch of two on metal4); in `ulx_ecl_demux2` Q0/Q0N at y 20.1/18.4 and Q1/Q1N at y 13.3/12.5 (below the D/DN pin heights of the ECL cells' left edge, which a right-hand neighbour would join), and D/DN from L1 to L4 and Q0/Q0N from L3 to the edge jump over the bodies on metal5, the only metal5 in the library |
 | guard ring | ptap1: ptap 0.36 um wide, 0.2 um inside the cell edge, contacted and covered by metal1, tied to VEE; one 0.6 um gap in the middle of the top side | seen by the kit's KLayout LVS as a `ptap1` device between VEE and the substrate `sub!`, so the hand schematic carries it |
 
 ## The ring and its gap
@@ -49,7 +49,7 @@ rows (the block does). See the README for the headroom statement.
   pitch: VCC (metal2), VEE (metal1) and VBIAS (metal3) join edge to edge; no other pin joins, except
   a **through pin** the cell declares in its `params.tcl` (`set abut_through {CK CKN}`): an input
   whose metal3 also runs to the cell's right edge at the same height, so the neighbour on the right
-  gets it on its pin of the same name. `ulx_cml_demux2` declares CK/CKN (its clock tracks run edge
+  gets it on its pin of the same name. `ulx_cml_demux2` and `ulx_ecl_demux2` declare CK/CKN (its clock tracks run edge
   to edge through its five bodies): a cell abutted on its right shares its clock. That suits a
   divide-by-2 there (it makes the next stage's clock), not a next-stage latch or demux2, which needs
   the divided clock: such a neighbour must not abut a demux2 directly.
