@@ -722,6 +722,298 @@ library (ulvex_hbt_typ_125C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 74.4756 ;
+    leakage_power () {
+      value : 74.4756 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.615 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 26.635 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 58.947 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 59.419 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.84, 7.47", \
+            "5.64, 6.34" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.85, 6.85", \
+            "8.46, 9.25" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.78, 7.43", \
+            "5.59, 6.29" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.53, 6.55", \
+            "8.32, 9.08" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-7.36, -7.06", \
+            "-13.10, -12.87" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-7.35, -7.05", \
+            "-13.06, -12.83" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.78, 7.43", \
+            "5.59, 6.29" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.53, 6.55", \
+            "8.32, 9.08" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.84, 7.47", \
+            "5.64, 6.34" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.85, 6.85", \
+            "8.46, 9.25" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.91, 6.56", \
+            "4.54, 5.28" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.66, 5.47", \
+            "7.42, 8.04" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.87, 6.55", \
+            "4.54, 5.29" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.49, 5.28", \
+            "7.32, 7.93" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-7.35, -7.05", \
+            "-13.06, -12.83" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-7.36, -7.06", \
+            "-13.10, -12.87" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.87, 6.55", \
+            "4.54, 5.29" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.49, 5.28", \
+            "7.32, 7.93" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.91, 6.56", \
+            "4.54, 5.28" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.66, 5.47", \
+            "7.42, 8.04" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.4373 ;

@@ -722,6 +722,298 @@ library (ulvex_hbt_typ_150C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 74.4844 ;
+    leakage_power () {
+      value : 74.4844 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.510 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 26.528 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 60.319 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 60.822 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.04, 7.68", \
+            "5.79, 6.51" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.98, 6.99", \
+            "8.79, 9.61" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.98, 7.64", \
+            "5.74, 6.47" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.68, 6.69", \
+            "8.65, 9.44" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-7.26, -6.96", \
+            "-12.82, -12.59" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-7.24, -6.95", \
+            "-12.78, -12.55" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.98, 7.64", \
+            "5.74, 6.47" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.68, 6.69", \
+            "8.65, 9.44" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.04, 7.68", \
+            "5.79, 6.51" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.98, 6.99", \
+            "8.79, 9.61" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.08, 6.75", \
+            "4.65, 5.42" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.81, 5.62", \
+            "7.69, 8.32" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.04, 6.73", \
+            "4.65, 5.42" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.63, 5.43", \
+            "7.59, 8.22" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-7.24, -6.95", \
+            "-12.78, -12.55" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-7.26, -6.96", \
+            "-12.82, -12.59" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.04, 6.73", \
+            "4.65, 5.42" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.63, 5.43", \
+            "7.59, 8.22" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.08, 6.75", \
+            "4.65, 5.42" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.81, 5.62", \
+            "7.69, 8.32" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.5585 ;

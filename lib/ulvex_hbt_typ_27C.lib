@@ -722,6 +722,298 @@ library (ulvex_hbt_typ_27C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 74.5686 ;
+    leakage_power () {
+      value : 74.5686 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.769 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 26.789 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 56.657 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 57.130 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.07, 6.66", \
+            "5.00, 5.63" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.37, 6.39", \
+            "7.36, 8.07" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.02, 6.63", \
+            "4.95, 5.59" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.05, 6.08", \
+            "7.23, 7.91" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-7.47, -7.17", \
+            "-13.90, -13.68" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-7.47, -7.16", \
+            "-13.88, -13.66" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.02, 6.63", \
+            "4.95, 5.59" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.05, 6.08", \
+            "7.23, 7.91" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.07, 6.66", \
+            "5.00, 5.63" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.37, 6.39", \
+            "7.36, 8.07" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.21, 5.80", \
+            "4.04, 4.70" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.14, 4.95", \
+            "6.47, 7.04" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.19, 5.80", \
+            "4.05, 4.72" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.97, 4.77", \
+            "6.39, 6.93" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-7.47, -7.16", \
+            "-13.88, -13.66" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-7.47, -7.17", \
+            "-13.90, -13.68" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.19, 5.80", \
+            "4.05, 4.72" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.97, 4.77", \
+            "6.39, 6.93" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.21, 5.80", \
+            "4.04, 4.70" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.14, 4.95", \
+            "6.47, 7.04" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.0265 ;

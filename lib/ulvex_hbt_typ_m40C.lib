@@ -722,6 +722,298 @@ library (ulvex_hbt_typ_m40C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 74.6722 ;
+    leakage_power () {
+      value : 74.6722 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.731 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 26.750 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 56.390 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 56.860 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.57, 6.13", \
+            "4.52, 5.11" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.12, 6.17", \
+            "6.76, 7.45" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.52, 6.11", \
+            "4.47, 5.07" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.80, 5.86", \
+            "6.65, 7.31" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-11.28, -11.35", \
+            "-15.24, -15.29" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-11.28, -11.35", \
+            "-15.23, -15.29" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.52, 6.11", \
+            "4.47, 5.07" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.80, 5.86", \
+            "6.65, 7.31" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.57, 6.13", \
+            "4.52, 5.11" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.12, 6.17", \
+            "6.76, 7.45" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.75, 5.31", \
+            "3.62, 4.24" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.84, 4.68", \
+            "5.96, 6.49" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.73, 5.31", \
+            "3.64, 4.27" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.68, 4.51", \
+            "5.87, 6.38" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-11.28, -11.35", \
+            "-15.23, -15.29" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-11.28, -11.35", \
+            "-15.24, -15.29" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "4.73, 5.31", \
+            "3.64, 4.27" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "3.68, 4.51", \
+            "5.87, 6.38" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "4.75, 5.31", \
+            "3.62, 4.24" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "3.84, 4.68", \
+            "5.96, 6.49" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 31.8035 ;

@@ -722,6 +722,298 @@ library (ulvex_hbt_wcs_125C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 73.2971 ;
+    leakage_power () {
+      value : 73.2971 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.362 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 27.377 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 61.724 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 62.071 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.83, 8.50", \
+            "6.67, 7.41" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.34, 7.31", \
+            "9.31, 10.13" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.76, 8.45", \
+            "6.62, 7.37" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.06, 7.02", \
+            "9.17, 9.96" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.57, -6.30", \
+            "-13.00, -12.79" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.57, -6.29", \
+            "-12.97, -12.76" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.76, 8.45", \
+            "6.62, 7.37" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.06, 7.02", \
+            "9.17, 9.96" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.83, 8.50", \
+            "6.67, 7.41" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.34, 7.31", \
+            "9.31, 10.13" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.82, 7.53", \
+            "5.48, 6.28" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.21, 6.01", \
+            "8.20, 8.83" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.77, 7.51", \
+            "5.49, 6.29" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.05, 5.84", \
+            "8.11, 8.73" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.57, -6.29", \
+            "-12.97, -12.76" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.57, -6.30", \
+            "-13.00, -12.79" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.77, 7.51", \
+            "5.49, 6.29" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.05, 5.84", \
+            "8.11, 8.73" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.82, 7.53", \
+            "5.48, 6.28" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.21, 6.01", \
+            "8.20, 8.83" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.6527 ;

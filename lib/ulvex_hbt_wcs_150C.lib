@@ -722,6 +722,298 @@ library (ulvex_hbt_wcs_150C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 73.1009 ;
+    leakage_power () {
+      value : 73.1009 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.277 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 27.290 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 62.756 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 63.257 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "8.03, 8.72", \
+            "6.69, 7.46" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.62, 7.57", \
+            "9.71, 10.56" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.98, 8.69", \
+            "6.83, 7.60" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.12, 7.11", \
+            "9.46, 10.26" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.05, -5.78", \
+            "-12.26, -12.07" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.40, -6.13", \
+            "-12.63, -12.43" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.98, 8.69", \
+            "6.83, 7.60" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "6.12, 7.11", \
+            "9.46, 10.26" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "8.03, 8.72", \
+            "6.69, 7.46" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "6.62, 7.57", \
+            "9.71, 10.56" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "7.05, 7.79", \
+            "5.52, 6.34" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.59, 6.40", \
+            "8.45, 9.10" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.93, 7.68", \
+            "5.60, 6.43" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.05, 5.86", \
+            "8.43, 9.05" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.40, -6.13", \
+            "-12.63, -12.43" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.05, -5.78", \
+            "-12.26, -12.07" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.93, 7.68", \
+            "5.60, 6.43" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.05, 5.86", \
+            "8.43, 9.05" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "7.05, 7.79", \
+            "5.52, 6.34" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.59, 6.40", \
+            "8.45, 9.10" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.7178 ;

@@ -722,6 +722,298 @@ library (ulvex_hbt_wcs_27C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 74.2583 ;
+    leakage_power () {
+      value : 74.2583 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.574 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "-0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "1.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 27.591 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 58.738 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 59.217 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.94, 7.56", \
+            "5.88, 6.55" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.72, 6.71", \
+            "8.15, 8.87" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.88, 7.53", \
+            "5.83, 6.51" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.42, 6.42", \
+            "8.03, 8.72" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.56, -6.27", \
+            "-13.83, -13.62" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.57, -6.28", \
+            "-13.82, -13.62" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.88, 7.53", \
+            "5.83, 6.51" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.42, 6.42", \
+            "8.03, 8.72" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.94, 7.56", \
+            "5.88, 6.55" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.72, 6.71", \
+            "8.15, 8.87" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.02, 6.66", \
+            "4.84, 5.55" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.58, 5.35", \
+            "7.27, 7.84" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.99, 6.65", \
+            "4.85, 5.58" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.42, 5.18", \
+            "7.17, 7.73" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.57, -6.28", \
+            "-13.82, -13.62" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.56, -6.27", \
+            "-13.83, -13.62" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.99, 6.65", \
+            "4.85, 5.58" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.42, 5.18", \
+            "7.17, 7.73" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.02, 6.66", \
+            "4.84, 5.55" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.58, 5.35", \
+            "7.27, 7.84" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.4672 ;

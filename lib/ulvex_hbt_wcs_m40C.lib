@@ -722,6 +722,298 @@ library (ulvex_hbt_wcs_m40C) {
       }
     }
   }
+  cell (ulx_ecl_demux2) {
+    area : 6907.68 ;
+    cell_leakage_power : 74.9455 ;
+    leakage_power () {
+      value : 74.9455 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    ff (IQ0_S0, IQ0_S0N) {
+      clocked_on : "!CK" ;
+      next_state : "D" ;
+    }
+    ff (IQ0, IQ0N) {
+      clocked_on : "CK" ;
+      next_state : "IQ0_S0" ;
+    }
+    ff (IQ1, IQ1N) {
+      clocked_on : "CK" ;
+      next_state : "D" ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.534 ;
+      max_transition : 20 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.00" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.50" \
+          );
+        }
+      }
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 27.551 ;
+      max_transition : 20 ;
+    }
+    pin (CK) {
+      direction : input ;
+      complementary_pin : "CKN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 58.261 ;
+      max_transition : 20 ;
+      clock : true ;
+    }
+    pin (CKN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 58.733 ;
+      max_transition : 20 ;
+    }
+    pin (Q0) {
+      direction : output ;
+      complementary_pin : "Q0N" ;
+      function : "IQ0" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.29, 6.89", \
+            "5.11, 5.74" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.43, 6.43", \
+            "7.65, 8.32" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.36, 6.99", \
+            "5.31, 5.96" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.11, 6.14", \
+            "7.55, 8.20" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.13, -5.82", \
+            "-16.99, -16.82" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.76, -6.44", \
+            "-17.69, -17.52" \
+          );
+        }
+      }
+    }
+    pin (Q0N) {
+      direction : output ;
+      function : "IQ0N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "6.36, 6.99", \
+            "5.31, 5.96" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "5.11, 6.14", \
+            "7.55, 8.20" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "6.29, 6.89", \
+            "5.11, 5.74" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "5.43, 6.43", \
+            "7.65, 8.32" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output ;
+      complementary_pin : "Q1N" ;
+      function : "IQ1" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.53, 6.14", \
+            "4.29, 4.96" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.35, 5.13", \
+            "6.68, 7.23" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.44, 6.07", \
+            "4.31, 4.99" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.04, 4.81", \
+            "6.86, 7.37" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK" ;
+        rise_power (ulx_energy) {
+          values ( \
+            "-6.76, -6.44", \
+            "-17.69, -17.52" \
+          );
+        }
+        fall_power (ulx_energy) {
+          values ( \
+            "-6.13, -5.82", \
+            "-16.99, -16.82" \
+          );
+        }
+      }
+    }
+    pin (Q1N) {
+      direction : output ;
+      function : "IQ1N" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 10 ;
+      timing () {
+        related_pin : "CK" ;
+        timing_type : rising_edge ;
+        cell_rise (ulx_delay) {
+          values ( \
+            "5.44, 6.07", \
+            "4.31, 4.99" \
+          );
+        }
+        rise_transition (ulx_delay) {
+          values ( \
+            "4.04, 4.81", \
+            "6.86, 7.37" \
+          );
+        }
+        cell_fall (ulx_delay) {
+          values ( \
+            "5.53, 6.14", \
+            "4.29, 4.96" \
+          );
+        }
+        fall_transition (ulx_delay) {
+          values ( \
+            "4.35, 5.13", \
+            "6.68, 7.23" \
+          );
+        }
+      }
+    }
+  }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
     cell_leakage_power : 32.4000 ;

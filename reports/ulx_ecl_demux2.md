@@ -1,4 +1,98 @@
-# ulx_ecl_demux2
+# ulx_ecl_demux2 -- datasheet
+
+Written by `flow/datasheet.tcl` (`make CELL=ulx_ecl_demux2 views`) from the cell's measured build outputs: every figure is
+post-layout (Magic extraction with parasitic R and C, ngspice 45, the kit's HBT models). The views it
+describes: `lef/ulx_ecl_demux2.lef`, `lib/ulvex_<corner>_<T>C.lib`, `verilog/ulx_ecl_demux2.v`, and the hand CDL
+`cells/ulx_ecl_demux2/ulx_ecl_demux2.cdl` (the schematic the kit's KLayout LVS reads; never derived from the layout).
+
+## Function
+
+1:2 demultiplexer of five latches clocked on both clock edges: two branches (three and two latches) put two successive data bits out on Q0 and Q1, aligned on the same clock edge.
+
+Every logic signal is a differential pair (P, N); the logic value is the sign of P-N, and the Liberty
+and Verilog views model P as the logic pin with `complementary_pin` N. Delays are measured between
+differential zero crossings.
+
+## Pins
+
+| pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |
+|---|---|---|---|---|
+| VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
+| VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
+| VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
+| CK | input | signal (Metal3) | 56.657 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| CKN | input | signal (Metal3) | 57.13 | clock, N side |
+| D | input | signal (Metal3) | 22.769 | data, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| DN | input | signal (Metal3) | 26.789 | data, N side |
+| Q0 | output | signal (Metal3) | - | output 0, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| Q0N | output | signal (Metal3) | - | output 0, N side |
+| Q1 | output | signal (Metal3) | - | output 1, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| Q1N | output | signal (Metal3) | - | output 1, N side |
+
+## Supply and headroom
+
+VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
+Worst npn13G2 Vce over the checked range: 1.303 V (XL1_QF1.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
+power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
+energy drawn above that static draw per output transition (fJ, near zero).
+
+## Layout
+
+![layout of ulx_ecl_demux2](img/ulx_ecl_demux2_layout.png)
+
+221.400 x 31.200 um (6907.68 um^2), CLASS CORE on SITE `ulvex_slice` (0.2 x 31.2 um: the slice pitch), SYMMETRY X.
+
+## Post-layout waveform
+
+![waveform of ulx_ecl_demux2](img/ulx_ecl_demux2_wave.png)
+
+hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_demux2 hbt_typ 27 C: 24 half-cycles x 2 outputs, 10 edges, largest edge time difference 0.11 ps (2.1 % of the delay), swing Q0 286 mV, Q0N 286 mV, Q1 284 mV, Q1N 285 mV; Verilog -Ttyp
+
+## Over corners and temperatures
+
+Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables), rise / fall of the output pair.
+
+| corner | T (C) | swing (mV) | max data rate (Gb/s) | CK->Q0 (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
+|---|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | 284.5 | 119.7 | 5.57 / 5.52 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.12 / 4.80 | 74.6722 | 6907.68 |
+| hbt_typ | 27 | 281.8 | 99.1 | 6.07 / 6.02 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.37 / 5.05 | 74.5686 | 6907.68 |
+| hbt_typ | 125 | 277.9 | 78.4 | 6.84 / 6.78 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 5.85 / 5.53 | 74.4756 | 6907.68 |
+| hbt_typ | 150 (reported) | 276.5 | 75.0 | 7.04 / 6.98 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 5.98 / 5.68 | 74.4844 | 6907.68 |
+| hbt_wcs | -40 | 281.0 | 92.2 | 6.29 / 6.36 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.43 / 5.11 | 74.9455 | 6907.68 |
+| hbt_wcs | 27 | 276.0 | 75.0 | 6.94 / 6.88 | - | 0.00 / -0.50 ; 0.50 / 1.00 | 5.72 / 5.42 | 74.2583 | 6907.68 |
+| hbt_wcs | 125 | 266.5 | 57.8 | 7.83 / 7.76 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 6.34 / 6.06 | 73.2971 | 6907.68 |
+| hbt_wcs | 150 (reported) | 263.8 | {clock_ghz 10 data_gbps 20.0 works false swing_mv 245 bit_errors 0} | 8.03 / 7.98 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 6.62 / 6.12 | 73.1009 | 6907.68 |
+
+Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_demux2/results.json`); delays, constraints and power: the Liberty files.
+Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
+
+## Next to the kit's CMOS cells
+
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+
+| cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
+|---|---|---|---|---|---|
+| ulx_ecl_demux2 | hbt_typ 27 C, VEE -3.6 V | 6907.68 | 6.07 / 6.02 | 74.5686 mW | 5 ps, 2 fF |
+| ulx_ecl_demux2 | hbt_wcs 125 C, VEE -3.6 V | 6907.68 | 7.83 / 7.76 | 73.2971 mW | 5 ps, 2 fF |
+| sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_dfrbp_1 | slow 1.08 V 125 C | 52.6176 | 293.4 / 269.9 | 2634 pW (leakage) | 18.6 ps, 1.0 fF |
+
+The CMOS cells draw almost nothing when idle and C V^2 f when switching; these cells draw their tail
+current at every rate, which buys clock-to-Q delays of a few ps.
+
+## Checks (make test, tests/suite/70_views.tcl)
+
+- LEF pins on the .mag's port shapes (`flow/lef_check.tcl`); committed LEF and Liberty equal regenerated ones.
+- One arc re-simulated on the extraction within 10 % of the Liberty table (`bench/arc_check.tcl`).
+- ngspice on the extraction against the Verilog model, cycle by cycle, at hbt_typ and hbt_wcs (`bench/model_check.tcl`).
+- OpenSTA reads every Liberty file and times a netlist of every cell (`flow/sta_check.tcl`).
+- CDL, LEF, Liberty and Verilog name the same pins (`flow/pins_check.tcl`).
+
+## Post-layout bench (bench/run_cell.tcl)
 
 Measured post-layout on the Magic extraction (parasitic R and C) with the kit's HBT models;
 generated by `flow/report_cell.tcl` from `build/ulx_ecl_demux2/results.json`.
