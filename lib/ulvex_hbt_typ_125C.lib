@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 74.4756 ;
+    cell_leakage_power : 74.4584 ;
     leakage_power () {
-      value : 74.4756 ;
+      value : 74.4584 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,19 +759,19 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.615 ;
+      capacitance : 22.629 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
         timing_type : setup_falling ;
         rise_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -780,12 +780,12 @@ library (ulvex_hbt_typ_125C) {
         timing_type : hold_falling ;
         rise_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -799,7 +799,7 @@ library (ulvex_hbt_typ_125C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -813,7 +813,7 @@ library (ulvex_hbt_typ_125C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -822,7 +822,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 26.635 ;
+      capacitance : 26.646 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 58.947 ;
+      capacitance : 58.981 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 59.419 ;
+      capacitance : 59.293 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.84, 7.47", \
-            "5.64, 6.34" \
+            "7.00, 7.65", \
+            "5.85, 6.56" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.85, 6.85", \
-            "8.46, 9.25" \
+            "6.10, 7.22", \
+            "8.61, 9.45" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.78, 7.43", \
-            "5.59, 6.29" \
+            "6.94, 7.62", \
+            "5.79, 6.52" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.53, 6.55", \
-            "8.32, 9.08" \
+            "5.76, 6.89", \
+            "8.46, 9.26" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-7.36, -7.06", \
-            "-13.10, -12.87" \
+            "-7.27, -6.88", \
+            "-13.09, -12.78" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.35, -7.05", \
-            "-13.06, -12.83" \
+            "-7.29, -6.90", \
+            "-13.07, -12.77" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.78, 7.43", \
-            "5.59, 6.29" \
+            "6.94, 7.62", \
+            "5.79, 6.52" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.53, 6.55", \
-            "8.32, 9.08" \
+            "5.76, 6.89", \
+            "8.46, 9.26" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.84, 7.47", \
-            "5.64, 6.34" \
+            "7.00, 7.65", \
+            "5.85, 6.56" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.85, 6.85", \
-            "8.46, 9.25" \
+            "6.10, 7.22", \
+            "8.61, 9.45" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.91, 6.56", \
-            "4.54, 5.28" \
+            "6.02, 6.69", \
+            "4.74, 5.49" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.66, 5.47", \
-            "7.42, 8.04" \
+            "4.76, 5.66", \
+            "7.57, 8.21" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.87, 6.55", \
-            "4.54, 5.29" \
+            "5.99, 6.69", \
+            "4.74, 5.50" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.49, 5.28", \
-            "7.32, 7.93" \
+            "4.57, 5.46", \
+            "7.47, 8.10" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-7.35, -7.05", \
-            "-13.06, -12.83" \
+            "-7.29, -6.90", \
+            "-13.07, -12.77" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.36, -7.06", \
-            "-13.10, -12.87" \
+            "-7.27, -6.88", \
+            "-13.09, -12.78" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.87, 6.55", \
-            "4.54, 5.29" \
+            "5.99, 6.69", \
+            "4.74, 5.50" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.49, 5.28", \
-            "7.32, 7.93" \
+            "4.57, 5.46", \
+            "7.47, 8.10" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.91, 6.56", \
-            "4.54, 5.28" \
+            "6.02, 6.69", \
+            "4.74, 5.49" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.66, 5.47", \
-            "7.42, 8.04" \
+            "4.76, 5.66", \
+            "7.57, 8.21" \
           );
         }
       }

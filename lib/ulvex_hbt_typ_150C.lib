@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 74.4844 ;
+    cell_leakage_power : 74.4669 ;
     leakage_power () {
-      value : 74.4844 ;
+      value : 74.4669 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,19 +759,19 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.510 ;
+      capacitance : 22.516 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
         timing_type : setup_falling ;
         rise_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -780,12 +780,12 @@ library (ulvex_hbt_typ_150C) {
         timing_type : hold_falling ;
         rise_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -794,12 +794,12 @@ library (ulvex_hbt_typ_150C) {
         timing_type : setup_rising ;
         rise_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -808,12 +808,12 @@ library (ulvex_hbt_typ_150C) {
         timing_type : hold_rising ;
         rise_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -822,7 +822,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 26.528 ;
+      capacitance : 26.540 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 60.319 ;
+      capacitance : 60.389 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 60.822 ;
+      capacitance : 60.807 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.04, 7.68", \
-            "5.79, 6.51" \
+            "7.20, 7.86", \
+            "6.01, 6.74" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.98, 6.99", \
-            "8.79, 9.61" \
+            "6.23, 7.35", \
+            "8.93, 9.79" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.98, 7.64", \
-            "5.74, 6.47" \
+            "7.14, 7.82", \
+            "5.95, 6.69" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.68, 6.69", \
-            "8.65, 9.44" \
+            "5.89, 7.01", \
+            "8.78, 9.60" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-7.26, -6.96", \
-            "-12.82, -12.59" \
+            "-7.17, -6.78", \
+            "-12.80, -12.50" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.24, -6.95", \
-            "-12.78, -12.55" \
+            "-7.19, -6.80", \
+            "-12.78, -12.48" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.98, 7.64", \
-            "5.74, 6.47" \
+            "7.14, 7.82", \
+            "5.95, 6.69" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.68, 6.69", \
-            "8.65, 9.44" \
+            "5.89, 7.01", \
+            "8.78, 9.60" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.04, 7.68", \
-            "5.79, 6.51" \
+            "7.20, 7.86", \
+            "6.01, 6.74" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.98, 6.99", \
-            "8.79, 9.61" \
+            "6.23, 7.35", \
+            "8.93, 9.79" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.08, 6.75", \
-            "4.65, 5.42" \
+            "6.20, 6.89", \
+            "4.86, 5.64" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.81, 5.62", \
-            "7.69, 8.32" \
+            "4.89, 5.79", \
+            "7.83, 8.49" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.04, 6.73", \
-            "4.65, 5.42" \
+            "6.16, 6.87", \
+            "4.86, 5.64" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.63, 5.43", \
-            "7.59, 8.22" \
+            "4.70, 5.59", \
+            "7.74, 8.38" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-7.24, -6.95", \
-            "-12.78, -12.55" \
+            "-7.19, -6.80", \
+            "-12.78, -12.48" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.26, -6.96", \
-            "-12.82, -12.59" \
+            "-7.17, -6.78", \
+            "-12.80, -12.50" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.04, 6.73", \
-            "4.65, 5.42" \
+            "6.16, 6.87", \
+            "4.86, 5.64" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.63, 5.43", \
-            "7.59, 8.22" \
+            "4.70, 5.59", \
+            "7.74, 8.38" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.08, 6.75", \
-            "4.65, 5.42" \
+            "6.20, 6.89", \
+            "4.86, 5.64" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.81, 5.62", \
-            "7.69, 8.32" \
+            "4.89, 5.79", \
+            "7.83, 8.49" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 74.5686 ;
+    cell_leakage_power : 74.5502 ;
     leakage_power () {
-      value : 74.5686 ;
+      value : 74.5502 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,7 +759,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.769 ;
+      capacitance : 22.773 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -822,7 +822,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 26.789 ;
+      capacitance : 26.792 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 56.657 ;
+      capacitance : 56.674 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 57.130 ;
+      capacitance : 57.147 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.07, 6.66", \
-            "5.00, 5.63" \
+            "6.25, 6.86", \
+            "5.19, 5.84" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.37, 6.39", \
-            "7.36, 8.07" \
+            "5.69, 6.83", \
+            "7.53, 8.30" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.02, 6.63", \
-            "4.95, 5.59" \
+            "6.20, 6.83", \
+            "5.14, 5.80" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.05, 6.08", \
-            "7.23, 7.91" \
+            "5.34, 6.49", \
+            "7.39, 8.13" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-7.47, -7.17", \
-            "-13.90, -13.68" \
+            "-7.78, -7.49", \
+            "-13.92, -13.62" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.47, -7.16", \
-            "-13.88, -13.66" \
+            "-7.81, -7.51", \
+            "-13.91, -13.62" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.02, 6.63", \
-            "4.95, 5.59" \
+            "6.20, 6.83", \
+            "5.14, 5.80" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.05, 6.08", \
-            "7.23, 7.91" \
+            "5.34, 6.49", \
+            "7.39, 8.13" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.07, 6.66", \
-            "5.00, 5.63" \
+            "6.25, 6.86", \
+            "5.19, 5.84" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.37, 6.39", \
-            "7.36, 8.07" \
+            "5.69, 6.83", \
+            "7.53, 8.30" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.21, 5.80", \
-            "4.04, 4.70" \
+            "5.34, 5.96", \
+            "4.20, 4.88" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.14, 4.95", \
-            "6.47, 7.04" \
+            "4.28, 5.21", \
+            "6.63, 7.21" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.19, 5.80", \
-            "4.05, 4.72" \
+            "5.32, 5.96", \
+            "4.22, 4.90" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "3.97, 4.77", \
-            "6.39, 6.93" \
+            "4.10, 5.02", \
+            "6.53, 7.10" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-7.47, -7.16", \
-            "-13.88, -13.66" \
+            "-7.81, -7.51", \
+            "-13.91, -13.62" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.47, -7.17", \
-            "-13.90, -13.68" \
+            "-7.78, -7.49", \
+            "-13.92, -13.62" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.19, 5.80", \
-            "4.05, 4.72" \
+            "5.32, 5.96", \
+            "4.22, 4.90" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "3.97, 4.77", \
-            "6.39, 6.93" \
+            "4.10, 5.02", \
+            "6.53, 7.10" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.21, 5.80", \
-            "4.04, 4.70" \
+            "5.34, 5.96", \
+            "4.20, 4.88" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.14, 4.95", \
-            "6.47, 7.04" \
+            "4.28, 5.21", \
+            "6.63, 7.21" \
           );
         }
       }

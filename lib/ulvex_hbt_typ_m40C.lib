@@ -724,9 +724,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 74.6722 ;
+    cell_leakage_power : 74.6532 ;
     leakage_power () {
-      value : 74.6722 ;
+      value : 74.6532 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,7 +759,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.731 ;
+      capacitance : 22.734 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -822,7 +822,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 26.750 ;
+      capacitance : 26.753 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 56.390 ;
+      capacitance : 56.402 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 56.860 ;
+      capacitance : 56.871 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.57, 6.13", \
-            "4.52, 5.11" \
+            "5.75, 6.35", \
+            "4.70, 5.32" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.12, 6.17", \
-            "6.76, 7.45" \
+            "5.47, 6.64", \
+            "6.94, 7.69" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.52, 6.11", \
-            "4.47, 5.07" \
+            "5.71, 6.33", \
+            "4.65, 5.27" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.80, 5.86", \
-            "6.65, 7.31" \
+            "5.12, 6.30", \
+            "6.81, 7.52" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-11.28, -11.35", \
-            "-15.24, -15.29" \
+            "-12.31, -11.91", \
+            "-16.69, -16.64" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-11.28, -11.35", \
-            "-15.23, -15.29" \
+            "-12.33, -11.92", \
+            "-16.69, -16.65" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.52, 6.11", \
-            "4.47, 5.07" \
+            "5.71, 6.33", \
+            "4.65, 5.27" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.80, 5.86", \
-            "6.65, 7.31" \
+            "5.12, 6.30", \
+            "6.81, 7.52" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.57, 6.13", \
-            "4.52, 5.11" \
+            "5.75, 6.35", \
+            "4.70, 5.32" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.12, 6.17", \
-            "6.76, 7.45" \
+            "5.47, 6.64", \
+            "6.94, 7.69" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.75, 5.31", \
-            "3.62, 4.24" \
+            "4.88, 5.47", \
+            "3.78, 4.42" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "3.84, 4.68", \
-            "5.96, 6.49" \
+            "4.01, 4.98", \
+            "6.09, 6.64" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.73, 5.31", \
-            "3.64, 4.27" \
+            "4.86, 5.48", \
+            "3.80, 4.44" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "3.68, 4.51", \
-            "5.87, 6.38" \
+            "3.82, 4.79", \
+            "6.00, 6.53" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-11.28, -11.35", \
-            "-15.23, -15.29" \
+            "-12.33, -11.92", \
+            "-16.69, -16.65" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-11.28, -11.35", \
-            "-15.24, -15.29" \
+            "-12.31, -11.91", \
+            "-16.69, -16.64" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "4.73, 5.31", \
-            "3.64, 4.27" \
+            "4.86, 5.48", \
+            "3.80, 4.44" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "3.68, 4.51", \
-            "5.87, 6.38" \
+            "3.82, 4.79", \
+            "6.00, 6.53" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "4.75, 5.31", \
-            "3.62, 4.24" \
+            "4.88, 5.47", \
+            "3.78, 4.42" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "3.84, 4.68", \
-            "5.96, 6.49" \
+            "4.01, 4.98", \
+            "6.09, 6.64" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 73.2971 ;
+    cell_leakage_power : 73.2821 ;
     leakage_power () {
-      value : 73.2971 ;
+      value : 73.2821 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,19 +759,19 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.362 ;
+      capacitance : 23.369 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
         timing_type : setup_falling ;
         rise_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -780,12 +780,12 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : hold_falling ;
         rise_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -794,12 +794,12 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : setup_rising ;
         rise_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -808,12 +808,12 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : hold_rising ;
         rise_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -822,7 +822,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 27.377 ;
+      capacitance : 27.383 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 61.724 ;
+      capacitance : 61.785 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 62.071 ;
+      capacitance : 62.088 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.83, 8.50", \
-            "6.67, 7.41" \
+            "7.98, 8.67", \
+            "6.88, 7.64" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.34, 7.31", \
-            "9.31, 10.13" \
+            "6.54, 7.61", \
+            "9.45, 10.31" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.76, 8.45", \
-            "6.62, 7.37" \
+            "7.91, 8.63", \
+            "6.83, 7.59" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.06, 7.02", \
-            "9.17, 9.96" \
+            "6.22, 7.30", \
+            "9.30, 10.12" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.57, -6.30", \
-            "-13.00, -12.79" \
+            "-6.48, -6.12", \
+            "-12.97, -12.70" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.57, -6.29", \
-            "-12.97, -12.76" \
+            "-6.51, -6.14", \
+            "-12.96, -12.69" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.76, 8.45", \
-            "6.62, 7.37" \
+            "7.91, 8.63", \
+            "6.83, 7.59" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.06, 7.02", \
-            "9.17, 9.96" \
+            "6.22, 7.30", \
+            "9.30, 10.12" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.83, 8.50", \
-            "6.67, 7.41" \
+            "7.98, 8.67", \
+            "6.88, 7.64" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.34, 7.31", \
-            "9.31, 10.13" \
+            "6.54, 7.61", \
+            "9.45, 10.31" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.82, 7.53", \
-            "5.48, 6.28" \
+            "6.94, 7.66", \
+            "5.70, 6.50" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.21, 6.01", \
-            "8.20, 8.83" \
+            "5.27, 6.14", \
+            "8.34, 8.99" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.77, 7.51", \
-            "5.49, 6.29" \
+            "6.90, 7.65", \
+            "5.70, 6.51" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.05, 5.84", \
-            "8.11, 8.73" \
+            "5.10, 5.96", \
+            "8.25, 8.88" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.57, -6.29", \
-            "-12.97, -12.76" \
+            "-6.51, -6.14", \
+            "-12.96, -12.69" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.57, -6.30", \
-            "-13.00, -12.79" \
+            "-6.48, -6.12", \
+            "-12.97, -12.70" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.77, 7.51", \
-            "5.49, 6.29" \
+            "6.90, 7.65", \
+            "5.70, 6.51" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.05, 5.84", \
-            "8.11, 8.73" \
+            "5.10, 5.96", \
+            "8.25, 8.88" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.82, 7.53", \
-            "5.48, 6.28" \
+            "6.94, 7.66", \
+            "5.70, 6.50" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.21, 6.01", \
-            "8.20, 8.83" \
+            "5.27, 6.14", \
+            "8.34, 8.99" \
           );
         }
       }

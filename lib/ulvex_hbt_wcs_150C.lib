@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 73.1009 ;
+    cell_leakage_power : 73.0849 ;
     leakage_power () {
-      value : 73.1009 ;
+      value : 73.0849 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,14 +759,14 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.277 ;
+      capacitance : 23.268 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
         timing_type : setup_falling ;
         rise_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
         fall_constraint (scalar) {
@@ -780,7 +780,7 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : hold_falling ;
         rise_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
         fall_constraint (scalar) {
@@ -799,7 +799,7 @@ library (ulvex_hbt_wcs_150C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -813,7 +813,7 @@ library (ulvex_hbt_wcs_150C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -822,7 +822,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 27.290 ;
+      capacitance : 27.282 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 62.756 ;
+      capacitance : 63.189 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 63.257 ;
+      capacitance : 63.331 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.03, 8.72", \
-            "6.69, 7.46" \
+            "8.21, 8.91", \
+            "7.08, 7.85" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.62, 7.57", \
-            "9.71, 10.56" \
+            "6.69, 7.76", \
+            "9.79, 10.68" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.98, 8.69", \
-            "6.83, 7.60" \
+            "8.14, 8.87", \
+            "7.03, 7.81" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.12, 7.11", \
-            "9.46, 10.26" \
+            "6.38, 7.46", \
+            "9.63, 10.48" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.05, -5.78", \
-            "-12.26, -12.07" \
+            "-6.43, -6.07", \
+            "-12.67, -12.40" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.40, -6.13", \
-            "-12.63, -12.43" \
+            "-6.45, -6.09", \
+            "-12.65, -12.39" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.98, 8.69", \
-            "6.83, 7.60" \
+            "8.14, 8.87", \
+            "7.03, 7.81" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.12, 7.11", \
-            "9.46, 10.26" \
+            "6.38, 7.46", \
+            "9.63, 10.48" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.03, 8.72", \
-            "6.69, 7.46" \
+            "8.21, 8.91", \
+            "7.08, 7.85" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.62, 7.57", \
-            "9.71, 10.56" \
+            "6.69, 7.76", \
+            "9.79, 10.68" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.05, 7.79", \
-            "5.52, 6.34" \
+            "7.14, 7.89", \
+            "5.85, 6.68" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.59, 6.40", \
-            "8.45, 9.10" \
+            "5.43, 6.31", \
+            "8.62, 9.28" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.93, 7.68", \
-            "5.60, 6.43" \
+            "7.10, 7.87", \
+            "5.85, 6.69" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.05, 5.86", \
-            "8.43, 9.05" \
+            "5.26, 6.13", \
+            "8.53, 9.17" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.40, -6.13", \
-            "-12.63, -12.43" \
+            "-6.45, -6.09", \
+            "-12.65, -12.39" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.05, -5.78", \
-            "-12.26, -12.07" \
+            "-6.43, -6.07", \
+            "-12.67, -12.40" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.93, 7.68", \
-            "5.60, 6.43" \
+            "7.10, 7.87", \
+            "5.85, 6.69" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.05, 5.86", \
-            "8.43, 9.05" \
+            "5.26, 6.13", \
+            "8.53, 9.17" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.05, 7.79", \
-            "5.52, 6.34" \
+            "7.14, 7.89", \
+            "5.85, 6.68" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.59, 6.40", \
-            "8.45, 9.10" \
+            "5.43, 6.31", \
+            "8.62, 9.28" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 74.2583 ;
+    cell_leakage_power : 74.2421 ;
     leakage_power () {
-      value : 74.2583 ;
+      value : 74.2421 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,7 +759,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.574 ;
+      capacitance : 23.578 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_wcs_27C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "-0.50" \
+            "0.00" \
           );
         }
       }
@@ -785,7 +785,7 @@ library (ulvex_hbt_wcs_27C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "1.00" \
+            "0.50" \
           );
         }
       }
@@ -822,7 +822,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 27.591 ;
+      capacitance : 27.595 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 58.738 ;
+      capacitance : 58.757 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 59.217 ;
+      capacitance : 59.237 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.94, 7.56", \
-            "5.88, 6.55" \
+            "7.11, 7.76", \
+            "6.08, 6.77" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.72, 6.71", \
-            "8.15, 8.87" \
+            "5.99, 7.10", \
+            "8.32, 9.09" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.88, 7.53", \
-            "5.83, 6.51" \
+            "7.05, 7.73", \
+            "6.03, 6.72" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.42, 6.42", \
-            "8.03, 8.72" \
+            "5.66, 6.78", \
+            "8.19, 8.93" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.56, -6.27", \
-            "-13.83, -13.62" \
+            "-6.50, -6.11", \
+            "-13.83, -13.56" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.57, -6.28", \
-            "-13.82, -13.62" \
+            "-6.53, -6.15", \
+            "-13.83, -13.57" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.88, 7.53", \
-            "5.83, 6.51" \
+            "7.05, 7.73", \
+            "6.03, 6.72" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.42, 6.42", \
-            "8.03, 8.72" \
+            "5.66, 6.78", \
+            "8.19, 8.93" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.94, 7.56", \
-            "5.88, 6.55" \
+            "7.11, 7.76", \
+            "6.08, 6.77" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.72, 6.71", \
-            "8.15, 8.87" \
+            "5.99, 7.10", \
+            "8.32, 9.09" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.02, 6.66", \
-            "4.84, 5.55" \
+            "6.15, 6.81", \
+            "5.02, 5.75" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.58, 5.35", \
-            "7.27, 7.84" \
+            "4.69, 5.55", \
+            "7.40, 7.98" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.99, 6.65", \
-            "4.85, 5.58" \
+            "6.12, 6.81", \
+            "5.04, 5.77" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.42, 5.18", \
-            "7.17, 7.73" \
+            "4.52, 5.37", \
+            "7.32, 7.88" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.57, -6.28", \
-            "-13.82, -13.62" \
+            "-6.53, -6.15", \
+            "-13.83, -13.57" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.56, -6.27", \
-            "-13.83, -13.62" \
+            "-6.50, -6.11", \
+            "-13.83, -13.56" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.99, 6.65", \
-            "4.85, 5.58" \
+            "6.12, 6.81", \
+            "5.04, 5.77" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.42, 5.18", \
-            "7.17, 7.73" \
+            "4.52, 5.37", \
+            "7.32, 7.88" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.02, 6.66", \
-            "4.84, 5.55" \
+            "6.15, 6.81", \
+            "5.02, 5.75" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.58, 5.35", \
-            "7.27, 7.84" \
+            "4.69, 5.55", \
+            "7.40, 7.98" \
           );
         }
       }

@@ -724,9 +724,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 74.9455 ;
+    cell_leakage_power : 74.9270 ;
     leakage_power () {
-      value : 74.9455 ;
+      value : 74.9270 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -759,7 +759,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.534 ;
+      capacitance : 23.536 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -822,7 +822,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 27.551 ;
+      capacitance : 27.553 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -830,7 +830,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 58.261 ;
+      capacitance : 58.341 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -838,7 +838,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 58.733 ;
+      capacitance : 58.756 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -853,26 +853,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.29, 6.89", \
-            "5.11, 5.74" \
+            "6.55, 7.19", \
+            "5.51, 6.16" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.43, 6.43", \
-            "7.65, 8.32" \
+            "5.73, 6.87", \
+            "7.80, 8.53" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.36, 6.99", \
-            "5.31, 5.96" \
+            "6.50, 7.17", \
+            "5.47, 6.13" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.11, 6.14", \
-            "7.55, 8.20" \
+            "5.40, 6.55", \
+            "7.69, 8.38" \
           );
         }
       }
@@ -880,14 +880,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.13, -5.82", \
-            "-16.99, -16.82" \
+            "-10.09, -9.41", \
+            "-19.02, -19.02" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.76, -6.44", \
-            "-17.69, -17.52" \
+            "-10.13, -9.44", \
+            "-19.04, -19.04" \
           );
         }
       }
@@ -903,26 +903,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.36, 6.99", \
-            "5.31, 5.96" \
+            "6.50, 7.17", \
+            "5.47, 6.13" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.11, 6.14", \
-            "7.55, 8.20" \
+            "5.40, 6.55", \
+            "7.69, 8.38" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.29, 6.89", \
-            "5.11, 5.74" \
+            "6.55, 7.19", \
+            "5.51, 6.16" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.43, 6.43", \
-            "7.65, 8.32" \
+            "5.73, 6.87", \
+            "7.80, 8.53" \
           );
         }
       }
@@ -939,26 +939,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.53, 6.14", \
-            "4.29, 4.96" \
+            "5.63, 6.26", \
+            "4.52, 5.21" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.35, 5.13", \
-            "6.68, 7.23" \
+            "4.38, 5.28", \
+            "6.97, 7.52" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.44, 6.07", \
-            "4.31, 4.99" \
+            "5.61, 6.26", \
+            "4.54, 5.23" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.04, 4.81", \
-            "6.86, 7.37" \
+            "4.22, 5.09", \
+            "6.88, 7.41" \
           );
         }
       }
@@ -966,14 +966,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-6.76, -6.44", \
-            "-17.69, -17.52" \
+            "-10.13, -9.44", \
+            "-19.04, -19.04" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.13, -5.82", \
-            "-16.99, -16.82" \
+            "-10.09, -9.41", \
+            "-19.02, -19.02" \
           );
         }
       }
@@ -989,26 +989,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : rising_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "5.44, 6.07", \
-            "4.31, 4.99" \
+            "5.61, 6.26", \
+            "4.54, 5.23" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "4.04, 4.81", \
-            "6.86, 7.37" \
+            "4.22, 5.09", \
+            "6.88, 7.41" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "5.53, 6.14", \
-            "4.29, 4.96" \
+            "5.63, 6.26", \
+            "4.52, 5.21" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "4.35, 5.13", \
-            "6.68, 7.23" \
+            "4.38, 5.28", \
+            "6.97, 7.52" \
           );
         }
       }

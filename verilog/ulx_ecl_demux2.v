@@ -52,14 +52,14 @@ module ulx_ecl_demux2 (
   buf (Q1, iq1);
   not (Q1N, iq1);
   specify
-    (CK, CKN *> Q0) = (5.57:6.07:7.83, 5.52:6.02:7.76);
-    (CK, CKN *> Q0N) = (5.52:6.02:7.76, 5.57:6.07:7.83);
-    (CK, CKN *> Q1) = (4.75:5.21:6.82, 4.73:5.19:6.77);
-    (CK, CKN *> Q1N) = (4.73:5.19:6.77, 4.75:5.21:6.82);
-    $setuphold(posedge CK, posedge D, 0.00:0.00:-0.50, 0.50:0.50:1.00, notifier);
-    $setuphold(posedge CK, negedge D, 0.00:0.00:-0.50, 0.50:0.50:1.00, notifier);
-    $setuphold(negedge CK, posedge D, 0.00:0.00:-0.50, 0.50:0.50:1.00, notifier);
-    $setuphold(negedge CK, negedge D, 0.00:0.00:-0.50, 0.50:0.50:1.00, notifier);
+    (CK, CKN *> Q0) = (5.75:6.25:7.98, 5.71:6.20:7.91);
+    (CK, CKN *> Q0N) = (5.71:6.20:7.91, 5.75:6.25:7.98);
+    (CK, CKN *> Q1) = (4.88:5.34:6.94, 4.86:5.32:6.90);
+    (CK, CKN *> Q1N) = (4.86:5.32:6.90, 4.88:5.34:6.94);
+    $setuphold(posedge CK, posedge D, 0.00:0.00:0.00, 0.50:0.50:0.50, notifier);
+    $setuphold(posedge CK, negedge D, 0.00:0.00:0.00, 0.50:0.50:0.50, notifier);
+    $setuphold(negedge CK, posedge D, 0.00:0.00:0.00, 0.50:0.50:0.50, notifier);
+    $setuphold(negedge CK, negedge D, 0.00:0.00:0.00, 0.50:0.50:0.50, notifier);
   endspecify
 endmodule
 `endcelldefine

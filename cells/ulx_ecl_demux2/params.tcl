@@ -3,6 +3,7 @@
 # BVCEO exception (the data and hold pairs, README: supply and headroom).
 source [file join [file dirname [file dirname [file normalize [info script]]]] ulx_ecl_latch params.tcl]
 set cell              ulx_ecl_demux2
+set rload_l_um        1.01     ;# longer loads than the latch: swing margin sets this cell's rate (tools/draw/ecl_demux.tcl)
 set bench_kind        demux2   ;# bench test set: latch | div2 | demux2
 # Rate search: the clock is bisected between -fmin and this (GHz; data rate = 2 x clock); the ECL
 # divider's toggle rate (~114 GHz, 27 C typ) bounds the clock from above.
@@ -15,7 +16,7 @@ set abut_through      {CK CKN}
 # after the clock has stood still (DC; the synchroniser's clock-blocking AND stops it), the off clock
 # transistor's collector sits at its DC level (the off pair's emitter at nA), and at the first
 # crossing the tail node dips by about 0.1 V before that collector falls: Vce 1.408 V for about 10 ps
-# at hbt_wcs -40 C, post-layout (1.366 V at every later edge). Its base is driven (the clock
+# at hbt_wcs -40 C, post-layout (1.364 V at every later edge). Its base is driven (the clock
 # buffer), so the open-base BVCEO is not the mechanism; Vcb stays at 1.32 V, the data pairs' range.
 # Tried and rejected: clock pair Nx 2 (1.433 V, and 14 % slower).
 set bvceo_exception_re {(^|[._])X?([A-Z0-9]+_)?Q[MS]?[DHC][12]([.]|$)}

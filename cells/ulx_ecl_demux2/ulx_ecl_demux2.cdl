@@ -8,7 +8,8 @@
 * L1 samples D at the falling CK edge, L4 at the rising edge; L3 and L5 are both transparent on
 * CK high, so Q0 and Q1 change together after each rising edge.
 * Latch: the ulx_ecl_latch circuit (series-gated ECL D latch, emitter-follower outputs, each follower
-* with its own sink off VBIAS), sizes as cells/ulx_ecl_latch/params.tcl. C is the base of the clock
+* with its own sink off VBIAS), sizes as cells/ulx_ecl_latch/params.tcl
+* except the loads RL1/RL2 (l 1.01 um, cells/ulx_ecl_demux2/params.tcl). C is the base of the clock
 * transistor that enables the data pair (QC1), CN the one that enables the hold pair (QC2).
 * Substrate: every npn13G2 4th terminal and rppd body is sub! (passed to each latch as its pin SUB),
 * tied to VEE by the cell's ptap1 ring.
@@ -20,8 +21,8 @@ QH2 X  QN SH SUB npn13G2 Nx=1 le=0.9u we=0.07u
 QC1 SD C  T SUB npn13G2 Nx=1 le=0.9u we=0.07u
 QC2 SH CN T SUB npn13G2 Nx=1 le=0.9u we=0.07u
 QT  T VBIAS TE SUB npn13G2 Nx=1 le=0.9u we=0.07u
-RL1 VCC X SUB rppd w=2u l=0.89u
-RL2 VCC XN SUB rppd w=2u l=0.89u
+RL1 VCC X SUB rppd w=2u l=1.01u
+RL2 VCC XN SUB rppd w=2u l=1.01u
 RE  TE VEE SUB rppd w=2u l=0.5u
 QF1 VCC X  Q  SUB npn13G2 Nx=1 le=0.9u we=0.07u
 QF2 VCC XN QN SUB npn13G2 Nx=1 le=0.9u we=0.07u

@@ -23,6 +23,8 @@ proc EX {dx} {
     return [expr {$mirror ? $ox+$::EBODY_W-$dx : $ox+$dx}]
 }
 set yX [expr {$y3+2.0}]        ;# X / XN collector track (metal3), just above the collector straps
+# pad centre offset of the collector loads (rppd_pad of their length; the hand size l 0.89 um)
+set RL_PAD 0.725
 set yRS 15.4                   ;# centre of the sink series rppd (row 2, above the sink)
 set yRSE_top [expr {$y1+1.3}]  ;# top pad of the sink degeneration rppd (its bottom pad clears the ring)
 
@@ -121,7 +123,7 @@ proc ecl_body {ox tag ckside devs tracks {mirror 0}} {
     foreach {i nm} {2 RL2 3 RL1} {
         set x [EX $c($i)]
         mw::use $rl $tag$nm $x $y4
-        set pb [expr {$y4-0.725}]; set pt [expr {$y4+0.725}]
+        set pb [expr {$y4-$::RL_PAD}]; set pt [expr {$y4+$::RL_PAD}]
         mw::via via1 $x $pb 0.3; mw::wire metal2 $WW $x $pb $x $yX
         mw::via via1 $x $pt 0.3; mw::wire metal2 $WW $x $pt $x [expr {$H-0.8}]
     }

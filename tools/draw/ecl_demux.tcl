@@ -18,6 +18,15 @@
 set ::ulx_draw_lib 1
 source [file join [file dirname [file normalize [info script]]] ecl.tcl]
 
+# Collector loads longer than the ECL latch's (l 1.01 um, ~170 ohm, against 0.89): the cell's rate
+# is set by the output swing staying above the stated 250 mV, and at hbt_wcs 125 C the latch's
+# 0.89 um left 266 mV at low rate and 57.8 Gb/s. Measured on the extraction with the loads alone
+# changed (l 0.89 / 1.01 / 1.1 / 1.2 um): hbt_typ 27 C 99.1 / 126.6 / 123.1 / 119.7 Gb/s, hbt_wcs
+# 125 C 57.8 / 99.1 / 99.1 / 99.1 Gb/s; 1.01 um is the fastest at 27 C with the least follower Vce.
+set rload_l 1.01
+lappend devspecs [list ulx_rppd_w2_l1p01 sg13g2::rppd [list w 2 l $rload_l guard 0 vias 0]]
+lset devs 1 ulx_rppd_w2_l1p01
+set RL_PAD [rppd_pad $rload_l]
 set BODY_STEP $EBODY_W   ;# body pitch: the guard rings of neighbouring bodies keep 1.3 um apart
 
 # From a track (metal3 or metal4, as TRACK_LAYER says) at (x, y) up to metal5.

@@ -143,8 +143,8 @@ One cell widens the exception: `ulx_ecl_demux2` also declares its clock pairs (Q
 After the clock has stood still (the DC state the synchroniser's clock-blocking AND creates), the
 off clock transistor's collector sits at its DC level; at the first clock crossing the tail node
 dips about 0.1 V before that collector falls, and Vce reaches 1.408 V for about 10 ps (hbt_wcs,
--40 C, post-layout; 1.366 V at every later edge). Its base is driven and Vcb stays at 1.32 V, so it
-is checked like the data pairs, by the model's avalanche current (worst in the cell 2.4 uA, a data
+-40 C, post-layout; 1.364 V at every later edge). Its base is driven and Vcb stays at 1.32 V, so it
+is checked like the data pairs, by the model's avalanche current (worst in the cell 2.6 uA, a data
 transistor). A clock pair of Nx 2 was tried and made it worse (1.433 V, and 14 % slower).
 
 Post-layout worst Vce outside the exception: 1.37 V (a clock transistor, hbt_wcs, -40 C).

@@ -20,10 +20,10 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 56.657 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
-| CKN | input | signal (Metal3) | 57.13 | clock, N side |
-| D | input | signal (Metal3) | 22.769 | data, one Vbe below VCC (-Vbe / -Vbe - swing) |
-| DN | input | signal (Metal3) | 26.789 | data, N side |
+| CK | input | signal (Metal3) | 56.674 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| CKN | input | signal (Metal3) | 57.147 | clock, N side |
+| D | input | signal (Metal3) | 22.773 | data, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| DN | input | signal (Metal3) | 26.792 | data, N side |
 | Q0 | output | signal (Metal3) | - | output 0, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | Q0N | output | signal (Metal3) | - | output 0, N side |
 | Q1 | output | signal (Metal3) | - | output 1, one Vbe below VCC (-Vbe / -Vbe - swing) |
@@ -32,7 +32,7 @@ differential zero crossings.
 ## Supply and headroom
 
 VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
-Worst npn13G2 Vce over the checked range: 1.303 V (XL1_QF1.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+Worst npn13G2 Vce over the checked range: 1.333 V (XL1_QF1.XNPN13G2_BASE_0.X0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
 A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
 power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
 energy drawn above that static draw per output transition (fJ, near zero).
@@ -48,7 +48,7 @@ energy drawn above that static draw per output transition (fJ, near zero).
 ![waveform of ulx_ecl_demux2](img/ulx_ecl_demux2_wave.png)
 
 hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
-run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_demux2 hbt_typ 27 C: 24 half-cycles x 2 outputs, 10 edges, largest edge time difference 0.11 ps (2.1 % of the delay), swing Q0 286 mV, Q0N 286 mV, Q1 284 mV, Q1N 285 mV; Verilog -Ttyp
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_demux2 hbt_typ 27 C: 24 half-cycles x 2 outputs, 10 edges, largest edge time difference 0.11 ps (2.1 % of the delay), swing Q0 314 mV, Q0N 315 mV, Q1 313 mV, Q1N 314 mV; Verilog -Ttyp
 
 ## Over corners and temperatures
 
@@ -56,14 +56,14 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | max data rate (Gb/s) | CK->Q0 (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 284.5 | 119.7 | 5.57 / 5.52 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.12 / 4.80 | 74.6722 | 6907.68 |
-| hbt_typ | 27 | 281.8 | 99.1 | 6.07 / 6.02 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.37 / 5.05 | 74.5686 | 6907.68 |
-| hbt_typ | 125 | 277.9 | 78.4 | 6.84 / 6.78 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 5.85 / 5.53 | 74.4756 | 6907.68 |
-| hbt_typ | 150 (reported) | 276.5 | 75.0 | 7.04 / 6.98 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 5.98 / 5.68 | 74.4844 | 6907.68 |
-| hbt_wcs | -40 | 281.0 | 92.2 | 6.29 / 6.36 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.43 / 5.11 | 74.9455 | 6907.68 |
-| hbt_wcs | 27 | 276.0 | 75.0 | 6.94 / 6.88 | - | 0.00 / -0.50 ; 0.50 / 1.00 | 5.72 / 5.42 | 74.2583 | 6907.68 |
-| hbt_wcs | 125 | 266.5 | 57.8 | 7.83 / 7.76 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 6.34 / 6.06 | 73.2971 | 6907.68 |
-| hbt_wcs | 150 (reported) | 263.8 | {clock_ghz 10 data_gbps 20.0 works false swing_mv 245 bit_errors 0} | 8.03 / 7.98 | - | -0.50 / -0.50 ; 1.00 / 1.00 | 6.62 / 6.12 | 73.1009 | 6907.68 |
+| hbt_typ | -40 | 311.9 | 133.4 | 5.75 / 5.71 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.47 / 5.12 | 74.6532 | 6907.68 |
+| hbt_typ | 27 | 310.0 | 126.6 | 6.25 / 6.20 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.69 / 5.34 | 74.5502 | 6907.68 |
+| hbt_typ | 125 | 307.4 | 112.8 | 7.00 / 6.94 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 6.10 / 5.76 | 74.4584 | 6907.68 |
+| hbt_typ | 150 (reported) | 306.4 | 112.8 | 7.20 / 7.14 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 6.23 / 5.89 | 74.4669 | 6907.68 |
+| hbt_wcs | -40 | 308.6 | 119.7 | 6.55 / 6.50 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.73 / 5.40 | 74.9270 | 6907.68 |
+| hbt_wcs | 27 | 303.9 | 112.8 | 7.11 / 7.05 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 5.99 / 5.66 | 74.2421 | 6907.68 |
+| hbt_wcs | 125 | 295.4 | 99.1 | 7.98 / 7.91 | - | 0.00 / 0.00 ; 0.50 / 0.50 | 6.54 / 6.22 | 73.2821 | 6907.68 |
+| hbt_wcs | 150 (reported) | 293.2 | 95.6 | 8.21 / 8.14 | - | 0.00 / -0.50 ; 0.50 / 1.00 | 6.69 / 6.38 | 73.0849 | 6907.68 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_demux2/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
@@ -74,8 +74,8 @@ From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the fi
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_ecl_demux2 | hbt_typ 27 C, VEE -3.6 V | 6907.68 | 6.07 / 6.02 | 74.5686 mW | 5 ps, 2 fF |
-| ulx_ecl_demux2 | hbt_wcs 125 C, VEE -3.6 V | 6907.68 | 7.83 / 7.76 | 73.2971 mW | 5 ps, 2 fF |
+| ulx_ecl_demux2 | hbt_typ 27 C, VEE -3.6 V | 6907.68 | 6.25 / 6.20 | 74.5502 mW | 5 ps, 2 fF |
+| ulx_ecl_demux2 | hbt_wcs 125 C, VEE -3.6 V | 6907.68 | 7.98 / 7.91 | 73.2821 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
@@ -105,14 +105,14 @@ generated by `flow/report_cell.tcl` from `build/ulx_ecl_demux2/results.json`.
 
 | corner | T (C) | checked | swing (mV) | power (mW) | data rate (Gb/s) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | yes | 284.5 | 74.66 | 119.7 | pass | 1.288 | XL5_QF2.XNPN13G2_BASE_0.X0 | 1.300 | 2.96 |
-| hbt_typ | 27 | yes | 281.8 | 74.55 | 99.1 | pass | 1.234 | XL5_QF2.XNPN13G2_BASE_0.X0 | 1.249 | 2.80 |
-| hbt_typ | 125 | yes | 277.9 | 74.46 | 78.4 | pass | 1.267 | XL3_QS1.XNPN13G2_BASE_0.X0 | 1.175 | 2.60 |
-| hbt_typ | 150 | reported | 276.5 | 74.47 | 75.0 | pass | 1.281 | XL4_QS1.XNPN13G2_BASE_0.X0 | 1.156 | 2.54 |
-| hbt_wcs | -40 | yes | 281.0 | 74.92 | 92.2 | pass | 1.303 | XL1_QF1.XNPN13G2_BASE_0.X0 | 1.315 | 2.81 |
-| hbt_wcs | 27 | yes | 276.0 | 74.24 | 75.0 | pass | 1.253 | XL1_QF1.XNPN13G2_BASE_0.X0 | 1.271 | 2.67 |
-| hbt_wcs | 125 | yes | 266.5 | 73.28 | 57.8 | pass | 1.264 | XL1_QS2.XNPN13G2_BASE_0.X0 | 1.200 | 2.41 |
-| hbt_wcs | 150 | reported | 263.8 | 73.09 | - | pass | 1.284 | XL1_QS1.XNPN13G2_BASE_0.X0 | 1.160 | 2.04 |
+| hbt_typ | -40 | yes | 311.9 | 74.64 | 133.4 | pass | 1.312 | XL2_QF1.XNPN13G2_BASE_0.X0 | 1.320 | 2.96 |
+| hbt_typ | 27 | yes | 310.0 | 74.53 | 126.6 | pass | 1.268 | XL5_QF2.XNPN13G2_BASE_0.X0 | 1.279 | 2.86 |
+| hbt_typ | 125 | yes | 307.4 | 74.44 | 112.8 | pass | 1.272 | XL1_QS2.XNPN13G2_BASE_0.X0 | 1.201 | 2.66 |
+| hbt_typ | 150 | reported | 306.4 | 74.45 | 112.8 | pass | 1.287 | XL3_QS2.XNPN13G2_BASE_0.X0 | 1.181 | 2.60 |
+| hbt_wcs | -40 | yes | 308.6 | 74.91 | 119.7 | pass | 1.333 | XL1_QF1.XNPN13G2_BASE_0.X0 | 1.344 | 2.88 |
+| hbt_wcs | 27 | yes | 303.9 | 74.23 | 112.8 | pass | 1.284 | XL4_QF1.XNPN13G2_BASE_0.X0 | 1.294 | 2.74 |
+| hbt_wcs | 125 | yes | 295.4 | 73.27 | 99.1 | pass | 1.267 | XL1_QS2.XNPN13G2_BASE_0.X0 | 1.214 | 2.43 |
+| hbt_wcs | 150 | reported | 293.2 | 73.07 | 95.6 | pass | 1.286 | XL1_QS2.XNPN13G2_BASE_0.X0 | 1.191 | 2.37 |
 
 Data rate: PRBS7 on D at twice the (sine) clock, bisected on the clock; a rate works when every
 output bit of Q0 and Q1 is right beyond half the stated swing over the whole second half of its
