@@ -2,6 +2,7 @@
 #   make                 rebuild, check, extract and characterise every cell, write reports and views
 #   make test            the proof (what CI runs)
 #   make CELL=<c> gds|drc|lvs|pex|sim|all
+#   make drc-batch       kit DRC of every cell in one run, a verdict per cell (build/drc_batch/<c>/drc.json)
 #   make block           place and route every cell in one block, kit DRC + LVS, STA (block/)
 SHELL       := /bin/bash
 ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -21,7 +22,7 @@ B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 
-.PHONY: default all test kit gds drc lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor
+.PHONY: default all test kit gds drc drc-batch lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -110,6 +111,18 @@ abut: kit
 kitxor: kit
 	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
 	$(PYTHON_EXE) $(ROOT)/flow/kitxor.py --out $(BUILD)/kitxor.json $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
+
+# Every cell's kit DRC in ONE run_drc.py run (flow/drc_batch.tcl; a run costs ~100 s on 2 cores
+# whatever the cell's size): verdicts in $(BUILD)/drc_batch/<c>/drc.json. A clean cell's verdict is
+# also its $(B)/drc.json (same deck, options and GDS as `make CELL=<c> drc`), so a later
+# `make CELL=<c> sim` does not run the deck again; a failing cell's is not.
+drc-batch: kit
+	@rm -rf $(BUILD)/drc_batch
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
+	@tclsh $(ROOT)/flow/drc_batch.tcl -out $(BUILD)/drc_batch -gds "$(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)"; rc=$$?; \
+	for c in $(CELLS); do \
+	    tclsh $(ROOT)/flow/verdict.tcl drc $(BUILD)/drc_batch/$$c/drc.json >/dev/null 2>&1 && cp $(BUILD)/drc_batch/$$c/drc.json $(BUILD)/$$c/drc.json; \
+	done; exit $$rc
 
 test: kit
 	bash $(ROOT)/tests/run_tests.sh

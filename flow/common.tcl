@@ -12,6 +12,34 @@ proc ulx::cores {} {
     return $n
 }
 
+# Runs the kit's KLayout DRC deck on one GDS (--no_density: density is a chip-level rule; nothing
+# else is waived or disabled) with its reports in rundir; returns the wall time in seconds.
+# The caller judges the reports; a run that wrote none is an error here.
+proc ulx::run_kit_drc {gds top rundir} {
+    file delete -force $rundir
+    file mkdir $rundir
+    set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+    set t0 [clock milliseconds]
+    catch {exec $ulx::python $deck --path=[file normalize $gds] --topcell=$top \
+        --run_dir=$rundir --no_density --mp=[ulx::cores] >& [file join $rundir run.log]}
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {[glob -nocomplain -directory $rundir *.lyrdb] eq ""} {
+        ulx::die "drc: run_drc.py wrote no report (see $rundir/run.log)"
+    }
+    return $secs
+}
+
+# Each DRC item of KLayout report databases with where it lies in the top cell: a list of
+# {category {box ...}}, a box {x1 y1 x2 y2} (um) per placement of the cell the item is reported in.
+# (flow/lyrdb_markers.py reads the report with KLayout's own rdb reader: a deep-mode report gives
+# items in cell-local coordinates, mapped up the cells' references.)
+proc ulx::lyrdb_markers {files} {
+    if {[catch {exec $ulx::python [file join $ulx::root flow lyrdb_markers.py] {*}$files} out]} {
+        ulx::die "reading DRC marker positions: $out"
+    }
+    return [split [string trim $out] \n]
+}
+
 # Count DRC items per category in KLayout report databases.
 proc ulx::lyrdb_counts {files} {
     set counts [dict create]

@@ -9,15 +9,8 @@ foreach k {-gds -top -out} { if {$opt($k) eq ""} { ulx::die "drc: missing $k" } 
 if {![file exists $opt(-gds)]} { ulx::die "drc: no GDS at $opt(-gds)" }
 
 set rundir [file join [file dirname $opt(-out)] drc_run]
-file delete -force $rundir
-file mkdir $rundir
-set deck [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
-set t0 [clock milliseconds]
-set rc [catch {exec $ulx::python $deck --path=[file normalize $opt(-gds)] --topcell=$opt(-top) \
-        --run_dir=$rundir --no_density --mp=[ulx::cores] >& [file join $rundir run.log]} err]
-set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-set dbs [glob -nocomplain -directory $rundir *.lyrdb]
-if {$dbs eq ""} { ulx::die "drc: run_drc.py wrote no report (see $rundir/run.log)" }
+set secs [ulx::run_kit_drc $opt(-gds) $opt(-top) $rundir]
+set dbs [glob -directory $rundir *.lyrdb]
 set counts [ulx::lyrdb_counts $dbs]
 set total 0
 dict for {r n} $counts { incr total $n }

@@ -1,14 +1,35 @@
 # Negative twins: each check must catch a damaged copy made by tests/make_twin.tcl, for the right reason.
+# (::cells is set by 20_cells.tcl; set here too so SUITE='30*' runs alone)
+if {![info exists ::cells]} { set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]] }
 proc twin {kind cell} {
     set d build/twins/$kind
     exec tclsh tests/make_twin.tcl $kind $cell $d
     return "CELLS_DIR=[pwd]/$d BUILD=[pwd]/$d/build"
 }
+# The metal2 spacing twins of all cells go through ONE kit DRC batch run; each twin must be caught
+# on the markers inside its own placed box (build/twins/spacing/build/drc_batch/<c>/drc.json).
+foreach c $::cells { twin spacing $c }
+set sp "CELLS_DIR=[pwd]/build/twins/spacing BUILD=[pwd]/build/twins/spacing/build"
+set spv build/twins/spacing/build/drc_batch
+check "kit DRC: one batch run over the metal2 spacing copies of all cells" fail \
+    "make --no-print-directory $sp drc-batch" "DRC FAIL"
 foreach c $::cells {
-    set e [twin spacing $c]
-    check "$c twin: metal2 spacing cut below M2.b is caught by the kit DRC" fail "make --no-print-directory CELL=$c $e drc" "M2.b"
+    check "$c twin: metal2 spacing cut below M2.b is caught by the kit DRC" fail "tclsh flow/verdict.tcl drc $spv/$c/drc.json" "DRC FAIL $c:*M2.b"
     set e [twin contact $c]
     check "$c twin: tail base via removed is caught by the kit LVS" fail "make --no-print-directory CELL=$c $e lvs" "LVS FAIL $c: mismatch"
     twin ring $c
     check "$c twin: ptap1 ring side removed is caught by the slice check" fail "tclsh flow/check_slice.tcl build/twins/ring $c" "ptap1 ring: no left side"
 }
+# The batch's split per cell: a clean cell placed first (at the origin, so a marker left in its own
+# cell's coordinates would land on the clean cell) and a spacing twin second, in one batch run.
+# The twin must be caught with M2.b on its own cell, the clean cell must stay clean.
+set clean ulx_ecl_demux2
+set bad ulx_cml_latch
+set part build/twins/partition
+check "$bad partition twin: batch of clean $clean + spacing twin of $bad: M2.b lands on $bad" fail \
+    "rm -rf $part && make --no-print-directory CELL=$clean gds && { tclsh flow/drc_batch.tcl -out $part -gds 'build/$clean/$clean.gds build/twins/spacing/build/$bad/$bad.gds'; tclsh flow/verdict.tcl drc $part/$bad/drc.json; }" \
+    "DRC FAIL $bad:*M2.b"
+check "$clean in the same batch as a spacing twin: zero errors" pass "tclsh flow/verdict.tcl drc $part/$clean/drc.json" "DRC PASS $clean:"
+check "drc_batch: two inputs with the same cell name (a cell and its twin) get a clear error" fail \
+    "make --no-print-directory CELL=$bad gds && tclsh flow/drc_batch.tcl -out build/twins/samename -gds 'build/$bad/$bad.gds build/twins/spacing/build/$bad/$bad.gds'" \
+    "two inputs hold a cell named $bad"

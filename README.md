@@ -180,6 +180,9 @@ that (most RL steps) do not move the score.
 - `cells/<cell>/`: the `.mag` (source), the kit-generated device cells it places, the hand-written
   CDL schematic (never derived from the layout), `params.tcl` (sizes, stated swing).
 - `flow/`: batch scripts, one per view: `gds.tcl`, `drc.tcl` (kit `run_drc.py --no_density`),
+  `drc_batch.tcl` (`make drc-batch`: the same deck once over all cells placed 300 um apart, a verdict
+  per cell from the markers inside its box; a run costs ~100 s on 2 cores whatever its size, so the
+  tests check the cells and their spacing twins in one run each),
   `lvs.tcl` (kit `run_lvs.py --run_mode=deep`), `pex.tcl` (Magic `extresist`, C > 0.01 fF),
   `pex_clean.tcl`, `gen_devices.tcl`, `check_slice.tcl`, `slice.tcl`, reports; and
   `kit_overlay.tcl`, which copies the kit's Magic files to `$ULX_KIT` (default
