@@ -14,7 +14,15 @@ and `hbt_wcs`, -40/27/125 C checked, 150 C reported). Every figure is measured o
 Both start by installing what the machine lacks (`tools/install.sh`: Debian's `tcllib`, for JSON in
 Tcl) and by building the patched copy of the kit's Magic files outside the repository. Everything else
 (magic, klayout with `/opt/eda/bin/python`, ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT`) ships
-with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins; the whole run on an idle 2-core machine was not measured in this session).
+with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
+Measured on a clean clone under `taskset -c 0,1` with nothing else running (six cells): `make test`
+3664 s, 190 passed, 0 failed, 74 of 74 twins caught; per suite (s): 10_kit 143, 15_bench 336,
+20_cells 178, 30_twins 202, 35_twins2 63, 40_sim 878, 45_kitcmos 42, 50_abut 214, 70_views 1483,
+90_block 119, the rest under 5. That is one minute over the 60-minute aim; 70_views (re-characterising
+every cell for the byte-for-byte Liberty check) and 40_sim are where the rest of it must come from.
+The kit DRC runs once over all cells and once over all spacing twins (`make drc-batch`): a
+`run_drc.py` run costs about 100 s on 2 cores whatever the layout's size, and this took 20_cells and
+30_twins from 594 s and 686 s to 178 s and 202 s.
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
 committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
