@@ -22,7 +22,7 @@ Measured on a clean clone under `taskset -c 0,1` with nothing else running (six 
 every cell for the byte-for-byte Liberty check) and 40_sim are where the rest of it must come from.
 The kit DRC runs once over all cells and once over all spacing twins (`make drc-batch`): a
 `run_drc.py` run costs about 100 s on 2 cores whatever the layout's size, and this took 20_cells and
-30_twins from 594 s and 686 s to 178 s and 202 s.
+30_twins from 594 s and 686 s (one run per cell, measured beside other work on the machine, which slowed it by about 20 %) to 178 s and 202 s.
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
 committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
