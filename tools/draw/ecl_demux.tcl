@@ -60,9 +60,8 @@ frame $W
 proc at {tag role} { return [dict get $::body($tag) $role] }
 
 # clock tracks edge to edge (a through pin, as in ulx_cml_demux2), pins at the left edge
-foreach {y role name} [list $yCK xCK CK $yCKN xCKN CKN] {
-    set xs {}
-    foreach t {L1_ L2_ L3_ L4_ L5_} { lappend xs [at $t $role] }
+# (every body's clock stub lands on these tracks, so they need no landing list)
+foreach {y name} [list $yCK CK $yCKN CKN] {
     mw::wire metal3 $TW 0 $y $W $y
     pin metal3 0 [expr {$y-$TW/2}] 0.3 [expr {$y+$TW/2}] $name
 }
