@@ -24,7 +24,8 @@ source [file join [file dirname [file normalize [info script]]] ecl.tcl]
 # changed (l 0.89 / 1.01 / 1.1 / 1.2 um): hbt_typ 27 C 99.1 / 126.6 / 123.1 / 119.7 Gb/s, hbt_wcs
 # 125 C 57.8 / 99.1 / 99.1 / 99.1 Gb/s; 1.01 um is the fastest at 27 C with the least follower Vce.
 set rload_l 1.01
-lappend devspecs [list ulx_rppd_w2_l1p01 sg13g2::rppd [list w 2 l $rload_l guard 0 vias 0]]
+# the latch's load device is not placed here: replaced, so gen_devices neither wants nor writes it
+lset devspecs [lsearch -index 0 $devspecs ulx_rppd_w2_l0p89] [list ulx_rppd_w2_l1p01 sg13g2::rppd [list w 2 l $rload_l guard 0 vias 0]]
 lset devs 1 ulx_rppd_w2_l1p01
 set RL_PAD [rppd_pad $rload_l]
 set BODY_STEP $EBODY_W   ;# body pitch: the guard rings of neighbouring bodies keep 1.3 um apart
