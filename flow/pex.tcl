@@ -3,6 +3,9 @@ set root $env(ULX_ROOT)
 set cell $env(CELL)
 set src [file join $env(CELLS_DIR) $cell]
 addpath $src
+# batch runs only read the sources, and several (cell views, the test run's background Liberty
+# rebuild) read one .mag at once: a lock taken by one would turn the others' load read-only
+locking disable
 load $cell -dereference
 if {[cellname list self] ne $cell} { puts stderr "error: could not load $cell"; quit -noprompt }
 select top cell

@@ -82,12 +82,47 @@ proc judge {name expect pattern rc secs log {note ""}} {
     }
 }
 
+# Long checks that mostly wait on one core can start at the beginning, niced, in the background, and
+# fill the cores the serial suites (KLayout DRC/LVS, Magic, OpenROAD) leave idle; the suite that owns
+# one judges it with check_bg (waiting for it). Nothing is skipped: a check that was not started early
+# runs in the foreground when its suite asks for it. Keys and commands: tests/background.tcl.
+array set ::bg {}
+proc bg_start {key cmd {nice 19}} {
+    if {[info exists ::bg($key,t0)]} return
+    set log [check_log "bg $key"]
+    file delete -force $log.rc
+    set ::bg($key,t0) [clock milliseconds]
+    set ::bg($key,cmd) $cmd
+    exec env ULX_CMD=$cmd ULX_LOG=$log nice -n $nice bash -c {bash -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
+    puts "started in the background (nice $nice): $key"
+}
+proc check_bg {name expect key {pattern ""}} {
+    if {![info exists ::bg_cmds($key)]} { error "check_bg: no background command '$key' in tests/background.tcl" }
+    set early [info exists ::bg($key,t0)]
+    if {!$early} { bg_start $key $::bg_cmds($key) 0 }
+    set log [check_log "bg $key"]
+    set t0 [clock milliseconds]
+    while {!([file exists $log.rc] && [file size $log.rc] > 0)} { after 500 }
+    set fh [open $log.rc]; set rc [string trim [read $fh]]; close $fh
+    file delete $log.rc
+    set waited [expr {([clock milliseconds]-$t0)/1000.0}]
+    set ran [expr {([clock milliseconds]-$::bg($key,t0))/1000.0}]
+    file copy -force $log [check_log $name]
+    judge $name $expect $pattern [expr {$rc != 0}] $waited [check_log $name] \
+        [format ", waited; %s %.1f s" [expr {$early ? "started early, ran" : "ran"}] $ran]
+}
+
 set fast [expr {[info exists ::env(FAST)] && $::env(FAST)}]
 # FAST=1: the quick subset for iteration (bad input, slice, DRC, LVS, extraction); CI runs every suite.
+set suites {}
 foreach f [lsort [glob -nocomplain tests/suite/*.tcl]] {
     if {$fast && [file tail $f] ni {00_flow.tcl 20_cells.tcl}} continue
     # SUITE=<glob>: only the suite files that match (iteration on one part)
     if {[info exists ::env(SUITE)] && ![string match $::env(SUITE) [file tail $f]]} continue
+    lappend suites $f
+}
+source tests/background.tcl
+foreach f $suites {
     set t0 [clock milliseconds]
     puts "== [file tail $f]"
     source $f

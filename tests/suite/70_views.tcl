@@ -9,8 +9,8 @@ set libs [lsort [glob -nocomplain lib/ulvex_*.lib]]
 # ---- committed views equal the regenerated ones (from the .mag, in a build tree of their own)
 check "views: LEF regenerated from every .mag equals lef/ byte for byte" pass \
     "rm -rf $R/lef && make --no-print-directory lef BUILD=$R/build LEF_DIR=$R/lef && diff -r lef $R/lef && echo LEF SAME" "LEF SAME"
-check "views: Liberty re-characterised from every extraction equals lib/ byte for byte" pass \
-    "rm -rf $R/lib $R/build/*/char.tcl && make --no-print-directory lib BUILD=$R/build LIB_DIR=$R/lib && diff -r lib $R/lib && echo LIB SAME" "LIB SAME"
+# (started at the beginning of the run in the background: tests/background.tcl)
+check_bg "views: Liberty re-characterised from every extraction equals lib/ byte for byte" pass lib_regen "LIB SAME"
 check "views: Verilog models rewritten from the Liberty equal verilog/" pass \
     "rm -rf $R/verilog && make --no-print-directory verilog VLOG_DIR=$R/verilog && diff -r verilog $R/verilog && echo VLOG SAME" "VLOG SAME"
 set l0 lib/ulvex_hbt_typ_27C.lib
@@ -21,33 +21,40 @@ set half "$tw libhalf $l0 $T/libhalf/[file tail $l0] && cp lib/ulvex_hbt_typ_m40
 check "views twin: a Verilog model written from the halved Liberty differs from verilog/" fail \
     "$half && make --no-print-directory verilog LIB_DIR=[pwd]/$T/libhalf VLOG_DIR=[pwd]/$T/vlog_half && diff -rq verilog $T/vlog_half" "differ"
 
+# The per-cell checks below share no outputs (each twin and run writes its own file or folder), so
+# they run side by side (check_parallel); the extractions they read are brought up to date first, and
+# the halved Liberty copy they share was written by the twin above.
+check "views: every cell's extraction is up to date for the re-simulations" pass \
+    "for c in $::cells; do make --no-print-directory CELL=\$c pex >/dev/null || exit 1; done && echo PEX OK" "PEX OK"
+set specs {}
 foreach c $::cells {
     set p build/$c/$c.pex.spice
     # ---- LEF pins on their .mag shapes
-    check "$c: LEF pins lie on the .mag's port shapes, size and site as the slice" pass \
-        "tclsh flow/lef_check.tcl cells/$c/$c.mag lef/$c.lef" "LEF PASS $c"
-    check "$c twin: a LEF pin moved off its shape is caught" fail \
-        "$tw lefmove lef/$c.lef $T/$c.lefmove.lef && tclsh flow/lef_check.tcl cells/$c/$c.mag $T/$c.lefmove.lef" "is off the port's"
+    lappend specs [list "$c: LEF pins lie on the .mag's port shapes, size and site as the slice" pass \
+        "tclsh flow/lef_check.tcl cells/$c/$c.mag lef/$c.lef" "LEF PASS $c"]
+    lappend specs [list "$c twin: a LEF pin moved off its shape is caught" fail \
+        "$tw lefmove lef/$c.lef $T/$c.lefmove.lef && tclsh flow/lef_check.tcl cells/$c/$c.mag $T/$c.lefmove.lef" "is off the port's"]
     # ---- the pins agree across the views
-    check "$c: CDL, LEF, Liberty and Verilog name the same pins" pass \
-        "tclsh flow/pins_check.tcl $c cells/$c/$c.cdl lef/$c.lef $l0 verilog/$c.v" "PINS PASS"
-    check "$c twin: a Verilog model with an output renamed is caught" fail \
-        "$tw vlogpin verilog/$c.v $T/$c.pin.v && tclsh flow/pins_check.tcl $c cells/$c/$c.cdl lef/$c.lef $l0 $T/$c.pin.v" "Verilog pins"
+    lappend specs [list "$c: CDL, LEF, Liberty and Verilog name the same pins" pass \
+        "tclsh flow/pins_check.tcl $c cells/$c/$c.cdl lef/$c.lef $l0 verilog/$c.v" "PINS PASS"]
+    lappend specs [list "$c twin: a Verilog model with an output renamed is caught" fail \
+        "$tw vlogpin verilog/$c.v $T/$c.pin.v && tclsh flow/pins_check.tcl $c cells/$c/$c.cdl lef/$c.lef $l0 $T/$c.pin.v" "Verilog pins"]
     # ---- one arc re-simulated within 10 % of the table
     foreach l {lib/ulvex_hbt_typ_27C.lib lib/ulvex_hbt_wcs_125C.lib} {
-        check "$c: clock arc re-simulated on the extraction within 10 % of [file tail $l]" pass \
-            "make --no-print-directory CELL=$c pex >/dev/null && tclsh bench/arc_check.tcl -cell $c -netlist $p -lib $l" "ARC PASS"
+        lappend specs [list "$c: clock arc re-simulated on the extraction within 10 % of [file tail $l]" pass \
+            "tclsh bench/arc_check.tcl -cell $c -netlist $p -lib $l" "ARC PASS"]
     }
-    check "$c twin: the halved clock arc is caught by the re-simulation" fail \
-        "$half && tclsh bench/arc_check.tcl -cell $c -netlist $p -lib $T/libhalf/[file tail $l0] -out build/twins/views/arc_$c" "off by more than 10"
+    lappend specs [list "$c twin: the halved clock arc is caught by the re-simulation" fail \
+        "tclsh bench/arc_check.tcl -cell $c -netlist $p -lib $T/libhalf/[file tail $l0] -out build/twins/views/arc_$c" "off by more than 10"]
     # ---- ngspice on the extraction against the Verilog model, cycle by cycle
     foreach {corner temp} {hbt_typ 27 hbt_wcs 125} {
-        check "$c: ngspice (extraction) matches the Verilog model cycle by cycle, $corner $temp C, stated swing" pass \
-            "tclsh bench/model_check.tcl -cell $c -netlist $p -verilog verilog/$c.v -corner $corner -temp $temp" "MODEL PASS"
+        lappend specs [list "$c: ngspice (extraction) matches the Verilog model cycle by cycle, $corner $temp C, stated swing" pass \
+            "tclsh bench/model_check.tcl -cell $c -netlist $p -verilog verilog/$c.v -corner $corner -temp $temp" "MODEL PASS"]
     }
-    check "$c twin: a Verilog model with the clock sense inverted is caught" fail \
-        "$tw vlogedge verilog/$c.v $T/$c.edge.v && tclsh bench/model_check.tcl -cell $c -netlist $p -verilog $T/$c.edge.v -corner hbt_typ -temp 27 -out build/twins/views/model_$c" "MODEL FAIL"
+    lappend specs [list "$c twin: a Verilog model with the clock sense inverted is caught" fail \
+        "$tw vlogedge verilog/$c.v $T/$c.edge.v && tclsh bench/model_check.tcl -cell $c -netlist $p -verilog $T/$c.edge.v -corner hbt_typ -temp 27 -out build/twins/views/model_$c" "MODEL FAIL"]
 }
+check_parallel $specs
 
 # ---- OpenSTA reads every Liberty file and times a netlist of every cell
 foreach l $libs {
