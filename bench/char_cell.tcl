@@ -232,8 +232,20 @@ proc cons_job {corner temp i j kind ddir sp} {
     set g [dict get $sp edge],$kind,$ddir,$i,$j
     # setup: offset -s (data before clock); pass if final state = new value; find min s
     # hold : offset +h (data after clock); pass if final state = old value; find min h
-    set w [expr {[dict get $sp deck] eq "latch" ? 32e-12 : 16e-12}]
-    set ::B($key,$g) [dict create lo -$w hi $w n 0 phase lo]
+    cons_bracket $corner $temp $i $j $kind $ddir $sp $::CONS_W0
+}
+# the bracket +-w starts at CONS_W0 (every constraint of the library so far lies within +-2.5 ps) and
+# doubles, up to the deck's limit (the old fixed brackets: latch 32 ps, demux 16 ps, where the next
+# clock edge of its deck comes near), while its low end still passes or its high end still fails. Every bracket
+# is a power-of-two multiple of the resolution, so the bisection walks the same 0.5 ps grid whatever
+# the bracket, and a monotone boundary gives the same answer from any bracket that holds it.
+set CONS_W0 8e-12
+proc cons_wmax {sp} { return [expr {[dict get $sp deck] eq "latch" ? 32e-12 : 16e-12}] }
+proc cons_bracket {corner temp i j kind ddir sp w} {
+    set key $corner/$temp
+    set g [dict get $sp edge],$kind,$ddir,$i,$j
+    set n [expr {[info exists ::B($key,$g)] ? [dict get $::B($key,$g) n] : 0}]
+    set ::B($key,$g) [dict create lo -$w hi $w w $w n $n phase lo]
     cons_step $corner $temp $i $j $kind $ddir $sp -$w
 }
 proc cons_pass {kind init vend} {
@@ -257,13 +269,19 @@ proc cons_step {corner temp i j kind ddir sp x} {
         set init [expr {$ddir eq "rise" ? 0 : 1}]
         set ok [cons_pass $kind $init [dict get $res vend]]
         set ph [dict get $b phase]
+        if {$ph in {lo hi} && ($ph eq "lo") == $ok} {
+            # the boundary is outside the bracket: widen it, or stop where no latch of this kind belongs
+            set w [expr {2*[dict get $b w]}]
+            if {$w > [cons_wmax $sp]*1.0001} {
+                puts stderr "error: $key $g [expr {$ok ? "passes at the lowest" : "fails at the highest"}] offset [expr {$x*1e12}] ps (the deck's bracket limit)"; exit 3
+            }
+            cons_bracket $corner $temp $i $j $kind $ddir $sp $w; return
+        }
         if {$ph eq "lo"} {
-            if {$ok} { puts stderr "error: $key $g passes at the lowest offset [expr {$x*1e12}] ps"; exit 3 }
             dict set b phase hi; set ::B($key,$g) $b
             cons_step $corner $temp $i $j $kind $ddir $sp [dict get $b hi]; return
         }
         if {$ph eq "hi"} {
-            if {!$ok} { puts stderr "error: $key $g fails at the highest offset [expr {$x*1e12}] ps"; exit 3 }
             dict set b phase bis
         } else {
             if {$ok} { dict set b hi $x } else { dict set b lo $x }
