@@ -77,7 +77,7 @@ sim: check-cell drc lvs $(B)/results.json
 # every params.tcl: a cell's params may source another's (the divider takes the latch's)
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(wildcard $(CELLS_DIR)/*/params.tcl)
 	$(RUN_CELL) -out $@
-	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(B))
+	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(B)/report_cell
 
 # The kit's own CMOS cells (sg13g2_dfrbp_1 divider, sg13g2_dlhq_1 latch) at 1.2 V, for comparison.
 kit-cmos:

@@ -1,10 +1,13 @@
-# Writes reports/<cell>.md from the cell's measured build outputs (results.json, drc.json, lvs.json).
-# Usage: tclsh flow/report_cell.tcl <cell> [build_dir] [reports_dir]
+# Writes the bench table <out_dir>/<cell>.md from the cell's measured build outputs (results.json,
+# drc.json, lvs.json). `make sim` writes it to build/<cell>/report_cell/; the committed
+# reports/<cell>.md is the datasheet (flow/datasheet.tcl), which takes this table in unchanged, so
+# a `make sim` alone never overwrites it.
+# Usage: tclsh flow/report_cell.tcl <cell> [build_dir] [out_dir]
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] slice.tcl]
 lassign $argv cell bdir rdir
 if {$bdir eq ""} { set bdir [file join $ulx::root build $cell] }
-if {$rdir eq ""} { set rdir [file join $ulx::root reports] }
+if {$rdir eq ""} { set rdir [file join $bdir report_cell] }
 set res [file join $bdir results.json]
 if {![file exists $res]} { ulx::die "report: no $res (run make CELL=$cell sim)" }
 set r [ulx::read_json $res]
