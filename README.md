@@ -15,14 +15,25 @@ Both start by installing what the machine lacks (`tools/install.sh`: Debian's `t
 Tcl) and by building the patched copy of the kit's Magic files outside the repository. Everything else
 (magic, klayout with `/opt/eda/bin/python`, ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT`) ships
 with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
-Measured on a clean clone under `taskset -c 0,1` with nothing else running (six cells): `make test`
-3664 s, 190 passed, 0 failed, 74 of 74 twins caught; per suite (s): 10_kit 143, 15_bench 336,
-20_cells 178, 30_twins 202, 35_twins2 63, 40_sim 878, 45_kitcmos 42, 50_abut 214, 70_views 1483,
-90_block 119, the rest under 5. That is one minute over the 60-minute aim; 70_views (re-characterising
-every cell for the byte-for-byte Liberty check) and 40_sim are where the rest of it must come from.
-The kit DRC runs once over all cells and once over all spacing twins (`make drc-batch`): a
-`run_drc.py` run costs about 100 s on 2 cores whatever the layout's size, and this took 20_cells and
-30_twins from 594 s and 686 s (one run per cell, measured beside other work on the machine, which slowed it by about 20 %) to 178 s and 202 s.
+Measured on a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`, the kit
+overlay already built), six cells: `make test` 2664 s (44.4 min; the whole `.ci/run` 44.5 min),
+191 passed, 0 failed, 74 of 74 twins caught; per suite (s): 10_kit 114, 15_bench 288, 20_cells 111,
+30_twins 174, 35_twins2 41, 40_sim 774, 45_kitcmos 39, 50_abut 161, 70_views 858, 90_block 98, the
+rest under 5. One commit earlier (without the bracket change below), with other work running on the
+machine's other cores, the same run took 3372 s. These figures move by 20 % and more with the load of
+the host.
+How it fits in 60 minutes without leaving out a check:
+- The kit DRC runs once over all cells and once over all spacing twins (`make drc-batch`): a
+  `run_drc.py` run costs about 100 s on 2 cores whatever the layout's size. Each cell is judged on the
+  markers inside its own box.
+- The Liberty re-characterisation for the byte-for-byte check (about 1250 s of 2 cores alone) starts
+  at the beginning of the run, niced, in the background (`tests/background.tcl`), and takes the core
+  that the single-threaded KLayout, Magic and OpenROAD checks leave idle. 70_views waits for it and
+  judges it like any other check. The log shows how long it ran and how long the suite waited.
+- The constraint bisection of `bench/char_cell.tcl` starts from a +-8 ps bracket, which widens when
+  the boundary lies outside it. It walks the same 0.5 ps grid, so the tables are unchanged, with 9-19 %
+  fewer runs.
+- 70_views' per-cell checks run side by side (`check_parallel`).
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
 committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
