@@ -4,10 +4,10 @@
 # uses the core that the single-threaded KLayout, Magic and OpenROAD suites leave idle.
 # key -> {suite command}; the suite judges it with check_bg <name> <expect> <key> <pattern>.
 set R [pwd]/build/regen
-array set ::bg_cmds [list \
-    lib_regen "rm -rf $R/lib $R/build/*/char.tcl && make --no-print-directory lib BUILD=$R/build LIB_DIR=$R/lib && diff -r lib $R/lib && echo LIB SAME" \
+array set ::bg_checks [list \
+    lib_regen [list 70_views.tcl "rm -rf $R/lib $R/build/*/char.tcl && make --no-print-directory lib BUILD=$R/build LIB_DIR=$R/lib && diff -r lib $R/lib && echo LIB SAME"] \
 ]
-array set ::bg_suite {lib_regen 70_views.tcl}
-foreach key [lsort [array names ::bg_cmds]] {
-    if {$::bg_suite($key) in [lmap f $suites {file tail $f}]} { bg_start $key $::bg_cmds($key) }
+foreach key [lsort [array names ::bg_checks]] {
+    lassign $::bg_checks($key) suite cmd
+    if {$suite in [lmap f $suites {file tail $f}]} { bg_start $key $cmd }
 }

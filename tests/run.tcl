@@ -22,6 +22,19 @@ proc check {name expect cmd {pattern ""}} {
 }
 proc check_log {name} { return [file join build tests [regsub -all {[^A-Za-z0-9_.,:()+=-]} $name _].log] }
 
+# Start cmd detached, its output to log and its exit code to log.rc when it ends (niced by nice).
+proc spawn_check {cmd log {nice 0}} {
+    file delete -force $log.rc
+    exec env ULX_CMD=$cmd ULX_LOG=$log nice -n $nice bash -c {bash -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
+}
+# The exit code of a spawned check once it has ended (consumed), "" while it runs.
+proc spawned_rc {log} {
+    if {!([file exists $log.rc] && [file size $log.rc] > 0)} { return "" }
+    set fh [open $log.rc]; set rc [string trim [read $fh]]; close $fh
+    file delete $log.rc
+    return $rc
+}
+
 # Independent checks run side by side, at most JOBS (default: the cores this process may use) at a
 # time; results print in the order given. specs: a list of {name expect cmd ?pattern?}.
 # Only for checks that share no build outputs.
@@ -34,20 +47,17 @@ proc check_parallel {specs} {
     while {$done < $n} {
         while {$next < $n && [llength $running] < $jobs} {
             lassign [lindex $specs $next] name expect cmd
-            set log [check_log $name]
-            file delete -force $log.rc
             set t0($next) [clock milliseconds]
-            exec env ULX_CMD=$cmd ULX_LOG=$log bash -c {bash -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
+            spawn_check $cmd [check_log $name]
             lappend running $next
             incr next
         }
         after 200
         foreach i $running {
-            set log [check_log [lindex $specs $i 0]]
-            if {[file exists $log.rc] && [file size $log.rc] > 0} {
+            set r [spawned_rc [check_log [lindex $specs $i 0]]]
+            if {$r ne ""} {
                 set secs($i) [expr {([clock milliseconds]-$t0($i))/1000.0}]
-                set fh [open $log.rc]; set rc($i) [string trim [read $fh]]; close $fh
-                file delete $log.rc
+                set rc($i) $r
                 set running [lsearch -all -inline -not -exact $running $i]
                 incr done
             }
@@ -89,22 +99,17 @@ proc judge {name expect pattern rc secs log {note ""}} {
 array set ::bg {}
 proc bg_start {key cmd {nice 19}} {
     if {[info exists ::bg($key,t0)]} return
-    set log [check_log "bg $key"]
-    file delete -force $log.rc
     set ::bg($key,t0) [clock milliseconds]
-    set ::bg($key,cmd) $cmd
-    exec env ULX_CMD=$cmd ULX_LOG=$log nice -n $nice bash -c {bash -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
+    spawn_check $cmd [check_log "bg $key"] $nice
     puts "started in the background (nice $nice): $key"
 }
 proc check_bg {name expect key {pattern ""}} {
-    if {![info exists ::bg_cmds($key)]} { error "check_bg: no background command '$key' in tests/background.tcl" }
+    if {![info exists ::bg_checks($key)]} { error "check_bg: no background command '$key' in tests/background.tcl" }
     set early [info exists ::bg($key,t0)]
-    if {!$early} { bg_start $key $::bg_cmds($key) 0 }
+    if {!$early} { bg_start $key [lindex $::bg_checks($key) 1] 0 }
     set log [check_log "bg $key"]
     set t0 [clock milliseconds]
-    while {!([file exists $log.rc] && [file size $log.rc] > 0)} { after 500 }
-    set fh [open $log.rc]; set rc [string trim [read $fh]]; close $fh
-    file delete $log.rc
+    while {[set rc [spawned_rc $log]] eq ""} { after 500 }
     set waited [expr {([clock milliseconds]-$t0)/1000.0}]
     set ran [expr {([clock milliseconds]-$::bg($key,t0))/1000.0}]
     file copy -force $log [check_log $name]
