@@ -350,7 +350,9 @@ vx::wait
 set elapsed [expr {([clock milliseconds]-$t0)/1000.0}]
 
 # ------------------------------------------------------------------ assemble
-proc mean {l} { return [expr {[tcl::mathop::+ {*}$l]/double([llength $l])}] }
+# summed in sorted order: the runs report in the order they finish, and a sum in that order can
+# round a table value either way between two runs (8.615 / 8.616 fF, seen in CI)
+proc mean {l} { return [expr {[tcl::mathop::+ {*}[lsort -real $l]]/double([llength $l])}] }
 set out [dict create]
 dict set out cell $cell
 dict set out kind $vx::kind

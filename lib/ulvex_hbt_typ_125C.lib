@@ -1225,7 +1225,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 8.616 ;
+      capacitance : 8.615 ;
       max_transition : 20 ;
     }
     pin (Q) {
