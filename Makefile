@@ -205,6 +205,10 @@ VLOG_DIR    ?= $(ROOT)/verilog
 override LEF_DIR  := $(abspath $(LEF_DIR))
 override LIB_DIR  := $(abspath $(LIB_DIR))
 override VLOG_DIR := $(abspath $(VLOG_DIR))
+# CHAR_HINTS: a library whose setup/hold values the characterisation probes first (two runs prove a
+# value that still holds; one that does not is bisected in full, bench/char_cell.tcl); the committed
+# lib/ by default, none with CHAR_HINTS= . The hints change no result, so they are no prerequisite.
+CHAR_HINTS  ?= $(ROOT)/lib
 VIEW_BENCH  := $(ROOT)/bench/char_cell.tcl $(ROOT)/bench/views_lib.tcl $(ROOT)/bench/lib.tcl $(ROOT)/bench/cdl2spice.tcl
 VIEW_VARS    = LEF_DIR=$(LEF_DIR) LIB_DIR=$(LIB_DIR) VLOG_DIR=$(VLOG_DIR)
 .PHONY: views lef char lib verilog datasheet
@@ -238,7 +242,7 @@ $(LEF_DIR)/$(CELL).lef: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/lef.tcl $(ROOT)/flo
 
 char: check-cell $(B)/char.tcl
 $(B)/char.tcl: $(B)/$(CELL).pex.spice $(CELLS_DIR)/$(CELL)/params.tcl $(VIEW_BENCH)
-	tclsh $(ROOT)/bench/char_cell.tcl -cell $(CELL) -netlist $< -params $(CELLS_DIR)/$(CELL)/params.tcl -out $@ -jobs $(JOBS)
+	tclsh $(ROOT)/bench/char_cell.tcl -cell $(CELL) -netlist $< -params $(CELLS_DIR)/$(CELL)/params.tcl -out $@ -jobs $(JOBS) $(if $(CHAR_HINTS),-hints $(abspath $(CHAR_HINTS)))
 
 verilog: check-cell
 	tclsh $(ROOT)/flow/verilog.tcl -cell $(CELL) -libdir $(LIB_DIR) -out $(VLOG_DIR)/$(CELL).v

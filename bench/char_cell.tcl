@@ -4,6 +4,8 @@
 #
 #  tclsh bench/char_cell.tcl -cell <cell> -netlist build/<cell>/<cell>.pex.spice -out build/<cell>/char.tcl
 #        [-params cells/<cell>/params.tcl] [-corners {hbt_typ hbt_wcs}] [-temps {-40 27 125 150}] [-jobs N]
+#        [-hints <libdir>]  (a library of earlier results, ulvex_<corner>_<T>C.lib: each setup/hold
+#                            value found there is probed first, see "constraint hints" below)
 #  -corners of hbt_typ hbt_wcs hbt_bcs, -temps in C within -55..200, neither empty (as bench/run_cell.tcl)
 #
 # Conventions (stated in the Liberty header):
@@ -22,7 +24,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here views_lib.tcl]
 
-array set opt {-cell "" -netlist "" -out "" -params "" -corners {hbt_typ hbt_wcs} -temps {-40 27 125 150} -jobs 2}
+array set opt {-cell "" -netlist "" -out "" -params "" -corners {hbt_typ hbt_wcs} -temps {-40 27 125 150} -jobs 2 -hints ""}
 if {[llength $argv] % 2} { vx::die "odd number of arguments: $argv" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { vx::die "unknown option $k (known: [lsort [array names opt]])" }
@@ -232,7 +234,67 @@ proc cons_job {corner temp i j kind ddir sp} {
     set g [dict get $sp edge],$kind,$ddir,$i,$j
     # setup: offset -s (data before clock); pass if final state = new value; find min s
     # hold : offset +h (data after clock); pass if final state = old value; find min h
+    if {[info exists ::HINT($key,$g)]} {
+        cons_probe $corner $temp $i $j $kind $ddir $sp $::HINT($key,$g) hint1 [list cons_hint_step 1]
+        return
+    }
     cons_bracket $corner $temp $i $j $kind $ddir $sp $::CONS_W0
+}
+# ---- constraint hints (-hints): the answer of the bisection below is the grid point h (a multiple
+# of RES) that passes while h - RES fails; a boundary that moves monotonically with the offset has
+# exactly one such point. A value h from an earlier library is therefore proved, or refuted, by those
+# two runs: both as expected, the result is h, the same number the bisection would reach in 5 to 9
+# runs; otherwise the full bisection runs from its usual bracket (the two probes count for nothing).
+# A wrong hint costs two runs and changes no result (the twin in tests/suite/70_views.tcl).
+array set HINT {}
+set hint_stats [dict create proved 0 refuted 0]
+# one run at offset x; cb gets {ok} appended (ok: the latch holds the value the kind asks for)
+proc cons_probe {corner temp i j kind ddir sp x tag cb} {
+    global SLEWS
+    set init [expr {$ddir eq "rise" ? 0 : 1}]
+    set off [expr {$kind eq "setup" ? -$x : $x}]
+    set deck [[dict get $sp deck]_cons_deck $corner $temp [lindex $SLEWS $j] [lindex $SLEWS $i] $init $off $sp]
+    set dir [file join $::rundir ${corner}_T$temp ${kind}_[dict get $sp edge]_${ddir}_${i}_${j}_$tag]
+    vx::sim $dir $deck [list apply {{kind init cb dir res} {
+        {*}$cb [cons_pass $kind $init [dict get $res vend]]
+    }} $kind $init [list {*}$cb $corner $temp $i $j $kind $ddir $sp $x]]
+}
+proc cons_hint_step {step corner temp i j kind ddir sp x ok} {
+    set g [dict get $sp edge],$kind,$ddir,$i,$j
+    if {$step == 1 && $ok} {
+        cons_probe $corner $temp $i $j $kind $ddir $sp [expr {$x-$::RES}] hint2 [list cons_hint_step 2]
+        return
+    }
+    if {$step == 2 && !$ok} {
+        set ::R($corner/$temp,cons,$g) $::HINT($corner/$temp,$g)
+        dict incr ::hint_stats proved
+        return
+    }
+    dict incr ::hint_stats refuted
+    cons_bracket $corner $temp $i $j $kind $ddir $sp $::CONS_W0
+}
+# HINT(<corner>/<temp>,<edge>,<kind>,<ddir>,<i>,<j>) = seconds, from <libdir>/ulvex_<corner>_<T>C.lib
+# (pin D, related pin CK; rows: D slew index i, columns: CK slew index j, as flow/liberty.tcl writes
+# them). A library or cell that is missing gives no hints; a library that does not parse is an error.
+proc read_hints {libdir cell corner temp} {
+    set f [file join $libdir "ulvex_${corner}_[string map {- m} $temp]C.lib"]
+    if {![file readable $f]} return
+    if {[catch {lib::read $f} L]} { vx::die "-hints: $f: $L" }
+    if {![llength [lib::sub $L cell $cell]]} return
+    if {[catch {lib::pin [lib::cell $L $cell] D} pin]} return
+    foreach t [lib::timings $pin CK] {
+        if {![regexp {^(setup|hold)_(rising|falling)$} [lib::attr $t timing_type] -> kind edge]} continue
+        foreach ddir {rise fall} {
+            if {[catch {lib::table $t ${ddir}_constraint} rows]} continue
+            for {set i 0} {$i < [llength $rows]} {incr i} {
+                for {set j 0} {$j < [llength [lindex $rows $i]]} {incr j} {
+                    set v [lindex $rows $i $j]
+                    if {![string is double -strict $v]} { vx::die "-hints: $f: $cell $kind $edge $ddir: bad value '$v'" }
+                    set ::HINT($corner/$temp,$edge,$kind,$ddir,$i,$j) [expr {$v*1e-12}]
+                }
+            }
+        }
+    }
 }
 # the bracket +-w starts at CONS_W0 (every constraint of the library so far lies within +-2.5 ps) and
 # doubles, up to the deck's limit (the old fixed brackets: latch 32 ps, demux 16 ps, where the next
@@ -330,6 +392,11 @@ proc cap_jobs {corner temp} {
     }
 }
 
+if {$opt(-hints) ne ""} {
+    if {![file isdirectory $opt(-hints)]} { vx::die "-hints: no library folder '$opt(-hints)'" }
+    source [file join [file dirname $here] flow libparse.tcl]
+    foreach corner $opt(-corners) { foreach temp $opt(-temps) { read_hints $opt(-hints) $cell $corner $temp } }
+}
 set t0 [clock milliseconds]
 foreach corner $opt(-corners) {
     foreach temp $opt(-temps) {
@@ -438,4 +505,5 @@ set txt "# characterisation of $cell ([file tail $opt(-netlist)]), written by be
 dict for {k v} $out { append txt [list $k $v] \n }
 ulx::write_atomic $outfile $txt
 ulx::rundir_done $rundir
-puts "char_cell: $cell [llength $opt(-corners)] corners x [llength $opt(-temps)] temperatures, $vx::retries numeric retries, ${elapsed} s -> $outfile"
+set hints [expr {$opt(-hints) eq "" ? "no hints" : "constraint hints from $opt(-hints): [dict get $hint_stats proved] proved, [dict get $hint_stats refuted] refuted"}]
+puts "char_cell: $cell [llength $opt(-corners)] corners x [llength $opt(-temps)] temperatures, $vx::retries numeric retries, $hints, ${elapsed} s -> $outfile"

@@ -1,7 +1,9 @@
 # Checks started at the beginning of the run, niced, when the suite that judges them will run
 # (sourced by tests/run.tcl with $suites set). The Liberty re-characterisation is the longest single
-# check (about 1250 s on 2 cores) and needs only the .mag sources and the kit overlay; run early it
-# uses the core that the single-threaded KLayout, Magic and OpenROAD suites leave idle.
+# check and needs only the .mag sources and the kit overlay; run early it uses the core that the
+# single-threaded KLayout, Magic and OpenROAD suites leave idle. (On 2 cores beside the other suites
+# it ran 2494 s with every constraint bisected in full; make lib now probes the committed setup/hold
+# values first, CHAR_HINTS in the Makefile.)
 # key -> {suite command}; the suite judges it with check_bg <name> <expect> <key> <pattern>.
 set R [pwd]/build/regen
 array set ::bg_checks [list \

@@ -5,12 +5,15 @@
 #   libhalf  <lib> <out.lib>             every cell's cell_rise and cell_fall of the clock arc onto its
 #                                        first output pin halved
 #   libnoarc <lib> <out.lib> <cell>      every timing group of <cell> removed
+#   consup   <lib> <out.lib> <cell>      <cell>'s first setup value (pin D, the first number of its
+#                                        first setup table) 0.5 ps larger: one bisection step off
+#   consdown <lib> <out.lib> <cell>      the same value 0.5 ps smaller
 #   vlogedge <cell.v> <out.v>            the model's clock sense inverted (latch transparent on CK low,
 #                                        divider toggling on the other edge)
 #   vlogpin  <cell.v> <out.v>            the model's first output pin renamed (…_X)
 lassign $argv kind in out cell
 proc die {m} { puts stderr "error: $m"; exit 2 }
-if {$kind ni {lefmove libhalf libnoarc vlogedge vlogpin}} { die "unknown twin kind '$kind' (lefmove, libhalf, libnoarc, vlogedge, vlogpin)" }
+if {$kind ni {lefmove libhalf libnoarc consup consdown vlogedge vlogpin}} { die "unknown twin kind '$kind' (lefmove, libhalf, libnoarc, consup, consdown, vlogedge, vlogpin)" }
 if {![file exists $in]} { die "no input $in" }
 set fh [open $in]; set text [read $fh]; close $fh
 set lines [split $text \n]
@@ -60,6 +63,22 @@ switch $kind {
                 incr lvl [expr {[regexp -all {\{} $l] - [regexp -all {\}} $l]}]
                 if {$lvl <= 0} { set skip 0 }
                 continue
+            }
+            lappend res $l
+        }
+        set lines $res
+    }
+    consup - consdown {
+        if {$cell eq ""} { die "$kind needs a cell" }
+        set dv [expr {$kind eq "consup" ? 0.5 : -0.5}]
+        set res {}; set incell 0; set pin ""; set setup 0
+        foreach l $lines {
+            if {[regexp {^\s*cell \((\S+)\)} $l -> c]} { set incell [expr {$c eq $cell}] }
+            if {[regexp {^\s*pin \((\S+)\)} $l -> pin]} { set setup 0 }
+            if {[regexp {timing_type : (\S+) ;} $l -> tt]} { set setup [string match setup_* $tt] }
+            if {$n == 0 && $incell && $pin eq "D" && $setup && [regexp {^(\s*)"([^",]*)(.*)$} $l -> ind v rest]} {
+                set l "$ind\"[format %.2f [expr {[string trim $v]+$dv}]]$rest"
+                incr n
             }
             lappend res $l
         }

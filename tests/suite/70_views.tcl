@@ -10,7 +10,7 @@ set libs [lsort [glob -nocomplain lib/ulvex_*.lib]]
 check "views: LEF regenerated from every .mag equals lef/ byte for byte" pass \
     "rm -rf $R/lef && make --no-print-directory lef BUILD=$R/build LEF_DIR=$R/lef && diff -r lef $R/lef && echo LEF SAME" "LEF SAME"
 # (started at the beginning of the run in the background: tests/background.tcl)
-check_bg "views: Liberty re-characterised from every extraction equals lib/ byte for byte" pass lib_regen "LIB SAME"
+check_bg "views: Liberty re-characterised from every extraction equals lib/ byte for byte (each committed setup/hold value proved by its two boundary runs, or bisected)" pass lib_regen "LIB SAME"
 check "views: Verilog models rewritten from the Liberty equal verilog/" pass \
     "rm -rf $R/verilog && make --no-print-directory verilog VLOG_DIR=$R/verilog && diff -r verilog $R/verilog && echo VLOG SAME" "VLOG SAME"
 set l0 lib/ulvex_hbt_typ_27C.lib
@@ -26,6 +26,16 @@ check "views twin: a Verilog model written from the halved Liberty differs from 
 # the halved Liberty copy they share was written by the twin above.
 check "views: every cell's extraction is up to date for the re-simulations" pass \
     "for c in $::cells; do make --no-print-directory CELL=\$c pex >/dev/null || exit 1; done && echo PEX OK" "PEX OK"
+# ---- the characterisation's constraint hints (make lib probes the committed setup/hold values
+# first, CHAR_HINTS): a value one bisection step off is refuted and bisected to the committed value
+set lc ulx_cml_latch
+foreach {k how} {consup larger consdown smaller} {
+    set d $T/$k
+    check "views twin: $lc's first setup value 0.5 ps $how in the hint library is refuted; the rebuild gives the committed value, not the twin's" fail \
+        "rm -rf $d && $tw $k $l0 $d/[file tail $l0] $lc && tclsh bench/char_cell.tcl -cell $lc -netlist build/$lc/$lc.pex.spice -corners hbt_typ -temps 27 -jobs [exec nproc] -hints $d -out $d/build/$lc/char.tcl && tclsh flow/liberty.tcl -outdir $d/out -build $d/build -cells $lc -corners hbt_typ -temps 27 && tclsh tests/lib_cell_cmp.tcl $l0 $d/out/[file tail $l0] $lc && tclsh tests/lib_cell_cmp.tcl $d/[file tail $l0] $d/out/[file tail $l0] $lc" \
+        "1 refuted*CELL SAME*$lc differs"
+}
+
 set specs {}
 foreach c $::cells {
     set p build/$c/$c.pex.spice

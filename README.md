@@ -37,6 +37,14 @@ How it fits in 60 minutes without leaving out a check:
 - The constraint bisection of `bench/char_cell.tcl` starts from a +-8 ps bracket, which widens when
   the boundary lies outside it. It walks the same 0.5 ps grid, so the tables are unchanged, with 9-19 %
   fewer runs.
+- **Constraint hints.** The bisection's answer is the 0.5 ps grid point h that passes while h - 0.5 ps
+  fails; a boundary that moves monotonically with the offset has exactly one. `make lib` (so the
+  byte-for-byte rebuild too) probes each setup/hold value of the committed `lib/` first
+  (`CHAR_HINTS`, `bench/char_cell.tcl -hints`): the two runs prove it, or refute it and the full
+  bisection runs as before. Same tables, 2 runs instead of 5 to 9 per value: the ECL latch's
+  characterisation took 75 CPU-s instead of 185, the ECL demux2's 609 instead of about 1750. Twins
+  (70_views): a hint library with one setup value 0.5 ps larger, or smaller, is refuted and the
+  rebuild gives the committed value (`tests/lib_cell_cmp.tcl` compares one cell's group).
 - 70_views' per-cell checks run side by side (`check_parallel`).
 - 40_sim re-proves the committed rates instead of searching for them: `make` (the main job) bisects
   every rate and writes each search's bracket (the highest probe that worked, the lowest above it that
