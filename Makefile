@@ -108,15 +108,15 @@ $(B)/lvs.json: $(B)/$(CELL).gds $(CELLS_DIR)/$(CELL)/$(CELL).cdl $(ROOT)/flow/lv
 
 pex: check-cell $(B)/$(CELL).pex.spice
 # Magic writes $@.part; it is cleaned and checked there and moved into place only when complete.
-$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl $(ROOT)/flow/pex_terminals.tcl $(ROOT)/flow/pex_clean.tcl $(ROOT)/flow/pex_check.tcl $(ROOT)/flow/magic_log.tcl
+$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl $(ROOT)/flow/pex_terminals.tcl $(ROOT)/flow/pex_clean.tcl $(ROOT)/flow/pex_check.tcl $(ROOT)/flow/npn_nx.tcl $(ROOT)/flow/magic_log.tcl
 	@mkdir -p $(B)/pex
 	@rm -f $@.part $@.part.added
 	cd $(B)/pex && CELL=$(CELL) ULX_ROOT=$(ROOT) $(MAGIC) $(ROOT)/flow/pex.tcl > $(B)/pex.log 2>&1 || { tail -20 $(B)/pex.log; exit 1; }
 	@tclsh $(ROOT)/flow/magic_log.tcl pex $(B)/pex.log
 	@grep -q '^pex: .* npn13G2 devices attached' $(B)/pex.log || { grep -i 'error' $(B)/pex.log | head; echo "pex: extraction did not finish, see $(B)/pex.log"; exit 1; }
 	@test -s $@.part || { echo "pex: $@.part not written, see $(B)/pex.log"; exit 1; }
-	tclsh $(ROOT)/flow/pex_clean.tcl $@.part
-	tclsh $(ROOT)/flow/pex_check.tcl $@.part $(CELL)
+	tclsh $(ROOT)/flow/pex_clean.tcl $@.part $(CELLS_DIR)/$(CELL)/$(CELL).mag
+	tclsh $(ROOT)/flow/pex_check.tcl $@.part $(CELL) $(CELLS_DIR)/$(CELL)/$(CELL).mag
 	@mv -f $@.part $@ && rm -f $@.part.added
 
 # The post-layout bench, shared by `sim` and the sizing loop's evaluations (loop/size.tcl).

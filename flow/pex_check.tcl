@@ -6,8 +6,10 @@
 #  - the cell's npn13G2 devices sit in its own subcircuit (a flat extraction) and each terminal is
 #    a point of its own (<inst>.B|C|E) with at least one resistor: a terminal on the net's name
 #    hangs beside the wire instead of at its end, without the wire's series resistance.
-# Usage: tclsh flow/pex_check.tcl <netlist> <cell>    -> "PEX CHECK PASS <cell>: ..." or exit 1
-lassign $argv f cell
+#  - with the cell's .mag: every npn13G2 carries the Nx of its layout instance (ulx_npn_nx<N>;
+#    Magic extracts one emitter's size whatever the count, flow/pex_clean.tcl writes it).
+# Usage: tclsh flow/pex_check.tcl <netlist> <cell> ?<cell.mag>?  -> "PEX CHECK PASS <cell>: ..." or exit 1
+lassign $argv f cell mag
 if {![file readable $f]} { puts stderr "error: no netlist $f"; exit 2 }
 set fh [open $f]; set text [read $fh]; close $fh
 # logical lines of the cell's subcircuit (continuations joined)
@@ -26,7 +28,7 @@ proc find {x} { while {$::parent($x) ne $x} { set x $::parent($x) }; return $x }
 proc join2 {a b} { set ra [find $a]; set rb [find $b]; if {$ra ne $rb} { set ::parent($ra) $rb } }
 proc node {n} { if {![info exists ::parent($n)]} { set ::parent($n) $n } }
 
-set dc {}; set terms {}; set npnterms {}; set nnpn 0; set rcount [dict create]
+set dc {}; set terms {}; set npnterms {}; set nnpn 0; set rcount [dict create]; set npnnx {}
 foreach p $ports { node $p; dict set dc $p 1 }
 foreach t $lines {
     set k [string toupper [string index [lindex $t 0] 0]]
@@ -37,12 +39,25 @@ foreach t $lines {
         X - Q {
             # the last positional word is the model or subcircuit name
             foreach n [lrange $nodes 0 end-1] { node $n; dict set dc $n 1; lappend terms $n }
-            if {[lindex $nodes end] eq "npn13G2"} { incr nnpn; lappend npnterms {*}[lrange $nodes 0 2] }
+            if {[lindex $nodes end] eq "npn13G2"} {
+                incr nnpn; lappend npnterms {*}[lrange $nodes 0 2]
+                set nx ""; foreach x $t { regexp {^Nx=(\S+)$} $x -> nx }
+                lappend npnnx [lindex $t 0] $nx
+            }
         }
         default { foreach n $nodes { node $n; dict set dc $n 1 } }
     }
 }
 set bad {}
+if {$mag ne ""} {
+    source [file join [file dirname [file normalize [info script]]] npn_nx.tcl]
+    set want [npn_nx::of_mag $mag]
+    foreach {dev nx} $npnnx {
+        set inst [string range $dev 1 [string last . $dev]-1]
+        if {![dict exists $want $inst]} { lappend bad "npn13G2 $dev: no ulx_npn_nx<N> instance $inst in the layout"; continue }
+        if {$nx ne [dict get $want $inst]} { lappend bad "npn13G2 $dev has Nx '$nx', its layout instance $inst has Nx [dict get $want $inst]" }
+    }
+}
 if {!$nnpn} { lappend bad "no npn13G2 in the subcircuit of $cell itself: the extraction is not flat" }
 foreach n [lsort -unique $npnterms] {
     if {![regexp {\.[BCE]$} $n] || ![dict exists $rcount $n]} { lappend bad "npn13G2 terminal on $n: not a point of its own with its wire's resistance" }
@@ -65,4 +80,4 @@ if {[llength $bad]} {
     foreach b [lrange $bad 0 9] { puts stderr "  $b" }
     exit 1
 }
-puts "PEX CHECK PASS $cell: [array size parent] nodes, every node on a DC path, every device terminal wired"
+puts "PEX CHECK PASS $cell: [array size parent] nodes, every node on a DC path, every device terminal wired[expr {$mag ne "" ? ", every npn13G2 with its layout's Nx" : ""}]"

@@ -8,10 +8,13 @@
 #     capacitor swapped) from one run to the next, so the same layout gave netlists that ngspice
 #     solved to different last digits (and Liberty files that did not regenerate byte for byte):
 #     the R and C elements are written in one canonical order, terminals sorted, renumbered.
+#  4. each npn13G2 gets the emitter count of its layout instance, Nx=<N> from the kit generator
+#     cell it places (ulx_npn_nx<N>, read from the cell's .mag): Magic extracts an npn13G2 as one
+#     device of one emitter's size (we, le) whatever its Nx, so an Nx=2 tail simulated as Nx=1.
 # A resistor from a node to itself means a terminal point was merged into its net (the series
 # resistance lost): an error, not something to drop.
-# Usage: tclsh flow/pex_clean.tcl <file>
-set f [lindex $argv 0]
+# Usage: tclsh flow/pex_clean.tcl <file> <cell.mag>
+lassign $argv f mag
 if {![file exists $f]} { puts stderr "error: no $f"; exit 2 }
 set fh [open $f]; set raw [split [read $fh] \n]; close $fh
 # a .subckt line continued on "+" lines is joined into one (its ports are edited below)
@@ -21,6 +24,9 @@ foreach l $raw {
     set prev_subckt [regexp -nocase {^\.subckt\s} $l]
     lappend lines $l
 }
+if {$mag eq "" || ![file readable $mag]} { puts stderr "error: pex_clean needs the cell's .mag (the npn13G2 emitter counts)"; exit 2 }
+source [file join [file dirname [file normalize [info script]]] npn_nx.tcl]
+set nxof [npn_nx::of_mag $mag]
 set added {}
 if {[file exists $f.added]} { set fh [open $f.added]; set added [split [string trim [read $fh]] \n]; close $fh }
 
@@ -48,7 +54,14 @@ foreach l $lines {
     set w [split $l " "]
     if {[regexp -nocase {^X} [lindex $w 0]] && [lsearch -exact $w npn13G2] == 5} {
         set n [npn_name [lrange $w 1 3] count]
-        if {$n ne ""} { lset w 0 $n; incr nnamed; set l [join $w " "] }
+        if {$n ne ""} {
+            lset w 0 $n; incr nnamed
+            set inst [string range $n 1 [string last . $n]-1]
+            if {![dict exists $nxof $inst]} { puts stderr "error: $f: npn13G2 $inst is no ulx_npn_nx<N> instance of $mag"; exit 1 }
+            if {[lsearch -glob $w Nx=*] >= 0} { puts stderr "error: $f: npn13G2 $inst already has an Nx"; exit 1 }
+            lappend w Nx=[dict get $nxof $inst]
+            set l [join $w " "]
+        }
     }
     lappend out $l
 }

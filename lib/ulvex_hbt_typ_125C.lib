@@ -352,9 +352,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.1046 ;
+    cell_leakage_power : 15.1594 ;
     leakage_power () {
-      value : 14.1046 ;
+      value : 15.1594 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.62 ;
+      capacitance : 18.91 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.67 ;
+      capacitance : 19.04 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -402,26 +402,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.58, 8.34", \
-            "8.35, 9.35" \
+            "7.57, 8.33", \
+            "8.34, 9.35" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.96, 8.52", \
-            "9.90, 11.05" \
+            "6.92, 8.46", \
+            "10.11, 11.25" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.66, 8.42", \
-            "8.46, 9.46" \
+            "7.63, 8.40", \
+            "8.44, 9.45" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.85, 8.44", \
-            "9.89, 11.06" \
+            "6.81, 8.38", \
+            "10.13, 11.28" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.44, -2.47", \
-            "-2.44, -2.48" \
+            "-3.20, -3.23", \
+            "-3.19, -3.23" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.22, -1.25", \
-            "-1.30, -1.34" \
+            "-1.75, -1.77", \
+            "-1.81, -1.85" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.66, 8.42", \
-            "8.46, 9.46" \
+            "7.63, 8.40", \
+            "8.44, 9.45" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.85, 8.44", \
-            "9.89, 11.06" \
+            "6.81, 8.38", \
+            "10.13, 11.28" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.58, 8.34", \
-            "8.35, 9.35" \
+            "7.57, 8.33", \
+            "8.34, 9.35" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.96, 8.52", \
-            "9.90, 11.05" \
+            "6.92, 8.46", \
+            "10.11, 11.25" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.2970 ;
+    cell_leakage_power : 30.7545 ;
     leakage_power () {
-      value : 28.2970 ;
+      value : 30.7545 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.77 ;
+      capacitance : 21.37 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.22 ;
+      capacitance : 20.83 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.98, 9.71", \
-            "9.21, 10.01" \
+            "8.96, 9.73", \
+            "9.03, 9.87" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.46, 7.61", \
-            "8.85, 9.67" \
+            "6.67, 8.09", \
+            "9.32, 10.24" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "10.04, 10.99", \
-            "10.66, 11.55" \
+            "9.99, 11.01", \
+            "10.43, 11.39" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.70, 7.78", \
-            "9.06, 9.79" \
+            "6.78, 8.12", \
+            "9.61, 10.42" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_typ_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.79, 3.77", \
-            "3.68, 3.65" \
+            "3.57, 3.57", \
+            "3.58, 3.56" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-5.83, -5.84", \
-            "-6.22, -6.26" \
+            "-7.62, -7.61", \
+            "-7.90, -7.93" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_typ_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "10.04, 10.99", \
-            "10.66, 11.55" \
+            "9.99, 11.01", \
+            "10.43, 11.39" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.70, 7.78", \
-            "9.06, 9.79" \
+            "6.78, 8.12", \
+            "9.61, 10.42" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.98, 9.71", \
-            "9.21, 10.01" \
+            "8.96, 9.73", \
+            "9.03, 9.87" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.46, 7.61", \
-            "8.85, 9.67" \
+            "6.67, 8.09", \
+            "9.32, 10.24" \
           );
         }
       }

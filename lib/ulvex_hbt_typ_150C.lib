@@ -352,9 +352,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.1171 ;
+    cell_leakage_power : 15.1966 ;
     leakage_power () {
-      value : 14.1171 ;
+      value : 15.1966 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.27 ;
+      capacitance : 19.66 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.33 ;
+      capacitance : 19.73 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -402,26 +402,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.81, 8.59", \
-            "8.51, 9.52" \
+            "7.81, 8.58", \
+            "8.51, 9.53" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.16, 8.69", \
-            "10.17, 11.32" \
+            "7.12, 8.63", \
+            "10.39, 11.52" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.88, 8.67", \
-            "8.63, 9.64" \
+            "7.87, 8.65", \
+            "8.61, 9.63" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.05, 8.61", \
-            "10.18, 11.35" \
+            "7.01, 8.56", \
+            "10.43, 11.57" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.51, -2.54", \
-            "-2.49, -2.53" \
+            "-3.29, -3.31", \
+            "-3.27, -3.30" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.17, -1.19", \
-            "-1.23, -1.27" \
+            "-1.71, -1.73", \
+            "-1.76, -1.79" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.88, 8.67", \
-            "8.63, 9.64" \
+            "7.87, 8.65", \
+            "8.61, 9.63" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.05, 8.61", \
-            "10.18, 11.35" \
+            "7.01, 8.56", \
+            "10.43, 11.57" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.81, 8.59", \
-            "8.51, 9.52" \
+            "7.81, 8.58", \
+            "8.51, 9.53" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.16, 8.69", \
-            "10.17, 11.32" \
+            "7.12, 8.63", \
+            "10.39, 11.52" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.3573 ;
+    cell_leakage_power : 30.8717 ;
     leakage_power () {
-      value : 28.3573 ;
+      value : 30.8717 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.28 ;
+      capacitance : 22.07 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.71 ;
+      capacitance : 21.48 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "9.22, 9.97", \
-            "9.35, 10.17" \
+            "9.19, 9.98", \
+            "9.16, 10.03" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.64, 7.79", \
-            "9.14, 9.97" \
+            "6.81, 8.23", \
+            "9.62, 10.55" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "10.29, 11.26", \
-            "10.84, 11.76" \
+            "10.22, 11.25", \
+            "10.60, 11.57" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.89, 7.98", \
-            "9.41, 10.15" \
+            "6.94, 8.27", \
+            "9.97, 10.79" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_typ_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.73, 3.72", \
-            "3.64, 3.61" \
+            "3.51, 3.50", \
+            "3.53, 3.52" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-5.71, -5.72", \
-            "-6.09, -6.13" \
+            "-7.52, -7.51", \
+            "-7.78, -7.80" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_typ_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "10.29, 11.26", \
-            "10.84, 11.76" \
+            "10.22, 11.25", \
+            "10.60, 11.57" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.89, 7.98", \
-            "9.41, 10.15" \
+            "6.94, 8.27", \
+            "9.97, 10.79" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "9.22, 9.97", \
-            "9.35, 10.17" \
+            "9.19, 9.98", \
+            "9.16, 10.03" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.64, 7.79", \
-            "9.14, 9.97" \
+            "6.81, 8.23", \
+            "9.62, 10.55" \
           );
         }
       }

@@ -352,9 +352,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.0659 ;
+    cell_leakage_power : 15.0290 ;
     leakage_power () {
-      value : 14.0659 ;
+      value : 15.0290 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.38 ;
+      capacitance : 17.44 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.40 ;
+      capacitance : 17.38 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -403,25 +403,25 @@ library (ulvex_hbt_typ_27C) {
         cell_rise (ulx_delay) {
           values ( \
             "6.82, 7.57", \
-            "7.83, 8.80" \
+            "7.83, 8.81" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.54, 8.18", \
-            "9.07, 10.26" \
+            "6.51, 8.12", \
+            "9.26, 10.44" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.97, 7.72", \
-            "7.99, 8.95" \
+            "6.95, 7.70", \
+            "7.97, 8.94" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.43, 8.10", \
-            "8.94, 10.15" \
+            "6.39, 8.04", \
+            "9.16, 10.35" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.24, -2.29", \
-            "-2.28, -2.34" \
+            "-2.96, -3.00", \
+            "-3.00, -3.06" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.60, -1.65", \
-            "-1.71, -1.76" \
+            "-2.11, -2.15", \
+            "-2.21, -2.26" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.97, 7.72", \
-            "7.99, 8.95" \
+            "6.95, 7.70", \
+            "7.97, 8.94" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.43, 8.10", \
-            "8.94, 10.15" \
+            "6.39, 8.04", \
+            "9.16, 10.35" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
             "6.82, 7.57", \
-            "7.83, 8.80" \
+            "7.83, 8.81" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.54, 8.18", \
-            "9.07, 10.26" \
+            "6.51, 8.12", \
+            "9.26, 10.44" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.0952 ;
+    cell_leakage_power : 30.3480 ;
     leakage_power () {
-      value : 28.0952 ;
+      value : 30.3480 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.15 ;
+      capacitance : 20.17 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.58 ;
+      capacitance : 19.61 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.06, 8.74", \
-            "8.60, 9.33" \
+            "8.07, 8.78", \
+            "8.44, 9.21" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.88, 7.02", \
-            "7.82, 8.60" \
+            "6.18, 7.61", \
+            "8.27, 9.16" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "9.11, 10.00", \
-            "9.96, 10.79" \
+            "9.13, 10.10", \
+            "9.82, 10.71" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.04, 7.11", \
-            "7.83, 8.55" \
+            "6.25, 7.61", \
+            "8.35, 9.15" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_typ_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.92, 3.90", \
-            "3.77, 3.74" \
+            "3.68, 3.66", \
+            "3.62, 3.60" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.54, -6.54", \
-            "-6.90, -6.94" \
+            "-8.31, -8.30", \
+            "-8.63, -8.66" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_typ_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "9.11, 10.00", \
-            "9.96, 10.79" \
+            "9.13, 10.10", \
+            "9.82, 10.71" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.04, 7.11", \
-            "7.83, 8.55" \
+            "6.25, 7.61", \
+            "8.35, 9.15" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.06, 8.74", \
-            "8.60, 9.33" \
+            "8.07, 8.78", \
+            "8.44, 9.21" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.88, 7.02", \
-            "7.82, 8.60" \
+            "6.18, 7.61", \
+            "8.27, 9.16" \
           );
         }
       }

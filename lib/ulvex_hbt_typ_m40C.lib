@@ -352,9 +352,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.0444 ;
+    cell_leakage_power : 14.9562 ;
     leakage_power () {
-      value : 14.0444 ;
+      value : 14.9562 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.19 ;
+      capacitance : 17.21 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.20 ;
+      capacitance : 17.22 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -402,26 +402,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.38, 7.13", \
-            "7.50, 8.45" \
+            "6.39, 7.14", \
+            "7.51, 8.47" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.44, 8.13", \
-            "8.66, 9.88" \
+            "6.41, 8.07", \
+            "8.84, 10.04" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.59, 7.34", \
-            "7.72, 8.66" \
+            "6.58, 7.32", \
+            "7.70, 8.65" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.32, 8.04", \
-            "8.45, 9.71" \
+            "6.29, 7.97", \
+            "8.65, 9.88" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.21, -2.27", \
-            "-2.27, -2.33" \
+            "-2.95, -3.01", \
+            "-3.01, -3.07" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-2.03, -2.08", \
-            "-2.13, -2.18" \
+            "-2.57, -2.62", \
+            "-2.67, -2.72" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "6.59, 7.34", \
-            "7.72, 8.66" \
+            "6.58, 7.32", \
+            "7.70, 8.65" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.32, 8.04", \
-            "8.45, 9.71" \
+            "6.29, 7.97", \
+            "8.65, 9.88" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "6.38, 7.13", \
-            "7.50, 8.45" \
+            "6.39, 7.14", \
+            "7.51, 8.47" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.44, 8.13", \
-            "8.66, 9.88" \
+            "6.41, 8.07", \
+            "8.84, 10.04" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 27.9942 ;
+    cell_leakage_power : 30.1323 ;
     leakage_power () {
-      value : 27.9942 ;
+      value : 30.1323 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.98 ;
+      capacitance : 20.03 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.42 ;
+      capacitance : 19.47 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.47, 8.13", \
-            "8.12, 8.81" \
+            "7.49, 8.18", \
+            "7.98, 8.71" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.56, 6.71", \
-            "7.25, 8.00" \
+            "5.93, 7.36", \
+            "7.69, 8.56" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.53, 9.39", \
-            "9.51, 10.30" \
+            "8.58, 9.53", \
+            "9.41, 10.27" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.68, 6.77", \
-            "7.19, 7.89" \
+            "5.99, 7.37", \
+            "7.68, 8.48" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_typ_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.91, 3.89", \
-            "3.75, 3.72" \
+            "3.58, 3.56", \
+            "3.51, 3.50" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.19, -7.19", \
-            "-7.53, -7.56" \
+            "-9.07, -9.05", \
+            "-9.37, -9.40" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_typ_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.53, 9.39", \
-            "9.51, 10.30" \
+            "8.58, 9.53", \
+            "9.41, 10.27" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "5.68, 6.77", \
-            "7.19, 7.89" \
+            "5.99, 7.37", \
+            "7.68, 8.48" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.47, 8.13", \
-            "8.12, 8.81" \
+            "7.49, 8.18", \
+            "7.98, 8.71" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "5.56, 6.71", \
-            "7.25, 8.00" \
+            "5.93, 7.36", \
+            "7.69, 8.56" \
           );
         }
       }

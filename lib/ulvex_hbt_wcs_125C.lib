@@ -352,9 +352,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.0011 ;
+    cell_leakage_power : 15.2034 ;
     leakage_power () {
-      value : 14.0011 ;
+      value : 15.2034 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.68 ;
+      capacitance : 20.45 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.93 ;
+      capacitance : 20.52 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -402,26 +402,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.48, 9.27", \
-            "9.21, 10.21" \
+            "8.47, 9.26", \
+            "9.19, 10.21" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.71, 9.21", \
-            "10.79, 11.91" \
+            "7.67, 9.16", \
+            "11.06, 12.17" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.56, 9.35", \
-            "9.34, 10.34" \
+            "8.54, 9.33", \
+            "9.30, 10.32" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.59, 9.12", \
-            "10.80, 11.93" \
+            "7.56, 9.08", \
+            "11.11, 12.23" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.51, -2.53", \
-            "-2.48, -2.52" \
+            "-3.38, -3.40", \
+            "-3.35, -3.39" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.29, -1.31", \
-            "-1.34, -1.38" \
+            "-1.88, -1.90", \
+            "-1.93, -1.96" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.56, 9.35", \
-            "9.34, 10.34" \
+            "8.54, 9.33", \
+            "9.30, 10.32" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.59, 9.12", \
-            "10.80, 11.93" \
+            "7.56, 9.08", \
+            "11.11, 12.23" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.48, 9.27", \
-            "9.21, 10.21" \
+            "8.47, 9.26", \
+            "9.19, 10.21" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.71, 9.21", \
-            "10.79, 11.91" \
+            "7.67, 9.16", \
+            "11.06, 12.17" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.2903 ;
+    cell_leakage_power : 30.9856 ;
     leakage_power () {
-      value : 28.2903 ;
+      value : 30.9856 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.89 ;
+      capacitance : 22.91 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.35 ;
+      capacitance : 22.33 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "10.08, 10.86", \
-            "10.25, 11.11" \
+            "10.07, 10.89", \
+            "10.03, 10.93" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.13, 8.26", \
-            "9.73, 10.54" \
+            "7.29, 8.68", \
+            "10.32, 11.23" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "11.26, 12.25", \
-            "11.87, 12.81" \
+            "11.16, 12.22", \
+            "11.55, 12.55" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.46, 8.52", \
-            "10.03, 10.74" \
+            "7.43, 8.75", \
+            "10.70, 11.48" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_wcs_125C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.59, 3.57", \
-            "3.42, 3.39" \
+            "3.29, 3.29", \
+            "3.29, 3.29" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.07, -6.08", \
-            "-6.58, -6.63" \
+            "-8.08, -8.08", \
+            "-8.42, -8.45" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_wcs_125C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "11.26, 12.25", \
-            "11.87, 12.81" \
+            "11.16, 12.22", \
+            "11.55, 12.55" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.46, 8.52", \
-            "10.03, 10.74" \
+            "7.43, 8.75", \
+            "10.70, 11.48" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "10.08, 10.86", \
-            "10.25, 11.11" \
+            "10.07, 10.89", \
+            "10.03, 10.93" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.13, 8.26", \
-            "9.73, 10.54" \
+            "7.29, 8.68", \
+            "10.32, 11.23" \
           );
         }
       }

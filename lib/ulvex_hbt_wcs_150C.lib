@@ -352,9 +352,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.0034 ;
+    cell_leakage_power : 15.2290 ;
     leakage_power () {
-      value : 14.0034 ;
+      value : 15.2290 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.23 ;
+      capacitance : 20.60 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -402,26 +402,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.76, 9.56", \
-            "9.41, 10.42" \
+            "8.75, 9.55", \
+            "9.40, 10.43" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.95, 9.44", \
-            "11.08, 12.20" \
+            "7.91, 9.38", \
+            "11.34, 12.45" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.84, 9.64", \
-            "9.55, 10.56" \
+            "8.82, 9.62", \
+            "9.53, 10.55" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.83, 9.35", \
-            "11.10, 12.23" \
+            "7.80, 9.30", \
+            "11.41, 12.52" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.56, -2.58", \
-            "-2.51, -2.55" \
+            "-3.44, -3.45", \
+            "-3.40, -3.43" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.24, -1.26", \
-            "-1.29, -1.32" \
+            "-1.85, -1.86", \
+            "-1.88, -1.91" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.84, 9.64", \
-            "9.55, 10.56" \
+            "8.82, 9.62", \
+            "9.53, 10.55" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.83, 9.35", \
-            "11.10, 12.23" \
+            "7.80, 9.30", \
+            "11.41, 12.52" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.76, 9.56", \
-            "9.41, 10.42" \
+            "8.75, 9.55", \
+            "9.40, 10.43" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.95, 9.44", \
-            "11.08, 12.20" \
+            "7.91, 9.38", \
+            "11.34, 12.45" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.3081 ;
+    cell_leakage_power : 31.0523 ;
     leakage_power () {
-      value : 28.3081 ;
+      value : 31.0523 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.44 ;
+      capacitance : 23.59 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.91 ;
+      capacitance : 23.00 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "10.34, 11.14", \
-            "10.41, 11.29" \
+            "10.34, 11.17", \
+            "10.20, 11.12" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.32, 8.47", \
-            "10.02, 10.83" \
+            "7.45, 8.84", \
+            "10.61, 11.53" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "11.55, 12.56", \
-            "12.10, 13.06" \
+            "11.43, 12.51", \
+            "11.76, 12.77" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.68, 8.76", \
-            "10.40, 11.12" \
+            "7.62, 8.93", \
+            "11.07, 11.85" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_wcs_150C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.53, 3.51", \
-            "3.38, 3.36" \
+            "3.23, 3.23", \
+            "3.25, 3.26" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-5.95, -5.96", \
-            "-6.45, -6.50" \
+            "-7.97, -7.97", \
+            "-8.29, -8.31" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_wcs_150C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "11.55, 12.56", \
-            "12.10, 13.06" \
+            "11.43, 12.51", \
+            "11.76, 12.77" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.68, 8.76", \
-            "10.40, 11.12" \
+            "7.62, 8.93", \
+            "11.07, 11.85" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "10.34, 11.14", \
-            "10.41, 11.29" \
+            "10.34, 11.17", \
+            "10.20, 11.12" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.32, 8.47", \
-            "10.02, 10.83" \
+            "7.45, 8.84", \
+            "10.61, 11.53" \
           );
         }
       }

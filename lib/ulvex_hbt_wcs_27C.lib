@@ -352,9 +352,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.0019 ;
+    cell_leakage_power : 15.1241 ;
     leakage_power () {
-      value : 14.0019 ;
+      value : 15.1241 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.23 ;
+      capacitance : 18.38 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.25 ;
+      capacitance : 18.40 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -403,25 +403,25 @@ library (ulvex_hbt_wcs_27C) {
         cell_rise (ulx_delay) {
           values ( \
             "7.62, 8.38", \
-            "8.59, 9.57" \
+            "8.58, 9.58" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.16, 8.75", \
-            "9.95, 11.11" \
+            "7.15, 8.71", \
+            "10.22, 11.36" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.76, 8.52", \
-            "8.75, 9.72" \
+            "7.74, 8.50", \
+            "8.71, 9.70" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.04, 8.65", \
-            "9.84, 11.02" \
+            "7.02, 8.62", \
+            "10.15, 11.31" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.32, -2.36", \
-            "-2.35, -2.41" \
+            "-3.16, -3.20", \
+            "-3.19, -3.25" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-1.61, -1.64", \
-            "-1.70, -1.75" \
+            "-2.18, -2.21", \
+            "-2.27, -2.32" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.76, 8.52", \
-            "8.75, 9.72" \
+            "7.74, 8.50", \
+            "8.71, 9.70" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.04, 8.65", \
-            "9.84, 11.02" \
+            "7.02, 8.62", \
+            "10.15, 11.31" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
             "7.62, 8.38", \
-            "8.59, 9.57" \
+            "8.58, 9.58" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.16, 8.75", \
-            "9.95, 11.11" \
+            "7.15, 8.71", \
+            "10.22, 11.36" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.2721 ;
+    cell_leakage_power : 30.8017 ;
     leakage_power () {
-      value : 28.2721 ;
+      value : 30.8017 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.97 ;
+      capacitance : 21.19 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.41 ;
+      capacitance : 20.56 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "9.06, 9.78", \
-            "9.55, 10.33" \
+            "9.08, 9.85", \
+            "9.34, 10.16" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.44, 7.54", \
-            "8.71, 9.48" \
+            "6.73, 8.13", \
+            "9.29, 10.16" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "10.19, 11.11", \
-            "11.02, 11.89" \
+            "10.18, 11.20", \
+            "10.81, 11.73" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.66, 7.69", \
-            "8.75, 9.45" \
+            "6.80, 8.14", \
+            "9.44, 10.20" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_wcs_27C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.75, 3.73", \
-            "3.50, 3.46" \
+            "3.39, 3.38", \
+            "3.33, 3.31" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-6.75, -6.76", \
-            "-7.26, -7.31" \
+            "-8.81, -8.79", \
+            "-9.22, -9.25" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_wcs_27C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "10.19, 11.11", \
-            "11.02, 11.89" \
+            "10.18, 11.20", \
+            "10.81, 11.73" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.66, 7.69", \
-            "8.75, 9.45" \
+            "6.80, 8.14", \
+            "9.44, 10.20" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "9.06, 9.78", \
-            "9.55, 10.33" \
+            "9.08, 9.85", \
+            "9.34, 10.16" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.44, 7.54", \
-            "8.71, 9.48" \
+            "6.73, 8.13", \
+            "9.29, 10.16" \
           );
         }
       }

@@ -352,9 +352,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 14.0045 ;
+    cell_leakage_power : 15.0874 ;
     leakage_power () {
-      value : 14.0045 ;
+      value : 15.0874 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -379,7 +379,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.97 ;
+      capacitance : 18.01 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -387,7 +387,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.97 ;
+      capacitance : 18.02 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -402,26 +402,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.11, 7.87", \
-            "8.20, 9.18" \
+            "7.13, 7.89", \
+            "8.21, 9.20" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "7.02, 8.66", \
-            "9.57, 10.76" \
+            "7.03, 8.64", \
+            "9.84, 11.01" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.32, 8.08", \
-            "8.41, 9.37" \
+            "7.31, 8.07", \
+            "8.38, 9.36" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.89, 8.56", \
-            "9.38, 10.60" \
+            "6.89, 8.53", \
+            "9.68, 10.88" \
           );
         }
       }
@@ -429,14 +429,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "-2.30, -2.34", \
-            "-2.35, -2.41" \
+            "-3.17, -3.21", \
+            "-3.23, -3.28" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-2.01, -2.04", \
-            "-2.10, -2.15" \
+            "-2.62, -2.66", \
+            "-2.71, -2.77" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "7.32, 8.08", \
-            "8.41, 9.37" \
+            "7.31, 8.07", \
+            "8.38, 9.36" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.89, 8.56", \
-            "9.38, 10.60" \
+            "6.89, 8.53", \
+            "9.68, 10.88" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "7.11, 7.87", \
-            "8.20, 9.18" \
+            "7.13, 7.89", \
+            "8.21, 9.20" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "7.02, 8.66", \
-            "9.57, 10.76" \
+            "7.03, 8.64", \
+            "9.84, 11.01" \
           );
         }
       }
@@ -1016,9 +1016,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 28.2913 ;
+    cell_leakage_power : 30.7431 ;
     leakage_power () {
-      value : 28.2913 ;
+      value : 30.7431 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1043,7 +1043,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.76 ;
+      capacitance : 20.84 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1051,7 +1051,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.20 ;
+      capacitance : 20.28 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1066,26 +1066,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "8.41, 9.11", \
-            "9.03, 9.77" \
+            "8.44, 9.19", \
+            "8.81, 9.59" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.09, 7.18", \
-            "8.25, 8.98" \
+            "6.44, 7.86", \
+            "8.75, 9.59" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "9.54, 10.43", \
-            "10.52, 11.34" \
+            "9.57, 10.57", \
+            "10.33, 11.22" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.25, 7.27", \
-            "8.19, 8.85" \
+            "6.49, 7.85", \
+            "8.81, 9.54" \
           );
         }
       }
@@ -1093,14 +1093,14 @@ library (ulvex_hbt_wcs_m40C) {
         related_pin : "CK" ;
         rise_power (ulx_energy) {
           values ( \
-            "3.32, 3.31", \
-            "1.75, 1.72" \
+            "3.25, 3.24", \
+            "3.03, 3.01" \
           );
         }
         fall_power (ulx_energy) {
           values ( \
-            "-7.83, -7.83", \
-            "-9.62, -9.66" \
+            "-9.65, -9.63", \
+            "-10.19, -10.22" \
           );
         }
       }
@@ -1116,26 +1116,26 @@ library (ulvex_hbt_wcs_m40C) {
         timing_type : falling_edge ;
         cell_rise (ulx_delay) {
           values ( \
-            "9.54, 10.43", \
-            "10.52, 11.34" \
+            "9.57, 10.57", \
+            "10.33, 11.22" \
           );
         }
         rise_transition (ulx_delay) {
           values ( \
-            "6.25, 7.27", \
-            "8.19, 8.85" \
+            "6.49, 7.85", \
+            "8.81, 9.54" \
           );
         }
         cell_fall (ulx_delay) {
           values ( \
-            "8.41, 9.11", \
-            "9.03, 9.77" \
+            "8.44, 9.19", \
+            "8.81, 9.59" \
           );
         }
         fall_transition (ulx_delay) {
           values ( \
-            "6.09, 7.18", \
-            "8.25, 8.98" \
+            "6.44, 7.86", \
+            "8.75, 9.59" \
           );
         }
       }

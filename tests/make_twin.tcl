@@ -10,6 +10,8 @@
 #   maggarbage: a line Magic cannot parse put in the middle of the top .mag's paint         -> make gds
 #   pexfloat|pexcut <cell> <pex.spice> <out.spice>: a capacitor-only node added / the first
 #              npn13G2's emitter cut from its net's resistors                          -> pex check
+#   pexnx <cell> <pex.spice> <out.spice>: the first npn13G2's Nx one more than its layout's (what
+#              the extraction gave before flow/pex_clean.tcl wrote the layout's Nx)   -> pex check
 #   tailhalf <cell> <pex.spice> <out.spice>: every tail-mirror emitter resistor of the extracted
 #              netlist replaced by two in series (half the mirrored current; the bias master
 #              untouched) -> swing
@@ -17,6 +19,22 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow slice.tcl]
 source [file join $root flow rates.tcl]
 lassign $argv kind cell out
+if {$kind eq "pexnx"} {
+    lassign $argv - cell pex twin
+    if {![file exists $pex]} { puts stderr "error: no extracted netlist $pex"; exit 2 }
+    set fh [open $pex]; set lines [split [read $fh] \n]; close $fh
+    set done ""
+    set lines [lmap l $lines {
+        if {$done eq "" && [regexp {^(X\S+)\s.*\snpn13G2\s.*Nx=(\d+)} $l -> dev n]} {
+            set done "$dev Nx $n -> [expr {$n+1}]"
+            regsub {Nx=\d+} $l "Nx=[expr {$n+1}]"
+        } else { set l }
+    }]
+    if {$done eq ""} { puts stderr "error: pexnx: no npn13G2 with an Nx in $pex"; exit 2 }
+    set fh [open $twin w]; puts -nonewline $fh [join $lines \n]; close $fh
+    puts "twin pexnx of $cell in $twin ($done)"
+    exit 0
+}
 if {$kind in {pexfloat pexcut pexjoin}} {
     # pexfloat: a node joined to the cell only through capacitors (what a resistor body was before
     #           kit fix K12) -> flow/pex_check.tcl

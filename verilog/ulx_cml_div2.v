@@ -34,8 +34,8 @@ module ulx_cml_div2 (
   buf (Q, iq);
   not (QN, iq);
   specify
-    (CK, CKN *> Q) = (6.38:6.82:8.48, 6.59:6.97:8.56);
-    (CK, CKN *> QN) = (6.59:6.97:8.56, 6.38:6.82:8.48);
+    (CK, CKN *> Q) = (6.39:6.82:8.47, 6.58:6.95:8.54);
+    (CK, CKN *> QN) = (6.58:6.95:8.54, 6.39:6.82:8.47);
   endspecify
 endmodule
 `endcelldefine

@@ -34,8 +34,8 @@ module ulx_ecl_div2 (
   buf (Q, iq);
   not (QN, iq);
   specify
-    (CK, CKN *> Q) = (7.47:8.06:10.08, 8.53:9.11:11.26);
-    (CK, CKN *> QN) = (8.53:9.11:11.26, 7.47:8.06:10.08);
+    (CK, CKN *> Q) = (7.49:8.07:10.07, 8.58:9.13:11.16);
+    (CK, CKN *> QN) = (8.58:9.13:11.16, 7.49:8.07:10.07);
   endspecify
 endmodule
 `endcelldefine

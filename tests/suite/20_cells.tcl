@@ -8,6 +8,6 @@ foreach c $::cells {
     check "$c: slice template (pitch, rails, VBIAS track, ptap1 ring, pins)" pass "tclsh flow/check_slice.tcl cells $c" "SLICE PASS"
     check "$c: kit DRC run_drc.py --no_density, zero errors (its part of the batch run)" pass "tclsh flow/verdict.tcl drc build/drc_batch/$c/drc.json" "DRC PASS $c:"
     check "$c: kit LVS (deep) matches the hand schematic" pass "make --no-print-directory CELL=$c lvs" "LVS PASS"
-    check "$c: Magic extraction with parasitic R and C, flat, R on every net, every npn13G2 terminal at its own wire point, no node without a DC path" pass \
-        "make --no-print-directory CELL=$c pex && grep -q '^C' build/$c/$c.pex.spice && grep -q '^R' build/$c/$c.pex.spice && tclsh flow/pex_check.tcl build/$c/$c.pex.spice $c" "PEX CHECK PASS $c"
+    check "$c: Magic extraction with parasitic R and C, flat, R on every net, every npn13G2 terminal at its own wire point and with its layout's Nx, no node without a DC path" pass \
+        "make --no-print-directory CELL=$c pex && grep -q '^C' build/$c/$c.pex.spice && grep -q '^R' build/$c/$c.pex.spice && tclsh flow/pex_check.tcl build/$c/$c.pex.spice $c cells/$c/$c.mag" "PEX CHECK PASS $c"
 }

@@ -35,11 +35,12 @@ check "drc_batch: two inputs with the same cell name (a cell and its twin) get a
     "two inputs hold a cell named $bad"
 # Extraction twins (tests/make_twin.tcl from each cell's extraction), caught by flow/pex_check.tcl:
 # a node joined only through capacitors, an npn13G2 emitter cut from its wire, a base moved onto
-# its net's node without the wire's resistance (the hierarchical extraction's fault).
+# its net's node without the wire's resistance (the hierarchical extraction's fault), an npn13G2
+# whose Nx is not its layout instance's (Magic extracts one emitter's size whatever the count).
 foreach c $::cells {
     set p build/$c/$c.pex.spice
-    foreach {k why} {pexfloat "joined to the circuit only through capacitors" pexcut "reaches no port and no other device" pexjoin "not a point of its own with its wire's resistance"} {
+    foreach {k why} {pexfloat "joined to the circuit only through capacitors" pexcut "reaches no port and no other device" pexjoin "not a point of its own with its wire's resistance" pexnx "its layout instance"} {
         check "$c twin: extraction $k is caught by the extraction check" fail \
-            "tclsh tests/make_twin.tcl $k $c $p build/twins/$c.$k.spice && tclsh flow/pex_check.tcl build/twins/$c.$k.spice $c" $why
+            "tclsh tests/make_twin.tcl $k $c $p build/twins/$c.$k.spice && tclsh flow/pex_check.tcl build/twins/$c.$k.spice $c cells/$c/$c.mag" $why
     }
 }

@@ -16,16 +16,16 @@ Tcl) and by building the patched copy of the kit's Magic files outside the repos
 (magic, klayout with `/opt/eda/bin/python`, ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT`) ships
 with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
 Measured on a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`, the kit
-overlay already built) at 6351c22, the full extraction and the fan-out-of-one benches: `make test`
-3978 s (66.3 min), 273 passed, 1 failed, 106 of 106 twins caught; per suite (s): 05_robust 75,
-10_kit 65, 15_bench 816, 20_cells 121, 30_twins 166, 35_twins2 34, 40_sim 1308, 45_kitcmos 42,
-50_abut 132, 70_views 1100 (waiting for the Liberty rebuild, which ran 3723 s in the background),
-90_block 112, the rest under 5. Another 2-core run on the machine's other cores took part of the
-memory bandwidth. That is over the 60 minutes the request asks for: a row of `reports/unmet.md`
-(`reports/ci_time.csv`). The one failure was the Liberty rebuild printing one input capacitance
-0.001 fF apart (see Views); since then the capacitance is printed to 0.01 fF, and 15_bench's
-searches run coarser (below). The earlier figure, 2664 s at 8bda7d9, was for the unloaded benches
-on the hierarchical extraction. These figures move by 20 % and more with the load of the host.
+overlay already built), `reports/ci_time.csv`:
+- 1604807 (the full extraction and the fan-out-of-one benches), on an otherwise idle machine:
+  `make test` 2631 s (43.9 min), 274 passed, 0 failed. Per suite (s): 15_bench 537, 40_sim 958,
+  70_views 643, 50_abut 84, 30_twins 118, 20_cells 78, the rest under 70; the Liberty rebuild ran
+  2494 s in the background and was done before 70_views needed it.
+- 21962d8 (constraint hints, below), with a 6-core `make` running on the machine's other cores:
+  2796 s (46.6 min), 276 passed, 0 failed. Per suite (s): 15_bench 515, 40_sim 1152, 70_views 512.
+- Earlier, 6351c22 on a loaded machine: 3978 s (66.3 min), 273 passed, 1 failed (the Liberty
+  rebuild printing one input capacitance 0.001 fF apart, see Views; capacitance is now printed to
+  0.01 fF). These figures move by 20 % and more with the load of the host.
 How it fits in 60 minutes without leaving out a check:
 - The kit DRC runs once over all cells and once over all spacing twins (`make drc-batch`): a
   `run_drc.py` run costs about 100 s on 2 cores whatever the layout's size. Each cell is judged on the
@@ -263,6 +263,12 @@ The tables of the first sizing (unloaded toggle rate, the old extraction) are ke
   fan-out of one 45.6 GHz (hbt_typ 27 C, unchanged), 32.3 -> 33.8 GHz (hbt_wcs 125 C), power 28.1 mW,
   score 0.359 -> 0.375. Tail Nx 1 or a shorter sink degeneration gave the same score, a longer tail
   degeneration or shorter loads a lower one.
+- **These tables were written before the extraction carried each npn13G2's emitter count**
+  (`docs/extraction.md`, "The emitter count"): both loops chose Nx 2 tails, and every evaluation
+  simulated the tail at Nx 1, so a tail Nx 1 and Nx 2 scored alike. The dividers' figures are
+  measured again with the layout's Nx (ECL: 50.1 / 39.7 GHz at fan-out of one, hbt_typ 27 C /
+  hbt_wcs 125 C; CML: 47.1 / 35.2 GHz); the loops themselves are still to be run again on the
+  corrected extraction.
 
 The targets are far off at fan-out of one (a row each in `reports/unmet.md`): the outputs drive the
 next divider's clock pair (about 50 fF) straight from the collector loads. Device sizes alone cannot

@@ -44,7 +44,34 @@ The extraction used to run on the hierarchy (`extresist tolerance 10`):
 
    The old hierarchical netlist fails this check on all of these counts.
 
+5. **The emitter count.** Magic extracts an npn13G2 as one device of one emitter's size
+   (`we=70n le=0.9u`) whatever its Nx: the kit's `.ext` rules see one device per generator cell and
+   write no Nx, so ngspice took the model's default, Nx = 1. `flow/pex_clean.tcl` now writes each
+   device's `Nx=<N>` from the generator cell its layout instance places (`ulx_npn_nx<N>`, read from
+   the cell's `.mag` by `flow/npn_nx.tcl`), and `flow/pex_check.tcl` checks every device's Nx
+   against the layout (twin `tests/make_twin.tcl pexnx`: one device's Nx one more than its layout's).
+
 The benches (`bench/run_cell.tcl`, `bench/views_lib.tcl`) run without `rshunt`.
+
+## The emitter count (found while drawing the level shifters of issue 14)
+
+The two dividers are the only cells of the six with an Nx = 2 device: the sizing loop gave both
+tails Nx = 2 (`M_QT`, `S_QT`, `ulx_npn_nx2` in the `.mag`, Nx=2 in the hand CDL, which the kit's LVS
+matched). Every post-layout figure of the dividers until this fix simulated those tails at Nx = 1.
+The same layouts, the same bench, extraction without and with the layout's Nx (fan-out of one /
+2 fF; power at the functional run, hbt_typ 27 C):
+
+| cell | corner, T | rate FO1 Nx 1 -> Nx 2 | rate 2 fF Nx 1 -> Nx 2 | power (mW) |
+|---|---|---|---|---|
+| ulx_cml_div2 | hbt_typ 27 C | 42.7 -> 47.1 GHz | 75.0 -> 78.2 GHz | 14.1 -> 15.0 |
+| ulx_cml_div2 | hbt_wcs 125 C | 30.8 -> 35.2 GHz | 55.6 -> 58.5 GHz | |
+| ulx_ecl_div2 | hbt_typ 27 C | 45.6 -> 50.1 GHz | 71.3 -> 74.3 GHz | 28.1 -> 30.3 |
+| ulx_ecl_div2 | hbt_wcs 125 C | 33.8 -> 39.7 GHz | 52.7 -> 57.4 GHz | |
+
+The other four cells place Nx = 1 devices only; their figures did not move. The sizing loop's tables
+(`reports/ulx_*_div2_sizing.csv`) were written before this fix: the tail's Nx 1 and Nx 2 candidates
+simulated alike, which is why "tail Nx 1 gave the same score" there. The "new" column of the table
+below is the same extraction before this fix.
 
 ## What it changes
 

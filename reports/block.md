@@ -40,8 +40,8 @@ least-slack path through a cell's own arc.
 
 | corner | critical path | arrival | slack | longest path arrival |
 | --- | --- | --- | --- | --- |
-| typ_27C | u_cml_div2/Q u_cml_latch/D | 2.91 ps | 0.00 ps | 15.32 ps |
-| wcs_125C | u_cml_div2/Q u_cml_latch/D | 3.02 ps | 0.00 ps | 17.96 ps |
+| typ_27C | u_cml_div2/Q u_cml_latch/D | 2.90 ps | 0.00 ps | 15.32 ps |
+| wcs_125C | u_cml_div2/Q u_cml_latch/D | 3.01 ps | 0.00 ps | 17.96 ps |
 
 ```
 ## typ_27C: critical path
@@ -54,29 +54,29 @@ Corner: typ_27C
     Cap    Slew   Delay    Time   Description
 -----------------------------------------------------------------------
            0.00    0.00    0.00   clock CML_CKDIV2 (rise edge)
-  25.31   10.43    0.00    0.00 ^ u_cml_div2/Q (ulx_cml_div2)
-          10.93    2.91    2.91 ^ u_cml_latch/D (ulx_cml_latch)
-                           2.91   data arrival time
+  25.31   10.22    0.00    0.00 ^ u_cml_div2/Q (ulx_cml_div2)
+          10.74    2.90    2.90 ^ u_cml_latch/D (ulx_cml_latch)
+                           2.90   data arrival time
 
            0.00    0.00    0.00   clock ECL_CKDIV2 (rise edge)
                    0.00    0.00   clock network delay (ideal)
                    0.00    0.00   clock reconvergence pessimism
                            0.00 ^ u_cml_latch/CK (ulx_cml_latch)
-                   2.91    2.91   time borrowed from endpoint
-                           2.91   data required time
+                   2.90    2.90   time borrowed from endpoint
+                           2.90   data required time
 -----------------------------------------------------------------------
-                           2.91   data required time
-                          -2.91   data arrival time
+                           2.90   data required time
+                          -2.90   data arrival time
 -----------------------------------------------------------------------
                            0.00   slack (MET)
 
 Time Borrowing Information
 --------------------------------------------
 ECL_CKDIV2 pulse width                 49.30
-library setup time                     -1.33
+library setup time                     -1.32
 --------------------------------------------
-max time borrow                        47.97
-actual time borrow                      2.91
+max time borrow                        47.98
+actual time borrow                      2.90
 --------------------------------------------
 ```
 
@@ -85,13 +85,13 @@ actual time borrow                      2.91
 | stage | seconds |
 | --- | --- |
 | netlist | 0.1 |
-| lef | 0.1 |
-| route | 2.1 |
+| lef | 0.0 |
+| route | 1.7 |
 | sta | 0.1 |
-| merge | 0.3 |
-| drc | 29.3 |
-| lvs | 7.7 |
-| total | 39.6 |
+| merge | 0.2 |
+| drc | 15.8 |
+| lvs | 4.7 |
+| total | 22.6 |
 
 Wall-clock seconds on 8 core(s) available to the run (a shared machine: the kit DRC's time
 varies with the load).

@@ -20,15 +20,15 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 17.38 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
-| CKN | input | signal (Metal3) | 17.4 | clock, N side |
+| CK | input | signal (Metal3) | 17.44 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| CKN | input | signal (Metal3) | 17.38 | clock, N side |
 | Q | output | signal (Metal3) | - | output, VCC level (0 / -swing) |
 | QN | output | signal (Metal3) | - | output, N side |
 
 ## Supply and headroom
 
 VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
-Worst npn13G2 Vce over the checked range: 1.293 V (XM_QC1.0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+Worst npn13G2 Vce over the checked range: 1.296 V (XS_QC1.0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
 A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
 power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
 energy drawn above that static draw per output transition (fJ, near zero).
@@ -44,7 +44,7 @@ energy drawn above that static draw per output transition (fJ, near zero).
 ![waveform of ulx_cml_div2](img/ulx_cml_div2_wave.png)
 
 hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
-run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_cml_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.37 ps (5.4 % of the delay), swing Q 305 mV, QN 305 mV; Verilog -Ttyp
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_cml_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.32 ps (4.7 % of the delay), swing Q 326 mV, QN 326 mV; Verilog -Ttyp
 
 ## Over corners and temperatures
 
@@ -52,14 +52,14 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | max toggle FO1 / 2 fF (GHz) | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 329.4 | 47.1 / 81.7 | 6.38 / 6.59 | - | - | 6.44 / 6.32 | 14.0444 | 1953.12 |
-| hbt_typ | 27 | 326.2 | 42.7 / 75.0 | 6.82 / 6.97 | - | - | 6.54 / 6.43 | 14.0659 | 1953.12 |
-| hbt_typ | 125 | 322.3 | 35.2 / 63.7 | 7.58 / 7.66 | - | - | 6.96 / 6.85 | 14.1046 | 1953.12 |
-| hbt_typ | 150 (reported) | 321.6 | 33.8 / 61.0 | 7.81 / 7.88 | - | - | 7.16 / 7.05 | 14.1171 | 1953.12 |
-| hbt_wcs | -40 | 329.1 | 42.7 / 71.9 | 7.11 / 7.32 | - | - | 7.02 / 6.89 | 14.0045 | 1953.12 |
-| hbt_wcs | 27 | 323.8 | 38.2 / 65.3 | 7.62 / 7.76 | - | - | 7.16 / 7.04 | 14.0019 | 1953.12 |
-| hbt_wcs | 125 | 314.9 | 30.8 / 55.6 | 8.48 / 8.56 | - | - | 7.71 / 7.59 | 14.0011 | 1953.12 |
-| hbt_wcs | 150 (reported) | 312.6 | 27.8 / 51.6 | 8.76 / 8.84 | - | - | 7.95 / 7.83 | 14.0034 | 1953.12 |
+| hbt_typ | -40 | 354.3 | 51.6 / 84.3 | 6.39 / 6.58 | - | - | 6.41 / 6.29 | 14.9562 | 1953.12 |
+| hbt_typ | 27 | 351.9 | 47.1 / 78.2 | 6.82 / 6.95 | - | - | 6.51 / 6.39 | 15.0290 | 1953.12 |
+| hbt_typ | 125 | 348.5 | 41.2 / 68.4 | 7.57 / 7.63 | - | - | 6.92 / 6.81 | 15.1594 | 1953.12 |
+| hbt_typ | 150 (reported) | 348.1 | 38.2 / 65.3 | 7.81 / 7.87 | - | - | 7.12 / 7.01 | 15.1966 | 1953.12 |
+| hbt_wcs | -40 | 355.1 | 47.1 / 74.8 | 7.13 / 7.31 | - | - | 7.03 / 6.89 | 15.0874 | 1953.12 |
+| hbt_wcs | 27 | 349.7 | 42.7 / 68.7 | 7.62 / 7.74 | - | - | 7.15 / 7.02 | 15.1241 | 1953.12 |
+| hbt_wcs | 125 | 343.0 | 35.2 / 58.5 | 8.47 / 8.54 | - | - | 7.67 / 7.56 | 15.2034 | 1953.12 |
+| hbt_wcs | 150 (reported) | 341.7 | 33.8 / 56.0 | 8.75 / 8.82 | - | - | 7.91 / 7.80 | 15.2290 | 1953.12 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_cml_div2/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
@@ -70,8 +70,8 @@ From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the fi
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_cml_div2 | hbt_typ 27 C, VEE -3.6 V | 1953.12 | 6.82 / 6.97 | 14.0659 mW | 5 ps, 2 fF |
-| ulx_cml_div2 | hbt_wcs 125 C, VEE -3.6 V | 1953.12 | 8.48 / 8.56 | 14.0011 mW | 5 ps, 2 fF |
+| ulx_cml_div2 | hbt_typ 27 C, VEE -3.6 V | 1953.12 | 6.82 / 6.95 | 15.0290 mW | 5 ps, 2 fF |
+| ulx_cml_div2 | hbt_wcs 125 C, VEE -3.6 V | 1953.12 | 8.47 / 8.54 | 15.2034 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
@@ -101,14 +101,14 @@ generated by `flow/report_cell.tcl` from `build/ulx_cml_div2/results.json`.
 
 | corner | T (C) | checked | swing (mV) | power (mW) | toggle, fan-out of one (GHz) | toggle, 2 fF (GHz) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | yes | 329.4 | 14.04 | 47.1 | 81.7 | pass | 1.263 | XS_QC2.0 | 0.503 | 2.58 |
-| hbt_typ | 27 | yes | 326.2 | 14.06 | 42.7 | 75.0 | pass | 1.238 | XS_QC1.0 | 0.531 | 2.49 |
-| hbt_typ | 125 | yes | 322.3 | 14.10 | 35.2 | 63.7 | pass | 1.269 | XS_QT.0 | 0.600 | 2.33 |
-| hbt_typ | 150 | reported | 321.6 | 14.11 | 33.8 | 61.0 | pass | 1.306 | XS_QT.0 | 0.600 | 2.30 |
-| hbt_wcs | -40 | yes | 329.1 | 14.00 | 42.7 | 71.9 | pass | 1.293 | XM_QC1.0 | 0.517 | 2.45 |
-| hbt_wcs | 27 | yes | 323.8 | 14.00 | 38.2 | 65.3 | pass | 1.264 | XS_QC1.0 | 0.541 | 2.37 |
-| hbt_wcs | 125 | yes | 314.9 | 14.00 | 30.8 | 55.6 | pass | 1.260 | XS_QC1.0 | 0.601 | 2.24 |
-| hbt_wcs | 150 | reported | 312.6 | 14.00 | 27.8 | 51.6 | pass | 1.262 | XS_QT.0 | 0.602 | 2.21 |
+| hbt_typ | -40 | yes | 354.3 | 14.95 | 51.6 | 84.3 | pass | 1.268 | XM_QC1.0 | 0.504 | 2.73 |
+| hbt_typ | 27 | yes | 351.9 | 15.02 | 47.1 | 78.2 | pass | 1.239 | XS_QC1.0 | 0.531 | 2.64 |
+| hbt_typ | 125 | yes | 348.5 | 15.15 | 41.2 | 68.4 | pass | 1.242 | XM_QC2.0 | 0.594 | 2.50 |
+| hbt_typ | 150 | reported | 348.1 | 15.19 | 38.2 | 65.3 | pass | 1.250 | XS_QT.0 | 0.593 | 2.46 |
+| hbt_wcs | -40 | yes | 355.1 | 15.08 | 47.1 | 74.8 | pass | 1.296 | XS_QC1.0 | 0.517 | 2.61 |
+| hbt_wcs | 27 | yes | 349.7 | 15.12 | 42.7 | 68.7 | pass | 1.267 | XS_QC1.0 | 0.541 | 2.54 |
+| hbt_wcs | 125 | yes | 343.0 | 15.20 | 35.2 | 58.5 | pass | 1.262 | XM_QC2.0 | 0.593 | 2.42 |
+| hbt_wcs | 150 | reported | 341.7 | 15.22 | 33.8 | 56.0 | pass | 1.238 | XM_QC2.0 | 0.593 | 2.38 |
 
 Loads: **fan-out of one** (the headline): each output pair drives the input pins it drives in the tree on a copy
 of the same cell (own supply and bias, not counted in the power): the next divider's CK/CKN, through an ideal DC level shift of

@@ -20,15 +20,15 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 20.15 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
-| CKN | input | signal (Metal3) | 19.58 | clock, N side |
+| CK | input | signal (Metal3) | 20.17 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| CKN | input | signal (Metal3) | 19.61 | clock, N side |
 | Q | output | signal (Metal3) | - | output, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | QN | output | signal (Metal3) | - | output, N side |
 
 ## Supply and headroom
 
 VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
-Worst npn13G2 Vce over the checked range: 1.375 V (XS_QC1.0, hbt_wcs, 27 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+Worst npn13G2 Vce over the checked range: 1.364 V (XM_QC2.0, hbt_wcs, 27 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
 A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
 power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
 energy drawn above that static draw per output transition (fJ, near zero).
@@ -44,7 +44,7 @@ energy drawn above that static draw per output transition (fJ, near zero).
 ![waveform of ulx_ecl_div2](img/ulx_ecl_div2_wave.png)
 
 hbt_typ, 27 C, clock 10 GHz, input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
-run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.37 ps (4.6 % of the delay), swing Q 289 mV, QN 287 mV; Verilog -Ttyp
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_div2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 12 edges, largest edge time difference 0.43 ps (5.4 % of the delay), swing Q 341 mV, QN 338 mV; Verilog -Ttyp
 
 ## Over corners and temperatures
 
@@ -52,14 +52,14 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | max toggle FO1 / 2 fF (GHz) | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 325.0 | 50.1 / 78.2 | 7.47 / 8.53 | - | - | 5.56 / 5.68 | 27.9942 | 2764.32 |
-| hbt_typ | 27 | 323.6 | 45.6 / 71.3 | 8.06 / 9.11 | - | - | 5.88 / 6.04 | 28.0952 | 2764.32 |
-| hbt_typ | 125 | 320.1 | 39.7 / 62.0 | 8.98 / 10.04 | - | - | 6.46 / 6.70 | 28.2970 | 2764.32 |
-| hbt_typ | 150 (reported) | 318.8 | 38.2 / 61.6 | 9.22 / 10.29 | - | - | 6.64 / 6.89 | 28.3573 | 2764.32 |
-| hbt_wcs | -40 | 323.6 | 44.1 / 67.2 | 8.41 / 9.54 | - | - | 6.09 / 6.25 | 28.2913 | 2764.32 |
-| hbt_wcs | 27 | 318.7 | 39.7 / 62.0 | 9.06 / 10.19 | - | - | 6.44 / 6.66 | 28.2721 | 2764.32 |
-| hbt_wcs | 125 | 311.5 | 33.8 / 52.7 | 10.08 / 11.26 | - | - | 7.13 / 7.46 | 28.2903 | 2764.32 |
-| hbt_wcs | 150 (reported) | 308.3 | 32.3 / 50.4 | 10.34 / 11.55 | - | - | 7.32 / 7.68 | 28.3081 | 2764.32 |
+| hbt_typ | -40 | 380.7 | 54.5 / 82.0 | 7.49 / 8.58 | - | - | 5.93 / 5.99 | 30.1323 | 2764.32 |
+| hbt_typ | 27 | 381.9 | 50.1 / 74.3 | 8.07 / 9.13 | - | - | 6.18 / 6.25 | 30.3480 | 2764.32 |
+| hbt_typ | 125 | 383.7 | 45.6 / 65.9 | 8.96 / 9.99 | - | - | 6.67 / 6.78 | 30.7545 | 2764.32 |
+| hbt_typ | 150 (reported) | 384.6 | 44.1 / 63.8 | 9.19 / 10.22 | - | - | 6.81 / 6.94 | 30.8717 | 2764.32 |
+| hbt_wcs | -40 | 386.9 | 48.6 / 70.2 | 8.44 / 9.57 | - | - | 6.44 / 6.49 | 30.7431 | 2764.32 |
+| hbt_wcs | 27 | 384.0 | 45.6 / 65.9 | 9.08 / 10.18 | - | - | 6.73 / 6.80 | 30.8017 | 2764.32 |
+| hbt_wcs | 125 | 379.2 | 39.7 / 57.4 | 10.07 / 11.16 | - | - | 7.29 / 7.43 | 30.9856 | 2764.32 |
+| hbt_wcs | 150 (reported) | 377.3 | 38.2 / 55.2 | 10.34 / 11.43 | - | - | 7.45 / 7.62 | 31.0523 | 2764.32 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_div2/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
@@ -70,8 +70,8 @@ From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the fi
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 8.06 / 9.11 | 28.0952 mW | 5 ps, 2 fF |
-| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 10.08 / 11.26 | 28.2903 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 8.07 / 9.13 | 30.3480 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 10.07 / 11.16 | 30.9856 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
@@ -101,14 +101,14 @@ generated by `flow/report_cell.tcl` from `build/ulx_ecl_div2/results.json`.
 
 | corner | T (C) | checked | swing (mV) | power (mW) | toggle, fan-out of one (GHz) | toggle, 2 fF (GHz) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | yes | 325.0 | 27.99 | 50.1 | 78.2 | pass | 1.283 | XS_QC2.0 | 1.302 | 2.70 |
-| hbt_typ | 27 | yes | 323.6 | 28.09 | 45.6 | 71.3 | pass | 1.351 | XS_QC1.0 | 1.248 | 2.49 |
-| hbt_typ | 125 | yes | 320.1 | 28.29 | 39.7 | 62.0 | pass | 1.300 | XS_QS1.0 | 1.160 | 2.31 |
-| hbt_typ | 150 | reported | 318.8 | 28.35 | 38.2 | 61.6 | pass | 1.300 | XS_QS1.0 | 1.136 | 2.26 |
-| hbt_wcs | -40 | yes | 323.6 | 28.28 | 44.1 | 67.2 | pass | 1.315 | XS_QC2.0 | 1.317 | 2.49 |
-| hbt_wcs | 27 | yes | 318.7 | 28.27 | 39.7 | 62.0 | pass | 1.375 | XS_QC1.0 | 1.260 | 2.37 |
-| hbt_wcs | 125 | yes | 311.5 | 28.28 | 33.8 | 52.7 | pass | 1.296 | XM_QC2.0 | 1.167 | 2.13 |
-| hbt_wcs | 150 | reported | 308.3 | 28.30 | 32.3 | 50.4 | pass | 1.292 | XS_QS1.0 | 1.143 | 2.11 |
+| hbt_typ | -40 | yes | 380.7 | 30.12 | 54.5 | 82.0 | pass | 1.332 | XM_QF2.0 | 1.364 | 2.87 |
+| hbt_typ | 27 | yes | 381.9 | 30.34 | 50.1 | 74.3 | pass | 1.331 | XS_QC1.0 | 1.312 | 2.75 |
+| hbt_typ | 125 | yes | 383.7 | 30.74 | 45.6 | 65.9 | pass | 1.304 | XS_QS1.0 | 1.230 | 2.57 |
+| hbt_typ | 150 | reported | 384.6 | 30.86 | 44.1 | 63.8 | pass | 1.316 | XS_QS1.0 | 1.209 | 2.52 |
+| hbt_wcs | -40 | yes | 386.9 | 30.73 | 48.6 | 70.2 | pass | 1.352 | XM_QF2.0 | 1.385 | 2.76 |
+| hbt_wcs | 27 | yes | 384.0 | 30.79 | 45.6 | 65.9 | pass | 1.364 | XM_QC2.0 | 1.330 | 2.63 |
+| hbt_wcs | 125 | yes | 379.2 | 30.98 | 39.7 | 57.4 | pass | 1.285 | XM_QC2.0 | 1.245 | 2.44 |
+| hbt_wcs | 150 | reported | 377.3 | 31.05 | 38.2 | 55.2 | pass | 1.287 | XS_QS1.0 | 1.223 | 2.41 |
 
 Loads: **fan-out of one** (the headline): each output pair drives the input pins it drives in the tree on a copy
 of the same cell (own supply and bias, not counted in the power): the next divider's CK/CKN, through an ideal DC level shift of

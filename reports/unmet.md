@@ -5,18 +5,17 @@ at its end and `make release` refuses while it holds a row.
 
 | figure | target | measured | where | what limits it |
 |---|---|---|---|---|
-| ulx_ecl_div2 rate, hbt_typ 27 C, fan-out of one | >= 120 GHz | 45.6 GHz | build/ulx_ecl_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | the follower output drives the next divider's clock pair (~50 fF) through one Vbe of shift; single-cut vias in the emitter paths; no output buffer yet |
-| ulx_ecl_div2 rate, hbt_wcs 125 C, fan-out of one | >= 90 GHz | 33.8 GHz | build/ulx_ecl_div2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
-| ulx_cml_div2 rate, hbt_typ 27 C, fan-out of one | >= 90 GHz | 42.7 GHz | build/ulx_cml_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | 150 ohm collector load drives the next divider's clock pair (~50 fF) directly |
-| ulx_cml_div2 rate, hbt_wcs 125 C, fan-out of one | >= 65 GHz | 30.8 GHz | build/ulx_cml_div2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
+| ulx_ecl_div2 rate, hbt_typ 27 C, fan-out of one | >= 120 GHz | 50.1 GHz | build/ulx_ecl_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | the follower output drives the next divider's clock pair (~50 fF) through one Vbe of shift; single-cut vias in the emitter paths; no output buffer yet |
+| ulx_ecl_div2 rate, hbt_wcs 125 C, fan-out of one | >= 90 GHz | 39.7 GHz | build/ulx_ecl_div2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
+| ulx_cml_div2 rate, hbt_typ 27 C, fan-out of one | >= 90 GHz | 47.1 GHz | build/ulx_cml_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | 150 ohm collector load drives the next divider's clock pair (~50 fF) directly |
+| ulx_cml_div2 rate, hbt_wcs 125 C, fan-out of one | >= 65 GHz | 35.2 GHz | build/ulx_cml_div2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
 | ulx_ecl_demux2 rate, hbt_typ 27 C, fan-out of one | >= 120 Gb/s | 54.4 Gb/s | build/ulx_ecl_demux2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | each output drives the next demux2's data pair; swing margin at speed |
 | ulx_ecl_demux2 rate, hbt_wcs 125 C, fan-out of one | >= 90 Gb/s | 40.6 Gb/s | build/ulx_ecl_demux2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
 | ulx_cml_demux2 rate, hbt_typ 27 C, fan-out of one | >= 80 Gb/s | 42.5 Gb/s | build/ulx_cml_demux2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | each output drives the next demux2's data pair from the collector load |
 | ulx_cml_demux2 rate, hbt_wcs 125 C, fan-out of one | >= 60 Gb/s | 34.1 Gb/s | build/ulx_cml_demux2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
-| ulx_ecl_div2 / ulx_cml_div2 rate, hbt_typ 27 C, fan-out of one | >= 1.2 x | 1.07 x (45.6 / 42.7 GHz) | build/ulx_ecl_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl); ulx_cml_div2 | both dividers drive the next clock pair unbuffered; the ECL tail loses 12 % of its current to the emitter wiring (docs/extraction.md) |
+| ulx_ecl_div2 / ulx_cml_div2 rate, hbt_typ 27 C, fan-out of one | >= 1.2 x | 1.06 x (50.1 / 47.1 GHz) | build/ulx_ecl_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl); ulx_cml_div2 | both dividers drive the next clock pair unbuffered; the ECL tail loses 12 % of its current to the emitter wiring (docs/extraction.md) |
 | ulx_ecl_demux2: clock pairs inside BVCEO without the stated exception | no device of Q[MS]?C[12] under the BVCEO exception | 10 devices under the exception | cells/ulx_ecl_demux2/params.tcl, build/ulx_ecl_demux2/results.json | Vce 1.408 V on the first edge after the clock stood still (issue 3) |
 | ulx_demux4 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux4/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
 | ulx_demux4 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux4/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
 | ulx_demux8 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux8/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
 | ulx_demux8 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux8/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
-| make test on 2 cores | <= 60 min | 66.3 min (273 passed, 1 failed; 6351c22, 2026-12-16) | reports/ci_time.csv (taskset -c 0,1) | the fan-out-of-one benches simulate each 1:2 cell with two loaded copies of itself (three cells per run); the Liberty rebuild runs on the flat extraction |
