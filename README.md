@@ -17,6 +17,10 @@ Tcl) and by building the patched copy of the kit's Magic files outside the repos
 with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
 Measured on a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`, the kit
 overlay already built), `reports/ci_time.csv`:
+- bd79455 (the emitter count in the extraction, the constraint hints), on an otherwise idle machine:
+  `make test` **2638 s (44.0 min), 282 passed, 0 failed, 114 of 114 twins caught**. Per suite (s):
+  15_bench 605, 40_sim 1089, 70_views 400, 30_twins 112, 50_abut 104, 20_cells 79, the rest under
+  70; the Liberty rebuild ran 2478 s in the background, done before 70_views needed it.
 - 1604807 (the full extraction and the fan-out-of-one benches), on an otherwise idle machine:
   `make test` 2631 s (43.9 min), 274 passed, 0 failed. Per suite (s): 15_bench 537, 40_sim 958,
   70_views 643, 50_abut 84, 30_twins 118, 20_cells 78, the rest under 70; the Liberty rebuild ran
