@@ -248,7 +248,8 @@ proc cons_job {corner temp i j kind ddir sp} {
 # A wrong hint costs two runs and changes no result (the twin in tests/suite/70_views.tcl).
 array set HINT {}
 set hint_stats [dict create proved 0 refuted 0]
-# one run at offset x; cb gets {ok} appended (ok: the latch holds the value the kind asks for)
+# one run at offset x (run folder <kind>_<edge>_<ddir>_<i>_<j>_<tag>), for the bisection and the hints;
+# cb gets {corner temp i j kind ddir sp x ok} appended (ok: the latch holds the value the kind asks for)
 proc cons_probe {corner temp i j kind ddir sp x tag cb} {
     global SLEWS
     set init [expr {$ddir eq "rise" ? 0 : 1}]
@@ -316,43 +317,37 @@ proc cons_pass {kind init vend} {
     return [expr {$want ? $vend > 0 : $vend < 0}]
 }
 proc cons_step {corner temp i j kind ddir sp x} {
-    global SLEWS RES
+    set g [dict get $sp edge],$kind,$ddir,$i,$j
+    dict incr ::B($corner/$temp,$g) n
+    cons_probe $corner $temp $i $j $kind $ddir $sp $x [dict get $::B($corner/$temp,$g) n] cons_next
+}
+# the bracket and bisection after a run at offset x that passed (ok) or failed
+proc cons_next {corner temp i j kind ddir sp x ok} {
     set key $corner/$temp
     set g [dict get $sp edge],$kind,$ddir,$i,$j
-    set init [expr {$ddir eq "rise" ? 0 : 1}]
-    dict incr ::B($key,$g) n
-    set off [expr {$kind eq "setup" ? -$x : $x}]
-    set deck [[dict get $sp deck]_cons_deck $corner $temp [lindex $SLEWS $j] [lindex $SLEWS $i] $init $off $sp]
-    set dir [file join $::rundir ${corner}_T$temp ${kind}_[dict get $sp edge]_${ddir}_${i}_${j}_[dict get $::B($key,$g) n]]
-    vx::sim $dir $deck [list apply {{corner temp i j kind ddir sp x dir res} {
-        set key $corner/$temp
-        set g [dict get $sp edge],$kind,$ddir,$i,$j
-        set b $::B($key,$g)
-        set init [expr {$ddir eq "rise" ? 0 : 1}]
-        set ok [cons_pass $kind $init [dict get $res vend]]
-        set ph [dict get $b phase]
-        if {$ph in {lo hi} && ($ph eq "lo") == $ok} {
-            # the boundary is outside the bracket: widen it, or stop where no latch of this kind belongs
-            set w [expr {2*[dict get $b w]}]
-            if {$w > [cons_wmax $sp]*1.0001} {
-                puts stderr "error: $key $g [expr {$ok ? "passes at the lowest" : "fails at the highest"}] offset [expr {$x*1e12}] ps (the deck's bracket limit)"; exit 3
-            }
-            cons_bracket $corner $temp $i $j $kind $ddir $sp $w; return
+    set b $::B($key,$g)
+    set ph [dict get $b phase]
+    if {$ph in {lo hi} && ($ph eq "lo") == $ok} {
+        # the boundary is outside the bracket: widen it, or stop where no latch of this kind belongs
+        set w [expr {2*[dict get $b w]}]
+        if {$w > [cons_wmax $sp]*1.0001} {
+            puts stderr "error: $key $g [expr {$ok ? "passes at the lowest" : "fails at the highest"}] offset [expr {$x*1e12}] ps (the deck's bracket limit)"; exit 3
         }
-        if {$ph eq "lo"} {
-            dict set b phase hi; set ::B($key,$g) $b
-            cons_step $corner $temp $i $j $kind $ddir $sp [dict get $b hi]; return
-        }
-        if {$ph eq "hi"} {
-            dict set b phase bis
-        } else {
-            if {$ok} { dict set b hi $x } else { dict set b lo $x }
-        }
-        set ::B($key,$g) $b
-        set lo [dict get $b lo]; set hi [dict get $b hi]
-        if {$hi - $lo <= $::RES*1.0001} { set ::R($key,cons,$g) $hi; return }
-        cons_step $corner $temp $i $j $kind $ddir $sp [expr {($lo+$hi)/2.0}]
-    }} $corner $temp $i $j $kind $ddir $sp $x]
+        cons_bracket $corner $temp $i $j $kind $ddir $sp $w; return
+    }
+    if {$ph eq "lo"} {
+        dict set b phase hi; set ::B($key,$g) $b
+        cons_step $corner $temp $i $j $kind $ddir $sp [dict get $b hi]; return
+    }
+    if {$ph eq "hi"} {
+        dict set b phase bis
+    } else {
+        if {$ok} { dict set b hi $x } else { dict set b lo $x }
+    }
+    set ::B($key,$g) $b
+    set lo [dict get $b lo]; set hi [dict get $b hi]
+    if {$hi - $lo <= $::RES*1.0001} { set ::R($key,cons,$g) $hi; return }
+    cons_step $corner $temp $i $j $kind $ddir $sp [expr {($lo+$hi)/2.0}]
 }
 # the demux's constraint runs once its function is known: one per sampling edge, at the first
 # index point only (the tables are scalar: these runs cost five latches each)

@@ -9,3 +9,5 @@ proc npn_nx::of_mag {mag} {
     foreach {- n inst} [regexp -all -inline -line {^use\s+ulx_npn_nx(\d+)\s+(\S+)} $t] { dict set r $inst $n }
     return $r
 }
+# the layout instance of an extracted npn13G2, X<inst>.<k> (flow/pex_clean.tcl names them so)
+proc npn_nx::inst {dev} { return [string range $dev 1 [string last . $dev]-1] }

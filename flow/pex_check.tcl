@@ -6,11 +6,13 @@
 #  - the cell's npn13G2 devices sit in its own subcircuit (a flat extraction) and each terminal is
 #    a point of its own (<inst>.B|C|E) with at least one resistor: a terminal on the net's name
 #    hangs beside the wire instead of at its end, without the wire's series resistance.
-#  - with the cell's .mag: every npn13G2 carries the Nx of its layout instance (ulx_npn_nx<N>;
-#    Magic extracts one emitter's size whatever the count, flow/pex_clean.tcl writes it).
-# Usage: tclsh flow/pex_check.tcl <netlist> <cell> ?<cell.mag>?  -> "PEX CHECK PASS <cell>: ..." or exit 1
+#  - every npn13G2 carries the Nx of its layout instance in the cell's .mag (ulx_npn_nx<N>; Magic
+#    extracts one emitter's size whatever the count, flow/pex_clean.tcl writes it).
+# Usage: tclsh flow/pex_check.tcl <netlist> <cell> <cell.mag>  -> "PEX CHECK PASS <cell>: ..." or exit 1
 lassign $argv f cell mag
 if {![file readable $f]} { puts stderr "error: no netlist $f"; exit 2 }
+if {![file readable $mag]} { puts stderr "error: no layout '$mag' (the npn13G2 emitter counts)"; exit 2 }
+source [file join [file dirname [file normalize [info script]]] npn_nx.tcl]
 set fh [open $f]; set text [read $fh]; close $fh
 # logical lines of the cell's subcircuit (continuations joined)
 set lines {}; set in 0; set ports {}
@@ -49,14 +51,11 @@ foreach t $lines {
     }
 }
 set bad {}
-if {$mag ne ""} {
-    source [file join [file dirname [file normalize [info script]]] npn_nx.tcl]
-    set want [npn_nx::of_mag $mag]
-    foreach {dev nx} $npnnx {
-        set inst [string range $dev 1 [string last . $dev]-1]
-        if {![dict exists $want $inst]} { lappend bad "npn13G2 $dev: no ulx_npn_nx<N> instance $inst in the layout"; continue }
-        if {$nx ne [dict get $want $inst]} { lappend bad "npn13G2 $dev has Nx '$nx', its layout instance $inst has Nx [dict get $want $inst]" }
-    }
+set want [npn_nx::of_mag $mag]
+foreach {dev nx} $npnnx {
+    set inst [npn_nx::inst $dev]
+    if {![dict exists $want $inst]} { lappend bad "npn13G2 $dev: no ulx_npn_nx<N> instance $inst in the layout"; continue }
+    if {$nx ne [dict get $want $inst]} { lappend bad "npn13G2 $dev has Nx '$nx', its layout instance $inst has Nx [dict get $want $inst]" }
 }
 if {!$nnpn} { lappend bad "no npn13G2 in the subcircuit of $cell itself: the extraction is not flat" }
 foreach n [lsort -unique $npnterms] {
@@ -80,4 +79,4 @@ if {[llength $bad]} {
     foreach b [lrange $bad 0 9] { puts stderr "  $b" }
     exit 1
 }
-puts "PEX CHECK PASS $cell: [array size parent] nodes, every node on a DC path, every device terminal wired[expr {$mag ne "" ? ", every npn13G2 with its layout's Nx" : ""}]"
+puts "PEX CHECK PASS $cell: [array size parent] nodes, every node on a DC path, every device terminal wired, every npn13G2 with its layout's Nx"

@@ -56,7 +56,7 @@ foreach l $lines {
         set n [npn_name [lrange $w 1 3] count]
         if {$n ne ""} {
             lset w 0 $n; incr nnamed
-            set inst [string range $n 1 [string last . $n]-1]
+            set inst [npn_nx::inst $n]
             if {![dict exists $nxof $inst]} { puts stderr "error: $f: npn13G2 $inst is no ulx_npn_nx<N> instance of $mag"; exit 1 }
             if {[lsearch -glob $w Nx=*] >= 0} { puts stderr "error: $f: npn13G2 $inst already has an Nx"; exit 1 }
             lappend w Nx=[dict get $nxof $inst]
