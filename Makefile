@@ -56,7 +56,7 @@ ulx-lock:
 	if [ $$rc = 75 ]; then echo "make: waiting for another run on $(CELL) to finish (lock $(B)/.lock)"; $(call IN_LOCK,); rc=$$?; fi; exit $$rc
 else
 
-.PHONY: unmet release default all test kit gds drc drc-batch lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor FORCE
+.PHONY: chain unmet release default all test kit gds drc drc-batch lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor FORCE
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -64,6 +64,7 @@ default: cells-all
 cells-all: kit
 	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c all || exit 1; done
 	tclsh $(ROOT)/flow/report_index.tcl $(CELLS)
+	$(MAKE) --no-print-directory chain
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory unmet
 else
@@ -129,9 +130,12 @@ RUN_CELL = tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $(B)/$(CELL).
 
 sim: check-cell drc lvs $(B)/results.json
 	@tclsh $(ROOT)/flow/verdict.tcl sim $(B)/results.json
-# every params.tcl: a cell's params may source another's (the divider takes the latch's)
-$(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(wildcard $(CELLS_DIR)/*/params.tcl)
-	$(RUN_CELL) -out $@
+# every params.tcl: a cell's params may source another's (the divider takes the latch's).
+# A buffer's fan-out-of-one load is another library cell (params.tcl fo1_load): its extraction is
+# brought up to date first (under that cell's own lock) and is a prerequisite once it exists.
+FO1_LOAD = $(if $(CELL),$(shell tclsh $(ROOT)/flow/fo1_load.tcl $(CELLS_DIR)/$(CELL)/params.tcl 2>/dev/null))
+$(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(wildcard $(CELLS_DIR)/*/params.tcl) $(if $(FO1_LOAD),$(wildcard $(BUILD)/$(FO1_LOAD)/$(FO1_LOAD).pex.spice))
+	$(if $(FO1_LOAD),ULX_LOCK_HELD= $(MAKE) --no-print-directory CELL=$(FO1_LOAD) pex >/dev/null &&) $(RUN_CELL) -out $@
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(B)/report_cell
 
 # The kit's own CMOS cells (sg13g2_dfrbp_1 divider, sg13g2_dlhq_1 latch) at 1.2 V, for comparison.
@@ -178,6 +182,15 @@ drc-batch: kit
 	for c in $(CELLS); do \
 	    tclsh $(ROOT)/flow/verdict.tcl drc $(BUILD)/drc_batch/$$c/drc.json >/dev/null 2>&1 && cp $(BUILD)/drc_batch/$$c/drc.json $(BUILD)/$$c/drc.json; \
 	done; exit $$rc
+
+# The divider chain of library cells (bench/chain.tcl): ÷2 -> level shift -> ÷2 -> level shift -> ÷2,
+# every cell its extraction. CHAIN_RATES=reports/chain.csv re-proves the committed brackets (make test);
+# empty: the full search, which writes reports/chain.csv and reports/chain.md.
+CHAIN_CELLS  = ulx_ecl_div2 ulx_ecl_lshift_1
+CHAIN_RATES ?=
+chain: kit
+	@for c in $(CHAIN_CELLS); do $(MAKE) --no-print-directory CELL=$$c pex || exit 1; done
+	tclsh $(ROOT)/bench/chain.tcl -build $(BUILD) -jobs $(JOBS) -out $(BUILD)/chain/results.json $(if $(CHAIN_RATES),-verify $(abspath $(CHAIN_RATES)),$(if $(filter $(ROOT)/build,$(BUILD)),-csv $(ROOT)/reports/chain.csv -md $(ROOT)/reports/chain.md))
 
 # The one list of unmet figures, from the results of the cells simulated in this build.
 unmet:

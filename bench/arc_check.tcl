@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # arc_check.tcl -- re-simulates one arc of a cell on its extracted netlist and compares it with the
 # Liberty table: the clock-to-output arc (CK -> first output, its timing_type edge) at the last
-# point of the table index (largest slew and load), cell_rise and cell_fall.
+# point of the table index (largest slew and load), cell_rise and cell_fall; a cell without a clock
+# (a buffer or level shifter) its data arc (D -> first output, combinational) instead.
 #
 #  tclsh bench/arc_check.tcl -cell <cell> -netlist build/<cell>/<cell>.pex.spice -lib lib/ulvex_hbt_typ_27C.lib
 #        [-params cells/<cell>/params.tcl] [-out dir] [-tol 0.10]
@@ -34,12 +35,16 @@ file delete -force $out
 vx::init $cell $opt(-netlist) $opt(-params) $out
 if {[catch {lib::cell $L $cell} C]} { vx::die "$cell is not in $opt(-lib)" }
 set opin [lindex $vx::outputs 0 0]
-set arcs [lib::timings [lib::pin $C $opin] CK *_edge]
-if {[llength $arcs] != 1} { vx::die "$cell: [llength $arcs] clock arcs CK -> $opin in $lname" }
+set rel [expr {"CK" in $vx::pins ? "CK" : "D"}]
+set arcs [lib::timings [lib::pin $C $opin] $rel [expr {$rel eq "CK" ? "*_edge" : "*"}]]
+if {[llength $arcs] != 1} { vx::die "$cell: [llength $arcs] arcs $rel -> $opin in $lname" }
 set arc [lindex $arcs 0]
 set ttype [lib::attr $arc timing_type]
-set slews [lib::template_index $L ulx_delay index_1]
-set loads [lib::template_index $L ulx_delay index_2]
+if {$ttype eq ""} { set ttype combinational }
+# the index of the arc's own table template (a buffer's load index is longer than a latch's)
+set tpl [lindex [dict get [lindex [lib::sub $arc cell_rise] 0] args] 0]
+set slews [lib::template_index $L $tpl index_1]
+set loads [lib::template_index $L $tpl index_2]
 set slew [lindex $slews end]; set load [lindex $loads end]
 set tab_r [lindex [lib::table $arc cell_rise] end end]
 set tab_f [lindex [lib::table $arc cell_fall] end end]
@@ -50,7 +55,10 @@ set N 8
 set e [expr {$slew*1e-12/0.6}]
 set st "VCR cr 0 PULSE(1 0 [format %.4e [expr {$T/4-$e/2}]] [format %.4e $e] [format %.4e $e] [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
 set ic {}
-if {[lsearch -exact $vx::pins D] >= 0} {
+if {$rel eq "D"} {
+    # no clock: the data pair alone, a square wave of period T
+    set st "VDR dr 0 PULSE(0 1 [format %.4e [expr {$T/4-$e/2}]] [format %.4e $e] [format %.4e $e] [format %.4e [expr {$T/2-$e}]] [format %.4e $T])\n"
+} elseif {[lsearch -exact $vx::pins D] >= 0} {
     append st "VDR dr 0 PULSE(0 1 [format %.4e [expr {$T/2-$e/2}]] [format %.4e $e] [format %.4e $e] [format %.4e [expr {$T-$e}]] [format %.4e [expr {2*$T}]])\n"
 } else {
     foreach pr $vx::outputs { lassign $pr p n; lappend ic [vx::net $p] [expr {-$vx::sw}] [vx::net $n] 0 }
@@ -61,14 +69,16 @@ vx::wait
 
 set cols [vx::readdat [file join $out spice tran.dat]]
 set tl [vx::col $cols time]
-set ck [vx::diff $cols {CK CKN}]
+set ck [vx::diff $cols [expr {$rel eq "CK" ? {CK CKN} : {D DN}}]]
 set y [vx::diff $cols [lindex $vx::outputs 0]]
 set dir [expr {$ttype eq "rising_edge" ? 1 : -1}]
 set rs {}; set fs {}
 foreach c [vx::crossings $tl $ck 0.05] {
     lassign $c t d
-    if {$d != $dir || $t < $T} continue
-    set to [vx::cross $tl $y 0 0 $t [expr {$t+$T/2}]]
+    # a data arc: every input edge, the output crossing searched from the start of the input ramp
+    # (a follower's output pair can cross before its input pair, as bench/char_cell.tcl measures it)
+    if {($rel eq "CK" && $d != $dir) || $t < $T} continue
+    set to [vx::cross $tl $y 0 0 [expr {$rel eq "CK" ? $t : $t-$e/2}] [expr {$t+$T/2}]]
     if {$to eq ""} continue
     set after [vx::interp $tl $y [expr {$t+$T/2-1e-12}]]
     if {$after > 0} { lappend rs [expr {($to-$t)*1e12}] } else { lappend fs [expr {($to-$t)*1e12}] }
@@ -82,6 +92,6 @@ foreach w {rise fall} s [list $sim_r $sim_f] t [list $tab_r $tab_f] {
     lappend msg [format "cell_%s table %.2f ps, re-simulated %.2f ps (%+.1f %%)" $w $t $s [expr {100*$dev}]]
     if {abs($dev) > $opt(-tol)} { lappend bad $w }
 }
-set head "$cell $lname CK -> $opin ($ttype) at slew $slew ps, load $load fF:"
+set head "$cell $lname $rel -> $opin ($ttype) at slew $slew ps, load $load fF:"
 if {[llength $bad]} { puts "ARC FAIL $head [join $msg {; }]; off by more than [expr {100*$opt(-tol)}] %: [join $bad {, }]"; exit 1 }
 puts "ARC PASS $head [join $msg {; }]"

@@ -44,7 +44,9 @@ set ulx::maxjobs $opt(-jobs)
 # ------------------------------------------------------------------ index (shared by every cell)
 # input slew (20-80 %, ps) and output load (fF per output pin)
 set SLEWS {5 20}
-set LOADS {2 10}
+# a buffer or level shifter drives the fan-out of the tree (up to four demux2 clock pairs, 4 x 57 fF,
+# and wire): its load index reaches 250 fF; the other cells drive one input pair
+set LOADS [expr {$vx::kind eq "buf" ? {2 10 50 250} : {2 10}}]
 set RES 0.5e-12    ;# constraint bisection resolution
 
 proc edge_of {slew_ps} { return [expr {$slew_ps*1e-12/0.6}] }
@@ -53,7 +55,9 @@ proc f2 {v} { return [format %.2f $v] }
 # ------------------------------------------------------------------ measurements of one transient
 # events: list of {t pin} (pin D or CK: the input pair whose ramp is centred at t); returns for each
 # event that moves an output pair: {event_index outpair dir delay_s trans_s energy_j}
-proc analyse {dir events tstop edge {tskip 0}} {
+# early: how long before an input's zero crossing an output crossing still counts (a follower's
+# output pair can cross before its input pair: a negative delay)
+proc analyse {dir events tstop edge {tskip 0} {early 0}} {
     set cols [vx::readdat [file join $dir tran.dat]]
     set tl [vx::col $cols time]
     set iv [vx::col $cols i(vee)]
@@ -69,7 +73,7 @@ proc analyse {dir events tstop edge {tskip 0}} {
             if {$te < $tskip} continue
             set a [expr {$te-$edge/2-1e-12}]
             set b [expr {$k+1 < $n ? [lindex $events $k+1 0]-$edge/2-1e-12 : $tstop}]
-            set tc [vx::cross $tl $y 0 0 $te $b]
+            set tc [vx::cross $tl $y 0 0 [expr {$te-$early}] $b]
             if {$tc eq ""} continue
             set v0 [vx::interp $tl $y $a]; set v1 [vx::interp $tl $y $b]
             if {$v0*$v1 >= 0} continue
@@ -91,6 +95,16 @@ proc latch_arc_deck {corner temp slew load} {
     set st [vx::pwl cr 1 [lmap x $ev {expr {[lindex $x 1] eq "CK" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e]
     append st [vx::pwl dr 0 [lmap x $ev {expr {[lindex $x 1] eq "D" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e]
     set tstop 850e-12
+    return [list [vx::deck $corner $temp "arc s=$slew l=$load" $st -load $load -control [vx::tran_control $tstop 0.5e-12]] \
+        [lmap x $ev {lrange $x 0 1}] $tstop $e]
+}
+# buffer / level shifter (no clock): D toggles every 200 ps from low (the output settles at 250 fF),
+# four edges; every edge moves the output (a combinational arc D -> Q).
+proc buf_arc_deck {corner temp slew load} {
+    set e [edge_of $slew]
+    set ev {{200e-12 D 1} {400e-12 D 0} {600e-12 D 1} {800e-12 D 0}}
+    set st [vx::pwl dr 0 [lmap x $ev {list [lindex $x 0] [lindex $x 2]}] $e]
+    set tstop 1000e-12
     return [list [vx::deck $corner $temp "arc s=$slew l=$load" $st -load $load -control [vx::tran_control $tstop 0.5e-12]] \
         [lmap x $ev {lrange $x 0 1}] $tstop $e]
 }
@@ -202,12 +216,15 @@ proc arc_jobs {corner temp} {
             set skip 0
             if {$vx::kind eq "latch"} {
                 lassign [latch_arc_deck $corner $temp [lindex $SLEWS $i] [lindex $LOADS $j]] deck ev tstop e
+            } elseif {$vx::kind eq "buf"} {
+                lassign [buf_arc_deck $corner $temp [lindex $SLEWS $i] [lindex $LOADS $j]] deck ev tstop e
+                set skip 0
             } else {
                 lassign [clock_arc_deck $corner $temp [lindex $SLEWS $i] [lindex $LOADS $j]] deck ev tstop e skip
             }
             set dir [file join $::rundir ${corner}_T$temp arc_${i}_$j]
             vx::sim $dir $deck [list apply {{key i j ev tstop e skip dir res} {
-                foreach m [analyse $dir $ev $tstop $e $skip] {
+                foreach m [analyse $dir $ev $tstop $e $skip [expr {$vx::kind eq "buf" ? $e/2 : 0}]] {
                     lassign $m k pr d delay tr en
                     lassign [lindex $ev $k] te pin
                     if {$te < $skip} continue
@@ -371,7 +388,9 @@ proc cap_jobs {corner temp} {
     foreach pr $vx::inputs {
         foreach p $pr {
             foreach {dr cr} {0 1 1 1 0 0 1 0} {
-                if {$vx::kind ne "latch" && $vx::kind ne "demux2" && $dr} continue
+                # a divider has no data (dr), a buffer no clock (cr): one state of the missing input
+                if {$vx::kind ne "latch" && $vx::kind ne "demux2" && $vx::kind ne "buf" && $dr} continue
+                if {$vx::kind eq "buf" && !$cr} continue
                 set st "VDR dr 0 $dr\nVCR cr 0 $cr\n"
                 set ns {}
                 if {$vx::kind eq "latch"} { set ns [list q [expr {$dr ? 0 : -$vx::sw}] qn [expr {$dr ? -$vx::sw : 0}]] }

@@ -46,15 +46,23 @@ set T [expr {$opt(-period_ps)*1e-12}]
 set N $opt(-cycles)
 set seed 12345
 proc rnd {} { set ::seed [expr {(1103515245*$::seed + 12345) % 2147483648}]; return [expr {($::seed >> 16) & 1}] }
-# events: {t pin value}; CK high first half of each cycle, starts high
+# events: {t pin value}; CK high first half of each cycle, starts high. A cell without a clock (a
+# buffer, level shifter) gets data alone: a new random bit every half cycle, in its middle.
 set ev {}
-for {set k 0} {$k < $N} {incr k} {
+set hasCK [expr {[lsearch -exact $vx::pins CK] >= 0}]
+for {set k 0} {$hasCK && $k < $N} {incr k} {
     lappend ev [list [expr {($k+0.5)*$T}] CK 0]
     lappend ev [list [expr {($k+1)*$T}] CK 1]
 }
 set d0 [rnd]
 set hasD [expr {[lsearch -exact $vx::pins D] >= 0}]
-if {$hasD} {
+if {$hasD && !$hasCK} {
+    set d $d0
+    for {set k 0} {$k < 2*$N} {incr k} {
+        set nd [rnd]
+        if {$nd != $d} { lappend ev [list [expr {($k + 0.5)*$T/2}] D $nd]; set d $nd }
+    }
+} elseif {$hasD} {
     set d $d0
     for {set k 0} {$k < $N} {incr k} {
         set nd [rnd]; set hi [rnd]
@@ -64,7 +72,8 @@ if {$hasD} {
 set ev [lsort -real -index 0 $ev]
 set tstop [expr {$N*$T}]
 set e [expr {$opt(-slew_ps)*1e-12/0.6}]
-set st [vx::pwl cr 1 [lmap x $ev {expr {[lindex $x 1] eq "CK" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e]
+set st ""
+if {$hasCK} { set st [vx::pwl cr 1 [lmap x $ev {expr {[lindex $x 1] eq "CK" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e] }
 if {$hasD} { append st [vx::pwl dr $d0 [lmap x $ev {expr {[lindex $x 1] eq "D" ? [list [lindex $x 0] [lindex $x 2]] : [continue]}}] $e] }
 # sequential cells without data start from a stated state (the model's iq = 0, Q low)
 set ic {}
@@ -87,7 +96,7 @@ append tb "  reg [join $inpins {, }];\n  wire [join $outs {, }];\n"
 append tb "  $cell dut ([join [lmap p [concat $inpins $outs] {string cat ".$p" "($p)"}] {, }]);\n"
 append tb "  always @([join $outs { or }]) \$display(\"EV %.3f [join [lmap o $outs {string cat %b}] {}]\", \$realtime, [join $outs {, }]);\n"
 set acts {}
-lappend acts [list 0 "CK = 1'b1; CKN = 1'b0;"]
+if {$hasCK} { lappend acts [list 0 "CK = 1'b1; CKN = 1'b0;"] }
 if {$hasD} { lappend acts [list 0 "D = 1'b$d0; DN = ~1'b$d0;"] }
 foreach x $ev { lassign $x t p v; lappend acts [list [expr {$t*1e12}] "{$p, ${p}N} = {1'b$v, ~1'b$v};"] }
 foreach t $samples { lappend acts [list [expr {$t*1e12}] "\$display(\"S %.3f [join [lmap o $outs {string cat %b}] {}]\", \$realtime, [join $outs {, }]);"] }

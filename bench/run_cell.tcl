@@ -31,6 +31,9 @@
 #  demux2: 1:2 DEMUX, PRBS7 data at 2x the clock, both outputs checked bit by bit and aligned,
 #         swing, power, headroom, max data rate by the same bisection on a sine clock
 #         (bench/demux2.tcl).
+#  buf  : buffer / level shifter (no clock): a square wave on D/DN, the output follows every half
+#         period, swing, power, headroom, D->Q delay, max toggle frequency passed by the same
+#         bisection on a sine input (bench/buf.tcl); its fo1 load is the cell params.tcl names.
 #  Exit 0 only if every run at T <= 125 C passes function, stated swing and headroom
 #  (runs above 125 C are reported only).
 set here [file dirname [file normalize [info script]]]
@@ -39,13 +42,14 @@ source [file join $here cdl2spice.tcl]
 source [file join $here limits.tcl]
 source [file join $here avalanche.tcl]
 source [file join $here demux2.tcl]
+source [file join $here buf.tcl]
 source [file join [file dirname $here] flow rates.tcl]
 
 proc die {msg} { puts stderr "run_cell: ERROR: $msg"; exit 2 }
 
 # ------------------------------------------------------------------ arguments
 array set opt {-cell "" -netlist "" -out "" -corners {hbt_typ hbt_wcs} -temps {-40 27 125 150}
-    -jobs "" -params "" -area "" -rshunt "" -fmin 10 -fmax 200 -fres 2 -check_max_temp 125 -loads {fo1 2f} -verify "" -search 1}
+    -jobs "" -params "" -area "" -rshunt "" -fmin 10 -fmax 200 -fres 2 -check_max_temp 125 -loads {fo1 2f} -verify "" -search 1 -loadnet ""}
 # tolerate a Tcl-style list typed unquoted in a shell:  -temps {-40 27 125}
 set av {}; set acc ""
 foreach a $argv {
@@ -71,7 +75,7 @@ namespace eval P [list source $opt(-params)]
 foreach v {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx} {
     if {![info exists P::$v]} { die "$opt(-params) does not set $v" }
 }
-if {$P::bench_kind ni {latch div2 demux2}} { die "unknown bench_kind '$P::bench_kind' in $opt(-params)" }
+if {$P::bench_kind ni {latch div2 demux2 buf}} { die "unknown bench_kind '$P::bench_kind' in $opt(-params)" }
 if {![file readable $opt(-netlist)]} { die "netlist not found/readable: $opt(-netlist)" }
 foreach e [list [ulx::corners_error $opt(-corners)] [ulx::temps_error $opt(-temps)]] { if {$e ne ""} { die $e } }
 if {$opt(-jobs) eq ""} { if {[catch {set opt(-jobs) [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}]} { set opt(-jobs) 2 } }
@@ -109,6 +113,7 @@ foreach line [cdl2spice::logical_lines $stext] {
 if {!$in} { die "no .subckt $cell in $opt(-netlist)" }
 set need [expr {$P::bench_kind eq "latch" ? {VCC VEE VBIAS D DN CK CKN Q QN} : {VCC VEE VBIAS CK CKN Q QN}}]
 if {$P::bench_kind eq "demux2"} { set need $demux2::pins }
+if {$P::bench_kind eq "buf"} { set need $buf::pins }
 foreach p $need { if {$p ni $pins} { die "subckt $cell lacks pin $p (pins: $pins)" } }
 foreach p $pins { if {$p ni $need} { die "subckt $cell has unexpected pin $p" } }
 # top-level net for each pin
@@ -119,6 +124,7 @@ foreach p $pins { dict set pinvec $p [expr {$pinnet($p) eq "0" ? "" : "v($pinnet
 # every npn13G2, however deep in the hierarchy: {path cvec bvec evec nx}
 if {[catch {set npns [cdl2spice::npn_hier $stext $cell xdut $pinvec]} err]} { die $err }
 if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
+if {$P::bench_kind eq "buf" && "fo1" in $opt(-loads) && [catch {buf::load_setup $rundir $opt(-netlist) $opt(-loadnet)} err]} { die $err }
 
 # ------------------------------------------------------------------ deck
 set sw [expr {$P::drive_swing_mv/1000.0}]
@@ -145,6 +151,7 @@ proc load_lines {load fck} {
         return $d
     }
     if {$::P::bench_kind eq "latch"} { error "load fo1 is not defined for a latch (it is not a stage of the tree)" }
+    if {$::P::bench_kind eq "buf"} { return [buf::load_lines] }
     lassign [ulx::bias_master] nxtail rdegen_master
     append d "* fan-out-of-one load: copies of $cell on their own supply and bias master\n"
     append d "VEEL veel 0 $vee\nIREFL 0 vbiasl ${::P::tail_target_ma}m\n"
@@ -175,8 +182,10 @@ proc deck {corner temp kind stim tstop tmax {load ""} {fck 1}} {
     append d ".include $netfile\n.temp $temp\n"
     append d [ulx::bench_supply]
     append d $stim
-    set ckl [level_ref $::P::clock_level_vbe]
-    append d "BCK ck 0 V=$ckl-$sw*(1-v(cr))\nBCKN ckn 0 V=$ckl-$sw*v(cr)\n"
+    if {"CK" in $pins} {
+        set ckl [level_ref $::P::clock_level_vbe]
+        append d "BCK ck 0 V=$ckl-$sw*(1-v(cr))\nBCKN ckn 0 V=$ckl-$sw*v(cr)\n"
+    }
     set inst "XDUT"
     foreach p $pins { append inst " $::pinnet($p)" }
     append d "$inst $cell\n"
@@ -192,6 +201,7 @@ proc deck {corner temp kind stim tstop tmax {load ""} {fck 1}} {
     set vecs {v(q) v(qn) v(ck) v(ckn) i(vee)}
     if {$::P::bench_kind eq "demux2"} { set vecs [concat $demux2::outvecs {v(ck) v(ckn) i(vee)}] }
     if {$::P::bench_kind eq "latch"} { lappend vecs v(d) v(dn) }
+    if {$::P::bench_kind eq "buf"} { set vecs [concat $buf::outvecs {i(vee)}] }
     set lets {}
     set k 0
     foreach n $npns {
@@ -443,6 +453,10 @@ proc check_log {key what res log rc} {
     }
     return 1
 }
+# the divider's or the buffer's evaluation of a run at f GHz, and its functional run
+proc kind_eval {dir f} { return [expr {$::P::bench_kind eq "buf" ? [buf::eval $dir $f] : [div_eval $dir $f]}] }
+proc func_ghz {} { return [expr {$::P::bench_kind eq "buf" ? $buf::fck_ghz : $::div_fck_ghz}] }
+proc func_stim {} { return [expr {$::P::bench_kind eq "buf" ? [buf::stim [func_ghz] pulse] : [div_stim [func_ghz] pulse]}] }
 proc tog_works {ev} {
     return [expr {[dict get $ev divides] && [dict get $ev swing_mv] >= $::P::stated_swing_mv}]
 }
@@ -532,6 +546,8 @@ proc search_probe {key load dir f} {
     set pdir $dir/${load}_$n
     if {$::P::bench_kind eq "demux2"} {
         lassign [demux2::stim $f sine $demux2::window_search] st tstop tmax bits
+    } elseif {$::P::bench_kind eq "buf"} {
+        lassign [buf::stim $f sine] st tstop tmax; set bits {}
     } else {
         lassign [div_stim $f sine] st tstop tmax; set bits {}
     }
@@ -543,7 +559,7 @@ proc search_probe {key load dir f} {
             set works [expr {[dict get $ev ok] && [dict get $ev swing_mv] >= $::P::stated_swing_mv}]
             set tr [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev errors]]
         } else {
-            if {[catch {div_eval $dir $f} ev]} { dict set ::R($key) error "analysis: $ev"; finish_one; return }
+            if {[catch {kind_eval $dir $f} ev]} { dict set ::R($key) error "analysis: $ev"; finish_one; return }
             set works [tog_works $ev]
             set tr [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev transitions]]
         }
@@ -587,15 +603,17 @@ foreach corner $opt(-corners) {
         } elseif {$P::bench_kind eq "demux2"} {
             demux2::schedule $key $corner $temp $dir
         } else {
-            # functional (pulse clock) run
-            lassign [div_stim $div_fck_ghz pulse] st tstop tmax
+            # functional run: a pulse clock (a buffer: pulse data), evaluated by the kind's own eval
+            lassign [func_stim] st tstop tmax
             incr pending
             sim $dir/func [deck $corner $temp func $st $tstop $tmax] [list apply {{key dir res log rc} {
-                if {[check_log $key func $res $log $rc] && ![catch {div_eval $dir $::div_fck_ghz} ev]} {
+                if {[check_log $key func $res $log $rc] && ![catch {kind_eval $dir [func_ghz]} ev]} {
                     dict set ::R($key) function [expr {[dict get $ev divides] ? "pass" : "fail"}]
-                    if {![dict get $ev divides]} { dict set ::R($key) function_detail "[dict get $ev transitions] output transitions in [dict get $ev expected] clock cycles" }
+                    if {![dict get $ev divides]} { dict set ::R($key) function_detail "[dict get $ev transitions] output transitions in [dict get $ev expected] [expr {$::P::bench_kind eq "buf" ? "input half periods" : "clock cycles"}]" }
                     dict set ::R($key) swing_mv [format %.1f [dict get $ev swing_mv]]
                     dict set ::R($key) power_mw [format %.3f [dict get $ev power_mw]]
+                    # a buffer's delay D->Q at its load
+                    foreach k {delay_rise_ps delay_fall_ps} { if {[dict exists $ev $k] && [dict get $ev $k] ne ""} { dict set ::R($key) $k [format %.3f [dict get $ev $k]] } }
                     merge_headroom $key [headroom $dir $key]
                 } elseif {[info exists ev]} { dict set ::R($key) error "analysis: $ev" }
                 finish_one
@@ -620,7 +638,7 @@ foreach corner $opt(-corners) {
         set checked [expr {$temp <= $opt(-check_max_temp)}]
         set get [list apply {{r k} { expr {[dict exists $r $k] ? [dict get $r $k] : ""} }}]
         set tog ""
-        if {$P::bench_kind eq "div2"} { set tog [lindex [search_result $r $headload] 0] }
+        if {$P::bench_kind in {div2 buf}} { set tog [lindex [search_result $r $headload] 0] }
         set fn [{*}$get $r function]; if {$fn eq ""} { set fn fail }
         set hr pass
         set why {}
@@ -640,7 +658,10 @@ foreach corner $opt(-corners) {
         if {$P::bvceo_exception_re ne ""} { append j " \"exception_vce_max_v\": [jnum [f4 [{*}$get $r h_xvce]]], \"exception_vce_dev\": [jstr [{*}$get $r h_xvce_dev]], \"aval_max_ua\": [jnum [f4 [{*}$get $r h_igc]]], \"aval_dev\": [jstr [{*}$get $r h_igc_dev]],"}
         append j " \"vcb_max_v\": [jnum [f4 [{*}$get $r h_vcb]]], \"vcb_max_dev\": [jstr [{*}$get $r h_vcb_dev]],"
         append j " \"ic_max_ma_per_emitter\": [jnum [f4 [{*}$get $r h_ic]]], \"ic_max_dev\": [jstr [{*}$get $r h_ic_dev]], \"headroom\": [jstr $hr]"
-        if {$P::bench_kind eq "div2"} {
+        if {$P::bench_kind eq "buf"} {
+            append j ", \"delay_rise_ps\": [jnum [{*}$get $r delay_rise_ps]], \"delay_fall_ps\": [jnum [{*}$get $r delay_fall_ps]]"
+        }
+        if {$P::bench_kind in {div2 buf}} {
             # the headline load's search is "toggle_search"; each load's rate and search by name
             append j ", \"load\": [jstr $headload]"
             foreach l $opt(-loads) {
@@ -657,6 +678,7 @@ foreach corner $opt(-corners) {
         set togtxt [join [lmap l $opt(-loads) {format "toggle(%s) %7s GHz" $l [lindex [search_result $r $l] 0]}] "  "]
         if {$P::bench_kind eq "demux2"} { set togtxt [join [lmap l $opt(-loads) {format "rate(%s) %7s Gb/s" $l [demux2::rate_of $r $l]}] "  "] }
         if {$P::bench_kind eq "latch"} { set togtxt "load 2f" }
+        if {$P::bench_kind eq "buf"} { append togtxt "  delay D->Q rise/fall [{*}$get $r delay_rise_ps]/[{*}$get $r delay_fall_ps] ps" }
         puts [format "%-8s %5s C  %-4s swing %6s mV  power %7s mW  %s  func %-4s  Vce %s V (%s) Vcb %s V  Ic %s mA/em%s" \
             $corner $temp $status $swing [{*}$get $r power_mw] $togtxt $fn [f4 [{*}$get $r h_vce]] [{*}$get $r h_vce_dev] \
             [f4 [{*}$get $r h_vcb]] [f4 [{*}$get $r h_ic]] [expr {$checked ? "" : "  (report only)"}]]
@@ -669,7 +691,7 @@ foreach corner $opt(-corners) {
 set json "{\n  \"cell\": [jstr $cell],\n  \"netlist\": [jstr [file normalize $opt(-netlist)]],\n  \"area_um2\": [jnum $opt(-area)],\n"
 append json "  \"stated_swing_mv\": $P::stated_swing_mv,\n  \"check_max_temp_c\": $opt(-check_max_temp),\n"
 append json "  \"limits\": {\"bvceo_exception_re\": [jstr $P::bvceo_exception_re], \"aval_max_ua\": $limit(aval_max_ua), \"bvceo_v\": $limit(bvceo_v), \"bvcbo_v\": $limit(bvcbo_v), \"icmax_ma_per_emitter\": $limit(icmax_ma_per_emitter)},\n"
-append json "  \"bench\": {\"tail_ref_ma\": $P::tail_target_ma, \"drive_swing_mv\": $P::drive_swing_mv, \"vee_v\": $P::vee_v, \"res_corner\": \"res_typ\", \"fmin_ghz\": $opt(-fmin), \"fmax_ghz\": $opt(-fmax), \"fres_ghz\": $opt(-fres), \"loads\": \[[join [lmap l $opt(-loads) {jstr $l}] {, }]\], \"headline_load\": [jstr $headload], \"jobs\": $opt(-jobs), \"elapsed_s\": $elapsed, \"numeric_retries\": $retries, \"rshunt\": [jnum $opt(-rshunt)]},\n"
+append json "  \"bench\": {\"tail_ref_ma\": $P::tail_target_ma, \"drive_swing_mv\": $P::drive_swing_mv, \"vee_v\": $P::vee_v, \"res_corner\": \"res_typ\", \"fmin_ghz\": $opt(-fmin), \"fmax_ghz\": $opt(-fmax), \"fres_ghz\": $opt(-fres), \"loads\": \[[join [lmap l $opt(-loads) {jstr $l}] {, }]\], \"headline_load\": [jstr $headload],[expr {$P::bench_kind eq "buf" && [llength $buf::load] ? " \"fo1_load\": [jstr $buf::load]," : ""}] \"jobs\": $opt(-jobs), \"elapsed_s\": $elapsed, \"numeric_retries\": $retries, \"rshunt\": [jnum $opt(-rshunt)]},\n"
 append json "  \"pass\": [expr {[llength $failures] ? "false" : "true"}],\n"
 append json "  \"runs\": \[\n[join $runs ",\n"]\n  \]\n}\n"
 ulx::write_atomic $outfile $json

@@ -46,7 +46,7 @@ proc vx::init {cell netlist params rundir} {
     set vx::kind $::P::bench_kind
     set err [ulx::bench_levels]
     if {$err ne ""} { die "$params: $err" }
-    if {$vx::kind ni {latch div2 demux2}} { die "unknown bench_kind '$vx::kind' in $params (latch, div2, demux2)" }
+    if {$vx::kind ni {latch div2 demux2 buf}} { die "unknown bench_kind '$vx::kind' in $params (latch, div2, demux2, buf)" }
     if {![file readable $netlist]} { die "netlist not found: $netlist (run make CELL=$cell pex)" }
     file mkdir $rundir
     if {[catch {set stext [cdl2spice::convert [ulx::readfile $netlist] VEE]} err]} { die $err }
@@ -64,6 +64,7 @@ proc vx::init {cell netlist params rundir} {
     set need(latch)  {VCC VEE VBIAS D DN CK CKN Q QN}
     set need(div2)   {VCC VEE VBIAS CK CKN Q QN}
     set need(demux2) {VCC VEE VBIAS D DN CK CKN Q0 Q0N Q1 Q1N}
+    set need(buf)    {VCC VEE VBIAS D DN Q QN}
     foreach p $need($vx::kind) { if {$p ni $pins} { die "subckt $cell lacks pin $p (pins: $pins)" } }
     foreach p $pins { if {$p ni $need($vx::kind)} { die "subckt $cell has unexpected pin $p for a $vx::kind" } }
     set inputs {}

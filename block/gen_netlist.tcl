@@ -12,6 +12,9 @@
 #     latch  : retimes the data with the clock              D=data   CK=clock -> R
 #     demux2 : 1:2 demultiplexes the retimed data            D=R      CK=clock -> Q0 Q1 (block outputs)
 #     div2   : halves the clock                              CK=clock         -> the next family's clock
+#     buf    : each buffer / level shifter of the family     D=the divided clock (the clock without a
+#              divider) -> a block output: the divided clock at the buffer's level and drive, for a
+#              next stage of the same family (an ECL clock input sits two Vbe below VCC)
 #   A later family (CML, half rate) is clocked by the divided clock of the family before (an ECL
 #   follower output sits one Vbe below VCC, the CML clock level). Its data is its own divider's output
 #   (CML level), retimed by its latch and split by its demux2 -- the quarter-rate clock phases of the
@@ -29,7 +32,7 @@ if {$opt(-twin) ni {"" vbias_vee}} { ulx::die "gen_netlist: unknown twin '$opt(-
 # family -> rails. VCC is shared.
 set rails {cml {VEE VEE VBIAS VBIAS} ecl {VEE VEE VBIAS VBIAS_ECL}}
 set family_order {ecl cml}
-set kinds {latch demux2 div2}
+set kinds {latch demux2 div2 buf}
 
 # --- read the cells ----------------------------------------------------------------------------
 set cells {}
@@ -54,10 +57,12 @@ foreach d [lsort [glob -nocomplain -type d [file join $opt(-cells) ulx_*]]] {
     if {![regexp -line -nocase "^\\.SUBCKT\\s+$c\\s+(.*)$" $cdl -> pins]} { ulx::die "gen_netlist: $c.cdl has no .SUBCKT $c" }
     set pins [string trim $pins]
     foreach p {VCC VEE VBIAS} { if {$p ni $pins} { ulx::die "gen_netlist: $c has no $p pin" } }
-    if {[dict exists $cells $fam $kind]} {
-        ulx::die "gen_netlist: two $fam cells of kind $kind ([dict get $cells $fam $kind cell], $c): the block uses one of each kind"
+    # one cell of each clocked kind per family; every buffer of the family (key buf:<cell>)
+    set key [expr {$kind eq "buf" ? "buf:$c" : $kind}]
+    if {[dict exists $cells $fam $key]} {
+        ulx::die "gen_netlist: two $fam cells of kind $kind ([dict get $cells $fam $key cell], $c): the block uses one of each kind"
     }
-    dict set cells $fam $kind [dict create cell $c pins $pins cdl $cdl]
+    dict set cells $fam $key [dict create cell $c pins $pins cdl $cdl]
 }
 if {![dict size $cells]} { ulx::die "gen_netlist: no cell with a layout in $opt(-cells)" }
 
@@ -77,7 +82,7 @@ foreach fam $family_order {
     set divout ""
     if {"div2" in $have} {
         set divout [string toupper $fam]_CKDIV2
-        lappend insts [dict create name u_${fam}_div2 fam $fam cell [dict get $fc div2 cell] sig [list CK $clk Q $divout]]
+        lappend insts [dict create name u_${fam}_div2 fam $fam kind div2 cell [dict get $fc div2 cell] sig [list CK $clk Q $divout]]
         lappend gen_clocks [list u_${fam}_div2 $divout $clk]
         lappend consumed $clk
     }
@@ -85,17 +90,24 @@ foreach fam $family_order {
     set d $data
     if {"latch" in $have} {
         set r [string toupper $fam]_RETIMED
-        lappend insts [dict create name u_${fam}_latch fam $fam cell [dict get $fc latch cell] sig [list D $d CK $clk Q $r]]
+        lappend insts [dict create name u_${fam}_latch fam $fam kind latch cell [dict get $fc latch cell] sig [list D $d CK $clk Q $r]]
         lappend consumed $d $clk
         set d $r
     }
     if {"demux2" in $have} {
         set o [string toupper $fam]_DOUT
-        lappend insts [dict create name u_${fam}_demux2 fam $fam cell [dict get $fc demux2 cell] sig [list D $d CK $clk Q0 ${o}0 Q1 ${o}1]]
+        lappend insts [dict create name u_${fam}_demux2 fam $fam kind demux2 cell [dict get $fc demux2 cell] sig [list D $d CK $clk Q0 ${o}0 Q1 ${o}1]]
         lappend consumed $d $clk
         set d ${o}0
     }
     set data $d
+    foreach key [lsort [lsearch -all -inline $have buf:*]] {
+        set c [dict get $fc $key cell]
+        set sfx [regsub {^ulx_[a-z]+_} $c ""]
+        set src [expr {$divout ne "" ? $divout : $clk}]
+        lappend insts [dict create name u_${fam}_$sfx fam $fam kind buf cell $c sig [list D $src Q [string toupper ${fam}_$sfx]]]
+        lappend consumed $src
+    }
     if {$divout ne ""} { set clk $divout }
     set first 0
 }
@@ -242,9 +254,9 @@ foreach fam {cml ecl} {
     if {![dict exists $cells $fam]} continue
     set r {}
     foreach in $insts { if {[dict get $in fam] eq $fam} { lappend r [list [dict get $in name] [dict get $in cell]] } }
-    # signal order: latch, demux2, div2
+    # signal order: latch, demux2, div2, the buffers
     set ord {}
-    foreach kind $kinds { foreach x $r { if {[string match *_$kind [lindex $x 0]]} { lappend ord $x } } }
+    foreach kind $kinds { foreach in $insts { if {[dict get $in fam] eq $fam && [dict get $in kind] eq $kind} { lappend ord [list [dict get $in name] [dict get $in cell]] } } }
     lappend rows [list $fam [dict get $rails $fam] $ord]
 }
 append p "set plan_rows [list $rows]\n"

@@ -49,12 +49,16 @@ foreach c $corners {
         set LF($c,$t,caps) $caps
         set o [lindex $outs 0]
         set LF($c,$t,out) $o
+        # the clock arc; a cell without a clock (buffer, level shifter): its data arc
         set ck [lindex [lib::timings [lib::pin $C $o] CK *_edge] 0]
+        if {$ck eq ""} { set ck [lindex [lib::timings [lib::pin $C $o] D combinational] 0] }
         set LF($c,$t,cktype) [lib::attr $ck timing_type]
         set LF($c,$t,ckq) [list [lindex [lib::table $ck cell_rise] 0 0] [lindex [lib::table $ck cell_fall] 0 0]]
         set LF($c,$t,tr) [list [lindex [lib::table $ck rise_transition] 0 0] [lindex [lib::table $ck fall_transition] 0 0]]
         set dq [lib::timings [lib::pin $C $o] D combinational]
         set LF($c,$t,dq) [expr {[llength $dq] ? [list [lindex [lib::table [lindex $dq 0] cell_rise] 0 0] [lindex [lib::table [lindex $dq 0] cell_fall] 0 0]] : ""}]
+        # a buffer's D->Q arc is its only one, in the first delay column already
+        if {$kind eq "buf"} { set LF($c,$t,dq) "" }
         set LF($c,$t,su) ""; set LF($c,$t,ho) ""
         if {![catch {lib::pin $C D} dp]} {
             foreach k {setup hold} {
@@ -141,10 +145,12 @@ foreach {kf tag} {sg13g2_stdcell_typ_1p20V_25C.lib "typ 1.20 V 25 C" sg13g2_stdc
     if {![file exists $f]} continue
     set K [lib::read $f]
     set tu [lib::attr $K time_unit]; set pu [lib::attr $K leakage_power_unit]
-    foreach kc {sg13g2_dlhq_1 sg13g2_dfrbp_1} {
+    # a clocked cell next to the kit's latch and flip-flop; a buffer or level shifter next to its buffers
+    set kcells [expr {$kind eq "buf" ? {sg13g2_buf_1 sg13g2_buf_4} : {sg13g2_dlhq_1 sg13g2_dfrbp_1}}]
+    foreach kc $kcells {
         if {[catch {lib::cell $K $kc} KC]} continue
-        set q [lib::pin $KC Q]
-        set t [lindex [concat [lib::timings $q GATE *] [lib::timings $q CLK *]] 0]
+        set q [lib::pin $KC [expr {$kind eq "buf" ? "X" : "Q"}]]
+        set t [lindex [concat [lib::timings $q GATE *] [lib::timings $q CLK *] [lib::timings $q A *]] 0]
         set tpl [dict get [lindex [lib::sub $t cell_rise] 0] args]
         set i1 [lindex [lib::template_index $K $tpl index_1] 0]; set i2 [lindex [lib::template_index $K $tpl index_2] 0]
         set cr [lindex [lib::table $t cell_rise] 0 0]; set cf [lindex [lib::table $t cell_fall] 0 0]
@@ -165,6 +171,7 @@ set fn [dict get {
     latch "Two-level series-gated current-mode D latch: transparent while CK-CKN > 0 (Q-QN follows D-DN), holds while CK-CKN < 0."
     div2  "Master-slave divide-by-2 of two current-mode latches: Q-QN toggles on every active clock edge (the edge in the Liberty ff group), so it runs at half the clock rate."
     demux2 "1:2 demultiplexer of five latches clocked on both clock edges: two branches (three and two latches) put two successive data bits out on Q0 and Q1, aligned on the same clock edge."
+    buf   "Buffer / level shifter without state: Q-QN follows D-DN, at the output level and drive below; it lets one library cell drive another (`reports/levels.md`)."
 } $kind]
 set t "# $cell -- datasheet\n\n"
 append t "Written by `flow/datasheet.tcl` (`make CELL=$cell views`) from the cell's measured build outputs: every figure is\n"
@@ -202,12 +209,13 @@ append t "## Layout\n\n!\[layout of $cell\]([rel $lay_png])\n\n"
 regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $lef -> lw lh
 append t "$lw x $lh um ($area um^2), CLASS CORE on SITE `ulvex_slice` (0.2 x $slice::pitch um: the slice pitch), SYMMETRY X.\n\n"
 append t "## Post-layout waveform\n\n!\[waveform of $cell\]([rel $wave_png])\n\n"
-append t "hbt_typ, 27 C, clock 10 GHz, input edges of [lindex $slews 0] ps (20-80 %), [lindex $loads 0] fF on every output; the same stimulus\n"
+append t "hbt_typ, 27 C, [expr {$kind eq "buf" ? "data at 20 Gb/s (a random bit every 50 ps)" : "clock 10 GHz"}], input edges of [lindex $slews 0] ps (20-80 %), [lindex $loads 0] fF on every output; the same stimulus\n"
 append t "run through the Verilog model (`bench/model_check.tcl`): $mcline\n\n"
 append t "## Over corners and temperatures\n\n"
 append t "Delays at input slew [lindex $slews 0] ps and load [lindex $loads 0] fF (the first point of the Liberty tables), rise / fall of the output pair.\n\n"
-set rate_h [expr {$kind eq "div2" ? "max toggle FO1 / 2 fF (GHz)" : ($kind eq "demux2" ? "max data rate FO1 / 2 fF (Gb/s)" : "rate")}]
-append t "| corner | T (C) | swing (mV) | $rate_h | CK->$LF(hbt_typ,27,out) (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |\n"
+set rate_h [expr {$kind eq "div2" ? "max toggle FO1 / 2 fF (GHz)" : ($kind eq "demux2" ? "max data rate FO1 / 2 fF (Gb/s)" : ($kind eq "buf" ? "max clock passed FO1 / 2 fF (GHz)" : "rate"))}]
+set ckq_h [expr {$kind eq "buf" ? "D->$LF(hbt_typ,27,out) at 2 fF / at FO1 (ps)" : "CK->$LF(hbt_typ,27,out) (ps)"}]
+append t "| corner | T (C) | swing (mV) | $rate_h | $ckq_h | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |\n"
 append t "|---|---|---|---|---|---|---|---|---|---|\n"
 foreach r [dict get $R runs] {
     set c [jget $r corner]; set tc [jget $r temp_c]
@@ -220,13 +228,17 @@ foreach r [dict get $R runs] {
         }
     }
     set su [expr {$LF($c,$tc,su) eq "" ? "-" : "[fmt2 $LF($c,$tc,su)] ; [fmt2 $LF($c,$tc,ho)]"}]
-    append t "| $c | $tc[expr {$tc > 125 ? " (reported)" : ""}] | [jget $r swing_mv] | [expr {$rate eq "" ? "-" : $rate}] | [fmt2 $LF($c,$tc,ckq)] | [fmt2 $LF($c,$tc,dq)] | $su | [fmt2 $LF($c,$tc,tr)] | $LF($c,$tc,leak) | $area |\n"
+    set ckq [fmt2 $LF($c,$tc,ckq)]
+    # a buffer's delay at its fan-out of one, from the bench's functional run
+    if {$kind eq "buf"} { append ckq " ; [fmt2 [list [jget $r delay_rise_ps] [jget $r delay_fall_ps]]]" }
+    append t "| $c | $tc[expr {$tc > 125 ? " (reported)" : ""}] | [jget $r swing_mv] | [expr {$rate eq "" ? "-" : $rate}] | $ckq | [fmt2 $LF($c,$tc,dq)] | $su | [fmt2 $LF($c,$tc,tr)] | $LF($c,$tc,leak) | $area |\n"
 }
 append t "\nSwing and rate: `bench/run_cell.tcl` (`build/$cell/results.json`); delays, constraints and power: the Liberty files.\n"
 append t "Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.\n\n"
 append t "## Next to the kit's CMOS cells\n\n"
-append t "From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.\n\n"
-append t "| cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |\n|---|---|---|---|---|---|\n"
+set dname [expr {$kind eq "buf" ? "input to output" : "clock to Q"}]
+append t "From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), $dname at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.\n\n"
+append t "| cell | condition | area (um^2) | $dname rise / fall (ps) | static power | table point |\n|---|---|---|---|---|---|\n"
 append t "| $cell | hbt_typ 27 C, VEE $P::vee_v V | $area | [fmt2 $LF(hbt_typ,27,ckq)] | $LF(hbt_typ,27,leak) mW | [lindex $slews 0] ps, [lindex $loads 0] fF |\n"
 append t "| $cell | hbt_wcs 125 C, VEE $P::vee_v V | $area | [fmt2 $LF(hbt_wcs,125,ckq)] | $LF(hbt_wcs,125,leak) mW | [lindex $slews 0] ps, [lindex $loads 0] fF |\n"
 foreach x $cmos {
@@ -234,7 +246,7 @@ foreach x $cmos {
     append t "| $kc | $tag | $ar | $cr / $cf | $lk (leakage) | $pt |\n"
 }
 append t "\nThe CMOS cells draw almost nothing when idle and C V^2 f when switching; these cells draw their tail\n"
-append t "current at every rate, which buys clock-to-Q delays of a few ps.\n\n"
+append t "current at every rate, which buys [expr {$kind eq "buf" ? "delays of a few ps at 300 mV swings" : "clock-to-Q delays of a few ps"}].\n\n"
 append t "## Checks (make test, tests/suite/70_views.tcl)\n\n"
 append t "- LEF pins on the .mag's port shapes (`flow/lef_check.tcl`); committed LEF and Liberty equal regenerated ones.\n"
 append t "- One arc re-simulated on the extraction within 10 % of the Liberty table (`bench/arc_check.tcl`).\n"

@@ -39,12 +39,17 @@ foreach c [lsort $opt(-cells)] {
     dict set d area [format %.2f [expr {($x2-$x1)*($y2-$y1)/40000.0}]]
     lappend chars $d
 }
-# every cell must share the index
+# every cell shares the slew index (the constraint template); the load index is the cell's own: a
+# buffer that drives a fan-out has a longer one than a latch (bench/char_cell.tcl). One template per
+# load index: the shortest is ulx_delay / ulx_energy, a longer one ulx_delay_<largest load>f.
 set c0 [lindex $chars 0]
 foreach d $chars {
-    foreach k {slews_ps loads_ff} { if {[dict get $d $k] ne [dict get $c0 $k]} { die "[dict get $d cell]: $k differs from [dict get $c0 cell]" } }
+    if {[dict get $d slews_ps] ne [dict get $c0 slews_ps]} { die "[dict get $d cell]: slews_ps differs from [dict get $c0 cell]" }
 }
-set slews [dict get $c0 slews_ps]; set loads [dict get $c0 loads_ff]
+set slews [dict get $c0 slews_ps]
+set loadsets [lsort -unique [lmap d $chars {dict get $d loads_ff}]]
+set loadsets [lsort -command {apply {{a b} { expr {[llength $a] != [llength $b] ? [llength $a] - [llength $b] : [string compare $a $b]} }}} $loadsets]
+proc tpl_sfx {loads} { return [expr {$loads eq [lindex $::loadsets 0] ? "" : "_[lindex $loads end]f"}] }
 
 proc jl {l} { return [join $l ", "] }
 proc tbl {ind name tpl rows {i1 ""} {i2 ""}} {
@@ -56,21 +61,21 @@ proc tbl {ind name tpl rows {i1 ""} {i2 ""}} {
     return $s
 }
 # the timing group of one arc onto output pin p; inv: the pin is the N side (rise/fall swapped)
-proc timing_group {ind from type a inv sense} {
+proc timing_group {ind from type a inv sense {tpl ulx_delay}} {
     set sw [expr {$inv ? {rise fall fall rise} : {rise rise fall fall}}]
     set s "${ind}timing () \{\n"
     append s "$ind  related_pin : \"$from\" ;\n"
     if {$type ne "combinational"} { append s "$ind  timing_type : $type ;\n" } else { append s "$ind  timing_sense : $sense ;\n" }
     foreach {lib src} $sw {
-        append s [tbl "$ind  " cell_$lib ulx_delay [dict get $a ${src}_delay]]
-        append s [tbl "$ind  " ${lib}_transition ulx_delay [dict get $a ${src}_trans]]
+        append s [tbl "$ind  " cell_$lib $tpl [dict get $a ${src}_delay]]
+        append s [tbl "$ind  " ${lib}_transition $tpl [dict get $a ${src}_trans]]
     }
     append s "${ind}\}\n"
     return $s
 }
 
 proc write_lib {corner t file} {
-    global chars slews loads opt
+    global chars slews loadsets opt
     set key $corner/$t
     set name [libname $corner $t]
     set L "/*\n * $name: Ulvex npn13G2 current-mode (CML/ECL) cells, IHP SG13G2, cornerHBT $corner, [expr {$t}] C"
@@ -99,18 +104,24 @@ proc write_lib {corner t file} {
     append L "  operating_conditions (${corner}_[tname $t]C) \{\n    process : 1 ;\n    temperature : $t ;\n    voltage : 3.3 ;\n  \}\n"
     append L "  default_operating_conditions : ${corner}_[tname $t]C ;\n"
     append L "  default_max_transition : [lindex $slews end] ;\n"
-    append L "  lu_table_template (ulx_delay) \{\n    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;\n"
-    append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $loads]\") ;\n  \}\n"
+    foreach loads $loadsets {
+        append L "  lu_table_template (ulx_delay[tpl_sfx $loads]) \{\n    variable_1 : input_net_transition ;\n    variable_2 : total_output_net_capacitance ;\n"
+        append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $loads]\") ;\n  \}\n"
+    }
     append L "  lu_table_template (ulx_cons) \{\n    variable_1 : constrained_pin_transition ;\n    variable_2 : related_pin_transition ;\n"
     append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $slews]\") ;\n  \}\n"
-    append L "  power_lut_template (ulx_energy) \{\n    variable_1 : input_transition_time ;\n    variable_2 : total_output_net_capacitance ;\n"
-    append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $loads]\") ;\n  \}\n"
+    foreach loads $loadsets {
+        append L "  power_lut_template (ulx_energy[tpl_sfx $loads]) \{\n    variable_1 : input_transition_time ;\n    variable_2 : total_output_net_capacitance ;\n"
+        append L "    index_1 (\"[jl $slews]\") ;\n    index_2 (\"[jl $loads]\") ;\n  \}\n"
+    }
     foreach d $chars {
         set cell [dict get $d cell]
         if {![dict exists $d runs $key]} { die "$cell: no characterisation at $key" }
         set r [dict get $d runs $key]
         set kind [dict get $d kind]
         set arcs [dict get $r arcs]
+        set loads [dict get $d loads_ff]
+        set sfx [tpl_sfx $loads]
         append L "  cell ($cell) \{\n"
         append L "    area : [dict get $d area] ;\n"
         append L "    cell_leakage_power : [dict get $r leakage_mw] ;\n"
@@ -139,6 +150,9 @@ proc write_lib {corner t file} {
                         set prev $var
                     }
                 }
+            }
+            buf {
+                # a buffer / level shifter: no state, Q follows D (function below, arc D -> Q combinational)
             }
             default { die "$cell: no Liberty model for bench_kind $kind" }
         }
@@ -173,7 +187,9 @@ proc write_lib {corner t file} {
         foreach pr [dict get $d outputs] {
             lassign $pr p pn
             set iv [expr {$kind eq "demux2" ? "I$p" : "IQ"}]
-            foreach {pin inv fn} [list $p 0 $iv $pn 1 ${iv}N] {
+            set fns [list $iv ${iv}N]
+            if {$kind eq "buf"} { set fns {D !D} }
+            foreach {pin inv fn} [list $p 0 [lindex $fns 0] $pn 1 [lindex $fns 1]] {
                 append L "    pin ($pin) \{\n      direction : output ;\n"
                 if {!$inv} { append L "      complementary_pin : \"$pn\" ;\n" }
                 append L "      function : \"$fn\" ;\n      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"
@@ -182,7 +198,7 @@ proc write_lib {corner t file} {
                     lassign $a from to type
                     if {$to ne $p} continue
                     set sense [expr {$inv ? "negative_unate" : "positive_unate"}]
-                    append L [timing_group "      " $from $type [dict get $arcs $a] $inv $sense]
+                    append L [timing_group "      " $from $type [dict get $arcs $a] $inv $sense ulx_delay$sfx]
                 }
                 if {!$inv} {
                     foreach a [lsort [dict keys $arcs]] {
@@ -190,8 +206,8 @@ proc write_lib {corner t file} {
                         if {$to ne $p} continue
                         set ad [dict get $arcs $a]
                         append L "      internal_power () \{\n        related_pin : \"$from\" ;\n"
-                        append L [tbl "        " rise_power ulx_energy [dict get $ad rise_energy]]
-                        append L [tbl "        " fall_power ulx_energy [dict get $ad fall_energy]]
+                        append L [tbl "        " rise_power ulx_energy$sfx [dict get $ad rise_energy]]
+                        append L [tbl "        " fall_power ulx_energy$sfx [dict get $ad fall_energy]]
                         append L "      \}\n"
                     }
                 }

@@ -49,9 +49,15 @@ foreach run [dict get $r runs] {
     append t "| [get $run corner] | [get $run temp_c] | [expr {[get $run checked] eq "true" || [get $run checked] eq 1 ? "yes" : "reported"}] | [get $run swing_mv %.1f] | [get $run power_mw %.2f] | [expr {$rv eq "" ? "" : "$rv | "}][get $run function] | [get $run vce_max_v %.3f] | [get $run vce_max_dev] | [get $run vcb_max_v %.3f] | [get $run ic_max_ma_per_emitter %.2f] |\n"
 }
 if {$rk ne ""} {
+    set fo1 ""
+    if {[dict exists $r bench fo1_load]} { set fo1 [dict get $r bench fo1_load] }
     append t "\nLoads: **fan-out of one** (the headline): each output pair drives the input pins it drives in the tree on a copy\n"
-    append t "of the same cell (own supply and bias, not counted in the power): "
-    append t [expr {$rk eq "toggle" ? "the next divider's CK/CKN, through an ideal DC level shift of\n(clock level - output level) Vbe where they differ" : "each output pair the D/DN of its own next 1:2 cell, clocked at half the\nrate"}]
+    append t "of [expr {$fo1 eq "" ? "the same cell" : "`[lindex $fo1 0]` ([expr {[llength $fo1] > 3 ? [lindex $fo1 3] : 1}] x)"}] (own supply and bias, not counted in the power): "
+    if {$fo1 ne ""} {
+        append t "its [lindex $fo1 1]/[lindex $fo1 2], its other inputs held at their levels"
+    } else {
+        append t [expr {$rk eq "toggle" ? "the next divider's CK/CKN, through an ideal DC level shift of\n(clock level - output level) Vbe where they differ" : "each output pair the D/DN of its own next 1:2 cell, clocked at half the\nrate"}]
+    }
     append t "; **2 fF** from every output pin to ground. Swing, function and headroom are measured at fan-out of one.\n"
 }
 if {$rk eq "data_rate"} {

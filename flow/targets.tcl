@@ -9,6 +9,9 @@
 #         rate of cellA / rate of cellB at least min
 #   citime <cores> <max_s> <why>
 #         the latest make test measured on that many cores (reports/ci_time.csv) within max_s
+#   chain <corner> <temp_c> first|chain <min> <why>
+#         the divider chain of library cells (bench/chain.tcl): its first stage's toggle rate, or the
+#         input clock at which every stage divides, GHz
 #   noexception <cell> <device-pattern> <what> <why>
 #         no device whose name matches the pattern is covered by the cell's stated BVCEO exception
 #         (params.tcl bvceo_exception_re): it must stay inside BVCEO by design
@@ -24,6 +27,18 @@ rate  ulx_cml_demux2 hbt_typ 27  fo1 80  Gb/s "each output drives the next demux
 rate  ulx_cml_demux2 hbt_wcs 125 fo1 60  Gb/s "as at hbt_typ 27 C"
 ratio ulx_ecl_div2 ulx_cml_div2 hbt_typ 27 fo1 1.2 "both dividers drive the next clock pair unbuffered; the ECL tail loses 12 % of its current to the emitter wiring (docs/extraction.md)"
 noexception ulx_ecl_demux2 {Q[MS]?C[12]} "clock pairs inside BVCEO without the stated exception" "Vce 1.408 V on the first edge after the clock stood still (issue 3)"
+
+# Issue 14: a chain ÷2 -> ÷2 -> ÷2 of library cells (with its level shifters) divides at hbt_wcs 125 C
+# at 60 GHz or more; the goal beyond that, 100 GHz at hbt_typ 27 C
+chain hbt_wcs 125 chain 60  "the first divider's fan-out-of-one toggle rate (its follower output into the level shifter and the next clock pair) bounds the chain"
+chain hbt_typ 27  chain 100 "as at hbt_wcs 125 C"
+# the level shifters pass the clock their tree load needs: ulx_ecl_lshift_1 the chain's first divider
+# output (half the chain's input clock: 50 GHz goal at hbt_typ 27 C, 30 GHz at hbt_wcs 125 C);
+# ulx_ecl_lshift_2 the second stage clock of the 1:4 tree (a quarter of its data-rate target, issue 16)
+rate  ulx_ecl_lshift_1 hbt_typ 27  fo1 50 GHz "its fan-out of one is an ulx_ecl_div2 clock pair: the load's clock-track RC, not the follower, sets the edge"
+rate  ulx_ecl_lshift_1 hbt_wcs 125 fo1 30 GHz "as at hbt_typ 27 C"
+rate  ulx_ecl_lshift_2 hbt_typ 27  fo1 25 GHz "it drives the clock pairs of two ulx_ecl_demux2 (2 x ~60 fF behind the demux2's clock-track resistance); the swing falls below 250 mV with frequency"
+rate  ulx_ecl_lshift_2 hbt_wcs 125 fo1 20 GHz "as at hbt_typ 27 C"
 
 # Issues 16 and 18: the trees (post-layout, driven and loaded by library cells)
 rate  ulx_demux4 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 16)"

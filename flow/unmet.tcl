@@ -108,6 +108,23 @@ proc citime {cores max why} {
         row $fig "<= [expr {$max/60}] min" [format "%.1f min (%s passed, %s failed; %s, %s)" [expr {$secs/60.0}] $passed $failed $commit $date] "reports/ci_time.csv (taskset -c 0,1)" $why
     }
 }
+# chain <corner> <temp_c> first|chain <min> <why>: the divider chain of library cells
+# (bench/chain.tcl, build/chain/results.json): the input clock its first stage toggles to (first) or
+# every stage divides at (chain), GHz
+proc chain {corner temp fig min why} {
+    set f [file join $::opt(-build) chain results.json]
+    set what [dict get {first "first stage's toggle rate" chain "clock the chain divides"} $fig]
+    set figure "divider chain: $what, $corner $temp C"
+    set v ""
+    if {[file readable $f]} {
+        set r [ulx::read_json $f]
+        foreach run [dict get $r runs] {
+            if {[dict get $run corner] eq $corner && [dict get $run temp_c] == $temp && [dict get $run ${fig}_ghz] ne "null"} { set v [dict get $run ${fig}_ghz] }
+        }
+    }
+    if {$v eq ""} { row $figure ">= $min GHz" "not measured in this build" "build/chain/results.json (make chain)" $why; return }
+    if {$v < $min} { row $figure ">= $min GHz" [format "%.1f GHz" $v] "build/chain/results.json, $corner $temp C (bench/chain.tcl)" $why }
+}
 source $opt(-targets)
 
 # ---- the list

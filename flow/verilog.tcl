@@ -142,14 +142,21 @@ if {[llength $latches]} {
         append v "  always @(ck) if (ck !== 1'b0 && ck !== 1'b1) $r <= 1'bx;\n"
         append v "  always @(notifier) $r <= 1'bx;\n"
     }
+} elseif {[lib::attr [lib::pin $ct [lindex $outs 0]] function] eq "D"} {
+    # a buffer / level shifter: no state, Q follows D
+    append v "  // no state: Q follows the input pair\n"
 } else {
     die "$cell: no latch or ff group"
 }
 foreach pr $pairs {
     lassign $pr p n
     set fn [lib::attr [lib::pin $ct $p] function]
-    if {![dict exists $regs $fn] && [llength $latches] == 0} { die "$cell: output $p function $fn not modelled" }
-    set src [expr {[llength $latches] ? "iq" : [dict get $regs $fn]}]
+    if {$fn eq "D"} {
+        set src d
+    } else {
+        if {![dict exists $regs $fn] && [llength $latches] == 0} { die "$cell: output $p function $fn not modelled" }
+        set src [expr {[llength $latches] ? "iq" : [dict get $regs $fn]}]
+    }
     append v "  buf ($p, $src);\n  not ($n, $src);\n"
 }
 append spec [paths $pairs]

@@ -46,6 +46,12 @@ library (ulvex_hbt_typ_125C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_typ_125C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_typ_125C) {
           values ( \
             "5.42, 6.13", \
             "13.45, 13.62" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.5611 ;
+    leakage_power () {
+      value : 13.5611 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.06 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.41 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.61, 0.96, 2.70, 9.70", \
+            "0.43, 0.76, 2.43, 10.79" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.98, 5.97, 22.11", \
+            "20.00, 20.00, 20.01, 25.56" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.73, 1.08, 2.88, 10.35", \
+            "0.94, 1.27, 2.94, 11.49" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.91, 21.97", \
+            "20.01, 20.01, 20.02, 25.56" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.51, -0.51, -0.50, -0.45", \
+            "-0.51, -0.51, -0.51, -0.48" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.49, 0.49, 0.51, 0.58", \
+            "0.49, 0.49, 0.49, 0.53" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.73, 1.08, 2.88, 10.35", \
+            "0.94, 1.27, 2.94, 11.49" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.91, 21.97", \
+            "20.01, 20.01, 20.02, 25.56" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.61, 0.96, 2.70, 9.70", \
+            "0.43, 0.76, 2.43, 10.79" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.98, 5.97, 22.11", \
+            "20.00, 20.00, 20.01, 25.56" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.5355 ;
+    leakage_power () {
+      value : 26.5355 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 11.12 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.02 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.74, 0.93, 1.97, 6.04", \
+            "0.54, 0.72, 1.62, 6.30" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.92, 5.08, 11.13", \
+            "19.99, 20.00, 19.97, 20.81" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.86, 1.05, 2.11, 6.48", \
+            "1.05, 1.23, 2.13, 6.84" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.92, 5.05, 10.81", \
+            "20.01, 20.01, 19.98, 20.81" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.63, -0.63, -0.62, -0.54", \
+            "-0.63, -0.63, -0.62, -0.60" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.54, 0.54, 0.55, 0.67", \
+            "0.54, 0.54, 0.55, 0.58" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.86, 1.05, 2.11, 6.48", \
+            "1.05, 1.23, 2.13, 6.84" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.92, 5.05, 10.81", \
+            "20.01, 20.01, 19.98, 20.81" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.74, 0.93, 1.97, 6.04", \
+            "0.54, 0.72, 1.62, 6.30" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.92, 5.08, 11.13", \
+            "19.99, 20.00, 19.97, 20.81" \
           );
         }
       }

@@ -46,6 +46,12 @@ library (ulvex_hbt_typ_150C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_typ_150C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_typ_150C) {
           values ( \
             "5.53, 6.25", \
             "13.80, 13.97" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.6004 ;
+    leakage_power () {
+      value : 13.6004 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.12 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.47 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.63, 0.99, 2.77, 9.86", \
+            "0.44, 0.78, 2.51, 11.03" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.98, 6.02, 22.29", \
+            "20.00, 20.00, 20.02, 25.81" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.76, 1.11, 2.95, 10.53", \
+            "0.97, 1.31, 3.03, 11.75" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.96, 22.14", \
+            "20.01, 20.01, 20.03, 25.81" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.51, -0.51, -0.50, -0.45", \
+            "-0.51, -0.51, -0.51, -0.48" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.49, 0.49, 0.51, 0.58", \
+            "0.49, 0.49, 0.49, 0.54" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.76, 1.11, 2.95, 10.53", \
+            "0.97, 1.31, 3.03, 11.75" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.96, 22.14", \
+            "20.01, 20.01, 20.03, 25.81" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.63, 0.99, 2.77, 9.86", \
+            "0.44, 0.78, 2.51, 11.03" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.98, 6.02, 22.29", \
+            "20.00, 20.00, 20.02, 25.81" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.5992 ;
+    leakage_power () {
+      value : 26.5992 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 11.25 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.14 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.76, 0.96, 2.02, 6.16", \
+            "0.56, 0.74, 1.67, 6.48" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.93, 5.11, 11.24", \
+            "19.99, 20.00, 19.96, 20.88" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.88, 1.08, 2.16, 6.61", \
+            "1.08, 1.26, 2.19, 7.03" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.92, 5.08, 10.92", \
+            "20.01, 20.01, 19.98, 20.87" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.63, -0.63, -0.62, -0.54", \
+            "-0.63, -0.63, -0.63, -0.60" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.54, 0.55, 0.55, 0.67", \
+            "0.54, 0.54, 0.55, 0.59" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.88, 1.08, 2.16, 6.61", \
+            "1.08, 1.26, 2.19, 7.03" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.92, 5.08, 10.92", \
+            "20.01, 20.01, 19.98, 20.87" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.76, 0.96, 2.02, 6.16", \
+            "0.56, 0.74, 1.67, 6.48" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.93, 5.11, 11.24", \
+            "19.99, 20.00, 19.96, 20.88" \
           );
         }
       }

@@ -46,6 +46,12 @@ library (ulvex_hbt_typ_27C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_typ_27C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_typ_27C) {
           values ( \
             "5.01, 5.70", \
             "12.11, 12.25" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.4234 ;
+    leakage_power () {
+      value : 13.4234 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.89 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.24 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.54, 0.84, 2.46, 9.17", \
+            "0.37, 0.66, 2.14, 9.89" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.78, 21.52", \
+            "20.00, 20.00, 20.00, 24.66" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.65, 0.95, 2.61, 9.77", \
+            "0.85, 1.14, 2.62, 10.55" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.72, 21.41", \
+            "20.00, 20.01, 20.01, 24.68" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.51, -0.51, -0.49, -0.44", \
+            "-0.51, -0.51, -0.50, -0.48" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.48, 0.49, 0.50, 0.58", \
+            "0.49, 0.49, 0.49, 0.52" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.65, 0.95, 2.61, 9.77", \
+            "0.85, 1.14, 2.62, 10.55" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.72, 21.41", \
+            "20.00, 20.01, 20.01, 24.68" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.54, 0.84, 2.46, 9.17", \
+            "0.37, 0.66, 2.14, 9.89" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.78, 21.52", \
+            "20.00, 20.00, 20.00, 24.66" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.3239 ;
+    leakage_power () {
+      value : 26.3239 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.79 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 9.68 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.66, 0.83, 1.76, 5.65", \
+            "0.49, 0.65, 1.44, 5.64" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.93, 5.01, 10.76", \
+            "20.00, 20.00, 19.99, 20.60" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.78, 0.94, 1.88, 6.04", \
+            "0.96, 1.12, 1.92, 6.14" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.93, 4.98, 10.45", \
+            "20.00, 20.01, 20.00, 20.60" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.61, -0.61, -0.60, -0.52", \
+            "-0.61, -0.61, -0.58, -0.57" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.52, 0.52, 0.53, 0.65", \
+            "0.53, 0.54, 0.55, 0.57" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.78, 0.94, 1.88, 6.04", \
+            "0.96, 1.12, 1.92, 6.14" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.93, 4.98, 10.45", \
+            "20.00, 20.01, 20.00, 20.60" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.66, 0.83, 1.76, 5.65", \
+            "0.49, 0.65, 1.44, 5.64" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.97, 4.93, 5.01, 10.76", \
+            "20.00, 20.00, 19.99, 20.60" \
           );
         }
       }

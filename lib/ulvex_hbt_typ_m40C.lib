@@ -46,6 +46,12 @@ library (ulvex_hbt_typ_m40C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_typ_m40C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_typ_m40C) {
           values ( \
             "4.78, 5.45", \
             "11.26, 11.39" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.3370 ;
+    leakage_power () {
+      value : 13.3370 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.81 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.17 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.50, 0.77, 2.31, 8.94", \
+            "0.33, 0.60, 1.97, 9.34" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.69, 21.29", \
+            "20.00, 20.00, 20.00, 24.15" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.61, 0.88, 2.45, 9.52", \
+            "0.80, 1.07, 2.44, 9.97" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.64, 21.22", \
+            "20.00, 20.00, 20.01, 24.20" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.50, -0.50, -0.49, -0.44", \
+            "-0.50, -0.50, -0.49, -0.48" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.48, 0.48, 0.50, 0.57", \
+            "0.48, 0.49, 0.49, 0.52" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.61, 0.88, 2.45, 9.52", \
+            "0.80, 1.07, 2.44, 9.97" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.64, 21.22", \
+            "20.00, 20.00, 20.01, 24.20" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.50, 0.77, 2.31, 8.94", \
+            "0.33, 0.60, 1.97, 9.34" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.69, 21.29", \
+            "20.00, 20.00, 20.00, 24.15" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.1961 ;
+    leakage_power () {
+      value : 26.1961 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.64 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 9.53 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.62, 0.77, 1.63, 5.43", \
+            "0.45, 0.60, 1.34, 5.24" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 4.98, 10.63", \
+            "20.00, 20.00, 20.00, 20.47" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.73, 0.88, 1.74, 5.81", \
+            "0.91, 1.06, 1.80, 5.72" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 4.95, 10.33", \
+            "20.00, 20.00, 20.01, 20.48" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.60, -0.60, -0.59, -0.51", \
+            "-0.60, -0.60, -0.57, -0.57" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.51, 0.51, 0.52, 0.64", \
+            "0.54, 0.54, 0.54, 0.54" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.73, 0.88, 1.74, 5.81", \
+            "0.91, 1.06, 1.80, 5.72" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 4.95, 10.33", \
+            "20.00, 20.00, 20.01, 20.48" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.62, 0.77, 1.63, 5.43", \
+            "0.45, 0.60, 1.34, 5.24" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 4.98, 10.63", \
+            "20.00, 20.00, 20.00, 20.47" \
           );
         }
       }

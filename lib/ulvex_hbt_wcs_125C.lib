@@ -46,6 +46,12 @@ library (ulvex_hbt_wcs_125C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_wcs_125C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_wcs_125C) {
           values ( \
             "5.85, 6.59", \
             "14.25, 14.42" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.4745 ;
+    leakage_power () {
+      value : 13.4745 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.45 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.80 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.70, 1.09, 2.95, 10.61", \
+            "0.53, 0.89, 2.71, 11.60" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.98, 6.12, 22.84", \
+            "20.00, 20.01, 20.02, 26.24" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.83, 1.21, 3.13, 11.30", \
+            "1.04, 1.39, 3.22, 12.31" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 6.07, 22.69", \
+            "20.01, 20.01, 20.02, 26.22" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.55, -0.55, -0.54, -0.49", \
+            "-0.54, -0.54, -0.54, -0.52" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.52, 0.52, 0.54, 0.60", \
+            "0.52, 0.53, 0.53, 0.56" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.83, 1.21, 3.13, 11.30", \
+            "1.04, 1.39, 3.22, 12.31" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 6.07, 22.69", \
+            "20.01, 20.01, 20.02, 26.22" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.70, 1.09, 2.95, 10.61", \
+            "0.53, 0.89, 2.71, 11.60" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.98, 6.12, 22.84", \
+            "20.00, 20.01, 20.02, 26.24" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.2458 ;
+    leakage_power () {
+      value : 26.2458 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 11.91 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.81 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.85, 1.06, 2.19, 6.55", \
+            "0.65, 0.84, 1.82, 6.88" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 5.16, 11.60", \
+            "20.00, 20.00, 19.95, 20.95" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.97, 1.18, 2.33, 7.02", \
+            "1.16, 1.36, 2.33, 7.42" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.93, 5.13, 11.34", \
+            "20.01, 20.01, 19.96, 20.94" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.71, -0.72, -0.71, -0.64", \
+            "-0.72, -0.71, -0.71, -0.68" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.64, 0.64, 0.65, 0.75", \
+            "0.64, 0.64, 0.66, 0.68" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.97, 1.18, 2.33, 7.02", \
+            "1.16, 1.36, 2.33, 7.42" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.93, 5.13, 11.34", \
+            "20.01, 20.01, 19.96, 20.94" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.85, 1.06, 2.19, 6.55", \
+            "0.65, 0.84, 1.82, 6.88" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 5.16, 11.60", \
+            "20.00, 20.00, 19.95, 20.95" \
           );
         }
       }

@@ -46,6 +46,12 @@ library (ulvex_hbt_wcs_150C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_wcs_150C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_wcs_150C) {
           values ( \
             "5.97, 6.71", \
             "14.56, 14.74" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.5009 ;
+    leakage_power () {
+      value : 13.5009 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.52 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.88 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.73, 1.13, 3.02, 10.77", \
+            "0.55, 0.91, 2.79, 11.84" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.99, 6.18, 23.06", \
+            "20.00, 20.01, 20.02, 26.51" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.85, 1.25, 3.21, 11.49", \
+            "1.06, 1.43, 3.31, 12.56" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 6.13, 22.90", \
+            "20.01, 20.01, 20.03, 26.48" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.55, -0.55, -0.54, -0.49", \
+            "-0.55, -0.55, -0.55, -0.52" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.53, 0.53, 0.54, 0.61", \
+            "0.53, 0.53, 0.53, 0.57" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.85, 1.25, 3.21, 11.49", \
+            "1.06, 1.43, 3.31, 12.56" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 6.13, 22.90", \
+            "20.01, 20.01, 20.03, 26.48" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.73, 1.13, 3.02, 10.77", \
+            "0.55, 0.91, 2.79, 11.84" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.99, 6.18, 23.06", \
+            "20.00, 20.01, 20.02, 26.51" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.2700 ;
+    leakage_power () {
+      value : 26.2700 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 12.06 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.96 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.87, 1.10, 2.24, 6.68", \
+            "0.67, 0.87, 1.87, 7.05" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 5.19, 11.73", \
+            "20.00, 20.00, 19.94, 21.03" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.00, 1.22, 2.39, 7.16", \
+            "1.19, 1.39, 2.39, 7.61" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.93, 5.16, 11.47", \
+            "20.01, 20.01, 19.96, 21.02" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.72, -0.72, -0.72, -0.64", \
+            "-0.72, -0.72, -0.72, -0.70" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.64, 0.64, 0.65, 0.76", \
+            "0.64, 0.64, 0.65, 0.68" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.00, 1.22, 2.39, 7.16", \
+            "1.19, 1.39, 2.39, 7.61" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.93, 5.16, 11.47", \
+            "20.01, 20.01, 19.96, 21.02" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.87, 1.10, 2.24, 6.68", \
+            "0.67, 0.87, 1.87, 7.05" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 5.19, 11.73", \
+            "20.00, 20.00, 19.94, 21.03" \
           );
         }
       }

@@ -46,6 +46,12 @@ library (ulvex_hbt_wcs_27C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_wcs_27C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_wcs_27C) {
           values ( \
             "5.44, 6.15", \
             "13.04, 13.20" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.3854 ;
+    leakage_power () {
+      value : 13.3854 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.24 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.60 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.62, 0.97, 2.71, 10.10", \
+            "0.46, 0.78, 2.42, 10.73" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.92, 22.13", \
+            "20.00, 20.01, 20.01, 25.27" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.74, 1.08, 2.87, 10.73", \
+            "0.94, 1.26, 2.90, 11.39" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.87, 22.02", \
+            "20.01, 20.01, 20.01, 25.28" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.53, -0.53, -0.52, -0.47", \
+            "-0.53, -0.53, -0.52, -0.51" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.51, 0.51, 0.52, 0.59", \
+            "0.51, 0.51, 0.52, 0.55" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.74, 1.08, 2.87, 10.73", \
+            "0.94, 1.26, 2.90, 11.39" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 5.87, 22.02", \
+            "20.01, 20.01, 20.01, 25.28" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.62, 0.97, 2.71, 10.10", \
+            "0.46, 0.78, 2.42, 10.73" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.97, 5.92, 22.13", \
+            "20.00, 20.01, 20.01, 25.27" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.1891 ;
+    leakage_power () {
+      value : 26.1891 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 11.50 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.39 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.76, 0.95, 1.97, 6.13", \
+            "0.58, 0.76, 1.64, 6.22" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.93, 5.06, 11.17", \
+            "20.00, 20.00, 19.98, 20.71" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.88, 1.06, 2.10, 6.55", \
+            "1.06, 1.24, 2.12, 6.72" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.93, 5.03, 10.90", \
+            "20.01, 20.01, 19.99, 20.71" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.68, -0.68, -0.67, -0.60", \
+            "-0.68, -0.68, -0.64, -0.64" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.60, 0.60, 0.61, 0.71", \
+            "0.62, 0.64, 0.64, 0.65" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.88, 1.06, 2.10, 6.55", \
+            "1.06, 1.24, 2.12, 6.72" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.93, 5.03, 10.90", \
+            "20.01, 20.01, 19.99, 20.71" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.76, 0.95, 1.97, 6.13", \
+            "0.58, 0.76, 1.64, 6.22" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.93, 5.06, 11.17", \
+            "20.00, 20.00, 19.98, 20.71" \
           );
         }
       }

@@ -46,6 +46,12 @@ library (ulvex_hbt_wcs_m40C) {
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
   }
+  lu_table_template (ulx_delay_250f) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
+  }
   lu_table_template (ulx_cons) {
     variable_1 : constrained_pin_transition ;
     variable_2 : related_pin_transition ;
@@ -57,6 +63,12 @@ library (ulvex_hbt_wcs_m40C) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("5, 20") ;
     index_2 ("2, 10") ;
+  }
+  power_lut_template (ulx_energy_250f) {
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("5, 20") ;
+    index_2 ("2, 10, 50, 250") ;
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
@@ -1381,6 +1393,250 @@ library (ulvex_hbt_wcs_m40C) {
           values ( \
             "5.22, 5.90", \
             "12.30, 12.45" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_1) {
+    area : 617.76 ;
+    cell_leakage_power : 13.3269 ;
+    leakage_power () {
+      value : 13.3269 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 6.15 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 5.50 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.58, 0.89, 2.56, 9.90", \
+            "0.42, 0.72, 2.26, 10.22" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.97, 5.82, 21.85", \
+            "20.00, 20.00, 20.01, 24.75" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.69, 1.00, 2.71, 10.52", \
+            "0.89, 1.19, 2.73, 10.86" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.97, 5.77, 21.78", \
+            "20.01, 20.01, 20.02, 24.79" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.52, -0.52, -0.51, -0.46", \
+            "-0.52, -0.52, -0.51, -0.50" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.50, 0.50, 0.52, 0.58", \
+            "0.51, 0.51, 0.52, 0.53" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.69, 1.00, 2.71, 10.52", \
+            "0.89, 1.19, 2.73, 10.86" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.97, 5.77, 21.78", \
+            "20.01, 20.01, 20.02, 24.79" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.58, 0.89, 2.56, 9.90", \
+            "0.42, 0.72, 2.26, 10.22" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.97, 5.82, 21.85", \
+            "20.00, 20.00, 20.01, 24.75" \
+          );
+        }
+      }
+    }
+  }
+  cell (ulx_ecl_lshift_2) {
+    area : 848.64 ;
+    cell_leakage_power : 26.1550 ;
+    leakage_power () {
+      value : 26.1550 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 11.31 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 10.20 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.71, 0.88, 1.84, 5.91", \
+            "0.55, 0.71, 1.54, 5.84" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 5.02, 11.01", \
+            "20.00, 20.00, 19.99, 20.60" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.82, 0.99, 1.96, 6.31", \
+            "1.01, 1.17, 2.00, 6.33" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.94, 5.00, 10.77", \
+            "20.01, 20.01, 20.00, 20.60" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.67, -0.66, -0.66, -0.58", \
+            "-0.66, -0.64, -0.62, -0.62" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.58, 0.58, 0.59, 0.69", \
+            "0.62, 0.62, 0.62, 0.62" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "0.82, 0.99, 1.96, 6.31", \
+            "1.01, 1.17, 2.00, 6.33" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.94, 5.00, 10.77", \
+            "20.01, 20.01, 20.00, 20.60" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "0.71, 0.88, 1.84, 5.91", \
+            "0.55, 0.71, 1.54, 5.84" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.94, 5.02, 11.01", \
+            "20.00, 20.00, 19.99, 20.60" \
           );
         }
       }

@@ -69,8 +69,10 @@ proc sz::load_spec {cell cdir} {
     namespace delete ::sz::P
     namespace eval ::sz::P {}
     if {[catch {namespace eval ::sz::P [list source $prm]} err]} { error "$prm: $err" }
-    if {![info exists ::sz::P::bench_kind] || $::sz::P::bench_kind ne "div2"} {
-        error "$prm: the sizing loop sizes for the divider's toggle rate; bench_kind must be div2"
+    # the objective is the toggle rate at fan-out of one: a divider's, or the clock a buffer or level
+    # shifter passes into its tree load (bench/run_cell.tcl reports both as toggle_fo1_ghz)
+    if {![info exists ::sz::P::bench_kind] || $::sz::P::bench_kind ni {div2 buf}} {
+        error "$prm: the sizing loop sizes for the toggle rate at fan-out of one; bench_kind must be div2 or buf"
     }
     set i [interp create -safe]
     $i alias group sz::decl_group

@@ -1,11 +1,14 @@
 # Makes a damaged copy (a "twin") of a cell from its sources, for the tests that must see it fail.
 # Usage: tclsh tests/make_twin.tcl <kind> <cell> <outdir>     -> <outdir>/<cell>/ (a CELLS_DIR)
 #   spacing  : a metal2 bar 0.10 um below the VCC rail (rule M2.b is 0.21 um)        -> DRC
-#   contact  : the via1 on the tail transistor's base strap removed (VBIAS's only contact) -> LVS
+#   contact  : the via1 on the tail transistor's base strap removed (VBIAS's only contact to it; a
+#              cell without a tail, a buffer: its first current sink QS1)          -> LVS
 #   ring     : the left side of the ptap1 guard ring removed                          -> slice check
 #   dckswap  : the D/DN and CK/CKN pin labels swapped (data drives the clock pair)      -> LVS, simulation
 #   innercut : the metal2 strap of the inner tail node T (clock-pair emitters to the tail collector,
-#              y 13.4..14.0 um in a latch body) removed in the first body: T cut in three  -> LVS
+#              y 13.4..14.0 um in a latch body) removed in the first body: T cut in three; a cell
+#              without a latch body names its inner strap in params.tcl (twin_innercut
+#              {layer y1 y2 min_width}, the first such rect is removed)                    -> LVS
 #   magcut   : the top .mag cut after half its bytes (a copy stopped half way)             -> make gds
 #   maggarbage: a line Magic cannot parse put in the middle of the top .mag's paint         -> make gds
 #   pexfloat|pexcut <cell> <pex.spice> <out.spice>: a capacitor-only node added / the first
@@ -14,7 +17,8 @@
 #              the extraction gave before flow/pex_clean.tcl wrote the layout's Nx)   -> pex check
 #   tailhalf <cell> <pex.spice> <out.spice>: every tail-mirror emitter resistor of the extracted
 #              netlist replaced by two in series (half the mirrored current; the bias master
-#              untouched) -> swing
+#              untouched) -> swing; a cell without a tail (a buffer): its current sinks QS<k>
+#              -> rate
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow slice.tcl]
 source [file join $root flow rates.tcl]
@@ -95,6 +99,25 @@ if {$kind eq "rateup"} {
     puts "twin rateup of $cell in $twin"
     exit 0
 }
+if {$kind eq "chainup"} {
+    # chainup <figure> <chain.csv> <out.csv>: the hbt_typ 27 C bracket of that figure (first | chain)
+    # moved up by its own width: a chain rate claimed higher than measured
+    lassign $argv - fig rates twin
+    if {![file readable $rates]} { puts stderr "error: no chain rates file $rates"; exit 2 }
+    set fh [open $rates]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set n 0
+    set out [lmap l $lines {
+        lassign [split $l ,] st corner t f lo hi
+        if {$corner eq "hbt_typ" && $t eq "27" && $f eq $fig && $lo ne "" && $hi ne ""} {
+            incr n; set l [join [list $st $corner $t $f $hi [format %.3f [expr {2*$hi - $lo}]]] ,]
+        }
+        set l
+    }]
+    if {$n != 1} { puts stderr "error: no hbt_typ 27 C $fig bracket in $rates"; exit 2 }
+    set fh [open $twin w]; puts $fh [join $out \n]; close $fh
+    puts "twin chainup ($fig) in $twin"
+    exit 0
+}
 if {$kind eq "tailhalf"} {
     # The extraction is flat (flow/pex.tcl): the tail npn13G2 instances are X<..>QT.<k>; the tail
     # resistor of each is the rppd between its emitter's net and VEE's (nets: joined by resistors).
@@ -110,8 +133,10 @@ if {$kind eq "tailhalf"} {
         if {!$top} continue
         if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $l -> a b]} { set parent([find $a]) [find $b] }
         if {[regexp {^X(\S*QT)\.\d+\s+\S+\s+\S+\s+(\S+)\s+\S+\s+npn13G2} $l -> inst e]} { lappend tails $e }
+        if {[regexp {^X(\S*QS\d*)\.\d+\s+\S+\s+\S+\s+(\S+)\s+\S+\s+npn13G2} $l -> inst e]} { lappend sinks $e }
     }
-    if {![llength $tails]} { puts stderr "error: no tail npn13G2 (X*QT.<k>) in $cell"; exit 2 }
+    if {![llength $tails] && [info exists sinks]} { set tails $sinks }
+    if {![llength $tails]} { puts stderr "error: no tail npn13G2 (X*QT.<k>) or current sink (X*QS<k>.<k>) in $cell"; exit 2 }
     set enets [lsort -unique [lmap e $tails {find $e}]]
     set vee [find VEE]
     set out {}; set top 0; set n 0
@@ -170,17 +195,21 @@ switch $kind {
         # flipped (C north), its base strap is 1.135 um below its origin. Found by the instance, not
         # by height alone: the ECL cells have their follower sinks on the tail's row as well.
         set x ""
+        set dev [expr {[lsearch -regexp $lines {^use \S+\s+(\S+_)?QT$}] >= 0 ? "QT" : "QS1"}]
         for {set k 0} {$k < [llength $lines]} {incr k} {
-            if {[regexp {^use \S+\s+(\S+_)?QT$} [lindex $lines $k]]} {
+            if {[regexp "^use \\S+\\s+(\\S+_)?$dev\$" [lindex $lines $k]]} {
                 for {set j $k} {$j < $k+4} {incr j} {
                     if {[regexp {^transform 1 0 (-?\d+) 0 -1 (-?\d+)} [lindex $lines $j] -> x y0]} break
                 }
                 break
             }
         }
-        if {$x eq ""} { puts stderr "error: no flipped tail npn (instance QT) in $cell"; exit 2 }
+        if {$x eq ""} { puts stderr "error: no flipped tail npn (instance QT) or sink (QS1) in $cell"; exit 2 }
         set y [expr {$y0-[u 1.135]}]
         set i [find_rect via1 "expr {\$x1 < $x && \$x2 > $x && \$y1 < $y && \$y2 > $y}"]
+        # a strap via beside the device's centre line (the buffers' sinks): the one on that strap, within
+        # its half length (0.92 um at Nx 1)
+        if {$i < 0} { set i [find_rect via1 "expr {abs((\$x1+\$x2)/2.0 - $x) < [u 0.92] && \$y1 < $y && \$y2 > $y}"] }
         if {$i < 0} { puts stderr "error: no via1 on the tail base strap in $cell"; exit 2 }
         set lines [lreplace $lines $i $i]
     }
@@ -195,10 +224,15 @@ switch $kind {
         if {$n != 4} { puts stderr "error: $cell has no D/DN/CK/CKN pins to swap"; exit 2 }
     }
     innercut {
-        # the T strap of tools/draw/cml.tcl: metal2 from QC1 to QC2 at y2 = 13.7 um, 0.6 um wide
-        set ya [u 13.4]; set yb [u 14.0]; set wmin [u 5.0]
-        set i [find_rect metal2 "expr {\$y1 == $ya && \$y2 == $yb && \$x2-\$x1 > $wmin}"]
-        if {$i < 0} { puts stderr "error: no tail-node (T) metal2 strap at y 13.4..14.0 um in $cell"; exit 2 }
+        # the T strap of tools/draw/cml.tcl: metal2 from QC1 to QC2 at y2 = 13.7 um, 0.6 um wide;
+        # or the strap the cell names (params.tcl twin_innercut)
+        set ip [interp create]; $ip eval [list source [file join $src params.tcl]]
+        set spec [expr {[$ip eval {info exists twin_innercut}] ? [$ip eval {set twin_innercut}] : {metal2 13.4 14.0 5.0}}]
+        interp delete $ip
+        lassign $spec layer ya yb wmin
+        set ya [u $ya]; set yb [u $yb]; set wmin [u $wmin]
+        set i [find_rect $layer "expr {\$y1 == $ya && \$y2 == $yb && \$x2-\$x1 > $wmin}"]
+        if {$i < 0} { puts stderr "error: no inner-node $layer strap at y [lindex $spec 1]..[lindex $spec 2] um in $cell"; exit 2 }
         set lines [lreplace $lines $i $i]
     }
     magcut {

@@ -3,13 +3,14 @@
 #   lefmove  <cell.lef> <out.lef>        the first rectangle of the first output pin moved 1.0 um up,
 #                                        off its metal (the .mag is unchanged)
 #   libhalf  <lib> <out.lib>             every cell's cell_rise and cell_fall of the clock arc onto its
-#                                        first output pin halved
+#                                        first output pin halved (a cell without a clock: its data arc)
 #   libnoarc <lib> <out.lib> <cell>      every timing group of <cell> removed
 #   consup   <lib> <out.lib> <cell>      <cell>'s first setup value (pin D, the first number of its
 #                                        first setup table) 0.5 ps larger: one bisection step off
 #   consdown <lib> <out.lib> <cell>      the same value 0.5 ps smaller
 #   vlogedge <cell.v> <out.v>            the model's clock sense inverted (latch transparent on CK low,
-#                                        divider toggling on the other edge)
+#                                        divider toggling on the other edge); a model without a clock
+#                                        (buffer, level shifter): its output sense inverted
 #   vlogpin  <cell.v> <out.v>            the model's first output pin renamed (…_X)
 lassign $argv kind in out cell
 proc die {m} { puts stderr "error: $m"; exit 2 }
@@ -38,12 +39,12 @@ switch $kind {
         set res {}; set pin ""; set first ""; set tim 0; set rel ""; set tab 0; set depth 0
         set buf {}
         foreach l $lines {
-            if {[regexp {^\s*cell \((\S+)\)} $l]} { set first "" }
-            if {[regexp {^\s*pin \((\S+)\)} $l -> pin]} { set isout 0 }
+            if {[regexp {^\s*cell \((\S+)\)} $l]} { set first ""; set hasck 0 }
+            if {[regexp {^\s*pin \((\S+)\)} $l -> pin]} { set isout 0; if {$pin eq "CK"} { set hasck 1 } }
             if {[regexp {direction : output} $l] && $first eq ""} { set first $pin }
             if {[regexp {^\s*timing \(\)} $l]} { set tim 1; set rel "" }
             if {$tim && [regexp {related_pin : "(\S+)"} $l -> rel]} {}
-            if {$tim && [regexp {^\s*(cell_rise|cell_fall) \(} $l]} { set tab [expr {$pin eq $first && $rel eq "CK"}] }
+            if {$tim && [regexp {^\s*(cell_rise|cell_fall) \(} $l]} { set tab [expr {$pin eq $first && ($rel eq "CK" || ($rel eq "D" && !$hasck))}] }
             if {$tim && [regexp {^\s*(rise|fall)_transition \(} $l]} { set tab 0 }
             if {$tab && [regexp {^(\s*)"([^"]*)"(.*)$} $l -> ind vals rest]} {
                 set l "$ind\"[join [lmap v [split $vals ,] {format %.2f [expr {[string trim $v]/2.0}]}] {, }]\"$rest"
@@ -86,6 +87,10 @@ switch $kind {
     }
     vlogedge {
         set map {"if (ck === 1'b1)" "if (ck === 1'b0)" "else if (ck !== 1'b0)" "else if (ck !== 1'b1)" "posedge ck) " "negedge ck) " "negedge ck) " "posedge ck) " "(ck_was === 1'b0)" "(ck_was === 1'b1)" "(ck_was === 1'b1)" "(ck_was === 1'b0)"}
+        if {![regexp {\mck\M} $text]} {
+            # no clock: the output sense (Q follows D -> Q follows not D)
+            set map {"buf (" "not (" "not (" "buf ("}
+        }
         set res {}
         foreach l $lines {
             if {![string match {*$setuphold*} $l]} {

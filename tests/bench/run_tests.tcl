@@ -2,7 +2,9 @@
 # tests/bench/run_tests.tcl -- regression tests for bench/run_cell.tcl on the hand CDL netlists.
 #   1. ulx_cml_latch, ulx_cml_div2 CDL: bench must PASS (exit 0)
 #   2. tail-halved twins (tail degeneration resistor doubled = two identical rppd in series):
-#      bench must FAIL with swing < stated at 125 C
+#      bench must FAIL with swing < stated at 125 C; a buffer (bench_kind buf: emitter followers,
+#      whose swing is the input's) with its sinks halved must pass a lower clock rate at 125 C at
+#      fan-out of one than the nominal (its falling edge, I/C, is what the sink current sets)
 #   3. latch twin with D<->CK (and DN<->CKN) swapped at the pins: bench must FAIL function
 #   4. ulx_cml_demux2 (short): nominal, tail-halved twin, output latch on the wrong clock phase
 #   5. bad input (unknown cell / corner, missing netlist): non-zero exit with a message
@@ -66,13 +68,29 @@ set bench_cells [lsort [lmap d [glob -type d [file join $repo cells ulx_*]] {fil
 set bench_cells [lsearch -all -inline -not $bench_cells *demux2]
 foreach cell $bench_cells {
     set cdl [file join $repo cells $cell $cell.cdl]
-    lassign [run "$cell nominal" -cell $cell -netlist $cdl -out $out/$cell/results.json -fres $fres] code msg dt
+    set pi [interp create]; $pi eval [list source [file join $repo cells $cell params.tcl]]; set kind [$pi eval {set bench_kind}]; interp delete $pi
+    # a buffer is simulated with its tree load (another cell, bench/buf.tcl): kept to 27 and 125 C
+    # here (the full sweep runs post-layout), the temperature its twin is judged at
+    set temps [expr {$kind eq "buf" ? {-temps {27 125}} : {}}]
+    lassign [run "$cell nominal" -cell $cell -netlist $cdl -out $out/$cell/results.json -fres $fres {*}$temps] code msg dt
     dict set times "$cell nominal (2 corners x 4 temps)" $dt
     check "$cell nominal passes" [expr {$code == 0}]
     set twin $out/$cell/${cell}_tailhalf.cdl
     file mkdir $out/$cell
     writef $twin [tail_halved [readf $cdl]]
     check "$cell twin really has doubled degeneration" [regexp {TWINMID} [readf $twin]]
+    if {$kind eq "buf"} {
+        lassign [run "$cell sinks halved" -cell $cell -netlist $twin -out $out/$cell/tailhalf.json -temps 125 -loads fo1 -fres $fres] code msg dt
+        dict set times "$cell sink-halved twin (2 corners x 125 C)" $dt
+        set nom [runs_of [readf $out/$cell/results.json]]
+        foreach r [runs_of [readf $out/$cell/tailhalf.json]] {
+            set n [lsearch -inline -regexp $nom "corner [dict get $r corner] temp_c 125 "]
+            set fn [expr {$n eq "" ? "" : [dict get $n toggle_ghz]}]
+            check "$cell sinks halved [dict get $r corner] 125C: clock passed at fan-out of one [dict get $r toggle_ghz] GHz < nominal $fn GHz" \
+                [expr {[string is double -strict $fn] && [string is double -strict [dict get $r toggle_ghz]] && [dict get $r toggle_ghz] < $fn}]
+        }
+        continue
+    }
     lassign [run "$cell tail halved" -cell $cell -netlist $twin -out $out/$cell/tailhalf.json -temps {27 125} -search 0] code msg dt
     dict set times "$cell tail-halved twin (2 corners x 2 temps)" $dt
     check "$cell tail-halved bench exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $msg]}]

@@ -16,7 +16,7 @@ check "kit DRC: one batch run over the metal2 spacing copies of all cells" fail 
 foreach c $::cells {
     check "$c twin: metal2 spacing cut below M2.b is caught by the kit DRC" fail "tclsh flow/verdict.tcl drc $spv/$c/drc.json" "DRC FAIL $c:*M2.b"
     set e [twin contact $c]
-    check "$c twin: tail base via removed is caught by the kit LVS" fail "make --no-print-directory CELL=$c $e lvs" "LVS FAIL $c: mismatch"
+    check "$c twin: tail (a buffer: first sink) base via removed is caught by the kit LVS" fail "make --no-print-directory CELL=$c $e lvs" "LVS FAIL $c: mismatch"
     twin ring $c
     check "$c twin: ptap1 ring side removed is caught by the slice check" fail "tclsh flow/check_slice.tcl build/twins/ring $c" "ptap1 ring: no left side"
 }

@@ -21,7 +21,7 @@ foreach c $::cells {
             "LVS FAIL $c: mismatch*CONTROL MATCH"]
     }
     set d [pwd]/build/twins2/innercut
-    lappend specs [list "$c twin: inner tail node T cut (clock-pair emitters from the tail collector) is caught by the kit LVS" fail \
+    lappend specs [list "$c twin: an inner node cut (the tail node T: clock-pair emitters from the tail collector; a buffer: the strap its params.tcl names) is caught by the kit LVS" fail \
         "tclsh tests/make_twin.tcl innercut $c $d && make --no-print-directory CELL=$c CELLS_DIR=$d BUILD=$d/build lvs" \
         "is not matching any net from reference netlist"]
 }

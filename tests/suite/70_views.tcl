@@ -51,17 +51,17 @@ foreach c $::cells {
         "$tw vlogpin verilog/$c.v $T/$c.pin.v && tclsh flow/pins_check.tcl $c cells/$c/$c.cdl lef/$c.lef $l0 $T/$c.pin.v" "Verilog pins"]
     # ---- one arc re-simulated within 10 % of the table
     foreach l {lib/ulvex_hbt_typ_27C.lib lib/ulvex_hbt_wcs_125C.lib} {
-        lappend specs [list "$c: clock arc re-simulated on the extraction within 10 % of [file tail $l]" pass \
+        lappend specs [list "$c: clock arc (a buffer: its data arc) re-simulated on the extraction within 10 % of [file tail $l]" pass \
             "tclsh bench/arc_check.tcl -cell $c -netlist $p -lib $l" "ARC PASS"]
     }
-    lappend specs [list "$c twin: the halved clock arc is caught by the re-simulation" fail \
+    lappend specs [list "$c twin: the halved clock arc (a buffer: data arc) is caught by the re-simulation" fail \
         "tclsh bench/arc_check.tcl -cell $c -netlist $p -lib $T/libhalf/[file tail $l0] -out build/twins/views/arc_$c" "off by more than 10"]
     # ---- ngspice on the extraction against the Verilog model, cycle by cycle
     foreach {corner temp} {hbt_typ 27 hbt_wcs 125} {
         lappend specs [list "$c: ngspice (extraction) matches the Verilog model cycle by cycle, $corner $temp C, stated swing" pass \
             "tclsh bench/model_check.tcl -cell $c -netlist $p -verilog verilog/$c.v -corner $corner -temp $temp" "MODEL PASS"]
     }
-    lappend specs [list "$c twin: a Verilog model with the clock sense inverted is caught" fail \
+    lappend specs [list "$c twin: a Verilog model with the clock sense (a buffer: the output sense) inverted is caught" fail \
         "$tw vlogedge verilog/$c.v $T/$c.edge.v && tclsh bench/model_check.tcl -cell $c -netlist $p -verilog $T/$c.edge.v -corner hbt_typ -temp 27 -out build/twins/views/model_$c" "MODEL FAIL"]
 }
 check_parallel $specs

@@ -19,6 +19,8 @@ check "size: drawn length off the range's grid" fail "$szt -cells $sz_out/offgri
 check "size: an instance not in the layout" fail "$szt -cells $sz_out/inst -plan 1" "group pair: no instance QX in ulx_szt.mag"
 check "size: the divider's declaration reads (positive twin)" pass \
     "tclsh loop/size.tcl -cell ulx_cml_div2 -plan 1 -table $sz_out/none.csv" "groups: data="
+check "size: a level shifter's declaration reads (bench_kind buf: the clock it passes at fan-out of one)" pass \
+    "tclsh loop/size.tcl -cell ulx_ecl_lshift_1 -plan 1 -table $sz_out/none_ls.csv" "groups: fol="
 
 # resume: the table is the loop's memory
 check "size: fresh table starts at the drawn point" pass "$szt -cells $sz_out/good -plan 1 -table $sz_out/none.csv" "next e0 1/0.89 (the drawn point)"

@@ -14,6 +14,7 @@ left and right. The numbers live in `flow/slice.tcl`; `flow/check_slice.tcl` che
 | VBIAS | metal3 track at y = 3.1 um, edge to edge, pins at both edges by abutment | its own track; never on a rail (the tail mirror's base must not see rail IR drop or noise) |
 | D/DN, CK/CKN | metal3, at the left edge | inputs come from the stage before |
 | Q/QN (Q0/Q0N, Q1/Q1N) | metal3, at the right edge | outputs go to the stage after; in `ulx_cml_demux2` Q1/Q1N leave on the latch's Q/QN tracks (y 24.1/26.3), Q0/Q0N at y 21.4/22.8 (they come over the branch of two on metal4); in `ulx_ecl_demux2` Q0/Q0N at y 20.1/18.4 and Q1/Q1N at y 13.3/12.5 (below the D/DN pin heights of the ECL cells' left edge, which a right-hand neighbour would join), and D/DN from L1 to L4 and Q0/Q0N from L3 to the edge jump over the bodies on metal5, the only metal5 in the library |
+| level shifters | as the ECL latch's: D/DN at the left edge at y 16.7/15.0, Q/QN at the right edge at y 20.1/18.4 (`tools/draw/ecl_lshift.tcl`) | `ulx_ecl_lshift_1` and `_2` sit in an ECL row like any ECL cell; their Q/QN are two Vbe below VCC, an ECL clock input's level, and reach the next divider's CK/CKN by routing (no pin joins by abutment) |
 | guard ring | ptap1: ptap 0.36 um wide, 0.2 um inside the cell edge, contacted and covered by metal1, tied to VEE; one 0.6 um gap in the middle of the top side | seen by the kit's KLayout LVS as a `ptap1` device between VEE and the substrate `sub!`, so the hand schematic carries it |
 
 ## The ring and its gap

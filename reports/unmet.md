@@ -15,6 +15,11 @@ at its end and `make release` refuses while it holds a row.
 | ulx_cml_demux2 rate, hbt_wcs 125 C, fan-out of one | >= 60 Gb/s | 34.1 Gb/s | build/ulx_cml_demux2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
 | ulx_ecl_div2 / ulx_cml_div2 rate, hbt_typ 27 C, fan-out of one | >= 1.2 x | 1.06 x (50.1 / 47.1 GHz) | build/ulx_ecl_div2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl); ulx_cml_div2 | both dividers drive the next clock pair unbuffered; the ECL tail loses 12 % of its current to the emitter wiring (docs/extraction.md) |
 | ulx_ecl_demux2: clock pairs inside BVCEO without the stated exception | no device of Q[MS]?C[12] under the BVCEO exception | 10 devices under the exception | cells/ulx_ecl_demux2/params.tcl, build/ulx_ecl_demux2/results.json | Vce 1.408 V on the first edge after the clock stood still (issue 3) |
+| divider chain: clock the chain divides, hbt_wcs 125 C | >= 60 GHz | 52.2 GHz | build/chain/results.json, hbt_wcs 125 C (bench/chain.tcl) | the first divider's fan-out-of-one toggle rate (its follower output into the level shifter and the next clock pair) bounds the chain |
+| divider chain: clock the chain divides, hbt_typ 27 C | >= 100 GHz | 69.8 GHz | build/chain/results.json, hbt_typ 27 C (bench/chain.tcl) | as at hbt_wcs 125 C |
+| ulx_ecl_lshift_1 rate, hbt_typ 27 C, fan-out of one | >= 50 GHz | 47.1 GHz | build/ulx_ecl_lshift_1/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | its fan-out of one is an ulx_ecl_div2 clock pair: the load's clock-track RC, not the follower, sets the edge |
+| ulx_ecl_lshift_2 rate, hbt_typ 27 C, fan-out of one | >= 25 GHz | 18.9 GHz | build/ulx_ecl_lshift_2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | it drives the clock pairs of two ulx_ecl_demux2 (2 x ~60 fF behind the demux2's clock-track resistance); the swing falls below 250 mV with frequency |
+| ulx_ecl_lshift_2 rate, hbt_wcs 125 C, fan-out of one | >= 20 GHz | 14.5 GHz | build/ulx_ecl_lshift_2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
 | ulx_demux4 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux4/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
 | ulx_demux4 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux4/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
 | ulx_demux8 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux8/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |

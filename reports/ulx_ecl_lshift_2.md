@@ -1,0 +1,116 @@
+# ulx_ecl_lshift_2 -- datasheet
+
+Written by `flow/datasheet.tcl` (`make CELL=ulx_ecl_lshift_2 views`) from the cell's measured build outputs: every figure is
+post-layout (Magic extraction with parasitic R and C, ngspice 45, the kit's HBT models). The views it
+describes: `lef/ulx_ecl_lshift_2.lef`, `lib/ulvex_<corner>_<T>C.lib`, `verilog/ulx_ecl_lshift_2.v`, and the hand CDL
+`cells/ulx_ecl_lshift_2/ulx_ecl_lshift_2.cdl` (the schematic the kit's KLayout LVS reads; never derived from the layout).
+
+## Function
+
+Buffer / level shifter without state: Q-QN follows D-DN, at the output level and drive below; it lets one library cell drive another (`reports/levels.md`).
+
+Every logic signal is a differential pair (P, N); the logic value is the sign of P-N, and the Liberty
+and Verilog views model P as the logic pin with `complementary_pin` N. Delays are measured between
+differential zero crossings.
+
+## Pins
+
+| pin | direction | use | input capacitance (fF, hbt_typ 27 C) | what |
+|---|---|---|---|---|
+| VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
+| VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
+| VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
+| D | input | signal (Metal3) | 10.79 | data, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| DN | input | signal (Metal3) | 9.68 | data, N side |
+| Q | output | signal (Metal3) | - | output, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| QN | output | signal (Metal3) | - | output, N side |
+
+## Supply and headroom
+
+VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
+Worst npn13G2 Vce over the checked range: 1.241 V (XQF2.0, hbt_wcs, -40 C) against BVCEO 1.4 V; limits as `bench/limits.tcl`.
+A current-mode cell draws its tail currents whatever its inputs do: the static draw |VEE| x I(VEE) is its
+power, and the Liberty files carry it as `cell_leakage_power` (mW); the `internal_power` tables hold the
+energy drawn above that static draw per output transition (fJ, near zero).
+
+## Layout
+
+![layout of ulx_ecl_lshift_2](img/ulx_ecl_lshift_2_layout.png)
+
+27.200 x 31.200 um (848.64 um^2), CLASS CORE on SITE `ulvex_slice` (0.2 x 31.2 um: the slice pitch), SYMMETRY X.
+
+## Post-layout waveform
+
+![waveform of ulx_ecl_lshift_2](img/ulx_ecl_lshift_2_wave.png)
+
+hbt_typ, 27 C, data at 20 Gb/s (a random bit every 50 ps), input edges of 5 ps (20-80 %), 2 fF on every output; the same stimulus
+run through the Verilog model (`bench/model_check.tcl`): MODEL PASS ulx_ecl_lshift_2 hbt_typ 27 C: 24 half-cycles x 1 outputs, 17 edges, largest edge time difference 0.01 ps (1.9 % of the delay), swing Q 300 mV, QN 299 mV; Verilog -Ttyp
+
+## Over corners and temperatures
+
+Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables), rise / fall of the output pair.
+
+| corner | T (C) | swing (mV) | max clock passed FO1 / 2 fF (GHz) | D->Q at 2 fF / at FO1 (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
+|---|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | 303.7 | 20.4 / 179.2 | 0.62 / 0.73 ; 3.87 / 4.20 | - | - | 4.98 / 4.98 | 26.1961 | 848.64 |
+| hbt_typ | 27 | 303.2 | 18.9 / 164.0 | 0.66 / 0.78 ; 4.23 / 4.56 | - | - | 4.97 / 4.97 | 26.3239 | 848.64 |
+| hbt_typ | 125 | 302.4 | 15.9 / 142.9 | 0.74 / 0.86 ; 4.79 / 5.16 | - | - | 4.97 / 4.97 | 26.5355 | 848.64 |
+| hbt_typ | 150 (reported) | 302.0 | 15.9 / 139.2 | 0.76 / 0.88 ; 4.95 / 5.32 | - | - | 4.97 / 4.97 | 26.5992 | 848.64 |
+| hbt_wcs | -40 | 303.2 | 17.4 / 156.2 | 0.71 / 0.82 ; 4.43 / 4.77 | - | - | 4.98 / 4.99 | 26.1550 | 848.64 |
+| hbt_wcs | 27 | 303.0 | 15.9 / 142.9 | 0.76 / 0.88 ; 4.76 / 5.10 | - | - | 4.98 / 4.98 | 26.1891 | 848.64 |
+| hbt_wcs | 125 | 301.0 | 14.5 / 124.5 | 0.85 / 0.97 ; 5.31 / 5.69 | - | - | 4.98 / 4.98 | 26.2458 | 848.64 |
+| hbt_wcs | 150 (reported) | 300.4 | 14.5 / 121.2 | 0.87 / 1.00 ; 5.47 / 5.85 | - | - | 4.98 / 4.99 | 26.2700 | 848.64 |
+
+Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_lshift_2/results.json`); delays, constraints and power: the Liberty files.
+Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
+
+## Next to the kit's CMOS cells
+
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), input to output at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+
+| cell | condition | area (um^2) | input to output rise / fall (ps) | static power | table point |
+|---|---|---|---|---|---|
+| ulx_ecl_lshift_2 | hbt_typ 27 C, VEE -3.6 V | 848.64 | 0.66 / 0.78 | 26.3239 mW | 5 ps, 2 fF |
+| ulx_ecl_lshift_2 | hbt_wcs 125 C, VEE -3.6 V | 848.64 | 0.85 / 0.97 | 26.2458 mW | 5 ps, 2 fF |
+| sg13g2_buf_1 | typ 1.20 V 25 C | 7.2576 | 49.7 / 52.7 | 110 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_buf_4 | typ 1.20 V 25 C | 14.5152 | 70.9 / 62.4 | 337 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_buf_1 | slow 1.08 V 125 C | 7.2576 | 74.4 / 78.2 | 532 pW (leakage) | 18.6 ps, 1.0 fF |
+| sg13g2_buf_4 | slow 1.08 V 125 C | 14.5152 | 108.2 / 91.8 | 1653 pW (leakage) | 18.6 ps, 1.0 fF |
+
+The CMOS cells draw almost nothing when idle and C V^2 f when switching; these cells draw their tail
+current at every rate, which buys delays of a few ps at 300 mV swings.
+
+## Checks (make test, tests/suite/70_views.tcl)
+
+- LEF pins on the .mag's port shapes (`flow/lef_check.tcl`); committed LEF and Liberty equal regenerated ones.
+- One arc re-simulated on the extraction within 10 % of the Liberty table (`bench/arc_check.tcl`).
+- ngspice on the extraction against the Verilog model, cycle by cycle, at hbt_typ and hbt_wcs (`bench/model_check.tcl`).
+- OpenSTA reads every Liberty file and times a netlist of every cell (`flow/sta_check.tcl`).
+- CDL, LEF, Liberty and Verilog name the same pins (`flow/pins_check.tcl`).
+
+## Post-layout bench (bench/run_cell.tcl)
+
+Measured post-layout on the Magic extraction (parasitic R and C) with the kit's HBT models;
+generated by `flow/report_cell.tcl` from `build/ulx_ecl_lshift_2/results.json`.
+
+- area: 848.6 um^2 (slice pitch 31.2 um)
+- stated single-ended swing: 250 mV at every corner, -40..125 C
+- supply: VCC 0 V, VEE -3.6 V; limits: BVCEO 1.4 V, BVCBO 3.8 V, ICMAX 3.5 mA per emitter
+- kit DRC (`run_drc.py --no_density`): 0 errors
+- kit LVS (`run_lvs.py --run_mode=deep`) against the hand CDL: match
+
+| corner | T (C) | checked | swing (mV) | power (mW) | toggle, fan-out of one (GHz) | toggle, 2 fF (GHz) | function | worst Vce (V) | device | worst Vcb (V) | Ic max (mA/emitter) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| hbt_typ | -40 | yes | 303.7 | 26.19 | 20.4 | 179.2 | pass | 1.226 | XQF2.0 | 0.317 | 3.07 |
+| hbt_typ | 27 | yes | 303.2 | 26.32 | 18.9 | 164.0 | pass | 1.176 | XQF2.0 | 0.317 | 2.94 |
+| hbt_typ | 125 | yes | 302.4 | 26.53 | 15.9 | 142.9 | pass | 1.172 | XQS1.0 | 0.332 | 2.73 |
+| hbt_typ | 150 | reported | 302.0 | 26.60 | 15.9 | 139.2 | pass | 1.211 | XQS1.0 | 0.390 | 2.69 |
+| hbt_wcs | -40 | yes | 303.2 | 26.15 | 17.4 | 156.2 | pass | 1.241 | XQF2.0 | 0.318 | 2.83 |
+| hbt_wcs | 27 | yes | 303.0 | 26.19 | 15.9 | 142.9 | pass | 1.192 | XQF2.0 | 0.318 | 2.71 |
+| hbt_wcs | 125 | yes | 301.0 | 26.24 | 14.5 | 124.5 | pass | 1.140 | XQS1.0 | 0.318 | 2.56 |
+| hbt_wcs | 150 | reported | 300.4 | 26.27 | 14.5 | 121.2 | pass | 1.178 | XQS1.0 | 0.334 | 2.52 |
+
+Loads: **fan-out of one** (the headline): each output pair drives the input pins it drives in the tree on a copy
+of `ulx_ecl_demux2` (2 x) (own supply and bias, not counted in the power): its CK/CKN, its other inputs held at their levels; **2 fF** from every output pin to ground. Swing, function and headroom are measured at fan-out of one.
+
+Power is the cell's own VEE current times 3.6 V (the bias master and the stimulus are outside the cell).
