@@ -17,12 +17,13 @@
 #   extraction beside the DUT's (build/<load>/<load>.pex.spice) when the DUT is an extraction, else
 #   its hand CDL.
 namespace eval buf {
-    variable fck_ghz 4.0     ;# functional run (the divider's pulse clock rate)
     # A buffer has no state: after the settling periods every period of the periodic steady state is
-    # the same, so 8 checked periods (16 output transitions) say what 16 would. Its fan-out load is
-    # the costly part (two extracted demux2 cells for ulx_ecl_lshift_2), so the window is kept short.
-    variable settle 3        ;# input periods before the window
-    variable window 8        ;# input periods checked (16 output transitions)
+    # the same, so 6 checked periods (12 output transitions) say what 16 would. Its fan-out load is
+    # the costly part (two extracted demux2 cells for ulx_ecl_lshift_2), so the runs are kept short:
+    # the functional run at 8 GHz (its edges, 20 ps, are a sixth of the half period).
+    variable fck_ghz 8.0     ;# functional run
+    variable settle 2        ;# input periods before the window
+    variable window 6        ;# input periods checked (12 output transitions)
     variable pins {VCC VEE VBIAS D DN Q QN}
     variable outvecs {v(q) v(qn) v(d) v(dn)}
     variable load {}         ;# {cell P N} of the fo1 load, from params fo1_load

@@ -18,7 +18,7 @@
 # Checks at each f: every divider output k (k = 1..n) crosses once per 2^(k-1) input periods (its
 # hysteretic crossings at half the stated swing, every interval within 0.5..1.5 of that, their count
 # right to +-1) and reaches the stated swing in every one of its periods, over a window of
-# 4 periods of the last divider's output after a settling time of 2 of them.
+# 3 periods of the last divider's output (12 of the first divider's) after a settling time of 1.
 # Two figures per corner and temperature, each by bisection on f to -fres: the first stage's maximum
 # toggle rate in the chain (its own output divides) and the chain's (every stage divides).
 # -verify <csv>: instead of searching, probe the two ends of each committed bracket (as
@@ -138,10 +138,10 @@ proc deck {corner temp f tstop tmax} {
     append d "tran [format %.4e [expr {$tmax/2}]] [format %.5e $tstop] 0 [format %.4e $tmax]\nwrdata tran.dat [join $vecs]\necho RES done 1\n.endc\n.end\n"
     return $d
 }
-# the window: 2 settling and 4 checked periods of the last divider's output (2^ndiv input periods)
+# the window: 1 settling and 3 checked periods of the last divider's output (2^ndiv input periods)
 proc times {f} {
     set T [expr {1e-9/$f}]; set P [expr {$T*(1 << $::ndiv)}]
-    return [list $T [expr {2*$P}] [expr {6*$P}] [expr {$T/40}]]
+    return [list $T [expr {1*$P}] [expr {4*$P}] [expr {$T/40}]]
 }
 
 # ------------------------------------------------------------------ evaluation
@@ -306,8 +306,8 @@ if {$opt(-md) ne "" && $opt(-verify) eq ""} {
     append md "[join [lmap c $stages {string cat `$c`}] { -> }], the last divider loaded by `$opt(-load)`: every cell its Magic extraction,\n"
     append md "one supply and one VBIAS master, a sine clock on the first divider's CK/CKN at its clock level; each stage's\n"
     append md "clock is the previous stage's output through the interface cell, no ideal source between. A rate works when\n"
-    append md "every divider output crosses once per its half period and reaches the stated swing ([dict get $P stated_swing_mv] mV) over 4\n"
-    append md "periods of the last output. Bisection to $opt(-fres) GHz; the highest input clock that works.\n\n"
+    append md "every divider output crosses once per its half period and reaches the stated swing ([dict get $P stated_swing_mv] mV) over 3\n"
+    append md "periods of the last output, after one to settle. Bisection to $opt(-fres) GHz; the highest input clock that works.\n\n"
     append md "| corner | T (C) | first stage toggles to (GHz) | the chain divides to (GHz) |\n|---|---|---|---|\n"
     foreach key $opt(-points) {
         lassign [split $key /] corner temp

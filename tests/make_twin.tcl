@@ -185,10 +185,21 @@ proc width_of {} {
 }
 switch $kind {
     spacing {
+        # a 2 um bar 0.10 um below the VCC rail, where no other metal2 comes within 0.3 um of it (a
+        # column that runs up into the rail there would merge with the bar: no spacing left to break);
+        # the first such place from x = 9 um on
         set y2 [u [expr {[lindex $slice::vcc_band 0]-0.10}]]
         set y1 [expr {$y2-[u 0.3]}]
+        set rail [u [lindex $slice::vcc_band 0]]
+        set W [width_of]
+        set x ""
+        for {set xa [u 9.0]} {$xa + [u 2.0] <= $W - [u 1.0]} {incr xa [u 0.5]} {
+            set xb [expr {$xa + [u 2.0]}]; set m [u 0.3]
+            if {[find_rect metal2 "expr {\$y1 < $rail && \$x2 > $xa - $m && \$x1 < $xb + $m && \$y2 > $y1 - $m}"] < 0} { set x $xa; break }
+        }
+        if {$x eq ""} { puts stderr "error: no free place for the spacing bar under the VCC rail of $cell"; exit 2 }
         set i [lsearch -exact $lines "<< metal2 >>"]
-        set lines [linsert $lines [expr {$i+1}] "rect [u 9.0] $y1 [u 11.0] $y2"]
+        set lines [linsert $lines [expr {$i+1}] "rect $x $y1 [expr {$x + [u 2.0]}] $y2"]
     }
     contact {
         # the base strap via of the (first) tail npn, the instance named QT or <prefix>_QT: placed

@@ -1,23 +1,12 @@
-# ulx_ecl_lshift_2 design parameters (read by bench/run_cell.tcl and the views)
+# ulx_ecl_lshift_2 design parameters (read by bench/run_cell.tcl and the views).
+# Twice ulx_ecl_lshift_1: every device at twice the emitter count or width, so every current density
+# is the same; the levels, swing and bias master are drive 1's.
+source [file join [file dirname [file dirname [file normalize [info script]]]] ulx_ecl_lshift_1 params.tcl]
 set cell              ulx_ecl_lshift_2
-set bench_kind        buf
-set vee_v             -3.6
-set stated_swing_mv   250
-set tail_target_ma    2.0      ;# the ECL VBIAS master's reference current
-set drive_swing_mv    300
-set data_level_vbe    1        ;# D/DN: an ECL output, one Vbe below VCC
-set clock_level_vbe   2        ;# (no clock) kept for the bench's level reference
-set output_level_vbe  2        ;# Q/QN: two Vbe below VCC, an ECL clock input's level
-set rdegen_w_um       2.0      ;# the ECL VBIAS master's degeneration
-set rdegen_l_um       0.5
 set nx {follower 4 sink 2 diode 4}  ;# followers at 1 mA per emitter: the edge current into a fan-out stays under ICMAX
-set bias_nx           1
-set bias_rdegen_l_um  0.5
 set sink_ma           4.0
 set rsink_w_um        4.0      ;# rppd RS1/RS2 in series with each sink collector: ~0.6 V at sink_ma
-set rsink_l_um        2.05
 set rsinke_w_um       4.0      ;# rppd RS1E/RS2E sink degeneration: sink_ma off the 2 mA master
-set rsinke_l_um       0.5
 # what its outputs drive in the tree (the fan-out-of-one load of bench/buf.tcl): the clock pairs of
 # the two ECL demux2 cells of a tree's second stage (a 1:4 tree's ECL half-rate stage)
 set fo1_load          {ulx_ecl_demux2 CK CKN 2}

@@ -69,9 +69,9 @@ set bench_cells [lsearch -all -inline -not $bench_cells *demux2]
 foreach cell $bench_cells {
     set cdl [file join $repo cells $cell $cell.cdl]
     set pi [interp create]; $pi eval [list source [file join $repo cells $cell params.tcl]]; set kind [$pi eval {set bench_kind}]; interp delete $pi
-    # a buffer is simulated with its tree load (another cell, bench/buf.tcl): kept to 27 and 125 C
-    # here (the full sweep runs post-layout), the temperature its twin is judged at
-    set temps [expr {$kind eq "buf" ? {-temps {27 125}} : {}}]
+    # a buffer is simulated with its tree load (another cell or two, bench/buf.tcl): kept to the point
+    # its twin is judged at, hbt_wcs 125 C, here (the full sweep runs post-layout)
+    set temps [expr {$kind eq "buf" ? {-corners hbt_wcs -temps 125 -loads fo1} : {}}]
     lassign [run "$cell nominal" -cell $cell -netlist $cdl -out $out/$cell/results.json -fres $fres {*}$temps] code msg dt
     dict set times "$cell nominal (2 corners x 4 temps)" $dt
     check "$cell nominal passes" [expr {$code == 0}]
@@ -80,9 +80,10 @@ foreach cell $bench_cells {
     writef $twin [tail_halved [readf $cdl]]
     check "$cell twin really has doubled degeneration" [regexp {TWINMID} [readf $twin]]
     if {$kind eq "buf"} {
-        lassign [run "$cell sinks halved" -cell $cell -netlist $twin -out $out/$cell/tailhalf.json -temps 125 -loads fo1 -fres $fres] code msg dt
-        dict set times "$cell sink-halved twin (2 corners x 125 C)" $dt
+        lassign [run "$cell sinks halved" -cell $cell -netlist $twin -out $out/$cell/tailhalf.json {*}$temps -fres $fres] code msg dt
+        dict set times "$cell sink-halved twin (hbt_wcs 125 C)" $dt
         set nom [runs_of [readf $out/$cell/results.json]]
+        check "$cell sinks halved: one run reported, as the nominal" [expr {[llength [runs_of [readf $out/$cell/tailhalf.json]]] == 1 && [llength $nom] == 1}]
         foreach r [runs_of [readf $out/$cell/tailhalf.json]] {
             set n [lsearch -inline -regexp $nom "corner [dict get $r corner] temp_c 125 "]
             set fn [expr {$n eq "" ? "" : [dict get $n toggle_ghz]}]

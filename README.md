@@ -136,8 +136,8 @@ clock input two. Every cell states its levels in `params.tcl` (`data_level_vbe`,
 - **The divider chain** (`bench/chain.tcl`, `make chain`): `ulx_ecl_div2 -> ulx_ecl_lshift_1 ->
   ulx_ecl_div2 -> ulx_ecl_lshift_1 -> ulx_ecl_div2`, the last loaded by an `ulx_ecl_lshift_1`, every
   cell its extraction on one supply and one VBIAS master, a sine clock on the first divider. A rate
-  works when every divider output crosses once per its half period with the stated swing over four
-  periods of the last output. `make` searches (to 2 GHz) and writes `reports/chain.csv` and
+  works when every divider output crosses once per its half period with the stated swing over three
+  periods of the last output (after one to settle). `make` searches (to 2 GHz) and writes `reports/chain.csv` and
   `reports/chain.md`; `make test` re-proves the brackets (`CHAIN_RATES`), with twins: a bracket
   raised by its width no longer holds; two dividers joined without their level shifter are refused
   (their levels differ). Measured: see `reports/chain.md` and the closing rows of `reports/unmet.md`.

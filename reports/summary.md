@@ -11,7 +11,7 @@ the tree (the headline); **2 fF** on every output. Swing at fan-out of one.
 | ulx_ecl_demux2 | 6907.7 | 310 | 289 | 54.4 Gb/s | 40.6 Gb/s | 78.6 Gb/s | 63.5 Gb/s | 70.68 | 1.317 |
 | ulx_ecl_div2 | 2764.3 | 382 | 379 | 50.1 GHz | 39.7 GHz | 74.3 GHz | 57.4 GHz | 30.34 | 1.364 |
 | ulx_ecl_latch | 1416.5 | 289 | 279 | - | - | - | - | 14.38 | 1.361 |
-| ulx_ecl_lshift_1 | 617.8 | 304 | 304 | 47.1 GHz | 35.2 GHz | 200.0 GHz | 148.1 GHz | 13.42 | 1.241 |
-| ulx_ecl_lshift_2 | 848.6 | 303 | 301 | 18.9 GHz | 14.5 GHz | 164.0 GHz | 124.5 GHz | 26.32 | 1.241 |
+| ulx_ecl_lshift_1 | 617.8 | 305 | 304 | 47.1 GHz | 35.2 GHz | 200.0 GHz | 148.1 GHz | 13.42 | 1.242 |
+| ulx_ecl_lshift_2 | 848.6 | 302 | 299 | 18.9 GHz | 14.5 GHz | 164.0 GHz | 124.5 GHz | 26.32 | 1.240 |
 
 Per-cell tables: `reports/<cell>.md`. All runs: `build/summary.csv`.
