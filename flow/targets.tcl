@@ -47,4 +47,4 @@ rate  ulx_demux8 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 18)"
 rate  ulx_demux8 hbt_wcs 125 fo1 80  Gb/s "not built yet (issue 18)"
 
 # The request: CI ends within 60 minutes on 2 cores
-citime 2 3600 "the fan-out-of-one benches simulate each 1:2 cell with two loaded copies of itself (three cells per run); the Liberty rebuild runs on the flat extraction"
+citime 2 3600 "measured on a host about twice as slow as the last one (kit DRC batch 147 s against ~100 s, 10_kit 137 s against under 70 s; ac49b41 took 5747 s there against 2638 s on the old one); one hand-schematic ulx_cml_demux2 run at hbt_wcs 125 C spends ~565 s in gmin stepping; ulx_ecl_demux2's post-layout bench 1241 s; the level shifters and the chain add ~10 min"

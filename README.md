@@ -17,6 +17,14 @@ Tcl) and by building the patched copy of the kit's Magic files outside the repos
 with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
 Measured on a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`, the kit
 overlay already built), `reports/ci_time.csv`:
+- 54c795c (the level shifters, the buffer bench kind, the divider chain), on a host about twice as
+  slow as the one below (the same suites of ac49b41 there, measured beside it on two other cores:
+  5747 s (95.8 min) against its 2638 s on the old host, 282 passed, 0 failed, 114 of 114 twins): `make test` **6296 s (104.9 min), 334 passed, 0 failed, 142 of 142 twins caught**, a
+  row of `reports/unmet.md`. Per suite (s): 40_sim 2775 (of which `ulx_ecl_demux2`'s bench 1241, the
+  level shifters 340, the chain 120), 15_bench 1290 (one hand-schematic `ulx_cml_demux2` run at
+  hbt_wcs 125 C 565 s in true gmin stepping), 70_views 863 (waiting for the Liberty rebuild, which
+  ran 5897 s in the background), 30_twins 327, 20_cells 243, 50_abut 204, 90_block 168, 05_robust
+  142, 10_kit 137, the rest under 90.
 - bd79455 (the emitter count in the extraction, the constraint hints), on an otherwise idle machine:
   `make test` **2638 s (44.0 min), 282 passed, 0 failed, 114 of 114 twins caught**. Per suite (s):
   15_bench 605, 40_sim 1089, 70_views 400, 30_twins 112, 50_abut 104, 20_cells 79, the rest under
@@ -121,7 +129,8 @@ clock input two. Every cell states its levels in `params.tcl` (`data_level_vbe`,
   npn13G2 (Nx 2 / 4) that holds both followers' collectors one Vbe below VCC, so a follower whose
   emitter sits two Vbe below VCC still sees only about one Vbe across it: no BVCEO exception.
   At Nx 1 (2 mA on one emitter) the follower's edge current into a divider's clock pair peaked at
-  4.5 mA per emitter, over ICMAX; at 1 mA per emitter it stays under 2.6 mA.
+  4.5 mA per emitter, over ICMAX 3.5 mA; at 1 mA per emitter it peaks at 2.7 mA (`_1`) and 3.1 mA
+  (`_2`, into two demux2 clock pairs) over every run of the bench.
   Hand CDL, layout by `tools/draw/ecl_lshift.tcl` (19.8 and 27.2 um wide), kit DRC 0, LVS match.
 - **The bench kind `buf`** (`bench/buf.tcl`): a square wave on D/DN, the output must follow every
   half period with the stated swing; the D->Q delay at the fan-out load; the highest clock it passes
