@@ -122,15 +122,8 @@ proc buf::load_setup {rundir dutnet net} {
         set net [expr {[string match *.pex.spice $dutnet] ? [file join [file dirname [file dirname $dutnet]] $lc $lc.pex.spice] : [file join $::ulx::repo cells $lc $lc.cdl]}]
     }
     if {![file readable $net]} { error "no netlist of the fo1 load $lc: $net (make CELL=$lc pex)" }
-    # the load's params in an interpreter of their own (sourced in a namespace here, their "set cell"
-    # would set the global one of run_cell.tcl)
-    set i [interp create]
-    $i eval [list source $lp]
     namespace eval ::L {}
-    foreach v {nx tail_target_ma rdegen_w_um rdegen_l_um bias_nx bias_rdegen_l_um data_level_vbe clock_level_vbe} {
-        if {[$i eval [list info exists $v]]} { set ::L::$v [$i eval [list set $v]] }
-    }
-    interp delete $i
+    dict for {v x} [ulx::params_of $lp {nx tail_target_ma rdegen_w_um rdegen_l_um bias_nx bias_rdegen_l_um data_level_vbe clock_level_vbe}] { set ::L::$v $x }
     set stext [cdl2spice::convert [ulx::readfile $net] VEE]
     set f [file join $rundir load_$lc.spice]
     ulx::writefile $f $stext\n

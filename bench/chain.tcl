@@ -54,13 +54,7 @@ foreach k {-fmin -fmax -fres} { if {![string is double -strict $opt($k)] || $opt
 proc cell_params {c} {
     set f [file join $ulx::repo cells $c params.tcl]
     if {![file readable $f]} { die "unknown cell '$c' (no $f)" }
-    set i [interp create]
-    $i eval [list source $f]
-    set d [dict create]
-    foreach v {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx bias_nx bias_rdegen_l_um data_level_vbe clock_level_vbe output_level_vbe} {
-        if {[$i eval [list info exists $v]]} { dict set d $v [$i eval [list set $v]] }
-    }
-    interp delete $i
+    set d [ulx::params_of $f {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx bias_nx bias_rdegen_l_um data_level_vbe clock_level_vbe output_level_vbe}]
     foreach {v def} {data_level_vbe 0 clock_level_vbe 1 output_level_vbe 0} { if {![dict exists $d $v]} { dict set d $v $def } }
     return $d
 }
@@ -105,7 +99,6 @@ foreach c [lrange $stages 1 end] {
 }
 
 # ------------------------------------------------------------------ deck
-proc lvref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
 proc deck {corner temp f tstop tmax} {
     global P stages netfiles PINS CP vee sw opt
     set nx [expr {[dict exists $P bias_nx] ? [dict get $P bias_nx] : [dict get $P nx tail]}]
@@ -119,7 +112,7 @@ proc deck {corner temp f tstop tmax} {
     append d "XQM vbias vbias xme veeb npn13G2 Nx=$nx le=0.9u we=0.07u\nXRM xme veeb veeb rppd w=[dict get $P rdegen_w_um]u l=${rl}u\n"
     append d "ILV1 lv1 veeb ${ta}m\nXQL1 0 0 lv1 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
     append d "ILV2 lv2 veeb ${ta}m\nXQL2 0 lv1 lv2 veeb npn13G2 Nx=1 le=0.9u we=0.07u\n"
-    set ckl [lvref [dict get $P clock_level_vbe]]
+    set ckl [ulx::level_ref [dict get $P clock_level_vbe]]
     append d "BCR cr 0 V=0.5+0.5*cos(2*pi*${f}e9*time)\nBCK s0 0 V=$ckl-$sw*(1-v(cr))\nBCKN s0n 0 V=$ckl-$sw*v(cr)\n"
     set k 0
     set vecs {v(s0) v(s0n) i(vee)}

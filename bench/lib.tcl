@@ -172,6 +172,16 @@ proc ulx::bench_levels {} {
     }
     return ""
 }
+# Another cell's params.tcl, read in an interpreter of its own (sourced in a namespace, its
+# "set cell" would set a global of the same name): a dict of those of vars it sets.
+proc ulx::params_of {file vars} {
+    set i [interp create]
+    if {[catch {$i eval [list source $file]} err]} { interp delete $i; error "$file: $err" }
+    set d [dict create]
+    foreach v $vars { if {[$i eval [list info exists $v]]} { dict set d $v [$i eval [list set $v]] } }
+    interp delete $i
+    return $d
+}
 # node expression of the level n Vbe below VCC (the references lv1, lv2 of ulx::bench_supply)
 proc ulx::level_ref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
 # The tail mirror master stands for the library's bias generator. A cell whose own tail was resized
