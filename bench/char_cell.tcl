@@ -382,7 +382,9 @@ proc demux_cons_jobs {corner temp} {
     }
 }
 
-# input capacitance (AC 1 GHz, in series with the pin) and static current, per logic state
+# input capacitance (AC 1 GHz, in series with the pin) and static current, per logic state; where
+# latches hold (params.tcl hold_latches), once with every holding latch storing 1 and once storing 0
+# (vx::hold_netfile), and the two averaged: the figure of the state, not of one stored value
 proc cap_jobs {corner temp} {
     set key $corner/$temp
     foreach pr $vx::inputs {
@@ -392,18 +394,44 @@ proc cap_jobs {corner temp} {
                 if {$vx::kind ne "latch" && $vx::kind ne "demux2" && $vx::kind ne "buf" && $dr} continue
                 if {$vx::kind eq "buf" && !$cr} continue
                 set st "VDR dr 0 $dr\nVCR cr 0 $cr\n"
-                set ns {}
-                if {$vx::kind eq "latch"} { set ns [list q [expr {$dr ? 0 : -$vx::sw}] qn [expr {$dr ? -$vx::sw : 0}]] }
-                if {$vx::kind eq "div2"} { set ns [list q 0 qn [expr {-$vx::sw}]] }
-                set ctl "op\nlet iv = i(vee)\necho RES ivee \$&iv\nac lin 1 1e9 1e9\nlet c = -imag(i(vac$p))/(2*pi*1e9)\necho RES cap \$&c\n"
-                set dir [file join $::rundir ${corner}_T$temp cap_${p}_$dr$cr]
-                vx::sim $dir [vx::deck $corner $temp "cap $p" $st -ac $p -nodeset $ns -control $ctl] [list apply {{key p dir res} {
-                    lappend ::R($key,cap,$p) [dict get $res cap]
-                    lappend ::R($key,ivee) [dict get $res ivee]
-                }} $key $p]
+                set holding [vx::holding $cr]
+                set stored [expr {1 in $holding ? {1 0} : {-}}]
+                foreach v $stored {
+                    set hs [lmap x $holding {expr {$v eq "-" || !$x ? 0 : ($v ? 1 : -1)}}]
+                    set ctl "op\n[vx::hold_probe]let iv = i(vee)\necho RES ivee \$&iv\nac lin 1 1e9 1e9\nlet c = -imag(i(vac$p))/(2*pi*1e9)\necho RES cap \$&c\n"
+                    set dir [file join $::rundir ${corner}_T$temp cap_${p}_$dr$cr[expr {$v eq "-" ? "" : "_s$v"}]]
+                    cap_run $corner $temp $p $dr $cr $hs $st $ctl $dir 0
+                }
             }
         }
     }
+}
+# one static run; with clamps, at the gi-th gain of vx::hold_gains, the next one if ngspice fails
+# or the solution is not the stated state (vx::hold_check)
+proc cap_run {corner temp p dr cr hs st ctl dir gi} {
+    set held [expr {[lsearch -not -exact $hs 0] >= 0}]
+    set g [lindex $vx::hold_gains $gi]
+    set again [list apply {{corner temp p dr cr hs st ctl dir gi why} {
+        if {$gi+1 >= [llength $vx::hold_gains]} { vx::die "$dir: no clamp gain of $vx::hold_gains gives the stated state: $why" }
+        incr vx::retries
+        cap_run $corner $temp $p $dr $cr $hs $st $ctl $dir [expr {$gi+1}]
+    }} $corner $temp $p $dr $cr $hs $st $ctl $dir $gi]
+    vx::sim $dir [vx::deck $corner $temp "cap $p" $st -ac $p -hold $hs -holdg $g -control $ctl] [list apply {{key p st cr hs again dir res} {
+        set why [vx::hold_check $res $cr $hs $dir]
+        if {$why ne ""} { {*}$again $why; return }
+        lappend ::R($key,cap,$p,$st) [dict get $res cap]
+        lappend ::R($key,ivee,$p,$st) [dict get $res ivee]
+    }} $corner/$temp $p $dr$cr $cr $hs $again] 0 [expr {$held ? [list apply {{again dir log} {
+        {*}$again "ngspice: [lindex [regexp -all -inline -line {^.*[Ee]rror.*$} $log] 0]"
+    }} $again] : ""}]
+}
+# the mean over the input states of the mean over the stored states of R(key,what,pin,state)
+proc state_mean {key what pins} {
+    set m {}
+    foreach n [lsort [array names ::R "$key,$what,*"]] {
+        if {[lindex [split $n ,] 2] in $pins} { lappend m [mean $::R($n)] }
+    }
+    return [mean $m]
 }
 
 if {$opt(-hints) ne ""} {
@@ -448,9 +476,9 @@ foreach corner $opt(-corners) {
     foreach temp $opt(-temps) {
         set key $corner/$temp
         set r [dict create]
-        dict set r leakage_mw [format %.4f [expr {1000*abs($vx::vee)*[mean $R($key,ivee)]}]]
+        dict set r leakage_mw [format %.4f [expr {1000*abs($vx::vee)*[state_mean $key ivee [concat {*}$vx::inputs]]}]]
         set caps [dict create]
-        foreach pr $vx::inputs { foreach p $pr { dict set caps $p [format %.3f [expr {1e15*[mean $R($key,cap,$p)]}]] } }
+        foreach pr $vx::inputs { foreach p $pr { dict set caps $p [format %.3f [expr {1e15*[state_mean $key cap $p]}]] } }
         dict set r cap_ff $caps
         # arcs: group the measurements by {from to when} ; when = the related input edge
         set arcs [dict create]

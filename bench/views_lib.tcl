@@ -75,6 +75,88 @@ proc vx::init {cell netlist params rundir} {
     set vee [expr {double($::P::vee_v)}]
 }
 
+# A latch that holds in a static input state stores whatever the operating point's gmin stepping
+# settles on, and that follows the host's arithmetic: a clean CI run rebuilt ulx_ecl_div2 with one
+# clock state in the other stored state (30.9869 against 30.9856 mW, CK 22.85 against 22.91 fF), and
+# a .nodeset does not survive the gmin stepping every operating point here needs. So the static
+# figures are measured in stated states: params.tcl hold_latches lists the cell's latches as
+# {prefix enable_pin}, whose extracted drive points <prefix>QH1.B / <prefix>QH2.B are the hold pair's
+# bases and whose enable pin drives <prefix>QC1 (the data pair's clock transistor). The netlist
+# written here has one clamp per latch, set by the instance parameters h<i>: +1 keeps QH1.B at least
+# a third of the swing above QH2.B, -1 below, 0 leaves the latch alone; hg its gain (S). At a
+# solution in which the latch holds that state the clamp's current and conductance are exactly zero
+# (max(0, x) at x < 0). A weak clamp can leave the operating point on the saddle between the latch's
+# regeneration and itself (ulx_cml_demux2 at 1 mS: 21 mV, not a stored state), and one gmin step of
+# ulx_ecl_demux2 at 150 C met an infinite node voltage at 1 mS and not at 3 mS and above: so each run
+# takes the first gain of vx::hold_gains whose solution the bench accepts (vx::hold_check: every
+# clamp off). Any accepted solution is the same one, the natural state that stores the stated value.
+proc vx::hold_netfile {} {
+    variable netfile; variable sw
+    set hf "[file rootname $netfile].hold.spice"
+    if {[file exists $hf]} { return $hf }
+    set text [ulx::readfile $netfile]
+    set out {}; set in 0
+    foreach line [split $text \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $toks 0] .subckt] && [string equal -nocase [lindex $toks 1] $vx::cell]} {
+            set hp [lmap i [hold_index] {string cat h$i=0}]
+            lappend out "$line params: hg=0.01 [join $hp]"
+            set in 1; continue
+        }
+        if {$in && [string equal -nocase [lindex $toks 0] .ends]} {
+            foreach i [hold_index] pfx [hold_prefixes] {
+                set a ${pfx}QH1.B; set b ${pfx}QH2.B
+                foreach n [list $a $b ${pfx}QC1.B ${pfx}QC2.B] {
+                    if {![regexp "(^|\\s)[string map {. \\.} $n](\\s|$)" $text]} { die "hold_latches: the extraction of $vx::cell has no node $n (latch '$pfx')" }
+                }
+                set d [format %.4f [expr {$sw/3.0}]]
+                lappend out "BHOLD$i $b $a I={h$i}*{hg}*max(0, $d-{h$i}*(v($a)-v($b)))"
+            }
+            set in 0
+        }
+        lappend out $line
+    }
+    ulx::writefile $hf [join $out \n]
+    return $hf
+}
+# a cell without latches (a buffer) sets no hold_latches
+proc vx::hold_latches {} { return [expr {[info exists ::P::hold_latches] ? $::P::hold_latches : {}}] }
+proc vx::hold_prefixes {} { return [lmap l [hold_latches] {lindex $l 0}] }
+proc vx::hold_index {} { set i 0; return [lmap l [hold_latches] {incr i}] }
+# the latches that hold at clock state cr (1: CK high): those whose enable pin is low
+proc vx::holding {cr} {
+    return [lmap l [hold_latches] {expr {([lindex $l 1] eq "CK") != $cr}}]
+}
+# control lines printing, per latch i, en<i> = v(QC1.B)-v(QC2.B) (data pair enabled when > 0) and
+# st<i> = v(QH1.B)-v(QH2.B) (the stored state)
+proc vx::hold_probe {} {
+    set c ""
+    foreach i [hold_index] pfx [hold_prefixes] {
+        set x xdut.[string tolower $pfx]
+        append c "let en$i = v(${x}qc1.b)-v(${x}qc2.b)\necho RES en$i \$&en$i\n"
+        append c "let st$i = v(${x}qh1.b)-v(${x}qh2.b)\necho RES st$i \$&st$i\n"
+    }
+    return $c
+}
+# An operating point in which a latch named holding has its data pair on, or a clamped latch sits
+# within a third of the swing of the other side (its clamp carries current), is not the stated state.
+# Returns "" or why the solution is not the stated state; a latch whose enable pin is not the one
+# params.tcl names is an error of the cell's params (no gain fixes it): the run stops.
+set vx::hold_gains {0.01 0.1 1}
+proc vx::hold_check {res cr hs where} {
+    set d [expr {$vx::sw/3.0}]
+    foreach i [hold_index] pfx [hold_prefixes] hold [holding $cr] h $hs {
+        set en [dict get $res en$i]; set st [dict get $res st$i]
+        if {$hold != ($en < 0)} {
+            die "$where: latch '$pfx' [expr {$hold ? "should hold but its data pair is on" : "should be transparent but its data pair is off"}] (v(QC1.B)-v(QC2.B) = $en V): check hold_latches in params.tcl"
+        }
+        if {$h != 0 && $h*$st <= $d} {
+            return "latch '$pfx' does not hold its stated state $h on its own (v(QH1.B)-v(QH2.B) = $st V, its clamp at [format %.3f $d] V carries current)"
+        }
+    }
+    return ""
+}
+
 proc vx::net {p} { return [expr {$p eq "VCC" ? "0" : [string tolower $p]}] }
 
 # PWL of a 0..1 control node: init value, list of {t_mid value} changes, full ramp time edge (s).
@@ -95,21 +177,32 @@ proc vx::pwl {name init events edge} {
 #       -inputs-ac pin (put an AC source in series with that input pin)
 proc vx::deck {corner temp title stim args} {
     variable cell; variable pins; variable netfile; variable sw; variable vee
-    array set o {-load 0 -ic {} -control "" -ac "" -nodeset {}}
+    array set o {-load 0 -ic {} -control "" -ac "" -nodeset {} -hold {} -holdg 0.01 -drive {}}
     array set o $args
     set d "* Ulvex view bench $cell $title corner=$corner T=$temp\n"
     append d ".lib [ulx::modelfile cornerHBT.lib] $corner\n"
     append d ".lib [ulx::modelfile cornerRES.lib] res_typ\n"
-    append d ".include $netfile\n.temp $temp\n"
+    # -hold {h1 h2 ...}: the netlist with the latch clamps (vx::hold_netfile), set so
+    append d ".include [expr {[llength $o(-hold)] ? [hold_netfile] : $netfile}]\n.temp $temp\n"
     append d [ulx::bench_supply]
     append d $stim
     # drivers (run_cell.tcl levels); a pin named in -ac gets an AC source in series
     set dl [ulx::level_ref $::P::data_level_vbe]; set ckl [ulx::level_ref $::P::clock_level_vbe]
     set drv {D {$dl-$sw*(1-v(dr))} DN {$dl-$sw*v(dr)} CK {$ckl-$sw*(1-v(cr))} CKN {$ckl-$sw*v(cr)}}
+    # -drive {D|CK {dv_mv swing_mv} ...}: that pair's common mode moved by dv from the stated one
+    # (level - swing/2) and its single-ended swing set (the input window search, bench/levels.tcl)
+    set mv {D {$dl+($off)-$s*(1-v(dr))} DN {$dl+($off)-$s*v(dr)} CK {$ckl+($off)-$s*(1-v(cr))} CKN {$ckl+($off)-$s*v(cr)}}
     foreach {p expr} $drv {
         if {$p ni $pins} continue
         set n [net $p]
         set e [subst -nocommands $expr]
+        set pp [string trimright $p N]
+        if {[dict exists $o(-drive) $pp]} {
+            lassign [dict get $o(-drive) $pp] dvmv smv
+            set s [format %.4f [expr {$smv/1000.0}]]
+            set off [format %.4f [expr {$dvmv/1000.0 - $sw/2.0 + $s/2.0}]]
+            set e [subst -nocommands [dict get $mv $p]]
+        }
         if {$p eq $o(-ac)} {
             append d "B$p ${n}_x 0 V=$e\nVAC$p $n ${n}_x DC 0 AC 1\n"
         } else {
@@ -118,7 +211,9 @@ proc vx::deck {corner temp title stim args} {
     }
     set inst "XDUT"
     foreach p $pins { append inst " [net $p]" }
-    append d "$inst $cell\n"
+    set hp [lmap i [hold_index] h $o(-hold) {if {$h eq ""} continue; string cat " h$i=$h"}]
+    if {[llength $hp]} { set hp [linsert $hp 0 " hg=$o(-holdg)"] }
+    append d "$inst $cell[join $hp {}]\n"
     if {$o(-load) > 0} {
         foreach pr $vx::outputs { foreach p $pr { append d "CL$p [net $p] 0 $o(-load)f\n" } }
     }
@@ -165,7 +260,8 @@ proc vx::tran_control {tstop tmax {file tran.dat}} {
 }
 
 # Run a deck asynchronously (ulx job pool), retrying down the option ladder; cb gets {res log}.
-proc vx::sim {dir deck cb {lvl 0}} {
+# onfail (optional): called with {dir log} instead of stopping when ngspice fails on every rung
+proc vx::sim {dir deck cb {lvl 0} {onfail ""}} {
     variable ladder
     # no rshunt: every node of an extraction has a DC path (flow/pex_check.tcl)
     set o [lindex $ladder $lvl]
@@ -176,20 +272,25 @@ proc vx::sim {dir deck cb {lvl 0}} {
     set ctl [string range $full [expr {$i+10}] [string first "\n.endc" $full]]
     set wrap "* control wrapper for ckt.sp\n.control\nset num_threads=1\nsource ckt.sp\n$ctl.endc\n.end\n"
     incr vx::pending
-    ulx::submit $dir bench.sp $wrap [list apply {{dir deck cb lvl res log rc} {
+    ulx::submit $dir bench.sp $wrap [list apply {{dir deck cb lvl onfail res log rc} {
         incr vx::pending -1
         if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $log] && $lvl+1 < [llength $vx::ladder]} {
             incr vx::retries
-            vx::sim $dir $deck $cb [expr {$lvl+1}]
+            vx::sim $dir $deck $cb [expr {$lvl+1}] $onfail
             return
         }
         if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line|error:} $log]} {
-            puts stderr "ngspice failed in $dir:\n[join [lrange [split [string trim $log] \n] end-8 end] \n]"
-            exit 3
+            if {$onfail ne ""} {
+                {*}$onfail $dir $log
+            } else {
+                puts stderr "ngspice failed in $dir:\n[join [lrange [split [string trim $log] \n] end-8 end] \n]"
+                exit 3
+            }
+        } else {
+            {*}$cb $dir $res
         }
-        {*}$cb $dir $res
         if {$vx::pending == 0} { set ::vx::alldone 1 }
-    }} $dir $deck $cb $lvl]
+    }} $dir $deck $cb $lvl $onfail]
 }
 proc vx::wait {} { if {$vx::pending > 0} { vwait ::vx::alldone } }
 

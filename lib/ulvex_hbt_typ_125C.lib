@@ -72,9 +72,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 34.2273 ;
+    cell_leakage_power : 34.2283 ;
     leakage_power () {
-      value : 34.2273 ;
+      value : 34.2283 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -107,7 +107,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.62 ;
+      capacitance : 23.70 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.05 ;
+      capacitance : 24.12 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -178,7 +178,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 50.13 ;
+      capacitance : 49.58 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 49.88 ;
+      capacitance : 49.36 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -364,9 +364,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 15.1594 ;
+    cell_leakage_power : 15.1597 ;
     leakage_power () {
-      value : 15.1594 ;
+      value : 15.1597 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -391,7 +391,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.91 ;
+      capacitance : 18.64 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -399,7 +399,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.04 ;
+      capacitance : 18.65 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -491,9 +491,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.9475 ;
+    cell_leakage_power : 6.9476 ;
     leakage_power () {
-      value : 6.9475 ;
+      value : 6.9476 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -518,7 +518,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.80 ;
+      capacitance : 4.83 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -557,7 +557,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.57 ;
+      capacitance : 5.60 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -565,7 +565,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.79 ;
+      capacitance : 5.77 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -573,7 +573,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.95 ;
+      capacitance : 6.86 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -736,9 +736,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 70.5073 ;
+    cell_leakage_power : 70.5062 ;
     leakage_power () {
-      value : 70.5073 ;
+      value : 70.5062 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.99 ;
+      capacitance : 25.00 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -834,7 +834,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 29.75 ;
+      capacitance : 29.74 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.7545 ;
+    cell_leakage_power : 30.7531 ;
     leakage_power () {
-      value : 30.7545 ;
+      value : 30.7531 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.37 ;
+      capacitance : 21.39 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1063,7 +1063,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.83 ;
+      capacitance : 20.84 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1155,9 +1155,9 @@ library (ulvex_hbt_typ_125C) {
   }
   cell (ulx_ecl_latch) {
     area : 1416.48 ;
-    cell_leakage_power : 14.5174 ;
+    cell_leakage_power : 14.5167 ;
     leakage_power () {
-      value : 14.5174 ;
+      value : 14.5167 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1182,7 +1182,7 @@ library (ulvex_hbt_typ_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.82 ;
+      capacitance : 4.81 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -1221,7 +1221,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.92 ;
+      capacitance : 6.93 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -1237,7 +1237,7 @@ library (ulvex_hbt_typ_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 8.81 ;
+      capacitance : 8.82 ;
       max_transition : 20 ;
     }
     pin (Q) {

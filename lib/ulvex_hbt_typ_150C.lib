@@ -72,9 +72,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 34.2193 ;
+    cell_leakage_power : 34.2203 ;
     leakage_power () {
-      value : 34.2193 ;
+      value : 34.2203 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -107,7 +107,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.75 ;
+      capacitance : 23.86 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.18 ;
+      capacitance : 24.28 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -178,7 +178,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 51.67 ;
+      capacitance : 50.88 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 51.40 ;
+      capacitance : 50.66 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -364,9 +364,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 15.1966 ;
+    cell_leakage_power : 15.1971 ;
     leakage_power () {
-      value : 15.1966 ;
+      value : 15.1971 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -391,7 +391,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.66 ;
+      capacitance : 19.19 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -399,7 +399,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 19.73 ;
+      capacitance : 19.19 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -491,9 +491,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.9561 ;
+    cell_leakage_power : 6.9562 ;
     leakage_power () {
-      value : 6.9561 ;
+      value : 6.9562 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -518,7 +518,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.87 ;
+      capacitance : 4.91 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -557,7 +557,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.64 ;
+      capacitance : 5.68 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -565,7 +565,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.05 ;
+      capacitance : 6.03 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -573,7 +573,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.26 ;
+      capacitance : 7.12 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -736,9 +736,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 70.5020 ;
+    cell_leakage_power : 70.5009 ;
     leakage_power () {
-      value : 70.5020 ;
+      value : 70.5009 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.90 ;
+      capacitance : 24.93 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -834,7 +834,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 29.67 ;
+      capacitance : 29.65 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -842,7 +842,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 62.05 ;
+      capacitance : 62.04 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -850,7 +850,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 61.73 ;
+      capacitance : 61.74 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.8717 ;
+    cell_leakage_power : 30.8730 ;
     leakage_power () {
-      value : 30.8717 ;
+      value : 30.8730 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.07 ;
+      capacitance : 22.03 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1063,7 +1063,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.48 ;
+      capacitance : 21.47 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1155,9 +1155,9 @@ library (ulvex_hbt_typ_150C) {
   }
   cell (ulx_ecl_latch) {
     area : 1416.48 ;
-    cell_leakage_power : 14.5562 ;
+    cell_leakage_power : 14.5569 ;
     leakage_power () {
-      value : 14.5562 ;
+      value : 14.5569 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1182,7 +1182,7 @@ library (ulvex_hbt_typ_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.76 ;
+      capacitance : 4.77 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -1221,7 +1221,7 @@ library (ulvex_hbt_typ_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.89 ;
+      capacitance : 6.88 ;
       max_transition : 20 ;
     }
     pin (CK) {

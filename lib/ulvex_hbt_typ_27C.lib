@@ -72,9 +72,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 34.2930 ;
+    cell_leakage_power : 34.2940 ;
     leakage_power () {
-      value : 34.2930 ;
+      value : 34.2940 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -107,7 +107,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.41 ;
+      capacitance : 23.42 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.84 ;
+      capacitance : 23.85 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -178,7 +178,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 47.29 ;
+      capacitance : 47.13 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 47.06 ;
+      capacitance : 46.92 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -364,9 +364,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 15.0290 ;
+    cell_leakage_power : 15.0294 ;
     leakage_power () {
-      value : 15.0290 ;
+      value : 15.0294 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -391,7 +391,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.44 ;
+      capacitance : 17.35 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -399,7 +399,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 17.38 ;
+      capacitance : 17.36 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -557,7 +557,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.48 ;
+      capacitance : 5.47 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -736,9 +736,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 70.6837 ;
+    cell_leakage_power : 70.6862 ;
     leakage_power () {
-      value : 70.6837 ;
+      value : 70.6862 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -834,7 +834,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 29.78 ;
+      capacitance : 29.79 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -842,7 +842,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 59.29 ;
+      capacitance : 59.21 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -850,7 +850,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 59.03 ;
+      capacitance : 58.89 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.3480 ;
+    cell_leakage_power : 30.3468 ;
     leakage_power () {
-      value : 30.3480 ;
+      value : 30.3468 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_typ_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.17 ;
+      capacitance : 20.18 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1155,9 +1155,9 @@ library (ulvex_hbt_typ_27C) {
   }
   cell (ulx_ecl_latch) {
     area : 1416.48 ;
-    cell_leakage_power : 14.3803 ;
+    cell_leakage_power : 14.3808 ;
     leakage_power () {
-      value : 14.3803 ;
+      value : 14.3808 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1237,7 +1237,7 @@ library (ulvex_hbt_typ_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 8.46 ;
+      capacitance : 8.45 ;
       max_transition : 20 ;
     }
     pin (Q) {

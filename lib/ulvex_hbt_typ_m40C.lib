@@ -72,9 +72,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 34.3453 ;
+    cell_leakage_power : 34.3459 ;
     leakage_power () {
-      value : 34.3453 ;
+      value : 34.3459 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.69 ;
+      capacitance : 23.70 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -178,7 +178,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 46.88 ;
+      capacitance : 46.86 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 46.72 ;
+      capacitance : 46.64 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -518,7 +518,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 4.63 ;
+      capacitance : 4.62 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -736,9 +736,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 70.8715 ;
+    cell_leakage_power : 70.8717 ;
     leakage_power () {
-      value : 70.8715 ;
+      value : 70.8717 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.97 ;
+      capacitance : 24.98 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -842,7 +842,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 59.03 ;
+      capacitance : 58.95 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -850,7 +850,7 @@ library (ulvex_hbt_typ_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 58.65 ;
+      capacitance : 58.63 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_typ_m40C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.1323 ;
+    cell_leakage_power : 30.1308 ;
     leakage_power () {
-      value : 30.1323 ;
+      value : 30.1308 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_typ_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.03 ;
+      capacitance : 20.04 ;
       max_transition : 20 ;
       clock : true ;
     }

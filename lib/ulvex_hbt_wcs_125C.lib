@@ -107,7 +107,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.68 ;
+      capacitance : 24.55 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.85 ;
+      capacitance : 24.98 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -364,9 +364,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 15.2034 ;
+    cell_leakage_power : 15.2038 ;
     leakage_power () {
-      value : 15.2034 ;
+      value : 15.2038 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -391,7 +391,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.45 ;
+      capacitance : 20.06 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -399,7 +399,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.52 ;
+      capacitance : 20.07 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -491,9 +491,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.9188 ;
+    cell_leakage_power : 6.9189 ;
     leakage_power () {
-      value : 6.9188 ;
+      value : 6.9189 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -518,7 +518,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.23 ;
+      capacitance : 5.26 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -557,7 +557,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.00 ;
+      capacitance : 6.03 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -565,7 +565,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.41 ;
+      capacitance : 6.39 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -573,7 +573,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.58 ;
+      capacitance : 7.48 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -736,9 +736,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 69.3318 ;
+    cell_leakage_power : 69.3307 ;
     leakage_power () {
-      value : 69.3318 ;
+      value : 69.3307 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 25.77 ;
+      capacitance : 25.79 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -834,7 +834,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 30.53 ;
+      capacitance : 30.51 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -850,7 +850,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 63.28 ;
+      capacitance : 63.29 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.9856 ;
+    cell_leakage_power : 30.9868 ;
     leakage_power () {
-      value : 30.9856 ;
+      value : 30.9868 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.91 ;
+      capacitance : 22.88 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1063,7 +1063,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 22.33 ;
+      capacitance : 22.32 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1155,9 +1155,9 @@ library (ulvex_hbt_wcs_125C) {
   }
   cell (ulx_ecl_latch) {
     area : 1416.48 ;
-    cell_leakage_power : 14.5775 ;
+    cell_leakage_power : 14.5769 ;
     leakage_power () {
-      value : 14.5775 ;
+      value : 14.5769 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1182,7 +1182,7 @@ library (ulvex_hbt_wcs_125C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.21 ;
+      capacitance : 5.20 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -1221,7 +1221,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.30 ;
+      capacitance : 7.31 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -1237,7 +1237,7 @@ library (ulvex_hbt_wcs_125C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 9.38 ;
+      capacitance : 9.39 ;
       max_transition : 20 ;
     }
     pin (Q) {

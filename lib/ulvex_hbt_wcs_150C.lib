@@ -72,9 +72,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 33.6589 ;
+    cell_leakage_power : 33.6592 ;
     leakage_power () {
-      value : 33.6589 ;
+      value : 33.6592 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -107,7 +107,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.79 ;
+      capacitance : 24.75 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 25.04 ;
+      capacitance : 25.18 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -178,7 +178,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 54.15 ;
+      capacitance : 54.06 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 54.55 ;
+      capacitance : 53.85 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -491,9 +491,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_cml_latch) {
     area : 967.20 ;
-    cell_leakage_power : 6.9245 ;
+    cell_leakage_power : 6.9246 ;
     leakage_power () {
-      value : 6.9245 ;
+      value : 6.9246 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -518,7 +518,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.32 ;
+      capacitance : 5.37 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -557,7 +557,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.09 ;
+      capacitance : 6.14 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -565,7 +565,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 6.69 ;
+      capacitance : 6.67 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -573,7 +573,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.92 ;
+      capacitance : 7.76 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -736,9 +736,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 69.1130 ;
+    cell_leakage_power : 69.1118 ;
     leakage_power () {
-      value : 69.1130 ;
+      value : 69.1118 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 25.68 ;
+      capacitance : 25.70 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -834,7 +834,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 30.43 ;
+      capacitance : 30.41 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -842,7 +842,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 64.92 ;
+      capacitance : 64.91 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -850,7 +850,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 64.61 ;
+      capacitance : 64.62 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 31.0523 ;
+    cell_leakage_power : 31.0535 ;
     leakage_power () {
-      value : 31.0523 ;
+      value : 31.0535 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 23.59 ;
+      capacitance : 23.55 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1155,9 +1155,9 @@ library (ulvex_hbt_wcs_150C) {
   }
   cell (ulx_ecl_latch) {
     area : 1416.48 ;
-    cell_leakage_power : 14.6018 ;
+    cell_leakage_power : 14.6011 ;
     leakage_power () {
-      value : 14.6018 ;
+      value : 14.6011 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1182,7 +1182,7 @@ library (ulvex_hbt_wcs_150C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.16 ;
+      capacitance : 5.15 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -1221,7 +1221,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 7.24 ;
+      capacitance : 7.25 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -1237,7 +1237,7 @@ library (ulvex_hbt_wcs_150C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 9.67 ;
+      capacitance : 9.68 ;
       max_transition : 20 ;
     }
     pin (Q) {

@@ -72,9 +72,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 33.9904 ;
+    cell_leakage_power : 33.9913 ;
     leakage_power () {
-      value : 33.9904 ;
+      value : 33.9913 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -107,7 +107,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.29 ;
+      capacitance : 24.30 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -170,7 +170,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.71 ;
+      capacitance : 24.73 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -178,7 +178,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 49.42 ;
+      capacitance : 49.25 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 49.20 ;
+      capacitance : 49.04 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -364,9 +364,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_cml_div2) {
     area : 1953.12 ;
-    cell_leakage_power : 15.1241 ;
+    cell_leakage_power : 15.1245 ;
     leakage_power () {
-      value : 15.1241 ;
+      value : 15.1245 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -391,7 +391,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.38 ;
+      capacitance : 18.26 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -399,7 +399,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 18.40 ;
+      capacitance : 18.27 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -518,7 +518,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.15 ;
+      capacitance : 5.14 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -557,7 +557,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.92 ;
+      capacitance : 5.91 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -736,9 +736,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 70.4223 ;
+    cell_leakage_power : 70.4212 ;
     leakage_power () {
-      value : 70.4223 ;
+      value : 70.4212 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -771,7 +771,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 25.85 ;
+      capacitance : 25.87 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -834,7 +834,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 30.63 ;
+      capacitance : 30.62 ;
       max_transition : 20 ;
     }
     pin (CK) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.8017 ;
+    cell_leakage_power : 30.8022 ;
     leakage_power () {
-      value : 30.8017 ;
+      value : 30.8022 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_wcs_27C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 21.19 ;
+      capacitance : 21.09 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -1063,7 +1063,7 @@ library (ulvex_hbt_wcs_27C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.56 ;
+      capacitance : 20.53 ;
       max_transition : 20 ;
     }
     pin (Q) {
@@ -1155,9 +1155,9 @@ library (ulvex_hbt_wcs_27C) {
   }
   cell (ulx_ecl_latch) {
     area : 1416.48 ;
-    cell_leakage_power : 14.5051 ;
+    cell_leakage_power : 14.5052 ;
     leakage_power () {
-      value : 14.5051 ;
+      value : 14.5052 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;

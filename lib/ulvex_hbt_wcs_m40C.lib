@@ -72,9 +72,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_cml_demux2) {
     area : 4910.88 ;
-    cell_leakage_power : 34.1766 ;
+    cell_leakage_power : 34.1773 ;
     leakage_power () {
-      value : 34.1766 ;
+      value : 34.1773 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -107,7 +107,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 24.12 ;
+      capacitance : 24.13 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -178,7 +178,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 48.88 ;
+      capacitance : 48.81 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -186,7 +186,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 48.70 ;
+      capacitance : 48.60 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -518,7 +518,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "DN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 5.06 ;
+      capacitance : 5.05 ;
       max_transition : 20 ;
       timing () {
         related_pin : "CK" ;
@@ -736,9 +736,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_ecl_demux2) {
     area : 6907.68 ;
-    cell_leakage_power : 71.2270 ;
+    cell_leakage_power : 71.2287 ;
     leakage_power () {
-      value : 71.2270 ;
+      value : 71.2287 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -842,7 +842,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 60.99 ;
+      capacitance : 60.92 ;
       max_transition : 20 ;
       clock : true ;
     }
@@ -850,7 +850,7 @@ library (ulvex_hbt_wcs_m40C) {
       direction : input ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 60.70 ;
+      capacitance : 60.61 ;
       max_transition : 20 ;
     }
     pin (Q0) {
@@ -1028,9 +1028,9 @@ library (ulvex_hbt_wcs_m40C) {
   }
   cell (ulx_ecl_div2) {
     area : 2764.32 ;
-    cell_leakage_power : 30.7431 ;
+    cell_leakage_power : 30.7417 ;
     leakage_power () {
-      value : 30.7431 ;
+      value : 30.7417 ;
     }
     pg_pin (VCC) {
       pg_type : primary_power ;
@@ -1055,7 +1055,7 @@ library (ulvex_hbt_wcs_m40C) {
       complementary_pin : "CKN" ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
-      capacitance : 20.84 ;
+      capacitance : 20.85 ;
       max_transition : 20 ;
       clock : true ;
     }

@@ -12,9 +12,17 @@
 #                                        divider toggling on the other edge); a model without a clock
 #                                        (buffer, level shifter): its output sense inverted
 #   vlogpin  <cell.v> <out.v>            the model's first output pin renamed (…_X)
+#   levelswide <levels.csv> <out.csv> <cell>  every swing_mv row of <cell>'s first input pair claims
+#                                        its first failing swing works (pass = fail, fail 10 mV less):
+#                                        a window wider than measured
+#   levelwire <block.v> <out.v>          the ECL latch's clock pins wired to the ECL divider's outputs
+#                                        (one Vbe below VCC into a clock input that wants two)
+#   holdswap <params.tcl> <out.tcl>      a params file that reads the cell's own and then names each
+#                                        latch's enable pin (hold_latches) the other clock pin: the
+#                                        characterisation would clamp the transparent latches
 lassign $argv kind in out cell
 proc die {m} { puts stderr "error: $m"; exit 2 }
-if {$kind ni {lefmove libhalf libnoarc consup consdown vlogedge vlogpin}} { die "unknown twin kind '$kind' (lefmove, libhalf, libnoarc, consup, consdown, vlogedge, vlogpin)" }
+if {$kind ni {lefmove libhalf libnoarc consup consdown vlogedge vlogpin holdswap levelswide levelwire}} { die "unknown twin kind '$kind' (lefmove, libhalf, libnoarc, consup, consdown, vlogedge, vlogpin, holdswap, levelswide, levelwire)" }
 if {![file exists $in]} { die "no input $in" }
 set fh [open $in]; set text [read $fh]; close $fh
 set lines [split $text \n]
@@ -110,6 +118,34 @@ switch $kind {
         }
         if {$name eq ""} { die "no output port in $in" }
         set lines [lmap l $res {regsub -all "\\m$name\\M" $l "${name}_X"}]
+        incr n
+    }
+    levelswide {
+        set pin ""
+        set lines [lmap l $lines {
+            set f [split $l ,]
+            if {[lindex $f 0] eq $cell && [lindex $f 1] eq "in" && ($pin eq "" || [lindex $f 2] eq $pin) && [lindex $f 5] eq "swing_mv" && [lindex $f 7] ne ""} {
+                set pin [lindex $f 2]
+                lset f 6 [lindex $f 7]; lset f 7 [expr {[lindex $f 7] - 10}]
+                incr n
+                set l [join $f ,]
+            }
+            set l
+        }]
+    }
+    levelwire {
+        set q ""
+        foreach l $lines { if {[regexp {^\s*ulx_ecl_div2\s.*\.Q\((\w+)\),\s*\.QN\((\w+)\)} $l -> q qn]} break }
+        if {$q eq ""} { die "no ulx_ecl_div2 instance with Q/QN in $in" }
+        set lines [lmap l $lines {
+            if {[regexp {^\s*ulx_ecl_latch\s} $l]} { regsub {\.CK\(\w+\),\s*\.CKN\(\w+\)} $l ".CK($q), .CKN($qn)" l; incr n }
+            set l
+        }]
+    }
+    holdswap {
+        if {![regexp -line {^\s*set\s+hold_latches\s} $text]} { die "$in sets no hold_latches" }
+        set lines [list "source [list [file normalize $in]]" \
+            {set hold_latches [lmap l $hold_latches {list [lindex $l 0] [expr {[lindex $l 1] eq "CK" ? "CKN" : "CK"}]}]} ""]
         incr n
     }
 }

@@ -3,6 +3,11 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] ulx_cml_latch params.tcl]
 set cell              ulx_cml_demux2
 set bench_kind        demux2   ;# bench test set: latch | div2 | demux2
+# The latches, each {prefix enable_pin}: <prefix>QH1/QH2 are its hold pair, <prefix>QC1 its data
+# pair's clock transistor, driven by the enable pin (extracted drive-point names, flow/pex_clean.tcl).
+# The characterisation holds each latch that holds in a static clock state in a stated stored state
+# (bench/views_lib.tcl vx::hold_netfile).
+set hold_latches      {{L1_ CK} {L2_ CKN} {L3_ CK} {L4_ CKN} {L5_ CK}}
 # Rate search: the clock is bisected between -fmin and this (GHz; data rate = 2 x clock). Each latch
 # has half a clock period to settle, as in the divider, whose toggle rate (~93 GHz, 27 C typ) bounds
 # the clock from above; a step above it only costs simulation time.

@@ -5,6 +5,11 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] u
 set cell              ulx_ecl_demux2
 set rload_l_um        1.01     ;# longer loads than the latch: swing margin sets this cell's rate (tools/draw/ecl_demux.tcl)
 set bench_kind        demux2   ;# bench test set: latch | div2 | demux2
+# The latches, each {prefix enable_pin}: <prefix>QH1/QH2 are its hold pair, <prefix>QC1 its data
+# pair's clock transistor, driven by the enable pin (extracted drive-point names, flow/pex_clean.tcl).
+# The characterisation holds each latch that holds in a static clock state in a stated stored state
+# (bench/views_lib.tcl vx::hold_netfile).
+set hold_latches      {{L1_ CK} {L2_ CKN} {L3_ CK} {L4_ CKN} {L5_ CK}}
 # Rate search: the clock is bisected between -fmin and this (GHz; data rate = 2 x clock); the ECL
 # divider's toggle rate (~114 GHz, 27 C typ) bounds the clock from above.
 set rate_fmax_ghz     120

@@ -1,6 +1,11 @@
 # ulx_ecl_latch design parameters (read by bench/run_cell.tcl and tests/bench).
 set cell              ulx_ecl_latch
 set bench_kind        latch
+# The latches, each {prefix enable_pin}: <prefix>QH1/QH2 are its hold pair, <prefix>QC1 its data
+# pair's clock transistor, driven by the enable pin (extracted drive-point names, flow/pex_clean.tcl).
+# The characterisation holds each latch that holds in a static clock state in a stated stored state
+# (bench/views_lib.tcl vx::hold_netfile).
+set hold_latches      {{"" CK}}
 set vee_v             -3.6     ;# VEE rail, shared with the CML cells (README: supply and headroom)
 set stated_swing_mv   250
 set tail_target_ma    2.0

@@ -63,6 +63,12 @@ foreach c $::cells {
     }
     lappend specs [list "$c twin: a Verilog model with the clock sense (a buffer: the output sense) inverted is caught" fail \
         "$tw vlogedge verilog/$c.v $T/$c.edge.v && tclsh bench/model_check.tcl -cell $c -netlist $p -verilog $T/$c.edge.v -corner hbt_typ -temp 27 -out build/twins/views/model_$c" "MODEL FAIL"]
+    # ---- the stated stored states of the static figures (params.tcl hold_latches)
+    set ip [interp create]; $ip eval [list source cells/$c/params.tcl]; set hl [$ip eval {info exists hold_latches}]; interp delete $ip
+    if {$hl} {
+        lappend specs [list "$c twin: hold_latches naming each latch's other clock pin is refused by the characterisation (it would clamp the transparent latches)" fail \
+            "$tw holdswap cells/$c/params.tcl $T/$c.holdswap.tcl && tclsh bench/char_cell.tcl -cell $c -netlist $p -params $T/$c.holdswap.tcl -corners hbt_typ -temps 27 -jobs 2 -out build/twins/views/hold_$c/char.tcl" "should hold but its data pair is on"]
+    }
 }
 check_parallel $specs
 
