@@ -4,6 +4,10 @@
 #   make CELL=<c> gds|drc|lvs|pex|sim|all
 #   make drc-batch       kit DRC of every cell in one run, a verdict per cell (build/drc_batch/<c>/drc.json)
 #   make block           place and route every cell in one block, kit DRC + LVS, STA (block/)
+#   make windows         the level plan: every cell's input windows and output levels (bench/levels.tcl)
+#                        -> reports/levels.csv, reports/levels.md; make CELL=<c> window: one cell's
+#   make levels          the level check: every connection of the block's and the divider chain's
+#                        netlists inside its load's window (flow/levels_check.tcl; NETLISTS= others)
 #   make unmet           the list of unmet figures (flow/targets.tcl against the results) -> reports/unmet.md
 #   make release VERSION=vN.N   tags a release; refuses while reports/unmet.md holds a row
 SHELL       := /bin/bash
@@ -32,7 +36,7 @@ KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
 # lock (ULX_LOCK_HELD, inherited) does not lock again: it is part of that run, and a second lock
 # taken while one is held could deadlock with another run. Locks are per BUILD and cell, so the
 # sizing loop's candidates (a BUILD each) never wait for each other.
-LOCKED_GOALS := default all gds drc lvs pex sim sim-keep lef char verilog datasheet views
+LOCKED_GOALS := default all gds drc lvs pex sim sim-keep lef char verilog datasheet views window window-verify
 GOALS        := $(or $(MAKECMDGOALS),default)
 ifneq ($(CELL),)
 ifeq ($(ULX_LOCK_HELD),)
@@ -56,7 +60,7 @@ ulx-lock:
 	if [ $$rc = 75 ]; then echo "make: waiting for another run on $(CELL) to finish (lock $(B)/.lock)"; $(call IN_LOCK,); rc=$$?; fi; exit $$rc
 else
 
-.PHONY: chain unmet release default all test kit gds drc drc-batch lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor FORCE
+.PHONY: window window-verify windows levels chain unmet release default all test kit gds drc drc-batch lvs pex sim sim-keep size check-cell clean cells-all kit-cmos block abut kitxor FORCE
 .DELETE_ON_ERROR:
 
 ifeq ($(CELL),)
@@ -65,7 +69,9 @@ cells-all: kit
 	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c all || exit 1; done
 	tclsh $(ROOT)/flow/report_index.tcl $(CELLS)
 	$(MAKE) --no-print-directory chain
-	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory lef lib verilog
+	$(MAKE) --no-print-directory windows
+	$(MAKE) --no-print-directory datasheet
 	$(MAKE) --no-print-directory unmet
 else
 default: all
@@ -191,6 +197,29 @@ CHAIN_RATES ?=
 chain: kit
 	@for c in $(CHAIN_CELLS); do $(MAKE) --no-print-directory CELL=$$c pex || exit 1; done
 	tclsh $(ROOT)/bench/chain.tcl -build $(BUILD) -jobs $(JOBS) -out $(BUILD)/chain/results.json $(if $(CHAIN_RATES),-verify $(abspath $(CHAIN_RATES)),$(if $(filter $(ROOT)/build,$(BUILD)),-csv $(ROOT)/reports/chain.csv -md $(ROOT)/reports/chain.md))
+
+# The level plan (bench/levels.tcl): each input pair's common-mode window and smallest swing and
+# each output's levels, post-layout at hbt_typ/hbt_wcs and -40/27/125 C, judged by the cell's Verilog
+# model (bench/model_check.tcl -judge function). make windows: every cell's, then the table
+# reports/levels.csv / levels.md (flow/levels_report.tcl). LEVELS=reports/levels.csv re-proves the
+# committed window edges at their binding points instead of searching (make test does).
+LEVELS ?=
+window: check-cell $(if $(LEVELS),window-verify,$(B)/levels.tcl)
+window-verify: check-cell $(B)/$(CELL).pex.spice
+	tclsh $(ROOT)/bench/levels.tcl -cell $(CELL) -netlist $(B)/$(CELL).pex.spice -jobs $(JOBS) -verify $(abspath $(LEVELS)) -out $(B)/levels_verify.tcl
+$(B)/levels.tcl: $(B)/$(CELL).pex.spice $(CELLS_DIR)/$(CELL)/params.tcl $(ROOT)/verilog/$(CELL).v $(ROOT)/bench/levels.tcl $(ROOT)/bench/model_check.tcl $(ROOT)/bench/views_lib.tcl $(ROOT)/bench/lib.tcl $(ROOT)/flow/levels_lib.tcl
+	tclsh $(ROOT)/bench/levels.tcl -cell $(CELL) -netlist $(B)/$(CELL).pex.spice -jobs $(JOBS) -out $@
+windows: kit
+	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c window || exit 1; done
+	$(if $(LEVELS),,tclsh $(ROOT)/flow/levels_report.tcl -build $(BUILD) -cells "$(CELLS)" -csv $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD))/levels.csv -md $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD))/levels.md)
+# The level check of netlists of library cells against the committed plan (reports/levels.csv): the
+# block's (block/gen_netlist.tcl) and the divider chain's (bench/chain.tcl -netlist) by default.
+NETLISTS ?= $(BUILD)/levels/ulx_block.v $(BUILD)/levels/ulx_chain.cdl
+levels:
+	@mkdir -p $(BUILD)/levels
+	@tclsh $(ROOT)/block/gen_netlist.tcl -cells $(CELLS_DIR) -out $(BUILD)/levels >/dev/null
+	@tclsh $(ROOT)/bench/chain.tcl -out $(BUILD)/levels/chain.json -netlist $(BUILD)/levels/ulx_chain.cdl >/dev/null
+	@rc=0; for n in $(NETLISTS); do tclsh $(ROOT)/flow/levels_check.tcl -netlist $$n -levels $(ROOT)/reports/levels.csv || rc=1; done; exit $$rc
 
 # The one list of unmet figures, from the results of the cells simulated in this build.
 unmet:

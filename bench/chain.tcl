@@ -4,6 +4,8 @@
 # ideal level shift between them.
 #
 #  tclsh bench/chain.tcl -out build/chain/results.json [-build build] [-points {hbt_typ/27 hbt_wcs/125}]
+#        [-netlist <file.cdl>]  (only write the chain as a netlist of library cells and stop: the level
+#                                check's input, make levels)
 #        [-jobs N] [-fmin 10] [-fmax 160] [-fres 2] [-verify reports/chain.csv]
 #        [-stages {ulx_ecl_div2 ulx_ecl_lshift_1 ulx_ecl_div2 ulx_ecl_lshift_1 ulx_ecl_div2}]
 #        [-load ulx_ecl_lshift_1] [-csv reports/chain.csv] [-md reports/chain.md]
@@ -29,7 +31,7 @@ source [file join $here views_lib.tcl]
 proc die {msg} { puts stderr "chain: ERROR: $msg"; exit 2 }
 
 array set opt {-out "" -build "" -points {hbt_typ/27 hbt_wcs/125} -jobs "" -fmin 10 -fmax 160 -fres 2 -verify ""
-    -stages {ulx_ecl_div2 ulx_ecl_lshift_1 ulx_ecl_div2 ulx_ecl_lshift_1 ulx_ecl_div2} -load ulx_ecl_lshift_1 -csv "" -md ""}
+    -stages {ulx_ecl_div2 ulx_ecl_lshift_1 ulx_ecl_div2 ulx_ecl_lshift_1 ulx_ecl_div2} -load ulx_ecl_lshift_1 -csv "" -md "" -netlist ""}
 if {[llength $argv] % 2} { die "odd number of arguments: $argv" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option $k (known: [lsort [array names opt]])" }
@@ -60,6 +62,23 @@ proc cell_params {c} {
 }
 set stages $opt(-stages)
 set cells [lsort -unique [concat $stages [list $opt(-load)]]]
+# the chain as a netlist of library cells, pins in their hand CDL's order: the level check of the
+# level plan proves its connections (make levels, flow/levels_check.tcl)
+proc write_netlist {file} {
+    global stages opt
+    set t "* the divider chain of bench/chain.tcl: [join $stages { -> }], loaded by $opt(-load)\n.SUBCKT ulx_chain VCC VEE VBIAS S0 S0N LO LON\n"
+    set k 0
+    foreach c [concat $stages [list $opt(-load)]] {
+        regexp -line -nocase "^\\.SUBCKT\\s+$c\\s+(.*)$" [ulx::readfile [file join $ulx::repo cells $c $c.cdl]] -> pl
+        set in S$k; set out [expr {$k == [llength $stages] ? "LO" : "S[expr {$k+1}]"}]
+        set map [dict create VCC VCC VEE VEE VBIAS VBIAS Q $out QN ${out}N CK $in CKN ${in}N D $in DN ${in}N]
+        append t "X$k [join [lmap p [regexp -all -inline {\S+} $pl] {dict get $map $p}]] $c\n"
+        incr k
+    }
+    file mkdir [file dirname $file]
+    ulx::writefile $file "$t.ENDS ulx_chain\n"
+}
+if {$opt(-netlist) ne ""} { write_netlist $opt(-netlist); puts "chain: netlist -> $opt(-netlist)"; exit 0 }
 set rundir [ulx::rundir_start [file join [file dirname [file normalize $opt(-out)]] runs_chain]]
 set netfiles {}
 foreach c $cells {

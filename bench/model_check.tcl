@@ -16,9 +16,14 @@
 # lies within -tol of the model's path delay (10 %) of the model's edge, or 0.5 ps, whichever is
 # larger; (3) every output's single-ended swing reaches the cell's stated swing.
 # Prints "MODEL PASS <cell> <corner> <T>" or the mismatches; exit 1 on a mismatch.
+#  -drive {D|CK dv_mv swing_mv ...}: that input pair's common mode moved dv mV from the stated one and
+#        its single-ended swing set (the input window search of bench/levels.tcl)
+#  -judge function: checks (1) and (3) only, at any corner and temperature (the model's delays are
+#        for its three points; an input at the edge of its window is slower, not wrong)
+#  -levels <file>: writes each output pin's settled high and low level (V), as a Tcl dict
 set here [file dirname [file normalize [info script]]]
 source [file join $here views_lib.tcl]
-array set opt {-cell "" -netlist "" -verilog "" -corner hbt_typ -temp 27 -params "" -out "" -cycles 24 -period_ps 100 -tol 0.1 -slew_ps 5 -load_ff 2}
+array set opt {-cell "" -netlist "" -verilog "" -corner hbt_typ -temp 27 -params "" -out "" -cycles 24 -period_ps 100 -tol 0.1 -slew_ps 5 -load_ff 2 -drive {} -judge all -levels ""}
 foreach {k v} $argv { if {![info exists opt($k)]} { vx::die "unknown option $k" }; set opt($k) $v }
 foreach k {-cell -netlist -verilog} { if {$opt($k) eq ""} { vx::die "missing $k" } }
 set cell $opt(-cell)
@@ -29,13 +34,25 @@ if {[catch {ulx::kit} err]} { vx::die $err }
 foreach e [list [ulx::corners_error [list $opt(-corner)]] [ulx::temp_error $opt(-temp)]] { if {$e ne ""} { vx::die $e } }
 # the Verilog model's delays are (min:typ:max) = hbt_typ -40 C : hbt_typ 27 C : hbt_wcs 125 C
 set points {hbt_typ/-40 min hbt_typ/27 typ hbt_wcs/125 max}
-if {![dict exists $points $opt(-corner)/$opt(-temp)]} {
+if {$opt(-judge) ni {all function}} { vx::die "-judge: all or function, not '$opt(-judge)'" }
+if {$opt(-judge) eq "function"} {
+    set tmode typ
+} elseif {![dict exists $points $opt(-corner)/$opt(-temp)]} {
     vx::die "no model delay point at $opt(-corner) $opt(-temp) C (the model has hbt_typ -40, hbt_typ 27, hbt_wcs 125)"
+} else {
+    set tmode [dict get $points $opt(-corner)/$opt(-temp)]
 }
-set tmode [dict get $points $opt(-corner)/$opt(-temp)]
+if {[llength $opt(-drive)] % 3} { vx::die "-drive: triples of pin, dv_mv, swing_mv" }
+set drive [dict create]
+foreach {p dv sm} $opt(-drive) {
+    if {$p ni {D CK}} { vx::die "-drive: pin D or CK, not '$p'" }
+    if {![string is double -strict $dv] || ![string is double -strict $sm] || $sm <= 0} { vx::die "-drive $p: bad dv '$dv' or swing '$sm' (mV, swing > 0)" }
+    dict set drive $p [list $dv $sm]
+}
 set out [file normalize $opt(-out)]
 file delete -force $out
 vx::init $cell $opt(-netlist) $opt(-params) $out
+foreach p [dict keys $drive] { if {$p ni $vx::pins} { vx::die "-drive: $cell has no pin $p" } }
 if {[string tolower $opt(-corner)] ni [ulx::corners_available]} { vx::die "unknown corner $opt(-corner)" }
 # the model's index point (its header states it)
 set vtext [ulx::readfile $opt(-verilog)]
@@ -82,7 +99,7 @@ if {!$hasD} {
     foreach pr $vx::outputs { lassign $pr p n; lappend ic [vx::net $p] [expr {-$vx::sw}] [vx::net $n] 0 }
     set init "    dut.iq = 1'b0;\n"
 }
-set deck [vx::deck $opt(-corner) $opt(-temp) "model check" $st -load $opt(-load_ff) -ic $ic -control [vx::tran_control $tstop 0.5e-12]]
+set deck [vx::deck $opt(-corner) $opt(-temp) "model check" $st -load $opt(-load_ff) -ic $ic -drive $drive -control [vx::tran_control $tstop 0.5e-12]]
 vx::sim [file join $out spice] $deck [list apply {{dir res} {}}]
 vx::wait
 
@@ -174,7 +191,7 @@ foreach pr $vx::outputs {
             set tol [expr {max($opt(-tol)*$dmod, 0.5e-12)}]
             if {$dt > $maxdt} { set maxdt $dt; set maxrel [expr {$dt/$dmod}] }
             incr nedges
-            if {$dt > $tol} { lappend faults [format "%s: edge at %.2f ps in the model, %.2f ps in ngspice (%.2f ps apart, tolerance %.2f)" [lindex $pr 0] [expr {$tm*1e12}] [expr {$ts*1e12}] [expr {$dt*1e12}] [expr {$tol*1e12}]] }
+            if {$dt > $tol && $opt(-judge) eq "all"} { lappend faults [format "%s: edge at %.2f ps in the model, %.2f ps in ngspice (%.2f ps apart, tolerance %.2f)" [lindex $pr 0] [expr {$tm*1e12}] [expr {$ts*1e12}] [expr {$dt*1e12}] [expr {$tol*1e12}]] }
         }
     }
     # (3) swing, single-ended, from the settled samples
@@ -184,11 +201,13 @@ foreach pr $vx::outputs {
         foreach t $samples { if {$t < $t0} continue; set x [vx::interp $tl $v $t]; set dd [vx::interp $tl $y $t]; if {($dd > 0) == ($p eq [lindex $pr 0])} { lappend hi $x } else { lappend lo $x } }
         if {![llength $hi] || ![llength $lo]} { lappend faults "$p never toggles"; continue }
         set swing [expr {1000*([tcl::mathfunc::min {*}$hi] - [tcl::mathfunc::max {*}$lo])}]
+        dict set levels $p [list [format %.4f [expr {[tcl::mathop::+ {*}$hi]/[llength $hi]}]] [format %.4f [expr {[tcl::mathop::+ {*}$lo]/[llength $lo]}]]]
         lappend swings [format "%s %.0f mV" $p $swing]
         if {$swing < $::P::stated_swing_mv} { lappend faults [format "%s swing %.0f mV < stated %s mV" $p $swing $::P::stated_swing_mv] }
     }
 }
 if {$mism > 8} { lappend faults "... $mism sample mismatches in all" }
+if {$opt(-levels) ne ""} { ulx::writefile $opt(-levels) "[expr {[info exists levels] ? $levels : {}}]\n" }
 set summary [format "%d half-cycles x %d outputs, %d edges, largest edge time difference %.2f ps (%.1f %% of the delay), swing %s; Verilog -T%s" \
     [llength $samples] [llength $vx::outputs] $nedges [expr {$maxdt*1e12}] [expr {[info exists maxrel] ? 100*$maxrel : 0}] [join $swings {, }] $tmode]
 if {[llength $faults]} {

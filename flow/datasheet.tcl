@@ -196,6 +196,32 @@ foreach {- p body} [regexp -all -inline {\mPIN (\S+)\n(.*?)\n\s*END \1\n} $lef] 
     set ly ""; regexp {LAYER (\S+)} $body -> ly
     append t "| $p | [string tolower $dir] | [string tolower $use] ($ly) | [expr {[dict exists $caps $p] ? [dict get $caps $p] : "-"}] | [expr {[dict exists $what $p] ? [dict get $what $p] : ""}] |\n"
 }
+# ---- the level plan (reports/levels.csv, bench/levels.tcl): measured windows and output levels
+set lvf [file join $root reports levels.csv]
+if {[file exists $lvf]} {
+    source [file join $root flow levels_lib.tcl]
+    set lrows [ulx::read_levels $lvf]
+    append t "\n## Levels (measured, post-layout: reports/levels.md)\n\n"
+    append t "An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended\n"
+    append t "swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at\n"
+    append t "the stated swing (\`bench/levels.tcl\`). \`make levels\` proves a netlist's connections against them.\n\n"
+    append t "| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |\n|---|---|---|---|---|---|\n"
+    foreach ct {hbt_typ/-40 hbt_typ/27 hbt_typ/125 hbt_wcs/-40 hbt_wcs/27 hbt_wcs/125} {
+        foreach pr [list {D DN} {CK CKN}] {
+            lassign $pr p
+            set w [ulx::window_of $lrows $cell $p $ct]
+            if {$w eq ""} continue
+            set nom ""
+            foreach r $lrows { if {[dict get $r cell] eq $cell && [dict get $r pins] eq $p && "[dict get $r corner]/[dict get $r temp_c]" eq $ct} { set nom [dict get $r nominal_cm_v] } }
+            lassign $w lo hi sm
+            append t "| $p/${p}N | [string map {/ { }} $ct] C | [format %.3f $nom] | [format %.3f $lo] .. [format %.3f $hi] | [format %.0f $sm] | |\n"
+        }
+        foreach p {Q Q0 Q1} {
+            set hl [ulx::outlevel_of $lrows $cell $p $ct]
+            if {$hl ne ""} { append t "| $p | [string map {/ { }} $ct] C | | | | [format %.3f [lindex $hl 0]] / [format %.3f [lindex $hl 1]] |\n" }
+        }
+    }
+}
 append t "\n## Supply and headroom\n\n"
 append t "VCC = 0 V, VEE = $P::vee_v V; tail current $P::tail_target_ma mA per latch (mirrored from VBIAS), "
 append t "stated single-ended swing $P::stated_swing_mv mV, drive swing $P::drive_swing_mv mV.\n"

@@ -117,7 +117,7 @@ Every rate is measured at a stated load (`bench/run_cell.tcl -loads`, `make ... 
 No unloaded rate is reported. Swing, function and headroom are measured at the headline load; a
 latch, which is not a stage of the tree, carries 2 fF.
 
-## Cells that drive each other (issue 14, first part)
+## Cells that drive each other (issue 14, in parts)
 
 A CML output sits at VCC level, a CML clock input one Vbe below; an ECL output one Vbe below, an ECL
 clock input two. Every cell states its levels in `params.tcl` (`data_level_vbe`, `clock_level_vbe`,
@@ -150,10 +150,31 @@ clock input two. Every cell states its levels in `params.tcl` (`data_level_vbe`,
   `reports/chain.md`; `make test` re-proves the brackets (`CHAIN_RATES`), with twins: a bracket
   raised by its width no longer holds; two dividers joined without their level shifter are refused
   (their levels differ). Measured: see `reports/chain.md` and the closing rows of `reports/unmet.md`.
-- Still to come for issue 14: the measured input windows and `make levels` over any netlist of
-  library cells, a differential buffer in two drives, the CML-side interface cells (CML output to a
-  CML clock, ECL data into a CML demux2), and every cell measured driven by the library cell that
-  drives it in the tree.
+- **Level shifter, drive 4** `ulx_ecl_lshift_4`: four times drive 1 (followers and diode Nx 8,
+  sinks Nx 4 at 8 mA each, rppd w 8 um), 42.0 um wide, from the same drawing script; it clocks the
+  four demux2 cells of a 1:8 tree's third stage (its fan-out load: four `ulx_ecl_demux2` clock
+  pairs; targets 12.5 GHz at hbt_typ 27 C and 10 GHz at hbt_wcs 125 C, the 100 / 80 Gb/s rate over
+  eight).
+- **The level plan** (`bench/levels.tcl`, `make windows`, `reports/levels.md` and `.csv`): every
+  input pair's window (common-mode range and smallest single-ended swing) and every output's high
+  and low level, post-layout at hbt_typ and hbt_wcs, -40, 27 and 125 C. An input works when ngspice
+  on the extraction matches the cell's Verilog model cycle by cycle (24 cycles of 100 ps, random
+  data) with every output at the stated swing (`bench/model_check.tcl -judge function -drive`), the
+  other inputs stated; each edge is bisected from the stated drive (25 mV steps for the common
+  mode, 10 mV for the swing; a run ngspice cannot finish counts as failing). `make test` re-proves
+  each committed edge where it binds (its passing value passes, its failing value fails) and the
+  output levels at hbt_typ 27 C and hbt_wcs 125 C within 2 mV; twin: a swing claimed 10 mV smaller
+  than measured is refuted. The datasheets carry the cell's rows.
+- **The level check** (`make levels`, `flow/levels_check.tcl`): any netlist of library cells
+  (structural Verilog or SPICE/CDL; by default the block's and the divider chain's) is proved
+  connection by connection: at every corner and temperature of the plan the driver's common mode
+  lies inside the load's window and its swing is at least the load's smallest. An input driven from
+  outside the netlist is listed, not judged; a cell without a plan is refused. Twins: the ECL latch
+  clocked straight from the ECL divider (one Vbe too high), the chain without its level shifters.
+  The abutment array joins no signal pin, so it has no connection to judge.
+- Still to come for issue 14: a differential buffer (gain) in two drives, the CML-side interface
+  cells (CML output to a CML clock, ECL data into a CML demux2), and every cell measured driven by
+  the library cell that drives it in the tree.
 
 ## Unmet figures
 
@@ -195,8 +216,19 @@ with a damaged copy made by `tests/make_view_twin.tcl` that must fail.
   written as chains of `ff` groups; setup/hold at the first index point only (scalar), to keep CI short.
   **Power**: these cells draw their tail currents whatever they do, so the static draw
   |VEE| x I(VEE) is `cell_leakage_power` (mW) and `internal_power` (fJ) is the energy above it per
-  output transition (near zero). Input capacitance: AC at 1 GHz, mean over the logic states,
-  printed to 0.01 fF: Magic numbers the extracted network's nodes differently from run to run (its
+  output transition (near zero). **Static figures in stated states**: in a static clock state some
+  latches hold, and what they store was whatever the operating point's gmin stepping settled on;
+  that follows the host's arithmetic (a clean CI run rebuilt `ulx_ecl_div2` with one clock state in
+  the other stored state: 30.9869 against 30.9856 mW, CK 22.85 against 22.91 fF), and a `.nodeset`
+  does not survive the gmin stepping every operating point here needs. `params.tcl` `hold_latches`
+  names each latch (`{prefix enable_pin}`: its extracted hold pair `<prefix>QH1/QH2`, its data
+  pair's clock transistor `<prefix>QC1`); the static runs clamp every holding latch's hold-pair
+  bases to a stated value with a B source that carries exactly zero current and conductance once the
+  latch holds it (`vx::hold_netfile`), once storing 1 and once 0, and average the two;
+  `vx::hold_check` refuses a solution whose clamp carries current (the saddle a weak clamp can leave:
+  10 mS first, then 100 mS and 1 S) and a latch whose data pair is on where `hold_latches` says it
+  holds (twin per latch cell: the other clock pins named). Input capacitance: AC at 1 GHz, mean over
+  the logic states, printed to 0.01 fF: Magic numbers the extracted network's nodes differently from run to run (its
   memory layout decides the order), which ngspice solves to the same result within about 1e-6,
   enough to move a 0.001 fF last digit in a clean rebuild (`flow/liberty.tcl`, `pin_cap`).
   Regeneration is deterministic (no date, fixed print precision): the test re-extracts and
