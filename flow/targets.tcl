@@ -39,6 +39,9 @@ rate  ulx_ecl_lshift_1 hbt_typ 27  fo1 50 GHz "its fan-out of one is an ulx_ecl_
 rate  ulx_ecl_lshift_1 hbt_wcs 125 fo1 30 GHz "as at hbt_typ 27 C"
 rate  ulx_ecl_lshift_2 hbt_typ 27  fo1 25 GHz "it drives the clock pairs of two ulx_ecl_demux2 (2 x ~60 fF behind the demux2's clock-track resistance); the swing falls below 250 mV with frequency"
 rate  ulx_ecl_lshift_2 hbt_wcs 125 fo1 20 GHz "as at hbt_typ 27 C"
+# ulx_ecl_lshift_4 the third stage clock of the 1:8 tree (an eighth of its data-rate target, issue 18)
+rate  ulx_ecl_lshift_4 hbt_typ 27  fo1 12.5 GHz "it drives the clock pairs of four ulx_ecl_demux2"
+rate  ulx_ecl_lshift_4 hbt_wcs 125 fo1 10 GHz "as at hbt_typ 27 C"
 
 # Issues 16 and 18: the trees (post-layout, driven and loaded by library cells)
 rate  ulx_demux4 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 16)"

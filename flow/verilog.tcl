@@ -163,5 +163,8 @@ append spec [paths $pairs]
 append spec [setuphold]
 append v "  specify\n$spec  endspecify\nendmodule\n`endcelldefine\n"
 file mkdir [file dirname $opt(-out)]
-ulx::write_atomic $opt(-out) $v
-puts "verilog: $opt(-out)"
+# an unchanged model keeps its file and date: the level plan's runs (make window) depend on it
+set same 0
+if {[file exists $opt(-out)]} { set fh [open $opt(-out)]; set same [expr {[read $fh] eq $v}]; close $fh }
+if {!$same} { ulx::write_atomic $opt(-out) $v }
+puts "verilog: $opt(-out)[expr {$same ? " (unchanged)" : ""}]"

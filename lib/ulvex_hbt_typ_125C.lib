@@ -1642,4 +1642,126 @@ library (ulvex_hbt_typ_125C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 50.7344 ;
+    leakage_power () {
+      value : 50.7344 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.32 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.32 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.22, 1.35, 2.03, 4.81", \
+            "1.00, 1.11, 1.65, 4.45" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.96, 4.94, 7.21", \
+            "19.98, 19.98, 19.94, 19.84" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.33, 1.45, 2.14, 5.06", \
+            "1.46, 1.57, 2.11, 4.91" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.95, 4.93, 7.24", \
+            "20.00, 19.99, 19.95, 19.85" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.31, -0.31, -0.32, -0.26", \
+            "-0.32, -0.30, -0.26, -0.24" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.05, 0.05, 0.04, 0.13", \
+            "0.06, 0.08, 0.11, 0.13" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.33, 1.45, 2.14, 5.06", \
+            "1.46, 1.57, 2.11, 4.91" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.95, 4.93, 7.24", \
+            "20.00, 19.99, 19.95, 19.85" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.22, 1.35, 2.03, 4.81", \
+            "1.00, 1.11, 1.65, 4.45" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.96, 4.94, 7.21", \
+            "19.98, 19.98, 19.94, 19.84" \
+          );
+        }
+      }
+    }
+  }
 }

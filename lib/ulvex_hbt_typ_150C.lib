@@ -1642,4 +1642,126 @@ library (ulvex_hbt_typ_150C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 50.8050 ;
+    leakage_power () {
+      value : 50.8050 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.58 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.57 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.25, 1.38, 2.08, 4.90", \
+            "1.02, 1.13, 1.69, 4.57" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 4.96, 7.30", \
+            "19.98, 19.98, 19.93, 19.85" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.36, 1.49, 2.20, 5.16", \
+            "1.49, 1.61, 2.16, 5.04" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 4.95, 7.34", \
+            "19.99, 19.99, 19.94, 19.86" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.31, -0.33, -0.33, -0.27", \
+            "-0.34, -0.33, -0.29, -0.26" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.07, 0.06, 0.06, 0.15", \
+            "0.05, 0.07, 0.11, 0.14" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.36, 1.49, 2.20, 5.16", \
+            "1.49, 1.61, 2.16, 5.04" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 4.95, 7.34", \
+            "19.99, 19.99, 19.94, 19.86" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.25, 1.38, 2.08, 4.90", \
+            "1.02, 1.13, 1.69, 4.57" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.00, 4.96, 4.96, 7.30", \
+            "19.98, 19.98, 19.93, 19.85" \
+          );
+        }
+      }
+    }
+  }
 }

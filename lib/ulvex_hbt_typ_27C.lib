@@ -1642,4 +1642,126 @@ library (ulvex_hbt_typ_27C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 50.5561 ;
+    leakage_power () {
+      value : 50.5561 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.64 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 18.63 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.12, 1.23, 1.84, 4.46", \
+            "0.94, 1.03, 1.52, 4.03" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.95, 4.89, 6.88", \
+            "19.99, 19.99, 19.97, 19.84" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.22, 1.33, 1.94, 4.68", \
+            "1.35, 1.44, 1.94, 4.44" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.95, 4.88, 6.90", \
+            "20.00, 20.00, 19.98, 19.85" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.25, -0.23, -0.25, -0.19", \
+            "-0.18, -0.17, -0.16, -0.17" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "-0.04, -0.03, -0.03, 0.05", \
+            "0.05, 0.05, 0.04, 0.05" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.22, 1.33, 1.94, 4.68", \
+            "1.35, 1.44, 1.94, 4.44" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.95, 4.88, 6.90", \
+            "20.00, 20.00, 19.98, 19.85" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.12, 1.23, 1.84, 4.46", \
+            "0.94, 1.03, 1.52, 4.03" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.95, 4.89, 6.88", \
+            "19.99, 19.99, 19.97, 19.84" \
+          );
+        }
+      }
+    }
+  }
 }

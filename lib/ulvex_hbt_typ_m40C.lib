@@ -1642,4 +1642,126 @@ library (ulvex_hbt_typ_m40C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 50.4716 ;
+    leakage_power () {
+      value : 50.4716 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.32 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 18.30 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.06, 1.16, 1.72, 4.23", \
+            "0.90, 0.99, 1.45, 3.78" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.95, 4.88, 6.71", \
+            "19.99, 19.99, 19.98, 19.86" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.16, 1.26, 1.82, 4.44", \
+            "1.29, 1.38, 1.84, 4.17" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.95, 4.87, 6.72", \
+            "20.00, 20.00, 20.00, 19.87" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.22, -0.22, -0.21, -0.16", \
+            "-0.13, -0.13, -0.13, -0.13" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "-0.09, -0.09, -0.08, -0.00", \
+            "-0.01, -0.00, -0.01, -0.01" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.16, 1.26, 1.82, 4.44", \
+            "1.29, 1.38, 1.84, 4.17" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "4.99, 4.95, 4.87, 6.72", \
+            "20.00, 20.00, 20.00, 19.87" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.06, 1.16, 1.72, 4.23", \
+            "0.90, 0.99, 1.45, 3.78" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "4.98, 4.95, 4.88, 6.71", \
+            "19.99, 19.99, 19.98, 19.86" \
+          );
+        }
+      }
+    }
+  }
 }

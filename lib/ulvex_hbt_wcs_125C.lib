@@ -1642,4 +1642,126 @@ library (ulvex_hbt_wcs_125C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 49.7831 ;
+    leakage_power () {
+      value : 49.7831 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.92 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.92 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.37, 1.51, 2.25, 5.19", \
+            "1.14, 1.26, 1.84, 4.89" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.03, 4.99, 5.04, 7.56", \
+            "19.98, 19.97, 19.90, 19.84" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.48, 1.62, 2.37, 5.46", \
+            "1.61, 1.73, 2.31, 5.35" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.03, 4.99, 5.03, 7.61", \
+            "19.99, 19.99, 19.92, 19.85" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.49, -0.51, -0.56, -0.51", \
+            "-0.52, -0.50, -0.47, -0.45" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.31, 0.33, 0.30, 0.38", \
+            "0.34, 0.36, 0.40, 0.41" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.48, 1.62, 2.37, 5.46", \
+            "1.61, 1.73, 2.31, 5.35" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.03, 4.99, 5.03, 7.61", \
+            "19.99, 19.99, 19.92, 19.85" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.37, 1.51, 2.25, 5.19", \
+            "1.14, 1.26, 1.84, 4.89" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.03, 4.99, 5.04, 7.56", \
+            "19.98, 19.97, 19.90, 19.84" \
+          );
+        }
+      }
+    }
+  }
 }

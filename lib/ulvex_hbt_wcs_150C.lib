@@ -1642,4 +1642,126 @@ library (ulvex_hbt_wcs_150C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 49.7327 ;
+    leakage_power () {
+      value : 49.7327 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 23.22 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.22 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.40, 1.55, 2.31, 5.30", \
+            "1.16, 1.28, 1.88, 5.02" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.04, 5.00, 5.06, 7.68", \
+            "19.97, 19.97, 19.89, 19.86" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.51, 1.66, 2.43, 5.58", \
+            "1.65, 1.77, 2.37, 5.49" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.04, 5.00, 5.05, 7.73", \
+            "19.99, 19.98, 19.91, 19.86" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.52, -0.52, -0.57, -0.51", \
+            "-0.55, -0.53, -0.50, -0.47" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.33, 0.33, 0.31, 0.39", \
+            "0.32, 0.34, 0.38, 0.42" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.51, 1.66, 2.43, 5.58", \
+            "1.65, 1.77, 2.37, 5.49" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.04, 5.00, 5.05, 7.73", \
+            "19.99, 19.98, 19.91, 19.86" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.40, 1.55, 2.31, 5.30", \
+            "1.16, 1.28, 1.88, 5.02" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.04, 5.00, 5.06, 7.68", \
+            "19.97, 19.97, 19.89, 19.86" \
+          );
+        }
+      }
+    }
+  }
 }

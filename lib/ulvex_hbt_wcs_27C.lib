@@ -1642,4 +1642,126 @@ library (ulvex_hbt_wcs_27C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 50.0967 ;
+    leakage_power () {
+      value : 50.0967 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 22.08 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 20.07 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.26, 1.38, 2.05, 4.81", \
+            "1.07, 1.17, 1.70, 4.44" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 4.95, 7.17", \
+            "19.99, 19.98, 19.94, 19.83" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.36, 1.48, 2.15, 5.04", \
+            "1.48, 1.59, 2.12, 4.85" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.97, 4.94, 7.21", \
+            "20.00, 20.00, 19.96, 19.84" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.46, -0.44, -0.46, -0.42", \
+            "-0.35, -0.34, -0.33, -0.35" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.23, 0.25, 0.23, 0.29", \
+            "0.35, 0.36, 0.35, 0.34" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.36, 1.48, 2.15, 5.04", \
+            "1.48, 1.59, 2.12, 4.85" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.97, 4.94, 7.21", \
+            "20.00, 20.00, 19.96, 19.84" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.26, 1.38, 2.05, 4.81", \
+            "1.07, 1.17, 1.70, 4.44" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 4.95, 7.17", \
+            "19.99, 19.98, 19.94, 19.83" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -1642,4 +1642,126 @@ library (ulvex_hbt_wcs_m40C) {
       }
     }
   }
+  cell (ulx_ecl_lshift_4) {
+    area : 1310.40 ;
+    cell_leakage_power : 50.3267 ;
+    leakage_power () {
+      value : 50.3267 ;
+    }
+    pg_pin (VCC) {
+      pg_type : primary_power ;
+      voltage_name : VCC ;
+    }
+    pg_pin (VEE) {
+      pg_type : primary_ground ;
+      voltage_name : VEE ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      is_analog : true ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+    pin (D) {
+      direction : input ;
+      complementary_pin : "DN" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 21.68 ;
+      max_transition : 20 ;
+    }
+    pin (DN) {
+      direction : input ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      capacitance : 19.66 ;
+      max_transition : 20 ;
+    }
+    pin (Q) {
+      direction : output ;
+      complementary_pin : "QN" ;
+      function : "D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.19, 1.31, 1.92, 4.57", \
+            "1.02, 1.12, 1.63, 4.19" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 4.93, 6.97", \
+            "19.99, 19.99, 19.97, 19.85" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.29, 1.40, 2.02, 4.79", \
+            "1.42, 1.52, 2.02, 4.59" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 4.92, 7.00", \
+            "20.00, 20.00, 19.98, 19.86" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (ulx_energy_250f) {
+          values ( \
+            "-0.43, -0.41, -0.41, -0.37", \
+            "-0.29, -0.29, -0.28, -0.30" \
+          );
+        }
+        fall_power (ulx_energy_250f) {
+          values ( \
+            "0.15, 0.16, 0.16, 0.22", \
+            "0.28, 0.28, 0.28, 0.27" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output ;
+      function : "!D" ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+      max_capacitance : 250 ;
+      timing () {
+        related_pin : "D" ;
+        timing_sense : negative_unate ;
+        cell_rise (ulx_delay_250f) {
+          values ( \
+            "1.29, 1.40, 2.02, 4.79", \
+            "1.42, 1.52, 2.02, 4.59" \
+          );
+        }
+        rise_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 4.92, 7.00", \
+            "20.00, 20.00, 19.98, 19.86" \
+          );
+        }
+        cell_fall (ulx_delay_250f) {
+          values ( \
+            "1.19, 1.31, 1.92, 4.57", \
+            "1.02, 1.12, 1.63, 4.19" \
+          );
+        }
+        fall_transition (ulx_delay_250f) {
+          values ( \
+            "5.01, 4.98, 4.93, 6.97", \
+            "19.99, 19.99, 19.97, 19.85" \
+          );
+        }
+      }
+    }
+  }
 }

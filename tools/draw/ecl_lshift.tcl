@@ -166,24 +166,18 @@ proc lshift {cell d} {
     puts [format "%s: width %.1f um (columns at %.3f, %.3f; diode at %.3f)" $cell $W $cL $cR $mid]
 }
 
-# --- drive 1: 2 mA per sink (the ECL VBIAS master's copy), followers Nx 2, diode Nx 2
-set d1 [file join $root cells ulx_ecl_lshift_1]
-file mkdir $d1
-lsh_devices $d1 {
-    {ulx_npn_nx1 sg13g2::npn13g2 {nx 1 l 0.9 doports 1}}
-    {ulx_npn_nx2 sg13g2::npn13g2 {nx 2 l 0.9 doports 1}}
-    {ulx_rppd_w2_l0p5 sg13g2::rppd {w 2 l 0.5 guard 0 vias 0}}
-    {ulx_rppd_w2_l2p05 sg13g2::rppd {w 2 l 2.05 guard 0 vias 0}}
+# --- the drives: drive n is n times drive 1 (every device at n times the emitter count or width, so
+# every current density is drive 1's): 2n mA per sink (Nx n, 1/n of the master's degeneration),
+# followers and diode Nx 2n, rppd w 2n um. Drive 4 clocks the four demux2 cells of a 1:8 tree's
+# third stage. The device cells of one name are shared between cell folders (lsh_devices).
+foreach n {1 2 4} {
+    set w [expr {2*$n}]
+    set cell ulx_ecl_lshift_$n
+    set dir [file join $root cells $cell]
+    file mkdir $dir
+    set specs {}
+    foreach nx [lsort -integer -unique [list $n [expr {2*$n}]]] { lappend specs [list ulx_npn_nx$nx sg13g2::npn13g2 [list nx $nx l 0.9 doports 1]] }
+    foreach l {0.5 2.05} { lappend specs [list ulx_rppd_w${w}_l[string map {. p} $l] sg13g2::rppd [list w $w l $l guard 0 vias 0]] }
+    lsh_devices $dir $specs
+    lshift $cell [list nx_f [expr {2*$n}] nx_s $n nx_d [expr {2*$n}] rs ulx_rppd_w${w}_l2p05 wrs [format %.1f $w] rse ulx_rppd_w${w}_l0p5 wrse [format %.1f $w]]
 }
-lshift ulx_ecl_lshift_1 {nx_f 2 nx_s 1 nx_d 2 rs ulx_rppd_w2_l2p05 wrs 2.0 rse ulx_rppd_w2_l0p5 wrse 2.0}
-
-# --- drive 2: 4 mA per sink (Nx 2, half the degeneration), followers Nx 4, diode Nx 4
-set d2 [file join $root cells ulx_ecl_lshift_2]
-file mkdir $d2
-lsh_devices $d2 {
-    {ulx_npn_nx2 sg13g2::npn13g2 {nx 2 l 0.9 doports 1}}
-    {ulx_npn_nx4 sg13g2::npn13g2 {nx 4 l 0.9 doports 1}}
-    {ulx_rppd_w4_l0p5 sg13g2::rppd {w 4 l 0.5 guard 0 vias 0}}
-    {ulx_rppd_w4_l2p05 sg13g2::rppd {w 4 l 2.05 guard 0 vias 0}}
-}
-lshift ulx_ecl_lshift_2 {nx_f 4 nx_s 2 nx_d 4 rs ulx_rppd_w4_l2p05 wrs 4.0 rse ulx_rppd_w4_l0p5 wrse 4.0}

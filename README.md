@@ -154,7 +154,8 @@ clock input two. Every cell states its levels in `params.tcl` (`data_level_vbe`,
   sinks Nx 4 at 8 mA each, rppd w 8 um), 42.0 um wide, from the same drawing script; it clocks the
   four demux2 cells of a 1:8 tree's third stage (its fan-out load: four `ulx_ecl_demux2` clock
   pairs; targets 12.5 GHz at hbt_typ 27 C and 10 GHz at hbt_wcs 125 C, the 100 / 80 Gb/s rate over
-  eight).
+  eight). Measured (full search): 17.4 / 13.0 GHz into the four clock pairs, 50.6 mW, swing 304 mV,
+  D->Q 5.5 / 5.8 ps at hbt_typ 27 C, collector current at most 2.5 mA per emitter (ICMAX 3.5).
 - **The level plan** (`bench/levels.tcl`, `make windows`, `reports/levels.md` and `.csv`): every
   input pair's window (common-mode range and smallest single-ended swing) and every output's high
   and low level, post-layout at hbt_typ and hbt_wcs, -40, 27 and 125 C. An input works when ngspice
@@ -382,7 +383,9 @@ that (most RL steps) do not move the score.
   `kit_check.tcl` (what a usable kit is), `atomic.tcl`, `magic_log.tcl`.
 - `bench/`: ngspice benches driven from Tcl (`run_cell.tcl` with `demux2.tcl` and `buf.tcl` for those
   kinds; `chain.tcl`, the divider chain of library cells; for the views `char_cell.tcl`,
-  `arc_check.tcl`, `model_check.tcl` on `views_lib.tcl`), run in parallel per corner and temperature.
+  `arc_check.tcl`, `model_check.tcl` on `views_lib.tcl`; `levels.tcl`, the level plan), run in
+  parallel per corner and temperature. `flow/levels_check.tcl` (`make levels`) and
+  `flow/levels_report.tcl` read and write `reports/levels.csv` through `flow/levels_lib.tcl`.
 - `lef/`, `lib/`, `verilog/`: the committed views (see Views).
 - `block/`: the routed block (see The block).
 - `tests/`: the runner (`run.tcl`), suites (`tests/suite/`), the twin makers

@@ -13,5 +13,6 @@ the tree (the headline); **2 fF** on every output. Swing at fan-out of one.
 | ulx_ecl_latch | 1416.5 | 289 | 279 | - | - | - | - | 14.38 | 1.361 |
 | ulx_ecl_lshift_1 | 617.8 | 305 | 304 | 47.1 GHz | 35.2 GHz | 200.0 GHz | 148.1 GHz | 13.42 | 1.242 |
 | ulx_ecl_lshift_2 | 848.6 | 302 | 299 | 18.9 GHz | 14.5 GHz | 164.0 GHz | 124.5 GHz | 26.32 | 1.240 |
+| ulx_ecl_lshift_4 | 1310.4 | 304 | 300 | 17.4 GHz | 13.0 GHz | 102.5 GHz | 82.1 GHz | 50.56 | 1.236 |
 
 Per-cell tables: `reports/<cell>.md`. All runs: `build/summary.csv`.

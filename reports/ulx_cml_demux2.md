@@ -20,14 +20,47 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 47.29 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
-| CKN | input | signal (Metal3) | 47.06 | clock, N side |
-| D | input | signal (Metal3) | 23.41 | data, VCC level (0 / -swing) |
-| DN | input | signal (Metal3) | 23.84 | data, N side |
+| CK | input | signal (Metal3) | 47.13 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| CKN | input | signal (Metal3) | 46.92 | clock, N side |
+| D | input | signal (Metal3) | 23.42 | data, VCC level (0 / -swing) |
+| DN | input | signal (Metal3) | 23.85 | data, N side |
 | Q0 | output | signal (Metal3) | - | output 0, VCC level (0 / -swing) |
 | Q0N | output | signal (Metal3) | - | output 0, N side |
 | Q1 | output | signal (Metal3) | - | output 1, VCC level (0 / -swing) |
 | Q1N | output | signal (Metal3) | - | output 1, N side |
+
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| D/DN | hbt_typ -40 C | -0.150 | -0.875 .. 0.250 | 10 | |
+| CK/CKN | hbt_typ -40 C | -1.120 | -1.945 .. -0.545 | 140 | |
+| Q0 | hbt_typ -40 C | | | | 0.002 / -0.295 |
+| Q1 | hbt_typ -40 C | | | | 0.002 / -0.295 |
+| D/DN | hbt_typ 27 C | -0.150 | -0.800 .. 0.175 | 10 | |
+| CK/CKN | hbt_typ 27 C | -1.073 | -1.973 .. -0.548 | 160 | |
+| Q0 | hbt_typ 27 C | | | | 0.001 / -0.292 |
+| Q1 | hbt_typ 27 C | | | | 0.001 / -0.292 |
+| D/DN | hbt_typ 125 C | -0.150 | -0.700 .. 0.100 | 10 | |
+| CK/CKN | hbt_typ 125 C | -1.001 | -2.001 .. -0.451 | 190 | |
+| Q0 | hbt_typ 125 C | | | | 0.000 / -0.289 |
+| Q1 | hbt_typ 125 C | | | | 0.000 / -0.289 |
+| D/DN | hbt_wcs -40 C | -0.150 | -0.850 .. 0.225 | 10 | |
+| CK/CKN | hbt_wcs -40 C | -1.143 | -1.893 .. -0.568 | 160 | |
+| Q0 | hbt_wcs -40 C | | | | 0.001 / -0.294 |
+| Q1 | hbt_wcs -40 C | | | | 0.001 / -0.294 |
+| D/DN | hbt_wcs 27 C | -0.150 | -0.775 .. 0.175 | 10 | |
+| CK/CKN | hbt_wcs 27 C | -1.097 | -1.922 .. -0.547 | 180 | |
+| Q0 | hbt_wcs 27 C | | | | 0.001 / -0.289 |
+| Q1 | hbt_wcs 27 C | | | | 0.000 / -0.289 |
+| D/DN | hbt_wcs 125 C | -0.150 | -0.700 .. 0.075 | 20 | |
+| CK/CKN | hbt_wcs 125 C | -1.026 | -1.976 .. -0.576 | 210 | |
+| Q0 | hbt_wcs 125 C | | | | -0.001 / -0.283 |
+| Q1 | hbt_wcs 125 C | | | | -0.001 / -0.283 |
 
 ## Supply and headroom
 
@@ -56,25 +89,25 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | max data rate FO1 / 2 fF (Gb/s) | CK->Q0 (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 293.4 | 45.3 / 70.8 | 7.27 / 7.25 | - | 1.50 / 2.00 ; -1.00 / -1.50 | 7.11 / 7.04 | 34.3453 | 4910.88 |
-| hbt_typ | 27 | 289.0 | 42.5 / 63.1 | 7.78 / 7.73 | - | 1.50 / 1.50 ; -1.00 / -1.00 | 7.24 / 7.15 | 34.2930 | 4910.88 |
-| hbt_typ | 125 | 282.6 | 39.7 / 55.8 | 8.53 / 8.47 | - | 1.00 / 1.50 ; -0.50 / -1.00 | 7.67 / 7.57 | 34.2273 | 4910.88 |
-| hbt_typ | 150 (reported) | 280.7 | 36.9 / 54.7 | 8.75 / 8.70 | - | 1.00 / 1.50 ; -0.50 / -1.00 | 7.86 / 7.77 | 34.2193 | 4910.88 |
-| hbt_wcs | -40 | 290.9 | 42.5 / 63.1 | 8.05 / 8.00 | - | 1.50 / 2.00 ; -1.00 / -1.50 | 7.56 / 7.47 | 34.1766 | 4910.88 |
-| hbt_wcs | 27 | 284.1 | 39.7 / 55.8 | 8.57 / 8.52 | - | 1.50 / 1.50 ; -1.00 / -1.00 | 7.71 / 7.61 | 33.9904 | 4910.88 |
+| hbt_typ | -40 | 293.4 | 45.3 / 70.8 | 7.27 / 7.25 | - | 1.50 / 2.00 ; -1.00 / -1.50 | 7.11 / 7.04 | 34.3459 | 4910.88 |
+| hbt_typ | 27 | 289.0 | 42.5 / 63.1 | 7.78 / 7.73 | - | 1.50 / 1.50 ; -1.00 / -1.00 | 7.24 / 7.15 | 34.2940 | 4910.88 |
+| hbt_typ | 125 | 282.6 | 39.7 / 55.8 | 8.53 / 8.47 | - | 1.00 / 1.50 ; -0.50 / -1.00 | 7.67 / 7.57 | 34.2283 | 4910.88 |
+| hbt_typ | 150 (reported) | 280.7 | 36.9 / 54.7 | 8.75 / 8.70 | - | 1.00 / 1.50 ; -0.50 / -1.00 | 7.86 / 7.77 | 34.2203 | 4910.88 |
+| hbt_wcs | -40 | 290.9 | 42.5 / 63.1 | 8.05 / 8.00 | - | 1.50 / 2.00 ; -1.00 / -1.50 | 7.56 / 7.47 | 34.1773 | 4910.88 |
+| hbt_wcs | 27 | 284.1 | 39.7 / 55.8 | 8.57 / 8.52 | - | 1.50 / 1.50 ; -1.00 / -1.00 | 7.71 / 7.61 | 33.9913 | 4910.88 |
 | hbt_wcs | 125 | 273.2 | 34.1 / 47.9 | 9.37 / 9.33 | - | 1.00 / 2.00 ; -0.50 / -1.50 | 8.24 / 8.22 | 33.7176 | 4910.88 |
-| hbt_wcs | 150 (reported) | 270.0 | 31.2 / 43.9 | 9.62 / 9.59 | - | 1.00 / 2.00 ; -0.50 / -1.50 | 8.49 / 8.48 | 33.6589 | 4910.88 |
+| hbt_wcs | 150 (reported) | 270.0 | 31.2 / 43.9 | 9.62 / 9.59 | - | 1.00 / 2.00 ; -0.50 / -1.50 | 8.49 / 8.48 | 33.6592 | 4910.88 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_cml_demux2/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
 
 ## Next to the kit's CMOS cells
 
-From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock to Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_cml_demux2 | hbt_typ 27 C, VEE -3.6 V | 4910.88 | 7.78 / 7.73 | 34.2930 mW | 5 ps, 2 fF |
+| ulx_cml_demux2 | hbt_typ 27 C, VEE -3.6 V | 4910.88 | 7.78 / 7.73 | 34.2940 mW | 5 ps, 2 fF |
 | ulx_cml_demux2 | hbt_wcs 125 C, VEE -3.6 V | 4910.88 | 9.37 / 9.33 | 33.7176 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |

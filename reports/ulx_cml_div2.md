@@ -20,10 +20,31 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 17.44 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
-| CKN | input | signal (Metal3) | 17.38 | clock, N side |
+| CK | input | signal (Metal3) | 17.35 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
+| CKN | input | signal (Metal3) | 17.36 | clock, N side |
 | Q | output | signal (Metal3) | - | output, VCC level (0 / -swing) |
 | QN | output | signal (Metal3) | - | output, N side |
+
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| CK/CKN | hbt_typ -40 C | -1.120 | -1.995 .. -0.445 | 90 | |
+| Q | hbt_typ -40 C | | | | 0.005 / -0.325 |
+| CK/CKN | hbt_typ 27 C | -1.073 | -2.023 .. -0.448 | 110 | |
+| Q | hbt_typ 27 C | | | | 0.004 / -0.324 |
+| CK/CKN | hbt_typ 125 C | -1.001 | -2.001 .. -0.476 | 130 | |
+| Q | hbt_typ 125 C | | | | 0.002 / -0.325 |
+| CK/CKN | hbt_wcs -40 C | -1.143 | -1.943 .. -0.493 | 110 | |
+| Q | hbt_wcs -40 C | | | | 0.004 / -0.329 |
+| CK/CKN | hbt_wcs 27 C | -1.097 | -1.972 .. -0.497 | 120 | |
+| Q | hbt_wcs 27 C | | | | 0.002 / -0.327 |
+| CK/CKN | hbt_wcs 125 C | -1.026 | -2.026 .. -0.526 | 140 | |
+| Q | hbt_wcs 125 C | | | | -0.001 / -0.325 |
 
 ## Supply and headroom
 
@@ -53,12 +74,12 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 | corner | T (C) | swing (mV) | max toggle FO1 / 2 fF (GHz) | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
 | hbt_typ | -40 | 354.3 | 51.6 / 84.3 | 6.39 / 6.58 | - | - | 6.41 / 6.29 | 14.9562 | 1953.12 |
-| hbt_typ | 27 | 351.9 | 47.1 / 78.2 | 6.82 / 6.95 | - | - | 6.51 / 6.39 | 15.0290 | 1953.12 |
-| hbt_typ | 125 | 348.5 | 41.2 / 68.4 | 7.57 / 7.63 | - | - | 6.92 / 6.81 | 15.1594 | 1953.12 |
-| hbt_typ | 150 (reported) | 348.1 | 38.2 / 65.3 | 7.81 / 7.87 | - | - | 7.12 / 7.01 | 15.1966 | 1953.12 |
+| hbt_typ | 27 | 351.9 | 47.1 / 78.2 | 6.82 / 6.95 | - | - | 6.51 / 6.39 | 15.0294 | 1953.12 |
+| hbt_typ | 125 | 348.5 | 41.2 / 68.4 | 7.57 / 7.63 | - | - | 6.92 / 6.81 | 15.1597 | 1953.12 |
+| hbt_typ | 150 (reported) | 348.1 | 38.2 / 65.3 | 7.81 / 7.87 | - | - | 7.12 / 7.01 | 15.1971 | 1953.12 |
 | hbt_wcs | -40 | 355.1 | 47.1 / 74.8 | 7.13 / 7.31 | - | - | 7.03 / 6.89 | 15.0874 | 1953.12 |
-| hbt_wcs | 27 | 349.7 | 42.7 / 68.7 | 7.62 / 7.74 | - | - | 7.15 / 7.02 | 15.1241 | 1953.12 |
-| hbt_wcs | 125 | 343.0 | 35.2 / 58.5 | 8.47 / 8.54 | - | - | 7.67 / 7.56 | 15.2034 | 1953.12 |
+| hbt_wcs | 27 | 349.7 | 42.7 / 68.7 | 7.62 / 7.74 | - | - | 7.15 / 7.02 | 15.1245 | 1953.12 |
+| hbt_wcs | 125 | 343.0 | 35.2 / 58.5 | 8.47 / 8.54 | - | - | 7.67 / 7.56 | 15.2038 | 1953.12 |
 | hbt_wcs | 150 (reported) | 341.7 | 33.8 / 56.0 | 8.75 / 8.82 | - | - | 7.91 / 7.80 | 15.2290 | 1953.12 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_cml_div2/results.json`); delays, constraints and power: the Liberty files.
@@ -66,12 +87,12 @@ Setup / hold are given for a rising ; falling data edge (rise / fall in each), a
 
 ## Next to the kit's CMOS cells
 
-From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock to Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_cml_div2 | hbt_typ 27 C, VEE -3.6 V | 1953.12 | 6.82 / 6.95 | 15.0290 mW | 5 ps, 2 fF |
-| ulx_cml_div2 | hbt_wcs 125 C, VEE -3.6 V | 1953.12 | 8.47 / 8.54 | 15.2034 mW | 5 ps, 2 fF |
+| ulx_cml_div2 | hbt_typ 27 C, VEE -3.6 V | 1953.12 | 6.82 / 6.95 | 15.0294 mW | 5 ps, 2 fF |
+| ulx_cml_div2 | hbt_wcs 125 C, VEE -3.6 V | 1953.12 | 8.47 / 8.54 | 15.2038 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |

@@ -21,11 +21,38 @@ differential zero crossings.
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
 | D | input | signal (Metal3) | 4.7 | data, VCC level (0 / -swing) |
-| DN | input | signal (Metal3) | 5.48 | data, N side |
+| DN | input | signal (Metal3) | 5.47 | data, N side |
 | CK | input | signal (Metal3) | 5.26 | clock, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | CKN | input | signal (Metal3) | 6.35 | clock, N side |
 | Q | output | signal (Metal3) | - | output, VCC level (0 / -swing) |
 | QN | output | signal (Metal3) | - | output, N side |
+
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| D/DN | hbt_typ -40 C | -0.150 | -0.875 .. 0.250 | 120 | |
+| CK/CKN | hbt_typ -40 C | -1.120 | -1.945 .. -0.420 | 140 | |
+| Q | hbt_typ -40 C | | | | 0.004 / -0.292 |
+| D/DN | hbt_typ 27 C | -0.150 | -0.800 .. 0.175 | 140 | |
+| CK/CKN | hbt_typ 27 C | -1.073 | -1.973 .. -0.448 | 150 | |
+| Q | hbt_typ 27 C | | | | 0.003 / -0.291 |
+| D/DN | hbt_typ 125 C | -0.150 | -0.700 .. 0.100 | 160 | |
+| CK/CKN | hbt_typ 125 C | -1.001 | -2.001 .. -0.451 | 180 | |
+| Q | hbt_typ 125 C | | | | 0.002 / -0.291 |
+| D/DN | hbt_wcs -40 C | -0.150 | -0.850 .. 0.225 | 140 | |
+| CK/CKN | hbt_wcs -40 C | -1.143 | -1.868 .. -0.468 | 150 | |
+| Q | hbt_wcs -40 C | | | | 0.003 / -0.293 |
+| D/DN | hbt_wcs 27 C | -0.150 | -0.775 .. 0.175 | 150 | |
+| CK/CKN | hbt_wcs 27 C | -1.097 | -1.897 .. -0.472 | 170 | |
+| Q | hbt_wcs 27 C | | | | 0.002 / -0.291 |
+| D/DN | hbt_wcs 125 C | -0.150 | -0.675 .. 0.075 | 180 | |
+| CK/CKN | hbt_wcs 125 C | -1.026 | -1.951 .. -0.501 | 200 | |
+| Q | hbt_wcs 125 C | | | | 0.000 / -0.288 |
 
 ## Supply and headroom
 
@@ -56,24 +83,24 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 |---|---|---|---|---|---|---|---|---|---|
 | hbt_typ | -40 | 297.5 | - | 4.72 / 4.70 | 3.63 / 3.32 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.81 / 4.64 | 6.9008 | 967.20 |
 | hbt_typ | 27 | 294.7 | - | 5.09 / 5.07 | 3.77 / 3.48 | 0.50 / 0.50 ; 0.00 / 0.00 | 4.92 / 4.75 | 6.9182 | 967.20 |
-| hbt_typ | 125 | 290.7 | - | 5.64 / 5.63 | 4.03 / 3.78 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.26 / 5.09 | 6.9475 | 967.20 |
-| hbt_typ | 150 (reported) | 289.4 | - | 5.80 / 5.80 | 4.13 / 3.88 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.38 / 5.23 | 6.9561 | 967.20 |
+| hbt_typ | 125 | 290.7 | - | 5.64 / 5.63 | 4.03 / 3.78 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.26 / 5.09 | 6.9476 | 967.20 |
+| hbt_typ | 150 (reported) | 289.4 | - | 5.80 / 5.80 | 4.13 / 3.88 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.38 / 5.23 | 6.9562 | 967.20 |
 | hbt_wcs | -40 | 296.0 | - | 5.31 / 5.30 | 3.99 / 3.68 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.25 / 5.09 | 6.8903 | 967.20 |
 | hbt_wcs | 27 | 291.9 | - | 5.73 / 5.72 | 4.15 / 3.87 | 0.50 / 0.50 ; 0.00 / 0.00 | 5.39 / 5.22 | 6.9010 | 967.20 |
-| hbt_wcs | 125 | 285.3 | - | 6.35 / 6.35 | 4.45 / 4.20 | 0.00 / 0.50 ; 0.50 / 0.00 | 5.77 / 5.61 | 6.9188 | 967.20 |
-| hbt_wcs | 150 (reported) | 283.2 | - | 6.54 / 6.54 | 4.56 / 4.32 | 0.00 / 0.50 ; 0.50 / 0.00 | 5.92 / 5.76 | 6.9245 | 967.20 |
+| hbt_wcs | 125 | 285.3 | - | 6.35 / 6.35 | 4.45 / 4.20 | 0.00 / 0.50 ; 0.50 / 0.00 | 5.77 / 5.61 | 6.9189 | 967.20 |
+| hbt_wcs | 150 (reported) | 283.2 | - | 6.54 / 6.54 | 4.56 / 4.32 | 0.00 / 0.50 ; 0.50 / 0.00 | 5.92 / 5.76 | 6.9246 | 967.20 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_cml_latch/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
 
 ## Next to the kit's CMOS cells
 
-From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock to Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
 | ulx_cml_latch | hbt_typ 27 C, VEE -3.6 V | 967.20 | 5.09 / 5.07 | 6.9182 mW | 5 ps, 2 fF |
-| ulx_cml_latch | hbt_wcs 125 C, VEE -3.6 V | 967.20 | 6.35 / 6.35 | 6.9188 mW | 5 ps, 2 fF |
+| ulx_cml_latch | hbt_wcs 125 C, VEE -3.6 V | 967.20 | 6.35 / 6.35 | 6.9189 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |

@@ -20,10 +20,31 @@ differential zero crossings.
 | VEE | inout | ground (Metal1) | - | -3.6 V rail, metal1 at the bottom |
 | VCC | inout | power (Metal2) | - | 0 V rail, metal2 at the top |
 | VBIAS | input | analog (Metal3) | - | tail-mirror base, from an off-cell master (2.0 mA reference), metal3 track at y = 3.1 um |
-| CK | input | signal (Metal3) | 20.17 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
+| CK | input | signal (Metal3) | 20.18 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
 | CKN | input | signal (Metal3) | 19.61 | clock, N side |
 | Q | output | signal (Metal3) | - | output, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | QN | output | signal (Metal3) | - | output, N side |
+
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| CK/CKN | hbt_typ -40 C | -2.073 | -2.398 .. -1.473 | 90 | |
+| Q | hbt_typ -40 C | | | | -0.942 / -1.294 |
+| CK/CKN | hbt_typ 27 C | -1.981 | -2.431 .. -1.431 | 100 | |
+| Q | hbt_typ 27 C | | | | -0.892 / -1.246 |
+| CK/CKN | hbt_typ 125 C | -1.836 | -2.511 .. -1.386 | 130 | |
+| Q | hbt_typ 125 C | | | | -0.816 / -1.172 |
+| CK/CKN | hbt_wcs -40 C | -2.119 | -2.319 .. -1.544 | 100 | |
+| Q | hbt_wcs -40 C | | | | -0.959 / -1.317 |
+| CK/CKN | hbt_wcs 27 C | -2.028 | -2.353 .. -1.528 | 120 | |
+| Q | hbt_wcs 27 C | | | | -0.910 / -1.267 |
+| CK/CKN | hbt_wcs 125 C | -1.886 | -2.436 .. -1.461 | 140 | |
+| Q | hbt_wcs 125 C | | | | -0.836 / -1.190 |
 
 ## Supply and headroom
 
@@ -52,26 +73,26 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 
 | corner | T (C) | swing (mV) | max toggle FO1 / 2 fF (GHz) | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
-| hbt_typ | -40 | 380.7 | 54.5 / 82.0 | 7.49 / 8.58 | - | - | 5.93 / 5.99 | 30.1323 | 2764.32 |
-| hbt_typ | 27 | 381.9 | 50.1 / 74.3 | 8.07 / 9.13 | - | - | 6.18 / 6.25 | 30.3480 | 2764.32 |
-| hbt_typ | 125 | 383.7 | 45.6 / 65.9 | 8.96 / 9.99 | - | - | 6.67 / 6.78 | 30.7545 | 2764.32 |
-| hbt_typ | 150 (reported) | 384.6 | 44.1 / 63.8 | 9.19 / 10.22 | - | - | 6.81 / 6.94 | 30.8717 | 2764.32 |
-| hbt_wcs | -40 | 386.9 | 48.6 / 70.2 | 8.44 / 9.57 | - | - | 6.44 / 6.49 | 30.7431 | 2764.32 |
-| hbt_wcs | 27 | 384.0 | 45.6 / 65.9 | 9.08 / 10.18 | - | - | 6.73 / 6.80 | 30.8017 | 2764.32 |
-| hbt_wcs | 125 | 379.2 | 39.7 / 57.4 | 10.07 / 11.16 | - | - | 7.29 / 7.43 | 30.9856 | 2764.32 |
-| hbt_wcs | 150 (reported) | 377.3 | 38.2 / 55.2 | 10.34 / 11.43 | - | - | 7.45 / 7.62 | 31.0523 | 2764.32 |
+| hbt_typ | -40 | 380.7 | 54.5 / 82.0 | 7.49 / 8.58 | - | - | 5.93 / 5.99 | 30.1308 | 2764.32 |
+| hbt_typ | 27 | 381.9 | 50.1 / 74.3 | 8.07 / 9.13 | - | - | 6.18 / 6.25 | 30.3468 | 2764.32 |
+| hbt_typ | 125 | 383.7 | 45.6 / 65.9 | 8.96 / 9.99 | - | - | 6.67 / 6.78 | 30.7531 | 2764.32 |
+| hbt_typ | 150 (reported) | 384.6 | 44.1 / 63.8 | 9.19 / 10.22 | - | - | 6.81 / 6.94 | 30.8730 | 2764.32 |
+| hbt_wcs | -40 | 386.8 | 48.6 / 70.2 | 8.44 / 9.57 | - | - | 6.44 / 6.49 | 30.7417 | 2764.32 |
+| hbt_wcs | 27 | 384.0 | 45.6 / 65.9 | 9.08 / 10.18 | - | - | 6.73 / 6.80 | 30.8022 | 2764.32 |
+| hbt_wcs | 125 | 379.2 | 39.7 / 57.4 | 10.07 / 11.16 | - | - | 7.29 / 7.43 | 30.9868 | 2764.32 |
+| hbt_wcs | 150 (reported) | 377.3 | 38.2 / 55.2 | 10.34 / 11.43 | - | - | 7.45 / 7.62 | 31.0535 | 2764.32 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_div2/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
 
 ## Next to the kit's CMOS cells
 
-From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock to Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 8.07 / 9.13 | 30.3480 mW | 5 ps, 2 fF |
-| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 10.07 / 11.16 | 30.9856 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_typ 27 C, VEE -3.6 V | 2764.32 | 8.07 / 9.13 | 30.3468 mW | 5 ps, 2 fF |
+| ulx_ecl_div2 | hbt_wcs 125 C, VEE -3.6 V | 2764.32 | 10.07 / 11.16 | 30.9868 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |
@@ -105,7 +126,7 @@ generated by `flow/report_cell.tcl` from `build/ulx_ecl_div2/results.json`.
 | hbt_typ | 27 | yes | 381.9 | 30.34 | 50.1 | 74.3 | pass | 1.331 | XS_QC1.0 | 1.312 | 2.75 |
 | hbt_typ | 125 | yes | 383.7 | 30.74 | 45.6 | 65.9 | pass | 1.304 | XS_QS1.0 | 1.230 | 2.57 |
 | hbt_typ | 150 | reported | 384.6 | 30.86 | 44.1 | 63.8 | pass | 1.316 | XS_QS1.0 | 1.209 | 2.52 |
-| hbt_wcs | -40 | yes | 386.9 | 30.73 | 48.6 | 70.2 | pass | 1.352 | XM_QF2.0 | 1.385 | 2.76 |
+| hbt_wcs | -40 | yes | 386.8 | 30.73 | 48.6 | 70.2 | pass | 1.352 | XM_QF2.0 | 1.385 | 2.76 |
 | hbt_wcs | 27 | yes | 384.0 | 30.79 | 45.6 | 65.9 | pass | 1.364 | XM_QC2.0 | 1.330 | 2.63 |
 | hbt_wcs | 125 | yes | 379.2 | 30.98 | 39.7 | 57.4 | pass | 1.285 | XM_QC2.0 | 1.245 | 2.44 |
 | hbt_wcs | 150 | reported | 377.3 | 31.05 | 38.2 | 55.2 | pass | 1.287 | XS_QS1.0 | 1.223 | 2.41 |

@@ -23,9 +23,36 @@ differential zero crossings.
 | D | input | signal (Metal3) | 4.83 | data, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | DN | input | signal (Metal3) | 6.96 | data, N side |
 | CK | input | signal (Metal3) | 7.87 | clock, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
-| CKN | input | signal (Metal3) | 8.46 | clock, N side |
+| CKN | input | signal (Metal3) | 8.45 | clock, N side |
 | Q | output | signal (Metal3) | - | output, one Vbe below VCC (-Vbe / -Vbe - swing) |
 | QN | output | signal (Metal3) | - | output, N side |
+
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| D/DN | hbt_typ -40 C | -1.120 | -1.795 .. -0.320 | 160 | |
+| CK/CKN | hbt_typ -40 C | -2.073 | -2.348 .. -1.423 | 130 | |
+| Q | hbt_typ -40 C | | | | -0.940 / -1.241 |
+| D/DN | hbt_typ 27 C | -1.073 | -1.673 .. -0.273 | 170 | |
+| CK/CKN | hbt_typ 27 C | -1.981 | -2.381 .. -1.406 | 150 | |
+| Q | hbt_typ 27 C | | | | -0.891 / -1.193 |
+| D/DN | hbt_typ 125 C | -1.001 | -1.501 .. -0.201 | 200 | |
+| CK/CKN | hbt_typ 125 C | -1.836 | -2.436 .. -1.336 | 180 | |
+| Q | hbt_typ 125 C | | | | -0.816 / -1.116 |
+| D/DN | hbt_wcs -40 C | -1.143 | -1.793 .. -0.343 | 170 | |
+| CK/CKN | hbt_wcs -40 C | -2.119 | -2.294 .. -1.494 | 150 | |
+| Q | hbt_wcs -40 C | | | | -0.957 / -1.259 |
+| D/DN | hbt_wcs 27 C | -1.097 | -1.672 .. -0.297 | 190 | |
+| CK/CKN | hbt_wcs 27 C | -2.028 | -2.303 .. -1.478 | 160 | |
+| Q | hbt_wcs 27 C | | | | -0.910 / -1.210 |
+| D/DN | hbt_wcs 125 C | -1.026 | -1.501 .. -0.226 | 210 | |
+| CK/CKN | hbt_wcs 125 C | -1.886 | -2.386 .. -1.411 | 200 | |
+| Q | hbt_wcs 125 C | | | | -0.837 / -1.132 |
 
 ## Supply and headroom
 
@@ -55,25 +82,25 @@ Delays at input slew 5 ps and load 2 fF (the first point of the Liberty tables),
 | corner | T (C) | swing (mV) | rate | CK->Q (ps) | D->Q (ps) | setup / hold (ps) | transition (ps) | power (mW) | area (um^2) |
 |---|---|---|---|---|---|---|---|---|---|
 | hbt_typ | -40 | 289.5 | - | 6.02 / 6.60 | 4.37 / 4.43 | -1.00 / 0.00 ; 1.50 / 0.50 | 4.72 / 4.37 | 14.3059 | 1416.48 |
-| hbt_typ | 27 | 288.9 | - | 6.51 / 7.13 | 4.56 / 4.70 | -1.00 / 0.00 ; 1.50 / 0.50 | 4.99 / 4.64 | 14.3803 | 1416.48 |
-| hbt_typ | 125 | 285.9 | - | 7.19 / 7.90 | 4.86 / 5.11 | -1.00 / 0.00 ; 1.50 / 0.50 | 5.43 / 5.08 | 14.5174 | 1416.48 |
-| hbt_typ | 150 (reported) | 285.5 | - | 7.35 / 8.09 | 4.95 / 5.23 | -1.00 / -0.50 ; 1.50 / 1.00 | 5.56 / 5.19 | 14.5562 | 1416.48 |
+| hbt_typ | 27 | 288.9 | - | 6.51 / 7.13 | 4.56 / 4.70 | -1.00 / 0.00 ; 1.50 / 0.50 | 4.99 / 4.64 | 14.3808 | 1416.48 |
+| hbt_typ | 125 | 285.9 | - | 7.19 / 7.90 | 4.86 / 5.11 | -1.00 / 0.00 ; 1.50 / 0.50 | 5.43 / 5.08 | 14.5167 | 1416.48 |
+| hbt_typ | 150 (reported) | 285.5 | - | 7.35 / 8.09 | 4.95 / 5.23 | -1.00 / -0.50 ; 1.50 / 1.00 | 5.56 / 5.19 | 14.5569 | 1416.48 |
 | hbt_wcs | -40 | 288.6 | - | 6.82 / 7.47 | 4.84 / 4.99 | -1.00 / 0.00 ; 1.50 / 0.50 | 5.19 / 4.85 | 14.4722 | 1416.48 |
-| hbt_wcs | 27 | 286.0 | - | 7.33 / 8.03 | 5.06 / 5.28 | -1.00 / 0.00 ; 1.50 / 0.50 | 5.46 / 5.10 | 14.5051 | 1416.48 |
-| hbt_wcs | 125 | 278.9 | - | 8.07 / 8.87 | 5.39 / 5.73 | -1.50 / 0.00 ; 2.00 / 0.50 | 5.92 / 5.55 | 14.5775 | 1416.48 |
-| hbt_wcs | 150 (reported) | 276.3 | - | 8.26 / 9.09 | 5.49 / 5.85 | -1.50 / -0.50 ; 2.00 / 1.00 | 6.04 / 5.69 | 14.6018 | 1416.48 |
+| hbt_wcs | 27 | 286.0 | - | 7.33 / 8.03 | 5.06 / 5.28 | -1.00 / 0.00 ; 1.50 / 0.50 | 5.46 / 5.10 | 14.5052 | 1416.48 |
+| hbt_wcs | 125 | 278.9 | - | 8.07 / 8.87 | 5.39 / 5.73 | -1.50 / 0.00 ; 2.00 / 0.50 | 5.92 / 5.55 | 14.5769 | 1416.48 |
+| hbt_wcs | 150 (reported) | 276.3 | - | 8.26 / 9.09 | 5.49 / 5.85 | -1.50 / -0.50 ; 2.00 / 1.00 | 6.04 / 5.69 | 14.6011 | 1416.48 |
 
 Swing and rate: `bench/run_cell.tcl` (`build/ulx_ecl_latch/results.json`); delays, constraints and power: the Liberty files.
 Setup / hold are given for a rising ; falling data edge (rise / fall in each), against the closing clock edge.
 
 ## Next to the kit's CMOS cells
 
-From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock-to-Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
+From the kit's own Liberty (`libs.ref/sg13g2_stdcell/lib`), clock to Q at the first point of its tables, against this cell at hbt_typ 27 C and hbt_wcs 125 C.
 
 | cell | condition | area (um^2) | clock to Q rise / fall (ps) | static power | table point |
 |---|---|---|---|---|---|
-| ulx_ecl_latch | hbt_typ 27 C, VEE -3.6 V | 1416.48 | 6.51 / 7.13 | 14.3803 mW | 5 ps, 2 fF |
-| ulx_ecl_latch | hbt_wcs 125 C, VEE -3.6 V | 1416.48 | 8.07 / 8.87 | 14.5775 mW | 5 ps, 2 fF |
+| ulx_ecl_latch | hbt_typ 27 C, VEE -3.6 V | 1416.48 | 6.51 / 7.13 | 14.3808 mW | 5 ps, 2 fF |
+| ulx_ecl_latch | hbt_wcs 125 C, VEE -3.6 V | 1416.48 | 8.07 / 8.87 | 14.5769 mW | 5 ps, 2 fF |
 | sg13g2_dlhq_1 | typ 1.20 V 25 C | 30.8448 | 150.5 / 160.6 | 369 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dfrbp_1 | typ 1.20 V 25 C | 52.6176 | 189.9 / 172.3 | 567 pW (leakage) | 18.6 ps, 1.0 fF |
 | sg13g2_dlhq_1 | slow 1.08 V 125 C | 30.8448 | 232.7 / 250.3 | 1701 pW (leakage) | 18.6 ps, 1.0 fF |

@@ -25,6 +25,27 @@ differential zero crossings.
 | Q | output | signal (Metal3) | - | output, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
 | QN | output | signal (Metal3) | - | output, N side |
 
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| D/DN | hbt_typ -40 C | -1.120 | -1.570 .. -0.345 | 260 | |
+| Q | hbt_typ -40 C | | | | -1.896 / -2.196 |
+| D/DN | hbt_typ 27 C | -1.073 | -1.598 .. -0.348 | 260 | |
+| Q | hbt_typ 27 C | | | | -1.800 / -2.100 |
+| D/DN | hbt_typ 125 C | -1.001 | -1.676 .. -0.351 | 260 | |
+| Q | hbt_typ 125 C | | | | -1.648 / -1.948 |
+| D/DN | hbt_wcs -40 C | -1.143 | -1.493 .. -0.368 | 260 | |
+| Q | hbt_wcs -40 C | | | | -1.933 / -2.233 |
+| D/DN | hbt_wcs 27 C | -1.097 | -1.522 .. -0.372 | 260 | |
+| Q | hbt_wcs 27 C | | | | -1.839 / -2.139 |
+| D/DN | hbt_wcs 125 C | -1.026 | -1.601 .. -0.376 | 260 | |
+| Q | hbt_wcs 125 C | | | | -1.690 / -1.990 |
+
 ## Supply and headroom
 
 VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.

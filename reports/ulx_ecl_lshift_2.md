@@ -25,6 +25,27 @@ differential zero crossings.
 | Q | output | signal (Metal3) | - | output, two Vbe below VCC (-2 Vbe / -2 Vbe - swing) |
 | QN | output | signal (Metal3) | - | output, N side |
 
+## Levels (measured, post-layout: reports/levels.md)
+
+An input works inside its window: the common mode (V, VCC = 0) between the edges and the single-ended
+swing at least the smallest, judged by the cell's Verilog model cycle by cycle with every output at
+the stated swing (`bench/levels.tcl`). `make levels` proves a netlist's connections against them.
+
+| pin | corner, T | stated CM (V) | CM window (V) | min swing (mV) | output high / low (V) |
+|---|---|---|---|---|---|
+| D/DN | hbt_typ -40 C | -1.120 | -1.620 .. -0.320 | 260 | |
+| Q | hbt_typ -40 C | | | | -1.900 / -2.200 |
+| D/DN | hbt_typ 27 C | -1.073 | -1.648 .. -0.323 | 260 | |
+| Q | hbt_typ 27 C | | | | -1.804 / -2.104 |
+| D/DN | hbt_typ 125 C | -1.001 | -1.751 .. -0.301 | 260 | |
+| Q | hbt_typ 125 C | | | | -1.651 / -1.951 |
+| D/DN | hbt_wcs -40 C | -1.143 | -1.543 .. -0.343 | 260 | |
+| Q | hbt_wcs -40 C | | | | -1.937 / -2.237 |
+| D/DN | hbt_wcs 27 C | -1.097 | -1.597 .. -0.347 | 260 | |
+| Q | hbt_wcs 27 C | | | | -1.842 / -2.142 |
+| D/DN | hbt_wcs 125 C | -1.026 | -1.676 .. -0.326 | 260 | |
+| Q | hbt_wcs 125 C | | | | -1.693 / -1.993 |
+
 ## Supply and headroom
 
 VCC = 0 V, VEE = -3.6 V; tail current 2.0 mA per latch (mirrored from VBIAS), stated single-ended swing 250 mV, drive swing 300 mV.
