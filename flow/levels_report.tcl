@@ -50,7 +50,8 @@ append t "Verilog model cycle by cycle (24 cycles of 100 ps, pseudo-random data)
 append t "cell's stated swing (\`bench/model_check.tcl -judge function\`), the other inputs at their stated\n"
 append t "level and swing. The window is the common-mode range and the smallest single-ended swing that\n"
 append t "work at every corner and temperature: the last passing values (25 mV steps for the common\n"
-append t "mode, 10 mV for the swing); \`≥\` marks an edge beyond the search (+800 / -1000 mV).\n"
+append t "mode, 10 mV for the swing); \`≤\` / \`≥\` mark a binding edge beyond the search (-1000 / +800 mV):\n"
+append t "the window reaches at least that far.\n"
 append t "\`make levels\` proves every connection of a netlist of library cells against it (\`flow/levels_check.tcl\`).\n\n"
 append t "## Input windows\n\n| cell | pair | stated CM (typ 27 C) | CM window (V) | vs stated (mV) | min swing (mV) | binding |\n|---|---|---|---|---|---|---|\n"
 set cts {}
@@ -68,12 +69,16 @@ foreach c $opt(-cells) {
             if {$hi eq "" || $h < $hi} { set hi $h; dict set b hi $ct }
             if {$sw eq "" || $s > $sw} { set sw $s; dict set b sw $ct }
         }
+        # an edge is beyond the search when its binding row found no failing value
         foreach r $rows {
-            if {[dict get $r cell] eq $c && [dict get $r pins] eq $p && [dict get $r dir] eq "in" && [dict get $r fail] eq ""} { dict set beyond [dict get $r what] 1 }
+            if {[dict get $r cell] ne $c || [dict get $r pins] ne $p || [dict get $r dir] ne "in" || [dict get $r fail] ne ""} continue
+            set ct "[dict get $r corner]/[dict get $r temp_c]"
+            set q [dict get $r what]
+            if {($q eq "cm_lo_mv" && $ct eq [dict get $b lo]) || ($q eq "cm_hi_mv" && $ct eq [dict get $b hi])} { dict set beyond $q 1 }
         }
         set nom ""
         foreach r $rows { if {[dict get $r cell] eq $c && [dict get $r pins] eq $p && [dict get $r corner] eq "hbt_typ" && [dict get $r temp_c] eq "27"} { set nom [dict get $r nominal_cm_v] } }
-        set ge [expr {[dict exists $beyond cm_lo_mv] ? "≥ " : ""}]
+        set ge [expr {[dict exists $beyond cm_lo_mv] ? "≤ " : ""}]
         set le [expr {[dict exists $beyond cm_hi_mv] ? "≥ " : ""}]
         append t "| $c | $p/${p}N | [format %.3f $nom] | $ge[format %.3f $lo] .. $le[format %.3f $hi] | [mv [expr {$lo-$nom}]] .. [mv [expr {$hi-$nom}]] | [format %.0f $sw] | lo [dict get $b lo], hi [dict get $b hi], swing [dict get $b sw] |\n"
     }
