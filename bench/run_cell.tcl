@@ -164,9 +164,15 @@ proc load_lines {load fck} {
         append d "XLOAD [join [lmap p $pins {dict get $map $p}]] $cell\n"
         return $d
     }
-    # demux2: each output pair -> the D/DN of a next-stage demux2 (same family: same level)
+    # demux2: each output pair -> the D/DN of a next-stage demux2 (same family: same level). At t = 0
+    # the load's clock sits at its midpoint (CK = CKN), which holds every load latch at its metastable
+    # point: the operating point needed true gmin stepping (131 s of a hand-schematic ulx_cml_demux2
+    # run at hbt_wcs 125 C, twice a run). The clock's operating point is 50 mV off the midpoint
+    # (t = 0 only), which decides the load latches; from the first time step it is the same sine
+    # (a clock that started at its crest instead moved the load's sampling by half a bit and with it
+    # the measured rates: ulx_cml_demux2 65 -> 54 Gb/s at 8 GHz steps).
     set ckl [level_ref $::P::clock_level_vbe]
-    append d "VCRL crl 0 SIN(0.5 0.5 [format %.6g [expr {$fck/2.0}]]g)\n"
+    append d "BCRL crl 0 V=0.5+0.5*sin(2*pi*[format %.6g [expr {$fck/2.0}]]e9*time)+(time <= 0 ? 0.05 : 0)\n"
     append d "BLCK lck 0 V=$ckl-$::sw*(1-v(crl))\nBLCKN lckn 0 V=$ckl-$::sw*v(crl)\n"
     foreach k {0 1} {
         set map [dict create VCC 0 VEE veel VBIAS vbiasl D q$k DN q${k}n CK lck CKN lckn Q0 l${k}q0 Q0N l${k}q0n Q1 l${k}q1 Q1N l${k}q1n]
