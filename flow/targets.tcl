@@ -50,4 +50,4 @@ rate  ulx_demux8 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 18)"
 rate  ulx_demux8 hbt_wcs 125 fo1 80  Gb/s "not built yet (issue 18)"
 
 # The request: CI ends within 60 minutes on 2 cores
-citime 2 3600 "measured on a host about twice as slow as the last one (kit DRC batch 147 s against ~100 s, 10_kit 137 s against under 70 s; ac49b41 took 5747 s there against 2638 s on the old one); one hand-schematic ulx_cml_demux2 run at hbt_wcs 125 C spends ~565 s in gmin stepping; ulx_ecl_demux2's post-layout bench 1241 s; the level shifters and the chain add ~10 min"
+citime 2 3600 "d71e4cc: 40_sim 2077 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), 15_bench 1036 s (a hand-schematic ulx_cml_demux2 run 284 s of it in true gmin stepping, fixed at 4fbe2b8: 42 s), the Liberty rebuild 4736 s in the background (70_views waits for it), the level plan 265 s"

@@ -17,6 +17,14 @@ Tcl) and by building the patched copy of the kit's Magic files outside the repos
 with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
 Measured on a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`, the kit
 overlay already built), `reports/ci_time.csv`:
+- d71e4cc (the level plan, `ulx_ecl_lshift_4`, static figures in stated states), beside a 6-core run
+  of the same commit on the machine's other cores (2869 s there, 381 passed, 0 failed): `make test`
+  **4992 s (83.2 min), 381 passed, 0 failed, 164 of 164 twins caught**, a row of `reports/unmet.md`.
+  Per suite (s): 40_sim 2077, 15_bench 1036 (the hand-schematic `ulx_cml_demux2` run at hbt_wcs
+  125 C 284 s, of which 262 in true gmin stepping: its fan-out load's clock started at its midpoint,
+  fixed at 4fbe2b8, 42 s), 70_views 584 (waiting for the Liberty rebuild, 4736 s in the
+  background), 55_levels 265, 30_twins 242, 50_abut 184, 20_cells 149, 10_kit 122, 05_robust 114,
+  90_block 113, the rest under 70.
 - 54c795c (the level shifters, the buffer bench kind, the divider chain), on a host about twice as
   slow as the one below (the same suites of ac49b41 there, measured beside it on two other cores:
   5747 s (95.8 min) against its 2638 s on the old host, 282 passed, 0 failed, 114 of 114 twins): `make test` **6296 s (104.9 min), 334 passed, 0 failed, 142 of 142 twins caught**, a
