@@ -6,22 +6,9 @@
 #            the first that did not ("" = none within the search); nominal_cm_v = the stated common
 #            mode at this corner and temperature (V, VCC = 0)
 #   dir out: pins = the output pin; what = high_v | low_v; pass = the level (V, VCC = 0)
-namespace eval ulx {}
+source [file join [file dirname [file normalize [info script]]] rates.tcl]
 set ulx::levels_header {cell dir pins corner temp_c what pass fail nominal_cm_v}
-proc ulx::read_levels {file} {
-    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
-    set hdr $::ulx::levels_header
-    if {[split [lindex $lines 0] ,] ne $hdr} { error "$file: header is not '[join $hdr ,]'" }
-    set rows {}
-    foreach l [lrange $lines 1 end] {
-        set f [split $l ,]
-        if {[llength $f] != [llength $hdr]} { error "$file: bad line '$l'" }
-        set r [dict create]
-        foreach k $hdr v $f { dict set r $k $v }
-        lappend rows $r
-    }
-    return $rows
-}
+proc ulx::read_levels {file} { return [ulx::read_csv $file $::ulx::levels_header] }
 # The window of a cell's input pair at a corner/temperature: {cm_lo_v cm_hi_v min_swing_mv}, from
 # the rows; cm edges in absolute volts (the last passing values), "" where the search found no edge.
 proc ulx::window_of {rows cell pin ct} {
