@@ -78,6 +78,8 @@ proc done {ch dir cb} {
     set pass [regexp {MODEL PASS} $log]
     set lv {}
     if {$pass && [file exists $dir.levels]} { set lv [string trim [ulx::readfile $dir.levels]] }
+    # a probe's verdict is its log (kept beside); its waveforms (~0.3 MB, ~200 probes a cell) are not
+    file delete -force $dir
     # the callback may queue further probes: count this one done only after it
     {*}$cb $pass $lv
     incr ::pending -1
