@@ -50,4 +50,4 @@ rate  ulx_demux8 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 18)"
 rate  ulx_demux8 hbt_wcs 125 fo1 80  Gb/s "not built yet (issue 18)"
 
 # The request: CI ends within 60 minutes on 2 cores
-citime 2 3600 "d71e4cc: 40_sim 2077 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), 15_bench 1036 s (a hand-schematic ulx_cml_demux2 run 284 s of it in true gmin stepping, fixed at 4fbe2b8: 42 s), the Liberty rebuild 4736 s in the background (70_views waits for it), the level plan 265 s"
+citime 2 3600 "4fbe2b8, beside a 6-core CI run on the other cores: 40_sim 2602 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), the Liberty rebuild 4923 s in the background (70_views waits for it), 15_bench 666 s (1036 s at d71e4cc before the demux2 load-clock fix), the level plan 250 s"

@@ -17,6 +17,11 @@ Tcl) and by building the patched copy of the kit's Magic files outside the repos
 with the machine. CI runs `bash .ci/run`, which calls `make test` (the runner prints the time of every check and suite and the kill count of the twins).
 Measured on a clean clone under `taskset -c 0,1` (`CI=true taskset -c 0,1 bash .ci/run`, the kit
 overlay already built), `reports/ci_time.csv`:
+- 4fbe2b8 (the demux2 bench's load clock off its midpoint at t = 0), beside a 6-core CI run of
+  10dbd52 on the other cores (2738 s there, 381 passed, 0 failed): `make test` **5144 s (85.7 min),
+  381 passed, 0 failed, 164 of 164 twins caught**, a row of `reports/unmet.md`. Per suite (s):
+  40_sim 2602, 15_bench 666 (1036 at d71e4cc), 70_views 577 (the Liberty rebuild ran 4923 s in the
+  background), 30_twins 271, 55_levels 250, 50_abut 188, 20_cells 152, the rest under 110.
 - d71e4cc (the level plan, `ulx_ecl_lshift_4`, static figures in stated states), beside a 6-core run
   of the same commit on the machine's other cores (2869 s there, 381 passed, 0 failed): `make test`
   **4992 s (83.2 min), 381 passed, 0 failed, 164 of 164 twins caught**, a row of `reports/unmet.md`.

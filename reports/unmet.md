@@ -24,4 +24,4 @@ at its end and `make release` refuses while it holds a row.
 | ulx_demux4 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux4/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
 | ulx_demux8 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux8/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
 | ulx_demux8 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux8/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
-| make test on 2 cores | <= 60 min | 83.2 min (381 passed, 0 failed; d71e4cc, 2026-12-17) | reports/ci_time.csv (taskset -c 0,1) | d71e4cc: 40_sim 2077 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), 15_bench 1036 s (a hand-schematic ulx_cml_demux2 run 284 s of it in true gmin stepping, fixed at 4fbe2b8: 42 s), the Liberty rebuild 4736 s in the background (70_views waits for it), the level plan 265 s |
+| make test on 2 cores | <= 60 min | 85.7 min (381 passed, 0 failed; 4fbe2b8, 2026-12-17) | reports/ci_time.csv (taskset -c 0,1) | 4fbe2b8, beside a 6-core CI run on the other cores: 40_sim 2602 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), the Liberty rebuild 4923 s in the background (70_views waits for it), 15_bench 666 s (1036 s at d71e4cc before the demux2 load-clock fix), the level plan 250 s |
