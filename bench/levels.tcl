@@ -133,14 +133,11 @@ proc nominal_cm {p corner temp} {
     set key $corner/$temp/$n
     if {![info exists ::NOM($key)]} {
         if {$n == 0} { set ::NOM($key) 0.0 } else {
-            set d "* level references $corner T=$temp\n.lib [ulx::modelfile cornerHBT.lib] $corner\n.lib [ulx::modelfile cornerRES.lib] res_typ\n.temp $temp\n"
             namespace eval ::P {}
             foreach {k v} [ulx::params_of [file join $::cdir params.tcl] {vee_v tail_target_ma rdegen_w_um rdegen_l_um nx bias_nx bias_rdegen_l_um}] { set ::P::$k $v }
-            append d [ulx::bench_supply]
-            append d ".control\nop\nlet a = v(lv$n)\necho RES lv \$&a\n.endc\n.end\n"
-            set r [ulx::run_sync [file join $::rundir lv_${corner}_$temp] lv.sp $d]
-            if {![dict exists $r lv]} { die "no operating point of the level references at $corner $temp" }
-            set ::NOM($key) [dict get $r lv]
+            set lv [ulx::level_op [file join $::rundir lv_${corner}_$temp] $corner $temp]
+            if {$lv eq ""} { die "no operating point of the level references at $corner $temp" }
+            set ::NOM($key) [lindex $lv $n]
         }
     }
     return [format %.4f [expr {$::NOM($key) - $::sw/2000.0}]]

@@ -182,6 +182,16 @@ proc ulx::params_of {file vars} {
     interp delete $i
     return $d
 }
+# The DC voltages {0 lv1 lv2} of the level references at a corner and temperature: an operating
+# point of ulx::bench_supply alone (no cell), run in dir; "" if it does not solve. Reads ::P.
+proc ulx::level_op {dir corner temp} {
+    set d "* level references $corner T=$temp\n.lib [modelfile cornerHBT.lib] $corner\n.lib [modelfile cornerRES.lib] res_typ\n.temp $temp\n"
+    append d [bench_supply]
+    append d ".control\nop\nlet a = v(lv1)\nlet b = v(lv2)\necho RES lv1 \$&a\necho RES lv2 \$&b\n.endc\n.end\n"
+    set res [run_sync $dir levels.sp $d]
+    if {![dict exists $res lv2]} { return "" }
+    return [list 0.0 [dict get $res lv1] [dict get $res lv2]]
+}
 # node expression of the level n Vbe below VCC (the references lv1, lv2 of ulx::bench_supply)
 proc ulx::level_ref {n} { return [lindex {0 v(lv1) v(lv2)} $n] }
 # The tail mirror master stands for the library's bias generator. A cell whose own tail was resized

@@ -234,12 +234,9 @@ proc vx::outlevel {corner temp n} {
     variable lvcache
     if {$n == 0} { return 0.0 }
     if {![info exists lvcache($corner,$temp)]} {
-        set d "* level references $corner T=$temp\n.lib [ulx::modelfile cornerHBT.lib] $corner\n.lib [ulx::modelfile cornerRES.lib] res_typ\n.temp $temp\n"
-        append d [ulx::bench_supply]
-        append d ".control\nop\nlet a = v(lv1)\nlet b = v(lv2)\necho RES lv1 \$&a\necho RES lv2 \$&b\n.endc\n.end\n"
-        set res [ulx::run_sync [file join [file dirname $vx::netfile] levels_${corner}_T$temp] levels.sp $d]
-        if {![dict exists $res lv2]} { die "level references: no operating point at $corner $temp" }
-        set lvcache($corner,$temp) [list 0.0 [dict get $res lv1] [dict get $res lv2]]
+        set lv [ulx::level_op [file join [file dirname $vx::netfile] levels_${corner}_T$temp] $corner $temp]
+        if {$lv eq ""} { die "level references: no operating point at $corner $temp" }
+        set lvcache($corner,$temp) $lv
     }
     return [lindex $lvcache($corner,$temp) $n]
 }
