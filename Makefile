@@ -139,7 +139,7 @@ sim: check-cell drc lvs $(B)/results.json
 # every params.tcl: a cell's params may source another's (the divider takes the latch's).
 # A buffer's fan-out-of-one load is another library cell (params.tcl fo1_load): its extraction is
 # brought up to date first (under that cell's own lock) and is a prerequisite once it exists.
-FO1_LOAD = $(if $(CELL),$(shell tclsh $(ROOT)/flow/fo1_load.tcl $(CELLS_DIR)/$(CELL)/params.tcl 2>/dev/null))
+FO1_LOAD = $(if $(wildcard $(CELLS_DIR)/$(CELL)/params.tcl),$(let out,$(shell tclsh $(ROOT)/flow/fo1_load.tcl $(CELLS_DIR)/$(CELL)/params.tcl 2>&1; echo fo1_rc=$$?),$(if $(filter fo1_rc=0,$(lastword $(out))),$(filter-out fo1_rc=0,$(out)),$(if $@,$(error $(CELL): $(filter-out fo1_rc=%,$(out)))))))
 $(B)/results.json: $(B)/$(CELL).pex.spice $(wildcard $(ROOT)/bench/*) $(wildcard $(CELLS_DIR)/*/params.tcl) $(if $(FO1_LOAD),$(wildcard $(BUILD)/$(FO1_LOAD)/$(FO1_LOAD).pex.spice))
 	$(if $(FO1_LOAD),ULX_LOCK_HELD= $(MAKE) --no-print-directory CELL=$(FO1_LOAD) pex >/dev/null &&) $(RUN_CELL) -out $@
 	tclsh $(ROOT)/flow/report_cell.tcl $(CELL) $(B) $(B)/report_cell

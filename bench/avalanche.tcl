@@ -35,7 +35,15 @@ proc aval::table {dir corner temp} {
     append deck "let ic1 = -i(vc)\nwrdata m1.dat i(vb1) i(vb2)\necho RES done 1\n.endc\n.end\n"
     set res [ulx::run_sync $d aval.sp $deck]
     if {![dict exists $res done]} { error "avalanche table for $k failed, see $d/aval.log" }
-    set f [open [file join $d m1.dat]]; gets $f; set rows [regexp -all -inline {\S+} [read $f]]; close $f
+    # the sweep's table whole: 61 rows (0 .. 3.0 V in 0.05 V) of three numbers; a table cut short or
+    # garbled would give an avalanche current of nothing where the sweep did not reach
+    set mf [file join $d m1.dat]
+    if {![file isfile $mf]} { error "avalanche table for $k: ngspice wrote no $mf" }
+    set f [open $mf]; gets $f; set rows [regexp -all -inline {\S+} [read $f]]; close $f
+    if {[llength $rows] != 61*3 || [lsearch -not -regexp $rows {^[-+0-9.eE]+$}] >= 0
+        || ![string is double -strict [lindex $rows end-2]] || abs([lindex $rows end-2] - 3.0) > 1e-6} {
+        error "avalanche table for $k: $mf is not the whole sweep 0 .. 3.0 V (61 rows of three numbers)"
+    }
     set t {}
     foreach {vcb ib1 ib2} $rows {
         # ngspice source currents: i(vb) = -Ib; avalanche current flows out of the base

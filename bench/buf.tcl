@@ -67,6 +67,7 @@ proc buf::eval {dir fghz} {
     set d [col $cols v(d)]; set dn [col $cols v(dn)]
     set T [expr {1e-9/$fghz}]
     set t0 [expr {$settle*$T}]; set t1 [expr {($settle+$window)*$T}]
+    check_span $tl $t1 [file join $dir tran.dat]
     set stated [expr {$::P::stated_swing_mv/1000.0}]
     set y [lmap a $q b $qn {expr {$a-$b}}]
     set x [lmap a $d b $dn {expr {$a-$b}}]
@@ -124,7 +125,10 @@ proc buf::load_setup {rundir dutnet net} {
     if {![file readable $net]} { error "no netlist of the fo1 load $lc: $net (make CELL=$lc pex)" }
     namespace eval ::L {}
     dict for {v x} [ulx::params_of $lp {nx tail_target_ma rdegen_w_um rdegen_l_um bias_nx bias_rdegen_l_um data_level_vbe clock_level_vbe}] { set ::L::$v $x }
-    set stext [cdl2spice::convert [ulx::readfile $net] VEE]
+    set ntext [ulx::readfile $net]
+    set err [ulx::netlist_error $net $ntext]
+    if {$err ne ""} { error "fo1 load netlist: $err" }
+    set stext [cdl2spice::convert $ntext VEE]
     set f [file join $rundir load_$lc.spice]
     ulx::writefile $f $stext\n
     # the load's pins, in its subckt's order

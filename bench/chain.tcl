@@ -25,9 +25,12 @@
 # toggle rate in the chain (its own output divides) and the chain's (every stage divides).
 # -verify <csv>: instead of searching, probe the two ends of each committed bracket (as
 # bench/run_cell.tcl -verify) and fail, naming it, when a figure no longer holds.
+# A figure whose search found no working probe (it failed at -fmin) has no rate and fails, as does
+# a run ngspice did not finish or whose output cannot be judged; a failed search writes no -csv/-md.
 # Writes results.json; with -csv the brackets (what -verify re-proves), with -md a summary table.
 set here [file dirname [file normalize [info script]]]
 source [file join $here views_lib.tcl]
+source [file join [file dirname $here] flow rates.tcl]
 proc die {msg} { puts stderr "chain: ERROR: $msg"; exit 2 }
 
 array set opt {-out "" -build "" -points {hbt_typ/27 hbt_wcs/125} -jobs "" -fmin 10 -fmax 160 -fres 2 -verify ""
@@ -48,6 +51,7 @@ foreach pt $opt(-points) {
     foreach e [list [ulx::corners_error [list $c]] [ulx::temp_error $t]] { if {$e ne ""} { die $e } }
 }
 if {$opt(-jobs) eq ""} { set opt(-jobs) [exec nproc] }
+if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { die "bad -jobs $opt(-jobs)" }
 set ulx::maxjobs $opt(-jobs)
 foreach k {-fmin -fmax -fres} { if {![string is double -strict $opt($k)] || $opt($k) <= 0} { die "bad $k" } }
 
@@ -79,13 +83,42 @@ proc write_netlist {file} {
     ulx::writefile $file "$t.ENDS ulx_chain\n"
 }
 if {$opt(-netlist) ne ""} { write_netlist $opt(-netlist); puts "chain: netlist -> $opt(-netlist)"; exit 0 }
+array set committed {}
+# reports/chain.csv: one bracket per stages, corner, temperature and figure. Every line must parse
+# (ulx::read_csv: six fields) with numbers where numbers belong, each bracket once, and every bracket
+# this run re-proves must be there before anything runs: a line cut short or a row missing used to
+# re-prove less than the file claims, or nothing.
+if {$opt(-verify) ne ""} {
+    if {![file readable $opt(-verify)]} { die "no committed chain rates '$opt(-verify)' (make chain writes reports/chain.csv)" }
+    if {[catch {ulx::read_csv $opt(-verify) {stages corner temp_c figure works_ghz fails_ghz}} rows]} { die $rows }
+    foreach r $rows {
+        lassign [dict values $r] st corner temp_c figure works_ghz fails_ghz
+        set l [join [dict values $r] ,]
+        if {$figure ni {first chain} || [ulx::temp_error $temp_c] ne ""} { die "$opt(-verify): bad figure or temperature in '$l'" }
+        foreach x [list $works_ghz $fails_ghz] { if {$x ne "" && ![string is double -strict $x]} { die "$opt(-verify): bad frequency '$x' in '$l'" } }
+        if {$works_ghz eq "" && $fails_ghz eq ""} { die "$opt(-verify): '$l' has neither a working nor a failing frequency" }
+        if {$works_ghz ne "" && $fails_ghz ne "" && !($fails_ghz > $works_ghz)} { die "$opt(-verify): '$l' is no bracket (fails at or below where it works)" }
+        if {$st ne [join $stages " "]} continue
+        if {[info exists committed($corner,[expr {$temp_c}],$figure)]} { die "$opt(-verify): '$l' is the second row of $corner ${temp_c}C $figure" }
+        set committed($corner,[expr {$temp_c}],$figure) [list $works_ghz $fails_ghz]
+    }
+    foreach key $opt(-points) {
+        lassign [split $key /] corner temp
+        foreach fig {first chain} {
+            if {![info exists committed($corner,[expr {$temp}],$fig)]} { die "no committed $fig rate of [join $stages { -> }] at $corner ${temp}C in $opt(-verify) (cut short, or make chain has not searched it)" }
+        }
+    }
+}
 set rundir [ulx::rundir_start [file join [file dirname [file normalize $opt(-out)]] runs_chain]]
 set netfiles {}
 foreach c $cells {
     set CP($c) [cell_params $c]
     set n [file join $opt(-build) $c $c.pex.spice]
     if {![file readable $n]} { die "no extraction of $c: $n (make CELL=$c pex)" }
-    set s [cdl2spice::convert [ulx::readfile $n] VEE]
+    set ntext [ulx::readfile $n]
+    set err [ulx::netlist_error $n $ntext]
+    if {$err ne ""} { die "extraction of $c: $err" }
+    set s [cdl2spice::convert $ntext VEE]
     set pins {}
     foreach line [cdl2spice::logical_lines $s] {
         set t [regexp -all -inline {\S+} $line]
@@ -161,14 +194,20 @@ proc times {f} {
 proc evaluate {dir f} {
     global divs stated
     lassign [times $f] T t0 t1
-    set cols [vx::readdat [file join $dir tran.dat]]
+    set file [file join $dir tran.dat]
+    if {![file exists $file]} { error "ngspice wrote no tran.dat" }
+    set cols [vx::readdat $file]
+    if {![dict size $cols] || ![dict exists $cols time]} { error "tran.dat has no header or no time vector" }
     set tl [dict get $cols time]
+    set n0 [llength $tl]
+    dict for {k v} $cols { if {[llength $v] != $n0} { error "tran.dat is cut short (vector $k has [llength $v] of $n0 samples)" } }
+    if {!$n0 || [lindex $tl end] < $t1*(1-1e-3)} { error "tran.dat ends at [lindex $tl end] s, before the run's stop time $t1 s (cut short)" }
     set res [dict create]
     set j 0
     foreach s $divs {
         incr j
         set out s[expr {$s+1}]
-        set q [dict get $cols v($out)]; set qn [dict get $cols v(${out}n)]
+        set q [vx::col $cols v($out)]; set qn [vx::col $cols v(${out}n)]
         set per [expr {$T*(1 << $j)}]     ;# the output's period
         set state 0; set xs {}
         foreach t $tl a $q b $qn {
@@ -206,16 +245,10 @@ proc evaluate {dir f} {
 set ladder {{method=gear reltol=1e-4} {method=trap reltol=1e-4} {method=gear reltol=1e-5 maxord=2}}
 set pending 0
 array set R {}
-array set committed {}
-if {$opt(-verify) ne ""} {
-    if {![file readable $opt(-verify)]} { die "no committed chain rates '$opt(-verify)' (make chain writes reports/chain.csv)" }
-    set fh [open $opt(-verify)]; set lines [split [string trim [read $fh]] \n]; close $fh
-    if {[lindex $lines 0] ne "stages,corner,temp_c,figure,works_ghz,fails_ghz"} { die "$opt(-verify): header is not 'stages,corner,temp_c,figure,works_ghz,fails_ghz'" }
-    foreach l [lrange $lines 1 end] {
-        lassign [split $l ,] st corner temp fig lo hi
-        if {$st ne [join $stages " "]} continue
-        set committed($corner,[expr {$temp}],$fig) [list $lo $hi]
-    }
+# a fault of a point: every one is kept (the figures share the point)
+proc add_error {key msg} {
+    if {[dict exists $::R($key) error]} { set msg "[dict get $::R($key) error]; $msg" }
+    dict set ::R($key) error $msg
 }
 proc sim {dir deck cb {lvl 0}} {
     set full [string map [list @OPTS@ "option [lindex $::ladder $lvl]"] $deck]
@@ -224,13 +257,20 @@ proc sim {dir deck cb {lvl 0}} {
         {*}$cb $res $log
     }} $dir $deck $cb $lvl]
 }
+# "" when ngspice finished the run, else why not: ngspice goes on after many of its errors (an
+# unknown subckt, a vector it could not write) and still prints "RES done", so any error line counts
+proc run_fault {res log} {
+    if {[regexp -nocase {timestep too small[^\n]*|simulation\(s\) aborted[^\n]*|Error on line[^\n]*|[^\n]*error:[^\n]*} $log m]} { return [string trim $m] }
+    if {![dict exists $res done]} { return [lindex [split [string trim $log] \n] end] }
+    return ""
+}
 # fig: first | chain
 proc start {key fig} {
     incr ::pending
     dict set ::R($key) $fig [dict create lo "" hi "" trace {}]
     lassign [split $key /] corner temp
     if {$::opt(-verify) ne ""} {
-        if {![info exists ::committed($corner,[expr {$temp}],$fig)]} { dict set ::R($key) error "no committed $fig rate at $corner ${temp}C in $::opt(-verify)"; done_one; return }
+        if {![info exists ::committed($corner,[expr {$temp}],$fig)]} { add_error $key "no committed $fig rate at $corner ${temp}C in $::opt(-verify)"; done_one; return }
         lassign $::committed($corner,[expr {$temp}],$fig) lo hi
         probe $key $fig [expr {$lo ne "" ? $lo : $hi}]
         return
@@ -246,7 +286,7 @@ proc next_f {key fig} {
         lassign $::committed($corner,[expr {$temp}],$fig) clo chi
         if {[llength [dict get $t trace]] == 1 && $clo ne "" && $chi ne ""} { return $chi }
         if {!($lo eq $clo || ($lo ne "" && $clo ne "" && $lo == $clo)) || !($hi eq $chi || ($hi ne "" && $chi ne "" && $hi == $chi))} {
-            dict set ::R($key) error "$fig rate: the committed bracket (works $clo, fails $chi GHz, $::opt(-verify)) no longer holds: probes found works '$lo', fails '$hi'; run make chain and commit reports/chain.csv"
+            add_error $key "$fig rate: the committed bracket (works $clo, fails $chi GHz, $::opt(-verify)) no longer holds: probes found works '$lo', fails '$hi'; run make chain and commit reports/chain.csv"
         }
         return ""
     }
@@ -260,11 +300,15 @@ proc probe {key fig f} {
     set dir [file join $::rundir ${corner}_T$temp ${fig}_[llength [dict get $t trace]]]
     lassign [times $f] T t0 t1 tmax
     sim $dir [deck $corner $temp $f $t1 $tmax] [list apply {{key fig f dir res log} {
-        if {![dict exists $res done]} {
-            dict set ::R($key) error "ngspice failed at $f GHz ($dir): [lindex [split [string trim $log] \n] end]"
+        set why [run_fault $res $log]
+        if {$why ne ""} {
+            add_error $key "$fig rate: ngspice failed at $f GHz ($dir): $why"
             done_one; return
         }
-        set ev [evaluate $dir $f]
+        if {[catch {evaluate $dir $f} ev]} {
+            add_error $key "$fig rate: the run at $f GHz cannot be judged ($dir): $ev"
+            done_one; return
+        }
         set works [dict get $ev $fig]
         set t [dict get $::R($key) $fig]
         dict lappend t trace [list $f $works [dict values [dict map {k v} $ev {expr {[string is integer $k] ? [list [dict get $v divides] [dict get $v swing_mv]] : [continue]}}]]]
@@ -293,6 +337,13 @@ foreach key $opt(-points) {
         set j "    {\"corner\": \"$corner\", \"temp_c\": $temp"
         foreach fig {first chain} {
             set t [dict get $r $fig]
+            # a search that ran and found no working probe (it failed at -fmin, or the committed
+            # bracket has no working end) has no rate: undecided, never a pass
+            if {[dict get $t lo] eq ""} {
+                set n [llength [dict get $t trace]]
+                add_error $corner/$temp "$fig rate: no probe worked ([expr {$n ? "$n run, the lowest at [lindex [lsort -real -index 0 [dict get $t trace]] 0 0] GHz" : "no probe finished"}]): the search found no rate"
+                set r $R($corner/$temp)
+            }
             append j ", \"${fig}_ghz\": [jnum [dict get $t lo]], \"${fig}_fails_ghz\": [jnum [dict get $t hi]]"
             append j ", \"${fig}_trace\": \[[join [lmap x [dict get $t trace] {format {{"f_ghz": %s, "works": %s, "stages": "%s"}} [lindex $x 0] [expr {[lindex $x 1] ? "true" : "false"}] [lindex $x 2]}] {, }]\]"
         }
@@ -304,7 +355,9 @@ foreach key $opt(-points) {
 }
 set json "{\n  \"stages\": \"[join $stages { }]\",\n  \"load\": \"$opt(-load)\",\n  \"fres_ghz\": $opt(-fres),\n  \"fmax_ghz\": $opt(-fmax),\n  \"runs\": \[\n[join $runs ",\n"]\n  \]\n}\n"
 ulx::write_atomic [file normalize $opt(-out)] $json
-if {$opt(-csv) ne "" && $opt(-verify) eq ""} {
+# the committed brackets and table come from a search that ran whole: a failed one writes neither
+if {[llength $fails] && ($opt(-csv) ne "" || $opt(-md) ne "")} { puts stderr "chain: the search failed: [join [list $opt(-csv) $opt(-md)] { and }] not written" }
+if {$opt(-csv) ne "" && $opt(-verify) eq "" && ![llength $fails]} {
     set csv "stages,corner,temp_c,figure,works_ghz,fails_ghz\n"
     foreach key $opt(-points) { foreach fig {first chain} {
         lassign [split $key /] corner temp
@@ -313,7 +366,7 @@ if {$opt(-csv) ne "" && $opt(-verify) eq ""} {
     } }
     ulx::write_atomic [file normalize $opt(-csv)] $csv
 }
-if {$opt(-md) ne "" && $opt(-verify) eq ""} {
+if {$opt(-md) ne "" && $opt(-verify) eq "" && ![llength $fails]} {
     set md "# The divider chain (bench/chain.tcl, `make chain`)\n\n"
     append md "[join [lmap c $stages {string cat `$c`}] { -> }], the last divider loaded by `$opt(-load)`: every cell its Magic extraction,\n"
     append md "one supply and one VBIAS master, a sine clock on the first divider's CK/CKN at its clock level; each stage's\n"

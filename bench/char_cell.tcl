@@ -58,7 +58,7 @@ proc f2 {v} { return [format %.2f $v] }
 # early: how long before an input's zero crossing an output crossing still counts (a follower's
 # output pair can cross before its input pair: a negative delay)
 proc analyse {dir events tstop edge {tskip 0} {early 0}} {
-    set cols [vx::readdat [file join $dir tran.dat]]
+    set cols [vx::readdat [file join $dir tran.dat] $tstop]
     set tl [vx::col $cols time]
     set iv [vx::col $cols i(vee)]
     set res {}
@@ -171,7 +171,7 @@ proc demux_discover {corner temp cb} {
     append st [vx::pwl dr [lindex $bits 0] [lrange $dev 1 end] $e]
     set deck [vx::deck $corner $temp discover $st -control [vx::tran_control 1050e-12 0.5e-12]]
     vx::sim [file join $::rundir ${corner}_T$temp discover] $deck [list apply {{key ev bits cb dir res} {
-        set cols [vx::readdat [file join $dir tran.dat]]
+        set cols [vx::readdat [file join $dir tran.dat] 1050e-12]
         set tl [vx::col $cols time]
         set seq [dict create]
         foreach pr $vx::outputs {
@@ -297,13 +297,15 @@ proc cons_hint_step {step corner temp i j kind ddir sp x ok} {
 proc read_hints {libdir cell corner temp} {
     set f [file join $libdir "ulvex_${corner}_[string map {- m} $temp]C.lib"]
     if {![file readable $f]} return
-    if {[catch {lib::read $f} L]} { vx::die "-hints: $f: $L" }
+    if {[catch {lib::read $f} L]} { vx::die "-hints: $L" }
     if {![llength [lib::sub $L cell $cell]]} return
     if {[catch {lib::pin [lib::cell $L $cell] D} pin]} return
     foreach t [lib::timings $pin CK] {
         if {![regexp {^(setup|hold)_(rising|falling)$} [lib::attr $t timing_type] -> kind edge]} continue
         foreach ddir {rise fall} {
-            if {[catch {lib::table $t ${ddir}_constraint} rows]} continue
+            # a hint library is optional, but a table that is there must read whole
+            if {![llength [lib::sub $t ${ddir}_constraint]]} continue
+            if {[catch {lib::table $t ${ddir}_constraint} rows]} { vx::die "-hints: $f: $cell $kind $edge $ddir: $rows" }
             for {set i 0} {$i < [llength $rows]} {incr i} {
                 for {set j 0} {$j < [llength [lindex $rows $i]]} {incr j} {
                     set v [lindex $rows $i $j]
@@ -461,7 +463,10 @@ set elapsed [expr {([clock milliseconds]-$t0)/1000.0}]
 # ------------------------------------------------------------------ assemble
 # summed in sorted order: the runs report in the order they finish, and a sum in that order can
 # round a table value either way between two runs (8.615 / 8.616 fF, seen in CI)
-proc mean {l} { return [expr {[tcl::mathop::+ {*}[lsort -real $l]]/double([llength $l])}] }
+proc mean {l} {
+    if {![llength $l]} { error "a mean of no values" }
+    return [expr {[tcl::mathop::+ {*}[lsort -real $l]]/double([llength $l])}]
+}
 set out [dict create]
 dict set out cell $cell
 dict set out kind $vx::kind
@@ -476,9 +481,16 @@ foreach corner $opt(-corners) {
     foreach temp $opt(-temps) {
         set key $corner/$temp
         set r [dict create]
-        dict set r leakage_mw [format %.4f [expr {1000*abs($vx::vee)*[state_mean $key ivee [concat {*}$vx::inputs]]}]]
+        # every input state's static run must have reported: a mean of nothing is no figure
+        if {[catch {state_mean $key ivee [concat {*}$vx::inputs]} iv]} { vx::die "$key: no static current: $iv" }
+        dict set r leakage_mw [format %.4f [expr {1000*abs($vx::vee)*$iv}]]
         set caps [dict create]
-        foreach pr $vx::inputs { foreach p $pr { dict set caps $p [format %.3f [expr {1e15*[state_mean $key cap $p]}]] } }
+        foreach pr $vx::inputs {
+            foreach p $pr {
+                if {[catch {state_mean $key cap $p} cv]} { vx::die "$key: no input capacitance of $p: $cv" }
+                dict set caps $p [format %.3f [expr {1e15*$cv}]]
+            }
+        }
         dict set r cap_ff $caps
         # arcs: group the measurements by {from to when} ; when = the related input edge
         set arcs [dict create]
@@ -494,9 +506,13 @@ foreach corner $opt(-corners) {
                 }
             }
         }
+        # every arc that was measured at all is measured at every index point, rising and falling:
+        # a table with a hole cannot be written, and an arc left out for it would leave the
+        # library without the arc (an edge attributed to another input at some points does this)
         set arcout [dict create]
         dict for {a ms} $arcs {
             set ad [dict create]
+            set holes {}
             foreach d {rise fall} {
                 foreach q {delay trans energy} col {3 4 5} scale {1e12 1e12 1e15} {
                     set rows {}
@@ -504,15 +520,15 @@ foreach corner $opt(-corners) {
                         set row {}
                         for {set j 0} {$j < $nL} {incr j} {
                             set v [lmap m $ms {expr {[lindex $m 0] eq $d && [lindex $m 1] == $i && [lindex $m 2] == $j ? [lindex $m $col] : [continue]}}]
-                            if {![llength $v]} { set row {}; break }
+                            if {![llength $v]} { lappend holes "$d slew [lindex $SLEWS $i] ps load [lindex $LOADS $j] fF"; continue }
                             lappend row [f2 [expr {$scale*[mean $v]}]]
                         }
-                        if {![llength $row]} { set rows {}; break }
                         lappend rows $row
                     }
-                    if {[llength $rows]} { dict set ad ${d}_$q $rows }
+                    dict set ad ${d}_$q $rows
                 }
             }
+            if {[llength $holes]} { vx::die "$key: arc [join $a { -> }] has no output edge at [join [lsort -unique $holes] {; }] (measured at the other index points)" }
             dict set arcout $a $ad
         }
         dict set r arcs $arcout

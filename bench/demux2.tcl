@@ -75,6 +75,7 @@ proc demux2::check {dir fghz win bits} {
     foreach v {q0 q0n q1 q1n} { set $v [::col $cols v($v)] }
     set ivee [::col $cols i(vee)]
     set T [expr {1e-9/$fghz}]
+    ::check_span $tl [expr {($settle+$win+1)*$T}] [file join $dir tran.dat]
     set h [expr {$::P::stated_swing_mv/2000.0}]
     set errs 0; set n 0; set detail {}
     set lv [dict create]
@@ -128,14 +129,14 @@ proc demux2::schedule {key corner temp dir} {
     ::sim $dir/func [::deck $corner $temp func $st $tstop $tmax $::headload $fck_ghz] [list apply {{key dir bits res log rc} {
         if {[::check_log $key func $res $log $rc]} {
             if {[catch {demux2::check $dir $demux2::fck_ghz $demux2::window $bits} ev]} {
-                dict set ::R($key) error "analysis: $ev"
+                ::add_error $key "analysis: $ev"
             } else {
                 dict set ::R($key) function [expr {[dict get $ev ok] ? "pass" : "fail"}]
                 dict set ::R($key) bits_checked [dict get $ev nchecked]
                 if {![dict get $ev ok]} { dict set ::R($key) function_detail "[dict get $ev errors] of [dict get $ev nchecked] output bits wrong: [dict get $ev detail]" }
                 dict set ::R($key) swing_mv [format %.1f [dict get $ev swing_mv]]
                 dict set ::R($key) power_mw [format %.3f [dict get $ev power_mw]]
-                ::merge_headroom $key [::headroom $dir $key]
+                ::measure_headroom $key $dir
             }
         }
         ::finish_one

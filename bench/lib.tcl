@@ -103,6 +103,33 @@ proc ulx::prepare_dir {dir} {
     file copy -force [file join [kit] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
 }
 
+# What keeps a SPICE netlist file from being read whole, "" if nothing: a line no SPICE reader
+# parses (not blank, a comment, a dot card, a continuation or an element that starts with a letter),
+# or a .subckt without its .ends (a file cut short). ngspice took a stray line for part of the next
+# subckt and ran on ("unknown subckt"), or stopped at a mismatch; the bench names the line instead.
+proc ulx::netlist_error {file text} {
+    set open ""; set n 0
+    foreach line [split [string map {"\r" ""} $text] \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq "" || [string index $t 0] in {* + $}} continue
+        if {[string index $t 0] eq "."} {
+            set k [string tolower [lindex [regexp -all -inline {\S+} $t] 0]]
+            if {$k eq ".subckt"} {
+                if {$open ne ""} { return "$file: .subckt [lindex $open 0] (line [lindex $open 1]) has no .ends before the .subckt of line $n" }
+                set open [list [lindex [regexp -all -inline {\S+} $t] 1] $n]
+            } elseif {[string match .ends* $k]} {
+                if {$open eq ""} { return "$file: line $n: .ends without its .subckt" }
+                set open ""
+            }
+            continue
+        }
+        if {![string is alpha [string index $t 0]]} { return "$file: line $n is no SPICE line: '[string range $t 0 79]'" }
+    }
+    if {$open ne ""} { return "$file: .subckt [lindex $open 0] (line [lindex $open 1]) has no .ends: the file is cut short" }
+    return ""
+}
+
 # parse "RES name value" lines printed by a deck's control block
 proc ulx::parse_res {log} {
     set d [dict create]
@@ -189,7 +216,8 @@ proc ulx::level_op {dir corner temp} {
     append d [bench_supply]
     append d ".control\nop\nlet a = v(lv1)\nlet b = v(lv2)\necho RES lv1 \$&a\necho RES lv2 \$&b\n.endc\n.end\n"
     set res [run_sync $dir levels.sp $d]
-    if {![dict exists $res lv2]} { return "" }
+    # both references printed as numbers: a value ngspice could not evaluate is no level
+    foreach k {lv1 lv2} { if {![dict exists $res $k] || ![string is double -strict [dict get $res $k]]} { return "" } }
     return [list 0.0 [dict get $res lv1] [dict get $res lv2]]
 }
 # node expression of the level n Vbe below VCC (the references lv1, lv2 of ulx::bench_supply)

@@ -29,7 +29,7 @@ foreach k {-cell -netlist -verilog} { if {$opt($k) eq ""} { vx::die "missing $k"
 set cell $opt(-cell)
 if {$opt(-params) eq ""} { set opt(-params) [file join $ulx::repo cells $cell params.tcl] }
 if {$opt(-out) eq ""} { set opt(-out) [file join $ulx::repo build $cell model_$opt(-corner)_$opt(-temp)] }
-if {![file exists $opt(-verilog)]} { vx::die "no Verilog model $opt(-verilog)" }
+if {![file isfile $opt(-verilog)]} { vx::die "no Verilog model $opt(-verilog)" }
 if {[catch {ulx::kit} err]} { vx::die $err }
 foreach e [list [ulx::corners_error [list $opt(-corner)]] [ulx::temp_error $opt(-temp)]] { if {$e ne ""} { vx::die $e } }
 # the Verilog model's delays are (min:typ:max) = hbt_typ -40 C : hbt_typ 27 C : hbt_wcs 125 C
@@ -54,9 +54,13 @@ file delete -force $out
 vx::init $cell $opt(-netlist) $opt(-params) $out
 foreach p [dict keys $drive] { if {$p ni $vx::pins} { vx::die "-drive: $cell has no pin $p" } }
 if {[string tolower $opt(-corner)] ni [ulx::corners_available]} { vx::die "unknown corner $opt(-corner)" }
-# the model's index point (its header states it)
+# the model's index point (its header states it; a model without it cannot be judged at the point
+# its delays are for)
 set vtext [ulx::readfile $opt(-verilog)]
-if {[regexp {input slew (\S+) ps and load (\S+) fF} $vtext -> s l]} { set opt(-slew_ps) $s; set opt(-load_ff) $l }
+if {![regexp {input slew (\S+) ps and load (\S+) fF} $vtext -> s l] || ![string is double -strict $s] || ![string is double -strict $l]} {
+    vx::die "$opt(-verilog): no header line stating the model's 'input slew <ps> ps and load <fF> fF' (flow/verilog.tcl writes it)"
+}
+set opt(-slew_ps) $s; set opt(-load_ff) $l
 
 # ---- stimulus
 set T [expr {$opt(-period_ps)*1e-12}]
@@ -99,10 +103,6 @@ if {!$hasD} {
     foreach pr $vx::outputs { lassign $pr p n; lappend ic [vx::net $p] [expr {-$vx::sw}] [vx::net $n] 0 }
     set init "    dut.iq = 1'b0;\n"
 }
-set deck [vx::deck $opt(-corner) $opt(-temp) "model check" $st -load $opt(-load_ff) -ic $ic -drive $drive -control [vx::tran_control $tstop 0.5e-12]]
-vx::sim [file join $out spice] $deck [list apply {{dir res} {}}]
-vx::wait
-
 # ---- Verilog bench
 set samples {}
 for {set k 1} {$k <= 2*$N} {incr k} { lappend samples [expr {$k*$T/2 - 2e-12}] }
@@ -127,22 +127,29 @@ foreach a $acts {
 }
 append tb "    #1 \$finish;\n  end\nendmodule\n"
 ulx::writefile [file join $out tb.v] $tb
+# the model must compile and the bench run to its end: a model Icarus cannot read (a line it cannot
+# parse, a file cut short) or a bench that stops early is no verdict (exit 2), never a mismatch
 if {[catch {exec iverilog -gspecify -T$tmode -o [file join $out tb.vvp] [file join $out tb.v] $opt(-verilog) 2>@1} msg]} {
-    if {![file exists [file join $out tb.vvp]]} { puts "MODEL FAIL $cell: iverilog: $msg"; exit 1 }
+    set err [lsearch -all -inline -regexp [split $msg \n] {error|syntax|give up|Unknown|not found|No such}]
+    vx::die "$opt(-verilog): the model does not compile in Icarus: [join [expr {[llength $err] ? $err : [list [string trim $msg]]}] {; }]"
 }
-set vlog [exec vvp -n [file join $out tb.vvp]]
+if {[catch {exec vvp -n [file join $out tb.vvp] 2>@1} vlog]} { vx::die "$opt(-verilog): vvp stopped: [lindex [split [string trim $vlog] \n] end]" }
 ulx::writefile [file join $out vvp.log] $vlog
 
+set deck [vx::deck $opt(-corner) $opt(-temp) "model check" $st -load $opt(-load_ff) -ic $ic -drive $drive -control [vx::tran_control $tstop 0.5e-12]]
+vx::sim [file join $out spice] $deck [list apply {{dir res} {}}]
+vx::wait
+
 # ---- compare
-set cols [vx::readdat [file join $out spice tran.dat]]
-set tl [vx::col $cols time]
+if {[catch {vx::readdat [file join $out spice tran.dat] $tstop} cols]} { vx::die $cols }
+if {[catch {vx::col $cols time} tl]} { vx::die $tl }
 set faults {}
 set vs {}; set vevs {}
 foreach line [split $vlog \n] {
     if {[regexp {^S (\S+) (\S+)} $line -> t v]} { lappend vs [list $t $v] }
     if {[regexp {^EV (\S+) (\S+)} $line -> t v]} { lappend vevs [list [expr {$t*1e-12}] $v] }
 }
-if {[llength $vs] != [llength $samples]} { lappend faults "Verilog bench printed [llength $vs] samples, expected [llength $samples]" }
+if {[llength $vs] != [llength $samples]} { vx::die "$opt(-verilog): the Verilog bench printed [llength $vs] samples, expected [llength $samples] (log [file join $out vvp.log])" }
 set maxdt 0.0; set nedges 0; set mism 0
 foreach pr $vx::outputs {
     set y [vx::diff $cols $pr]

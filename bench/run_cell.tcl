@@ -34,8 +34,12 @@
 #  buf  : buffer / level shifter (no clock): a square wave on D/DN, the output follows every half
 #         period, swing, power, headroom, D->Q delay, max toggle frequency passed by the same
 #         bisection on a sine input (bench/buf.tcl); its fo1 load is the cell params.tcl names.
-#  Exit 0 only if every run at T <= 125 C passes function, stated swing and headroom
-#  (runs above 125 C are reported only).
+#  Exit 0 only if every run at T <= 125 C passes function, stated swing and headroom, measured on
+#  every npn13G2 at every sample of the operating point and the transients, and every rate search
+#  found a working probe (runs above 125 C are reported only). A netlist cut short or with a line no
+#  SPICE reader parses, ngspice output cut short or missing, an error line in ngspice's log, and a
+#  committed rates file (-verify) that lacks a bracket this run re-proves or holds a line it cannot
+#  parse are failures that name the input, never a pass.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 source [file join $here cdl2spice.tcl]
@@ -95,6 +99,8 @@ set outfile [file normalize $opt(-out)]
 # runs_<out> when the run is over (ulx::rundir_done)
 set rundir [ulx::rundir_start [file join [file dirname $outfile] runs_[file rootname [file tail $outfile]]]]
 set ntext [ulx::readfile $opt(-netlist)]
+set err [ulx::netlist_error $opt(-netlist) $ntext]
+if {$err ne ""} { die "netlist: $err" }
 if {[catch {set stext [cdl2spice::convert $ntext VEE]} err]} { die $err }
 set netfile [file join $rundir $cell.spice]
 ulx::writefile $netfile $stext\n
@@ -123,7 +129,7 @@ set pinvec [dict create]
 foreach p $pins { dict set pinvec $p [expr {$pinnet($p) eq "0" ? "" : "v($pinnet($p))"}] }
 # every npn13G2, however deep in the hierarchy: {path cvec bvec evec nx}
 if {[catch {set npns [cdl2spice::npn_hier $stext $cell xdut $pinvec]} err]} { die $err }
-if {![llength $npns]} { die "no npn13G2 devices found in $cell" }
+if {![llength $npns]} { die "no npn13G2 devices found in $cell ($opt(-netlist)): the headroom check would measure nothing" }
 if {$P::bench_kind eq "buf" && "fo1" in $opt(-loads) && [catch {buf::load_setup $rundir $opt(-netlist) $opt(-loadnet)} err]} { die $err }
 
 # ------------------------------------------------------------------ deck
@@ -229,11 +235,14 @@ proc deck {corner temp kind stim tstop tmax {load ""} {fck 1}} {
 
 # ------------------------------------------------------------------ waveform analysis
 proc readdat {file} {
+    if {![file exists $file]} { error "ngspice wrote no [file tail $file] ($file)" }
     set f [open $file]; set hdr [gets $f]; set data [read $f]; close $f
     set names [regexp -all -inline {\S+} $hdr]
     set cols [dict create]
     set n [llength $names]
     set rows [regexp -all -inline {\S+} $data]
+    # a file without its header or data, or whose values do not fill whole rows, was cut short
+    if {!$n || ![llength $rows] || [llength $rows] % $n} { error "[file tail $file] is cut short or empty ([llength $rows] values for $n columns): $file" }
     for {set i 0} {$i < $n} {incr i} { set c($i) {} }
     set j 0
     foreach x $rows { lappend c([expr {$j % $n}]) $x; incr j }
@@ -244,6 +253,13 @@ proc col {cols name} {
     if {$name eq ""} { return "" }
     foreach k [dict keys $cols] { if {[string equal -nocase $k $name]} { return [dict get $cols $k] } }
     error "vector $name missing in waveform"
+}
+# a transient whose last time point falls short of its stop time is a run cut short (its results
+# section incomplete), not a waveform to judge
+proc check_span {tl tstop what} {
+    if {![llength $tl] || [lindex $tl end] < $tstop*(1-1e-3)} {
+        error "$what ends at [lindex $tl end] s, before the run's stop time $tstop s (cut short)"
+    }
 }
 proc interpv {tl yl t} {
     set lo 0; set hi [expr {[llength $tl]-1}]
@@ -263,49 +279,73 @@ proc tavg {tl yl t0 t1} {
     }
     return [expr {$s/($t1-$t0)}]
 }
-# headroom from op + tran: returns dict
+# headroom from op + tran: returns dict of the maxima over every npn13G2 and sample, each "" until
+# a sample is measured (a maximum that started at 0 reported 0 V, inside every limit, for a run that
+# measured nothing). Every device must have its terminal voltages and collector current at every
+# sample of both files, else an error names the file and what is missing.
 proc headroom {dir {key ""}} {
     global npns
-    set r [dict create vce 0 vce_dev "" vcb 0 vcb_dev "" ic 0 ic_dev "" vce_op 0 vce_op_dev "" xvce 0 xvce_dev "" igc 0 igc_dev ""]
+    set r [dict create vce "" vce_dev "" vcb "" vcb_dev "" ic "" ic_dev "" vce_op "" vce_op_dev "" xvce "" xvce_dev "" igc "" igc_dev ""]
     set exre $::P::bvceo_exception_re
-    if {$exre ne ""} { set m1t [aval::table $::rundir {*}[split $key /]] }
+    if {$exre ne ""} {
+        set m1t [aval::table $::rundir {*}[split $key /]]
+        if {[llength $m1t] < 4 || [llength $m1t] % 2 || ![string is double -strict [lindex $m1t end-1]] || [lindex $m1t end-1] < 2.9} {
+            error "headroom: the avalanche table of $key is cut short or empty ([llength $m1t] values; see $::rundir/aval_*)"
+        }
+    }
+    if {![llength $npns]} { error "headroom: no npn13G2 device to measure" }
     foreach f {op.dat tran.dat} {
         set cols [readdat [file join $dir $f]]
         set k 0
         foreach n $npns {
             lassign $n inst c b e nx
             set inst [string toupper [string range $inst 5 end]]
-            set vc [col $cols $c]; set vb [col $cols $b]; set ve [col $cols $e]
-            set ic [col $cols ic$k]
+            if {[catch {set vc [col $cols $c]; set vb [col $cols $b]; set ve [col $cols $e]; set ic [col $cols ic$k]} err]} {
+                error "headroom: $f of [file tail $dir] lacks a measure of $inst ($err)"
+            }
             set len [llength $ic]
+            if {!$len} { error "headroom: $f of [file tail $dir] holds no sample of $inst" }
+            foreach v [list $vc $vb $ve] { if {$v ne "" && [llength $v] != $len} { error "headroom: $f of [file tail $dir]: the vectors of $inst differ in length" } }
             for {set i 0} {$i < $len} {incr i} {
                 set xc [expr {$vc eq "" ? 0.0 : [lindex $vc $i]}]
                 set xb [expr {$vb eq "" ? 0.0 : [lindex $vb $i]}]
                 set xe [expr {$ve eq "" ? 0.0 : [lindex $ve $i]}]
                 set vce [expr {$xc-$xe}]; set vcb [expr {$xc-$xb}]; set icm [expr {1000.0*[lindex $ic $i]/$nx}]
                 if {$exre ne "" && [regexp -- $exre $inst]} {
-                    if {$vce > [dict get $r xvce]} { dict set r xvce $vce; dict set r xvce_dev $inst }
+                    if {([dict get $r xvce] eq "" || $vce > [dict get $r xvce])} { dict set r xvce $vce; dict set r xvce_dev $inst }
                     set igc [expr {1e6*max(0.0,[lindex $ic $i])*[aval::m1 $m1t $vcb]}]
-                    if {$igc > [dict get $r igc]} { dict set r igc $igc; dict set r igc_dev $inst }
+                    if {([dict get $r igc] eq "" || $igc > [dict get $r igc])} { dict set r igc $igc; dict set r igc_dev $inst }
                 } else {
-                    if {$f eq "op.dat" && $vce > [dict get $r vce_op]} { dict set r vce_op $vce; dict set r vce_op_dev $inst }
-                    if {$vce > [dict get $r vce]} { dict set r vce $vce; dict set r vce_dev $inst }
+                    if {$f eq "op.dat" && ([dict get $r vce_op] eq "" || $vce > [dict get $r vce_op])} { dict set r vce_op $vce; dict set r vce_op_dev $inst }
+                    if {([dict get $r vce] eq "" || $vce > [dict get $r vce])} { dict set r vce $vce; dict set r vce_dev $inst }
                 }
-                if {$vcb > [dict get $r vcb]} { dict set r vcb $vcb; dict set r vcb_dev $inst }
-                if {$icm > [dict get $r ic]} { dict set r ic $icm; dict set r ic_dev $inst }
+                if {([dict get $r vcb] eq "" || $vcb > [dict get $r vcb])} { dict set r vcb $vcb; dict set r vcb_dev $inst }
+                if {([dict get $r ic] eq "" || $icm > [dict get $r ic])} { dict set r ic $icm; dict set r ic_dev $inst }
             }
             incr k
         }
     }
     return $r
 }
+# merges a run's maxima into the corner's (a quantity no run measured stays absent)
 proc merge_headroom {key h {src func}} {
     global R
     foreach {q d} {vce vce_dev vcb vcb_dev ic ic_dev vce_op vce_op_dev xvce xvce_dev igc igc_dev} {
-        if {![dict exists $R($key) h_$q] || [dict get $h $q] > [dict get $R($key) h_$q]} {
-            dict set R($key) h_$q [dict get $h $q]; dict set R($key) h_$d [dict get $h $d]; dict set R($key) h_${q}_src $src
+        set v [dict get $h $q]
+        if {$v eq ""} continue
+        if {![dict exists $R($key) h_$q] || $v > [dict get $R($key) h_$q]} {
+            dict set R($key) h_$q $v; dict set R($key) h_$d [dict get $h $d]; dict set R($key) h_${q}_src $src
         }
     }
+}
+# the headroom of a run in dir, merged; a run it cannot measure is an error of the corner, not a skip
+proc measure_headroom {key dir {src func}} {
+    if {[catch {merge_headroom $key [headroom $dir $key] $src} err]} { add_error $key "headroom ($src): [regsub {^headroom: } $err {}]" }
+}
+# a fault of a corner/temperature's runs: every one is kept (the verdict is FAIL when any is there)
+proc add_error {key msg} {
+    if {[dict exists $::R($key) error] && [dict get $::R($key) error] ne ""} { set msg "[dict get $::R($key) error]; $msg" }
+    dict set ::R($key) error $msg
 }
 
 # latch pattern: 8 clock periods x 4 quarter-slots; CK high in slots 0,1. D changes T/8 into a slot.
@@ -339,6 +379,7 @@ proc latch_eval {key dir} {
     set cols [readdat [file join $dir tran.dat]]
     set tl [col $cols time]; set q [col $cols v(q)]; set qn [col $cols v(qn)]; set ivee [col $cols i(vee)]
     set T [expr {1e-9/$latch_fck_ghz}]; set s [expr {$T/4}]
+    check_span $tl [expr {[llength $latch_bits]*$s}] [file join $dir tran.dat]
     set stated [expr {$::P::stated_swing_mv/1000.0}]
     set held ""; set ok 1; set fails {}
     set qhi {}; set qlo {}; set qnhi {}; set qnlo {}
@@ -362,7 +403,7 @@ proc latch_eval {key dir} {
     dict set R($key) power_mw [format %.3f [expr {1000*abs($::vee)*[tavg $tl $ivee [lindex $tl 0] [lindex $tl end]]}]]
     dict set R($key) function [expr {$ok ? "pass" : "fail"}]
     if {!$ok} { dict set R($key) function_detail [join [lrange $fails 0 4] "; "] }
-    merge_headroom $key [headroom $dir $key]
+    measure_headroom $key $dir
 }
 
 # divider: clock stimulus (pulse or sine), settle + window cycles
@@ -386,6 +427,7 @@ proc div_eval {dir fghz} {
     set tl [col $cols time]; set q [col $cols v(q)]; set qn [col $cols v(qn)]; set ivee [col $cols i(vee)]
     set T [expr {1e-9/$fghz}]
     set t0 [expr {$div_settle*$T}]; set t1 [expr {($div_settle+$div_window)*$T}]
+    check_span $tl $t1 [file join $dir tran.dat]
     set stated [expr {$::P::stated_swing_mv/1000.0}]
     set h [expr {$stated/2}]
     # hysteretic crossings of vdiff
@@ -449,12 +491,15 @@ proc sim {dir deck cb {lvl 0}} {
 }
 set retries 0
 proc finish_one {} { incr ::pending -1; if {$::pending == 0} { set ::alldone 1 } }
+# ngspice goes on after many of its errors (an unknown subckt, a vector it could not write) and still
+# prints "RES done": any error line fails the run, as in bench/views_lib.tcl (vx::sim)
 proc check_log {key what res log rc} {
-    if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line} $log]} {
+    if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line|error:} $log]} {
         set tail [join [lrange [split [string trim $log] \n] end-6 end] "\n    "]
         set why "ngspice failed"
-        if {[regexp -nocase {timestep too small[^\n]*} $log m]} { set why "transient did not converge with any option set ($m)" }
-        dict set ::R($key) error "$what: $why\n    $tail"
+        if {[regexp -nocase {timestep too small[^\n]*} $log m]} { set why "transient did not converge with any option set ($m)" } \
+        elseif {[regexp -nocase {[^\n]*error:[^\n]*} $log m]} { set why "ngspice failed ([string trim $m])" }
+        add_error $key "$what: $why\n    $tail"
         return 0
     }
     return 1
@@ -476,7 +521,10 @@ proc read_rates {file cell} {
         dict with r {}
         set l [join [dict values $r] ,]
         foreach x [list $works_ghz $fails_ghz] { if {$x ne "" && ![string is double -strict $x]} { error "$file: bad frequency '$x' in '$l'" } }
+        if {$works_ghz eq "" && $fails_ghz eq ""} { error "$file: '$l' has neither a working nor a failing frequency" }
+        if {[ulx::temp_error $temp_c] ne "" || $load ni {fo1 2f}} { error "$file: bad temperature or load in '$l'" }
         if {$works_ghz ne "" && $fails_ghz ne "" && !($fails_ghz > $works_ghz && $fails_ghz - $works_ghz <= $::opt(-fres) + 1e-9)} { error "$file: '$l' is not a bracket of at most -fres $::opt(-fres) GHz" }
+        if {[info exists ::committed([committed_key $corner $temp_c $load])]} { error "$file: '$l' is the second row of $cell $corner ${temp_c}C load $load" }
         set ::committed([committed_key $corner $temp_c $load]) [list $works_ghz $fails_ghz $note]
     }
 }
@@ -486,6 +534,13 @@ array set committed {}
 if {$opt(-verify) ne ""} {
     if {![file readable $opt(-verify)]} { die "no rates file '$opt(-verify)' to verify (make writes reports/rates.csv)" }
     if {[catch {read_rates $opt(-verify) $opt(-cell)} err]} { die $err }
+    # every bracket this run re-proves is in the file before anything runs: a file cut short names
+    # what it lacks at once, not after the functional runs
+    if {$opt(-search) && $P::bench_kind ne "latch"} {
+        foreach corner $opt(-corners) { foreach temp $opt(-temps) { foreach l $opt(-loads) {
+            if {![info exists committed([committed_key $corner $temp $l])]} { die "no committed rate for $cell $corner ${temp}C load $l in $opt(-verify) (cut short, or make has not searched it)" }
+        } } }
+    }
 }
 # ---- rate search (dividers: toggle rate; demux2: clock of the data rate), one per load.
 # State per corner/temperature and load in R(key) "srch,<load>": lo (highest clock that works),
@@ -502,7 +557,7 @@ proc search_start {key load dir hint} {
     if {$::opt(-verify) ne ""} {
         lassign [split $key /] corner temp
         if {![info exists ::committed([committed_key $corner $temp $load])]} {
-            dict set ::R($key) error "no committed rate for $::cell $corner ${temp}C load $load in $::opt(-verify)"
+            add_error $key "no committed rate for $::cell $corner ${temp}C load $load in $::opt(-verify)"
             finish_one; return
         }
         lassign $::committed([committed_key $corner $temp $load]) lo hi
@@ -523,7 +578,7 @@ proc verify_next {key load} {
     if {$n == 1 && $lo ne "" && $hi ne ""} { return $hi }
     set t [dict get $::R($key) srch,$load]
     if {![same_freq [dict get $t lo] $lo] || ![same_freq [dict get $t hi] $hi]} {
-        dict set ::R($key) error "rate at load $load: the committed bracket (works $lo, fails $hi GHz, $::opt(-verify)) no longer holds: probes found works '[dict get $t lo]', fails '[dict get $t hi]'; run the full search (make) and commit the figures"
+        add_error $key "rate at load $load: the committed bracket (works $lo, fails $hi GHz, $::opt(-verify)) no longer holds: probes found works '[dict get $t lo]', fails '[dict get $t hi]'; run the full search (make) and commit the figures"
     }
     dict set ::R($key) srch,$load note $note
     return ""
@@ -561,15 +616,15 @@ proc search_probe {key load dir f} {
         set what [expr {$::P::bench_kind eq "demux2" ? "data rate [expr {2*$f}] Gb/s" : "toggle ${f}GHz"}]
         if {![check_log $key "$what ($load load)" $res $log $rc]} { finish_one; return }
         if {$::P::bench_kind eq "demux2"} {
-            if {[catch {demux2::check $dir $f $demux2::window_search $bits} ev]} { dict set ::R($key) error "analysis: $ev"; finish_one; return }
+            if {[catch {demux2::check $dir $f $demux2::window_search $bits} ev]} { add_error $key "analysis: $ev"; finish_one; return }
             set works [expr {[dict get $ev ok] && [dict get $ev swing_mv] >= $::P::stated_swing_mv}]
             set tr [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev errors]]
         } else {
-            if {[catch {kind_eval $dir $f} ev]} { dict set ::R($key) error "analysis: $ev"; finish_one; return }
+            if {[catch {kind_eval $dir $f} ev]} { add_error $key "analysis: $ev"; finish_one; return }
             set works [tog_works $ev]
             set tr [list $f $works [format %.0f [dict get $ev swing_mv]] [dict get $ev transitions]]
         }
-        merge_headroom $key [headroom $dir $key] "sine ${f}GHz, $load load"
+        measure_headroom $key $dir "sine ${f}GHz, $load load"
         set t [dict get $::R($key) srch,$load]
         dict lappend t trace $tr
         if {$works} { dict set t lo $f } else { dict set t hi $f }
@@ -602,7 +657,7 @@ foreach corner $opt(-corners) {
             incr pending
             sim $dir/func [deck $corner $temp func $st $tstop $tmax] [list apply {{key dir res log rc} {
                 if {[check_log $key func $res $log $rc]} {
-                    if {[catch {latch_eval $key $dir} err]} { dict set ::R($key) error "analysis: $err" }
+                    if {[catch {latch_eval $key $dir} err]} { add_error $key "analysis: $err" }
                 }
                 finish_one
             }} $key $dir/func]
@@ -620,8 +675,10 @@ foreach corner $opt(-corners) {
                     dict set ::R($key) power_mw [format %.3f [dict get $ev power_mw]]
                     # a buffer's delay D->Q at its load
                     foreach k {delay_rise_ps delay_fall_ps} { if {[dict exists $ev $k] && [dict get $ev $k] ne ""} { dict set ::R($key) $k [format %.3f [dict get $ev $k]] } }
-                    merge_headroom $key [headroom $dir $key]
-                } elseif {[info exists ev]} { dict set ::R($key) error "analysis: $ev" }
+                    # a buffer that follows its input has both delays: one not measured is no figure, not a blank
+                    if {$::P::bench_kind eq "buf" && [dict get $ev divides] && ([dict get $ev delay_rise_ps] eq "" || [dict get $ev delay_fall_ps] eq "")} { add_error $key "analysis: the D->Q delay (rise or fall) was not measured in the functional run" }
+                    measure_headroom $key $dir
+                } elseif {[info exists ev]} { add_error $key "analysis: $ev" }
                 finish_one
             }} $key $dir/func]
             # toggle search at the headline load; the other loads start from its result
@@ -645,17 +702,36 @@ foreach corner $opt(-corners) {
         set get [list apply {{r k} { expr {[dict exists $r $k] ? [dict get $r $k] : ""} }}]
         set tog ""
         if {$P::bench_kind in {div2 buf}} { set tog [lindex [search_result $r $headload] 0] }
-        set fn [{*}$get $r function]; if {$fn eq ""} { set fn fail }
+        set fn0 [{*}$get $r function]
+        set fn [expr {$fn0 eq "" ? "fail" : $fn0}]
         set hr pass
         set why {}
         if {[{*}$get $r error] ne ""} { lappend why [dict get $r error]; set fn fail }
-        if {[{*}$get $r h_vce] eq "" || [dict get $r h_vce] > $limit(bvceo_v)} { set hr fail; lappend why "Vce [{*}$get $r h_vce] V ([{*}$get $r h_vce_dev]) > BVCEO $limit(bvceo_v)" }
-        if {$P::bvceo_exception_re ne "" && ([{*}$get $r h_igc] eq "" || [dict get $r h_igc] > $limit(aval_max_ua))} { set hr fail; lappend why "avalanche [{*}$get $r h_igc] uA ([{*}$get $r h_igc_dev]) > $limit(aval_max_ua) uA" }
-        if {[{*}$get $r h_vcb] eq "" || [dict get $r h_vcb] > $limit(bvcbo_v)} { set hr fail; lappend why "Vcb [{*}$get $r h_vcb] V > BVCBO $limit(bvcbo_v)" }
-        if {[{*}$get $r h_ic] eq "" || [dict get $r h_ic] > $limit(icmax_ma_per_emitter)} { set hr fail; lappend why "Ic [{*}$get $r h_ic] mA/emitter > $limit(icmax_ma_per_emitter)" }
-        if {$fn ne "pass"} { lappend why "function fail [{*}$get $r function_detail]" }
+        # headroom: a limit is judged only on a measured maximum; none measured is a fail of its own
+        if {[{*}$get $r h_vcb] eq "" || [{*}$get $r h_ic] eq ""} {
+            set hr fail; lappend why "headroom not measured: no npn13G2 sample of $cell was read at $corner ${temp}C"
+        } else {
+            if {[{*}$get $r h_vce] eq ""} { set hr fail; lappend why "headroom: no Vce measured outside the BVCEO exceptions" } \
+            elseif {[dict get $r h_vce] > $limit(bvceo_v)} { set hr fail; lappend why "Vce [{*}$get $r h_vce] V ([{*}$get $r h_vce_dev]) > BVCEO $limit(bvceo_v)" }
+            if {$P::bvceo_exception_re ne "" && [{*}$get $r h_igc] eq ""} { set hr fail; lappend why "headroom: no avalanche current measured: no device matches bvceo_exception_re" } \
+            elseif {$P::bvceo_exception_re ne "" && [dict get $r h_igc] > $limit(aval_max_ua)} { set hr fail; lappend why "avalanche [{*}$get $r h_igc] uA ([{*}$get $r h_igc_dev]) > $limit(aval_max_ua) uA" }
+            if {[dict get $r h_vcb] > $limit(bvcbo_v)} { set hr fail; lappend why "Vcb [{*}$get $r h_vcb] V > BVCBO $limit(bvcbo_v)" }
+            if {[dict get $r h_ic] > $limit(icmax_ma_per_emitter)} { set hr fail; lappend why "Ic [{*}$get $r h_ic] mA/emitter > $limit(icmax_ma_per_emitter)" }
+        }
+        # the function as judged (a run with an error above is "fail" in the record whatever it was)
+        if {$fn0 eq ""} { lappend why "function not judged" } elseif {$fn0 ne "pass"} { lappend why "function fail [{*}$get $r function_detail]" }
         set swing [{*}$get $r swing_mv]
-        if {$swing eq "" || $swing < $P::stated_swing_mv} { lappend why "swing ${swing} mV < stated $P::stated_swing_mv mV" }
+        if {$swing eq ""} { lappend why "swing not measured" } elseif {$swing < $P::stated_swing_mv} { lappend why "swing ${swing} mV < stated $P::stated_swing_mv mV" }
+        # a rate search that ran to its end must have found a working probe: one that failed down to
+        # -fmin (or a committed bracket without a working end) is no rate, never a pass
+        if {$opt(-search) && $P::bench_kind ne "latch"} {
+            foreach l $opt(-loads) {
+                lassign [search_result $r $l] lo tr note
+                if {![dict exists $r srch,$l]} { lappend why "rate at load $l: the search did not run" } \
+                elseif {$lo eq "" && [llength $tr]} { lappend why "rate at load $l: no probe worked ([expr {$note ne "" ? $note : "[llength $tr] probes"}]): the search found no rate" } \
+                elseif {$lo eq "" && [{*}$get $r error] eq ""} { lappend why "rate at load $l: the search ended without a probe" }
+            }
+        }
         set status [expr {[llength $why] ? "fail" : "pass"}]
         if {$checked && [llength $why]} { lappend failures "$corner ${temp}C: [join $why {; }]" }
         set j "    {\"corner\": [jstr $corner], \"temp_c\": $temp, \"checked\": [expr {$checked?"true":"false"}], \"status\": [jstr $status],"

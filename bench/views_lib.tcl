@@ -39,7 +39,7 @@ proc vx::init {cell netlist params rundir} {
     if {[catch {ulx::kit} err]} { die $err }
     if {![file readable $params]} { die "unknown cell '$cell': no params file $params" }
     namespace eval ::P {}
-    namespace eval ::P [list source $params]
+    if {[catch {namespace eval ::P [list source $params]} err]} { die "$params: $err" }
     foreach v {bench_kind vee_v stated_swing_mv tail_target_ma drive_swing_mv rdegen_w_um rdegen_l_um nx} {
         if {![info exists ::P::$v]} { die "$params does not set $v" }
     }
@@ -292,20 +292,35 @@ proc vx::sim {dir deck cb {lvl 0} {onfail ""}} {
 proc vx::wait {} { if {$vx::pending > 0} { vwait ::vx::alldone } }
 
 # ---- waveforms
-proc vx::readdat {file} {
+# The columns of an ngspice wrdata file (a header of vector names, then rows of numbers), as a dict
+# name -> values. A file that is missing, has no header or no rows, holds a word that is not a number
+# (nan, inf or garbage) or ends in the middle of a row (cut short) is an error naming it (a caller
+# that cannot go on without the waveform stops with it: vx::die, or bgerror in a callback): a
+# waveform read in part would be judged by what was read. tstop (s, optional): the run's stop time,
+# which the last row must reach (a file cut at a row boundary ends early).
+proc vx::readdat {file {tstop ""}} {
+    if {![file isfile $file]} { error "no waveform file $file (ngspice wrote none)" }
     set f [open $file]; set hdr [gets $f]; set data [read $f]; close $f
     set names [regexp -all -inline {\S+} $hdr]
     set n [llength $names]
+    if {!$n} { error "$file: no header line of vector names" }
+    set vals [regexp -all -inline {\S+} $data]
+    if {![llength $vals]} { error "$file: no rows" }
+    if {[llength $vals] % $n} { error "$file: [llength $vals] values are not whole rows of $n columns (cut short?)" }
+    if {[regexp -line {^.*[^-+0-9.eE \t\r].*$} $data bad]} { error "$file: a row that is not all numbers: '[string trim $bad]'" }
     for {set i 0} {$i < $n} {incr i} { set c($i) {} }
     set j 0
-    foreach x [regexp -all -inline {\S+} $data] { lappend c([expr {$j % $n}]) $x; incr j }
+    foreach x $vals { lappend c([expr {$j % $n}]) $x; incr j }
     set cols [dict create]
     for {set i 0} {$i < $n} {incr i} { dict set cols [string tolower [lindex $names $i]] $c($i) }
+    if {$tstop ne "" && [dict exists $cols time] && [lindex [dict get $cols time] end] < $tstop*(1-1e-6)} {
+        error "$file: the waveform ends at [lindex [dict get $cols time] end] s, before the run's stop time $tstop s (cut short?)"
+    }
     return $cols
 }
 proc vx::col {cols name} {
     set name [string tolower $name]
-    if {![dict exists $cols $name]} { error "vector $name missing" }
+    if {![dict exists $cols $name]} { error "waveform vector $name missing (written: [dict keys $cols])" }
     return [dict get $cols $name]
 }
 # differential vector of a pair {P PN}

@@ -17,15 +17,19 @@ set fh [open $in]; set lines [split [read $fh] \n]; close $fh
 
 set res {}
 set macro ""; set W 0; set pin ""; set layer ""; set extra {}
+set macros {}
 proc f {v} { return [format %.3f $v] }
 foreach l $lines {
-    if {[regexp {^\s*MACRO\s+(\S+)} $l -> macro]} { set extra {} }
-    if {[regexp {^\s*SIZE\s+([0-9.]+)\s+BY} $l -> W]} {}
+    if {[regexp {^\s*MACRO\s+(\S+)} $l -> macro]} { set extra {}; set W 0; lappend macros $macro }
+    if {[regexp {^\s*SIZE\s+(\S+)\s+BY} $l -> W] && ![string is double -strict $W]} {
+        puts stderr "error: lef_access: $in: macro $macro SIZE '$W' is not a number"; exit 2
+    }
     if {[regexp {^\s*PIN\s+(\S+)} $l -> pin]} {}
     if {[regexp {^\s*END\s+(\S+)} $l -> e] && $e eq $pin} { set pin "" }
     if {[regexp {^\s*LAYER\s+(\S+)\s*;} $l -> layer]} {}
     if {$pin ne "" && $pin ni {VCC VEE VBIAS} && $layer eq "Metal3" &&
         [regexp {^(\s*)RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;} $l -> ind x1 y1 x2 y2]} {
+        if {$W <= 0} { puts stderr "error: lef_access: $in: macro $macro pin $pin before its SIZE"; exit 2 }
         if {$x1 <= 0.0 + 1e-6} {
             set zx2 [expr {min($x2, $access)}]
             lappend res "${ind}RECT [f $x1] [f $y1] [f $zx2] [f $y2] ;"
@@ -59,5 +63,8 @@ foreach l $lines {
     }
     lappend res $l
 }
+# a LEF cut short leaves a macro open; a file with no macro is no cell LEF
+if {$macro ne ""} { puts stderr "error: lef_access: $in: MACRO $macro has no END (cut short?)"; exit 2 }
+if {![llength $macros]} { puts stderr "error: lef_access: $in: no MACRO"; exit 2 }
 set fh [open $out w]; puts -nonewline $fh [join $res \n]; close $fh
 puts "lef_access: $out (pins cut to $access um from the edge)"

@@ -46,7 +46,10 @@ cfg.produce_lef_pins = False
 opt.lefdef_config = cfg
 
 ly = db.Layout()
-ly.read(a.def_, opt)
+try:
+    ly.read(a.def_, opt)
+except RuntimeError as e:
+    die("cannot read the routed DEF %s: %s" % (a.def_, str(e).strip()))
 top = ly.cell("ulx_block")
 if top is None:
     die("the DEF has no design ulx_block")
@@ -58,6 +61,8 @@ for inst in top.each_inst():
     if c.name.startswith("VIA") or c.name.startswith("Via"):
         continue
     masters.setdefault(c.name, []).append(inst)
+if not masters:
+    die("the DEF %s places no cell" % a.def_)
 for name in masters:
     c = ly.cell(name)
     if c.bbox().empty():
@@ -103,23 +108,25 @@ def map_layers(path):
     return out
 
 
+def lef_number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        die("cannot read a number in the tech LEF line '%s'" % line.strip())
+
+
 def min_space(layer):
-    # the LEF's SPACINGTABLE first value / SPACING of the layer
+    # the LEF's SPACINGTABLE first value (its first "WIDTH w s ..." row) / SPACING of the layer;
+    # "WIDTH w ;" is the layer's width, not a spacing row
     cur, val = None, None
     for line in open(techlef):
         w = line.split()
         if len(w) >= 2 and w[0] == "LAYER" and not line.startswith(" "):
             cur = w[1]
-        elif cur == layer and w[:1] == ["WIDTH"] and len(w) >= 3 and val is None:
-            try:
-                val = float(w[2])
-            except ValueError:
-                pass
+        elif cur == layer and w[:1] == ["WIDTH"] and len(w) >= 3 and w[2] != ";" and val is None:
+            val = lef_number(w[2], line)
         elif cur == layer and w[:1] == ["SPACING"] and len(w) >= 2 and val is None:
-            try:
-                val = float(w[1])
-            except ValueError:
-                pass
+            val = lef_number(w[1], line)
     if val is None:
         die("no spacing for " + layer + " in the tech LEF")
     return val
@@ -131,16 +138,19 @@ gdsl = map_layers(os.path.join(techdir, "sg13g2.map"))
 libcells = [ly.cell(n).cell_index() for n in masters]
 patches = {}
 for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
-    if name not in gdsl or "AREA" not in lefl.get(name, {}):
-        die("no GDS layer or AREA for " + name)
+    if name not in gdsl or "AREA" not in lefl.get(name, {}) or "DIRECTION" not in lefl[name]:
+        die("no GDS layer, AREA or DIRECTION for " + name)
     li = ly.layer(*gdsl[name])
-    minarea = float(lefl[name]["AREA"])
-    horizontal = lefl[name].get("DIRECTION", "HORIZONTAL") == "HORIZONTAL"
+    minarea = lef_number(lefl[name]["AREA"], "AREA " + lefl[name]["AREA"])
+    if lefl[name]["DIRECTION"] not in ("HORIZONTAL", "VERTICAL"):
+        die("%s: DIRECTION %s in the tech LEF" % (name, lefl[name]["DIRECTION"]))
+    horizontal = lefl[name]["DIRECTION"] == "HORIZONTAL"
     allm = db.Region(top.begin_shapes_rec(li)).merged()
     it = top.begin_shapes_rec(li)
     it.unselect_cells(libcells)
     routed = db.Region(it)
     if routed.is_empty():
+        patches[name] = 0        # no routed shape on this layer: nothing to patch
         continue
     small = allm.interacting(routed)
     space = int(round(min_space(name) / ly.dbu))

@@ -177,27 +177,45 @@ if {![file exists $rcx]} { die "pnr: no OpenRCX rules $rcx" }
 define_process_corner -ext_model_index 0 nom
 extract_parasitics -ext_model_file $rcx
 write_spef $bdir/ulx_block.spef
+if {![file exists $bdir/ulx_block.spef] || [file size $bdir/ulx_block.spef] == 0} { die "pnr: OpenRCX wrote no SPEF $bdir/ulx_block.spef" }
 set t_rcx [clock milliseconds]
 
 # --- figures -------------------------------------------------------------------------------------
-set nviol 0
-if {[file exists $bdir/route_drc.rpt]} {
-    set fh [open $bdir/route_drc.rpt]; set nviol [regexp -all -line {^\s*violation type:} [read $fh]]; close $fh
-}
-set wl 0
+# The router's violations: its own count, and its report (one "violation type:" entry each; written
+# empty when there are none). A missing report, or one that does not hold the router's count, is no
+# proof of zero.
+set ndrv [detailed_route_num_drvs]
+if {![string is integer -strict $ndrv]} { die "pnr: the detailed router gave no violation count ('$ndrv')" }
+if {![file exists $bdir/route_drc.rpt]} { die "pnr: the detailed router wrote no DRC report $bdir/route_drc.rpt" }
+set fh [open $bdir/route_drc.rpt]; set nviol [regexp -all -line {^\s*violation type:} [read $fh]]; close $fh
+if {$nviol != $ndrv} { die "pnr: $bdir/route_drc.rpt lists $nviol violations, the detailed router counted $ndrv" }
 set nets 0
+set signal {}
 set unrouted {}
 foreach net [$block getNets] {
     if {[$net isSpecial]} continue
     if {[llength [$net getITerms]] + [llength [$net getBTerms]] < 2} continue
     incr nets
+    lappend signal [$net getName]
     if {[$net getWire] eq "NULL"} { lappend unrouted [$net getName] }
 }
-# detailed-route wire length of every signal net (um)
+# detailed-route wire length of every signal net (um): one "drt:" line per net, each net once
 report_wire_length -net * -detailed_route -file $bdir/wirelength.rpt
+set wl 0
+set measured {}
 set fh [open $bdir/wirelength.rpt]
-foreach l [split [read $fh] \n] { if {[regexp {^drt:\s+\S+\s+([0-9.eE+-]+)} $l -> v]} { set wl [expr {$wl + $v}] } }
+foreach l [split [read $fh] \n] {
+    if {[regexp {^drt:\s+(\S+)\s+([0-9.eE+-]+)\s+\d+\s*$} $l -> n v] && [string is double -strict $v]} {
+        set wl [expr {$wl + $v}]
+        lappend measured $n
+    } elseif {[string trim $l] ne "" && ![regexp {^tool\s+net\s+total_wl} $l]} {
+        die "pnr: $bdir/wirelength.rpt: a line it cannot parse: '$l'"
+    }
+}
 close $fh
+foreach n $signal {
+    if {[lsearch -exact $measured $n] < 0 && [lsearch -exact $unrouted $n] < 0} { die "pnr: $bdir/wirelength.rpt has no length for net $n" }
+}
 set cellarea 0.0
 foreach inst [$block getInsts] {
     set m [$inst getMaster]

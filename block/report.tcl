@@ -5,12 +5,24 @@ lassign $argv bdir rdir
 foreach f {pnr.json block.json plan.tcl ulx_block.v} {
     if {![file exists $bdir/$f]} { ulx::die "report: no $bdir/$f" }
 }
-set pnr [ulx::read_json $bdir/pnr.json]
-set blk [ulx::read_json $bdir/block.json]
+# a record that cannot be read, or lacks a figure the report prints, stops the report (no blank or zero)
+proc record {file} {
+    if {[catch {ulx::read_json $file} j]} { ulx::die "report: cannot parse $file: [lindex [split $j \n] 0]" }
+    return $j
+}
+proc fig {j file key} {
+    if {![dict exists $j $key]} { ulx::die "report: $file has no '$key'" }
+    return [dict get $j $key]
+}
+set pnr [record $bdir/pnr.json]
+foreach k {die_w_um die_h_um area_um2 cell_area_um2 instances utilisation wirelength_um signal_nets router_drc unrouted} { fig $pnr pnr.json $k }
+set blk [record $bdir/block.json]
+foreach k {sta lef_source stages seconds} { fig $blk block.json $k }
 source $bdir/plan.tcl
+# a stage that did not write its record did not finish: the report says so, it prints no figure
 proc verdict {file key} {
-    if {![file exists $file]} { return "not run" }
-    return [dict get [ulx::read_json $file] $key]
+    if {![file exists $file]} { return "not run (no [file tail $file])" }
+    return [fig [record $file] [file tail $file] $key]
 }
 set drc [verdict $bdir/drc.json errors]
 set lvs [verdict $bdir/lvs.json verdict]
@@ -45,33 +57,38 @@ append m "| utilisation (cell area / die area) | [format %.1f [expr {100.0 * [di
 append m "| signal wire length (detailed route) | [format %.1f [dict get $pnr wirelength_um]] um ([dict get $pnr signal_nets] nets) |\n"
 append m "| router DRC violations | [dict get $pnr router_drc] |\n"
 append m "| unrouted nets | [dict get $pnr unrouted] |\n"
+if {[file exists $bdir/ulx_block.gds] && ![file exists $bdir/ulx_block.patches.json]} {
+    ulx::die "report: $bdir/ulx_block.gds without its ulx_block.patches.json (block/merge.py did not finish)"
+}
 if {[file exists $bdir/ulx_block.patches.json]} {
-    set pj [ulx::read_json $bdir/ulx_block.patches.json]
+    set pj [record $bdir/ulx_block.patches.json]
     append m "| minimum-area patches added after routing (block/merge.py) | [join [lmap {k v} $pj {string cat $k " " $v}] {, }] |\n"
 }
-append m "| kit DRC (run_drc.py --no_density) on build/block/ulx_block.gds | $drc errors |\n"
+append m "| kit DRC (run_drc.py --no_density) on build/block/ulx_block.gds | [expr {[string is integer -strict $drc] ? "$drc errors" : $drc}] |\n"
 append m "| kit LVS (run_lvs.py, deep) against the block's CDL | $lvs |\n\n"
 
 append m "## Timing (OpenSTA, block/sta.tcl)\n\n"
 if {[file exists $bdir/sta.json] && [dict get $blk sta] eq "pass"} {
-    set sta [ulx::read_json $bdir/sta.json]
+    set sta [record $bdir/sta.json]
     append m "Clock CKIN period [format %g [dict get $sta period_ps]] ps (block/gen_netlist.tcl's SDC); the critical path is the\n"
     append m "least-slack path through a cell's own arc.\n\n"
     append m "| corner | critical path | arrival | slack | longest path arrival |\n| --- | --- | --- | --- | --- |\n"
     dict for {c v} $sta {
-        if {$c in {period_ps parasitics}} continue
+        if {$c in {period_ps parasitics untimed_ports}} continue
         append m "| $c | [dict get $v through] | [format %.2f [dict get $v arrival_ps]] ps | [format %.2f [dict get $v slack_ps]] ps | [format %.2f [dict get $v longest_arrival_ps]] ps |\n"
     }
     # the full critical path of the first corner, from sta.rpt
     set fh [open $bdir/sta.rpt]; set rpt [read $fh]; close $fh
     set a [string first "## " $rpt]
+    if {$a < 0} { ulx::die "report: $bdir/sta.rpt has no path section" }
     set b [string first "\n## " $rpt [expr {$a + 3}]]
-    if {$a >= 0} {
-        set sec [string trim [string range $rpt $a [expr {$b < 0 ? "end" : $b}]]]
-        append m "\n```\n$sec\n```\n"
+    set sec [string trim [string range $rpt $a [expr {$b < 0 ? "end" : $b}]]]
+    append m "\n```\n$sec\n```\n"
+    if {[dict exists $sta untimed_ports] && [dict get $sta untimed_ports] ne ""} {
+        append m "\nBlock ports whose nets reach no cell timing arc (supplies, bias, the N leg of a differential clock),\nnot timed: [dict get $sta untimed_ports].\n"
     }
 } else {
-    append m "STA: [dict get $blk sta] (the library's Liberty, lib/*.lib, is needed).\n"
+    append m "STA: [dict get $blk sta] (no timing figures: see build/block/sta.log).\n"
 }
 append m "\n## Run time\n\n| stage | seconds |\n| --- | --- |\n"
 dict for {s t} [dict get $blk stages] { append m "| $s | [format %.1f $t] |\n" }

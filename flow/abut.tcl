@@ -257,5 +257,14 @@ set kit [expr {[info exists ::env(ULX_KIT)] ? $::env(ULX_KIT) : [file join $::en
 cd $out
 set rc [catch {exec magic -dnull -noconsole -rcfile [file join $kit ihp-sg13g2.magicrc] [file join $out abut_magic.tcl] \
         >& [file join $out magic.log]} err]
+# Magic's exit status and its read messages are judged, not only whether a GDS appeared: a Magic
+# that stopped part way can leave one
+if {$rc} { ulx::die "abut: Magic failed ([lindex [split $err \n] 0]), see $out/magic.log" }
+# (the script makes the top cell new with "load $top": Magic says it "couldn't be read", which is
+# no read error of a cell; that one line is left out of the check)
+set fh [open [file join $out magic.log]]; set mlog [read $fh]; close $fh
+set fh [open [file join $out magic.checked.log] w]
+puts -nonewline $fh [regsub -all -line "^Cell $top couldn't be read\n" $mlog ""]; close $fh
+if {[catch {exec tclsh [file join $ulx::root flow magic_log.tcl] gds [file join $out magic.checked.log]} m]} { ulx::die "abut: $m" }
 if {![file exists [file join $out $top.gds]]} { ulx::die "abut: Magic wrote no GDS (see $out/magic.log)" }
 puts "abut: $top ($opt(-mode)): [llength $inst] cells, $npairs abutted pairs -> $out/$top.gds, $out/$top.cdl"

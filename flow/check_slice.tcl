@@ -6,6 +6,11 @@ lassign $argv cdir cell
 set mag [file join $cdir $cell $cell.mag]
 set cdl [file join $cdir $cell $cell.cdl]
 foreach f [list $mag $cdl] { if {![file exists $f]} { puts stderr "error: no $f"; exit 2 } }
+# the .mag is read whole first (flow/lef_check.tcl magr::read: every line a statement of the format,
+# the file ending with << end >>): the loose parse below would judge a cut or garbled file by what
+# it understood of it
+source [file join [file dirname [file normalize [info script]]] lef_check.tcl]
+if {[catch {magr::read $mag} err]} { puts stderr "SLICE FAIL $cell: $err"; exit 1 }
 
 set errors {}
 proc bad {msg} { lappend ::errors $msg }

@@ -142,13 +142,15 @@ set kitlib [file normalize $kitlib]
 set cmos {}
 foreach {kf tag} {sg13g2_stdcell_typ_1p20V_25C.lib "typ 1.20 V 25 C" sg13g2_stdcell_slow_1p08V_125C.lib "slow 1.08 V 125 C"} {
     set f [file join $kitlib $kf]
-    if {![file exists $f]} continue
+    # the comparison with the kit's own cells is part of every datasheet: a kit Liberty file or cell
+    # that is not there is an error naming it, never a table that silently lacks its rows
+    if {![file exists $f]} { ulx::die "datasheet: no kit Liberty $f (the comparison with the kit's cells)" }
     set K [lib::read $f]
     set tu [lib::attr $K time_unit]; set pu [lib::attr $K leakage_power_unit]
     # a clocked cell next to the kit's latch and flip-flop; a buffer or level shifter next to its buffers
     set kcells [expr {$kind eq "buf" ? {sg13g2_buf_1 sg13g2_buf_4} : {sg13g2_dlhq_1 sg13g2_dfrbp_1}}]
     foreach kc $kcells {
-        if {[catch {lib::cell $K $kc} KC]} continue
+        if {[catch {lib::cell $K $kc} KC]} { ulx::die "datasheet: no cell $kc in the kit Liberty $f: $KC" }
         set q [lib::pin $KC [expr {$kind eq "buf" ? "X" : "Q"}]]
         set t [lindex [concat [lib::timings $q GATE *] [lib::timings $q CLK *] [lib::timings $q A *]] 0]
         set tpl [dict get [lindex [lib::sub $t cell_rise] 0] args]

@@ -18,6 +18,11 @@ exactly as the kit's primitive-device library sg13g2_pr holds it, so a sub-cell 
 cell, i.e. never a top cell of our GDS) equal to a cell of sg13g2_pr is reported as a kit device and
 does not fail. Any other equality fails.
 Exit 1 when any of our cells equals a kit cell (outside that case), 0 otherwise; 2 on bad input.
+Bad input is never a pass: a GDS (ours or the kit's) that KLayout cannot read whole (cut short,
+garbled), one of our GDS files without a top cell, a top cell (a library cell) without Activ,
+GatPoly and Metal1, a kit read as holding no cell on those layers, or a candidate pair whose
+database units cannot be brought onto one grid (its XOR cannot be decided) stops the run with an
+error that names the file and the reason.
 """
 import argparse
 import glob
@@ -61,7 +66,11 @@ def load(path, layers):
     opt.layer_map = lm
     opt.create_other_layers = False
     ly = db.Layout()
-    ly.read(path, opt)
+    try:
+        ly.read(path, opt)
+    except RuntimeError as e:
+        # KLayout's message says where the stream broke (record, position, cell)
+        die("cannot read GDS %s: %s" % (path, str(e).split(" in Layout.read")[0]))
     idx = [ly.layer(db.LayerInfo(l, d)) for (l, d) in layers]
     return ly, idx
 
@@ -150,10 +159,15 @@ def main():
             die("no GDS at " + p)
         ly, idx = load(p, layers)
         tops = set(ly.each_top_cell())
+        if not tops:
+            die("%s holds no top cell" % p)
         for c in ly.each_cell():
             s = Sig(p, ly, c, idx)
             s.top = c.cell_index() in tops
             if s.empty():
+                # a sub-cell may draw none of the three layers; a library cell always does
+                if s.top:
+                    die("%s: its library cell %s has no Activ, GatPoly or Metal1: nothing to compare" % (p, c.name))
                 print("kitxor: %s:%s has no Activ/GatPoly/Metal1, nothing to compare" % (os.path.basename(p), c.name))
                 continue
             ours.append(s)
@@ -170,6 +184,7 @@ def main():
     n_kit = n_cand = n_xor = 0
     hits = []
     devices = []
+    undecided = []
     for kf in kit_files:
         ly, idx = load(kf, layers)
         for c in ly.each_cell():
@@ -191,6 +206,10 @@ def main():
                 if o.areas != ka or o.dims() not in (kd, kd[::-1]):
                     continue
                 n_cand += 1
+                if regions_in_dbu(k, o.dbu) is None:
+                    undecided.append("%s:%s against kit %s:%s (database units %g and %g)" % (
+                        os.path.basename(o.src), o.name, os.path.relpath(kf, pdk), k.name, o.dbu, k.dbu))
+                    continue
                 t, n = equal_under(o, k)
                 n_xor += n
                 if t is None:
@@ -206,6 +225,10 @@ def main():
     secs = time.time() - t0
     print("kitxor: %d of our cells x %d kit cells (%d kit GDS files), %d candidates, %d XORs, %.1f s"
           % (len(ours), n_kit, len(kit_files), n_cand, n_xor, secs))
+    if not n_kit:
+        die("no cell of the kit GDS files (%s) has Activ, GatPoly or Metal1: the kit was read as empty" % pattern)
+    if undecided:
+        die("%d candidate pairs could not be XORed on one grid: %s" % (len(undecided), "; ".join(undecided)))
     if a.out:
         os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
         json.dump({"ours": [o.src + ":" + o.name for o in ours], "kit_cells": n_kit, "kit_files": len(kit_files),

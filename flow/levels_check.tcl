@@ -2,7 +2,10 @@
 # pair lies inside the load's window at every corner and temperature of the level plan
 # (reports/levels.csv): the driver's common mode ((high + low)/2) between the load's common-mode
 # edges, its single-ended swing (high - low) at least the load's smallest working swing, both at the
-# same corner and temperature.
+# same corner and temperature. The window's edges are the plan's last passing values (the rows'
+# pass): what lies one step beyond them (fail, beyond: a failure or a run ngspice cannot finish) is
+# not used. A levels file that ulx::read_levels refuses (an unparsed value, an unknown beyond word, a
+# second row of one key) stops the check, naming its line.
 # Usage: tclsh flow/levels_check.tcl -netlist <file.v | file.cdl | file.spice> [-levels reports/levels.csv]
 #   Verilog: structural, named port connections (.PIN(net)), as block/gen_netlist.tcl writes.
 #   SPICE / CDL: X<name> <nets...> <cell>, pins in the order of the cell's .SUBCKT line (the netlist's

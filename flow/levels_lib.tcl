@@ -1,14 +1,75 @@
 # reports/levels.csv: the level plan, one row per cell, input pair or output pin, corner, temperature
 # and quantity (written by flow/levels_report.tcl from bench/levels.tcl's results; read by
-# bench/levels.tcl -verify and flow/levels_check.tcl). One reader for all of them.
+# bench/levels.tcl -verify, flow/levels_check.tcl, flow/levels_report.tcl and flow/datasheet.tcl).
+# One reader for all of them, and it refuses a row it cannot take at its word.
 #   dir in : pins = the pair's first pin (D, CK); what = cm_hi_mv | cm_lo_mv (the common mode's move
-#            from the stated one) | swing_mv (single-ended); pass = the last value that worked, fail =
-#            the first that did not ("" = none within the search); nominal_cm_v = the stated common
-#            mode at this corner and temperature (V, VCC = 0)
-#   dir out: pins = the output pin; what = high_v | low_v; pass = the level (V, VCC = 0)
+#            from the stated one) | swing_mv (single-ended); pass = the last value that passed the
+#            judge: the window's edge, the only value it claims; fail = the nearest probe beyond it
+#            that did not pass ("" = none: the search's far end passed, the window reaches at least
+#            that far); beyond = what that probe was: "fail" (the judge ran and found a mismatch) or
+#            "nosim" (ngspice could not finish the run: no verdict on the cell, never counted as a
+#            failure), "" when fail is ""; nominal_cm_v = the stated common mode at this corner and
+#            temperature (V, VCC = 0)
+#   dir out: pins = the output pin; what = high_v | low_v; pass = the level (V, VCC = 0); fail,
+#            beyond and nominal_cm_v empty
+# A swing of 0 mV is no drive (bench/model_check.tcl runs none): no row names it.
 source [file join [file dirname [file normalize [info script]]] rates.tcl]
-set ulx::levels_header {cell dir pins corner temp_c what pass fail nominal_cm_v}
-proc ulx::read_levels {file} { return [ulx::read_csv $file $::ulx::levels_header] }
+set ulx::levels_header {cell dir pins corner temp_c what pass fail beyond nominal_cm_v}
+# the header before the beyond column (read only to record it: bench/levels.tcl -record)
+set ulx::levels_header_unrecorded {cell dir pins corner temp_c what pass fail nominal_cm_v}
+# The rows of a levels file as dicts keyed by ulx::levels_header; an error names the file, the line
+# (its number, the header being line 1, and its text) and what is wrong: a value that is no number
+# where one belongs, an unknown quantity or beyond word, a beyond that does not go with its fail, a
+# second row of the same key. recording (bench/levels.tcl -record, which makes the beyond column
+# from its own probes): the file may be from before that column (its rows read with beyond "") and
+# an input row's beyond may be empty where fail is not (not recorded yet); all else is checked alike.
+proc ulx::read_levels {file {recording 0}} {
+    set first ""
+    if {$recording} { set fh [open $file]; set first [string trim [gets $fh]]; close $fh }
+    if {[split $first ,] eq $::ulx::levels_header_unrecorded} {
+        set rows [lmap r [ulx::read_csv $file $::ulx::levels_header_unrecorded] {
+            dict merge [dict create cell {} dir {} pins {} corner {} temp_c {} what {} pass {} fail {} beyond {}] $r
+        }]
+    } else {
+        set rows [ulx::read_csv $file $::ulx::levels_header]
+    }
+    set seen [dict create]
+    set n 1
+    foreach r $rows {
+        incr n
+        set err [ulx::levels_row_error $r $recording]
+        if {$err ne ""} { error "$file line $n: $err in '[join [dict values $r] ,]'" }
+        set k [list [dict get $r cell] [dict get $r dir] [dict get $r pins] [dict get $r corner] [expr {double([dict get $r temp_c])}] [dict get $r what]]
+        if {[dict exists $seen $k]} { error "$file line $n: a second row of $k (the first is line [dict get $seen $k])" }
+        dict set seen $k $n
+    }
+    return $rows
+}
+# What is wrong with one row of a levels file, "" if nothing (see ulx::read_levels).
+proc ulx::levels_row_error {r recording} {
+    dict with r {}
+    if {![string is double -strict $temp_c]} { return "temperature '$temp_c' is no number" }
+    if {$dir eq "in"} {
+        if {$what ni {cm_hi_mv cm_lo_mv swing_mv}} { return "unknown quantity '$what'" }
+        foreach {k v} [list pass $pass nominal_cm_v $nominal_cm_v] { if {![string is double -strict $v]} { return "$k '$v' is no number" } }
+        if {$fail ne "" && ![string is double -strict $fail]} { return "fail '$fail' is no number" }
+        if {$what eq "swing_mv" && $pass <= 0} { return "a passing swing of $pass mV (a swing of 0 is no drive)" }
+        # recording: a failing value whose beyond is not known yet is read as it is (-record probes it)
+        set unrecorded [expr {$recording && $beyond eq ""}]
+        if {$fail eq ""} {
+            if {$beyond ne ""} { return "beyond is '$beyond' with no failing value (it says what the probe at fail was)" }
+        } elseif {$beyond ni {fail nosim} && !$unrecorded} {
+            return "beyond is '$beyond', not fail (the judge found a mismatch) or nosim (ngspice could not finish the run)"
+        } elseif {$what eq "swing_mv" && $fail <= 0 && !$unrecorded} {
+            return "a failing swing of $fail mV: a swing of 0 is no drive, no probe ran it"
+        }
+    } elseif {$dir eq "out"} {
+        if {$what ni {high_v low_v}} { return "unknown quantity '$what'" }
+        if {![string is double -strict $pass]} { return "level '$pass' is no number" }
+        if {"$fail$beyond$nominal_cm_v" ne ""} { return "an output row with a fail, beyond or nominal_cm_v value" }
+    } else { return "dir '$dir' is neither in nor out" }
+    return ""
+}
 # The window of a cell's input pair at a corner/temperature: {cm_lo_v cm_hi_v min_swing_mv}, from
 # the rows; cm edges in absolute volts (the last passing values), "" where the search found no edge.
 proc ulx::window_of {rows cell pin ct} {
@@ -32,4 +93,27 @@ proc ulx::outlevel_of {rows cell pin ct} {
     }
     if {$h eq "" || $l eq ""} { return "" }
     return [list $h $l]
+}
+# What is missing from the rows of a levels file for one cell, "" if nothing: the cell's every input
+# pair x quantity at every corner/temperature of incts and every output pin's high and low level at
+# every one of outcts ({corner/T ...}). A file cut short used to re-prove what was left of it, or
+# nothing. (Each row's own values are checked as it is read: ulx::read_levels.)
+proc ulx::levels_rows_error {rows file cell pairs outs incts outcts} {
+    set seen [dict create]
+    foreach r $rows {
+        dict set seen [list [dict get $r cell] [dict get $r dir] [dict get $r pins] [dict get $r corner] [expr {double([dict get $r temp_c])}] [dict get $r what]] 1
+    }
+    foreach ct $incts {
+        lassign [split $ct /] corner temp
+        foreach p $pairs { foreach q {cm_hi_mv cm_lo_mv swing_mv} {
+            if {![dict exists $seen [list $cell in $p $corner [expr {double($temp)}] $q]]} { return "$file: no row of $cell $p $q at $corner ${temp}C (cut short?)" }
+        } }
+    }
+    foreach ct $outcts {
+        lassign [split $ct /] corner temp
+        foreach p $outs { foreach q {high_v low_v} {
+            if {![dict exists $seen [list $cell out $p $corner [expr {double($temp)}] $q]]} { return "$file: no row of $cell output $p $q at $corner ${temp}C (cut short?)" }
+        } }
+    }
+    return ""
 }

@@ -1,6 +1,9 @@
 # The level plan's table: reports/levels.csv (every measured row) and reports/levels.md (one line per
 # input pair and output pin: the window all corners and temperatures share, its binding point, the
-# output levels' range) from each cell's bench/levels.tcl result (build/<cell>/levels.tcl).
+# output levels' range) from each cell's bench/levels.tcl result (build/<cell>/levels.tcl). A window
+# claims only what passed: its edges are the last passing values; the table marks a binding edge at
+# the search's far end, with no value beyond it (≤ / ≥), and one whose next probe, one step out, is a
+# run ngspice could not finish (beyond = nosim: †), which is no failure.
 # Usage: tclsh flow/levels_report.tcl [-build build] -cells "<cell> ..." -csv reports/levels.csv -md reports/levels.md
 #   without -build: the table from the rows already in -csv (the test that the committed table is
 #   the committed rows')
@@ -22,16 +25,16 @@ if {$opt(-build) ne ""} {
             dict for {ct d} $cts {
                 lassign [split $ct /] corner temp
                 foreach q {cm_hi_mv cm_lo_mv swing_mv} {
-                    lassign [dict get $d $q] pv fv
-                    lappend rows [list $c in $pin $corner $temp $q $pv $fv [dict get $d nominal_cm_v]]
+                    lassign [dict get $d $q] pv fv bk
+                    lappend rows [list $c in $pin $corner $temp $q $pv $fv $bk [dict get $d nominal_cm_v]]
                 }
             }
         }
         dict for {ct d} [dict get $L out] {
             lassign [split $ct /] corner temp
             dict for {pin hl} $d {
-                lappend rows [list $c out $pin $corner $temp high_v [lindex $hl 0] "" ""]
-                lappend rows [list $c out $pin $corner $temp low_v [lindex $hl 1] "" ""]
+                lappend rows [list $c out $pin $corner $temp high_v [lindex $hl 0] "" "" ""]
+                lappend rows [list $c out $pin $corner $temp low_v [lindex $hl 1] "" "" ""]
             }
         }
     }
@@ -50,17 +53,19 @@ append t "Verilog model cycle by cycle (24 cycles of 100 ps, pseudo-random data)
 append t "cell's stated swing (\`bench/model_check.tcl -judge function\`), the other inputs at their stated\n"
 append t "level and swing. The window is the common-mode range and the smallest single-ended swing that\n"
 append t "work at every corner and temperature: the last passing values (25 mV steps for the common\n"
-append t "mode, 10 mV for the swing); \`≤\` / \`≥\` mark a binding edge beyond the search (-1000 / +800 mV):\n"
-append t "the window reaches at least that far.\n"
+append t "mode, 10 mV for the swing); \`≤\` / \`≥\` mark a binding edge beyond the search (-1000 / +800 mV,\n"
+append t "10 mV for the swing): the window reaches at least that far. \`†\`: the next probe, one step out, is a\n"
+append t "run ngspice cannot finish (\`beyond\` = nosim in the csv): no verdict there, not a failure.\n"
 append t "\`make levels\` proves every connection of a netlist of library cells against it (\`flow/levels_check.tcl\`).\n\n"
 append t "## Input windows\n\n| cell | pair | stated CM (typ 27 C) | CM window (V) | vs stated (mV) | min swing (mV) | binding |\n|---|---|---|---|---|---|---|\n"
 set cts {}
 foreach r $rows { set ct "[dict get $r corner]/[dict get $r temp_c]"; if {$ct ni $cts} { lappend cts $ct } }
+set anyns 0
 foreach c $opt(-cells) {
     set pins {}
     foreach r $rows { if {[dict get $r cell] eq $c && [dict get $r dir] eq "in" && [dict get $r pins] ni $pins} { lappend pins [dict get $r pins] } }
     foreach p $pins {
-        set lo ""; set hi ""; set sw ""; set b {}; set beyond {}
+        set lo ""; set hi ""; set sw ""; set b {}; set beyond {}; set nosim {}
         foreach ct $cts {
             set w [ulx::window_of $rows $c $p $ct]
             if {$w eq ""} continue
@@ -69,19 +74,29 @@ foreach c $opt(-cells) {
             if {$hi eq "" || $h < $hi} { set hi $h; dict set b hi $ct }
             if {$sw eq "" || $s > $sw} { set sw $s; dict set b sw $ct }
         }
-        # an edge is beyond the search when its binding row found no failing value
+        # a binding edge is beyond the search when its row has no value beyond it, and marked nosim
+        # when the probe one step out is a run ngspice cannot finish
         foreach r $rows {
-            if {[dict get $r cell] ne $c || [dict get $r pins] ne $p || [dict get $r dir] ne "in" || [dict get $r fail] ne ""} continue
+            if {[dict get $r cell] ne $c || [dict get $r pins] ne $p || [dict get $r dir] ne "in"} continue
             set ct "[dict get $r corner]/[dict get $r temp_c]"
             set q [dict get $r what]
-            if {($q eq "cm_lo_mv" && $ct eq [dict get $b lo]) || ($q eq "cm_hi_mv" && $ct eq [dict get $b hi])} { dict set beyond $q 1 }
+            if {$ct ne [dict get $b [dict get {cm_lo_mv lo cm_hi_mv hi swing_mv sw} $q]]} continue
+            if {[dict get $r fail] eq ""} { dict set beyond $q 1 }
+            if {[dict get $r beyond] eq "nosim"} { dict set nosim $q 1 }
         }
         set nom ""
         foreach r $rows { if {[dict get $r cell] eq $c && [dict get $r pins] eq $p && [dict get $r corner] eq "hbt_typ" && [dict get $r temp_c] eq "27"} { set nom [dict get $r nominal_cm_v] } }
         set ge [expr {[dict exists $beyond cm_lo_mv] ? "≤ " : ""}]
         set le [expr {[dict exists $beyond cm_hi_mv] ? "≥ " : ""}]
-        append t "| $c | $p/${p}N | [format %.3f $nom] | $ge[format %.3f $lo] .. $le[format %.3f $hi] | [mv [expr {$lo-$nom}]] .. [mv [expr {$hi-$nom}]] | [format %.0f $sw] | lo [dict get $b lo], hi [dict get $b hi], swing [dict get $b sw] |\n"
+        set se [expr {[dict exists $beyond swing_mv] ? "≤ " : ""}]
+        foreach q {cm_lo_mv cm_hi_mv swing_mv} { set ns($q) [expr {[dict exists $nosim $q] ? "†" : ""}] }
+        if {[dict size $nosim]} { set anyns 1 }
+        append t "| $c | $p/${p}N | [format %.3f $nom] | $ge[format %.3f $lo]$ns(cm_lo_mv) .. $le[format %.3f $hi]$ns(cm_hi_mv) | [mv [expr {$lo-$nom}]] .. [mv [expr {$hi-$nom}]] | $se[format %.0f $sw]$ns(swing_mv) | lo [dict get $b lo], hi [dict get $b hi], swing [dict get $b sw] |\n"
     }
+}
+if {$anyns} {
+    append t "\n† the next probe, one step out, is a run ngspice cannot finish: the edge is the last value that passed,\n"
+    append t "and no failure has been seen beyond it.\n"
 }
 append t "\n## Outputs (stated drive)\n\n| cell | pin | high (V) | low (V) | common mode (V) | swing (mV) |\n|---|---|---|---|---|---|\n"
 foreach c $opt(-cells) {

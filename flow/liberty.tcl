@@ -25,18 +25,42 @@ proc tname {t} { return [string map {- m} $t] }
 proc libname {corner t} { return "ulvex_${corner}_[tname $t]C" }
 
 # ---- read the characterisations
+# A characterisation (bench/char_cell.tcl) is its header line and one line "<key> <value>" per key,
+# every key once: a line that is not that (garbled, or cut in the middle of its value), an unknown
+# or repeated key, a missing key (a file cut short) or another cell's file is refused, naming the
+# file and the line; a library written from part of a characterisation would lack what was lost.
+set char_keys {cell kind pins inputs outputs slews_ps loads_ff stated_swing_mv runs}
+proc read_char {f c} {
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set lines [split [string trimright $txt \n] \n]
+    if {![string match "# characterisation of $c *" [lindex $lines 0]]} { die "$f: line 1 is not the header '# characterisation of $c ...'" }
+    set d [dict create]
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        if {[catch {llength $line} len] || $len != 2} { die "$f: line $n: cannot parse '[string range $line 0 60]...' (not one key and its value)" }
+        lassign $line k v
+        if {$k ni $::char_keys} { die "$f: line $n: unknown key '$k'" }
+        if {[dict exists $d $k]} { die "$f: line $n: key $k a second time" }
+        dict set d $k $v
+    }
+    foreach k $::char_keys { if {![dict exists $d $k]} { die "$f: no $k (cut short?)" } }
+    if {[dict get $d cell] ne $c} { die "$f: the characterisation of [dict get $d cell], not of $c" }
+    if {[catch {dict size [dict get $d runs]}]} { die "$f: runs is not a dict of corner/temperature runs" }
+    return $d
+}
 set chars {}
 foreach c [lsort $opt(-cells)] {
     set f [file join $opt(-build) $c char.tcl]
     if {![file exists $f]} { die "no characterisation $f (make CELL=$c char)" }
-    set fh [open $f]; set txt [read $fh]; close $fh
-    set d [dict create]
-    foreach line [split $txt \n] { if {$line eq "" || [string index $line 0] eq "#"} continue; dict set d {*}$line }
+    set d [read_char $f $c]
     set mag [file join $opt(-cellsdir) $c $c.mag]
     if {![file exists $mag]} { die "no $mag" }
     set fh [open $mag]; set m [read $fh]; close $fh
     if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $m -> x1 y1 x2 y2]} { die "no FIXED_BBOX in $mag" }
-    dict set d area [format %.2f [expr {($x2-$x1)*($y2-$y1)/40000.0}]]
+    # the .mag's unit is 0.01 um * a / b (magscale a b): no default, a .mag without it has no unit
+    if {![regexp -line {^magscale (\d+) (\d+)$} $m -> ma mb] || !$ma || !$mb} { die "no magscale in $mag" }
+    dict set d area [format %.2f [expr {($x2-$x1)*($y2-$y1)*$ma*$ma/($mb*$mb*10000.0)}]]
     lappend chars $d
 }
 # every cell shares the slew index (the constraint template); the load index is the cell's own: a
@@ -224,7 +248,8 @@ file mkdir $opt(-outdir)
 foreach corner $opt(-corners) {
     foreach t $opt(-temps) {
         set f [file join $opt(-outdir) [libname $corner $t].lib]
-        write_lib $corner $t $f
+        # a figure missing from a characterisation stops the library, naming what is missing
+        if {[catch {write_lib $corner $t $f} err]} { die "[libname $corner $t]: $err" }
         puts "liberty: $f"
     }
 }

@@ -14,20 +14,37 @@ set rundir [file join [file dirname [file normalize $opt(-out)]] lvs_run_[file r
 file delete -force $rundir
 file mkdir $rundir
 set t0 [clock milliseconds]
-catch {exec $ulx::python $deck --layout=[file normalize $opt(-gds)] --netlist=[file normalize $opt(-cdl)] \
-        --topcell=$opt(-top) --run_dir=$rundir --run_mode=deep >& [file join $rundir run.log]}
+set rc [catch {exec $ulx::python $deck --layout=[file normalize $opt(-gds)] --netlist=[file normalize $opt(-cdl)] \
+        --topcell=$opt(-top) --run_dir=$rundir --run_mode=deep >& [file join $rundir run.log]} err eopts]
+set status [expr {$rc ? [ulx::exit_status $eopts $err] : 0}]
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-set fh [open [file join $rundir run.log]]; set log [read $fh]; close $fh
-if {[string match "*Congratulations! Netlists match.*" $log]} {
+set log ""
+if {[file readable [file join $rundir run.log]]} { set fh [open [file join $rundir run.log]]; set log [read $fh]; close $fh }
+# match: the comparer said so, nothing said otherwise, and the deck ended with status 0 and its own
+# summary of a pass; mismatch: the comparer said the netlists differ; anything else (a crash, a
+# netlist the deck could not read, a run cut short) is an error, never a verdict about the netlists
+set said_match [string match "*Congratulations! Netlists match.*" $log]
+set said_differ [string match "*Netlists don't match*" $log]
+# KLayout's SPICE reader skips a line it cannot parse with only a warning, so a CDL with a garbled
+# line would still "match" on what was left of it: a skipped line of the schematic is an error
+set ignored [regexp -all -inline -line {^.*Line ignored in .*$} $log]
+if {[llength $ignored]} {
+    set verdict error
+} elseif {$said_match && !$said_differ && $status eq "0" && [string match "*Comparison mode: PASS*" $log]} {
     set verdict match
-} elseif {[string match "*Netlists don't match*" $log]} {
+} elseif {$said_differ && !$said_match} {
     set verdict mismatch
 } else {
     set verdict error
 }
-ulx::write_json $opt(-out) [dict create cell $opt(-top) verdict $verdict seconds $secs log [file join $rundir run.log]]
+ulx::write_json $opt(-out) [dict create cell $opt(-top) verdict $verdict status $status seconds $secs log [file join $rundir run.log]]
 if {$verdict ne "match"} {
-    puts stderr "LVS FAIL $opt(-top): $verdict (see $rundir/run.log)"
+    puts stderr "LVS FAIL $opt(-top): $verdict, run_lvs.py status $status (see $rundir/run.log)"
+    foreach l $ignored { puts stderr "  the deck skipped a line it could not read: [string trim $l]" }
+    if {$verdict eq "error"} {
+        set errs [regexp -all -inline -line {^.*ERROR.*$} $log]
+        foreach l [lrange $errs 0 5] { puts stderr "  run.log: [string trim $l]" }
+    }
     # the comparer's own reasons (port, net and device mismatches), from the LVS database
     foreach db [glob -nocomplain -directory $rundir *.lvsdb] {
         set fh [open $db]; set t [read $fh]; close $fh

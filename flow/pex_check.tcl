@@ -10,20 +10,31 @@
 #    extracts one emitter's size whatever the count, flow/pex_clean.tcl writes it).
 # Usage: tclsh flow/pex_check.tcl <netlist> <cell> <cell.mag>  -> "PEX CHECK PASS <cell>: ..." or exit 1
 lassign $argv f cell mag
-if {![file readable $f]} { puts stderr "error: no netlist $f"; exit 2 }
+if {![file readable $f]} { puts stderr "PEX CHECK FAIL $cell: no netlist $f"; exit 2 }
 if {![file readable $mag]} { puts stderr "error: no layout '$mag' (the npn13G2 emitter counts)"; exit 2 }
 source [file join [file dirname [file normalize [info script]]] npn_nx.tcl]
 set fh [open $f]; set text [read $fh]; close $fh
-# logical lines of the cell's subcircuit (continuations joined)
-set lines {}; set in 0; set ports {}
+# logical lines of the cell's subcircuit (continuations joined). Every line must be one the check
+# reads: a comment, a dot card, or inside the subcircuit an element Magic's extraction writes (R, C,
+# X, Q); the subcircuit must end with .ends. A netlist cut short or holding a line of another kind is
+# refused here: judged on what was left of it, it could pass.
+set lines {}; set in 0; set ended 0; set ports {}; set unread {}
 foreach l [split [string map {"\n+" " "} $text] \n] {
     set t [regexp -all -inline {\S+} $l]
     if {![llength $t] || [string index [lindex $t 0] 0] eq "*"} continue
-    if {[string equal -nocase [lindex $t 0] .subckt] && [lindex $t 1] eq $cell} { set in 1; set ports [lrange $t 2 end]; continue }
-    if {$in && [string match -nocase .ends* [lindex $t 0]]} break
-    if {$in} { lappend lines $t }
+    set w0 [lindex $t 0]
+    if {[string equal -nocase $w0 .subckt] && [lindex $t 1] eq $cell} { set in 1; set ports [lrange $t 2 end]; continue }
+    if {$in && [string match -nocase .ends* $w0]} { set ended 1; break }
+    if {$in && [string toupper [string index $w0 0]] in {R C X Q} && [llength $t] >= 4} { lappend lines $t; continue }
+    if {!$in && [string index $w0 0] eq "."} continue
+    lappend unread [string range [string trim $l] 0 79]
 }
-if {!$in} { puts stderr "error: no .subckt $cell in $f"; exit 2 }
+if {!$in} { puts stderr "PEX CHECK FAIL $cell: no .subckt $cell in $f"; exit 1 }
+if {!$ended} { puts stderr "PEX CHECK FAIL $cell: $f: the subcircuit $cell has no .ends (cut short)"; exit 1 }
+if {[llength $unread]} {
+    puts stderr "PEX CHECK FAIL $cell: $f: [llength $unread] line(s) the check cannot read, first: [lindex $unread 0]"
+    exit 1
+}
 
 array set parent {}
 proc find {x} { while {$::parent($x) ne $x} { set x $::parent($x) }; return $x }

@@ -5,14 +5,19 @@
 # output pair), the others (dividers) drive top outputs. Checks: sta exits cleanly, prints no
 # warning or error, and for every instance report_checks finds a path through its output with
 # the cell's own arc (the line "u_<cell>/<out> (<cell>)").
-# Prints "STA PASS <lib>" with the worst slack, or "STA FAIL" with the reasons.
+# Prints "STA PASS <lib>" with the worst slack, or "STA FAIL" with the reasons. The run must have ended:
+# every section the script asks for ("== worst", one "== through u_<cell>" per cell, "== wns" with
+# its number) must be in sta's output, or the check fails naming the missing one. A Liberty file
+# that our reader refuses (flow/libparse.tcl: a line it cannot parse, a file cut short) fails
+# before sta runs, naming the file and the line.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow libparse.tcl]
 proc die {msg} { puts stderr "sta_check: error: $msg"; exit 2 }
 array set opt [list -lib "" -out [file join $root build views sta] -cells ""]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option $k" }; set opt($k) $v }
-if {![file exists $opt(-lib)]} { die "no Liberty file '$opt(-lib)'" }
-set L [lib::read $opt(-lib)]
+if {$opt(-lib) eq ""} { die "no -lib" }
+if {![file isfile $opt(-lib)]} { die "no Liberty file '$opt(-lib)'" }
+if {[catch {lib::read $opt(-lib)} L]} { puts "STA FAIL [file tail $opt(-lib)]:\n  $L"; exit 1 }
 set lname [lindex [dict get $L args] 0]
 set cells $opt(-cells)
 if {$cells eq ""} { set cells [lsort [lmap d [glob -type d [file join $root cells ulx_*]] {file tail $d}]] }
@@ -27,8 +32,13 @@ foreach c $cells {
     foreach g [lib::sub $C pin] {
         set n [lindex [dict get $g args] 0]
         if {$n eq "VBIAS"} continue
-        if {[lib::attr $g direction] eq "input"} { lappend ins($c) $n } else { lappend outs($c) $n }
+        switch -- [lib::attr $g direction] {
+            input { lappend ins($c) $n }
+            output { lappend outs($c) $n }
+            default { lappend faults "$c: pin $n has no direction input or output in $lname" }
+        }
     }
+    if {![llength $outs($c)]} { lappend faults "$c has no output pin in $lname"; continue }
     if {"D" in $ins($c)} { lappend chain $c } else { lappend free $c }
 }
 set ports {D DN CK CKN}
@@ -73,14 +83,21 @@ set fh [open $sf w]; puts -nonewline $fh $s; close $fh
 if {[catch {exec sta -no_init -no_splash -exit $sf 2>@1} log]} { lappend faults "sta exited with an error: [lindex [split $log \n] end]" }
 set fh [open [file join $opt(-out) sta_$lname.log] w]; puts -nonewline $fh $log; close $fh
 foreach line [split $log \n] { if {[regexp -nocase {^(warning|error)} $line]} { lappend faults "sta: $line" } }
+# the report's sections, by their "== <title>" lines
+set sec [dict create]; set title ""
+foreach line [split $log \n] {
+    if {[regexp {^== (.+)$} $line -> title]} { dict set sec $title ""; continue }
+    if {$title ne ""} { dict append sec $title "$line\n" }
+}
+foreach t [concat worst [lmap c [concat $chain $free] {string cat "through u_$c"}] wns] {
+    if {![dict exists $sec $t]} { lappend faults "sta's report has no section '== $t' (sta did not run to its end)" }
+}
 foreach c [concat $chain $free] {
-    set i [string first "== through u_$c" $log]
-    set j [string first "== " $log [expr {$i+3}]]
-    set part [string range $log $i [expr {$j < 0 ? "end" : $j-1}]]
-    if {![regexp "u_$c/\[A-Z0-9\]+ \\($c\\)" $part]} { lappend faults "no timed path through u_$c (the cell's arcs are missing from $lname)" }
+    if {![dict exists $sec "through u_$c"]} continue
+    if {![regexp "u_$c/\[A-Z0-9\]+ \\($c\\)" [dict get $sec "through u_$c"]]} { lappend faults "no timed path through u_$c (the cell's arcs are missing from $lname)" }
 }
 set wns ""
-regexp {wns[^\n]*?(-?[0-9.]+)\s*\n} $log -> wns
+if {[dict exists $sec wns] && ![regexp -line {^wns(?: max)? (-?[0-9.]+)$} [dict get $sec wns] -> wns]} { lappend faults "no 'wns max <number>' line in sta's wns section" }
 if {[llength $faults]} {
     puts "STA FAIL $lname:"
     foreach f $faults { puts "  $f" }

@@ -14,10 +14,23 @@ foreach {k v} $argv {
 if {![file readable $opt(-targets)]} { ulx::die "unmet: no targets file $opt(-targets)" }
 
 # ---- the measured figures
+# A results file that exists but cannot be read, or lacks its runs, is an error naming it: read as
+# "not measured" it would hide a broken run behind an ordinary row.
+proc read_results {f} {
+    if {[catch {ulx::read_json $f} r] || [catch {dict get $r runs} runs]} {
+        ulx::die "unmet: $f cannot be read as a results record: [lindex [split $r \n] 0]"
+    }
+    foreach run $runs {
+        foreach k {corner temp_c} {
+            if {[catch {dict exists $run $k} has] || !$has} { ulx::die "unmet: $f: a run without '$k'" }
+        }
+    }
+    return $r
+}
 proc results {cell} {
     set f [file join $::opt(-build) $cell results.json]
-    if {![file readable $f]} { return "" }
-    return [ulx::read_json $f]
+    if {![file exists $f]} { return "" }
+    return [read_results $f]
 }
 proc run_of {r corner temp} {
     foreach run [dict get $r runs] {
@@ -98,15 +111,35 @@ proc citime {cores max why} {
     if {[info exists ::env(ULX_CI_TIME)]} { set f $::env(ULX_CI_TIME) }
     set fig "make test on $cores cores"
     set last ""
-    if {[file readable $f]} {
-        set fh [open $f]; set lines [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
-        foreach l $lines { if {[lindex [split $l ,] 2] == $cores} { set last [split $l ,] } }
-    }
+    foreach row [read_ci_time $f] { if {[lindex $row 2] == $cores} { set last $row } }
     if {$last eq ""} { row $fig "<= [expr {$max/60}] min" "not measured" "reports/ci_time.csv" $why; return }
     lassign $last date commit - secs passed failed
     if {$secs > $max || $failed != 0} {
         row $fig "<= [expr {$max/60}] min" [format "%.1f min (%s passed, %s failed; %s, %s)" [expr {$secs/60.0}] $passed $failed $commit $date] "reports/ci_time.csv (taskset -c 0,1)" $why
     }
+}
+# The committed CI-time measurements, each row {date commit cores make_test_s passed failed}. The
+# file is committed: a missing file, another header or a row that does not parse is an error naming
+# the file and line, never "not measured" and never a row skipped.
+proc read_ci_time {f} {
+    set head date,commit,cores,make_test_s,passed,failed
+    if {![file isfile $f]} { ulx::die "unmet: no CI-time record $f" }
+    set fh [open $f]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    if {[lindex $lines 0] ne $head} { ulx::die "unmet: $f line 1: header '[lindex $lines 0]', expected '$head'" }
+    set rows {}
+    set n 1
+    foreach l [lrange $lines 1 end] {
+        incr n
+        set r [split $l ,]
+        lassign $r date commit cores secs passed failed
+        if {[llength $r] != 6 || ![regexp {^\d{4}-\d\d-\d\d$} $date] || ![regexp {^[0-9a-f]{7,40}$} $commit]
+            || ![string is entier -strict $cores] || ![string is double -strict $secs]
+            || ![string is entier -strict $passed] || ![string is entier -strict $failed]} {
+            ulx::die "unmet: $f line $n cannot be read (date,commit,cores,make_test_s,passed,failed): '$l'"
+        }
+        lappend rows $r
+    }
+    return $rows
 }
 # chain <corner> <temp_c> first|chain <min> <why>: the divider chain of library cells
 # (bench/chain.tcl, build/chain/results.json): the input clock its first stage toggles to (first) or
@@ -116,10 +149,12 @@ proc chain {corner temp fig min why} {
     set what [dict get {first "first stage's toggle rate" chain "clock the chain divides"} $fig]
     set figure "divider chain: $what, $corner $temp C"
     set v ""
-    if {[file readable $f]} {
-        set r [ulx::read_json $f]
+    if {[file exists $f]} {
+        set r [read_results $f]
         foreach run [dict get $r runs] {
-            if {[dict get $run corner] eq $corner && [dict get $run temp_c] == $temp && [dict get $run ${fig}_ghz] ne "null"} { set v [dict get $run ${fig}_ghz] }
+            if {[dict get $run corner] ne $corner || [dict get $run temp_c] != $temp} continue
+            if {![dict exists $run ${fig}_ghz]} { ulx::die "unmet: $f: the $corner $temp C run has no '${fig}_ghz'" }
+            if {[dict get $run ${fig}_ghz] ne "null"} { set v [dict get $run ${fig}_ghz] }
         }
     }
     if {$v eq ""} { row $figure ">= $min GHz" "not measured in this build" "build/chain/results.json (make chain)" $why; return }
@@ -135,9 +170,13 @@ if {![llength $rows]} {
     append md "| figure | target | measured | where | what limits it |\n|---|---|---|---|---|\n"
     foreach r $rows { append md "| [join $r { | }] |\n" }
 }
+# the closing line: flow/release.tcl counts the rows against it, so a list cut short is no empty list,
+# and the CRC-32 of every line above it, so a line garbled or dropped by hand is no list either
+append md \n
+append md "End of list: [llength $rows] row(s); crc32 [format %08x [zlib crc32 [encoding convertto utf-8 $md]]] of the lines above.\n"
 if {$opt(-out) ne ""} {
     file mkdir [file dirname $opt(-out)]
-    set fh [open $opt(-out).part w]; puts -nonewline $fh $md; close $fh
+    set fh [open $opt(-out).part w]; fconfigure $fh -encoding utf-8; puts -nonewline $fh $md; close $fh
     file rename -force $opt(-out).part $opt(-out)
 }
 puts -nonewline $md

@@ -18,10 +18,13 @@ set C {}
 foreach {m f} $corners {
     set p [file join $opt(-libdir) ulvex_$f.lib]
     if {![file exists $p]} { die "no Liberty file $p (make lib)" }
-    set L [lib::read $p]
+    # lib::read's errors name the file and the line
+    if {[catch {lib::read $p} L]} { die $L }
     if {[catch {lib::cell $L $cell} c]} { die "$cell is not in $p" }
     dict set C $m $c
-    if {$m eq "typ"} { set slew [lindex [lib::template_index $L ulx_delay index_1] 0]; set load [lindex [lib::template_index $L ulx_delay index_2] 0] }
+    if {$m eq "typ" && [catch {
+        set slew [lindex [lib::template_index $L ulx_delay index_1] 0]; set load [lindex [lib::template_index $L ulx_delay index_2] 0]
+    } err]} { die "$p: $err" }
 }
 # pins of the cell (typ library)
 set ct [dict get $C typ]
@@ -30,8 +33,13 @@ set ins {}; set outs {}
 foreach g [lib::sub $ct pin] {
     set n [lindex [dict get $g args] 0]
     if {$n eq "VBIAS"} continue
-    if {[lib::attr $g direction] eq "input"} { lappend ins $n } else { lappend outs $n }
+    switch -- [lib::attr $g direction] {
+        input { lappend ins $n }
+        output { lappend outs $n }
+        default { die "$cell: pin $n has no direction input or output in the typ library" }
+    }
 }
+if {![llength $outs]} { die "$cell: no output pin in the typ library" }
 # triple of a table entry [0][0] over the three corners: "a:b:c"
 proc trip {pin rel type tbl} {
     set r {}
@@ -159,8 +167,8 @@ foreach pr $pairs {
     }
     append v "  buf ($p, $src);\n  not ($n, $src);\n"
 }
-append spec [paths $pairs]
-append spec [setuphold]
+# a table that is missing or does not read whole stops the model (lib::table names it)
+if {[catch {append spec [paths $pairs]; append spec [setuphold]} err]} { die "$cell: $err" }
 append v "  specify\n$spec  endspecify\nendmodule\n`endcelldefine\n"
 file mkdir [file dirname $opt(-out)]
 # an unchanged model keeps its file and date: the level plan's runs (make window) depend on it

@@ -13,8 +13,9 @@
 #                                        (buffer, level shifter): its output sense inverted
 #   vlogpin  <cell.v> <out.v>            the model's first output pin renamed (…_X)
 #   levelswide <levels.csv> <out.csv> <cell>  every swing_mv row of <cell>'s first input pair claims
-#                                        its first failing swing works (pass = fail, fail 10 mV less):
-#                                        a window wider than measured
+#                                        its first failing swing works (pass = fail, fail 10 mV less,
+#                                        beyond kept): a window wider than measured (columns found by
+#                                        the header's names)
 #   levelwire <block.v> <out.v>          the ECL latch's clock pins wired to the ECL divider's outputs
 #                                        (one Vbe below VCC into a clock input that wants two)
 #   holdswap <params.tcl> <out.tcl>      a params file that reads the cell's own and then names each
@@ -121,12 +122,14 @@ switch $kind {
         incr n
     }
     levelswide {
+        set hdr [split [lindex $lines 0] ,]
+        foreach k {cell dir pins what pass fail} { set c($k) [lsearch -exact $hdr $k]; if {$c($k) < 0} { die "$in: no column '$k' in its header" } }
         set pin ""
         set lines [lmap l $lines {
             set f [split $l ,]
-            if {[lindex $f 0] eq $cell && [lindex $f 1] eq "in" && ($pin eq "" || [lindex $f 2] eq $pin) && [lindex $f 5] eq "swing_mv" && [lindex $f 7] ne ""} {
-                set pin [lindex $f 2]
-                lset f 6 [lindex $f 7]; lset f 7 [expr {[lindex $f 7] - 10}]
+            if {[lindex $f $c(cell)] eq $cell && [lindex $f $c(dir)] eq "in" && ($pin eq "" || [lindex $f $c(pins)] eq $pin) && [lindex $f $c(what)] eq "swing_mv" && [lindex $f $c(fail)] ne ""} {
+                set pin [lindex $f $c(pins)]
+                lset f $c(pass) [lindex $f $c(fail)]; lset f $c(fail) [expr {[lindex $f $c(fail)] - 10}]
                 incr n
                 set l [join $f ,]
             }

@@ -26,7 +26,8 @@ file mkdir build/tests
 proc check {name expect cmd {pattern ""}} {
     set log [check_log $name]
     set t0 [clock milliseconds]
-    set rc [catch {exec bash -c "$cmd" >& $log}]
+    # pipefail: a command that crashes inside a pipeline (cmd | grep) fails the check
+    set rc [catch {exec bash -o pipefail -c "$cmd" >& $log}]
     judge $name $expect $pattern $rc [expr {([clock milliseconds]-$t0)/1000.0}] $log
 }
 proc check_log {name} { return [file join build tests [regsub -all {[^A-Za-z0-9_.,:()+=-]} $name _].log] }
@@ -34,7 +35,7 @@ proc check_log {name} { return [file join build tests [regsub -all {[^A-Za-z0-9_
 # Start cmd detached, its output to log and its exit code to log.rc when it ends (niced by nice).
 proc spawn_check {cmd log {nice 0}} {
     file delete -force $log.rc
-    exec env ULX_CMD=$cmd ULX_LOG=$log nice -n $nice bash -c {bash -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
+    exec env ULX_CMD=$cmd ULX_LOG=$log nice -n $nice bash -c {bash -o pipefail -c "$ULX_CMD" >& "$ULX_LOG"; echo $? > "$ULX_LOG.rc"} &
 }
 # The exit code of a spawned check once it has ended (consumed), "" while it runs.
 proc spawned_rc {log} {
@@ -82,6 +83,15 @@ proc judge {name expect pattern rc secs log {note ""}} {
     set secs [format %.1f $secs]
     set fh [open $log]; set out [read $fh]; close $fh
     set ok [expr {($expect eq "pass") ? !$rc : $rc}]
+    # a check that must fail names the message it must fail with: with no pattern any failure (a
+    # crash, a missing tool or file) would count as the fault caught
+    if {$expect eq "fail" && [string trim $pattern "* "] eq ""} {
+        set ok 0
+        append out "\n(a check expected to fail must name the message it fails with; this one names none)"
+    } elseif {$expect ni {pass fail}} {
+        set ok 0
+        append out "\n(expected outcome '$expect' is neither pass nor fail)"
+    }
     if {$ok && $pattern ne "" && ![string match -nocase "*$pattern*" $out]} {
         set ok 0
         append out "\n(expected output to contain: $pattern)"
@@ -126,20 +136,42 @@ proc check_bg {name expect key {pattern ""}} {
         [format ", waited; %s %.1f s" [expr {$early ? "started early, ran" : "ran"}] $ran]
 }
 
-set fast [expr {[info exists ::env(FAST)] && $::env(FAST)}]
-# FAST=1: the quick subset for iteration (bad input, slice, DRC, LVS, extraction); CI runs every suite.
+set fast [expr {[info exists ::env(FAST)] && $::env(FAST) ne "" && $::env(FAST) ne "0"}]
+# FAST=1: the quick subset for iteration (bad input, slice, DRC, LVS, extraction); SUITE=<glob>: only
+# the suite files that match (iteration on one part). Either is a subset, said so at the start and in
+# the closing lines; .ci/run clears both, so CI runs every suite.
+set all_suites [lsort [glob -nocomplain tests/suite/*.tcl]]
 set suites {}
-foreach f [lsort [glob -nocomplain tests/suite/*.tcl]] {
+foreach f $all_suites {
     if {$fast && [file tail $f] ni {00_flow.tcl 20_cells.tcl}} continue
-    # SUITE=<glob>: only the suite files that match (iteration on one part)
     if {[info exists ::env(SUITE)] && ![string match $::env(SUITE) [file tail $f]]} continue
     lappend suites $f
 }
+set subset ""
+if {$fast} { append subset "FAST=$::env(FAST) " }
+if {[info exists ::env(SUITE)]} { append subset "SUITE='$::env(SUITE)' " }
+if {![llength $all_suites]} {
+    puts "no suite file under tests/suite: nothing was checked"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+if {![llength $suites]} {
+    puts "${subset}selects no suite of [llength $all_suites] (tests/suite/*.tcl): nothing was checked"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+if {$subset ne ""} { puts "a subset: ${subset}selects [llength $suites] of [llength $all_suites] suites; this is not the whole proof" }
 source tests/background.tcl
 foreach f $suites {
     set t0 [clock milliseconds]
     puts "== [file tail $f]"
-    source $f
+    # a suite that stops with a Tcl error (a missing file it reads, a typo) is a failed check, and
+    # the others still run; its checks after the error did not run and are not counted
+    if {[catch {source $f} err]} {
+        incr ::failed
+        lappend ::failures "suite [file tail $f] stopped"
+        puts "FAIL  suite [file tail $f] stopped before its end: [lindex [split $err \n] 0]"
+    }
     puts [format "== %s: %.1f s" [file tail $f] [expr {([clock milliseconds]-$t0)/1000.0}]]
 }
 
@@ -156,5 +188,6 @@ puts ""
 if {[llength $::failures]} { puts "failed: [join $::failures {, }]" }
 puts "kill count: $::twins_caught of $::twins_made twins caught"
 puts [format "total: %.1f s" [expr {([clock milliseconds]-$::t_start)/1000.0}]]
+if {$subset ne ""} { puts "a subset (${subset}): [llength $suites] of [llength $all_suites] suites ran" }
 puts "$::passed passed, $::failed failed"
 exit [expr {$::failed > 0}]

@@ -96,12 +96,16 @@ foreach cell $bench_cells {
     dict set times "$cell tail-halved twin (2 corners x 2 temps)" $dt
     check "$cell tail-halved bench exits 1" [expr {$code == 1 && [regexp {run_cell: FAIL} $msg]}]
     set stated [lindex [regexp -inline {"stated_swing_mv": ([0-9.]+)} [readf $out/$cell/tailhalf.json]] 1]
+    # the runs at 125 C are counted: a results file that held none judged nothing
+    set n125 0
     foreach r [runs_of [readf $out/$cell/tailhalf.json]] {
         if {[dict get $r temp_c] == 125} {
+            incr n125
             check "$cell tail-halved [dict get $r corner] 125C swing [dict get $r swing_mv] < stated $stated" \
-                [expr {[dict get $r swing_mv] ne "null" && [dict get $r swing_mv] < $stated}]
+                [expr {[dict get $r swing_mv] ne "null" && [string is double -strict $stated] && [dict get $r swing_mv] < $stated}]
         }
     }
+    check "$cell tail-halved: two runs at 125 C reported (hbt_typ, hbt_wcs)" [expr {$n125 == 2}]
 }
 # latch with the D and CK nets swapped inside the cell (wiring error: the data pair is driven by the
 # clock and the clock pair by the data); the pin header is unchanged, the bench binds pins by name
@@ -159,7 +163,7 @@ set stated [lindex [regexp -inline {"stated_swing_mv": ([0-9.]+)} [readf $out/$c
 check "$cell tail-halved: two runs reported" [expr {[llength [runs_of [readf $out/$cell/tailhalf.json]]] == 2}]
 foreach r [runs_of [readf $out/$cell/tailhalf.json]] {
     check "$cell tail-halved [dict get $r corner] 125C swing [dict get $r swing_mv] < stated $stated" \
-        [expr {[dict get $r swing_mv] ne "null" && [dict get $r swing_mv] < $stated}]
+        [expr {[dict get $r swing_mv] ne "null" && [string is double -strict $stated] && [dict get $r swing_mv] < $stated}]
 }
 set ph {}
 foreach line [split [readf $cdl] \n] {

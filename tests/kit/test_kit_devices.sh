@@ -82,36 +82,39 @@ EOF
 cat "$OUT/bbox.txt"
 
 # --- 3. DRC (kit deck) ------------------------------------------------------
+# flow/drc.tcl runs the deck and judges the run whole (ulx::run_kit_drc: every rule table completed,
+# one whole report, exit status and verdict agree) before it counts the report's items; a missing
+# GDS is a FAIL here, never a skipped cell. Each run on one process (-mp 1): JOBS small runs go side
+# by side.
 t=$(now)
 running=0
 for c in $CELLS; do
-    [ -s "$OUT/$c.gds" ] || continue
-    ( "$PY" "$DRC" --path="$OUT/$c.gds" --topcell="$c" --no_density \
-        --run_dir="$OUT/drc_$c" > "$OUT/drc_$c.log" 2>&1 ) &
+    ( PYTHON_EXE="$PY" tclsh "$REPO/flow/drc.tcl" -gds "$OUT/$c.gds" -top "$c" -out "$OUT/drc_$c/drc.json" -mp 1 \
+        > "$OUT/drc_$c.log" 2>&1 ) &
     running=$((running+1))
     if [ $running -ge "$JOBS" ]; then wait -n; running=$((running-1)); fi
 done
 wait
 for c in $CELLS; do
-    dbs=$(ls "$OUT"/drc_$c/*.lyrdb 2>/dev/null)
-    if [ -z "$dbs" ]; then result FAIL "drc $c" "no .lyrdb (see $OUT/drc_$c.log)"; continue; fi
-    n=$(cat $dbs | grep -c '<item>')
-    rules=$(grep -o "Violated rules are : .*" "$OUT/drc_$c.log" | head -1)
-    if [ "$n" -eq 0 ]; then result PASS "drc $c" "0 items"
-    else result FAIL "drc $c" "$n items $rules"; fi
+    if tclsh "$REPO/flow/verdict.tcl" drc "$OUT/drc_$c/drc.json" > "$OUT/drc_$c.verdict" 2>&1; then
+        result PASS "drc $c" "0 errors"
+    else
+        result FAIL "drc $c" "$(tr '\n' ' ' < "$OUT/drc_$c.verdict") $(grep -m1 '^error:' "$OUT/drc_$c.log")"
+    fi
 done
 echo "     (DRC wall time $(dt $t), $JOBS parallel)"
 
 # --- 4. LVS (kit deck) ------------------------------------------------------
+# flow/lvs.tcl: match only when the comparer says so and the deck ended with status 0 and read every
+# line of the schematic; mismatch when the comparer says the netlists differ; anything else is error
 lvs() {  # lvs cell cdl expect(match|mismatch) label
     local c=$1 cdl=$2 want=$3 label=$4 t got
     t=$(now)
-    "$PY" "$LVS" --layout="$OUT/$c.gds" --netlist="$cdl" --topcell="$c" \
-        --run_mode=deep --run_dir="$OUT/lvs_$label" > "$OUT/lvs_$label.log" 2>&1
-    if grep -q "Congratulations! Netlists match" "$OUT/lvs_$label.log"; then got=match
-    elif grep -q "Netlists don't match" "$OUT/lvs_$label.log"; then got=mismatch
-    else got=error; fi
-    local ext=$(grep -h -v '^\*\|^\.\|^$' "$OUT"/lvs_$label/*_extracted.cir 2>/dev/null | head -4 | tr '\n' ';')
+    PYTHON_EXE="$PY" tclsh "$REPO/flow/lvs.tcl" -gds "$OUT/$c.gds" -top "$c" -cdl "$cdl" \
+        -out "$OUT/lvs_$label/lvs.json" > "$OUT/lvs_$label.log" 2>&1
+    got=$(sed -n 's/.*"verdict" *: *"\([a-z]*\)".*/\1/p' "$OUT/lvs_$label/lvs.json" 2>/dev/null)
+    [ -n "$got" ] || got="no verdict ($(grep -m1 'error' "$OUT/lvs_$label.log"))"
+    local ext=$(grep -h -v '^\*\|^\.\|^$' "$OUT"/lvs_$label/lvs_run_lvs/*_extracted.cir 2>/dev/null | head -4 | tr '\n' ';')
     if [ "$got" = "$want" ]; then result PASS "lvs $label" "$got as expected ($(dt $t)) layout: $ext"
     else result FAIL "lvs $label" "got $got, want $want (see $OUT/lvs_$label.log) layout: $ext"; fi
 }
@@ -120,7 +123,8 @@ for c in $CELLS; do
     [ -s "$OUT/$c.gds" ] || { result FAIL "lvs $c" "no GDS"; continue; }
     lvs "$c" "$CASES/$c.cdl" match "$c"
 done
-[ -s "$OUT/npn_nx2.gds" ] && lvs npn_nx2 "$CASES/npn_nx2_CB_swapped.cdl" mismatch npn_nx2_CB_swapped
+if [ -s "$OUT/npn_nx2.gds" ]; then lvs npn_nx2 "$CASES/npn_nx2_CB_swapped.cdl" mismatch npn_nx2_CB_swapped
+else result FAIL "lvs npn_nx2_CB_swapped" "no GDS npn_nx2"; fi
 echo "     (LVS wall time $(dt $t))"
 
 # --- 5. Magic's own extraction ---------------------------------------------

@@ -15,5 +15,12 @@ check "kit XOR twin: sg13g2_dfrbp_1 copied as ulx_fake_dff is caught" fail \
 check "kit XOR twin: sg13g2_dfrbp_1 mirrored, turned and moved (m45 1.23,4.56) as ulx_fake_dffm is caught" fail \
     "$py tests/make_kitcopy.py sg13g2_dfrbp_1 ulx_fake_dffm 'm45 1.23,4.56' $t/ulx_fake_dffm.gds && $py flow/kitxor.py $t/ulx_fake_dffm.gds" \
     "sg13g2_dfrbp_1 (orientation m45"
-check "kit XOR: a GDS that does not exist gets a clear error" fail \
+# Damaged inputs (issue 25): our GDS removed (a path that does not exist), and a copy of one cell's
+# GDS with a garbage line inserted (tests/cases/damage.tcl: the stream breaks at that record); each
+# must fail naming the file and the reason, never compare what KLayout could read.
+check "damaged input: kit XOR with our GDS removed gets a clear error" fail \
     "$py flow/kitxor.py build/nosuch/nosuch.gds" "error: no GDS at build/nosuch/nosuch.gds"
+set c0 [lindex $::cells 0]
+set dg build/damaged/kitxor/$c0.gds
+check "damaged input: kit XOR with a garbage line in $c0's GDS names the file and where the stream breaks" fail \
+    "tclsh tests/cases/damage.tcl garble build/$c0/$c0.gds $dg && $py flow/kitxor.py $dg" "error: cannot read GDS $dg:"

@@ -26,6 +26,84 @@ check "views twin: a Verilog model written from the halved Liberty differs from 
 # the halved Liberty copy they share was written by the twin above.
 check "views: every cell's extraction is up to date for the re-simulations" pass \
     "for c in $::cells; do make --no-print-directory CELL=\$c pex >/dev/null || exit 1; done && echo PEX OK" "PEX OK"
+
+# ---- damaged inputs (issue 25): every gate of this suite, once with an input removed (a path that
+# does not exist) and once with it cut short or holding a line its reader cannot parse, on copies
+# in build/damaged/views; each must fail, naming the input and the reason. One cell, one corner:
+# each fails before any simulation. Liberty: the garbage line goes into the cell's group
+# (tests/cases/gates/views/garble_after.tcl), since the file starts with a comment in which any
+# line is legal.
+set D build/damaged/views
+file mkdir $D
+set dmg "tclsh tests/cases/damage.tcl"
+set lc ulx_cml_latch
+set lt [file tail $l0]
+set libgarble "tclsh tests/cases/gates/views/garble_after.tcl $l0"
+set lcell "^\\s*cell \\($lc\\)"
+# Liberty equality (diff -r of the regenerated lib/ against the committed one, and lib_cell_cmp)
+check "damaged input: Liberty equality (diff -r) with $lt removed from the regenerated copy names the file" fail \
+    "rm -rf $D/libeq_rm && cp -r lib $D/libeq_rm && rm $D/libeq_rm/$lt && diff -r lib $D/libeq_rm" "Only in lib: $lt"
+check "damaged input: Liberty equality (diff -r) with a garbage line in $lc's group of $lt names the file and the line" fail \
+    "rm -rf $D/libeq_gb && cp -r lib $D/libeq_gb && $libgarble $D/libeq_gb/$lt '$lcell' && diff -r lib $D/libeq_gb" \
+    "diff -r lib/$lt $D/libeq_gb/$lt*@@ ulvex damaged input"
+check "damaged input: lib_cell_cmp with $lt removed names the file" fail \
+    "tclsh tests/lib_cell_cmp.tcl $l0 $D/nosuch/$lt $lc" "error: $D/nosuch/$lt: no such Liberty file"
+check "damaged input: lib_cell_cmp with $lt cut short names the file and where it ends" fail \
+    "$dmg cut $l0 $D/libcmp_cut/$lt && tclsh tests/lib_cell_cmp.tcl $l0 $D/libcmp_cut/$lt $lc" \
+    "error: $D/libcmp_cut/$lt: line *: the file ends inside the group * (cut short?)"
+# arc check
+check "damaged input: arc check with its Liberty file removed" fail \
+    "tclsh bench/arc_check.tcl -cell $lc -netlist build/$lc/$lc.pex.spice -lib $D/nosuch/$lt -out $D/arc_rm" \
+    "error: no Liberty file $D/nosuch/$lt"
+check "damaged input: arc check with a garbage line in $lc's group of its Liberty file" fail \
+    "$libgarble $D/arc_gb/$lt '$lcell' && tclsh bench/arc_check.tcl -cell $lc -netlist build/$lc/$lc.pex.spice -lib $D/arc_gb/$lt -out $D/arc_gb/run" \
+    "error: $D/arc_gb/$lt: line *: cannot parse '@@ ulvex damaged input"
+# model check
+check "damaged input: model check with its Verilog model removed" fail \
+    "tclsh bench/model_check.tcl -cell $lc -netlist build/$lc/$lc.pex.spice -verilog $D/nosuch/$lc.v -corner hbt_typ -temp 27 -out $D/model_rm" \
+    "error: no Verilog model $D/nosuch/$lc.v"
+check "damaged input: model check with its Verilog model cut short" fail \
+    "$dmg cut verilog/$lc.v $D/model_cut/$lc.v && tclsh bench/model_check.tcl -cell $lc -netlist build/$lc/$lc.pex.spice -verilog $D/model_cut/$lc.v -corner hbt_typ -temp 27 -out $D/model_cut/run" \
+    "error: $D/model_cut/$lc.v: the model does not compile in Icarus:*syntax error"
+# LEF check: the LEF and the .mag
+check "damaged input: LEF check with the LEF removed" fail \
+    "tclsh flow/lef_check.tcl cells/$lc/$lc.mag $D/nosuch/$lc.lef" "lef_check: error: $D/nosuch/$lc.lef: no such LEF file"
+check "damaged input: LEF check with the LEF cut short" fail \
+    "$dmg cut lef/$lc.lef $D/lef_cut/$lc.lef && tclsh flow/lef_check.tcl cells/$lc/$lc.mag $D/lef_cut/$lc.lef" \
+    "lef_check: error: $D/lef_cut/$lc.lef: line *: the file ends inside * (cut short?)"
+check "damaged input: LEF check with the .mag removed" fail \
+    "tclsh flow/lef_check.tcl $D/nosuch/$lc.mag lef/$lc.lef" "lef_check: error: $D/nosuch/$lc.mag: no such .mag file"
+check "damaged input: LEF check with a garbage line in the .mag" fail \
+    "$dmg garble cells/$lc/$lc.mag $D/mag_gb/$lc.mag && tclsh flow/lef_check.tcl $D/mag_gb/$lc.mag lef/$lc.lef" \
+    "lef_check: error: $D/mag_gb/$lc.mag: line 2: cannot parse '@@ ulvex damaged input"
+# pin check: the Liberty file, the LEF and the Verilog model
+set pc "tclsh flow/pins_check.tcl $lc cells/$lc/$lc.cdl"
+check "damaged input: pin check with its Liberty file removed" fail \
+    "$pc lef/$lc.lef $D/nosuch/$lt verilog/$lc.v" "PINS FAIL $lc:*no Liberty file '$D/nosuch/$lt'"
+check "damaged input: pin check with a garbage line in $lc's group of its Liberty file" fail \
+    "$libgarble $D/pins_libgb/$lt '$lcell' && $pc lef/$lc.lef $D/pins_libgb/$lt verilog/$lc.v" \
+    "PINS FAIL $lc:*Liberty: $D/pins_libgb/$lt: line *: cannot parse '@@ ulvex damaged input"
+check "damaged input: pin check with the LEF removed" fail \
+    "$pc $D/nosuch/$lc.lef $l0 verilog/$lc.v" "PINS FAIL $lc:*no LEF file '$D/nosuch/$lc.lef'"
+check "damaged input: pin check with a garbage line in the LEF" fail \
+    "$dmg garble lef/$lc.lef $D/pins_lefgb/$lc.lef && $pc $D/pins_lefgb/$lc.lef $l0 verilog/$lc.v" \
+    "PINS FAIL $lc:*LEF: $D/pins_lefgb/$lc.lef: line 2: cannot parse '@@ ulvex damaged input"
+check "damaged input: pin check with the hand CDL removed" fail \
+    "tclsh flow/pins_check.tcl $lc $D/nosuch/$lc.cdl lef/$lc.lef $l0 verilog/$lc.v" "PINS FAIL $lc:*no CDL file '$D/nosuch/$lc.cdl'"
+check "damaged input: pin check with a garbage line in the hand CDL" fail \
+    "$dmg garble cells/$lc/$lc.cdl $D/pins_cdlgb/$lc.cdl && tclsh flow/pins_check.tcl $lc $D/pins_cdlgb/$lc.cdl lef/$lc.lef $l0 verilog/$lc.v" \
+    "PINS FAIL $lc:*CDL: $D/pins_cdlgb/$lc.cdl: line 2 is no SPICE line"
+check "damaged input: pin check with the Verilog model removed" fail \
+    "$pc lef/$lc.lef $l0 $D/nosuch/$lc.v" "PINS FAIL $lc:*no Verilog file '$D/nosuch/$lc.v'"
+check "damaged input: pin check with a garbage line in the Verilog model" fail \
+    "$dmg garble verilog/$lc.v $D/pins_vgb/$lc.v && $pc lef/$lc.lef $l0 $D/pins_vgb/$lc.v" \
+    "PINS FAIL $lc:*Verilog: $D/pins_vgb/$lc.v does not compile in Icarus*syntax error"
+# OpenSTA's reading (flow/sta_check.tcl)
+check "damaged input: STA check with its Liberty file removed" fail \
+    "tclsh flow/sta_check.tcl -lib $D/nosuch/$lt -cells $lc -out $D/sta_rm" "sta_check: error: no Liberty file '$D/nosuch/$lt'"
+check "damaged input: STA check with its Liberty file cut short" fail \
+    "$dmg cut $l0 $D/sta_cut/$lt && tclsh flow/sta_check.tcl -lib $D/sta_cut/$lt -cells $lc -out $D/sta_cut/run" \
+    "STA FAIL $lt:*$D/sta_cut/$lt: line *: the file ends inside the group * (cut short?)"
 # ---- the characterisation's constraint hints (make lib probes the committed setup/hold values
 # first, CHAR_HINTS): a value one bisection step off is refuted and bisected to the committed value
 set lc ulx_cml_latch

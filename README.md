@@ -79,7 +79,10 @@ How it fits in 60 minutes without leaving out a check:
   Two probes instead of 8 to 17. The tail-halved twins run the functional run alone (`-search 0`).
 
 Per cell: `make CELL=ulx_cml_div2 gds|drc|lvs|pex|sim` (outputs in `build/<cell>/`, nothing built is
-committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs the quick subset (bad input, slice, DRC, LVS, extraction); CI runs everything.
+committed). `make CELL=nosuch drc` stops with "unknown cell". `FAST=1 make test` runs a quick subset
+(bad input, slice, DRC, LVS, extraction) and `SUITE=<glob> make test` the suites that match, for
+iteration only: the run says at its start and in its closing lines that it is a subset, a `SUITE` that
+selects nothing fails, and `.ci/run` clears both, so CI runs every suite.
 
 No stale output, no false verdict (`tests/suite/05_robust.tcl` proves each, with twins):
 - **Whole or not at all.** Every build output (GDS, extraction, `drc.json`/`lvs.json`/`results.json`,
@@ -100,6 +103,77 @@ No stale output, no false verdict (`tests/suite/05_robust.tcl` proves each, with
   runner and `tools/install.sh` stop at once with `nokit` and what is missing. The overlay's stamp
   records the kit it was made from (path and identity); make checks it before every use and rebuilds
   the overlay when it was made from another kit.
+
+## A check that can't run fails
+
+A verdict is PASS only when its check ran to its end on inputs it read whole, and its report holds
+every section it must. Any other outcome (a missing tool, file or report section, an unparsed line, a
+crash, an undecided search) is a FAIL whose message names the input and the reason. Every gate of
+`make test` has a test that removes its input and one that cuts it short or garbles it, each of which
+must fail with that message (named "damaged input: ..." in the runner's output). The damaged copies
+are made by `tests/cases/damage.tcl` (cut to half its lines, a line no reader parses inserted after
+line 1, or empty) or by scripts under `tests/cases/gates/`, always on copies under `build/`.
+
+| gate | what judges it | input removed | input cut short or garbled (suite) |
+| --- | --- | --- | --- |
+| slice template | `flow/check_slice.tcl` | the `.mag` | the `.mag` cut short; a garbage line in it (20_cells) |
+| kit DRC | `flow/drc.tcl`, `flow/drc_batch.tcl`, `ulx::run_kit_drc` | the GDS (00_flow, 20_cells) | a GDS cut short; a deck run that dies after its first report, one whose rule table crashed while the rest "passed", one whose report is cut (`tests/cases/gates/drc/fake_kit_python.sh`) (20_cells) |
+| DRC / LVS records | `flow/verdict.tcl` | the record | a record cut short, without its error count, garbled, or saying `mismatch` / `error` (20_cells) |
+| kit LVS | `flow/lvs.tcl` | the hand CDL | the CDL cut short; a garbage line in it (20_cells) |
+| extraction check | `flow/pex_check.tcl` | the netlist; the `.mag` | the netlist cut short; a garbage line in it (20_cells) |
+| swing, headroom | `bench/run_cell.tcl` | the netlist; every npn13G2 line (`tests/cases/gates/bench/drop_npn.tcl`) | the netlist cut short; an operating point written empty (`ngspice_op_empty.sh`) (40_sim) |
+| rate brackets | `bench/run_cell.tcl -verify` | `rates.csv` | a garbage line in it; a search whose lowest probe fails (40_sim) |
+| divider chain | `bench/chain.tcl -verify` | `chain.csv` | `chain.csv` cut short; a search whose lowest probe fails (40_sim) |
+| level windows | `bench/levels.tcl -verify` | `levels.csv` | a garbage line in it; a `beyond` word it does not know; the extraction cut short (55_levels) |
+| Liberty equality | `diff -r`, `tests/lib_cell_cmp.tcl` | a Liberty file | a garbage line in a cell's group; a file cut short (70_views) |
+| arc check | `bench/arc_check.tcl` | the Liberty file | a garbage line in it (70_views) |
+| model check | `bench/model_check.tcl` | the Verilog model | the model cut short (70_views) |
+| LEF check | `flow/lef_check.tcl` | the LEF; the `.mag` | the LEF cut short; a garbage line in the `.mag` (70_views) |
+| pin check | `flow/pins_check.tcl` | the CDL, LEF, Liberty or Verilog file | a garbage line in each (70_views) |
+| OpenSTA reading | `flow/sta_check.tcl` | the Liberty file | the file cut short (70_views) |
+| kit XOR | `flow/kitxor.py` | the GDS | a garbled GDS (60_kitxor) |
+| block router | `block/check.tcl route` | `route_drc.rpt` | the report garbled; `pnr.json` garbled (90_block) |
+| block kit DRC | `block/check.tcl drc` | the report database | the report garbled (90_block) |
+| block kit LVS | `block/check.tcl lvs`, `flow/lvs.tcl` | the LVS database | the database garbled; the block CDL cut short, a real kit LVS run (90_block) |
+| block STA | `block/sta.tcl`, `block/check.tcl sta` | the Liberty; the SPEF | the Liberty, SPEF or SDC cut short; `sta.log` cut (90_block) |
+| unmet list | `flow/unmet.tcl` | a cell's `results.json` (a row "not measured", which refuses a release); the targets file | `results.json` cut short or garbled (95_unmet) |
+| release | `flow/release.tcl` | the list | the list empty, cut short, garbled, or a row dropped by hand (95_unmet) |
+| CI-time figure | `flow/unmet.tcl` (`reports/ci_time.csv`) | the record | a garbage line; a row cut inside (95_unmet) |
+
+What each judge requires:
+- **Kit DRC.** `run_drc.py` runs each rule table in a KLayout process of its own, logs a table that
+  crashed as "generated an exception" and goes on to merge what the others wrote, so neither "a report
+  exists" nor the exit status alone says that every table ran. `ulx::run_kit_drc` takes a run as a
+  verdict only when it reached its end, no table crashed, the exit status agrees with the deck's own
+  verdict (0 with "Check Passed", 1 with "Violations were detected"), every table's log says it
+  completed, and it left one whole report (`</report-database>`).
+- **Kit LVS.** `match` needs the comparer's "Netlists match", the deck's own PASS summary and exit
+  status 0; `mismatch` needs "Netlists don't match"; anything else is `error`. KLayout's SPICE reader
+  skips a schematic line it cannot parse with only a warning, so a CDL with a garbage line matched on
+  what was left of it: a skipped line is now an error. `flow/verdict.tcl lvs` passes only a record
+  whose verdict is `match`; it used to print `LVS PASS` whatever the record held.
+- **Records.** `ulx::read_json` reads one whole JSON value or fails: tcllib's `json2dict` alone skips
+  characters it does not know and ignores what follows the first value.
+- **Extraction check.** The cell's subcircuit must end with `.ends` and hold only elements Magic
+  writes (R, C, X, Q).
+- **Benches.** A headroom maximum starts empty, not at 0 V: a run that measured no device fails. A
+  rate search or chain search whose lowest probe fails finds no rate and fails. An `error:` line in
+  ngspice's log, a waveform that stops before its end time, a netlist cut short or holding a line no
+  SPICE reader parses each fail the run.
+- **The list of unmet figures** closes with "End of list: N row(s); crc32 C of the lines above."
+  (`flow/unmet.tcl`); `flow/release.tcl` refuses a list without its title, without that line, whose
+  row count or CRC-32 differs, or with a table line that is no row of five cells: an empty or cut list
+  holds no row and would have tagged a release.
+- **The runner** (`tests/run.tcl`): a check expected to fail must name the message it fails with (an
+  empty pattern let a crash count as a caught twin); commands run under `bash -o pipefail`; a suite
+  that stops with a Tcl error is a failed check and the other suites still run; the closing
+  `N passed, N failed` counts the checks that ran.
+- **Block STA.** No Liberty, no SPEF, a reader message, or a `check_setup` finding fails it (it was
+  "pending" without a Liberty). `check_setup` is judged on every port whose net reaches a timing arc
+  of the Liberty; the ports that reach none are listed in `sta.json` and `reports/block.md` and not
+  judged: today CKINN (the complementary pin of CKIN), VBIAS, VBIAS_ECL, VCC and VEE (supply and bias
+  nets, which reach only power and analog pins). Declaring them as supply ports in the generated
+  netlist and SDC would judge the rest by name; not done yet.
 
 ## The library so far
 
@@ -175,10 +249,19 @@ clock input two. Every cell states its levels in `params.tcl` (`data_level_vbe`,
   on the extraction matches the cell's Verilog model cycle by cycle (24 cycles of 100 ps, random
   data) with every output at the stated swing (`bench/model_check.tcl -judge function -drive`), the
   other inputs stated; each edge is bisected from the stated drive (25 mV steps for the common
-  mode, 10 mV for the swing; a run ngspice cannot finish counts as failing). `make test` re-proves
-  each committed edge where it binds (its passing value passes, its failing value fails) and the
-  output levels at hbt_typ 27 C and hbt_wcs 125 C within 2 mV; twin: a swing claimed 10 mV smaller
-  than measured is refuted. The datasheets carry the cell's rows.
+  mode, 10 mV for the swing down to 10 mV: a swing of 0 is no drive). A window claims only what
+  passed: its edge is the last passing value, and `reports/levels.csv` records the probe one step
+  beyond it for what it is (`beyond`: `fail`, the judge found a mismatch, or `nosim`, a run ngspice
+  cannot finish, which bounds the window but is never called a failure; `†` in `levels.md`). A
+  probe with any other outcome fails the run. `bench/levels.tcl -verify reports/levels.csv -rows all
+  -record <file>` re-proves every row and writes the column from its probes (it made the committed
+  one: 234 input rows, 74 `fail`, 131 `nosim`, 29 with no edge inside the search). Every binding
+  common-mode edge is `nosim` today: the committed windows end where ngspice stops ("temperature
+  limiting function received NaN", then "Timestep too small" on a VBIC device), not where a cell was
+  seen to fail, so they may be narrower than the cells'. `make test` re-proves each committed edge where it binds (its passing value passes; the value beyond fails the
+  judge, or again cannot be finished where the row says `nosim`) and the output levels at hbt_typ
+  27 C and hbt_wcs 125 C within 2 mV; twins: a swing claimed 10 mV smaller than measured is refuted;
+  a `nosim` edge relabelled `fail` is refused. The datasheets carry the cell's rows.
 - **The level check** (`make levels`, `flow/levels_check.tcl`): any netlist of library cells
   (structural Verilog or SPICE/CDL; by default the block's and the divider chain's) is proved
   connection by connection: at every corner and temperature of the plan the driver's common mode

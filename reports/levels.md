@@ -7,27 +7,31 @@ Verilog model cycle by cycle (24 cycles of 100 ps, pseudo-random data) with ever
 cell's stated swing (`bench/model_check.tcl -judge function`), the other inputs at their stated
 level and swing. The window is the common-mode range and the smallest single-ended swing that
 work at every corner and temperature: the last passing values (25 mV steps for the common
-mode, 10 mV for the swing); `≤` / `≥` mark a binding edge beyond the search (-1000 / +800 mV):
-the window reaches at least that far.
+mode, 10 mV for the swing); `≤` / `≥` mark a binding edge beyond the search (-1000 / +800 mV,
+10 mV for the swing): the window reaches at least that far. `†`: the next probe, one step out, is a
+run ngspice cannot finish (`beyond` = nosim in the csv): no verdict there, not a failure.
 `make levels` proves every connection of a netlist of library cells against it (`flow/levels_check.tcl`).
 
 ## Input windows
 
 | cell | pair | stated CM (typ 27 C) | CM window (V) | vs stated (mV) | min swing (mV) | binding |
 |---|---|---|---|---|---|---|
-| ulx_cml_demux2 | D/DN | -0.150 | -0.700 .. 0.075 | -550 .. +225 | 20 | lo hbt_typ/125, hi hbt_wcs/125, swing hbt_wcs/125 |
-| ulx_cml_demux2 | CK/CKN | -1.073 | -1.893 .. -0.576 | -819 .. +498 | 210 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_wcs/125 |
-| ulx_cml_div2 | CK/CKN | -1.073 | -1.943 .. -0.526 | -869 .. +548 | 140 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_wcs/125 |
-| ulx_cml_latch | D/DN | -0.150 | -0.675 .. 0.075 | -525 .. +225 | 180 | lo hbt_wcs/125, hi hbt_wcs/125, swing hbt_wcs/125 |
-| ulx_cml_latch | CK/CKN | -1.073 | -1.868 .. -0.501 | -794 .. +573 | 200 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_wcs/125 |
-| ulx_ecl_demux2 | D/DN | -1.073 | -1.501 .. ≥ -0.343 | -427 .. +731 | 30 | lo hbt_typ/125, hi hbt_wcs/-40, swing hbt_wcs/125 |
-| ulx_ecl_demux2 | CK/CKN | -1.981 | -2.294 .. -1.528 | -312 .. +453 | 190 | lo hbt_wcs/-40, hi hbt_wcs/27, swing hbt_wcs/125 |
-| ulx_ecl_div2 | CK/CKN | -1.981 | -2.319 .. -1.544 | -337 .. +438 | 140 | lo hbt_wcs/-40, hi hbt_wcs/-40, swing hbt_wcs/125 |
-| ulx_ecl_latch | D/DN | -1.073 | -1.501 .. ≥ -0.343 | -427 .. +731 | 210 | lo hbt_typ/125, hi hbt_wcs/-40, swing hbt_wcs/125 |
-| ulx_ecl_latch | CK/CKN | -1.981 | -2.294 .. -1.494 | -312 .. +488 | 200 | lo hbt_wcs/-40, hi hbt_wcs/-40, swing hbt_wcs/125 |
-| ulx_ecl_lshift_1 | D/DN | -1.073 | -1.493 .. -0.376 | -419 .. +698 | 260 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_typ/-40 |
-| ulx_ecl_lshift_2 | D/DN | -1.073 | -1.543 .. -0.347 | -469 .. +726 | 260 | lo hbt_wcs/-40, hi hbt_wcs/27, swing hbt_typ/-40 |
-| ulx_ecl_lshift_4 | D/DN | -1.073 | -1.618 .. ≥ -0.343 | -544 .. +731 | 260 | lo hbt_wcs/-40, hi hbt_wcs/-40, swing hbt_typ/-40 |
+| ulx_cml_demux2 | D/DN | -0.150 | -0.700† .. 0.075† | -550 .. +225 | 20 | lo hbt_typ/125, hi hbt_wcs/125, swing hbt_wcs/125 |
+| ulx_cml_demux2 | CK/CKN | -1.073 | -1.893† .. -0.576† | -819 .. +498 | 210 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_wcs/125 |
+| ulx_cml_div2 | CK/CKN | -1.073 | -1.943† .. -0.526† | -869 .. +548 | 140 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_wcs/125 |
+| ulx_cml_latch | D/DN | -0.150 | -0.675† .. 0.075† | -525 .. +225 | 180 | lo hbt_wcs/125, hi hbt_wcs/125, swing hbt_wcs/125 |
+| ulx_cml_latch | CK/CKN | -1.073 | -1.868† .. -0.501† | -794 .. +573 | 200 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_wcs/125 |
+| ulx_ecl_demux2 | D/DN | -1.073 | -1.501† .. ≥ -0.343 | -427 .. +731 | 30 | lo hbt_typ/125, hi hbt_wcs/-40, swing hbt_wcs/125 |
+| ulx_ecl_demux2 | CK/CKN | -1.981 | -2.294† .. -1.528† | -312 .. +453 | 190 | lo hbt_wcs/-40, hi hbt_wcs/27, swing hbt_wcs/125 |
+| ulx_ecl_div2 | CK/CKN | -1.981 | -2.319† .. -1.544† | -337 .. +438 | 140 | lo hbt_wcs/-40, hi hbt_wcs/-40, swing hbt_wcs/125 |
+| ulx_ecl_latch | D/DN | -1.073 | -1.501† .. ≥ -0.343 | -427 .. +731 | 210 | lo hbt_typ/125, hi hbt_wcs/-40, swing hbt_wcs/125 |
+| ulx_ecl_latch | CK/CKN | -1.981 | -2.294† .. -1.494† | -312 .. +488 | 200 | lo hbt_wcs/-40, hi hbt_wcs/-40, swing hbt_wcs/125 |
+| ulx_ecl_lshift_1 | D/DN | -1.073 | -1.493† .. -0.376† | -419 .. +698 | 260 | lo hbt_wcs/-40, hi hbt_wcs/125, swing hbt_typ/-40 |
+| ulx_ecl_lshift_2 | D/DN | -1.073 | -1.543† .. -0.347† | -469 .. +726 | 260 | lo hbt_wcs/-40, hi hbt_wcs/27, swing hbt_typ/-40 |
+| ulx_ecl_lshift_4 | D/DN | -1.073 | -1.618† .. ≥ -0.343 | -544 .. +731 | 260 | lo hbt_wcs/-40, hi hbt_wcs/-40, swing hbt_typ/-40 |
+
+† the next probe, one step out, is a run ngspice cannot finish: the edge is the last value that passed,
+and no failure has been seen beyond it.
 
 ## Outputs (stated drive)
 

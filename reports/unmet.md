@@ -25,3 +25,5 @@ at its end and `make release` refuses while it holds a row.
 | ulx_demux8 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux8/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
 | ulx_demux8 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux8/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
 | make test on 2 cores | <= 60 min | 85.7 min (381 passed, 0 failed; 4fbe2b8, 2026-12-17) | reports/ci_time.csv (taskset -c 0,1) | 4fbe2b8, beside a 6-core CI run on the other cores: 40_sim 2602 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), the Liberty rebuild 4923 s in the background (70_views waits for it), 15_bench 666 s (1036 s at d71e4cc before the demux2 load-clock fix), the level plan 250 s |
+
+End of list: 20 row(s); crc32 948c488b of the lines above.
