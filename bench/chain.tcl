@@ -246,23 +246,13 @@ set ladder {{method=gear reltol=1e-4} {method=trap reltol=1e-4} {method=gear rel
 set pending 0
 array set R {}
 # a fault of a point: every one is kept (the figures share the point)
-proc add_error {key msg} {
-    if {[dict exists $::R($key) error]} { set msg "[dict get $::R($key) error]; $msg" }
-    dict set ::R($key) error $msg
-}
+proc add_error {key msg} { ulx::add_error ::R $key $msg }
 proc sim {dir deck cb {lvl 0}} {
     set full [string map [list @OPTS@ "option [lindex $::ladder $lvl]"] $deck]
     ulx::submit $dir chain.sp $full [list apply {{dir deck cb lvl res log rc} {
         if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $log] && $lvl+1 < [llength $::ladder]} { sim $dir $deck $cb [expr {$lvl+1}]; return }
         {*}$cb $res $log
     }} $dir $deck $cb $lvl]
-}
-# "" when ngspice finished the run, else why not: ngspice goes on after many of its errors (an
-# unknown subckt, a vector it could not write) and still prints "RES done", so any error line counts
-proc run_fault {res log} {
-    if {[regexp -nocase {timestep too small[^\n]*|simulation\(s\) aborted[^\n]*|Error on line[^\n]*|[^\n]*error:[^\n]*} $log m]} { return [string trim $m] }
-    if {![dict exists $res done]} { return [lindex [split [string trim $log] \n] end] }
-    return ""
 }
 # fig: first | chain
 proc start {key fig} {
@@ -300,7 +290,7 @@ proc probe {key fig f} {
     set dir [file join $::rundir ${corner}_T$temp ${fig}_[llength [dict get $t trace]]]
     lassign [times $f] T t0 t1 tmax
     sim $dir [deck $corner $temp $f $t1 $tmax] [list apply {{key fig f dir res log} {
-        set why [run_fault $res $log]
+        set why [ulx::ngspice_fault $res $log]
         if {$why ne ""} {
             add_error $key "$fig rate: ngspice failed at $f GHz ($dir): $why"
             done_one; return

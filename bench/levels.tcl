@@ -39,10 +39,8 @@
 # within 2 mV. Every probe runs even after a crash, so that every edge's outcome is reported.
 # -record <out.csv> (with -rows all): the beyond column made from the probes instead of compared:
 # the -verify file, this cell's input rows with beyond = what the probe at fail was, written to
-# out.csv (it may be the -verify file itself). The -verify file may be from before the column. A
-# value beyond that now passes is a finding, not a record: the run fails naming it and writes
-# nothing (search the cell again: make CELL=<cell> window). A committed failing swing of 0 mV (the old search's far
-# end, which no probe ran) is recorded as none when the pass value is the new far end, 10 mV.
+# out.csv (it may be the -verify file itself). A value beyond that now passes is a finding, not a
+# record: the run fails naming it and writes nothing (search the cell again: make CELL=<cell> window).
 # Output: a Tcl dict {cell .. in {D {<corner>/<T> {nominal_cm_v .. cm_hi_mv {pass fail beyond} ..}}} out {..}}
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
@@ -226,7 +224,7 @@ foreach corner $opt(-corners) { foreach temp $opt(-temps) { lappend cts $corner/
 # ---- -verify: the committed file, read (and refused when it cannot be taken at its word) before any run
 if {$opt(-verify) ne ""} {
     if {![file readable $opt(-verify)]} { die "-verify: no file $opt(-verify)" }
-    if {[catch {ulx::read_levels $opt(-verify) [expr {$opt(-record) ne ""}]} rows]} { die "-verify: $rows" }
+    if {[catch {ulx::read_levels $opt(-verify)} rows]} { die "-verify: $rows" }
     set outcts [expr {$opt(-rows) eq "all" ? $cts : {hbt_typ/27 hbt_wcs/125}}]
     set err [ulx::levels_rows_error $rows $opt(-verify) $cell $pairs $outs $cts $outcts]
     if {$err ne ""} { die "-verify: $err" }
@@ -252,13 +250,6 @@ proc verify_row {r} {
         if {$kind eq "nosim"} { lappend ::faults "$tag no longer passes: ngspice could not finish it ($why)" }
     }} [format $tag $pass]]
     if {$fail eq ""} { dict set ::REC $key {"" ""}; return }
-    if {$what eq "swing_mv" && $fail <= 0} {
-        # only from a file before the beyond column (-record): the old search's far end, which no
-        # probe ran (bench/model_check.tcl runs no swing of 0); the search now ends at one step
-        if {$pass == [dict get $::far swing_mv]} { dict set ::REC $key {"" ""}; incr ::swing0; return }
-        lappend ::faults "[format $tag $fail], the committed failing value, is a swing no probe ran, and the pass value is not the search's far end [dict get $::far swing_mv] mV: search the cell again (make CELL=$cell window)"
-        return
-    }
     incr ::nver
     probe ${pins}_${corner}_${temp_c}_${what}_$fail $corner $temp_c [drive_of $pins $what $fail] [list apply {{tag key fail beyond kind why lv} {
         if {$::opt(-record) ne ""} {
@@ -277,7 +268,7 @@ proc verify_row {r} {
         }
     }} [format $tag $fail] $key $fail $beyond]
 }
-set swing0 0; set changed {}
+set changed {}
 
 # the stated common modes first: a cell whose references do not solve stops before any search
 foreach p $pairs { foreach ct $cts { lassign [split $ct /] corner temp; nominal_cm $p $corner $temp } }
@@ -344,10 +335,10 @@ if {$opt(-verify) ne ""} {
         lappend lines [join [lmap k $ulx::levels_header {dict get $r $k}] ,]
     }
     ulx::writefile $opt(-record).tmp [join $lines \n]\n
-    if {[catch {ulx::read_levels $opt(-record).tmp 1} err]} { die "-record: the rows written do not read back: $err" }
+    if {[catch {ulx::read_levels $opt(-record).tmp} err]} { die "-record: the rows written do not read back: $err" }
     file rename -force $opt(-record).tmp $opt(-record)
     puts "LEVELS RECORDED $cell: $nver runs, every pass value and output level holds; [llength [dict keys $REC]] input rows:\
-        beyond fail [dict get $n fail], nosim [dict get $n nosim], none [dict get $n none][expr {$swing0 ? " (of which $swing0 a committed failing swing of 0 mV that no probe ran)" : ""}] -> $opt(-record)"
+        beyond fail [dict get $n fail], nosim [dict get $n nosim], none [dict get $n none] -> $opt(-record)"
     foreach c $changed { puts "  changed: $c" }
     exit 0
 }

@@ -130,6 +130,22 @@ proc ulx::netlist_error {file text} {
     return ""
 }
 
+# "" when ngspice finished a run, else why not: the first line that names a fault, or the log's last
+# line when the run never printed "RES done". ngspice goes on after many of its errors (an unknown
+# subckt, a vector it could not write) and still prints "RES done", so any error line counts.
+proc ulx::ngspice_fault {res log} {
+    if {[regexp -nocase {timestep too small[^\n]*|simulation\(s\) aborted[^\n]*|Error on line[^\n]*|[^\n]*error:[^\n]*} $log m]} { return [string trim $m] }
+    if {![dict exists $res done]} { return [lindex [split [string trim $log] \n] end] }
+    return ""
+}
+# A fault of one point of a bench (a corner/temperature): appended to the point's "error" in the
+# array arr (every fault is kept; the verdict is FAIL when any is there).
+proc ulx::add_error {arr key msg} {
+    upvar #0 $arr A
+    if {[dict exists $A($key) error] && [dict get $A($key) error] ne ""} { set msg "[dict get $A($key) error]; $msg" }
+    dict set A($key) error $msg
+}
+
 # parse "RES name value" lines printed by a deck's control block
 proc ulx::parse_res {log} {
     set d [dict create]

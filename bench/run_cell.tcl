@@ -288,10 +288,8 @@ proc headroom {dir {key ""}} {
     set r [dict create vce "" vce_dev "" vcb "" vcb_dev "" ic "" ic_dev "" vce_op "" vce_op_dev "" xvce "" xvce_dev "" igc "" igc_dev ""]
     set exre $::P::bvceo_exception_re
     if {$exre ne ""} {
+        # (aval::table refuses a sweep that is not whole)
         set m1t [aval::table $::rundir {*}[split $key /]]
-        if {[llength $m1t] < 4 || [llength $m1t] % 2 || ![string is double -strict [lindex $m1t end-1]] || [lindex $m1t end-1] < 2.9} {
-            error "headroom: the avalanche table of $key is cut short or empty ([llength $m1t] values; see $::rundir/aval_*)"
-        }
     }
     if {![llength $npns]} { error "headroom: no npn13G2 device to measure" }
     foreach f {op.dat tran.dat} {
@@ -343,10 +341,7 @@ proc measure_headroom {key dir {src func}} {
     if {[catch {merge_headroom $key [headroom $dir $key] $src} err]} { add_error $key "headroom ($src): [regsub {^headroom: } $err {}]" }
 }
 # a fault of a corner/temperature's runs: every one is kept (the verdict is FAIL when any is there)
-proc add_error {key msg} {
-    if {[dict exists $::R($key) error] && [dict get $::R($key) error] ne ""} { set msg "[dict get $::R($key) error]; $msg" }
-    dict set ::R($key) error $msg
-}
+proc add_error {key msg} { ulx::add_error ::R $key $msg }
 
 # latch pattern: 8 clock periods x 4 quarter-slots; CK high in slots 0,1. D changes T/8 into a slot.
 set latch_bits {1 0 1 1  1 1 0 0  0 1 0 1  0 0 1 0  1 1 0 1  0 0 1 1  1 0 1 0  0 1 1 0}
@@ -491,10 +486,9 @@ proc sim {dir deck cb {lvl 0}} {
 }
 set retries 0
 proc finish_one {} { incr ::pending -1; if {$::pending == 0} { set ::alldone 1 } }
-# ngspice goes on after many of its errors (an unknown subckt, a vector it could not write) and still
-# prints "RES done": any error line fails the run, as in bench/views_lib.tcl (vx::sim)
+# a run ngspice did not finish, or whose log names an error (ulx::ngspice_fault), fails the point
 proc check_log {key what res log rc} {
-    if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line|error:} $log]} {
+    if {[ulx::ngspice_fault $res $log] ne ""} {
         set tail [join [lrange [split [string trim $log] \n] end-6 end] "\n    "]
         set why "ngspice failed"
         if {[regexp -nocase {timestep too small[^\n]*} $log m]} { set why "transient did not converge with any option set ($m)" } \

@@ -276,7 +276,7 @@ proc vx::sim {dir deck cb {lvl 0} {onfail ""}} {
             vx::sim $dir $deck $cb [expr {$lvl+1}] $onfail
             return
         }
-        if {![dict exists $res done] || [regexp -nocase {timestep too small|simulation\(s\) aborted|Error on line|error:} $log]} {
+        if {[ulx::ngspice_fault $res $log] ne ""} {
             if {$onfail ne ""} {
                 {*}$onfail $dir $log
             } else {

@@ -18,15 +18,11 @@ set d [file normalize $opt(-dir)]
 
 proc fail {msg} { puts "$::gate: FAIL: $msg"; exit 1 }
 proc need {f what} { if {![file isfile $f]} { fail "no $what $f" }; return $f }
-# a record: present and parsed whole. Python's json module first: Tcllib's reader (ulx::read_json)
-# skips characters it does not know and ignores what follows the first value, so a record with a
-# garbage line in it would read as whole.
+# a record: present and parsed whole (ulx::read_json refuses stray characters, a value cut short
+# and anything after the first value)
 proc record {f} {
     need $f record
-    if {[catch {exec $ulx::python -c {import json, sys; json.load(open(sys.argv[1]))} $f} err]} {
-        fail "$f: not one whole JSON value: [lindex [split [string trim $err] \n] end]"
-    }
-    if {[catch {ulx::read_json $f} j]} { fail "$f: cannot parse it as JSON: [lindex [split $j \n] 0]" }
+    if {[catch {ulx::read_json $f} j]} { fail "$f: not one whole JSON value ([lindex [split $j \n] 0])" }
     if {[catch {dict size $j}]} { fail "$f: not a JSON object" }
     return $j
 }

@@ -156,11 +156,11 @@ proc ulx::write_json {file d} {
 # Reads one whole JSON value, or raises an error naming the file. tcllib's json2dict alone skips
 # characters it does not know and ignores whatever follows the first value, so a record with a
 # garbage line read as whole; json::validate refuses the stray characters (but takes a value cut
-# short), json2dict refuses a value cut short, many-json2dict counts the values.
+# short), many-json2dict refuses a value cut short and counts the values (exactly one).
 proc ulx::read_json {file} {
     set fh [open $file]; set t [read $fh]; close $fh
     if {[catch {json::validate $t} ok] || !$ok} { error "$file: not valid JSON" }
-    if {[catch {json::json2dict $t} d]} { error "$file: not one whole JSON value: $d" }
-    if {[catch {json::many-json2dict $t} all] || [llength $all] != 1} { error "$file: not one whole JSON value" }
-    return $d
+    if {[catch {json::many-json2dict $t} all]} { error "$file: not one whole JSON value: $all" }
+    if {[llength $all] != 1} { error "$file: [llength $all] JSON values, not one" }
+    return [lindex $all 0]
 }

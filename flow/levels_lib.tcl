@@ -15,29 +15,17 @@
 # A swing of 0 mV is no drive (bench/model_check.tcl runs none): no row names it.
 source [file join [file dirname [file normalize [info script]]] rates.tcl]
 set ulx::levels_header {cell dir pins corner temp_c what pass fail beyond nominal_cm_v}
-# the header before the beyond column (read only to record it: bench/levels.tcl -record)
-set ulx::levels_header_unrecorded {cell dir pins corner temp_c what pass fail nominal_cm_v}
 # The rows of a levels file as dicts keyed by ulx::levels_header; an error names the file, the line
 # (its number, the header being line 1, and its text) and what is wrong: a value that is no number
 # where one belongs, an unknown quantity or beyond word, a beyond that does not go with its fail, a
-# second row of the same key. recording (bench/levels.tcl -record, which makes the beyond column
-# from its own probes): the file may be from before that column (its rows read with beyond "") and
-# an input row's beyond may be empty where fail is not (not recorded yet); all else is checked alike.
-proc ulx::read_levels {file {recording 0}} {
-    set first ""
-    if {$recording} { set fh [open $file]; set first [string trim [gets $fh]]; close $fh }
-    if {[split $first ,] eq $::ulx::levels_header_unrecorded} {
-        set rows [lmap r [ulx::read_csv $file $::ulx::levels_header_unrecorded] {
-            dict merge [dict create cell {} dir {} pins {} corner {} temp_c {} what {} pass {} fail {} beyond {}] $r
-        }]
-    } else {
-        set rows [ulx::read_csv $file $::ulx::levels_header]
-    }
+# second row of the same key.
+proc ulx::read_levels {file} {
+    set rows [ulx::read_csv $file $::ulx::levels_header]
     set seen [dict create]
     set n 1
     foreach r $rows {
         incr n
-        set err [ulx::levels_row_error $r $recording]
+        set err [ulx::levels_row_error $r]
         if {$err ne ""} { error "$file line $n: $err in '[join [dict values $r] ,]'" }
         set k [list [dict get $r cell] [dict get $r dir] [dict get $r pins] [dict get $r corner] [expr {double([dict get $r temp_c])}] [dict get $r what]]
         if {[dict exists $seen $k]} { error "$file line $n: a second row of $k (the first is line [dict get $seen $k])" }
@@ -46,7 +34,7 @@ proc ulx::read_levels {file {recording 0}} {
     return $rows
 }
 # What is wrong with one row of a levels file, "" if nothing (see ulx::read_levels).
-proc ulx::levels_row_error {r recording} {
+proc ulx::levels_row_error {r} {
     dict with r {}
     if {![string is double -strict $temp_c]} { return "temperature '$temp_c' is no number" }
     if {$dir eq "in"} {
@@ -54,13 +42,11 @@ proc ulx::levels_row_error {r recording} {
         foreach {k v} [list pass $pass nominal_cm_v $nominal_cm_v] { if {![string is double -strict $v]} { return "$k '$v' is no number" } }
         if {$fail ne "" && ![string is double -strict $fail]} { return "fail '$fail' is no number" }
         if {$what eq "swing_mv" && $pass <= 0} { return "a passing swing of $pass mV (a swing of 0 is no drive)" }
-        # recording: a failing value whose beyond is not known yet is read as it is (-record probes it)
-        set unrecorded [expr {$recording && $beyond eq ""}]
         if {$fail eq ""} {
             if {$beyond ne ""} { return "beyond is '$beyond' with no failing value (it says what the probe at fail was)" }
-        } elseif {$beyond ni {fail nosim} && !$unrecorded} {
+        } elseif {$beyond ni {fail nosim}} {
             return "beyond is '$beyond', not fail (the judge found a mismatch) or nosim (ngspice could not finish the run)"
-        } elseif {$what eq "swing_mv" && $fail <= 0 && !$unrecorded} {
+        } elseif {$what eq "swing_mv" && $fail <= 0} {
             return "a failing swing of $fail mV: a swing of 0 is no drive, no probe ran it"
         }
     } elseif {$dir eq "out"} {

@@ -13,7 +13,6 @@ source [file join $root flow lef_check.tcl]
 source [file join $root bench lib.tcl]
 if {[llength $argv] != 5} { puts stderr "usage: tclsh flow/pins_check.tcl <cell> <cell.cdl> <cell.lef> <lib> <cell.v>"; exit 2 }
 lassign $argv cell cdl lef libf v
-proc rd {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 set bad {}
 set P(CDL) {}; set P(LEF) {}; set P(Liberty) {}; set P(Verilog) {}
 # a view that cannot be read names no pins: it is a fault of its own, not compared
@@ -23,9 +22,9 @@ foreach {k f} [list CDL $cdl LEF $lef Liberty $libf Verilog $v] {
 }
 # the CDL is read as SPICE (bench/lib.tcl ulx::netlist_error): a line no SPICE reader parses or a
 # .SUBCKT without its .ENDS is a fault, not a file whose .SUBCKT line alone is judged
-if {"CDL" ni $unread && [set err [ulx::netlist_error $cdl [rd $cdl]]] ne ""} { lappend bad "CDL: $err"; lappend unread CDL }
+if {"CDL" ni $unread && [set err [ulx::netlist_error $cdl [set cdltext [ulx::readfile $cdl]]]] ne ""} { lappend bad "CDL: $err"; lappend unread CDL }
 if {"CDL" ni $unread} {
-    if {[regexp -nocase -line "^\\.SUBCKT\\s+$cell\\s+(.*)$" [rd $cdl] -> pl]} {
+    if {[regexp -nocase -line "^\\.SUBCKT\\s+$cell\\s+(.*)$" $cdltext -> pl]} {
         set P(CDL) [lsort [lmap p $pl {expr {[string first = $p] < 0 ? [string toupper $p] : [continue]}}]]
     } else {
         lappend bad "no .SUBCKT $cell in $cdl"; lappend unread CDL
@@ -54,7 +53,7 @@ if {"Verilog" ni $unread} {
         set err [lsearch -all -inline -regexp [split $msg \n] {error|syntax|give up|Unknown|not found|No such}]
         lappend bad "Verilog: $v does not compile in Icarus with $cell as top: [join [expr {[llength $err] ? $err : [list [string trim $msg]]}] {; }]"
         lappend unread Verilog
-    } elseif {![regexp "module $cell \\((.*?)\\);" [rd $v] -> hdr]} {
+    } elseif {![regexp "module $cell \\((.*?)\\);" [ulx::readfile $v] -> hdr]} {
         lappend bad "Verilog: no module $cell (...); header in $v"; lappend unread Verilog
     } else {
         regsub -all {`ifdef USE_POWER_PINS|`endif} $hdr "" hdr
