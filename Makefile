@@ -24,6 +24,12 @@ CELLS_DIR   ?= $(ROOT)/cells
 BUILD       ?= $(ROOT)/build
 export CELLS_DIR
 CELLS       := $(sort $(notdir $(wildcard $(CELLS_DIR)/ulx_*)))
+# Trees (params.tcl: cell_kind tree) place slices by abutment (docs/conventions.md "Trees"): layout,
+# kit DRC and LVS, extraction, slice rules, abutment and kit XOR as any cell; their simulation and
+# views are not built yet, each a row of reports/unmet.md (flow/unmet.tcl). SLICES: the others.
+TREES       := $(sort $(foreach c,$(CELLS),$(if $(shell grep -ls '^set cell_kind *tree' $(CELLS_DIR)/$(c)/params.tcl),$(c))))
+SLICES      := $(filter-out $(TREES),$(CELLS))
+IS_TREE      = $(filter $(CELL),$(TREES))
 B            = $(BUILD)/$(CELL)
 MAGIC        = magic -dnull -noconsole -rcfile $(ULX_KIT)/ihp-sg13g2.magicrc
 KIT_STAMP   := $(ULX_KIT)/.ulx_overlay_stamp
@@ -67,7 +73,7 @@ ifeq ($(CELL),)
 default: cells-all
 cells-all: kit
 	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c all || exit 1; done
-	tclsh $(ROOT)/flow/report_index.tcl $(CELLS)
+	tclsh $(ROOT)/flow/report_index.tcl $(SLICES)
 	$(MAKE) --no-print-directory chain
 	$(MAKE) --no-print-directory lef lib verilog
 	$(MAKE) --no-print-directory windows
@@ -75,7 +81,13 @@ cells-all: kit
 	$(MAKE) --no-print-directory unmet
 else
 default: all
+ifeq ($(IS_TREE),)
 all: sim
+else
+# a tree: layout, kit DRC and LVS, extraction; no bench yet (reports/unmet.md)
+all: drc lvs pex
+	@echo "$(CELL): a tree: DRC, LVS and extraction done; its simulation is not built yet (reports/unmet.md)"
+endif
 endif
 
 # The patched Magic tech lives outside the repository. flow/kit_overlay.tcl runs before every use
@@ -90,12 +102,14 @@ $(KIT_STAMP): FORCE
 check-cell:
 	@tclsh $(ROOT)/flow/check_cell.tcl "$(CELL)" "$(CELLS_DIR)"
 
-SRC_MAG = $(wildcard $(CELLS_DIR)/$(CELL)/*.mag)
+# a tree's layout is its own .mag and its slices' (flow/magic_load.tcl reads them together)
+SRC_MAG = $(wildcard $(CELLS_DIR)/$(CELL)/*.mag) $(if $(IS_TREE),$(wildcard $(CELLS_DIR)/ulx_*/*.mag))
+SRC_CDL = $(CELLS_DIR)/$(CELL)/$(CELL).cdl $(if $(IS_TREE),$(wildcard $(CELLS_DIR)/ulx_*/*.cdl) $(ROOT)/flow/cdl_tree.tcl)
 
 gds: check-cell $(B)/$(CELL).gds
 # Magic writes $@.part, moved into place only when Magic read every .mag whole (flow/magic_log.tcl:
 # it goes on after a read error and writes what it read) and wrote the file.
-$(B)/$(CELL).gds: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/gds.tcl $(ROOT)/flow/magic_log.tcl
+$(B)/$(CELL).gds: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/gds.tcl $(ROOT)/flow/magic_load.tcl $(ROOT)/flow/magic_log.tcl
 	@mkdir -p $(B)
 	@rm -f $@.part
 	cd $(B) && CELL=$(CELL) ULX_ROOT=$(ROOT) GDS_OUT=$@.part $(MAGIC) $(ROOT)/flow/gds.tcl > $(B)/gds.log 2>&1 || { tail -20 $(B)/gds.log; exit 1; }
@@ -110,12 +124,12 @@ $(B)/drc.json: $(B)/$(CELL).gds $(ROOT)/flow/drc.tcl
 
 lvs: check-cell $(B)/lvs.json
 	@tclsh $(ROOT)/flow/verdict.tcl lvs $(B)/lvs.json
-$(B)/lvs.json: $(B)/$(CELL).gds $(CELLS_DIR)/$(CELL)/$(CELL).cdl $(ROOT)/flow/lvs.tcl
+$(B)/lvs.json: $(B)/$(CELL).gds $(SRC_CDL) $(ROOT)/flow/lvs.tcl
 	tclsh $(ROOT)/flow/lvs.tcl -gds $< -top $(CELL) -cdl $(CELLS_DIR)/$(CELL)/$(CELL).cdl -out $@
 
 pex: check-cell $(B)/$(CELL).pex.spice
 # Magic writes $@.part; it is cleaned and checked there and moved into place only when complete.
-$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/pex.tcl $(ROOT)/flow/pex_terminals.tcl $(ROOT)/flow/pex_clean.tcl $(ROOT)/flow/pex_check.tcl $(ROOT)/flow/npn_nx.tcl $(ROOT)/flow/magic_log.tcl
+$(B)/$(CELL).pex.spice: $(SRC_MAG) $(KIT_STAMP) $(ROOT)/flow/magic_load.tcl $(ROOT)/flow/pex.tcl $(ROOT)/flow/pex_terminals.tcl $(ROOT)/flow/pex_clean.tcl $(ROOT)/flow/pex_check.tcl $(ROOT)/flow/npn_nx.tcl $(ROOT)/flow/magic_log.tcl
 	@mkdir -p $(B)/pex
 	@rm -f $@.part $@.part.added
 	cd $(B)/pex && CELL=$(CELL) ULX_ROOT=$(ROOT) $(MAGIC) $(ROOT)/flow/pex.tcl > $(B)/pex.log 2>&1 || { tail -20 $(B)/pex.log; exit 1; }
@@ -134,8 +148,13 @@ LOADS   ?= fo1 2f
 RATES   ?=
 RUN_CELL = tclsh $(ROOT)/bench/run_cell.tcl -cell $(CELL) -netlist $(B)/$(CELL).pex.spice -jobs $(JOBS) -loads "$(LOADS)" $(if $(RATES),-verify $(abspath $(RATES))) -params $(CELLS_DIR)/$(CELL)/params.tcl -area $$(tclsh $(ROOT)/flow/cell_area.tcl $(CELLS_DIR)/$(CELL)/$(CELL).mag)
 
+ifeq ($(IS_TREE),)
 sim: check-cell drc lvs $(B)/results.json
 	@tclsh $(ROOT)/flow/verdict.tcl sim $(B)/results.json
+else
+sim: check-cell
+	@echo "sim: $(CELL) is a tree: its post-layout bench is not built yet (a row of reports/unmet.md)" >&2; exit 1
+endif
 # every params.tcl: a cell's params may source another's (the divider takes the latch's).
 # A buffer's fan-out-of-one load is another library cell (params.tcl fo1_load): its extraction is
 # brought up to date first (under that cell's own lock) and is a prerequisite once it exists.
@@ -161,7 +180,8 @@ size: check-cell kit
 	tclsh $(ROOT)/loop/size.tcl -cell $(CELL) -budget $(BUDGET) -seed $(SEED) -jobs $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
 # The block: every cell with a layout, placed, routed, merged with the cells' GDS, checked.
-LAYOUT_CELLS = $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard $(CELLS_DIR)/ulx_*/ulx_*.mag)))))
+# (a tree is not in the block yet: its views are not built, a row of reports/unmet.md)
+LAYOUT_CELLS = $(filter-out $(TREES),$(sort $(notdir $(patsubst %/,%,$(dir $(wildcard $(CELLS_DIR)/ulx_*/ulx_*.mag))))))
 block: kit
 	@for c in $(LAYOUT_CELLS); do [ -f $(CELLS_DIR)/$$c/$$c.mag ] || continue; $(MAKE) --no-print-directory CELL=$$c gds || exit 1; done
 	JOBS=$(JOBS) tclsh $(ROOT)/block/run.tcl -cells $(CELLS_DIR) -build $(BUILD) -report $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD)/block)
@@ -210,11 +230,11 @@ window-verify: check-cell $(B)/$(CELL).pex.spice
 $(B)/levels.tcl: $(B)/$(CELL).pex.spice $(CELLS_DIR)/$(CELL)/params.tcl $(ROOT)/verilog/$(CELL).v $(ROOT)/bench/levels.tcl $(ROOT)/bench/model_check.tcl $(ROOT)/bench/views_lib.tcl $(ROOT)/bench/lib.tcl $(ROOT)/flow/levels_lib.tcl
 	tclsh $(ROOT)/bench/levels.tcl -cell $(CELL) -netlist $(B)/$(CELL).pex.spice -jobs $(JOBS) -out $@
 windows: kit
-	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c window || exit 1; done
-	$(if $(LEVELS),,tclsh $(ROOT)/flow/levels_report.tcl -build $(BUILD) -cells "$(CELLS)" -csv $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD))/levels.csv -md $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD))/levels.md)
+	@for c in $(SLICES); do $(MAKE) --no-print-directory CELL=$$c window || exit 1; done
+	$(if $(LEVELS),,tclsh $(ROOT)/flow/levels_report.tcl -build $(BUILD) -cells "$(SLICES)" -csv $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD))/levels.csv -md $(if $(filter $(ROOT)/build,$(BUILD)),$(ROOT)/reports,$(BUILD))/levels.md)
 # The level check of netlists of library cells against the committed plan (reports/levels.csv): the
 # block's (block/gen_netlist.tcl) and the divider chain's (bench/chain.tcl -netlist) by default.
-NETLISTS ?= $(BUILD)/levels/ulx_block.v $(BUILD)/levels/ulx_chain.cdl
+NETLISTS ?= $(BUILD)/levels/ulx_block.v $(BUILD)/levels/ulx_chain.cdl $(foreach t,$(TREES),$(CELLS_DIR)/$(t)/$(t).cdl)
 levels:
 	@mkdir -p $(BUILD)/levels
 	@tclsh $(ROOT)/block/gen_netlist.tcl -cells $(CELLS_DIR) -out $(BUILD)/levels >/dev/null
@@ -256,16 +276,16 @@ VIEW_VARS    = LEF_DIR=$(LEF_DIR) LIB_DIR=$(LIB_DIR) VLOG_DIR=$(VLOG_DIR)
 .PHONY: views lef char lib verilog datasheet
 
 lib: kit
-	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c char || exit 1; done
-	tclsh $(ROOT)/flow/liberty.tcl -outdir $(LIB_DIR) -build $(BUILD) -cellsdir $(CELLS_DIR) -cells "$(CELLS)"
+	@for c in $(SLICES); do $(MAKE) --no-print-directory CELL=$$c char || exit 1; done
+	tclsh $(ROOT)/flow/liberty.tcl -outdir $(LIB_DIR) -build $(BUILD) -cellsdir $(CELLS_DIR) -cells "$(SLICES)"
 
 ifeq ($(CELL),)
 views: kit
-	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) lef char || exit 1; done
+	@for c in $(SLICES); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) lef char || exit 1; done
 	$(MAKE) --no-print-directory $(VIEW_VARS) lib
-	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) verilog datasheet || exit 1; done
+	@for c in $(SLICES); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) verilog datasheet || exit 1; done
 lef verilog datasheet: kit
-	@for c in $(CELLS); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) $@ || exit 1; done
+	@for c in $(SLICES); do $(MAKE) --no-print-directory CELL=$$c $(VIEW_VARS) $@ || exit 1; done
 else
 views: check-cell lef char
 	$(MAKE) --no-print-directory CELL= $(VIEW_VARS) lib

@@ -39,6 +39,9 @@ set cells {}
 set skipped {}
 foreach d [lsort [glob -nocomplain -type d [file join $opt(-cells) ulx_*]]] {
     set c [file tail $d]
+    # a tree of slices (params.tcl cell_kind tree) has no LEF or Liberty yet: the block does not place
+    # it (a row of reports/unmet.md), and says so
+    if {[ulx::is_tree $d]} { lappend skipped "$c (a tree: no views yet, reports/unmet.md)"; continue }
     if {![regexp {^ulx_([a-z]+)_} $c -> fam] || ![dict exists $rails $fam]} {
         ulx::die "gen_netlist: cell $c: family not known from its name (ulx_cml_* or ulx_ecl_*)"
     }

@@ -39,7 +39,7 @@ foreach r $plan_rows {
     lassign $rails - vee - vbias
     append m "| $fam | VCC, $vee, $vbias | [join [lmap c $cells {string cat [lindex $c 0] " (" [lindex $c 1] ")"}] {, }] |\n"
 }
-if {[llength $plan_skipped]} { append m "\nNot in the block (no layout yet): [join $plan_skipped {, }].\n" }
+if {[llength $plan_skipped]} { append m "\nNot in the block: [join $plan_skipped {, }].\n" }
 append m "\nCell views: "
 set ls {}
 dict for {c s} [dict get $blk lef_source] { lappend ls "$c: $s" }

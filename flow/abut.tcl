@@ -1,24 +1,31 @@
-# Abutment array: every cell of the library abutted to every other (and to itself) left/right in the
-# slice pitch, built by Magic from the cells' .mag, with the netlist the slice template promises.
+# Abutment array: every cell of the library abutted to every other (and to itself) left/right, built
+# by Magic from the cells' .mag, with the netlist the slice template promises.
 # Usage: tclsh flow/abut.tcl ?-cells "c1 c2 .."? ?-out DIR? ?-mode array|mixed|gap?
 #   array (default): per abutment family F (params.tcl abut_row, else ulx_<F>_*; ECL and CML
-#                    slices never share a row): row <F>R0, every ordered pair (A,B) of the family's
+#                    slices never share a row, trees (params.tcl cell_kind tree, abut_row tree) are
+#                    a family of their own): row <F>R0, every ordered pair (A,B) of the family's
 #                    cells side by side, A left of B, unmirrored; row <F>MY, the same cells each
 #                    mirrored left/right (a whole row flipped, data flowing right to left). The cell
 #                    sequence is an Euler circuit of the complete directed graph with loops: n*n+1
-#                    cells cover all n*n ordered pairs.
+#                    cells cover all n*n ordered pairs (one tree alone: tree|tree). Rows lie the
+#                    family's tallest cell plus 4.8 um apart (a slice row 31.2 um, a tree row its
+#                    rows and channels).
 #   mixed (twin):    the first cell, a mirrored copy, the cell again: A|A' joins outputs to outputs,
 #                    A'|A inputs to inputs; the library does not allow it and LVS must say so.
 #   gap (twin):      the first cell twice, 0.1 um apart (off the abutment pitch) -> DRC and LVS.
-# Writes DIR/ulx_abut.gds (Magic), DIR/ulx_abut.cdl (the cells' hand CDLs verbatim and a generated
-# top .SUBCKT), DIR/abut.txt (the placement). Default DIR: build/abut.
+# Writes DIR/ulx_abut.gds (Magic), DIR/ulx_abut.cdl (the cells' hand CDLs, a tree's with its
+# .INCLUDEs inlined, every subckt once, and a generated top .SUBCKT), DIR/abut.txt (the placement).
+# Default DIR: build/abut.
 #
 # The netlist says what the slice template (docs/conventions.md) promises of abutment: VCC (metal2),
 # VEE (metal1) and VBIAS (metal3 track) run edge to edge and join along a row; a pin the cell declares
 # as running through it (params.tcl abut_through) joins the facing neighbour's pin of that name; every
 # other signal pin (inputs at the left edge, outputs at the right edge, on metal3 at different
-# heights) stays its own net; the substrate sub! is one net. The netlist is not derived from the
-# layout: LVS checks that the layout agrees.
+# heights) stays its own net; the substrate sub! is one net. A tree has one VCC, VEE and VBIAS port
+# (its rows' rails strapped inside it); beside another tree they join, and nothing else does: its
+# signal pins sit at its edges (left: x = 0, right: x = W, read from its .mag labels) at heights
+# where the facing tree has no pin. The netlist is not derived from the layout: LVS checks that the
+# layout agrees.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] slice.tcl]
 set root $ulx::root
@@ -36,51 +43,94 @@ if {$cells eq ""} { ulx::die "abut: no cells under $cdir" }
 set top ulx_abut
 set rails [list VCC VEE VBIAS]
 
-# per cell: width from FIXED_BBOX, pins from the hand CDL
-proc um {v} { return [expr {$v/200.0}] }
+# Magic reads the cells from one staging folder (flow/magic_load.tcl ulx_stage); a tree's hand CDL
+# is read with its .INCLUDEs inlined (flow/cdl_tree.tcl)
+source [file join $root flow magic_load.tcl]
+source [file join $root flow cdl_tree.tcl]
+
+# .mag coordinates per um: the kit's lambda is 0.01 um; "magscale N D" makes a file unit N/D lambda
+# (the cells are drawn at magscale 1 2, 0.005 um; Magic reads a file without the line at 1 1, 0.01 um)
+proc mag_units {t} {
+    if {[regexp -line {^magscale (\d+) (\d+)$} $t -> n d]} { return [expr {100.0*$d/$n}] }
+    return 100.0
+}
+proc um {c v} { return [expr {$v/$::UNITS($c)}] }
+# The height a cell must have: a slice the slice pitch; a tree (params.tcl cell_kind tree) its rows
+# at the pitch with a routing channel of tree_channel um between two rows
+proc expected_height {c ip} {
+    if {[$ip eval {info exists cell_kind}] && [$ip eval {set cell_kind}] eq "tree"} {
+        foreach v {tree_rows tree_channel} {
+            if {![$ip eval [list info exists $v]]} { ulx::die "abut: $c is a tree (cell_kind tree) without $v in its params.tcl" }
+        }
+        set n [llength [$ip eval {set tree_rows}]]
+        if {$n < 1} { ulx::die "abut: $c: tree_rows is empty" }
+        return [list tree [expr {$n*$slice::pitch + ($n-1)*[$ip eval {set tree_channel}]}] "$n rows of $slice::pitch um and [expr {$n-1}] channels of [$ip eval {set tree_channel}] um"]
+    }
+    return [list slice $slice::pitch "the slice pitch"]
+}
+
+# per cell: width and height from FIXED_BBOX, pins from the hand CDL
 foreach c $cells {
     set mag [file join $cdir $c $c.mag]
     set cdl [file join $cdir $c $c.cdl]
     foreach f [list $mag $cdl] { if {![file exists $f]} { ulx::die "abut: unknown cell '$c' (no $f)" } }
     set fh [open $mag]; set t [read $fh]; close $fh
+    set UNITS($c) [mag_units $t]
     if {![regexp {string FIXED_BBOX 0 0 (\d+) (\d+)} $t -> w h]} { ulx::die "abut: $c.mag has no FIXED_BBOX 0 0 W H" }
-    if {abs([um $h]-$slice::pitch) > 1e-6} { ulx::die "abut: $c is [um $h] um tall, not the slice pitch $slice::pitch" }
-    set W($c) [um $w]
+    set W($c) [um $c $w]
+    set H($c) [um $c $h]
     # pin label rectangles (for the top-level labels that name each instance's pins)
     foreach {- ll x1 y1 x2 y2 txt} [regexp -all -line -inline {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $t] {
-        set LAB($c,$txt) [list $ll [um $x1] [um $y1] [um $x2] [um $y2]]
+        set LAB($c,$txt) [list $ll [um $c $x1] [um $c $y1] [um $c $x2] [um $c $y2]]
     }
     set fh [open $cdl]; set t [read $fh]; close $fh
-    if {![regexp -nocase -line "^\\.SUBCKT\\s+$c\\s+(.*)$" $t -> pins]} { ulx::die "abut: no .SUBCKT $c in $cdl" }
+    if {![regexp -nocase -line "^\\.SUBCKT\\s+$c\\s+(.*)$" [cdl::join_lines $t] -> pins]} { ulx::die "abut: no .SUBCKT $c in $cdl" }
     set PINS($c) $pins
     # abutment family: params.tcl abut_row, else the name's family (ulx_<family>_...): the
     # conventions keep ECL and CML slices in separate rows (own VBIAS master)
     set FAM($c) [lindex [split $c _] 1]
     # through pins: declared in the cell's params.tcl (set abut_through {CK CKN}); none if unset
     set THROUGH($c) {}
+    set ip [interp create]
     set pf [file join $cdir $c params.tcl]
     if {[file exists $pf]} {
-        set ip [interp create]
         if {[catch {$ip eval [list source $pf]} e]} { ulx::die "abut: $pf: $e" }
         if {[$ip eval {info exists abut_through}]} { set THROUGH($c) [$ip eval {set abut_through}] }
         if {[$ip eval {info exists abut_row}]} { set FAM($c) [$ip eval {set abut_row}] }
-        interp delete $ip
     }
+    lassign [expected_height $c $ip] KIND($c) hx why
+    interp delete $ip
+    if {abs($H($c)-$hx) > 1e-6} { ulx::die "abut: $c is $H($c) um tall, not $hx um ($why)" }
     foreach p $THROUGH($c) { if {$p ni $pins} { ulx::die "abut: $c: through pin $p is not a pin of its CDL" } }
-    set CDL($c) $t
+    # the netlist text: a tree's with its slices' CDLs inlined (one substrate: .GLOBAL sub!)
+    if {[catch {cdl::inline $cdl} CDL($c)]} { ulx::die "abut: $CDL($c)" }
     foreach r $rails { if {$r ni $pins} { ulx::die "abut: $c has no $r pin" } }
     foreach p $pins { if {![info exists LAB($c,$p)]} { ulx::die "abut: $c.mag has no pin label $p" } }
-}
-# device sub-cells of the same name must be the same cell in every folder (one name, one layout in a GDS)
-foreach c $cells {
-    foreach f [glob -nocomplain -directory [file join $cdir $c] *.mag] {
-        set n [file tail $f]
-        if {$n eq "$c.mag"} continue
-        set fh [open $f]; set t [regsub -all -line {^timestamp .*$} [read $fh] ""]; close $fh
-        if {[info exists SUB($n)] && $SUB($n) ne $t} { ulx::die "abut: sub-cell $n differs between cell folders; rename one" }
-        set SUB($n) $t
+    # a tree's pins on its left and right edge, from its labels (its pins are its slices' pins at
+    # other heights, so the slice template's lists do not say which edge holds which)
+    if {$KIND($c) eq "tree"} {
+        foreach side {left right} { set EDGE($c,$side) {} }
+        foreach p $pins {
+            lassign $LAB($c,$p) - x1 - x2
+            if {abs($x1) < 1e-6} { lappend EDGE($c,left) $p }
+            if {abs($x2-$W($c)) < 1e-6} { lappend EDGE($c,right) $p }
+        }
     }
 }
+# a tree's rows join only a tree's rails: a tree never shares a row with a slice
+foreach c $cells {
+    foreach d $cells {
+        if {$FAM($c) eq $FAM($d) && $KIND($c) ne $KIND($d)} { ulx::die "abut: $c ($KIND($c)) and $d ($KIND($d)) are both in abutment family $FAM($c); a tree's rows join slices only inside it" }
+    }
+}
+# Device sub-cells of one name must be the same cell in every folder (one name, one layout in a
+# GDS): Magic reads every cell from one staging folder, which ulx_stage fills only when each name
+# is one layout but for its timestamp line (it names both files otherwise).
+file delete -force $opt(-out)
+file mkdir $opt(-out)
+set out [file normalize $opt(-out)]
+set stage [file join $out mag_stage]
+if {[catch {ulx_stage $cdir $cells $stage} err]} { ulx::die "abut: $err" }
 
 # Euler circuit over all ordered pairs (with loops) of n cells: Hierholzer
 proc euler {n} {
@@ -100,7 +150,9 @@ proc euler {n} {
 }
 
 # rows: list of {name y {cell flipped gap_before} ...}
-set rowpitch [expr {$slice::pitch + 4.8}]
+# Rows are not abutted vertically (docs/conventions.md): a row lies the tallest cell of its family
+# plus 4.8 um above the one below (the rails of two rows never meet)
+set rowgap 4.8
 set c0 [lindex $cells 0]
 switch $opt(-mode) {
     array {
@@ -109,6 +161,7 @@ switch $opt(-mode) {
         set y 0.0
         foreach fam [lsort -unique [lmap c $cells {set FAM($c)}]] {
             set fc [lmap c $cells {expr {$FAM($c) eq $fam ? $c : [continue]}}]
+            set rowpitch [expr {[tcl::mathfunc::max {*}[lmap c $fc {set H($c)}]] + $rowgap}]
             set seq [lmap i [euler [llength $fc]] {lindex $fc $i}]
             set F [string toupper $fam]
             lappend rows [list ${F}R0 $y [lmap c $seq {list $c 0 0.0}]]
@@ -120,9 +173,6 @@ switch $opt(-mode) {
     gap   { set rows [list [list GAP 0.0 [list [list $c0 0 0.0] [list $c0 0 0.1]]]] }
 }
 
-file delete -force $opt(-out)
-file mkdir $opt(-out)
-set out [file normalize $opt(-out)]
 # Placement: instances with their row, position and orientation
 set place {}
 set inst {}
@@ -160,11 +210,17 @@ foreach it $inst {
     lassign $it name c rn
     foreach p $PINS($c) { set UF($name,$p) $name,$p }
 }
-# the named pins on a cell's original left or right edge
+# the named pins on a cell's original left or right edge: a slice's by the slice template's lists,
+# a tree's by where its labels sit (x = 0, x = W)
 proc edge_pins {c side} {
     set ps {}
     foreach p $::PINS($c) {
-        if {$p in $::THROUGH($c) || ($side eq "left" ? $p in $slice::left_pins : $p in $slice::right_pins)} { lappend ps $p }
+        if {$::KIND($c) eq "tree"} {
+            set at [expr {$p in $::EDGE($c,$side)}]
+        } else {
+            set at [expr {$side eq "left" ? $p in $slice::left_pins : $p in $slice::right_pins}]
+        }
+        if {$p in $::THROUGH($c) || $at} { lappend ps $p }
     }
     return $ps
 }
@@ -195,12 +251,10 @@ proc netname {k} {
     return ${n}_$p
 }
 
-file delete -force $opt(-out)
-file mkdir $opt(-out)
-set out [file normalize $opt(-out)]
-# Magic batch script
-set ms {}
-foreach c $cells { lappend ms "addpath [file join $cdir $c]" }
+# Magic batch script: every cell and what it places from the one staging folder (flow/magic_load.tcl:
+# with a folder per cell on the search path, Magic met each device cell once per folder and renamed
+# the second copy, "Cell name conflict")
+set ms [list "addpath $stage" "locking disable"]
 foreach c $cells { lappend ms "load $c -dereference" }
 lappend ms "load $top" "snap internal"
 set ports {}
@@ -232,26 +286,85 @@ puts $fh [join $place \n]
 puts $fh "# through-pin joins by abutment: [expr {$joins eq {} ? {none} : [join $joins]}]"
 close $fh
 
-# netlist: the hand CDLs verbatim, then the top
+# netlist: the hand CDLs, every .SUBCKT once, then the top; the substrate made explicit
+# The substrate sub! is one net under every cell. The text is assembled as a tree's CDL is written
+# (.GLOBAL sub!) and handed to cdl::explicit_substrate (flow/cdl_tree.tcl), which passes sub! as a
+# pin of every subckt that uses it, directly or through the cells it places, and keeps it an inner
+# net of the top: a global would also make it a port of the top, which the layout cannot name (the
+# kit deck attaches no text to the substrate). One rule for slices and trees alike: sub! a pin
+# exactly once of every cell's subckt and of the slices inside a tree (checked below).
+# A tree's CDL holds its slices' subckts (inlined .INCLUDEs) that the slices' own CDLs hold too:
+# each name is written once, and two different texts of one name stop the run.
+proc cdl_assemble {cells} {
+    set out {}
+    array set from {}
+    foreach c $cells {
+        lappend out "" "* ---- $c (cells/$c/$c.cdl[expr {[regexp -nocase {\.include} $::CDL($c)] ? {, its .INCLUDEs inlined} : {}}])"
+        set block {}; set name ""
+        foreach l [split [string trimright $::CDL($c)] \n] {
+            if {$name eq ""} {
+                if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $l -> name]} {
+                    set block [list $l]
+                } elseif {[regexp -nocase {^\s*\.global\s+(.*)$} $l -> g]} {
+                    foreach n $g { if {[string tolower $n] ne "sub!"} { ulx::die "abut: $c: .GLOBAL $n: only the substrate sub! may be global" } }
+                } elseif {[regexp {^\s*(\*.*)?$} $l]} {
+                    lappend out $l
+                } else {
+                    ulx::die "abut: $c: a line outside any .SUBCKT that the array netlist cannot place: $l"
+                }
+                continue
+            }
+            lappend block $l
+            if {![regexp -nocase {^\s*\.ends} $l]} continue
+            set key [string tolower $name]
+            if {![info exists from($key)]} {
+                set from($key) [list $c $block]
+                lappend out {*}$block
+            } elseif {[lindex $from($key) 1] ne $block} {
+                ulx::die "abut: two different .SUBCKT $name: in cells/[lindex $from($key) 0] and cells/$c"
+            } else {
+                lappend out "* (.SUBCKT $name: written above, from cells/[lindex $from($key) 0])"
+            }
+            set name ""
+        }
+        if {$name ne ""} { ulx::die "abut: $c: .SUBCKT $name has no .ENDS" }
+    }
+    return $out
+}
+# every library cell's subckt (the array's cells and the slices inside a tree) has sub! exactly once
+# among its pins, the top none (there it is an inner net). A cell's own inner subckts keep their
+# substrate pin as the hand CDL names it (ulx_cml_demux2_latch: SUB, passed sub! by its cell).
+proc check_substrate {t top cdir} {
+    set seen 0
+    foreach {- name pins} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)(.*)$} $t] {
+        if {[string equal -nocase $name $top]} {
+            set want 0
+        } elseif {[file exists [file join $cdir $name $name.cdl]]} {
+            set want 1
+        } else continue
+        set n [llength [lsearch -all -exact [string tolower $pins] sub!]]
+        if {$n != $want} { ulx::die "abut: netlist: .SUBCKT $name has sub! $n times among its pins, not $want" }
+        incr seen
+    }
+    if {!$seen} { ulx::die "abut: netlist: no .SUBCKT of a library cell" }
+}
 set nl [list "* $top -- generated by flow/abut.tcl ($opt(-mode)) from the cells' hand CDLs" \
              "* rails VCC VEE VBIAS joined along each row by abutment; a cell's through pins (params.tcl" \
              "* abut_through) joined to the facing neighbour's pin of that name; every other pin its own net" \
-             "* The substrate sub! is one net under every cell: each hand subckt below is verbatim except" \
-             "* that sub! is appended to its .SUBCKT line as a pin (the layout's substrate is a pin of each" \
-             "* cell once they share it; a .GLOBAL would also make it a top-level port, which the layout" \
-             "* cannot name: the kit deck attaches no text to the substrate)."]
-foreach c $cells {
-    set t [regsub -nocase -line "^(\\.SUBCKT\\s+$c\\s+.*)$" [string trimright $CDL($c)] {\1 sub!}]
-    lappend nl "" "* ---- $c (cells/$c/$c.cdl, sub! made a pin)" $t
-}
+             "* The substrate sub! is one net under every cell: a pin of each subckt below that uses it," \
+             "* an inner net of the top (flow/cdl_tree.tcl cdl::explicit_substrate)." \
+             ".GLOBAL sub!"]
+lappend nl {*}[cdl_assemble $cells]
 lappend nl "" ".SUBCKT $top [join $ports]"
 foreach it $inst {
     lassign $it name c
     set nets [lmap p $PINS($c) { netname $name,$p }]
-    lappend nl "X$name [join $nets] sub $c"
+    lappend nl "X$name [join $nets] $c"
 }
 lappend nl ".ENDS $top"
-set fh [open [file join $out $top.cdl] w]; puts $fh [join $nl \n]; close $fh
+if {[catch {cdl::explicit_substrate [join $nl \n] $top} t]} { ulx::die "abut: netlist: $t" }
+check_substrate $t $top $cdir
+set fh [open [file join $out $top.cdl] w]; puts $fh $t; close $fh
 
 set kit [expr {[info exists ::env(ULX_KIT)] ? $::env(ULX_KIT) : [file join $::env(HOME) .cache ulvex sg13g2-magic]}]
 cd $out

@@ -32,8 +32,15 @@ foreach l $lines {
 }
 if {$scale != 0.5} { bad "magscale must be 1 2 (0.005 um units)" }
 
-# pitch and width
-if {![dict exists $props FIXED_BBOX]} { bad "no FIXED_BBOX property (the abutment box)"; set W 0; set H 0 } else {
+# a tree of slices (params.tcl: cell_kind tree) is checked by the tree rules instead (flow/check_tree.tcl)
+# (read, not sourced: a slice's params.tcl may source another cell's, which a copy need not hold)
+set kind ""
+set pf [file join $cdir $cell params.tcl]
+if {[file exists $pf]} {
+    set fh [open $pf]; regexp -line {^set cell_kind\s+(\S+)} [read $fh] -> kind; close $fh
+}
+# pitch and width (a tree's: flow/check_tree.tcl)
+if {$kind eq "tree"} { set W 0; set H 0 } elseif {![dict exists $props FIXED_BBOX]} { bad "no FIXED_BBOX property (the abutment box)"; set W 0; set H 0 } else {
     lassign [dict get $props FIXED_BBOX] x0 y0 x1 y1
     set W [um [expr {$x1-$x0}]]; set H [um [expr {$y1-$y0}]]
     if {$x0 != 0 || $y0 != 0} { bad "FIXED_BBOX must start at 0 0" }
@@ -80,6 +87,21 @@ proc spans {L ya yb} { return [expr {[coverage $L 0 $ya $::W $yb] > 0.999999}] }
 proc label_of {name} {
     foreach l $::labels { if {[lindex $l end] eq $name} { return $l } }
     return {}
+}
+
+# a tree is checked by the tree rules from here on
+if {$kind eq "tree"} {
+    source [file join [file dirname [file normalize [info script]]] check_tree.tcl]
+    set wh [tree::check $cdir $cell $lines]
+    if {[llength $errors]} {
+        foreach e $errors { puts stderr "TREE FAIL $cell: $e" }
+        exit 1
+    }
+    lassign $wh W H
+    puts "TREE PASS $cell: $W x $H um, $::tree_summary, rails and VBIAS track edge to edge in every row, pins on edges"
+    exit 0
+} elseif {$kind ni {"" slice}} {
+    puts stderr "SLICE FAIL $cell: params.tcl cell_kind '$kind' (slice or tree)"; exit 1
 }
 
 # rails

@@ -6,6 +6,7 @@ namespace eval ulx {
 }
 
 proc ulx::die {msg} { puts stderr "error: $msg"; exit 2 }
+source [file join $ulx::root flow cell_kind.tcl]
 
 # Stops with "nokit" when a kit deck or KLayout's Python is missing: a run without them must not
 # end in a verdict-less "wrote no report".

@@ -39,8 +39,9 @@ proc batch::inputs {argv} {
 }
 
 # Places every input's top cell in one top cell, side by side; returns a dict cell -> placed box.
-# Refuses (flow/drc_merge.py) a GDS with no or several top cells and two inputs with the same cell
-# name (their verdicts could not be told apart).
+# Refuses (flow/drc_merge.py) a GDS with no or several top cells, two inputs with the same top cell
+# (their verdicts could not be told apart) and two different cells of one name; a cell that is the
+# same in several inputs (a tree's slices and their own GDS) is one cell of the merged layout.
 proc batch::merge {gdslist gds boxfile} {
     variable top
     variable gap_um
@@ -65,46 +66,60 @@ proc batch::inside {inner outer} {
     expr {$x1 >= $X1-$eps && $y1 >= $Y1-$eps && $x2 <= $X2+$eps && $y2 <= $Y2+$eps}
 }
 
-# The placed cell whose box holds every placement of the marker; dies when there is none (a marker
-# outside every cell, or one item spread over two cells, is the batch's own error: never dropped,
-# never given to a neighbour).
-proc batch::owner {boxes cat mboxes} {
-    set owner ""
+# The placed cells whose boxes hold the marker's placements (one box per placement of the marker's
+# cell). A cell that several inputs hold is one cell of the merged layout (flow/drc_merge.py: one
+# name, one cell, the same in every input): a marker in it is placed in each input that holds it
+# (a tree and the slice it places) and counts for each of them, as a run on each alone would
+# report it. A placement outside every box is the batch's own error: never dropped, never given to
+# a neighbour.
+proc batch::owners {boxes cat mboxes} {
+    set owners {}
     foreach mb $mboxes {
         set here ""
         dict for {cell cb} $boxes {
             if {[batch::inside $mb $cb]} { set here $cell; break }
         }
         if {$here eq ""} { ulx::die "drc_batch: a $cat marker at {$mb} lies outside every placed cell" }
-        if {$owner ne "" && $here ne $owner} { ulx::die "drc_batch: a $cat item is placed in both $owner and $here" }
-        set owner $here
+        if {$here ni $owners} { lappend owners $here }
     }
-    return $owner
+    return $owners
 }
 
-# dict cell -> dict rule -> count, every input cell present (a clean cell: empty)
-proc batch::counts_per_cell {boxes dbs} {
+# Each item of the reports with every placement of its cell in the merged layout (flow/lyrdb_markers.py
+# --layout: the report itself names one placement per cell, why there)
+proc batch::markers {dbs merged} {
+    if {[catch {exec $ulx::python [file join $ulx::root flow lyrdb_markers.py] --layout $merged {*}$dbs} out]} {
+        ulx::die "drc_batch: reading DRC marker positions: $out"
+    }
+    return [split [string trim $out] \n]
+}
+
+# dict cell -> dict rule -> count, every input cell present (a clean cell: empty); items: dict rule
+# -> items of the report placed (each item once, however many cells it counts for)
+proc batch::counts_per_cell {boxes dbs merged itemsVar} {
+    upvar $itemsVar items
+    set items [dict create]
     set per [dict create]
     foreach cell [dict keys $boxes] { dict set per $cell [dict create] }
-    foreach m [ulx::lyrdb_markers $dbs] {
+    foreach m [batch::markers $dbs $merged] {
         lassign $m cat mboxes
-        set cell [batch::owner $boxes $cat $mboxes]
-        set c [dict get $per $cell]
-        dict incr c $cat
-        dict set per $cell $c
+        foreach cell [batch::owners $boxes $cat $mboxes] {
+            set c [dict get $per $cell]
+            dict incr c $cat
+            dict set per $cell $c
+        }
+        dict incr items $cat
     }
     return $per
 }
 
 # The split must account for every item the report holds, rule by rule, as flow/drc.tcl counts them.
-proc batch::check_totals {per dbs} {
-    set sum [dict create]
-    dict for {cell c} $per { dict for {r n} $c { dict incr sum $r $n } }
+proc batch::check_totals {items dbs} {
     set whole [ulx::lyrdb_counts $dbs]
-    foreach r [lsort -unique [concat [dict keys $sum] [dict keys $whole]]] {
-        set a [expr {[dict exists $sum $r] ? [dict get $sum $r] : 0}]
+    foreach r [lsort -unique [concat [dict keys $items] [dict keys $whole]]] {
+        set a [expr {[dict exists $items $r] ? [dict get $items $r] : 0}]
         set b [expr {[dict exists $whole $r] ? [dict get $whole $r] : 0}]
-        if {$a != $b} { ulx::die "drc_batch: rule $r: $b items in the report, $a assigned to cells" }
+        if {$a != $b} { ulx::die "drc_batch: rule $r: $b items in the report, $a placed in cells" }
     }
 }
 
@@ -117,8 +132,8 @@ set boxes [batch::merge $gdslist $merged [file join $out boxes.txt]]
 set rundir [file join $out drc_run]
 set secs [ulx::run_kit_drc $merged $batch::top $rundir]
 set dbs [glob -directory $rundir *.lyrdb]
-set per [batch::counts_per_cell $boxes $dbs]
-batch::check_totals $per $dbs
+set per [batch::counts_per_cell $boxes $dbs $merged items]
+batch::check_totals $items $dbs
 
 set failed 0
 dict for {cell counts} $per {

@@ -4,13 +4,9 @@ set root $env(ULX_ROOT)
 set cell $env(CELL)
 if {![info exists env(GDS_OUT)] || $env(GDS_OUT) eq ""} { puts stderr "error: GDS_OUT (the file to write) not set"; quit -noprompt }
 set src [file join $env(CELLS_DIR) $cell]
-if {![file exists [file join $src $cell.mag]]} { puts stderr "error: no $src/$cell.mag"; quit -noprompt }
-addpath $src
-# batch runs only read the sources, and several (cell views, the test run's background Liberty
-# rebuild) read one .mag at once: a lock taken by one would turn the others' load read-only
-locking disable
-load $cell -dereference
-if {[cellname list self] ne $cell} { puts stderr "error: could not load $cell"; quit -noprompt }
+# a slice, or a tree with its slices' folders on the search path (flow/magic_load.tcl)
+source [file join $env(ULX_ROOT) flow magic_load.tcl]
+if {[catch {ulx_load $env(CELLS_DIR) $cell} err]} { puts stderr "error: $err"; quit -noprompt }
 select top cell
 # Fixed labels and unique names make the GDS reproducible across runs.
 gds write [file normalize $env(GDS_OUT)]

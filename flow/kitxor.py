@@ -15,8 +15,14 @@ coincides with ours, so this covers every offset). A cell is equal when all thre
 
 Device sub-cells: the kit's own device generators (allowed by the project's rules) draw an npn13G2
 exactly as the kit's primitive-device library sg13g2_pr holds it, so a sub-cell (never a library
-cell, i.e. never a top cell of our GDS) equal to a cell of sg13g2_pr is reported as a kit device and
-does not fail. Any other equality fails.
+cell, i.e. never a top cell of any of our GDS files) equal to a cell of sg13g2_pr is reported as a
+kit device and does not fail. Any other equality fails.
+
+A tree's GDS holds the slices it places and their device cells under the names the slices' own GDS
+files give them: a library cell there is a sub-cell, so "library cell" means the top of any of the
+given files (a slice inside a tree is judged as the library cell it is), and a cell met again under
+the same name with the same shapes on the three layers (XOR empty) is compared once. A cell of the
+same name with other shapes is compared too, on its own (kit equality does not go by name).
 Exit 1 when any of our cells equals a kit cell (outside that case), 0 otherwise; 2 on bad input.
 Bad input is never a pass: a GDS (ours or the kit's) that KLayout cannot read whole (cut short,
 garbled), one of our GDS files without a top cell, a top cell (a library cell) without Activ,
@@ -111,6 +117,14 @@ def regions_in_dbu(sig, dbu):
     return [r.transformed(t) for r in sig.regions]
 
 
+def same_shapes(a, b):
+    """Two of our cells draw the same on the three layers, where they are (no orientation or offset:
+    the same cell in two of our files)."""
+    if a.dbu != b.dbu or a.areas != b.areas or a.box != b.box:
+        return False
+    return all((ra ^ rb).is_empty() for ra, rb in zip(a.regions, b.regions))
+
+
 class Box:
     def __init__(self, src, dbu, box):
         self.src, self.dbu, self.box = src, dbu, box
@@ -153,7 +167,7 @@ def main():
         die("no kit GDS matches " + pattern)
     t0 = time.time()
 
-    ours = []
+    files = []
     for p in a.ours:
         if not os.path.exists(p):
             die("no GDS at " + p)
@@ -161,18 +175,35 @@ def main():
         tops = set(ly.each_top_cell())
         if not tops:
             die("%s holds no top cell" % p)
+        files.append((p, ly, idx, tops))
+    # the library cells: the top cells of all our files (a tree's slices are sub-cells of its file)
+    library = {ly.cell(t).name for _, ly, _, tops in files for t in tops}
+    ours = []
+    seen = {}  # name -> signatures of that name already taken
+    n_same = 0
+    for p, ly, idx, tops in files:
         for c in ly.each_cell():
             s = Sig(p, ly, c, idx)
-            s.top = c.cell_index() in tops
+            s.top = c.name in library
             if s.empty():
                 # a sub-cell may draw none of the three layers; a library cell always does
                 if s.top:
                     die("%s: its library cell %s has no Activ, GatPoly or Metal1: nothing to compare" % (p, c.name))
                 print("kitxor: %s:%s has no Activ/GatPoly/Metal1, nothing to compare" % (os.path.basename(p), c.name))
                 continue
+            earlier = [o for o in seen.get(c.name, []) if same_shapes(o, s)]
+            if earlier:
+                n_same += 1
+                continue
+            seen.setdefault(c.name, []).append(s)
+            if len(seen[c.name]) > 1:
+                print("kitxor: %s:%s differs from %s:%s of the same name: both compared" % (
+                    os.path.basename(p), c.name, os.path.basename(seen[c.name][0].src), c.name))
             ours.append(s)
     if not ours:
         die("none of our cells has Activ, GatPoly or Metal1")
+    if n_same:
+        print("kitxor: %d cells met again under their name with the same shapes (device cells of several slices, the slices a tree places), compared once" % n_same)
 
     dims = set()
     for o in ours:

@@ -18,12 +18,9 @@ set out  $env(LEF_OUT)
 source [file join $root flow slice.tcl]
 source [file join $root flow atomic.tcl]
 set src [file join $env(CELLS_DIR) $cell]
-addpath $src
-# batch runs only read the sources, and several (cell views, the test run's background Liberty
-# rebuild) read one .mag at once: a lock taken by one would turn the others' load read-only
-locking disable
-load $cell -dereference
-if {[cellname list self] ne $cell} { puts stderr "error: could not load $cell"; quit -noprompt }
+# a slice, or a tree with its slices' folders on the search path (flow/magic_load.tcl)
+source [file join $env(ULX_ROOT) flow magic_load.tcl]
+if {[catch {ulx_load $env(CELLS_DIR) $cell} err]} { puts stderr "error: $err"; quit -noprompt }
 select top cell
 set ports {}
 # every label that is a port

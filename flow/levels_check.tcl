@@ -21,6 +21,11 @@ if {$opt(-netlist) eq ""} { ulx::die "levels_check: missing -netlist" }
 foreach k {-netlist -levels} { if {![file readable $opt($k)]} { ulx::die "levels_check: no file $opt($k)" } }
 if {[catch {ulx::read_levels $opt(-levels)} rows]} { ulx::die "levels_check: $rows" }
 set fh [open $opt(-netlist)]; set text [read $fh]; close $fh
+# a tree's hand CDL places its slices' hand CDLs by .INCLUDE: read with them (flow/cdl_tree.tcl)
+if {[regexp -nocase -line {^\s*\.include\s} $text]} {
+    source [file join $ulx::root flow cdl_tree.tcl]
+    if {[catch {cdl::inline $opt(-netlist)} text]} { ulx::die "levels_check: $text" }
+}
 
 # ---- instances: list of {name cell {pin net ...}}
 proc cdl_pins {cell subckts} {
@@ -51,9 +56,13 @@ if {[string match *.v $opt(-netlist)]} {
     foreach l $lines {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $l -> c p]} { dict set subckts $c [lmap x [regexp -all -inline {\S+} $p] {expr {[string first = $x] < 0 ? $x : [continue]}}] }
     }
-    # the instances of the last subckt that is not a library cell (the netlist's top), else the top level
+    # the instances of the last subckt that is not a library slice (the netlist's top: a tree of the
+    # library, params.tcl cell_kind tree, is one), else the top level
     set top ""
-    dict for {c p} $subckts { if {![file isdirectory [file join $ulx::root cells $c]]} { set top $c } }
+    dict for {c p} $subckts {
+        set d [file join $ulx::root cells $c]
+        if {[ulx::is_tree $d] || ![file isdirectory $d]} { set top $c }
+    }
     set in [expr {$top eq ""}]
     foreach l $lines {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c]} { set in [expr {$c eq $top}]; continue }

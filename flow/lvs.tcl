@@ -13,8 +13,19 @@ ulx::require_deck $deck
 set rundir [file join [file dirname [file normalize $opt(-out)]] lvs_run_[file rootname [file tail $opt(-out)]]]
 file delete -force $rundir
 file mkdir $rundir
+# A tree's CDL places the slices' hand CDLs (.INCLUDE) under one substrate (.GLOBAL sub!): the deck
+# gets a copy with the includes inlined and sub! passed as a pin of each slice (flow/cdl_tree.tcl,
+# why); any other CDL goes to the deck as it is.
+set schem [file normalize $opt(-cdl)]
+set fh [open $schem]; set t [read $fh]; close $fh
+if {[regexp -nocase -line {^\s*\.(include|global)\s} $t]} {
+    source [file join $ulx::root flow cdl_tree.tcl]
+    if {[catch {cdl::explicit_substrate [cdl::inline $schem] $opt(-top)} t]} { ulx::die "lvs: $opt(-cdl): $t" }
+    set schem [file join $rundir $opt(-top).resolved.cdl]
+    set fh [open $schem w]; puts $fh "* $opt(-cdl) as the kit's LVS reads it (flow/lvs.tcl, flow/cdl_tree.tcl)\n$t"; close $fh
+}
 set t0 [clock milliseconds]
-set rc [catch {exec $ulx::python $deck --layout=[file normalize $opt(-gds)] --netlist=[file normalize $opt(-cdl)] \
+set rc [catch {exec $ulx::python $deck --layout=[file normalize $opt(-gds)] --netlist=$schem \
         --topcell=$opt(-top) --run_dir=$rundir --run_mode=deep >& [file join $rundir run.log]} err eopts]
 set status [expr {$rc ? [ulx::exit_status $eopts $err] : 0}]
 set secs [expr {([clock milliseconds]-$t0)/1000.0}]

@@ -3,7 +3,9 @@
 # Why: Magic reads a .mag cut short, or one holding a line it cannot parse, as far as it can, says so
 # in its log ("File <cell> contained format error") and goes on: `gds write` then writes the part it
 # read (a smaller GDS) and Magic exits 0. The messages are Magic 8.3's own (database/DBio.c and
-# the GDS writer), printed only when a cell's file was not read as written.
+# the GDS writer), printed only when a cell's file was not read as written. "Cell name conflict":
+# two files gave one cell name (a tree whose slices hold different device cells of one name); Magic
+# renames one and the GDS would hold a cell the sources do not.
 set step [lindex $argv 0]
 set log [lindex $argv 1]
 if {[llength $argv] != 2 || ![file readable $log]} { puts stderr "magic_log: usage: magic_log.tcl <step> <log> (no log '$log')"; exit 2 }
@@ -20,6 +22,7 @@ set errors {
     {I/O error in writing file}
     {Unexpected EOF}
     {Premature end-of-file}
+    {Cell name conflict}
 }
 set bad {}
 foreach line [split $text \n] {

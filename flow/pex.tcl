@@ -12,16 +12,19 @@
 #    device cells' port labels (<inst>.B/.C/.E on the base and collector metal1 straps and the
 #    emitter metal2 strap) are points of each net's network; every npn13G2 is attached to the
 #    points of its own instance (pex_terminals.tcl), so each terminal sees its wire's resistance.
+#  - in a tree each slice's pins are points of the network too: ext2spice would merge them with the
+#    tree's net through the .ext's equiv lines and lose the tree's wire from one slice to the next
+#    (pexterm::keep_points_apart; inside a slice the aliases stay as every slice is characterised,
+#    docs/extraction.md "Label points"); pexterm::check_resistors_written counts what is written.
+#  - a tree (a cell placing slices, flow/magic_load.tcl) is flattened the same way, its devices then
+#    named by their instance path, S1.L1_QC1 (flow/npn_nx.tcl follows the same path for Nx).
 set root $env(ULX_ROOT)
 set cell $env(CELL)
 set src [file join $env(CELLS_DIR) $cell]
 source [file join $root flow pex_terminals.tcl]
-addpath $src
-# batch runs only read the sources, and several (cell views, the test run's background Liberty
-# rebuild) read one .mag at once: a lock taken by one would turn the others' load read-only
-locking disable
-load $cell -dereference
-if {[cellname list self] ne $cell} { puts stderr "error: could not load $cell"; quit -noprompt }
+# a slice, or a tree with its slices' folders on the search path (flow/magic_load.tcl)
+source [file join $env(ULX_ROOT) flow magic_load.tcl]
+if {[catch {ulx_load $env(CELLS_DIR) $cell} err]} { puts stderr "error: $err"; quit -noprompt }
 # a flat copy under the cell's name, in memory only (never saved)
 select top cell
 flatten ${cell}__flat
@@ -43,12 +46,14 @@ ext2sim -p [pwd]
 # tolerance 0: every net is extracted (a higher value skips nets whose wire delay looks small)
 extresist tolerance 0
 extresist all
-if {[catch {pexterm::attach_npn_terminals $cell} err]} { puts stderr "error: $err"; quit -noprompt }
+if {[catch {pexterm::attach_npn_terminals $cell [ulx_slice_instances $env(CELLS_DIR) [file join $src $cell.mag]]} err]} { puts stderr "error: $err"; quit -noprompt }
 ext2spice lvs
 ext2spice cthresh 0.01
 ext2spice extresist on
 set out [file join [file dirname [pwd]] $cell.pex.spice]
 ext2spice -p [pwd] -o $out.part
+# a netlist that lost a resistor is not written (make finds no $out.part and stops)
+if {[catch {pexterm::check_resistors_written $cell $out.part} err]} { file delete $out.part; puts stderr "error: $err"; quit -noprompt }
 # the ports made only as drive points, for flow/pex_clean.tcl to turn back into inner nodes
 pexterm::writef $out.part.added [join $added \n]
 puts "wrote $out.part"

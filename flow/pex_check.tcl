@@ -7,7 +7,8 @@
 #    a point of its own (<inst>.B|C|E) with at least one resistor: a terminal on the net's name
 #    hangs beside the wire instead of at its end, without the wire's series resistance.
 #  - every npn13G2 carries the Nx of its layout instance in the cell's .mag (ulx_npn_nx<N>; Magic
-#    extracts one emitter's size whatever the count, flow/pex_clean.tcl writes it).
+#    extracts one emitter's size whatever the count, flow/pex_clean.tcl writes it), and every such
+#    instance, a tree's slices' too (flow/npn_nx.tcl), is extracted as exactly one npn13G2.
 # Usage: tclsh flow/pex_check.tcl <netlist> <cell> <cell.mag>  -> "PEX CHECK PASS <cell>: ..." or exit 1
 lassign $argv f cell mag
 if {![file readable $f]} { puts stderr "PEX CHECK FAIL $cell: no netlist $f"; exit 2 }
@@ -63,10 +64,19 @@ foreach t $lines {
 }
 set bad {}
 set want [npn_nx::of_mag $mag]
+set ndev [dict create]
 foreach {dev nx} $npnnx {
     set inst [npn_nx::inst $dev]
     if {![dict exists $want $inst]} { lappend bad "npn13G2 $dev: no ulx_npn_nx<N> instance $inst in the layout"; continue }
+    dict incr ndev $inst
     if {$nx ne [dict get $want $inst]} { lappend bad "npn13G2 $dev has Nx '$nx', its layout instance $inst has Nx [dict get $want $inst]" }
+}
+# one npn13G2 for each generator instance of the layout, its own and its slices' (flow/npn_nx.tcl):
+# a device lost (a whole slice's, in a tree) would otherwise pass, since only the devices found are
+# looked up; and each carries its instance's whole Nx, so a second one would count its emitters twice
+dict for {inst nx} $want {
+    set k [expr {[dict exists $ndev $inst] ? [dict get $ndev $inst] : 0}]
+    if {$k != 1} { lappend bad "layout instance $inst (ulx_npn_nx$nx) extracted as $k npn13G2, not one" }
 }
 if {!$nnpn} { lappend bad "no npn13G2 in the subcircuit of $cell itself: the extraction is not flat" }
 foreach n [lsort -unique $npnterms] {

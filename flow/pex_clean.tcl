@@ -9,8 +9,10 @@
 #     solved to different last digits (and Liberty files that did not regenerate byte for byte):
 #     the R and C elements are written in one canonical order, terminals sorted, renumbered.
 #  4. each npn13G2 gets the emitter count of its layout instance, Nx=<N> from the kit generator
-#     cell it places (ulx_npn_nx<N>, read from the cell's .mag): Magic extracts an npn13G2 as one
-#     device of one emitter's size (we, le) whatever its Nx, so an Nx=2 tail simulated as Nx=1.
+#     cell it places (ulx_npn_nx<N>, read from the cell's .mag and, for a tree, from the .mag of each
+#     library cell it places, flow/npn_nx.tcl): Magic extracts an npn13G2 as one device of one
+#     emitter's size (we, le) whatever its Nx, so an Nx=2 tail simulated as Nx=1.
+# In a tree the instance is the path Magic's flatten writes, <slice>.<inst> (XS1.L1_QC1.0).
 # A resistor from a node to itself means a terminal point was merged into its net (the series
 # resistance lost): an error, not something to drop.
 # Usage: tclsh flow/pex_clean.tcl <file> <cell.mag>
@@ -57,7 +59,7 @@ foreach l $lines {
         if {$n ne ""} {
             lset w 0 $n; incr nnamed
             set inst [npn_nx::inst $n]
-            if {![dict exists $nxof $inst]} { puts stderr "error: $f: npn13G2 $inst is no ulx_npn_nx<N> instance of $mag"; exit 1 }
+            if {![dict exists $nxof $inst]} { puts stderr "error: $f: npn13G2 $inst is no ulx_npn_nx<N> instance of $mag (nor of a library cell it places)"; exit 1 }
             if {[lsearch -glob $w Nx=*] >= 0} { puts stderr "error: $f: npn13G2 $inst already has an Nx"; exit 1 }
             lappend w Nx=[dict get $nxof $inst]
             set l [join $w " "]

@@ -63,8 +63,10 @@ proc pexterm::nearest_instance {pos x y maxd} {
 }
 
 # Rewrites <cell>.res.ext so every npn13G2 connects its base, emitter and collector to the points
-# of its own instance, and drops those points' aliases from <cell>.ext so ext2spice keeps them apart.
-proc pexterm::attach_npn_terminals {cell} {
+# of its own instance, and drops those points' aliases from <cell>.ext so ext2spice keeps them apart
+# (keep_points_apart; in a tree, <slices> the instance names of its slices: every pin-to-pin wire
+# between two slices too).
+proc pexterm::attach_npn_terminals {cell {slices {}}} {
     set rf $cell.res.ext; set ef $cell.ext
     set rt [readf $rf]
     set pos [terminal_points $rt]
@@ -90,11 +92,96 @@ proc pexterm::attach_npn_terminals {cell} {
         lappend out $l
     }
     writef $rf [join $out \n]
-    set keep {}; set nd 0
+    set nd [keep_points_apart $ef $rt $used $slices]
+    puts "pex: $nmap npn13G2 devices attached to their own terminal points ($nd aliases dropped)"
+}
+# ext2spice merges every pair of names an "equiv" line of the .ext joins. When both are points of
+# the extracted network (rnodes), the wire between them is lost: the two become one node.
+#  - every alias of an npn13G2 terminal point (<used>) is dropped: each terminal sees its own wire;
+#  - a tree (<slices>: its slices' instance names): the aliases of each net are written anew so that
+#    points of one slice join as they do when the slice is extracted alone, and points of two
+#    slices, or of a slice and the tree's own wiring, stay apart: joined, the pins of two slices
+#    (S1.Q0, S2A.D) were one node and the tree's wire between them, 86 ohm, was gone (the tree's
+#    net name had joined S1's and S2A's aliases into one class). A slice's pin is a point of the
+#    network only where it is a port, so in a tree (whose ports are its own) a slice's output pin
+#    does not merge with its resistor's label as it does when the slice is extracted alone.
+# Inside one cell the aliases stay as every slice is extracted and characterised. They merge some
+# labels of a net that lie apart (a resistor's terminal label RS1.R1 with the output pin Q:
+# ulx_ecl_lshift_2's QN comes out 3.3 ohm from its follower's emitter where the wire is 37.6):
+# measured with them dropped, docs/extraction.md "Label points"; a row of reports/unmet.md.
+# Returns the count of alias lines dropped or rewritten.
+proc pexterm::slice_of {name slices} {
+    set i [string first . $name]
+    if {$i > 0 && [string range $name 0 $i-1] in $slices} { return [string range $name 0 $i-1] }
+    return ""
+}
+proc pexterm::keep_points_apart {ef restext used {slices {}}} {
+    set pts [dict create]
+    foreach {- n} [regexp -all -inline -line {^rnode "([^"]+)"} $restext] { dict set pts $n 1 }
+    set keep {}; set eq {}; set nd 0
     foreach l [split [readf $ef] \n] {
-        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $l -> a b] && ($a in $used || $b in $used)} { incr nd; continue }
+        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $l -> a b]} {
+            if {$a in $used || $b in $used} { incr nd; continue }
+            if {[llength $slices]} { lappend eq $a $b; continue }
+        }
         lappend keep $l
     }
+    if {[llength $slices]} {
+        # classes of the remaining aliases, then one chain per slice (and one for the tree's own)
+        array set P {}
+        foreach {a b} $eq {
+            foreach n [list $a $b] { if {![info exists P($n)]} { set P($n) $n } }
+            set ra [uf_find P $a]; set rb [uf_find P $b]
+            if {$ra ne $rb} { set P($ra) $rb }
+        }
+        set cls [dict create]
+        foreach n [lsort [array names P]] { dict lappend cls [uf_find P $n] $n }
+        set out {}
+        dict for {r names} $cls {
+            set groups [dict create]
+            set plain {}
+            foreach n $names {
+                if {[dict exists $pts $n]} { dict lappend groups [slice_of $n $slices] $n } else { lappend plain $n }
+            }
+            # names that are no point of the network only name the net: they join the tree's own
+            # group, else the first slice's (a class without points keeps them all together)
+            if {[llength $plain]} {
+                set g [expr {[dict exists $groups ""] ? "" : [lindex [lsort [dict keys $groups]] 0]}]
+                if {$g eq "" && ![dict exists $groups ""]} { dict set groups "" {} }
+                dict set groups $g [concat [dict get $groups $g] $plain]
+            }
+            dict for {g ns} $groups {
+                for {set i 1} {$i < [llength $ns]} {incr i} { lappend out "equiv \"[lindex $ns 0]\" \"[lindex $ns $i]\"" }
+            }
+        }
+        set nd [expr {$nd + [llength $eq]/2}]
+        set keep [concat $keep $out]
+    }
     writef $ef [join $keep \n]
-    puts "pex: $nmap npn13G2 devices attached to their own terminal points ($nd aliases dropped)"
+    return $nd
+}
+# Every resistor of the network whose two ends stay apart must reach the netlist: ext2spice leaves
+# out, without a word, one whose two ends the .ext's remaining aliases join into one node. The
+# count written must be the network's less exactly those (the aliases' classes by union-find).
+proc pexterm::uf_find {var k} {
+    upvar $var P
+    while {[info exists P($k)] && $P($k) ne $k} { set k $P($k) }
+    return $k
+}
+proc pexterm::check_resistors_written {cell spice} {
+    array set P {}
+    foreach {- a b} [regexp -all -inline -line {^equiv "([^"]+)" "([^"]+)"} [readf $cell.ext]] {
+        set ra [uf_find P $a]; set rb [uf_find P $b]
+        if {$ra ne $rb} { set P($ra) $rb }
+        if {![info exists P($rb)]} { set P($rb) $rb }
+    }
+    set nres 0; set merged 0
+    foreach {- a b} [regexp -all -inline -line {^resist "([^"]+)" "([^"]+)"} [readf $cell.res.ext]] {
+        incr nres
+        if {[uf_find P $a] eq [uf_find P $b]} { incr merged }
+    }
+    set nr [regexp -all -line {^R\S*\s} [readf $spice]]
+    set want [expr {$nres - $merged}]
+    if {$nr != $want} { error "pex: $spice holds $nr resistors; $cell.res.ext has $nres, of which $merged join two names of one node: $want expected" }
+    puts "pex: $nr resistors written: the network's $nres less $merged whose ends the cell's aliases join"
 }

@@ -20,7 +20,10 @@ if {![file isfile $opt(-lib)]} { die "no Liberty file '$opt(-lib)'" }
 if {[catch {lib::read $opt(-lib)} L]} { puts "STA FAIL [file tail $opt(-lib)]:\n  $L"; exit 1 }
 set lname [lindex [dict get $L args] 0]
 set cells $opt(-cells)
-if {$cells eq ""} { set cells [lsort [lmap d [glob -type d [file join $root cells ulx_*]] {file tail $d}]] }
+# every cell of the library with views: a tree (params.tcl cell_kind tree) has none yet (a row of
+# reports/unmet.md)
+source [file join $root flow cell_kind.tcl]
+if {$cells eq ""} { set cells [lsort [lmap d [glob -type d [file join $root cells ulx_*]] {expr {[ulx::is_tree $d] ? [continue] : [file tail $d]}}]] }
 file mkdir $opt(-out)
 # pins of each cell from its Liberty entry (a cell missing from the library is a failure)
 set faults {}

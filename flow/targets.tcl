@@ -43,11 +43,23 @@ rate  ulx_ecl_lshift_2 hbt_wcs 125 fo1 20 GHz "as at hbt_typ 27 C"
 rate  ulx_ecl_lshift_4 hbt_typ 27  fo1 12.5 GHz "it drives the clock pairs of four ulx_ecl_demux2"
 rate  ulx_ecl_lshift_4 hbt_wcs 125 fo1 10 GHz "as at hbt_typ 27 C"
 
-# Issues 16 and 18: the trees (post-layout, driven and loaded by library cells)
-rate  ulx_demux4 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 16)"
-rate  ulx_demux4 hbt_wcs 125 fo1 80  Gb/s "not built yet (issue 16)"
+# Issues 16 and 18: the trees (post-layout, driven and loaded by library cells). ulx_demux4 has its
+# layout, kit DRC and LVS, extraction and level check (the 1:4 tree, part 1); its bench is part 2,
+# its rate, power, area and views part 3
+rate  ulx_demux4 hbt_typ 27  fo1 100 Gb/s "the tree's bench (the stimulus for depth N, the Icarus reference) is not built yet"
+rate  ulx_demux4 hbt_wcs 125 fo1 80  Gb/s "as at hbt_typ 27 C"
+notbuilt "ulx_demux4: ngspice on the whole extraction matches its Icarus reference cycle by cycle at the stated swing, hbt_typ 27 C and hbt_wcs 125 C (make test), -40..125 C both corners (make)" "pass" "build/ulx_demux4/ulx_demux4.pex.spice (built); no bench" "the stimulus for depth N, verilog/ulx_demux4.v and the tree's bench are the 1:4 tree's part 2"
+notbuilt "ulx_demux4: a slice with one latch's clock phase inverted fails the tree's simulation" "caught" "no bench" "needs the tree's bench (part 2)"
+notbuilt "ulx_demux4: power and area beside a kit-CMOS 1:4" "stated and compared" "cells/ulx_demux4 (33391 um2 drawn)" "the 1:4 tree's part 3"
+notbuilt "ulx_demux4: views (LEF, Liberty, Verilog model, datasheet)" "regenerated and equal to the committed" "lef/ lib/ verilog/ reports/" "the 1:4 tree's part 3"
+notbuilt "ulx_demux4 in the block (block/)" "placed and routed; merged GDS passes kit DRC and LVS" "make block" "the 1:4 tree's part 3: the block places cells by their LEF, which the tree does not have yet"
 rate  ulx_demux8 hbt_typ 27  fo1 100 Gb/s "not built yet (issue 18)"
 rate  ulx_demux8 hbt_wcs 125 fo1 80  Gb/s "not built yet (issue 18)"
+
+# Found with the tree's extraction (docs/extraction.md "Label points"): inside a cell, ext2spice
+# merges a net's labels that lie apart (an output pin with its resistor's terminal label), so the pin
+# comes out nearer its device than its wire; the tree keeps its own wires between slices apart
+known "extraction: every label of a net a point of its own inside the slices (pin to device wire in series)" "every cell extracted and characterised that way" "kept merged inside cells: ulx_ecl_lshift_2 QN -> QF2 emitter 3.3 ohm where the wire is 37.6; ulx_ecl_demux2 Q0 -> L3_QF1 emitter 25.4 where 85.4" "flow/pex_terminals.tcl keep_points_apart; docs/extraction.md" "with them apart ulx_ecl_lshift_2 reaches no clock above the bench's 10 GHz floor at fan-out of one (3 of 4 corners checked): the level shifters must be redrawn for their load before every cell is re-characterised"
 
 # The request: CI ends within 60 minutes on 2 cores
 citime 2 3600 "4fbe2b8, beside a 6-core CI run on the other cores: 40_sim 2602 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), the Liberty rebuild 4923 s in the background (70_views waits for it), 15_bench 666 s (1036 s at d71e4cc before the demux2 load-clock fix), the level plan 250 s"

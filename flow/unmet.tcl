@@ -60,7 +60,7 @@ proc rate {cell corner temp load min unit why} {
     set m [rate_of $cell $corner $temp $load]
     set fig "$cell rate, $corner $temp C, [loadname $load]"
     if {$m eq ""} {
-        set what [expr {[file isdirectory [file join $::opt(-cells) $cell]] ? "not measured in this build" : "not built"}]
+        set what [expr {![file isdirectory [file join $::opt(-cells) $cell]] ? "not built" : [ulx::is_tree [file join $::opt(-cells) $cell]] ? "not simulated: no bench for a tree yet" : "not measured in this build"}]
         row $fig ">= $min $unit" $what [where $cell $corner $temp $load] $why
         return
     }
@@ -104,6 +104,11 @@ proc noexception {cell pattern what why} {
     if {$vx ne ""} { append m [format ", Vce up to %.3f V > BVCEO 1.4 V" $vx] }
     row $fig "no device of $pattern under the BVCEO exception" $m "cells/$cell/params.tcl, build/$cell/results.json" $why
 }
+# notbuilt <figure> <target> <where> <why>: a part of the request that is not built yet (always a row)
+proc notbuilt {figure target where why} { row $figure $target "not built" $where $why }
+# known <figure> <target> <measured> <where> <why>: a fault found and measured, not yet fixed (a row
+# until the target line is taken out of flow/targets.tcl with the fix)
+proc known {figure target measured where why} { row $figure $target $measured $where $why }
 # citime <cores> <max_s> <why>: the latest `make test` measured on that many cores (a committed
 # measurement, reports/ci_time.csv: date,commit,cores,make_test_s,passed,failed) within max_s
 proc citime {cores max why} {

@@ -9,6 +9,12 @@
 #              y 13.4..14.0 um in a latch body) removed in the first body: T cut in three; a cell
 #              without a latch body names its inner strap in params.tcl (twin_innercut
 #              {layer y1 y2 min_width}, the first such rect is removed)                    -> LVS
+#   treegap | treeoverlap: a tree's slice S2B 0.2 um right / left of its abutment        -> tree check
+#   treerail : a tree's own VCC rail past its first row's slices removed                     -> tree check
+#   treepin  : a tree's port label Q0 moved 0.3 um in from its right edge                    -> tree check
+#   A tree's twin holds copies of every other cell too (its slices and the params they read);
+#   spacing puts the bar under the tree's own rail, contact removes the via params.tcl names
+#   (twin_contact), ring removes the left side of its first slice's ring.
 #   magcut   : the top .mag cut after half its bytes (a copy stopped half way)             -> make gds
 #   maggarbage: a line Magic cannot parse put in the middle of the top .mag's paint         -> make gds
 #   pexfloat|pexcut <cell> <pex.spice> <out.spice>: a capacitor-only node added / the first
@@ -156,13 +162,31 @@ if {$kind eq "tailhalf"} {
     puts "twin tailhalf of $cell in $twin ($n tail resistors doubled)"
     exit 0
 }
-if {$kind ni {spacing contact ring dckswap innercut magcut maggarbage}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring, dckswap, innercut, magcut, maggarbage, tailhalf)"; exit 2 }
+if {$kind ni {spacing contact ring dckswap innercut magcut maggarbage treegap treeoverlap treerail treepin}} { puts stderr "error: unknown twin kind '$kind' (spacing, contact, ring, dckswap, innercut, magcut, maggarbage, treegap, treeoverlap, treerail, treepin, tailhalf)"; exit 2 }
 set src [file join $root cells $cell]
 if {![file isdirectory $src]} { puts stderr "error: unknown cell '$cell'"; exit 2 }
 set dst [file join $out $cell]
 file delete -force $dst
 file mkdir $out
 file copy $src $dst
+# a tree (params.tcl cell_kind tree) is built from its slices, whose params.tcl read other cells'
+# (ulx_ecl_demux2 the ECL latch's): every other cell of the library goes into the copy's CELLS_DIR
+# too, unchanged (a kind that damages a slice says so below). Tests give a tree's twin a folder of
+# its own: the copy replaces the cells already there.
+set slices {}
+set fh [open [file join $src $cell.mag]]; set t [read $fh]; close $fh
+foreach {- u} [regexp -all -line -inline {^use (\S+)\s} $t] {
+    if {$u ni $slices && [file exists [file join $root cells $u $u.mag]]} { lappend slices $u }
+}
+set is_tree [expr {[llength $slices] > 0}]
+if {$is_tree} {
+    foreach d [glob -type d [file join $root cells ulx_*]] {
+        set u [file tail $d]
+        if {$u eq $cell} continue
+        file delete -force [file join $out $u]
+        file copy $d [file join $out $u]
+    }
+}
 set mag [file join $dst $cell.mag]
 set fh [open $mag]; set lines [split [read $fh] \n]; close $fh
 proc u {v} { return [expr {int(round($v*200))}] }
@@ -187,13 +211,21 @@ switch $kind {
     spacing {
         # a 2 um bar 0.10 um below the VCC rail, where no other metal2 comes within 0.3 um of it (a
         # column that runs up into the rail there would merge with the bar: no spacing left to break);
-        # the first such place from x = 9 um on
+        # the first such place from x = 9 um on. In a tree: under its own first row's rail where the
+        # tree draws it itself, past the row's slices (the slices' metal2 is not in the tree's file)
         set y2 [u [expr {[lindex $slice::vcc_band 0]-0.10}]]
+        set x0 [u 9.0]
+        if {$is_tree} {
+            set r [find_rect metal2 "expr {\$y1 == [u [lindex $slice::vcc_band 0]] && \$x2-\$x1 > [u 20.0]}"]
+            if {$r < 0} { puts stderr "error: $cell draws no VCC rail of its own past its first row's slices"; exit 2 }
+            regexp {^rect (-?\d+)} [lindex $lines $r] -> x0
+            set x0 [expr {$x0 + [u 9.0]}]
+        }
         set y1 [expr {$y2-[u 0.3]}]
         set rail [u [lindex $slice::vcc_band 0]]
         set W [width_of]
         set x ""
-        for {set xa [u 9.0]} {$xa + [u 2.0] <= $W - [u 1.0]} {incr xa [u 0.5]} {
+        for {set xa $x0} {$xa + [u 2.0] <= $W - [u 1.0]} {incr xa [u 0.5]} {
             set xb [expr {$xa + [u 2.0]}]; set m [u 0.3]
             if {[find_rect metal2 "expr {\$y1 < $rail && \$x2 > $xa - $m && \$x1 < $xb + $m && \$y2 > $y1 - $m}"] < 0} { set x $xa; break }
         }
@@ -202,27 +234,40 @@ switch $kind {
         set lines [linsert $lines [expr {$i+1}] "rect $x $y1 [expr {$x + [u 2.0]}] $y2"]
     }
     contact {
-        # the base strap via of the (first) tail npn, the instance named QT or <prefix>_QT: placed
-        # flipped (C north), its base strap is 1.135 um below its origin. Found by the instance, not
-        # by height alone: the ECL cells have their follower sinks on the tail's row as well.
-        set x ""
-        set dev [expr {[lsearch -regexp $lines {^use \S+\s+(\S+_)?QT$}] >= 0 ? "QT" : "QS1"}]
-        for {set k 0} {$k < [llength $lines]} {incr k} {
-            if {[regexp "^use \\S+\\s+(\\S+_)?$dev\$" [lindex $lines $k]]} {
-                for {set j $k} {$j < $k+4} {incr j} {
-                    if {[regexp {^transform 1 0 (-?\d+) 0 -1 (-?\d+)} [lindex $lines $j] -> x y0]} break
+        # a tree: the via its params.tcl names (twin_contact {layer x y}: the only contact of a node in
+        # the tree's own wiring), removed
+        if {$is_tree} {
+            set ip [interp create]; $ip eval [list source [file join $src params.tcl]]
+            if {![$ip eval {info exists twin_contact}]} { puts stderr "error: tree $cell names no twin_contact in its params.tcl"; exit 2 }
+            lassign [$ip eval {set twin_contact}] layer x y
+            interp delete $ip
+            set x [u $x]; set y [u $y]
+            set i [find_rect $layer "expr {\$x1 < $x && \$x2 > $x && \$y1 < $y && \$y2 > $y}"]
+            if {$i < 0} { puts stderr "error: no $layer at the twin_contact point in $cell"; exit 2 }
+            set lines [lreplace $lines $i $i]
+        } else {
+            # the base strap via of the (first) tail npn, the instance named QT or <prefix>_QT: placed
+            # flipped (C north), its base strap is 1.135 um below its origin. Found by the instance, not
+            # by height alone: the ECL cells have their follower sinks on the tail's row as well.
+            set x ""
+            set dev [expr {[lsearch -regexp $lines {^use \S+\s+(\S+_)?QT$}] >= 0 ? "QT" : "QS1"}]
+            for {set k 0} {$k < [llength $lines]} {incr k} {
+                if {[regexp "^use \\S+\\s+(\\S+_)?$dev\$" [lindex $lines $k]]} {
+                    for {set j $k} {$j < $k+4} {incr j} {
+                        if {[regexp {^transform 1 0 (-?\d+) 0 -1 (-?\d+)} [lindex $lines $j] -> x y0]} break
+                    }
+                    break
                 }
-                break
             }
+            if {$x eq ""} { puts stderr "error: no flipped tail npn (instance QT) or sink (QS1) in $cell"; exit 2 }
+            set y [expr {$y0-[u 1.135]}]
+            set i [find_rect via1 "expr {\$x1 < $x && \$x2 > $x && \$y1 < $y && \$y2 > $y}"]
+            # a strap via beside the device's centre line (the buffers' sinks): the one on that strap, within
+            # its half length (0.92 um at Nx 1)
+            if {$i < 0} { set i [find_rect via1 "expr {abs((\$x1+\$x2)/2.0 - $x) < [u 0.92] && \$y1 < $y && \$y2 > $y}"] }
+            if {$i < 0} { puts stderr "error: no via1 on the tail base strap in $cell"; exit 2 }
+            set lines [lreplace $lines $i $i]
         }
-        if {$x eq ""} { puts stderr "error: no flipped tail npn (instance QT) or sink (QS1) in $cell"; exit 2 }
-        set y [expr {$y0-[u 1.135]}]
-        set i [find_rect via1 "expr {\$x1 < $x && \$x2 > $x && \$y1 < $y && \$y2 > $y}"]
-        # a strap via beside the device's centre line (the buffers' sinks): the one on that strap, within
-        # its half length (0.92 um at Nx 1)
-        if {$i < 0} { set i [find_rect via1 "expr {abs((\$x1+\$x2)/2.0 - $x) < [u 0.92] && \$y1 < $y && \$y2 > $y}"] }
-        if {$i < 0} { puts stderr "error: no via1 on the tail base strap in $cell"; exit 2 }
-        set lines [lreplace $lines $i $i]
     }
     dckswap {
         set map {D CK CK D DN CKN CKN DN}
@@ -246,6 +291,33 @@ switch $kind {
         if {$i < 0} { puts stderr "error: no inner-node $layer strap at y [lindex $spec 1]..[lindex $spec 2] um in $cell"; exit 2 }
         set lines [lreplace $lines $i $i]
     }
+    treegap - treeoverlap {
+        # a tree's second-row slice S2B placed 0.2 um right of its abutment (a gap) or left of it (an
+        # overlap): the tree check must refuse both sides
+        set dx [expr {$kind eq "treegap" ? [u 0.2] : -[u 0.2]}]
+        set k [lsearch -regexp $lines {^use \S+\s+S2B$}]
+        if {$k < 0} { puts stderr "error: $cell has no instance S2B"; exit 2 }
+        if {![regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)$} [lindex $lines $k+2] -> x y]} { puts stderr "error: S2B's transform is not where it was expected"; exit 2 }
+        lset lines $k+2 "transform 1 0 [expr {$x+$dx}] 0 1 $y"
+    }
+    treerail {
+        # the tree's own VCC rail past its first row's slices removed: the row's rail no longer runs
+        # to the tree's right edge
+        set i [find_rect metal2 "expr {\$y1 == [u [lindex $slice::vcc_band 0]] && \$x2-\$x1 > [u 20.0]}"]
+        if {$i < 0} { puts stderr "error: $cell draws no VCC rail of its own past its first row's slices"; exit 2 }
+        set lines [lreplace $lines $i $i]
+    }
+    treepin {
+        # the port label Q0 and its metal moved 0.3 um in from the tree's right edge
+        set n 0
+        set lines [lmap l $lines {
+            if {[regexp {^flabel (\S+) s (-?\d+) (-?\d+) (-?\d+) (-?\d+) (.* Q0)$} $l -> ll x1 y1 x2 y2 rest]} {
+                incr n; set l "flabel $ll s [expr {$x1-[u 0.3]}] $y1 [expr {$x2-[u 0.3]}] $y2 $rest"
+            }
+            set l
+        }]
+        if {$n != 1} { puts stderr "error: $cell has no port label Q0"; exit 2 }
+    }
     magcut {
         set t [join $lines \n]
         set lines [split [string range $t 0 [expr {[string length $t]/2 - 1}]] \n]
@@ -258,6 +330,12 @@ switch $kind {
         set lines [linsert $lines $i "ulvex twin: this line is no Magic syntax"]
     }
     ring {
+        # a tree draws no ring of its own: its first slice's ring loses its left side in the copy
+        if {$is_tree} {
+            set first [lindex $slices 0]
+            set mag [file join $out $first $first.mag]
+            set fh [open $mag]; set lines [split [read $fh] \n]; close $fh
+        }
         set a [u $slice::ring_in]; set b [u [expr {$slice::ring_in+$slice::ring_w}]]
         foreach layer {ptapdiff ptapdiffcont} {
             while {[set i [find_rect $layer "expr {\$x1 >= $a && \$x2 <= $b}"]] >= 0} { set lines [lreplace $lines $i $i] }

@@ -161,6 +161,13 @@ if {![llength $suites]} {
     exit 1
 }
 if {$subset ne ""} { puts "a subset: ${subset}selects [llength $suites] of [llength $all_suites] suites; this is not the whole proof" }
+# The library's cells, read by every suite: the slices, and the trees built of them (params.tcl
+# cell_kind tree: layout, DRC, LVS, extraction, slice rules, abutment, kit XOR and damaged copies as
+# any cell; no bench or views yet, each a row of reports/unmet.md that 40_sim and 70_views check).
+source flow/cell_kind.tcl
+set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]]
+set ::trees [lmap c $::cells {expr {[ulx::is_tree cells/$c] ? $c : [continue]}}]
+set ::slices [lmap c $::cells {expr {$c in $::trees ? [continue] : $c}}]
 source tests/background.tcl
 foreach f $suites {
     set t0 [clock milliseconds]

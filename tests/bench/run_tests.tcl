@@ -64,8 +64,11 @@ set times {}
 # resolution, the twins judged on swing or function run the functional run alone (-search 0).
 set fres 8
 set bench_cells [lsort [lmap d [glob -type d [file join $repo cells ulx_*]] {file tail $d}]]
-# the 1:2 cells have their own, shorter set below (their full sweep runs post-layout)
+# the 1:2 cells have their own, shorter set below (their full sweep runs post-layout); a tree
+# (params.tcl cell_kind tree) has no bench yet (a row of reports/unmet.md)
 set bench_cells [lsearch -all -inline -not $bench_cells *demux2]
+source [file join $repo flow cell_kind.tcl]
+set bench_cells [lmap c $bench_cells {expr {[ulx::is_tree [file join $repo cells $c]] ? [continue] : $c}}]
 foreach cell $bench_cells {
     set cdl [file join $repo cells $cell $cell.cdl]
     set pi [interp create]; $pi eval [list source [file join $repo cells $cell params.tcl]]; set kind [$pi eval {set bench_kind}]; interp delete $pi

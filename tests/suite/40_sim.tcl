@@ -3,7 +3,13 @@
 # The rates are the committed ones (reports/rates.csv, from make's full search), re-proved: each
 # works at its bracket's lower end and fails at its upper end, 2 GHz or less above (-verify).
 set bench "tclsh bench/run_cell.tcl -jobs [exec nproc]"
-foreach c $::cells {
+# A tree has no bench yet (the 1:4 tree's part 2): its rows stand in the list of unmet figures, which
+# flow/unmet.tcl writes from flow/targets.tcl; checked here so the missing proof is said, not skipped
+foreach t $::trees {
+    check "$t: not simulated yet; the list of unmet figures says so (flow/unmet.tcl)" pass \
+        "tclsh flow/unmet.tcl -out build/tests/unmet_trees.md | grep -F '| $t: ngspice on the whole extraction' | grep -F '| not built |'" "not built"
+}
+foreach c $::slices {
     check "$c: post-layout function, stated swing, headroom at hbt_typ/hbt_wcs, -40..125 C, the committed rates at fan-out of one and 2 fF" pass \
         "make --no-print-directory CELL=$c RATES=reports/rates.csv sim" "run_cell: PASS $c"
     set p build/$c/$c.pex.spice

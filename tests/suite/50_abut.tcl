@@ -11,7 +11,15 @@ set abut "tclsh flow/abut.tcl"
 proc abut_drc {d} { return "tclsh flow/drc.tcl -gds $d/ulx_abut.gds -top ulx_abut -out $d/drc.json" }
 proc abut_lvs {d} { return "tclsh flow/lvs.tcl -gds $d/ulx_abut.gds -top ulx_abut -cdl $d/ulx_abut.cdl -out $d/lvs.json" }
 set t build/twins/abut
-check_parallel [list \
+# a tree beside its own mirror image, and two trees 0.1 um apart: caught as for a slice
+set tree_specs {}
+foreach tr $::trees {
+    lappend tree_specs [list "abut twin: $tr beside its mirror image joins its clock inputs (A'|A), caught by the kit LVS" fail \
+        "$abut -mode mixed -cells $tr -out $t/mixed_$tr && [abut_lvs $t/mixed_$tr]" "Net MIX_1_CK,MIX_2_CK is not matching"]
+    lappend tree_specs [list "abut twin: two $tr 0.1 um apart leave the rails unjoined, caught by the kit LVS" fail \
+        "$abut -mode gap -cells $tr -out $t/gap_lvs_$tr && [abut_lvs $t/gap_lvs_$tr]" "Net VEE_GAP is not matching"]
+}
+check_parallel [concat $tree_specs [list \
     [list "abut: array of every ordered pair (and mirrored row) built from .mag, kit DRC zero errors" pass \
         "$abut -out $a && [abut_drc $a]" "DRC PASS ulx_abut: 0 errors"] \
     [list "abut twin: a latch beside its mirror image joins Q to Q and D to D, caught by the kit LVS" fail \
@@ -22,6 +30,6 @@ check_parallel [list \
         "$abut -mode gap -out $t/gap_lvs && [abut_lvs $t/gap_lvs]" "Net VEE_GAP is not matching"] \
     [list "abut: a cell that does not exist gets a clear error" fail \
         "$abut -cells nosuch -out $t/bad" "unknown cell 'nosuch'"] \
-]
-check "abut: kit LVS of the array against the hand CDLs (rails and declared through pins joined, every other pin its own net)" pass \
+]]
+check "abut: kit LVS of the array (trees beside trees too) against the hand CDLs (rails and declared through pins joined, every other pin its own net)" pass \
     [abut_lvs $a] "LVS PASS ulx_abut: netlists match"

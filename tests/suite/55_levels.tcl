@@ -1,7 +1,6 @@
 # The level plan (bench/levels.tcl -> reports/levels.csv, reports/levels.md) and the level check of
 # netlists of library cells against it (flow/levels_check.tcl, make levels).
 set T build/twins/levels
-if {![info exists ::cells]} { set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]] }
 set tw "tclsh tests/make_view_twin.tcl"
 file mkdir $T
 check "levels: every cell's extraction is up to date for the window runs" pass \
@@ -11,7 +10,7 @@ check "levels: every cell's extraction is up to date for the window runs" pass \
 # outputs' levels at hbt_typ 27 C and hbt_wcs 125 C within 2 mV of the committed
 set specs {}
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [exec nproc]}]
-foreach c $::cells {
+foreach c $::slices {
     lappend specs [list "levels: $c's committed input windows and output levels hold (reports/levels.csv, binding points)" pass \
         "tclsh bench/levels.tcl -cell $c -netlist build/$c/$c.pex.spice -jobs 1 -verify reports/levels.csv -out build/tests/levels_$c.tcl" "LEVELS VERIFIED $c"]
 }
@@ -45,13 +44,19 @@ lappend specs [list "damaged input: level windows (levels.tcl -verify), a beyond
     "$gb/levels_beyond_word.csv line *: beyond is 'ulvex_damaged', not fail"]
 check_parallel $specs
 check "levels: reports/levels.md is the table of reports/levels.csv's rows" pass \
-    "tclsh flow/levels_report.tcl -cells '$::cells' -csv reports/levels.csv -md $T/levels.md && diff reports/levels.md $T/levels.md && echo MD SAME" "MD SAME"
-check "levels: every connection of the block and the divider chain lies inside its load's window (make levels)" pass \
-    "make --no-print-directory levels BUILD=[pwd]/build/levels_check" "LEVELS PASS ulx_block.v*LEVELS PASS ulx_chain.cdl"
+    "tclsh flow/levels_report.tcl -cells '$::slices' -csv reports/levels.csv -md $T/levels.md && diff reports/levels.md $T/levels.md && echo MD SAME" "MD SAME"
+check "levels: every connection of the block, the divider chain and each tree ([join $::trees {, }]) lies inside its load's window (make levels)" pass \
+    "make --no-print-directory levels BUILD=[pwd]/build/levels_check" "LEVELS PASS ulx_block.v*LEVELS PASS ulx_chain.cdl[join [lmap t $::trees {set _ "*LEVELS PASS $t.cdl"}] {}]"
 check "levels twin: the ECL latch clocked from the ECL divider's outputs (one Vbe too high) breaks its window" fail \
     "$tw levelwire build/levels_check/levels/ulx_block.v $T/wire.v && tclsh flow/levels_check.tcl -netlist $T/wire.v" "u_ecl_div2.Q (ulx_ecl_div2) -> u_ecl_latch.CK"
 check "levels twin: the chain without its level shifters (divider into divider) breaks the clock window" fail \
     "tclsh bench/chain.tcl -out $T/chain/r.json -stages 'ulx_ecl_div2 ulx_ecl_div2' -netlist $T/chain_noshift.cdl && tclsh flow/levels_check.tcl -netlist $T/chain_noshift.cdl" "X0.Q (ulx_ecl_div2) -> X1.CK"
+# a tree's second stage clocked by its divider directly, without the level shifter (one Vbe too high
+# for the ECL clock pairs): a copy of the tree's CDL, its includes made absolute
+foreach t $::trees {
+    check "levels twin: $t with its level shifter taken out (DIV's outputs on the second stage's clock) breaks the clock window" fail \
+        "sed -e 's|^.INCLUDE ../|.INCLUDE [pwd]/cells/|' -e '/^XLS /d' -e 's/ CKO  CKON / DQ DQN /' cells/$t/$t.cdl > $T/${t}_nols.cdl && tclsh flow/levels_check.tcl -netlist $T/${t}_nols.cdl" "XDIV.Q (ulx_ecl_div2) -> XS2A.CK"
+}
 check "levels: a netlist with a cell that has no level plan is refused, naming it" fail \
     "sed 's/ulx_ecl_lshift_1\$/ulx_ecl_nosuch/' build/levels_check/levels/ulx_chain.cdl > $T/nosuch.cdl && tclsh flow/levels_check.tcl -netlist $T/nosuch.cdl" "ulx_ecl_nosuch has no level plan"
 check "levels: a netlist that does not exist gets a clear error" fail \

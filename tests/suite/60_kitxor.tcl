@@ -1,7 +1,6 @@
 # No kit cell in the library (issue 6, item 6): a KLayout XOR of Activ, GatPoly and Metal1 of every
 # cell of ours (each library cell and its sub-cells, from build/<cell>/<cell>.gds) against every cell
 # of $PDK_ROOT/ihp-sg13g2/libs.ref/*/gds, under the 8 orientations at any offset (flow/kitxor.py).
-if {![info exists ::cells]} { set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]] }
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python"}]
 set gds [lmap c $::cells {set _ build/$c/$c.gds}]
 set mk [join [lmap c $::cells {set _ "make --no-print-directory CELL=$c gds >/dev/null"}] " && "]

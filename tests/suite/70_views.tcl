@@ -1,6 +1,5 @@
 # Views (LEF abstract, Liberty, Verilog model) proven against the layout and the extraction; every
 # proof with a damaged copy (tests/make_view_twin.tcl, into build/twins/views) that must fail.
-if {![info exists ::cells]} { set ::cells [lsort [lmap d [glob -type d cells/ulx_*] {file tail $d}]] }
 set R [pwd]/build/regen
 set T build/twins/views
 set tw "tclsh tests/make_view_twin.tcl"
@@ -115,7 +114,12 @@ foreach {k how} {consup larger consdown smaller} {
 }
 
 set specs {}
-foreach c $::cells {
+# A tree has no views yet (the 1:4 tree's part 3): its row stands in the list of unmet figures
+foreach t $::trees {
+    check "$t: no views yet; the list of unmet figures says so (flow/unmet.tcl)" pass \
+        "tclsh flow/unmet.tcl -out build/tests/unmet_trees_views.md | grep -F '| $t: views (LEF, Liberty, Verilog model, datasheet)' | grep -F '| not built |'" "not built"
+}
+foreach c $::slices {
     set p build/$c/$c.pex.spice
     # ---- LEF pins on their .mag shapes
     lappend specs [list "$c: LEF pins lie on the .mag's port shapes, size and site as the slice" pass \
@@ -155,6 +159,6 @@ foreach l $libs {
     check "views: OpenSTA reads [file tail $l] and times every cell's arcs" pass \
         "tclsh flow/sta_check.tcl -lib $l -out build/views/sta" "STA PASS"
 }
-set c0 [lindex $::cells 0]
+set c0 [lindex $::slices 0]
 check "views twin: a Liberty file with $c0's arcs removed leaves it untimed in OpenSTA" fail \
     "$tw libnoarc $l0 $T/noarc/[file tail $l0] $c0 && tclsh flow/sta_check.tcl -lib $T/noarc/[file tail $l0] -out build/twins/views/sta" "no timed path through u_$c0"

@@ -5,8 +5,14 @@ namespace eval mw {
     variable uses {}    ;# list of {cell inst transform-list}
     variable labels {}  ;# list of {layer x1 y1 x2 y2 text port?}
     variable props {}
+    variable stamp 0    ;# the cell's timestamp line
+    variable usebox     ;# array inst -> {x1 y1 x2 y2} (um), the child's bounding box as Magic has it
+    variable usestamp   ;# array inst -> the child's timestamp
 }
-proc mw::reset {} { variable paint {}; variable uses {}; variable labels {}; variable props {} }
+proc mw::reset {} {
+    variable paint {}; variable uses {}; variable labels {}; variable props {}; variable stamp 0
+    variable usebox; variable usestamp; array unset usebox; array unset usestamp
+}
 proc mw::u {v} { return [expr {int(round($v*200.0))}] }
 proc mw::rect {layer x1 y1 x2 y2} {
     variable paint
@@ -38,8 +44,9 @@ proc mw::label {layer x1 y1 x2 y2 text {port 0}} {
 proc mw::prop {k v} { variable props; lappend props $k $v }
 
 proc mw::write {file} {
-    variable paint; variable uses; variable labels; variable props
-    set out "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n"
+    variable paint; variable uses; variable labels; variable props; variable stamp
+    variable usebox; variable usestamp
+    set out "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp $stamp\n"
     set bylayer [dict create]
     foreach r $paint { dict lappend bylayer [lindex $r 0] [lrange $r 1 end] }
     # Contacts are written last: Magic paints in file order and a metal painted after a via
@@ -57,7 +64,9 @@ proc mw::write {file} {
     foreach us $uses {
         lassign $us cell inst t
         lassign $t a b c d e f
-        append out "use $cell  $inst\ntimestamp 0\ntransform $a $b [u $c] $d $e [u $f]\nbox 0 0 0 0\n"
+        set ts [expr {[info exists usestamp($inst)] ? $usestamp($inst) : 0}]
+        set bx [expr {[info exists usebox($inst)] ? [lmap v $usebox($inst) {u $v}] : {0 0 0 0}}]
+        append out "use $cell  $inst\ntimestamp $ts\ntransform $a $b [u $c] $d $e [u $f]\nbox $bx\n"
     }
     append out "<< labels >>\n"
     set n 0

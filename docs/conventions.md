@@ -56,6 +56,7 @@ rows (the block does). See the README for the headroom statement.
   the divided clock: such a neighbour must not abut a demux2 directly.
 - Families: ECL and CML slices never share a row (own VBIAS masters). The family is the name's
   (`ulx_<family>_*`) unless `params.tcl` sets `abut_row`; the array has a pair of rows per family.
+  Trees are a family of their own ("Trees" below).
 - A whole row mirrored left/right (data flowing right to left): the same, mirrored; also in the array
   (`build/abut/ulx_abut.gds`, an Euler sequence of each family's cells: every ordered pair once).
 - **Not allowed: a mirrored cell beside an unmirrored one.** The pins run to the cell edge (and 0.1 um
@@ -67,3 +68,44 @@ rows (the block does). See the README for the headroom statement.
 - No tapless cells exist: every cell carries its own ptap1 ring, so no tap-cell interleaving is needed.
 - Rows are not abutted vertically (VEE is at the bottom and VCC at the top of every cell; flipped rows
   sharing a rail are not part of the template).
+
+## Trees
+A tree is a cell of the library built of slices: `cells/<tree>/params.tcl` says `cell_kind tree` and
+lists its rows (`tree_rows`, bottom up, each `{instance cell ...}` left to right), the left margin
+(`tree_margin`) and the channel between rows (`tree_channel`). Its `.mag` places the slices' own
+`.mag` as instances (never copies) and draws only the wiring between them; `flow/check_slice.tcl`
+checks it by the rules below (`flow/check_tree.tcl`). `ulx_demux4` (`tools/draw/tree.tcl`):
+
+![ulx_demux4](../reports/img/ulx_demux4_layout.png)
+
+| item | rule | in ulx_demux4 |
+| --- | --- | --- |
+| rows | every row unmirrored at y = k x (pitch + channel); its slices abut left to right from x = margin, all of one abutment family (one VBIAS master a row) | row A (stage 1): `ulx_ecl_demux2` S1, `ulx_ecl_div2` DIV, `ulx_ecl_lshift_2` LS; row B (stage 2): `ulx_ecl_demux2` S2A, S2B |
+| rows apart, not flipped | rows keep VEE at the bottom and VCC at the top and stand a channel apart | channel 12 um; tree 448.8 x 74.4 um |
+| box | FIXED_BBOX from 0 0, width on the 0.2 um grid, height rows x 31.2 + (rows - 1) x channel | 448.8 x 74.4 um |
+| rails | in every row VEE (metal1), VCC (metal2) and the VBIAS track (metal3) run from the tree's left edge to its right edge: the slices' own by abutment, the tree's paint in the margin and past a row's last slice | row A's rails run on over its last 105.6 um |
+| rows joined | straps in the left margin: VEE metal1 and VCC metal2 (x 0..1 um), VBIAS metal4 (x 1.6 um, via3 on each row's track); VEE also at the right edge | one VCC, VEE and VBIAS port each |
+| ptap1 ring | each slice keeps its own ring (rings of abutted slices 0.4 um apart); the tree draws no ring, tap or device of its own; nothing in the channel | |
+| row to row | a signal leaves its row on a metal4 column where the slices draw no metal4, crosses the channel on a metal3 track of its own (1 um apart, 0.5 um wide) and enters the next row on a metal4 column; a pin is reached by extending its metal3 stub sideways to the column's via3 | S1's outputs: columns 0.8..3.2 um into DIV; S2A's inputs: columns in the left margin; LS's outputs: columns past row A's end |
+| crowded boundaries | where both slices of a boundary draw metal4 and metal5 (the end of an `ulx_ecl_demux2` beside the start of the next), a TopMetal1 column (1.64 um wide) from the channel lands on the net's metal5 run inside the slice (TopVia1 on a 0.62 um metal5 pad) | S2B's D/DN on its metal5 jumps (10 and 14 um in); S2A's Q0/Q0N on theirs (21.4 and 17.4 um short of its end) |
+| clock | a divider abutted right of a stage's last slice takes the stage's clock through the through pins; its level shifter's output clocks the next row at its left edge, and runs through that row's slices | half-rate CK/CKN into S1 and DIV; LS -> S2A -> S2B -> CKO/CKON |
+| pins | inputs D DN CK CKN on the left edge (row A's heights), outputs Q0..Q3(N) and CKO CKON on the right edge (row B's and the channel's heights), VCC/VEE on a row's rail, VBIAS on a row's track | |
+
+Abutment of trees (checked by `make abut`, `flow/abut.tcl`): a tree is its own abutment family
+(`abut_row tree`) and never shares a row with a slice. It abuts another tree, or itself, left/right,
+all unmirrored or the whole row mirrored. Only its rails join: VCC (metal2), VEE (metal1) and
+VBIAS (metal3 at each row's track height; the tree has one port of each, its rows strapped inside
+it). No signal pin joins: the left-edge inputs sit at row A's heights, the right-edge outputs at row
+B's and the channel's, so none faces a pin of the neighbour; a tree declares no through pins, and
+`flow/abut.tcl` reads which edge holds a tree's pins from its labels. In the array, a family's rows
+lie its tallest cell plus 4.8 um apart. In `make drc-batch` a cell that several inputs hold under
+one name (a tree's slices) must be the same cell in each; it is one cell of the merged layout, and
+its markers count for every input that places it.
+
+Why rows apart and not flipped to share a rail: a stage's outputs feed slices a whole slice width
+apart in the next row (S1's Q0 pair runs 221 um back to S2A's left edge). Rows abutted top to bottom
+leave no place for that run except over the slices on TopMetal1; a channel carries it on metal3.
+
+Substrate: each slice's hand CDL names its substrate `sub!`; the tree's CDL declares `.GLOBAL sub!`
+(one substrate under every slice). `flow/lvs.tcl` gives the kit's LVS a copy in which `sub!` is a pin
+of each slice instead (`flow/cdl_tree.tcl`, why).

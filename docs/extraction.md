@@ -36,15 +36,25 @@ The extraction used to run on the hierarchy (`extresist tolerance 10`):
    connects each npn13G2 to the points of its own instance, matching the device to the nearest
    emitter label, within 10 um. It also drops those points' aliases from the `.ext` so that
    ext2spice keeps them apart. Each device is named after its instance, `X<inst>.<k>`.
-4. **Checked.** `flow/pex_check.tcl` requires all of the following:
+4. **A tree's slices apart.** In a tree (a cell placing slices) each slice's pins are points of the
+   network too, but the `.ext` names them aliases of the tree's net (`equiv`), and ext2spice merges
+   every alias into one node: the tree's wire from one slice's pin to the next was lost (see
+   "Label points" below). `pexterm::keep_points_apart` drops every `equiv` that joins points of two
+   different slices, or a slice's point to one of the tree's own; `pexterm::check_resistors_written`
+   requires the netlist to hold every resistor of the network (`.res.ext`) except those whose two
+   ends the remaining aliases join (counted by union-find; none in any cell today): ext2spice leaves
+   those out without a word.
+5. **Checked.** `flow/pex_check.tcl` requires all of the following:
    - every node has a DC path;
    - every device terminal reaches a port or another device through wire;
    - the npn13G2 devices sit in the cell's own subcircuit;
-   - each npn13G2 terminal is a point of its own, with at least one resistor.
+   - each npn13G2 terminal is a point of its own, with at least one resistor;
+   - each generator instance of the layout (`ulx_npn_nx<N>`, a tree's slices' too) is extracted as
+     exactly one npn13G2 (a device lost, or a whole slice's, would otherwise pass unseen).
 
-   The old hierarchical netlist fails this check on all of these counts.
+   The old hierarchical netlist fails this check on each of the first four counts.
 
-5. **The emitter count.** Magic extracts an npn13G2 as one device of one emitter's size
+6. **The emitter count.** Magic extracts an npn13G2 as one device of one emitter's size
    (`we=70n le=0.9u`) whatever its Nx: the kit's `.ext` rules see one device per generator cell and
    write no Nx, so ngspice took the model's default, Nx = 1. `flow/pex_clean.tcl` now writes each
    device's `Nx=<N>` from the generator cell its layout instance places (`ulx_npn_nx<N>`, read from
@@ -123,3 +133,86 @@ The rppd model (`resistors_mod.lib`) runs with `postsim=0`: it keeps its end res
 (35 ohm um / w, 17.5 ohm at w = 2 um) and Magic adds the contact bar's 2.5 ohm, where `postsim=1`
 would take 2.25 ohm off the model's. That counts about 2 ohm twice per resistor end, under 1 % of
 the 100-300 ohm resistors here; the body capacitance is counted once (K12).
+
+## Label points (found with the tree `ulx_demux4`)
+
+ext2spice merges the names that an `equiv` line of the `.ext` joins, and the labels of a net are
+such names even where they lie apart on it. In the tree the pins of two slices (`S1.Q0`, `S2A.D`)
+were one node and the tree's own wire between them, 86 ohm, was gone (44 of the tree's resistors
+left out): the tree's extraction keeps them apart (step 4 above).
+
+Inside every cell the same merge joins a resistor's terminal label with the output pin it sits on
+(`RS1.R1` with `Q`), so the pin comes out closer to its device than the wire is. Measured with every
+such alias dropped (all nine slices re-extracted; the resistors and devices the same, the total
+capacitance within 0.06 fF, only the resistors' ends moved), pin to npn13G2 terminal, ohm, kept
+merged -> apart:
+
+| cell | pin -> terminal | ohm |
+|---|---|---|
+| ulx_cml_latch | Q -> QD2 collector / QN -> QD1 collector | 15.8 -> 26.5 / 16.5 -> 30.3 |
+| ulx_ecl_latch | QN -> QF2 emitter / QH2 base | 33.9 -> 44.6 / 38.2 -> 42.0 |
+| ulx_ecl_lshift_1 | Q -> QF1 emitter / QN -> QF2 emitter | 3.3 -> 11.0 / 3.8 -> 34.4 |
+| ulx_ecl_lshift_2 | Q -> QF1 emitter / QN -> QF2 emitter | 3.2 -> 11.2 / 3.3 -> 37.6 |
+| ulx_ecl_lshift_4 | Q -> QF1 emitter / QN -> QF2 emitter | 3.8 -> 11.7 / 3.6 -> 44.2 |
+| ulx_cml_div2 | Q -> S_QD2 collector / QN -> S_QD1 collector | 15.8 -> 26.4 / 16.5 -> 30.3 |
+| ulx_ecl_div2 | QN -> S_QF2 emitter / M_QD1 base | 33.9 -> 44.6 / 46.9 -> 57.6 |
+| ulx_cml_demux2 | Q0 -> L3_QD2 collector / Q0N -> L3_QD1 collector | 18.1 -> 73.3 / 18.3 -> 77.5 |
+| ulx_ecl_demux2 | Q0 -> L3_QF1 emitter / Q0N -> L3_QF2 emitter | 25.4 -> 85.4 / 41.6 -> 101.3 |
+| ulx_ecl_demux2 | Q1 -> L5_QF1 emitter / Q1N -> L5_QF2 emitter | 23.7 -> 49.2 / 39.1 -> 64.7 |
+
+Of the signal pins only the outputs move (no resistor label sits on an input); VCC to the top of a
+load resistor 2.5 -> 12.8 ohm in ulx_cml_latch, 2.5 -> 17.0 in ulx_ecl_demux2. The figures of the
+table "What it changes" above for ulx_ecl_latch QN (44.6 / 42.0) and ulx_cml_latch Q -> QH1 base
+(46.7) are the ones with the aliases dropped; the extraction as committed gives 33.9 / 38.2 / 44.9.
+On those netlists (`make`, full rate searches, 2026-12-17, on the working tree of this change before
+it was scoped to trees): ulx_cml_demux2 39.7 Gb/s at fan-out of one, hbt_typ 27 C (42.5 as
+committed), 31.3 at hbt_wcs 125 C (34.1); ulx_ecl_lshift_2 reaches no clock above the bench's 10 GHz
+floor at fan-out of one (two ulx_ecl_demux2 clock pairs) at hbt_typ 125 C and hbt_wcs 27 / 125 C,
+so its bench fails, D->Q 6.7 / 7.5 ps against 4.2 / 4.5 at hbt_typ 27 C. Its QN run widened from 0.2
+to 0.8 um of metal4 (37.6 ohm less about three quarters) moved the swing at 10 GHz, hbt_typ 27 C,
+from 250 to 260 mV only (the stated 250 mV fails at 11.5 GHz there): the level shifters need more
+than a wider output run. Inside the cells the aliases therefore stay as every slice is characterised
+today, and dropping them (with the level shifters redrawn and every cell re-characterised) is a row
+of `reports/unmet.md`.
+
+## Trees
+
+`make CELL=ulx_demux4 pex` extracts the tree like a slice: flat. flow/magic_load.tcl stages the
+tree's and its slices' `.mag` in one folder, Magic flattens the tree in memory, and the devices are
+named by their instance path, `S1.L1_QC1` (the npn13G2 `XS1.L1_QC1.0`); `flow/npn_nx.tcl` follows
+the tree's `use` lines into each slice's `.mag` (a folder of the library beside the tree's) for the
+same names and their Nx. Measured on the tree of five slices (S1, S2A, S2B: ulx_ecl_demux2; DIV:
+ulx_ecl_div2; LS: ulx_ecl_lshift_2):
+
+- 320 devices (192 npn13G2, each its layout's Nx, 123 rppd, 5 ptap1 rings), R on every net; the
+  counts of nodes, R and C and the run time are in the README ("Trees", with the run that made
+  them).
+- In the flat netlist nothing marks a slice boundary. What crosses one: the supplies (VCC, VEE, the
+  substrate), VBIAS (all five slices), CK/CKN (S1, DIV), DIV's Q pair to LS, S1's Q0 pair to S2A
+  and its Q1 pair to S2B, CKO/CKON (LS, S2A, S2B), and S2A's outputs to the tree's pins. Each
+  slice's pins are points of these nets, with the tree's wire between them; no capacitor joins the
+  inner nets of two different slices.
+- Inside each slice the network is the slice's own (`S2A.D -> S2A.L1_QD1 base` 21.7 ohm as
+  `D -> L1_QD1 base` in ulx_ecl_demux2), with one difference: a slice's pin is a point of the
+  network only where it is a port, and in a tree the ports are the tree's, so a slice's output pin
+  does not merge with its resistor's label there ("Label points"): `LS.QN -> LS.QF2 emitter`
+  37.6 ohm in the tree, 3.3 in ulx_ecl_lshift_2's own extraction.
+- The tree's wires (tools/draw/tree.tcl: 0.2 um metal3 stubs, 0.4 um metal4 columns, 0.5 um metal3
+  channel tracks, across rows of 221 um slices), pin to pin, ohm:
+
+| wire | ohm |
+|---|---|
+| S1.Q0 -> S2A.D, S1.Q0N -> S2A.DN | 86.4, 86.4 |
+| S1.Q1 -> S2B.D, S1.Q1N -> S2B.DN | 70.6, 72.7 |
+| DIV.Q -> LS.D, DIV.QN -> LS.DN | 20.0, 19.3 |
+| LS.Q -> S2A.CK, LS.QN -> S2A.CKN | 105.1, 106.3 |
+| S2A.CK -> S2B.CK (through S2A), S2B.CK -> CKO | 97.0, 96.9 |
+| S2A.Q0 -> Q0, S2A.Q0N -> Q0N, S2A.Q1 -> Q2 | 92.5, 90.0, 61.4 |
+| CK -> S1.CK, S1.CK -> DIV.CK (through S1) | 2.6, 97.0 |
+| VBIAS -> S2B.VBIAS | 126.3 |
+
+  Emitter to base across a boundary: S1.L3_QF1 emitter -> S2A.L1_QD1 base 193.5 ohm (47.1 while
+  the labels were merged); LS.QF1 emitter -> S2A.L1_QC1 base 145.1, -> S2B.L5_QC1 base 319.3.
+- The netlist is not the same byte for byte from one run to the next: rppd terminal points
+  (`.t0`/`.t1`) and VEE's points are numbered in another order and a few capacitors differ in the
+  last digit. ulx_ecl_demux2 does the same, with the flow before this change too.

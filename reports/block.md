@@ -12,6 +12,8 @@ Rails and bias ports: VBIAS, VBIAS_ECL, VCC, VEE; inputs CKIN/CKINN, DIN/DINN; o
 | cml | VCC, VEE, VBIAS | u_cml_latch (ulx_cml_latch), u_cml_demux2 (ulx_cml_demux2), u_cml_div2 (ulx_cml_div2) |
 | ecl | VCC, VEE, VBIAS_ECL | u_ecl_latch (ulx_ecl_latch), u_ecl_demux2 (ulx_ecl_demux2), u_ecl_div2 (ulx_ecl_div2), u_ecl_lshift_1 (ulx_ecl_lshift_1), u_ecl_lshift_2 (ulx_ecl_lshift_2), u_ecl_lshift_4 (ulx_ecl_lshift_4) |
 
+Not in the block: ulx_demux4 (a tree: no views yet, reports/unmet.md).
+
 Cell views: ulx_cml_latch: lef/ulx_cml_latch.lef; ulx_cml_demux2: lef/ulx_cml_demux2.lef; ulx_cml_div2: lef/ulx_cml_div2.lef; ulx_ecl_latch: lef/ulx_ecl_latch.lef; ulx_ecl_demux2: lef/ulx_ecl_demux2.lef; ulx_ecl_div2: lef/ulx_ecl_div2.lef; ulx_ecl_lshift_1: lef/ulx_ecl_lshift_1.lef; ulx_ecl_lshift_2: lef/ulx_ecl_lshift_2.lef; ulx_ecl_lshift_4: lef/ulx_ecl_lshift_4.lef.
 
 ## Floorplan and routing (OpenROAD, block/pnr.tcl)
@@ -80,18 +82,21 @@ actual time borrow                      2.90
 --------------------------------------------
 ```
 
+Block ports whose nets reach no cell timing arc (supplies, bias, the N leg of a differential clock),
+not timed: CKINN VBIAS VBIAS_ECL VCC VEE.
+
 ## Run time
 
 | stage | seconds |
 | --- | --- |
 | netlist | 0.1 |
 | lef | 0.1 |
-| route | 3.5 |
+| route | 1.8 |
 | sta | 0.1 |
 | merge | 0.3 |
-| drc | 42.3 |
-| lvs | 11.8 |
-| total | 58.3 |
+| drc | 18.5 |
+| lvs | 6.3 |
+| total | 27.7 |
 
 Wall-clock seconds on 8 core(s) available to the run (a shared machine: the kit DRC's time
 varies with the load).

@@ -20,10 +20,16 @@ at its end and `make release` refuses while it holds a row.
 | ulx_ecl_lshift_1 rate, hbt_typ 27 C, fan-out of one | >= 50 GHz | 47.1 GHz | build/ulx_ecl_lshift_1/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | its fan-out of one is an ulx_ecl_div2 clock pair: the load's clock-track RC, not the follower, sets the edge |
 | ulx_ecl_lshift_2 rate, hbt_typ 27 C, fan-out of one | >= 25 GHz | 18.9 GHz | build/ulx_ecl_lshift_2/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | it drives the clock pairs of two ulx_ecl_demux2 (2 x ~60 fF behind the demux2's clock-track resistance); the swing falls below 250 mV with frequency |
 | ulx_ecl_lshift_2 rate, hbt_wcs 125 C, fan-out of one | >= 20 GHz | 14.5 GHz | build/ulx_ecl_lshift_2/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
-| ulx_demux4 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux4/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
-| ulx_demux4 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux4/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 16) |
+| ulx_demux4 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not simulated: no bench for a tree yet | build/ulx_demux4/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | the tree's bench (the stimulus for depth N, the Icarus reference) is not built yet |
+| ulx_demux4 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not simulated: no bench for a tree yet | build/ulx_demux4/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | as at hbt_typ 27 C |
+| ulx_demux4: ngspice on the whole extraction matches its Icarus reference cycle by cycle at the stated swing, hbt_typ 27 C and hbt_wcs 125 C (make test), -40..125 C both corners (make) | pass | not built | build/ulx_demux4/ulx_demux4.pex.spice (built); no bench | the stimulus for depth N, verilog/ulx_demux4.v and the tree's bench are the 1:4 tree's part 2 |
+| ulx_demux4: a slice with one latch's clock phase inverted fails the tree's simulation | caught | not built | no bench | needs the tree's bench (part 2) |
+| ulx_demux4: power and area beside a kit-CMOS 1:4 | stated and compared | not built | cells/ulx_demux4 (33391 um2 drawn) | the 1:4 tree's part 3 |
+| ulx_demux4: views (LEF, Liberty, Verilog model, datasheet) | regenerated and equal to the committed | not built | lef/ lib/ verilog/ reports/ | the 1:4 tree's part 3 |
+| ulx_demux4 in the block (block/) | placed and routed; merged GDS passes kit DRC and LVS | not built | make block | the 1:4 tree's part 3: the block places cells by their LEF, which the tree does not have yet |
 | ulx_demux8 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux8/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
 | ulx_demux8 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux8/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
+| extraction: every label of a net a point of its own inside the slices (pin to device wire in series) | every cell extracted and characterised that way | kept merged inside cells: ulx_ecl_lshift_2 QN -> QF2 emitter 3.3 ohm where the wire is 37.6; ulx_ecl_demux2 Q0 -> L3_QF1 emitter 25.4 where 85.4 | flow/pex_terminals.tcl keep_points_apart; docs/extraction.md | with them apart ulx_ecl_lshift_2 reaches no clock above the bench's 10 GHz floor at fan-out of one (3 of 4 corners checked): the level shifters must be redrawn for their load before every cell is re-characterised |
 | make test on 2 cores | <= 60 min | 85.7 min (381 passed, 0 failed; 4fbe2b8, 2026-12-17) | reports/ci_time.csv (taskset -c 0,1) | 4fbe2b8, beside a 6-core CI run on the other cores: 40_sim 2602 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), the Liberty rebuild 4923 s in the background (70_views waits for it), 15_bench 666 s (1036 s at d71e4cc before the demux2 load-clock fix), the level plan 250 s |
 
-End of list: 20 row(s); crc32 948c488b of the lines above.
+End of list: 26 row(s); crc32 6e6ca93b of the lines above.
