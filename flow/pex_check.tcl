@@ -95,9 +95,40 @@ foreach n [lsort -unique $terms] {
     set a [lsort -unique [dict get $anchors [find $n]]]
     if {[llength $a] < 2} { lappend bad "device terminal $n reaches no port and no other device through wire" }
 }
+# A tree (its .mag places cells of the library): every pin of every slice is a point of its own
+# (a node named <slice>.<pin>), unless a port of the tree lies on the same pin shape (it names that
+# point). A slice's pin merged into another slice's pin, or into the tree's net elsewhere, is a
+# wire of the tree lost (flow/pex_terminals.tcl keep_points_apart, why).
+proc mag_pins {mag} {
+    set fh [open $mag]; set t [read $fh]; close $fh
+    return [lmap {- ll x1 y1 x2 y2 n} [regexp -all -line -inline {^flabel (\S+) s (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $t] {list $n $ll $x1 $y1 $x2 $y2}]
+}
+set cdir [file dirname [file dirname [file normalize $mag]]]
+set fh [open $mag]; set mt [read $fh]; close $fh
+set tree_ports [mag_pins $mag]
+set nodes [dict create]
+foreach t $lines { foreach n [lrange $t 1 end] { dict set nodes $n 1 } }
+set nslicepins 0
+foreach {- c inst a b x d e y} [regexp -all -line -inline {^use (\S+)\s+(\S+)\ntimestamp \S+\ntransform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $mt] {
+    set smag [file join $cdir $c $c.mag]
+    if {![file exists $smag]} continue
+    if {$a != 1 || $b != 0 || $d != 0 || $e != 1} { lappend bad "slice $inst is mirrored or turned: its pins are not checked"; continue }
+    foreach pin [mag_pins $smag] {
+        lassign $pin n ll x1 y1 x2 y2
+        if {$n eq "sub!"} continue
+        incr nslicepins
+        if {[dict exists $nodes $inst.$n]} continue
+        set named 0
+        foreach tp $tree_ports {
+            lassign $tp tn tl tx1 ty1 tx2 ty2
+            if {$tl eq $ll && $tx1 < $x2+$x && $tx2 > $x1+$x && $ty1 < $y2+$y && $ty2 > $y1+$y} { set named 1; break }
+        }
+        if {!$named} { lappend bad "slice pin $inst.$n is no point of its own: merged into another node, the tree's wire to it lost" }
+    }
+}
 if {[llength $bad]} {
     puts stderr "PEX CHECK FAIL $cell: [llength $bad] problem(s)"
     foreach b [lrange $bad 0 9] { puts stderr "  $b" }
     exit 1
 }
-puts "PEX CHECK PASS $cell: [array size parent] nodes, every node on a DC path, every device terminal wired, every npn13G2 with its layout's Nx"
+puts "PEX CHECK PASS $cell: [array size parent] nodes, every node on a DC path, every device terminal wired, every npn13G2 with its layout's Nx[expr {$nslicepins ? ", each of its slices' $nslicepins pins a point of its own" : ""}]"

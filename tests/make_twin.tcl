@@ -19,6 +19,8 @@
 #   maggarbage: a line Magic cannot parse put in the middle of the top .mag's paint         -> make gds
 #   pexfloat|pexcut <cell> <pex.spice> <out.spice>: a capacitor-only node added / the first
 #              npn13G2's emitter cut from its net's resistors                          -> pex check
+#   pexmerge <tree> <pex.spice> <out.spice>: a tree's slice pin S1.Q0 merged into S2A.D, the tree's
+#              wire between them dropped                                                -> pex check
 #   pexnx <cell> <pex.spice> <out.spice>: the first npn13G2's Nx one more than its layout's (what
 #              the extraction gave before flow/pex_clean.tcl wrote the layout's Nx)   -> pex check
 #   tailhalf <cell> <pex.spice> <out.spice>: every tail-mirror emitter resistor of the extracted
@@ -43,6 +45,30 @@ if {$kind eq "pexnx"} {
     if {$done eq ""} { puts stderr "error: pexnx: no npn13G2 with an Nx in $pex"; exit 2 }
     set fh [open $twin w]; puts -nonewline $fh [join $lines \n]; close $fh
     puts "twin pexnx of $cell in $twin ($done)"
+    exit 0
+}
+if {$kind eq "pexmerge"} {
+    # a tree's extraction with the first slice pin it holds (S1.Q0) merged into the next slice's pin
+    # on its net (S2A.D): the tree's wire between them dropped, as when ext2spice merged the two
+    # names (flow/pex_terminals.tcl keep_points_apart) -> flow/pex_check.tcl
+    lassign $argv - cell pex twin
+    if {![file exists $pex]} { puts stderr "error: no extracted netlist $pex"; exit 2 }
+    set fh [open $pex]; set t [read $fh]; close $fh
+    set a S1.Q0; set b S2A.D
+    if {![regexp -line "\\s[string map {. \\.} $a](\\s|$)" $t]} { puts stderr "error: pexmerge: no node $a in $pex"; exit 2 }
+    set out {}; set n 0
+    foreach l [split $t \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {[regexp {^[RCX]} $l]} {
+            set w [lmap x $w {expr {$x eq $a ? $b : $x}}]
+            # a resistor from the merged node to itself is what ext2spice leaves out
+            if {[string match R* [lindex $w 0]] && [lindex $w 1] eq [lindex $w 2]} { incr n; continue }
+            set l [join $w " "]
+        }
+        lappend out $l
+    }
+    set fh [open $twin w]; puts -nonewline $fh [join $out \n]; close $fh
+    puts "twin pexmerge of $cell in $twin ($a merged into $b, $n resistor(s) dropped)"
     exit 0
 }
 if {$kind in {pexfloat pexcut pexjoin}} {

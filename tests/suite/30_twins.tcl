@@ -64,6 +64,11 @@ check "drc_batch: two inputs with the same cell name (a cell and its twin) get a
 # a node joined only through capacitors, an npn13G2 emitter cut from its wire, a base moved onto
 # its net's node without the wire's resistance (the hierarchical extraction's fault), an npn13G2
 # whose Nx is not its layout instance's (Magic extracts one emitter's size whatever the count).
+foreach t $::trees {
+    check "$t twin: extraction with a slice's pin merged into the next slice's (the tree's wire lost) is caught by the extraction check" fail \
+        "tclsh tests/make_twin.tcl pexmerge $t build/$t/$t.pex.spice build/twins/$t.pexmerge.spice && tclsh flow/pex_check.tcl build/twins/$t.pexmerge.spice $t cells/$t/$t.mag" \
+        "slice pin S1.Q0 is no point of its own"
+}
 foreach c $::cells {
     set p build/$c/$c.pex.spice
     foreach {k why} {pexfloat "joined to the circuit only through capacitors" pexcut "reaches no port and no other device" pexjoin "not a point of its own with its wire's resistance" pexnx "its layout instance"} {

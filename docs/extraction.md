@@ -50,7 +50,9 @@ The extraction used to run on the hierarchy (`extresist tolerance 10`):
    - the npn13G2 devices sit in the cell's own subcircuit;
    - each npn13G2 terminal is a point of its own, with at least one resistor;
    - each generator instance of the layout (`ulx_npn_nx<N>`, a tree's slices' too) is extracted as
-     exactly one npn13G2 (a device lost, or a whole slice's, would otherwise pass unseen).
+     exactly one npn13G2 (a device lost, or a whole slice's, would otherwise pass unseen);
+   - in a tree, every pin of every slice is a node of its own (`<slice>.<pin>`), unless a port of
+     the tree lies on the same pin shape and names that point (S2B's outputs are the tree's).
 
    The old hierarchical netlist fails this check on each of the first four counts.
 
@@ -138,8 +140,10 @@ the 100-300 ohm resistors here; the body capacitance is counted once (K12).
 
 ext2spice merges the names that an `equiv` line of the `.ext` joins, and the labels of a net are
 such names even where they lie apart on it. In the tree the pins of two slices (`S1.Q0`, `S2A.D`)
-were one node and the tree's own wire between them, 86 ohm, was gone (44 of the tree's resistors
-left out): the tree's extraction keeps them apart (step 4 above).
+were one node and the tree's own wire between them, 86 ohm, was gone: with every alias kept, 10 of
+the tree's 5474 resistors were left out and 37 of its slices' 47 pins were no node of their own.
+The tree's extraction keeps them apart (step 4 above), and `flow/pex_check.tcl` requires every
+slice pin to be a node of its own (step 5).
 
 Inside every cell the same merge joins a resistor's terminal label with the output pin it sits on
 (`RS1.R1` with `Q`), so the pin comes out closer to its device than the wire is. Measured with every
@@ -166,12 +170,14 @@ table "What it changes" above for ulx_ecl_latch QN (44.6 / 42.0) and ulx_cml_lat
 (46.7) are the ones with the aliases dropped; the extraction as committed gives 33.9 / 38.2 / 44.9.
 On those netlists (`make`, full rate searches, 2026-12-17, on the working tree of this change before
 it was scoped to trees): ulx_cml_demux2 39.7 Gb/s at fan-out of one, hbt_typ 27 C (42.5 as
-committed), 31.3 at hbt_wcs 125 C (34.1); ulx_ecl_lshift_2 reaches no clock above the bench's 10 GHz
-floor at fan-out of one (two ulx_ecl_demux2 clock pairs) at hbt_typ 125 C and hbt_wcs 27 / 125 C,
-so its bench fails, D->Q 6.7 / 7.5 ps against 4.2 / 4.5 at hbt_typ 27 C. Its QN run widened from 0.2
-to 0.8 um of metal4 (37.6 ohm less about three quarters) moved the swing at 10 GHz, hbt_typ 27 C,
-from 250 to 260 mV only (the stated 250 mV fails at 11.5 GHz there): the level shifters need more
-than a wider output run. Inside the cells the aliases therefore stay as every slice is characterised
+committed), 31.3 at hbt_wcs 125 C (34.1). ulx_ecl_lshift_2 at fan-out of one (two ulx_ecl_demux2
+clock pairs) passed its bench's 10 GHz floor only at hbt_typ -40 C; at hbt_typ 27 / 125 C and
+hbt_wcs -40 / 27 / 125 C no clock at or above the floor kept the stated 250 mV, so its bench fails
+(D->Q 6.7 / 7.5 ps against 4.2 / 4.5 at hbt_typ 27 C). Its QN run drawn 0.8 um wide instead of
+0.2 um (metal4, the whole run from QF2 to the pin) moved the swing at 10 GHz, hbt_typ 27 C, from 250
+to 260 mV only: 248 mV at 11.5 GHz there, and hbt_typ 125 C and hbt_wcs 27 / 125 C still failed at
+10 GHz (`bench/run_cell.tcl -loads fo1` on that extraction). The level shifters need more than a
+wider output run. Inside the cells the aliases therefore stay as every slice is characterised
 today, and dropping them (with the level shifters redrawn and every cell re-characterised) is a row
 of `reports/unmet.md`.
 

@@ -29,7 +29,7 @@ at its end and `make release` refuses while it holds a row.
 | ulx_demux4 in the block (block/) | placed and routed; merged GDS passes kit DRC and LVS | not built | make block | the 1:4 tree's part 3: the block places cells by their LEF, which the tree does not have yet |
 | ulx_demux8 rate, hbt_typ 27 C, fan-out of one | >= 100 Gb/s | not built | build/ulx_demux8/results.json, hbt_typ 27 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
 | ulx_demux8 rate, hbt_wcs 125 C, fan-out of one | >= 80 Gb/s | not built | build/ulx_demux8/results.json, hbt_wcs 125 C, load fo1 (bench/run_cell.tcl) | not built yet (issue 18) |
-| extraction: every label of a net a point of its own inside the slices (pin to device wire in series) | every cell extracted and characterised that way | kept merged inside cells: ulx_ecl_lshift_2 QN -> QF2 emitter 3.3 ohm where the wire is 37.6; ulx_ecl_demux2 Q0 -> L3_QF1 emitter 25.4 where 85.4 | flow/pex_terminals.tcl keep_points_apart; docs/extraction.md | with them apart ulx_ecl_lshift_2 reaches no clock above the bench's 10 GHz floor at fan-out of one (3 of 4 corners checked): the level shifters must be redrawn for their load before every cell is re-characterised |
+| extraction: every label of a net a point of its own inside the slices (pin to device wire in series) | every cell extracted and characterised that way | kept merged inside cells: ulx_ecl_lshift_2 QN -> QF2 emitter 3.3 ohm where the wire is 37.6; ulx_ecl_demux2 Q0 -> L3_QF1 emitter 25.4 where 85.4 | flow/pex_terminals.tcl keep_points_apart; docs/extraction.md | with them apart ulx_ecl_lshift_2 keeps its stated swing at fan-out of one at no clock from the bench's 10 GHz floor up, at 5 of its 6 checked corners and temperatures: the level shifters must be redrawn for their load before every cell is re-characterised |
 | make test on 2 cores | <= 60 min | 85.7 min (381 passed, 0 failed; 4fbe2b8, 2026-12-17) | reports/ci_time.csv (taskset -c 0,1) | 4fbe2b8, beside a 6-core CI run on the other cores: 40_sim 2602 s (every cell re-proved post-layout, ulx_ecl_lshift_4 with four demux2 loads), the Liberty rebuild 4923 s in the background (70_views waits for it), 15_bench 666 s (1036 s at d71e4cc before the demux2 load-clock fix), the level plan 250 s |
 
-End of list: 26 row(s); crc32 6e6ca93b of the lines above.
+End of list: 26 row(s); crc32 8bfa2adc of the lines above.
