@@ -30,6 +30,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow slice.tcl]
 source [file join $root flow rates.tcl]
+source [file join $root flow cell_kind.tcl]
 lassign $argv kind cell out
 if {$kind eq "pexnx"} {
     lassign $argv - cell pex twin
@@ -199,12 +200,7 @@ file copy $src $dst
 # (ulx_ecl_demux2 the ECL latch's): every other cell of the library goes into the copy's CELLS_DIR
 # too, unchanged (a kind that damages a slice says so below). Tests give a tree's twin a folder of
 # its own: the copy replaces the cells already there.
-set slices {}
-set fh [open [file join $src $cell.mag]]; set t [read $fh]; close $fh
-foreach {- u} [regexp -all -line -inline {^use (\S+)\s} $t] {
-    if {$u ni $slices && [file exists [file join $root cells $u $u.mag]]} { lappend slices $u }
-}
-set is_tree [expr {[llength $slices] > 0}]
+set is_tree [ulx::is_tree $src]
 if {$is_tree} {
     foreach d [glob -type d [file join $root cells ulx_*]] {
         set u [file tail $d]
@@ -229,6 +225,13 @@ proc find_rect {layer test} {
     }
     return -1
 }
+# a tree's own VCC rail past its first row's slices (the first metal2 rect on the rail's band over
+# 20 um long): its line index
+proc tree_own_rail {} {
+    set i [find_rect metal2 "expr {\$y1 == [u [lindex $slice::vcc_band 0]] && \$x2-\$x1 > [u 20.0]}"]
+    if {$i < 0} { puts stderr "error: $::cell draws no VCC rail of its own past its first row's slices"; exit 2 }
+    return $i
+}
 proc width_of {} {
     foreach l $::lines { if {[regexp {^string FIXED_BBOX 0 0 (\d+) (\d+)} $l -> w h]} { return $w } }
     error "no FIXED_BBOX"
@@ -242,9 +245,7 @@ switch $kind {
         set y2 [u [expr {[lindex $slice::vcc_band 0]-0.10}]]
         set x0 [u 9.0]
         if {$is_tree} {
-            set r [find_rect metal2 "expr {\$y1 == [u [lindex $slice::vcc_band 0]] && \$x2-\$x1 > [u 20.0]}"]
-            if {$r < 0} { puts stderr "error: $cell draws no VCC rail of its own past its first row's slices"; exit 2 }
-            regexp {^rect (-?\d+)} [lindex $lines $r] -> x0
+            regexp {^rect (-?\d+)} [lindex $lines [tree_own_rail]] -> x0
             set x0 [expr {$x0 + [u 9.0]}]
         }
         set y1 [expr {$y2-[u 0.3]}]
@@ -329,8 +330,7 @@ switch $kind {
     treerail {
         # the tree's own VCC rail past its first row's slices removed: the row's rail no longer runs
         # to the tree's right edge
-        set i [find_rect metal2 "expr {\$y1 == [u [lindex $slice::vcc_band 0]] && \$x2-\$x1 > [u 20.0]}"]
-        if {$i < 0} { puts stderr "error: $cell draws no VCC rail of its own past its first row's slices"; exit 2 }
+        set i [tree_own_rail]
         set lines [lreplace $lines $i $i]
     }
     treepin {
@@ -358,7 +358,8 @@ switch $kind {
     ring {
         # a tree draws no ring of its own: its first slice's ring loses its left side in the copy
         if {$is_tree} {
-            set first [lindex $slices 0]
+            # (its first "use" line's cell: the slice of row A's first place)
+            regexp -line {^use (\S+)\s} [join $lines \n] -> first
             set mag [file join $out $first $first.mag]
             set fh [open $mag]; set lines [split [read $fh] \n]; close $fh
         }
